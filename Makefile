@@ -1,0 +1,37 @@
+# magpie-tap receiver lane
+
+CORNER ?= tt
+PYTHON := .venv/bin/python
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := mt_term mt_ctle mt_gca mt_summer mt_tapdac6 mt_tapdac5 mt_strongarm mt_srlatch mt_hold \
+         mt_deser mt_clkdiv mt_clkbuf mt_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: netlist lane test venv model-test
+
+netlist: $(NETLISTS)
+
+# xschem comments out its top cell's .subckt lines; we restore them so that our own decks can include the file
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*: see build/netlist/$*.log"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+lane: venv netlist
+	signoff sim signoff/rx.toml lane --corner $(CORNER)
+
+model-test: venv
+	$(PYTHON) -m pytest -q model/tests
+
+test: venv netlist model-test
+	signoff run signoff/rx.toml
+	@echo "--- signoff/pending"
+	@cat signoff/pending

@@ -1,0 +1,446 @@
+"""The model and lane benches: block runs at the corner, the model, then (lane) the whole transistor deck."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import fixture  # noqa: E402
+import spice_run  # noqa: E402
+from fixture import UI, PERIOD  # noqa: E402
+from model import eye, ladder  # noqa: E402
+
+CELLS = ("mt_term mt_ctle mt_gca mt_summer mt_tapdac6 mt_tapdac5 mt_strongarm mt_srlatch mt_hold "
+         "mt_deser mt_clkdiv mt_clkbuf mt_bias").split()
+
+# Front-end codes until the sequencer ranks them
+FRONT_END = {"CTLE": 7, "GAIN": 16}
+
+# Pulse run: isolated ones on a run of zeros, each launched 50 ps later in the period than the one before
+PULSE_START = 10e-9
+PULSE_SPACING = 10e-9
+PHASE_STEP = 50e-12
+PHASES = int(round(UI / PHASE_STEP))
+MAIN_CURSORS = 5          # h0 .. h4
+PRE_CURSORS = 1
+
+# Lane run
+LANE_BITS = 127 * 5
+COMPARE_FROM = 40e-9
+MIN_BITS = 508
+NOISE_AT_INTEGRATOR = 1.5e-3
+JITTER_RMS = 2e-12
+SEEDS = {"jitter": 20261219, "noise": 7127}
+
+
+class Setting:
+    def __init__(self, args):
+        self.folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.behavioural = [name for name in (args.behavioural or "").split(",") if name]
+        if os.environ.get("SIGNOFF_HEADER"):
+            if self.behavioural:
+                sys.exit("lane.py: behavioural views are for design runs, never under the sign-off command")
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            self.corner, self.vdd = args.corner, 1.8
+            if args.corner != "tt":
+                sys.exit("lane.py: a run outside the sign-off command is at tt only; use signoff sim for other corners")
+            self.header = self.folder / "header.spice"
+            self.header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                                   ".temp 27\n.param vdd=1.8\n.option seed=1\n")
+            self.netlist = self.folder / "cells.spice"
+            parts = []
+            for cell in (cell for cell in CELLS if cell not in self.behavioural):
+                path = ROOT / "build" / "netlist" / f"{cell}.spice"
+                if not path.exists():
+                    sys.exit(f"lane.py: no netlist {path}; run make netlist")
+                parts.append(path.read_text())
+            parts += [(ROOT / "behav" / f"{cell}.spice").read_text() for cell in self.behavioural]
+            self.netlist.write_text("\n".join(parts))
+        for path in (self.header, self.netlist):
+            if not path.exists():
+                sys.exit(f"lane.py: missing {path}")
+        self.levels = self._levels()
+        self.channel = self.folder / "channel.spice"
+        self.channel.write_text(ladder.library())
+
+    def _levels(self):
+        """mt_path and mt_lane, with behavioural views swapped in by name where asked."""
+        text = {}
+        for level in ("mt_path", "mt_lane"):
+            body = (ROOT / "spice" / f"{level}.spice").read_text()
+            for cell in self.behavioural:
+                if cell not in CELLS:
+                    sys.exit(f"lane.py: {cell} is no leaf cell")
+                body = re.sub(rf"(?m)(\s){cell}\s*$", rf"\1{cell}_beh", body)
+            path = self.folder / f"{level}.spice"
+            path.write_text(body)
+            text[level] = path
+        return text
+
+    def head(self, title):
+        lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"',
+                 f'.include "{self.levels["mt_path"]}"', f'.include "{self.levels["mt_lane"]}"',
+                 f'.include "{self.channel}"', f".param vdd={self.vdd}"]
+        if self.behavioural:
+            lines[0] += " (behavioural: " + ", ".join(self.behavioural) + ")"
+        return lines
+
+    def cell(self, name):
+        return f"{name}_beh" if name in self.behavioural else name
+
+
+def codes_with(front_end, taps, trims=16, **pins):
+    """Pin codes from the front-end codes and the model's tap codes (cpre c1 c2 c3 s2 s3)."""
+    codes = dict(front_end)
+    codes.update({"PRE": taps.get("cpre", 0), "C1": taps.get("c1", 0), "C2": taps.get("c2", 0),
+                  "C3": taps.get("c3", 0), "S2": taps.get("s2", 0), "S3": taps.get("s3", 0)})
+    for name in ("TME", "TEE", "TMO", "TEO"):
+        codes[name] = trims
+    codes.update(pins)
+    return codes
+
+
+SAVED = ["padp", "padn", "clk", "xlane.ck", "xlane.ckb", "xlane.ckp", "xlane.ckpb", "xlane.xp", "xlane.xn",
+         "xlane.intpe", "xlane.intne", "xlane.intpo", "xlane.intno", "xlane.xpe.qe", "xlane.xpo.qe",
+         "xlane.hqe", "xlane.hqo", "wclk"] + [f"dout_{n}" for n in range(8)]
+
+
+def transient(setting, name, body, stop, extra_saves=()):
+    saves = [f"v({node})" for node in SAVED] + list(extra_saves)
+    lines = setting.head(f"magpie-tap {name}") + body + [
+        f".tran 2p {stop:.4e} 0 10p",
+        ".save " + " ".join(saves),
+        ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {name}.dat " + " ".join(saves), ".endc", ".end"]
+    log, cpu = spice_run.run("\n".join(lines), setting.folder, name)
+    table = spice_run.read_table(setting.folder / f"{name}.dat")
+    return {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in table.items()}, cpu
+
+
+def instants(table, clock, vdd):
+    return spice_run.crossings(table["time"], table[clock], vdd / 2, rising=True)
+
+
+def sample(table, node_p, node_n, times):
+    return np.interp(times, table["time"], table[node_p] - table[node_n])
+
+
+def path_samples(table, vdd):
+    """Integrator samples of both paths in time order: (times, main values, early values)."""
+    rows = []
+    for path, main_clock, early_clock in (("e", "xlane.ckb", "xlane.ckpb"), ("o", "xlane.ck", "xlane.ckp")):
+        main_times = instants(table, main_clock, vdd)
+        early_times = instants(table, early_clock, vdd)
+        # each main instant pairs with the early one a quarter period before it
+        early_for_main = np.array([early_times[early_times < t][-1] if np.any(early_times < t) else np.nan for t in main_times])
+        main = sample(table, f"xlane.intp{path}", f"xlane.intn{path}", main_times)
+        early = sample(table, f"xlane.intp{path}", f"xlane.intn{path}", early_for_main)
+        rows += [(t, m, e, path) for t, m, e in zip(main_times, main, early)]
+    rows.sort()
+    return (np.array([r[0] for r in rows]), np.array([r[1] for r in rows]), np.array([r[2] for r in rows]),
+            np.array([r[3] for r in rows]))
+
+
+def pulse_run(setting):
+    """Isolated ones on the transistor lane with taps off: the integrator's cursors at each launch phase."""
+    launches = [PULSE_START + n * (PULSE_SPACING + PHASE_STEP) for n in range(PHASES)]
+    stop = launches[-1] + PULSE_SPACING
+    body = fixture.tx_pulses(launches) + fixture.board(setting.cell('mt_term')) + fixture.clock_sources(stop, lambda n: 0.0)
+    body += fixture.supplies() + fixture.code_sources(codes_with(FRONT_END, {})) + fixture.lane_instance()
+    table, cpu = transient(setting, "pulses", body, stop)
+    times, main, early, paths = path_samples(table, setting.vdd)
+    base = {}
+    for path in "eo":
+        settled = (times > 6e-9) & (times < PULSE_START) & (paths == path)
+        if settled.sum() < 2:
+            raise spice_run.SimulationFailed("the pulse run has no settled integrator samples before the first pulse")
+        base[path] = (main[settled].mean(), early[settled].mean())
+    main_response = main - np.array([base[p][0] for p in paths])
+    early_response = early - np.array([base[p][1] for p in paths])
+    cursors = []
+    for launch in launches:
+        inside = np.nonzero((times > launch) & (times < launch + PULSE_SPACING - UI))[0]
+        peak = inside[np.argmax(main_response[inside])]
+        span = slice(peak - PRE_CURSORS, peak + MAIN_CURSORS)
+        cursors.append((main_response[span], early_response[span]))
+    pad = table["padp"] - table["padn"]
+    pad_base = pad[(table["time"] > 6e-9) & (table["time"] < PULSE_START)].mean()
+    pad_peaks = []
+    for launch in launches:
+        inside = (table["time"] > launch) & (table["time"] < launch + PULSE_SPACING - UI)
+        pad_peaks.append(table["time"][inside][np.argmax(pad[inside] - pad_base)])
+    front_cm = 0.5 * (table["xlane.xp"] + table["xlane.xn"])[table["time"] > 6e-9].mean()
+    clock_delay = _buffer_delay(table, setting.vdd)
+    return {"launches": launches, "cursors": cursors, "pad_peaks": np.array(pad_peaks), "front_cm": front_cm,
+            "clock_delay": clock_delay, "cpu": cpu}
+
+
+def _buffer_delay(table, vdd):
+    pins = instants(table, "clk", vdd)
+    buffered = instants(table, "xlane.ck", vdd)
+    delays = [buffered[buffered > t][0] - t for t in pins[pins > 5e-9] if np.any(buffered > t)]
+    return float(np.median(delays))
+
+
+TAP_CODES = {"cpre": 32, "c1": 32, "c2": 16, "c3": 16}
+TAP_BITS = {"cpre": ("mt_tapdac6", 6), "c1": ("mt_tapdac6", 6), "c2": ("mt_tapdac5", 5), "c3": ("mt_tapdac5", 5)}
+GAIN_STEP = 20e-3
+
+
+def tap_run(setting, front_cm):
+    """Summer, DACs and both samplers a block, clocks through mt_clkbuf: gain, tap weights, pedestals."""
+    cases = [("base", {}, 0, 0.0), ("pedestal", {}, 1, 0.0), ("gain_up", {}, 0, GAIN_STEP / 2),
+             ("gain_down", {}, 0, -GAIN_STEP / 2)]
+    for tap, code in TAP_CODES.items():
+        cases += [(f"{tap}_one", {tap: code}, 1, 0.0), (f"{tap}_zero", {tap: code}, 0, 0.0)]
+    stop = 9e-9
+    body = fixture.clock_sources(stop, lambda n: 0.0) + ["vdd vdd 0 {vdd}", "vone one 0 {vdd}"]
+    for phase, node in (("CLK", "ck"), ("CLKB", "ckb"), ("CLKPRE", "ckp"), ("CLKPREB", "ckpb")):
+        body.append(f"xb{node} {phase} {node} vdd 0 {setting.cell('mt_clkbuf')}")
+    for pair in range(0, len(cases), 2):
+        body += [f"ibias{pair} vdd ibias{pair} 100u", f"rbias{pair} vdd ibias{pair} 100k",
+                 f"xbias{pair} ibias{pair} ibc{pair} ibg{pair} "
+                 + " ".join(f"ir{name}{pair + side}" for name in ("sum", "pre", "c1", "c2", "c3") for side in (0, 1))
+                 + f" vdd 0 {setting.cell('mt_bias')}",
+                 f"rbc{pair} ibc{pair} 0 10k", f"rbg{pair} ibg{pair} 0 10k"]
+    for index, (name, codes, data, differential) in enumerate(cases):
+        one, zero = ("one", "0") if data else ("0", "one")
+        n = index
+        body += [f"vxp{n} xp{n} 0 {front_cm + differential / 2:.6f}", f"vxn{n} xn{n} 0 {front_cm - differential / 2:.6f}",
+                 f"xsum{n} xp{n} xn{n} intp{n} intn{n} ck ckb ckp ckpb {one} {zero} {one} {zero} {one} {zero} {one} {zero}"
+                 f" 0 0 irsum{n} ipre{n} ic1{n} ic2{n} ic3{n} vdd 0 {setting.cell('mt_summer')}",
+                 f"xsam{n} intp{n} intn{n} ckb mp{n} mn{n} 0 0 0 0 one vdd 0 {setting.cell('mt_strongarm')}",
+                 f"xsae{n} intp{n} intn{n} ckpb ep{n} en{n} 0 0 0 0 one vdd 0 {setting.cell('mt_strongarm')}"]
+        for tap, (cell, width) in TAP_BITS.items():
+            code = codes.get(tap, 0)
+            bits = " ".join("one" if code >> bit & 1 else "0" for bit in range(width))
+            node = {"cpre": "pre"}.get(tap, tap)
+            body.append(f"xd{node}{n} {bits} i{node}{n} ir{node}{n} 0 {setting.cell(cell)}")
+    saves = ["v(ckb)", "v(ckpb)"] + [f"v(intp{n})" for n in range(len(cases))] + [f"v(intn{n})" for n in range(len(cases))]
+    lines = setting.head("magpie-tap tap weights") + body + [
+        f".tran 2p {stop:.4e} 0 10p", ".save " + " ".join(saves),
+        ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata taps.dat " + " ".join(saves), ".endc", ".end"]
+    spice_run.run("\n".join(lines), setting.folder, "taps")
+    table = {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in spice_run.read_table(setting.folder / "taps.dat").items()}
+    main_times = instants(table, "ckb", setting.vdd)[-3:]
+    early_times = instants(table, "ckpb", setting.vdd)[-3:]
+    value = {}
+    for n, (name, *_rest) in enumerate(cases):
+        value[name] = (sample(table, f"intp{n}", f"intn{n}", main_times).mean(),
+                       sample(table, f"intp{n}", f"intn{n}", early_times).mean())
+    common = np.interp(main_times, table["time"], 0.5 * (table["intp0"] + table["intn0"])).mean()
+    weights = {tap: tuple((value[f"{tap}_zero"][k] - value[f"{tap}_one"][k]) / (2 * code) for k in (0, 1))
+               for tap, code in TAP_CODES.items()}
+    return {"gain": (value["gain_up"][0] - value["gain_down"][0]) / GAIN_STEP,
+            "weights": weights,
+            "pedestal": tuple(value["pedestal"][k] - value["base"][k] for k in (0, 1)),
+            "common_mode": common}
+
+
+NOISE_STEP = 20e-12
+
+
+def noise_scale(setting, gain, codes):
+    """Pad current noise, a held Gaussian sequence every NOISE_STEP a side, that gives NOISE_AT_INTEGRATOR rms.
+
+    From an .ac run of the lane: Z(f) from a differential current at the pads to XP - XN; the integrator
+    averages over a UI with gain G, so its output noise is
+        sigma_int^2 = integral of 2 sigma^2 dt sinc^2(f dt) |Z(f)|^2 G^2 sinc^2(f UI) df
+    (one-sided spectrum of a held sequence of step dt, sinc(x) = sin(pi x) / (pi x)).
+    """
+    body = ["xlap txp padp mt_line_a", "xlan txn padn mt_line_a", "rtxp txp txcm 50", "rtxn txn txcm 50",
+            f"vtxcm txcm 0 {fixture.TX_CM}", "ctxp txp 0 200f", "ctxn txn 0 200f",
+            "xlbp padp drop2p mt_line_b", "xlbn padn drop2n mt_line_b",
+            f"xdrop2 drop2p drop2n vcm2 vdd 0 {setting.cell('mt_term')}",
+            "inoisep 0 padp dc 0 ac 1", "inoisen 0 padn dc 0 ac 1 180"]
+    body += fixture.clock_sources(3e-9, lambda n: 0.0) + fixture.supplies() + fixture.code_sources(codes)
+    body += fixture.lane_instance()
+    lines = setting.head("magpie-tap noise transfer") + body + [
+        ".ac dec 40 1e6 3e10", ".control", "set num_threads=1", "run", "let z = mag(v(xlane.xp) - v(xlane.xn))",
+        "set wr_singlescale", "set wr_vecnames", "wrdata noise.dat z", ".endc", ".end"]
+    spice_run.run("\n".join(lines), setting.folder, "noise")
+    table = spice_run.read_table(setting.folder / "noise.dat")
+    frequency, impedance = table["frequency"], table["z"]
+    density = 2 * NOISE_STEP * np.sinc(frequency * NOISE_STEP) ** 2 * impedance ** 2 * gain ** 2 * np.sinc(frequency * UI) ** 2
+    unit = np.sqrt(np.trapezoid(density, frequency))
+    if not unit > 0:
+        raise spice_run.SimulationFailed("the noise transfer to the integrator came out as zero")
+    return NOISE_AT_INTEGRATOR / unit
+
+
+def train(pulses, taps):
+    """Zero-forcing codes at each launch phase; the phase with the widest worst-case eye wins."""
+    outcomes = []
+    for main, early in pulses["cursors"]:
+        codes = eye.zero_force(main, early, taps["weights"])
+        heights = eye.peak_distortion_eye(main, early, taps["weights"], codes)
+        outcomes.append((codes, heights))
+    best = int(np.argmax([heights[0] for _, heights in outcomes]))
+    return best, outcomes
+
+
+def clock_phase(pulses, best, clock_pins=None):
+    """CLK pin rise against the centre of the drop-1 pad's pulse, folded into (-UI/2, UI/2]."""
+    pad_centre = pulses["pad_peaks"][best]
+    rise = fixture.FIRST_CLOCK + PERIOD * np.round((pad_centre - fixture.FIRST_CLOCK) / PERIOD)
+    return fold(rise - pad_centre)
+
+
+def fold(delta):
+    return (delta + UI / 2) % UI - UI / 2
+
+
+def align(decisions, pattern):
+    """The offset into the repeating pattern with fewest errors: (offset, errors)."""
+    period = len(pattern)
+    tiled = np.tile(pattern, len(decisions) // period + 3)
+    errors = [int(np.sum(decisions != tiled[offset:offset + len(decisions)])) for offset in range(period)]
+    offset = int(np.argmin(errors))
+    return offset, errors[offset], tiled[offset:offset + len(decisions)]
+
+
+def stable_margin(transitions, starts, ends):
+    """Least distance from each window to the nearest change of a signal; negative where it changes inside."""
+    margins = []
+    for start, end in zip(starts, ends):
+        before = transitions[transitions < end]
+        after = transitions[transitions > start]
+        margins.append(min(start - before[-1] if before.size else np.inf, after[0] - end if after.size else np.inf))
+    return float(np.min(margins))
+
+
+def edges(table, node, vdd):
+    return np.sort(np.concatenate([spice_run.crossings(table["time"], table[node], vdd / 2, rising)
+                                   for rising in (True, False)]))
+
+
+def lane_run(setting, pulses, taps, best, outcomes):
+    tap_codes = outcomes[best][0]
+    codes = codes_with(FRONT_END, tap_codes)
+    sigma = noise_scale(setting, taps["gain"], codes)
+    pattern = eye.prbs7(127)
+    bits = np.tile(pattern, LANE_BITS // 127 + 1)[:LANE_BITS]
+    launch = pulses["launches"][best]
+    launch -= PERIOD * np.floor((launch - 6e-9) / PERIOD)
+    stop = launch + LANE_BITS * UI
+    jitter = np.random.default_rng(SEEDS["jitter"]).standard_normal(int(stop / (UI / 2)) + 8) * JITTER_RMS
+    body = fixture.tx_sources(bits, launch) + fixture.board(setting.cell("mt_term"))
+    body += fixture.clock_sources(stop, lambda n: jitter[n])
+    body += fixture.noise_sources(sigma, stop, np.random.default_rng(SEEDS["noise"]), NOISE_STEP)
+    body += fixture.supplies() + fixture.code_sources(codes) + fixture.lane_instance()
+    table, cpu = transient(setting, "lane", body, stop, ["i(vdd)", "v(ibias)"])
+    time, vdd = table["time"], setting.vdd
+
+    # words at the word clock's rise; DOUT changed on its fall
+    word_times = instants(table, "wclk", vdd)
+    word_times = word_times[(word_times > COMPARE_FROM) & (word_times < stop)]
+    received = np.array([[np.interp(t, time, table[f"dout_{n}"]) > vdd / 2 for n in range(8)] for t in word_times]).astype(int).ravel()
+    if received.size < MIN_BITS:
+        raise spice_run.SimulationFailed(f"only {received.size} bits came out of the deserialisers after {COMPARE_FROM * 1e9:g} ns")
+    offset, errors, expected = align(received, pattern)
+    if errors > received.size // 4:
+        raise spice_run.SimulationFailed(f"no alignment with the sent PRBS7: at best {errors} of {received.size} bits differ")
+
+    # integrator and early decisions at each main instant
+    times, main, early, paths = path_samples(table, vdd)
+    keep = (times > COMPARE_FROM) & (times < stop)
+    times, main = times[keep], main[keep]
+    _, int_errors, sent = align((main > 0).astype(int), pattern)
+    int_eye = eye.eye_height(main, sent)
+    early_decisions = np.array([np.interp(t, time, table["xlane.xpe.qe" if p == "e" else "xlane.xpo.qe"]) > vdd / 2
+                                for t, p in zip(times, paths[keep])]).astype(int)
+    early_errors = int(np.sum(early_decisions != sent))
+    int_common = np.interp(times, time, 0.5 * (table["xlane.intpe"] + table["xlane.intne"]))
+
+    model_main, *_ = eye.lane_samples(sent, *pulses["cursors"][best], taps["weights"], tap_codes)
+    model_eye = eye.eye_height(model_main, sent)
+    span = (time > COMPARE_FROM) & (time < stop)
+    supply = -np.trapezoid(table["i(vdd)"][span], time[span]) / (time[span][-1] - time[span][0]) * vdd
+    bias = vdd * (100e-6 + np.mean(vdd - table["v(ibias)"][span]) / 100e3)
+    energy = (supply + bias) * UI
+
+    # review figures: C3's data against its windows (R1), the deserialisers' capture against both hold flops (R3)
+    ck_rise, ck_fall = instants(table, "xlane.ck", vdd), spice_run.crossings(time, table["xlane.ck"], vdd / 2, False)
+    ckb_rise, ckb_fall = instants(table, "xlane.ckb", vdd), spice_run.crossings(time, table["xlane.ckb"], vdd / 2, False)
+    late = lambda x: x[(x > COMPARE_FROM) & (x < stop - PERIOD)]
+    ck_rise, ckb_rise = late(ck_rise), late(ckb_rise)
+    d3_margin = min(stable_margin(edges(table, "xlane.hqo", vdd), ck_rise, [ck_fall[ck_fall > t][0] for t in ck_rise]),
+                    stable_margin(edges(table, "xlane.hqe", vdd), ckb_rise, [ckb_fall[ckb_fall > t][0] for t in ckb_rise]))
+    holds = np.sort(np.concatenate([edges(table, "xlane.hqe", vdd), edges(table, "xlane.hqo", vdd)]))
+    setup = min(t - holds[holds < t][-1] for t in ck_rise)
+    hold = min(holds[holds > t][0] - t for t in ck_rise)
+    pad = table["padp"] - table["padn"]
+    pad_cross = spice_run.crossings(time, pad, 0.0, True)
+    pad_cross = pad_cross[(pad_cross > COMPARE_FROM) & (pad_cross < stop)]
+    pins = instants(table, "clk", vdd)
+    lane_phase = np.median([fold(pins[np.argmin(abs(pins - t))] - (t + UI / 2)) for t in pad_cross])
+
+    return {"errors": errors, "bits": received.size, "early_errors": early_errors, "int_errors": int_errors,
+            "int_eye_mv": int_eye * 1e3, "model_eye_mv": model_eye * 1e3,
+            "eye_agreement_pct": abs(model_eye - int_eye) / abs(int_eye) * 100 if int_eye != 0 else 1e3,
+            "energy_pj_per_bit": energy * 1e12, "supply_mw": supply * 1e3,
+            "cpu_s_per_bit": cpu / (stop / UI), "noise_pad_ua": sigma * 1e6,
+            "int_cm_min_v": float(int_common.min()), "d3_margin_ps": d3_margin * 1e12,
+            "des_setup_margin_ps": setup * 1e12, "des_hold_margin_ps": hold * 1e12,
+            "lane_clock_phase_ps": lane_phase * 1e12}
+
+
+def show(name, value, note=""):
+    print(f"{name} = {value:.6g}" + (f"    ({note})" if note else ""))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("model", "lane"))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--behavioural", help="comma-separated leaf cells to run as behavioural views (design runs only)")
+    args = parser.parse_args()
+    setting = Setting(args)
+    try:
+        pulses = pulse_run(setting)
+        taps = tap_run(setting, pulses["front_cm"])
+        best, outcomes = train(pulses, taps)
+    except spice_run.SimulationFailed as failure:
+        sys.exit(f"lane.py: {failure}")
+    codes, (height, early_height) = outcomes[best]
+    phases = np.array(pulses["launches"]) - np.array(pulses["launches"][0])
+    heights = np.array([h[0] for _, h in outcomes])
+    width = eye.eye_width(np.concatenate([phases - UI, phases, phases + UI]), np.tile(heights, 3))
+    print(f"corner {setting.corner}: codes from zero-forcing on the measured tap weights; the sequencer does not train them yet")
+    print("codes " + " ".join(f"{name}={value}" for name, value in codes.items()) +
+          " " + " ".join(f"{name}={value}" for name, value in FRONT_END.items()))
+    show("integrator_gain", taps["gain"], "differential, per volt held at XP - XN over a window")
+    for tap, (main_weight, early_weight) in taps["weights"].items():
+        show(f"lsb_{tap}_mv", main_weight * 1e3, "at the main instant")
+        show(f"lsb_{tap}_early_mv", early_weight * 1e3, "at the early instant")
+    show("pedestal_mv", taps["pedestal"][0] * 1e3, "all taps at code 0, data 1 against 0")
+    show("summer_cm_v", taps["common_mode"], "integrator common mode at the main instant, block run")
+    show("main_cursor_mv", pulses["cursors"][best][0][PRE_CURSORS] * 1e3)
+    show("eye_height_mv", height * 1e3, "model, peak distortion")
+    show("early_eye_mv", early_height * 1e3, "model, peak distortion")
+    show("eye_width_ui", width / UI, "model, 1e-12 estimate, 2 ps rms jitter, 1.5 mV rms noise")
+    show("clock_phase_ps", clock_phase(pulses, best) * 1e12, "CLK pin rise against the drop-1 pad's pulse centre")
+    show("clock_buffer_ps", pulses["clock_delay"] * 1e12, "CLK pin to buffered CK, lane load")
+    if args.mode == "lane":
+        try:
+            figures = lane_run(setting, pulses, taps, best, outcomes)
+        except spice_run.SimulationFailed as failure:
+            sys.exit(f"lane.py: {failure}")
+        for name, value in figures.items():
+            show(name, value)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,60 @@
+"""Running ngspice in batch mode and reading back what a deck wrote."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FAILURES = re.compile(r"(?im)^\s*(error\b.*|fatal.*|.*timestep too small.*|.*simulation\(s\) aborted.*|"
+                      r".*could not find a valid modelname.*|.*unknown subckt.*|.*no such vector.*)$")
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def run(deck_text, folder, name, minutes=60):
+    """Run one deck in folder; returns (log text, CPU seconds). Raises SimulationFailed on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"ngspice ran past {minutes} minutes on {deck}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    problems = [line.strip() for line in FAILURES.findall(text)]
+    if done.returncode != 0 or problems:
+        first = problems[0] if problems else f"exit code {done.returncode}"
+        raise SimulationFailed(f"ngspice failed on {deck.name}: {first[:200]} (log {log})")
+    return text, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames: {name: column}."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationFailed(f"ngspice wrote no data to {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise SimulationFailed(f"{path}: {data.shape[1]} columns under {len(names)} names, {data.shape[0]} rows")
+    return {name.lower(): data[:, n] for n, name in enumerate(names)}
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level in the given direction, by linear interpolation."""
+    above = v > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
