@@ -15,24 +15,30 @@ import fixture  # noqa: E402
 import spice_run  # noqa: E402
 from fixture import UI, PERIOD  # noqa: E402
 from model import eye, ladder  # noqa: E402
+from model.channel import Channel  # noqa: E402
 
 CELLS = ("mt_term mt_ctle mt_gca mt_summer mt_tapdac6 mt_tapdac5 mt_strongarm mt_srlatch mt_hold "
          "mt_deser mt_clkdiv mt_clkbuf mt_bias").split()
 
 # Front-end codes until the sequencer ranks them
-FRONT_END = {"CTLE": 7, "GAIN": 16}
+FRONT_END = {"CTLE": 7, "GAIN": 0}
+
+# Travel time of segment A, from the same line parameters as the ladder
+CHANNEL = Channel()
+TRAVEL = ladder.LadderFit.of(CHANNEL.line).delay(CHANNEL.length_a)
 
 # Pulse run: isolated ones on a run of zeros, each launched 50 ps later in the period than the one before
-PULSE_START = 10e-9
-PULSE_SPACING = 10e-9
+PULSE_START = 6e-9
+PULSE_SPACING = 8e-9
 PHASE_STEP = 50e-12
 PHASES = int(round(UI / PHASE_STEP))
 MAIN_CURSORS = 5          # h0 .. h4
 PRE_CURSORS = 1
 
 # Lane run
-LANE_BITS = 127 * 5
-COMPARE_FROM = 40e-9
+LANE_BITS = 560
+LANE_LAUNCH = 1e-9
+COMPARE_FROM = 20e-9
 MIN_BITS = 508
 NOISE_AT_INTEGRATOR = 1.5e-3
 JITTER_RMS = 2e-12
@@ -41,7 +47,7 @@ SEEDS = {"jitter": 20261219, "noise": 7127}
 
 class Setting:
     def __init__(self, args):
-        self.folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner).resolve()
+        self.folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane" / args.corner).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.behavioural = [name for name in (args.behavioural or "").split(",") if name]
         if os.environ.get("SIGNOFF_HEADER"):
@@ -155,41 +161,44 @@ def path_samples(table, vdd):
 def pulse_run(setting):
     """Isolated ones on the transistor lane with taps off: the integrator's cursors at each launch phase."""
     launches = [PULSE_START + n * (PULSE_SPACING + PHASE_STEP) for n in range(PHASES)]
-    stop = launches[-1] + PULSE_SPACING
+    stop = launches[-1] + TRAVEL + PULSE_SPACING * 0.7
     body = fixture.tx_pulses(launches) + fixture.board(setting.cell('mt_term')) + fixture.clock_sources(stop, lambda n: 0.0)
     body += fixture.supplies() + fixture.code_sources(codes_with(FRONT_END, {})) + fixture.lane_instance()
     table, cpu = transient(setting, "pulses", body, stop)
-    times, main, early, paths = path_samples(table, setting.vdd)
-    base = {}
-    for path in "eo":
-        settled = (times > 6e-9) & (times < PULSE_START) & (paths == path)
-        if settled.sum() < 2:
-            raise spice_run.SimulationFailed("the pulse run has no settled integrator samples before the first pulse")
-        base[path] = (main[settled].mean(), early[settled].mean())
-    main_response = main - np.array([base[p][0] for p in paths])
-    early_response = early - np.array([base[p][1] for p in paths])
+    return analyse_pulses(table, setting.vdd, launches) | {"cpu": cpu}
+
+
+def analyse_pulses(table, vdd, launches):
+    times, main, early, paths = path_samples(table, vdd)
     cursors = []
     for launch in launches:
-        inside = np.nonzero((times > launch) & (times < launch + PULSE_SPACING - UI))[0]
-        peak = inside[np.argmax(main_response[inside])]
+        # each path's own level just before this pulse arrives, when the last one has died away
+        before = (times > launch + TRAVEL - 3e-9) & (times < launch + TRAVEL - UI)
+        base_main, base_early = np.zeros_like(main), np.zeros_like(early)
+        for path in "eo":
+            mine = before & (paths == path)
+            if mine.sum() < 2:
+                raise spice_run.SimulationFailed("the pulse run has no settled integrator samples before a pulse")
+            base_main[paths == path], base_early[paths == path] = main[mine].mean(), early[mine].mean()
+        inside = np.nonzero((times > launch + TRAVEL - UI) & (times < launch + TRAVEL + PULSE_SPACING * 0.6))[0]
+        peak = inside[np.argmax(main[inside] - base_main[inside])]
         span = slice(peak - PRE_CURSORS, peak + MAIN_CURSORS)
-        cursors.append((main_response[span], early_response[span]))
+        cursors.append((main[span] - base_main[span], early[span] - base_early[span]))
     pad = table["padp"] - table["padn"]
-    pad_base = pad[(table["time"] > 6e-9) & (table["time"] < PULSE_START)].mean()
+    pad_base = pad[(table["time"] > 4e-9) & (table["time"] < PULSE_START + TRAVEL)].mean()
     pad_peaks = []
     for launch in launches:
-        inside = (table["time"] > launch) & (table["time"] < launch + PULSE_SPACING - UI)
+        inside = (table["time"] > launch + TRAVEL - UI) & (table["time"] < launch + TRAVEL + PULSE_SPACING * 0.6)
         pad_peaks.append(table["time"][inside][np.argmax(pad[inside] - pad_base)])
-    front_cm = 0.5 * (table["xlane.xp"] + table["xlane.xn"])[table["time"] > 6e-9].mean()
-    clock_delay = _buffer_delay(table, setting.vdd)
+    front_cm = 0.5 * (table["xlane.xp"] + table["xlane.xn"])[table["time"] > 4e-9].mean()
     return {"launches": launches, "cursors": cursors, "pad_peaks": np.array(pad_peaks), "front_cm": front_cm,
-            "clock_delay": clock_delay, "cpu": cpu}
+            "clock_delay": _buffer_delay(table, vdd)}
 
 
 def _buffer_delay(table, vdd):
     pins = instants(table, "clk", vdd)
     buffered = instants(table, "xlane.ck", vdd)
-    delays = [buffered[buffered > t][0] - t for t in pins[pins > 5e-9] if np.any(buffered > t)]
+    delays = [buffered[buffered > t][0] - t for t in pins[pins > 3e-9] if np.any(buffered > t)]
     return float(np.median(delays))
 
 
@@ -198,13 +207,17 @@ TAP_BITS = {"cpre": ("mt_tapdac6", 6), "c1": ("mt_tapdac6", 6), "c2": ("mt_tapda
 GAIN_STEP = 20e-3
 
 
+# (name, tap codes, data level of every tap, XP - XN held)
+TAP_CASES = [("base", {}, 0, 0.0), ("pedestal", {}, 1, 0.0), ("gain_up", {}, 0, GAIN_STEP / 2),
+             ("gain_down", {}, 0, -GAIN_STEP / 2)]
+TAP_CASES += [(f"{tap}_{data}", {tap: code}, level, 0.0) for tap, code in TAP_CODES.items()
+              for data, level in (("one", 1), ("zero", 0))]
+
+
 def tap_run(setting, front_cm):
     """Summer, DACs and both samplers a block, clocks through mt_clkbuf: gain, tap weights, pedestals."""
-    cases = [("base", {}, 0, 0.0), ("pedestal", {}, 1, 0.0), ("gain_up", {}, 0, GAIN_STEP / 2),
-             ("gain_down", {}, 0, -GAIN_STEP / 2)]
-    for tap, code in TAP_CODES.items():
-        cases += [(f"{tap}_one", {tap: code}, 1, 0.0), (f"{tap}_zero", {tap: code}, 0, 0.0)]
-    stop = 9e-9
+    cases = TAP_CASES
+    stop = 7e-9
     body = fixture.clock_sources(stop, lambda n: 0.0) + ["vdd vdd 0 {vdd}", "vone one 0 {vdd}"]
     for phase, node in (("CLK", "ck"), ("CLKB", "ckb"), ("CLKPRE", "ckp"), ("CLKPREB", "ckpb")):
         body.append(f"xb{node} {phase} {node} vdd 0 {setting.cell('mt_clkbuf')}")
@@ -234,10 +247,14 @@ def tap_run(setting, front_cm):
         "wrdata taps.dat " + " ".join(saves), ".endc", ".end"]
     spice_run.run("\n".join(lines), setting.folder, "taps")
     table = {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in spice_run.read_table(setting.folder / "taps.dat").items()}
-    main_times = instants(table, "ckb", setting.vdd)[-3:]
-    early_times = instants(table, "ckpb", setting.vdd)[-3:]
+    return analyse_taps(table, setting.vdd)
+
+
+def analyse_taps(table, vdd):
+    main_times = instants(table, "ckb", vdd)[-2:]
+    early_times = instants(table, "ckpb", vdd)[-2:]
     value = {}
-    for n, (name, *_rest) in enumerate(cases):
+    for n, (name, *_rest) in enumerate(TAP_CASES):
         value[name] = (sample(table, f"intp{n}", f"intn{n}", main_times).mean(),
                        sample(table, f"intp{n}", f"intn{n}", early_times).mean())
     common = np.interp(main_times, table["time"], 0.5 * (table["intp0"] + table["intn0"])).mean()
@@ -333,7 +350,7 @@ def lane_run(setting, pulses, taps, best, outcomes):
     pattern = eye.prbs7(127)
     bits = np.tile(pattern, LANE_BITS // 127 + 1)[:LANE_BITS]
     launch = pulses["launches"][best]
-    launch -= PERIOD * np.floor((launch - 6e-9) / PERIOD)
+    launch -= PERIOD * np.floor((launch - LANE_LAUNCH) / PERIOD)
     stop = launch + LANE_BITS * UI
     jitter = np.random.default_rng(SEEDS["jitter"]).standard_normal(int(stop / (UI / 2)) + 8) * JITTER_RMS
     body = fixture.tx_sources(bits, launch) + fixture.board(setting.cell("mt_term"))
@@ -371,7 +388,8 @@ def lane_run(setting, pulses, taps, best, outcomes):
     bias = vdd * (100e-6 + np.mean(vdd - table["v(ibias)"][span]) / 100e3)
     energy = (supply + bias) * UI
 
-    # review figures: C3's data against its windows (R1), the deserialisers' capture against both hold flops (R3)
+    # review figures: C3's data against its windows (R1), the deserialisers' capture against both hold flops (R3),
+    # and the words' valid window around the word clock's rise at the lane's pins
     ck_rise, ck_fall = instants(table, "xlane.ck", vdd), spice_run.crossings(time, table["xlane.ck"], vdd / 2, False)
     ckb_rise, ckb_fall = instants(table, "xlane.ckb", vdd), spice_run.crossings(time, table["xlane.ckb"], vdd / 2, False)
     late = lambda x: x[(x > COMPARE_FROM) & (x < stop - PERIOD)]
@@ -381,6 +399,9 @@ def lane_run(setting, pulses, taps, best, outcomes):
     holds = np.sort(np.concatenate([edges(table, "xlane.hqe", vdd), edges(table, "xlane.hqo", vdd)]))
     setup = min(t - holds[holds < t][-1] for t in ck_rise)
     hold = min(holds[holds > t][0] - t for t in ck_rise)
+    douts = np.sort(np.concatenate([edges(table, f"dout_{n}", vdd) for n in range(8)]))
+    word_setup = min(t - douts[douts < t][-1] for t in word_times if np.any(douts < t))
+    word_hold = min(douts[douts > t][0] - t for t in word_times if np.any(douts > t))
     pad = table["padp"] - table["padn"]
     pad_cross = spice_run.crossings(time, pad, 0.0, True)
     pad_cross = pad_cross[(pad_cross > COMPARE_FROM) & (pad_cross < stop)]
@@ -394,6 +415,7 @@ def lane_run(setting, pulses, taps, best, outcomes):
             "cpu_s_per_bit": cpu / (stop / UI), "noise_pad_ua": sigma * 1e6,
             "int_cm_min_v": float(int_common.min()), "d3_margin_ps": d3_margin * 1e12,
             "des_setup_margin_ps": setup * 1e12, "des_hold_margin_ps": hold * 1e12,
+            "dout_valid_before_wclk_ps": word_setup * 1e12, "dout_valid_after_wclk_ps": word_hold * 1e12,
             "lane_clock_phase_ps": lane_phase * 1e12}
 
 
@@ -406,6 +428,7 @@ def main():
     parser.add_argument("mode", choices=("model", "lane"))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--behavioural", help="comma-separated leaf cells to run as behavioural views (design runs only)")
+    parser.add_argument("--folder", help="run folder outside the sign-off command (default build/lane/CORNER)")
     args = parser.parse_args()
     setting = Setting(args)
     try:
@@ -415,7 +438,7 @@ def main():
     except spice_run.SimulationFailed as failure:
         sys.exit(f"lane.py: {failure}")
     codes, (height, early_height) = outcomes[best]
-    phases = np.array(pulses["launches"]) - np.array(pulses["launches"][0])
+    phases = np.arange(PHASES) * PHASE_STEP
     heights = np.array([h[0] for _, h in outcomes])
     width = eye.eye_width(np.concatenate([phases - UI, phases, phases + UI]), np.tile(heights, 3))
     print(f"corner {setting.corner}: codes from zero-forcing on the measured tap weights; the sequencer does not train them yet")

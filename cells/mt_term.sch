@@ -13,11 +13,11 @@ C {devices/capa.sym} 0 0 0 0 {name=Cw_pad_p m=1 value=60f}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l6 lab=PADP}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l7 lab=VSS}
 T {wire estimate: 60x60 um pad, met5 stack over field} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 180 0 0 {name=D_esd_low_p model=diode_pw2nd_05v5 area=25.5 perim=105 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 0 180 0 0 {name=D_esd_low_p model=diode_pw2nd_05v5_esd area=16.6 perim=105 spiceprefix=X}
 C {devices/lab_pin.sym} 0 210 0 1 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 0 150 0 1 {name=l9 lab=PADP}
-T {three 0.5x17 um stripes, 105 um edge, about 1 A at 10 mA/um} 40 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 360 0 0 {name=D_esd_high_p model=diode_pd2nw_05v5 area=25.5 perim=105 spiceprefix=X}
+T {kit ESD model (1.1 ohm spreading, scales area by 1.54): 16.6 here is the 25.5 um2 drawn; the plain model has a near-zero series resistance that stalls the lane} 40 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 360 0 0 {name=D_esd_high_p model=diode_pd2nw_05v5_esd area=16.6 perim=105 spiceprefix=X}
 C {devices/lab_pin.sym} 0 390 0 1 {name=l10 lab=PADP}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l11 lab=VDD}
 T {as the low diode, to the nwell at VDD} 40 350 0 0 0.2 0.2 {}
@@ -30,11 +30,11 @@ C {devices/capa.sym} 560 0 0 0 {name=Cw_pad_n m=1 value=60f}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l15 lab=PADN}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l16 lab=VSS}
 T {wire estimate: 60x60 um pad, met5 stack over field} 600 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 560 180 0 0 {name=D_esd_low_n model=diode_pw2nd_05v5 area=25.5 perim=105 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 560 180 0 0 {name=D_esd_low_n model=diode_pw2nd_05v5_esd area=16.6 perim=105 spiceprefix=X}
 C {devices/lab_pin.sym} 560 210 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 560 150 0 1 {name=l18 lab=PADN}
-T {three 0.5x17 um stripes, 105 um edge, about 1 A at 10 mA/um} 600 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 560 360 0 0 {name=D_esd_high_n model=diode_pd2nw_05v5 area=25.5 perim=105 spiceprefix=X}
+T {kit ESD model (1.1 ohm spreading, scales area by 1.54): 16.6 here is the 25.5 um2 drawn; the plain model has a near-zero series resistance that stalls the lane} 600 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 560 360 0 0 {name=D_esd_high_n model=diode_pd2nw_05v5_esd area=16.6 perim=105 spiceprefix=X}
 C {devices/lab_pin.sym} 560 390 0 1 {name=l19 lab=PADN}
 C {devices/lab_pin.sym} 560 330 0 1 {name=l20 lab=VDD}
 T {as the low diode, to the nwell at VDD} 600 350 0 0 0.2 0.2 {}

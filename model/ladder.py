@@ -80,7 +80,7 @@ def subckt(name, fit, length, section_delay=SECTION_DELAY):
     for k in range(count):
         start = "IN" if k == 0 else f"s{k}"
         end = "OUT" if k == count - 1 else f"s{k + 1}"
-        lines.append(f"T{k} {start} 0 t{k} 0 Z0={fit.impedance:.6g} TD={fit.delay(piece):.6g}")
+        lines.append(f"T{k} {start} 0 t{k} 0 Z0={fit.impedance:.6g} TD={fit.delay(piece):.6g} REL=10")
         lines.append(f"Rdc{k} t{k} k{k}_0 {fit.rdc * piece:.6g}")
         for j, (l, tau) in enumerate(zip(fit.skin_inductance, fit.skin_tau)):
             node_in = f"k{k}_{j}"

@@ -1,0 +1,66 @@
+# Design failures
+
+Each failure met while building the lane, with its cause and fix.
+
+## Lane and benches
+
+- **The transistor lane crawled (0.2 ns of simulated time in 100 s).** Two causes. The board
+  line's lossless sections ran with ngspice's default breakpoint control, so every slope change
+  set breakpoints down the whole line; REL=10 on each section fixed that. The ESD diodes used the
+  plain junction models, whose internal series resistance is about a nanohm; every pad wiggle
+  then took three times the Newton iterations. The kit's ESD diode models (1.1 ohm spreading
+  resistance) fixed it, with the drawn area kept. Together: 38 s to 8 s for 3 ns.
+- **The behavioural lane started with the board line empty.** The operating point failed on the
+  behavioural StrongARM outputs (current sources with no DC path), ngspice fell back to a
+  transient start, and the 8 ns line began at 0 V. Fixed by the same REL=10 change and by
+  starting the comparison well after the line has filled.
+
+## Channel and model
+
+- **A purely lumped L-C ladder missed the size target.** Dispersion over an 8 ns line needs about
+  1800 elements a side for 2.5 % pulse error. Each section is now a lossless line element
+  followed by lumped skin and dielectric branches: 0.9 % at 884 elements.
+- **The lumped ladder's ABCD cascade overflowed to NaN in the Python check.** It was evaluated
+  above the sections' cut-off; the check now stops at 12 GHz.
+
+## Front end
+
+- **GCA injection PMOS had drain and source swapped.** Found by reading the netlist.
+- **GCA output common mode was 1.03 V at ss.** The 8/0.5 um injection PMOS ran out of current,
+  sat in triode and cut the gain. Fixed with a 16/0.35 um injection device, a 48 um pair and
+  lower-value gain segments.
+- **GCA output common mode was 1.34 V at ff with a 560 ohm load.** Injection can only raise the
+  common mode. Fixed with a 580 ohm load and 25-unit tails.
+- **The first `rl` bench missed the 1 GHz end point.** The measure window stopped short of the
+  last point; the bench now takes the minimum over a sweep that is exactly the band.
+- **Pad load was 199 fF a side at ss** with 30 um2 ESD diodes. Fixed with 25.5 um2 diodes
+  (189 fF).
+
+## Summer and DACs
+
+- **Tail steered at its source.** The pair's source node fell about 0.14 V at each window start,
+  integration began about 40 ps late and the gain was 2.6. The steering moved to the pair's
+  drains, so the pair never stops.
+- **Window dump switch straight to VDD.** The tap node sat about 90 mV higher outside the window
+  and CPRE's current took about 150 ps to ramp. The dump branch is now a replica of the window
+  stack.
+- **Reset PMOS charge injection.** With the CKQB device next to INT, its turn-off kicked INT up
+  about 90 mV at the early instant. A half-size dummy PMOS on CKQ takes the charge back.
+- **First LSB of 2.3 uA** gave only 69 to 101 mV full scale, because the integrating capacitance
+  (330 to 420 fF a side with switches and wiring) is larger than planned. The DAC's reference
+  diode went from 22 to 15 units (3.3 uA LSB).
+- **Reset PMOS at 60/30 um** left a 4 % residual at tt; 80/40 um gives 1.75 % at tt, 4.3 % at ss.
+
+## Clocks, deserialiser, bias
+
+- **Divider CK4 too late.** CK fall to CK4 was 416 ps at tt because of a reset NOR in the slave's
+  forward path and two buffer stages. Reset moved into the slave keeper and the drivers hang on
+  the slave nodes: 276 ps at tt, 350 ps at ss.
+- **Clock buffer too slow.** A four-stage fan-out-of-4 chain took 300 ps at ss, tapering from a
+  minimum input that the 50 ohm source did not need. Two stages with a 68 fF receiver: 120 ps.
+- **Clock buffer rise and fall delays differed by 7.8 ps at tt.** Receiver P/N went from 2.7 to
+  3.0: at most 3.8 ps across corners.
+- **Bias outputs 3 % low.** The 20/1 um PMOS left the NMOS mirror's drain 0.39 V below its diode.
+  PMOS 40/1 and NMOS 8/1 bring the error to 1.7 %.
+- **The setup and hold bench failed on its first cycle**, with one nominal clock-to-Q for both
+  data polarities, which differ by about 10 %. It now keeps one for each.
