@@ -29,7 +29,7 @@ lane: venv netlist
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
 
 model-test: venv
-	$(PYTHON) -m pytest -q model/tests
+	$(PYTHON) -m pytest -q model/tests benches/tests
 
 test: venv netlist model-test
 	signoff run signoff/rx.toml

@@ -23,8 +23,8 @@ EVEN_OUTPUTS = ("dout_0", "dout_2", "dout_4", "dout_6")
 # words change on the WCLK fall and are read on its rise
 WORD = 4 * PERIOD
 SETTLE = 10e-9          # reset released at 4.5 ns; first word filled after it
-WORDS = 3
-STOP = SETTLE + (WORDS - 1) * WORD + 2.5e-9    # reads near 11.9, 15.9, 19.9 ns at tt
+WORDS = 2
+STOP = SETTLE + (WORDS - 1) * WORD + 2.5e-9    # reads near 11.9 and 15.9 ns at tt
 
 # a read level between these fractions of VDD is no bit
 LOW, HIGH = 0.3, 0.7
@@ -73,7 +73,7 @@ def monotonic(codes, fractions):
 
 
 def deck(setting, codes, vdd):
-    """One deck, one tran a code, the code pins changed by alter between them."""
+    """One deck, one tran a code; reset clears the last run's state, then alter sets the code pins."""
     pins = lane.codes_with(lane.FRONT_END, {}, CAL=1, SEL=1, **{TRIM: codes[0]})
     body = fixture.tx_sources(np.zeros(2), 0.0) + fixture.board(setting.cell("mt_term"))
     body += fixture.clock_sources(STOP, lambda n: 0.0)
@@ -81,6 +81,7 @@ def deck(setting, codes, vdd):
     saves = " ".join(f"v({node})" for node in SAVED)
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
+        control.append("reset")
         control += [f"alter v{TRIM.lower()}{bit} dc = {vdd if code >> bit & 1 else 0:g}"
                     for bit in range(fixture.CODE_BUSES[TRIM])]
         control += [f"tran 2p {STOP:.4e} 0 10p", f"wrdata {data_name(code)} {saves}", "destroy all"]
@@ -108,6 +109,8 @@ def main():
     if not os.environ.get("SIGNOFF_DIR"):
         os.environ["SIGNOFF_DIR"] = str(ROOT / "build" / "calibration" / args.corner)
     codes = sorted({int(code) for code in args.codes.split(",")}) if args.codes else list(CODES)
+    if len(codes) < 2 or not all(0 <= code < 2 ** fixture.CODE_BUSES[TRIM] for code in codes):
+        sys.exit(f"calibration.py: two codes at least, each within {fixture.CODE_BUSES[TRIM]} bits")
     if os.environ.get("SIGNOFF_HEADER") and args.codes:
         sys.exit("calibration.py: the code set is fixed under the sign-off command")
     setting = lane.Setting(args)

@@ -89,15 +89,11 @@ def tx_pulses(launches, edge=TX_EDGE):
     return _transmitter(times, values)
 
 
-def noise_sources(sigma, stop, rng, step=20e-12):
-    """Differential current noise into the pads: a held Gaussian sequence, 1 ps ramps."""
-    count = int(stop / step) + 2
-    draws = rng.standard_normal(count) * sigma
-    times, values = [], []
-    for n, value in enumerate(draws):
-        times += [n * step, n * step + step - 1e-12]
-        values += [value, value]
-    return [pwl("inoisep", "0", "padp", times, values), pwl("inoisen", "0", "padn", times, -np.array(values))]
+def noise_sources(sigma, stop, rng, step=50e-12):
+    """Differential current noise into the pads: Gaussian samples every step, joined by straight lines."""
+    times = np.arange(int(stop / step) + 2) * step
+    values = rng.standard_normal(times.size) * sigma
+    return [pwl("inoisep", "0", "padp", times, values), pwl("inoisen", "0", "padn", times, -values)]
 
 
 def code_sources(codes):

@@ -266,16 +266,17 @@ def analyse_taps(table, vdd):
             "common_mode": common}
 
 
-NOISE_STEP = 20e-12
+NOISE_STEP = 50e-12
 
 
 def noise_scale(setting, gain, codes):
-    """Pad current noise, a held Gaussian sequence every NOISE_STEP a side, that gives NOISE_AT_INTEGRATOR rms.
+    """Pad current noise, Gaussian samples every NOISE_STEP joined linearly, that gives NOISE_AT_INTEGRATOR rms.
 
     From an .ac run of the lane: Z(f) from a differential current at the pads to XP - XN; the integrator
     averages over a UI with gain G, so its output noise is
-        sigma_int^2 = integral of 2 sigma^2 dt sinc^2(f dt) |Z(f)|^2 G^2 sinc^2(f UI) df
-    (one-sided spectrum of a held sequence of step dt, sinc(x) = sin(pi x) / (pi x)).
+        sigma_int^2 = integral of 2 sigma^2 dt sinc^4(f dt) |Z(f)|^2 G^2 sinc^2(f UI) df
+    (one-sided mean spectrum of independent samples of step dt joined by straight lines,
+    sinc(x) = sin(pi x) / (pi x)).
     """
     body = ["xlap txp padp mt_line_a", "xlan txn padn mt_line_a", "rtxp txp txcm 50", "rtxn txn txcm 50",
             f"vtxcm txcm 0 {fixture.TX_CM}", "ctxp txp 0 200f", "ctxn txn 0 200f",
@@ -284,17 +285,25 @@ def noise_scale(setting, gain, codes):
             "inoisep 0 padp dc 0 ac 1", "inoisen 0 padn dc 0 ac 1 180"]
     body += fixture.clock_sources(3e-9, lambda n: 0.0) + fixture.supplies() + fixture.code_sources(codes)
     body += fixture.lane_instance()
-    lines = setting.head("magpie-tap noise transfer") + body + [
+    # behavioural sampler outputs have no DC path, so their operating point needs a shunt
+    shunt = [".option rshunt=1e12"] if setting.behavioural else []
+    lines = setting.head("magpie-tap noise transfer") + body + shunt + [
         ".ac dec 40 1e6 3e10", ".control", "set num_threads=1", "run", "let z = mag(v(xlane.xp) - v(xlane.xn))",
         "set wr_singlescale", "set wr_vecnames", "wrdata noise.dat z", ".endc", ".end"]
     spice_run.run("\n".join(lines), setting.folder, "noise")
     table = spice_run.read_table(setting.folder / "noise.dat")
-    frequency, impedance = table["frequency"], table["z"]
-    density = 2 * NOISE_STEP * np.sinc(frequency * NOISE_STEP) ** 2 * impedance ** 2 * gain ** 2 * np.sinc(frequency * UI) ** 2
-    unit = np.sqrt(np.trapezoid(density, frequency))
+    unit = integrator_noise(table["frequency"], table["z"], gain)
     if not unit > 0:
         raise spice_run.SimulationFailed("the noise transfer to the integrator came out as zero")
     return NOISE_AT_INTEGRATOR / unit
+
+
+def integrator_noise(frequency, impedance, gain, step=NOISE_STEP):
+    """Integrator output rms for unit-rms current samples of the given step, joined linearly, at the pads."""
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(impedance)):
+        raise ValueError("the noise transfer needs rising frequencies and finite values")
+    density = 2 * step * np.sinc(frequency * step) ** 4 * impedance ** 2 * gain ** 2 * np.sinc(frequency * UI) ** 2
+    return float(np.sqrt(np.trapezoid(density, frequency)))
 
 
 def train(pulses, taps):
@@ -343,15 +352,15 @@ def edges(table, node, vdd):
                                    for rising in (True, False)]))
 
 
-def lane_run(setting, pulses, taps, best, outcomes):
+def lane_run(setting, pulses, taps, best, outcomes, count=LANE_BITS, least=MIN_BITS):
     tap_codes = outcomes[best][0]
     codes = codes_with(FRONT_END, tap_codes)
     sigma = noise_scale(setting, taps["gain"], codes)
     pattern = eye.prbs7(127)
-    bits = np.tile(pattern, LANE_BITS // 127 + 1)[:LANE_BITS]
+    bits = np.tile(pattern, count // 127 + 1)[:count]
     launch = pulses["launches"][best]
     launch -= PERIOD * np.floor((launch - LANE_LAUNCH) / PERIOD)
-    stop = launch + LANE_BITS * UI
+    stop = launch + count * UI
     jitter = np.random.default_rng(SEEDS["jitter"]).standard_normal(int(stop / (UI / 2)) + 8) * JITTER_RMS
     body = fixture.tx_sources(bits, launch) + fixture.board(setting.cell("mt_term"))
     body += fixture.clock_sources(stop, lambda n: jitter[n])
@@ -364,7 +373,7 @@ def lane_run(setting, pulses, taps, best, outcomes):
     word_times = instants(table, "wclk", vdd)
     word_times = word_times[(word_times > COMPARE_FROM) & (word_times < stop)]
     received = np.array([[np.interp(t, time, table[f"dout_{n}"]) > vdd / 2 for n in range(8)] for t in word_times]).astype(int).ravel()
-    if received.size < MIN_BITS:
+    if received.size < least:
         raise spice_run.SimulationFailed(f"only {received.size} bits came out of the deserialisers after {COMPARE_FROM * 1e9:g} ns")
     offset, errors, expected = align(received, pattern)
     if errors > received.size // 4:
@@ -429,7 +438,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--behavioural", help="comma-separated leaf cells to run as behavioural views (design runs only)")
     parser.add_argument("--folder", help="run folder outside the sign-off command (default build/lane/CORNER)")
+    parser.add_argument("--bits", type=int, help="a shorter PRBS7 run, for design runs outside the sign-off command only")
     args = parser.parse_args()
+    if args.bits and os.environ.get("SIGNOFF_HEADER"):
+        sys.exit("lane.py: --bits is for design runs, never under the sign-off command")
     setting = Setting(args)
     try:
         pulses = pulse_run(setting)
@@ -439,7 +451,8 @@ def main():
         sys.exit(f"lane.py: {failure}")
     codes, (height, early_height) = outcomes[best]
     phases = np.arange(PHASES) * PHASE_STEP
-    heights = np.array([h[0] for _, h in outcomes])
+    # eye against clock phase with the codes held at those trained at the best phase
+    heights = np.array([eye.peak_distortion_eye(main, early, taps["weights"], codes)[0] for main, early in pulses["cursors"]])
     width = eye.eye_width(np.concatenate([phases - UI, phases, phases + UI]), np.tile(heights, 3))
     print(f"corner {setting.corner}: codes from zero-forcing on the measured tap weights; the sequencer does not train them yet")
     print("codes " + " ".join(f"{name}={value}" for name, value in codes.items()) +
@@ -458,7 +471,8 @@ def main():
     show("clock_buffer_ps", pulses["clock_delay"] * 1e12, "CLK pin to buffered CK, lane load")
     if args.mode == "lane":
         try:
-            figures = lane_run(setting, pulses, taps, best, outcomes)
+            shorter = {"count": args.bits, "least": args.bits - 2 * int((COMPARE_FROM + TRAVEL) / UI)} if args.bits else {}
+            figures = lane_run(setting, pulses, taps, best, outcomes, **shorter)
         except spice_run.SimulationFailed as failure:
             sys.exit(f"lane.py: {failure}")
         for name, value in figures.items():

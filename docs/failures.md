@@ -14,6 +14,10 @@ Each failure met while building the lane, with its cause and fix.
   behavioural StrongARM outputs (current sources with no DC path), ngspice fell back to a
   transient start, and the 8 ns line began at 0 V. Fixed by the same REL=10 change and by
   starting the comparison well after the line has filled.
+- **The calibration bench's second trim code gave no words on the behavioural lane.** Its
+  operating point fails (gmin and source stepping), and the second `tran` after an `alter` began
+  from the first run's end state: 94 V on the even integrator at 1 ns, WCLK stuck low. A `reset`
+  before each code's `alter` gives every code a fresh start; codes 0 and 16 then read 0 and 1.
 
 ## Channel and model
 
