@@ -50,6 +50,7 @@ class Setting:
         self.folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane" / args.corner).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.behavioural = [name for name in (args.behavioural or "").split(",") if name]
+        self.reuse = args.reuse
         if os.environ.get("SIGNOFF_HEADER"):
             if self.behavioural:
                 sys.exit("lane.py: behavioural views are for design runs, never under the sign-off command")
@@ -129,7 +130,7 @@ def transient(setting, name, body, stop, extra_saves=()):
         ".save " + " ".join(saves),
         ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.dat " + " ".join(saves), ".endc", ".end"]
-    log, cpu = spice_run.run("\n".join(lines), setting.folder, name)
+    log, cpu = spice_run.run("\n".join(lines), setting.folder, name, reuse=setting.reuse)
     table = spice_run.read_table(setting.folder / f"{name}.dat")
     return {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in table.items()}, cpu
 
@@ -245,7 +246,7 @@ def tap_run(setting, front_cm):
         f".tran 2p {stop:.4e} 0 10p", ".save " + " ".join(saves),
         ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata taps.dat " + " ".join(saves), ".endc", ".end"]
-    spice_run.run("\n".join(lines), setting.folder, "taps")
+    spice_run.run("\n".join(lines), setting.folder, "taps", reuse=setting.reuse)
     table = {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in spice_run.read_table(setting.folder / "taps.dat").items()}
     return analyse_taps(table, setting.vdd)
 
@@ -290,7 +291,7 @@ def noise_scale(setting, gain, codes):
     lines = setting.head("magpie-tap noise transfer") + body + shunt + [
         ".ac dec 40 1e6 3e10", ".control", "set num_threads=1", "run", "let z = mag(v(xlane.xp) - v(xlane.xn))",
         "set wr_singlescale", "set wr_vecnames", "wrdata noise.dat z", ".endc", ".end"]
-    spice_run.run("\n".join(lines), setting.folder, "noise")
+    spice_run.run("\n".join(lines), setting.folder, "noise", reuse=setting.reuse)
     table = spice_run.read_table(setting.folder / "noise.dat")
     unit = integrator_noise(table["frequency"], table["z"], gain)
     if not unit > 0:
@@ -367,7 +368,13 @@ def lane_run(setting, pulses, taps, best, outcomes, count=LANE_BITS, least=MIN_B
     body += fixture.noise_sources(sigma, stop, np.random.default_rng(SEEDS["noise"]), NOISE_STEP)
     body += fixture.supplies() + fixture.code_sources(codes) + fixture.lane_instance()
     table, cpu = transient(setting, "lane", body, stop, ["i(vdd)", "v(ibias)"])
-    time, vdd = table["time"], setting.vdd
+    return analyse_lane(table, setting.vdd, stop, pulses, taps, best, outcomes, least) | {
+        "cpu_s_per_bit": cpu / (stop / UI), "noise_pad_ua": sigma * 1e6}
+
+
+def analyse_lane(table, vdd, stop, pulses, taps, best, outcomes, least=MIN_BITS):
+    """Words against the PRBS7 sent, the integrator's eye, energy and the review's timing figures."""
+    tap_codes, pattern, time = outcomes[best][0], eye.prbs7(127), table["time"]
 
     # words at the word clock's rise; DOUT changed on its fall
     word_times = instants(table, "wclk", vdd)
@@ -385,7 +392,8 @@ def lane_run(setting, pulses, taps, best, outcomes, count=LANE_BITS, least=MIN_B
     times, main = times[keep], main[keep]
     _, int_errors, sent = align((main > 0).astype(int), pattern)
     int_eye = eye.eye_height(main, sent)
-    early_decisions = np.array([np.interp(t, time, table["xlane.xpe.qe" if p == "e" else "xlane.xpo.qe"]) > vdd / 2
+    # the early latch settles about a quarter period after its sampler fires, so read it half a UI after the main instant
+    early_decisions = np.array([np.interp(t + UI / 2, time, table["xlane.xpe.qe" if p == "e" else "xlane.xpo.qe"]) > vdd / 2
                                 for t, p in zip(times, paths[keep])]).astype(int)
     early_errors = int(np.sum(early_decisions != sent))
     int_common = np.interp(times, time, 0.5 * (table["xlane.intpe"] + table["xlane.intne"]))
@@ -394,7 +402,7 @@ def lane_run(setting, pulses, taps, best, outcomes, count=LANE_BITS, least=MIN_B
     model_eye = eye.eye_height(model_main, sent)
     span = (time > COMPARE_FROM) & (time < stop)
     supply = -np.trapezoid(table["i(vdd)"][span], time[span]) / (time[span][-1] - time[span][0]) * vdd
-    bias = vdd * (100e-6 + np.mean(vdd - table["v(ibias)"][span]) / 100e3)
+    bias = vdd * (100e-6 + np.mean(vdd - table["ibias"][span]) / 100e3)
     energy = (supply + bias) * UI
 
     # review figures: C3's data against its windows (R1), the deserialisers' capture against both hold flops (R3),
@@ -421,7 +429,6 @@ def lane_run(setting, pulses, taps, best, outcomes, count=LANE_BITS, least=MIN_B
             "int_eye_mv": int_eye * 1e3, "model_eye_mv": model_eye * 1e3,
             "eye_agreement_pct": abs(model_eye - int_eye) / abs(int_eye) * 100 if int_eye != 0 else 1e3,
             "energy_pj_per_bit": energy * 1e12, "supply_mw": supply * 1e3,
-            "cpu_s_per_bit": cpu / (stop / UI), "noise_pad_ua": sigma * 1e6,
             "int_cm_min_v": float(int_common.min()), "d3_margin_ps": d3_margin * 1e12,
             "des_setup_margin_ps": setup * 1e12, "des_hold_margin_ps": hold * 1e12,
             "dout_valid_before_wclk_ps": word_setup * 1e12, "dout_valid_after_wclk_ps": word_hold * 1e12,
@@ -439,9 +446,10 @@ def main():
     parser.add_argument("--behavioural", help="comma-separated leaf cells to run as behavioural views (design runs only)")
     parser.add_argument("--folder", help="run folder outside the sign-off command (default build/lane/CORNER)")
     parser.add_argument("--bits", type=int, help="a shorter PRBS7 run, for design runs outside the sign-off command only")
+    parser.add_argument("--reuse", action="store_true", help="take runs of identical decks from the folder (design runs only)")
     args = parser.parse_args()
-    if args.bits and os.environ.get("SIGNOFF_HEADER"):
-        sys.exit("lane.py: --bits is for design runs, never under the sign-off command")
+    if (args.bits or args.reuse) and os.environ.get("SIGNOFF_HEADER"):
+        sys.exit("lane.py: --bits and --reuse are for design runs, never under the sign-off command")
     setting = Setting(args)
     try:
         pulses = pulse_run(setting)

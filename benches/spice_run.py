@@ -16,12 +16,18 @@ class SimulationFailed(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name, minutes=60):
-    """Run one deck in folder; returns (log text, CPU seconds). Raises SimulationFailed on any ngspice error."""
+def run(deck_text, folder, name, minutes=60, reuse=False):
+    """Run one deck in folder; returns (log text, CPU seconds). Raises SimulationFailed on any ngspice error.
+
+    reuse (design runs only) takes an earlier run of the very same deck from the folder instead.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    cpu_file = folder / f"{name}.cpu"
+    if reuse and deck.exists() and deck.read_text() == deck_text and cpu_file.exists() and log.exists():
+        return log.read_text(), float(cpu_file.read_text())
     deck.write_text(deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
@@ -36,7 +42,9 @@ def run(deck_text, folder, name, minutes=60):
     if done.returncode != 0 or problems:
         first = problems[0] if problems else f"exit code {done.returncode}"
         raise SimulationFailed(f"ngspice failed on {deck.name}: {first[:200]} (log {log})")
-    return text, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu_file.write_text(f"{cpu:.3f}\n")
+    return text, cpu
 
 
 def read_table(path):

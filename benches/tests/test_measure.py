@@ -73,3 +73,32 @@ def test_read_table_refuses_missing_and_garbled_files(tmp_path):
     garbled.write_text("time v(a) v(b)\n0 1\n1 2\n")
     with pytest.raises(spice_run.SimulationFailed):
         spice_run.read_table(garbled)
+
+
+def _lane(*arguments, env=None):
+    import os
+    import subprocess
+    return subprocess.run([sys.executable, str(Path(lane.__file__)), *arguments], capture_output=True, text=True,
+                          env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")} | (env or {}))
+
+
+def test_lane_refuses_an_unknown_corner(tmp_path):
+    done = _lane("lane", "--corner", "zz", "--folder", str(tmp_path))
+    assert done.returncode != 0 and "tt only" in done.stderr and "errors =" not in done.stdout
+
+
+def test_lane_refuses_a_missing_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    done = _lane("model", env={"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
+                               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"})
+    assert done.returncode != 0 and "missing" in done.stderr and "errors =" not in done.stdout
+
+
+def test_lane_fails_on_an_ngspice_error(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    done = _lane("lane", env={"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                              "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"})
+    assert done.returncode != 0 and "ngspice failed" in done.stderr and "errors =" not in done.stdout
