@@ -80,12 +80,14 @@ def board(term="mt_term"):
             f"xdrop2 drop2p drop2n vcm2 vdd 0 {term}"]
 
 
-def tx_pulses(launches, edge=TX_EDGE):
-    """Zeros, with a one of 1 UI launched at each time given."""
+def tx_pulses(launches, ones_from, edge=TX_EDGE):
+    """Zeros, with a one of 1 UI launched at each time given, then ones from ones_from on."""
     times, values = [0.0], [-1.0]
     for launch in launches:
         times += [launch - edge / 2, launch + edge / 2, launch + UI - edge / 2, launch + UI + edge / 2]
         values += [-1.0, 1.0, 1.0, -1.0]
+    times += [ones_from - edge / 2, ones_from + edge / 2]
+    values += [-1.0, 1.0]
     return _transmitter(times, values)
 
 

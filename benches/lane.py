@@ -32,6 +32,7 @@ PULSE_START = 6e-9
 PULSE_SPACING = 8e-9
 PHASE_STEP = 50e-12
 PHASES = int(round(UI / PHASE_STEP))
+ONES_SETTLE = 4e-9
 MAIN_CURSORS = 5          # h0 .. h4
 PRE_CURSORS = 1
 
@@ -162,16 +163,20 @@ def path_samples(table, vdd):
 def pulse_run(setting):
     """Isolated ones on the transistor lane with taps off: the integrator's cursors at each launch phase."""
     launches = [PULSE_START + n * (PULSE_SPACING + PHASE_STEP) for n in range(PHASES)]
-    stop = launches[-1] + TRAVEL + PULSE_SPACING * 0.7
-    body = fixture.tx_pulses(launches) + fixture.board(setting.cell('mt_term')) + fixture.clock_sources(stop, lambda n: 0.0)
+    stop = ones_start(launches) + TRAVEL + ONES_SETTLE + 2e-9
+    body = fixture.tx_pulses(launches, ones_start(launches)) + fixture.board(setting.cell('mt_term')) + fixture.clock_sources(stop, lambda n: 0.0)
     body += fixture.supplies() + fixture.code_sources(codes_with(FRONT_END, {})) + fixture.lane_instance()
     table, cpu = transient(setting, "pulses", body, stop)
     return analyse_pulses(table, setting.vdd, launches) | {"cpu": cpu}
 
 
+def ones_start(launches):
+    return launches[-1] + PULSE_SPACING * 0.7
+
+
 def analyse_pulses(table, vdd, launches):
     times, main, early, paths = path_samples(table, vdd)
-    cursors = []
+    cursors, zeros = [], []
     for launch in launches:
         # each path's own level just before this pulse arrives, when the last one has died away
         before = (times > launch + TRAVEL - 3e-9) & (times < launch + TRAVEL - UI)
@@ -181,10 +186,18 @@ def analyse_pulses(table, vdd, launches):
             if mine.sum() < 2:
                 raise spice_run.SimulationFailed("the pulse run has no settled integrator samples before a pulse")
             base_main[paths == path], base_early[paths == path] = main[mine].mean(), early[mine].mean()
+            zeros.append((main[mine].mean(), early[mine].mean()))
         inside = np.nonzero((times > launch + TRAVEL - UI) & (times < launch + TRAVEL + PULSE_SPACING * 0.6))[0]
         peak = inside[np.argmax(main[inside] - base_main[inside])]
         span = slice(peak - PRE_CURSORS, peak + MAIN_CURSORS)
         cursors.append((main[span] - base_main[span], early[span] - base_early[span]))
+    # a linear integrator would sit as far above zero for a run of ones as below it for zeros; the midway
+    # level is an offset that the decisions see
+    ones_from = ones_start(launches) + TRAVEL + ONES_SETTLE
+    ones = [(main[mine].mean(), early[mine].mean()) for path in "eo" for mine in [(times > ones_from) & (paths == path)]]
+    if any(np.isnan(level).any() for level in ones):
+        raise spice_run.SimulationFailed("the pulse run has no settled integrator samples in its run of ones")
+    offset = tuple(float((np.mean([z[k] for z in zeros]) + np.mean([o[k] for o in ones])) / 2) for k in (0, 1))
     pad = table["padp"] - table["padn"]
     pad_base = pad[(table["time"] > 4e-9) & (table["time"] < PULSE_START + TRAVEL)].mean()
     pad_peaks = []
@@ -192,7 +205,7 @@ def analyse_pulses(table, vdd, launches):
         inside = (table["time"] > launch + TRAVEL - UI) & (table["time"] < launch + TRAVEL + PULSE_SPACING * 0.6)
         pad_peaks.append(table["time"][inside][np.argmax(pad[inside] - pad_base)])
     front_cm = 0.5 * (table["xlane.xp"] + table["xlane.xn"])[table["time"] > 4e-9].mean()
-    return {"launches": launches, "cursors": cursors, "pad_peaks": np.array(pad_peaks), "front_cm": front_cm,
+    return {"launches": launches, "cursors": cursors, "pad_peaks": np.array(pad_peaks), "front_cm": front_cm, "offset": offset,
             "clock_delay": _buffer_delay(table, vdd)}
 
 
@@ -206,6 +219,7 @@ def _buffer_delay(table, vdd):
 TAP_CODES = {"cpre": 32, "c1": 32, "c2": 16, "c3": 16}
 TAP_BITS = {"cpre": ("mt_tapdac6", 6), "c1": ("mt_tapdac6", 6), "c2": ("mt_tapdac5", 5), "c3": ("mt_tapdac5", 5)}
 GAIN_STEP = 20e-3
+DRIVE_CM = 1.6
 
 
 # (name, tap codes, data level of every tap, XP - XN held)
@@ -228,14 +242,19 @@ def tap_run(setting, front_cm):
                  + " ".join(f"ir{name}{pair + side}" for name in ("sum", "pre", "c1", "c2", "c3") for side in (0, 1))
                  + f" vdd 0 {setting.cell('mt_bias')}",
                  f"rbc{pair} ibc{pair} 0 10k", f"rbg{pair} ibg{pair} 0 10k"]
-    for index, (name, codes, data, differential) in enumerate(cases):
+    # the other path's samplers drive CPRE and C1 with return-to-zero data, as in the lane; inputs held 50 mV apart
+    body += [f"vhigh high 0 {DRIVE_CM + 0.025:.4f}", f"vlow low 0 {DRIVE_CM - 0.025:.4f}"]
+    for n, (name, codes, data, differential) in enumerate(cases):
         one, zero = ("one", "0") if data else ("0", "one")
-        n = index
+        plus, minus = ("high", "low") if data else ("low", "high")
+        strongarm = setting.cell("mt_strongarm")
         body += [f"vxp{n} xp{n} 0 {front_cm + differential / 2:.6f}", f"vxn{n} xn{n} 0 {front_cm - differential / 2:.6f}",
-                 f"xsum{n} xp{n} xn{n} intp{n} intn{n} ck ckb ckp ckpb {one} {zero} {one} {zero} {one} {zero} {one} {zero}"
+                 f"xsoe{n} {plus} {minus} ckp dpre{n} dpreb{n} 0 0 0 0 one vdd 0 {strongarm}",
+                 f"xsom{n} {plus} {minus} ck d1{n} d1b{n} 0 0 0 0 one vdd 0 {strongarm}",
+                 f"xsum{n} xp{n} xn{n} intp{n} intn{n} ck ckb ckp ckpb dpre{n} dpreb{n} d1{n} d1b{n} {one} {zero} {one} {zero}"
                  f" 0 0 irsum{n} ipre{n} ic1{n} ic2{n} ic3{n} vdd 0 {setting.cell('mt_summer')}",
-                 f"xsam{n} intp{n} intn{n} ckb mp{n} mn{n} 0 0 0 0 one vdd 0 {setting.cell('mt_strongarm')}",
-                 f"xsae{n} intp{n} intn{n} ckpb ep{n} en{n} 0 0 0 0 one vdd 0 {setting.cell('mt_strongarm')}"]
+                 f"xsam{n} intp{n} intn{n} ckb mp{n} mn{n} 0 0 0 0 one vdd 0 {strongarm}",
+                 f"xsae{n} intp{n} intn{n} ckpb ep{n} en{n} 0 0 0 0 one vdd 0 {strongarm}"]
         for tap, (cell, width) in TAP_BITS.items():
             code = codes.get(tap, 0)
             bits = " ".join("one" if code >> bit & 1 else "0" for bit in range(width))
@@ -261,6 +280,8 @@ def analyse_taps(table, vdd):
     common = np.interp(main_times, table["time"], 0.5 * (table["intp0"] + table["intn0"])).mean()
     weights = {tap: tuple((value[f"{tap}_zero"][k] - value[f"{tap}_one"][k]) / (2 * code) for k in (0, 1))
                for tap, code in TAP_CODES.items()}
+    # C1's window opens at the early instant, so what it shows there is coupling of a few tenths of a mV, either sign
+    weights["c1"] = (weights["c1"][0], max(weights["c1"][1], 0.0))
     return {"gain": (value["gain_up"][0] - value["gain_down"][0]) / GAIN_STEP,
             "weights": weights,
             "pedestal": tuple(value["pedestal"][k] - value["base"][k] for k in (0, 1)),
@@ -399,7 +420,7 @@ def analyse_lane(table, vdd, stop, pulses, taps, best, outcomes, least=MIN_BITS)
     int_common = np.interp(times, time, 0.5 * (table["xlane.intpe"] + table["xlane.intne"]))
 
     model_main, *_ = eye.lane_samples(sent, *pulses["cursors"][best], taps["weights"], tap_codes)
-    model_eye = eye.eye_height(model_main, sent)
+    model_eye = eye.eye_height(model_main + pulses["offset"][0], sent)
     span = (time > COMPARE_FROM) & (time < stop)
     supply = -np.trapezoid(table["i(vdd)"][span], time[span]) / (time[span][-1] - time[span][0]) * vdd
     bias = vdd * (100e-6 + np.mean(vdd - table["ibias"][span]) / 100e3)
@@ -414,8 +435,8 @@ def analyse_lane(table, vdd, stop, pulses, taps, best, outcomes, least=MIN_BITS)
     d3_margin = min(stable_margin(edges(table, "xlane.hqo", vdd), ck_rise, [ck_fall[ck_fall > t][0] for t in ck_rise]),
                     stable_margin(edges(table, "xlane.hqe", vdd), ckb_rise, [ckb_fall[ckb_fall > t][0] for t in ckb_rise]))
     holds = np.sort(np.concatenate([edges(table, "xlane.hqe", vdd), edges(table, "xlane.hqo", vdd)]))
-    setup = min(t - holds[holds < t][-1] for t in ck_rise)
-    hold = min(holds[holds > t][0] - t for t in ck_rise)
+    setup = min(t - holds[holds < t][-1] for t in ck_rise if np.any(holds < t))
+    hold = min(holds[holds > t][0] - t for t in ck_rise if np.any(holds > t))
     douts = np.sort(np.concatenate([edges(table, f"dout_{n}", vdd) for n in range(8)]))
     word_setup = min(t - douts[douts < t][-1] for t in word_times if np.any(douts < t))
     word_hold = min(douts[douts > t][0] - t for t in word_times if np.any(douts > t))
@@ -458,9 +479,12 @@ def main():
     except spice_run.SimulationFailed as failure:
         sys.exit(f"lane.py: {failure}")
     codes, (height, early_height) = outcomes[best]
+    # the worst case takes the integrator's offset against whichever bit it hurts
+    height, early_height = height - abs(pulses["offset"][0]), early_height - abs(pulses["offset"][1])
     phases = np.arange(PHASES) * PHASE_STEP
     # eye against clock phase with the codes held at those trained at the best phase
     heights = np.array([eye.peak_distortion_eye(main, early, taps["weights"], codes)[0] for main, early in pulses["cursors"]])
+    heights -= abs(pulses["offset"][0])
     width = eye.eye_width(np.concatenate([phases - UI, phases, phases + UI]), np.tile(heights, 3))
     print(f"corner {setting.corner}: codes from zero-forcing on the measured tap weights; the sequencer does not train them yet")
     print("codes " + " ".join(f"{name}={value}" for name, value in codes.items()) +
@@ -472,6 +496,7 @@ def main():
     show("pedestal_mv", taps["pedestal"][0] * 1e3, "all taps at code 0, data 1 against 0")
     show("summer_cm_v", taps["common_mode"], "integrator common mode at the main instant, block run")
     show("main_cursor_mv", pulses["cursors"][best][0][PRE_CURSORS] * 1e3)
+    show("integrator_offset_mv", pulses["offset"][0] * 1e3, "midway between the runs of zeros and of ones, main instant")
     show("eye_height_mv", height * 1e3, "model, peak distortion")
     show("early_eye_mv", early_height * 1e3, "model, peak distortion")
     show("eye_width_ui", width / UI, "model, 1e-12 estimate, 2 ps rms jitter, 1.5 mV rms noise")

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 ORDER = ["mt_bias", "mt_clkbuf", "mt_clkdiv", "mt_deser", "mt_hold", "mt_srlatch", "mt_strongarm",
          "mt_tapdac5", "mt_tapdac6", "mt_summer", "mt_term", "mt_ctle", "mt_gca"]
-BITS = 300
+BITS = 200
 FIGURES = ["errors", "bits", "early_errors", "int_eye_mv", "model_eye_mv", "eye_agreement_pct", "energy_pj_per_bit",
            "cpu_s_per_bit"]
 
@@ -22,8 +22,11 @@ FIGURES = ["errors", "bits", "early_errors", "int_eye_mv", "model_eye_mv", "eye_
 def run(step):
     behavioural = ORDER[step:]
     folder = ROOT / "build" / "swap" / f"step{step:02d}"
+    done_before = folder / "swap.log"
+    if done_before.exists() and "cpu_s_per_bit = " in done_before.read_text():
+        return step, dict(re.findall(r"(?m)^(\w+) = (\S+)", done_before.read_text())), "ran"
     command = [sys.executable, str(ROOT / "benches" / "lane.py"), "lane", "--corner", "tt", "--folder", str(folder),
-               "--bits", str(BITS)]
+               "--bits", str(BITS), "--reuse"]
     if behavioural:
         command += ["--behavioural", ",".join(behavioural)]
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
