@@ -234,9 +234,10 @@ def tap_run(setting, front_cm):
     cases = TAP_CASES
     stop = 7e-9
     body = fixture.clock_sources(stop, lambda n: 0.0) + ["vdd vdd 0 {vdd}", "vone one 0 {vdd}"]
-    for phase, node in (("CLK", "ck"), ("CLKB", "ckb"), ("CLKPRE", "ckp"), ("CLKPREB", "ckpb")):
-        body.append(f"xb{node} {phase} {node} vdd 0 {setting.cell('mt_clkbuf')}")
+    # one set of clock buffers for each pair of summers, about the load each buffer carries in the lane
     for pair in range(0, len(cases), 2):
+        for phase, node in (("CLK", "ck"), ("CLKB", "ckb"), ("CLKPRE", "ckp"), ("CLKPREB", "ckpb")):
+            body.append(f"xb{node}{pair} {phase} {node}{pair} vdd 0 {setting.cell('mt_clkbuf')}")
         body += [f"ibias{pair} vdd ibias{pair} 100u", f"rbias{pair} vdd ibias{pair} 100k",
                  f"xbias{pair} ibias{pair} ibc{pair} ibg{pair} "
                  + " ".join(f"ir{name}{pair + side}" for name in ("sum", "pre", "c1", "c2", "c3") for side in (0, 1))
@@ -248,19 +249,20 @@ def tap_run(setting, front_cm):
         one, zero = ("one", "0") if data else ("0", "one")
         plus, minus = ("high", "low") if data else ("low", "high")
         strongarm = setting.cell("mt_strongarm")
+        ck, ckb, ckp, ckpb = (f"{node}{n - n % 2}" for node in ("ck", "ckb", "ckp", "ckpb"))
         body += [f"vxp{n} xp{n} 0 {front_cm + differential / 2:.6f}", f"vxn{n} xn{n} 0 {front_cm - differential / 2:.6f}",
-                 f"xsoe{n} {plus} {minus} ckp dpre{n} dpreb{n} 0 0 0 0 one vdd 0 {strongarm}",
-                 f"xsom{n} {plus} {minus} ck d1{n} d1b{n} 0 0 0 0 one vdd 0 {strongarm}",
-                 f"xsum{n} xp{n} xn{n} intp{n} intn{n} ck ckb ckp ckpb dpre{n} dpreb{n} d1{n} d1b{n} {one} {zero} {one} {zero}"
-                 f" 0 0 irsum{n} ipre{n} ic1{n} ic2{n} ic3{n} vdd 0 {setting.cell('mt_summer')}",
-                 f"xsam{n} intp{n} intn{n} ckb mp{n} mn{n} 0 0 0 0 one vdd 0 {strongarm}",
-                 f"xsae{n} intp{n} intn{n} ckpb ep{n} en{n} 0 0 0 0 one vdd 0 {strongarm}"]
+                 f"xsoe{n} {plus} {minus} {ckp} dpre{n} dpreb{n} 0 0 0 0 one vdd 0 {strongarm}",
+                 f"xsom{n} {plus} {minus} {ck} d1{n} d1b{n} 0 0 0 0 one vdd 0 {strongarm}",
+                 f"xsum{n} xp{n} xn{n} intp{n} intn{n} {ck} {ckb} {ckp} {ckpb} dpre{n} dpreb{n} d1{n} d1b{n}"
+                 f" {one} {zero} {one} {zero} 0 0 irsum{n} ipre{n} ic1{n} ic2{n} ic3{n} vdd 0 {setting.cell('mt_summer')}",
+                 f"xsam{n} intp{n} intn{n} {ckb} mp{n} mn{n} 0 0 0 0 one vdd 0 {strongarm}",
+                 f"xsae{n} intp{n} intn{n} {ckpb} ep{n} en{n} 0 0 0 0 one vdd 0 {strongarm}"]
         for tap, (cell, width) in TAP_BITS.items():
             code = codes.get(tap, 0)
             bits = " ".join("one" if code >> bit & 1 else "0" for bit in range(width))
             node = {"cpre": "pre"}.get(tap, tap)
             body.append(f"xd{node}{n} {bits} i{node}{n} ir{node}{n} 0 {setting.cell(cell)}")
-    saves = ["v(ckb)", "v(ckpb)"] + [f"v(intp{n})" for n in range(len(cases))] + [f"v(intn{n})" for n in range(len(cases))]
+    saves = ["v(ckb0)", "v(ckpb0)"] + [f"v(intp{n})" for n in range(len(cases))] + [f"v(intn{n})" for n in range(len(cases))]
     lines = setting.head("magpie-tap tap weights") + body + [
         f".tran 2p {stop:.4e} 0 10p", ".save " + " ".join(saves),
         ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
@@ -271,8 +273,8 @@ def tap_run(setting, front_cm):
 
 
 def analyse_taps(table, vdd):
-    main_times = instants(table, "ckb", vdd)[-2:]
-    early_times = instants(table, "ckpb", vdd)[-2:]
+    main_times = instants(table, "ckb0", vdd)[-2:]
+    early_times = instants(table, "ckpb0", vdd)[-2:]
     value = {}
     for n, (name, *_rest) in enumerate(TAP_CASES):
         value[name] = (sample(table, f"intp{n}", f"intn{n}", main_times).mean(),
