@@ -48,10 +48,11 @@ SEEDS = {"jitter": 20261219, "noise": 7127}
 
 class Setting:
     def __init__(self, args):
-        self.folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane" / args.corner).resolve()
+        folder = os.environ.get("SIGNOFF_DIR") or getattr(args, "folder", None) or ROOT / "build" / "lane" / args.corner
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.behavioural = [name for name in (args.behavioural or "").split(",") if name]
-        self.reuse = args.reuse
+        self.reuse = getattr(args, "reuse", False)
         if os.environ.get("SIGNOFF_HEADER"):
             if self.behavioural:
                 sys.exit("lane.py: behavioural views are for design runs, never under the sign-off command")

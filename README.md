@@ -18,13 +18,43 @@ once the main decision has resolved, and C2 and C3 (with sign bits) follow the d
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/rx.toml` (CI's `.ci/run`) on a clean
+clone on 2026-12-20, at the corners tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow passives) and ff
+(1.89 V, -20 C, fast passives), except the calibration readback at ss and ff, which that run
+could not read (a bench bug, since fixed) and which comes from `signoff sim` runs of the same day. Every figure is from the schematics with estimated wire loads ("schematic") or from the
+model built on those schematics' block runs ("model"); nothing is from an extracted layout yet.
+The lane's tap codes come from zero-forcing on the tap weights measured at each corner, because
+the sequencer is not built yet.
 
-Every figure above names the run that printed it. Figures marked "schematic" come from the xschem
-schematics with estimated wire loads; nothing here is from an extracted layout yet. The model's
-figures are estimates that assume 2 ps rms random jitter and 1.5 mV rms noise at the integrator.
-A transistor run of a few hundred bits proves no low error rate: each lane figure gives its bit
-count.
+| figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | 0 | schematic |
+| PRBS7 bits compared | at least 508 | 520 | 520 | 520 | schematic |
+| integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 156.3 mV | 136.7 mV | 147.1 mV | schematic |
+| model's eye height for the same bits | | 171.7 mV | 194.1 mV | 157.5 mV | model |
+| model against lane, integrator eye | at most 20 % | 9.8 % | 42.0 % (open) | 7.1 % | both |
+| peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.77 UI | 0.84 UI | 0.69 UI | model |
+| early-sampler worst-case eye | | 78.9 mV | 83.9 mV | 58.7 mV | model |
+| early-sampler errors in the lane | | 0 | 99 | 0 | schematic |
+| energy per bit, clock buffers and bias included | at most 30 pJ/bit at tt | 11.4 pJ/bit | 10.4 pJ/bit | 12.5 pJ/bit | schematic |
+| differential return loss at the pad, 50 MHz to 1 GHz | at least 12 dB | 31.2 dB | 21.6 dB | 21.9 dB | schematic |
+| CTLE peaking at 1 GHz, code 7 | at least 6 dB at ss | | 8.5 dB | | schematic |
+| sampler offset after trim, worst of 30 mismatch samples | at most 12 mV | 1.7 mV | | | schematic |
+| sampler raw offset sigma, 30 samples | reported | 6.3 mV | | | schematic |
+| sampler resolve, 10 mV input | plan: 200 ps | 143 ps | 163 ps | 119 ps | schematic |
+| summer droop, taps at full scale | plan: 500 mV at ff | | | 310 mV | schematic |
+| hold flops stable before the deserialisers' capture | plan: 100 ps | 70 ps (open) | 14 ps (open) | 113 ps | schematic |
+| words stable before / after the WCLK rise | | 1938 / 2032 ps | 1912 / 2049 ps | 1950 / 2027 ps | schematic |
+| early trim readback monotonic (CAL and SEL on) | 1 at ss and ff | | 1 | 1 | schematic |
+| ngspice CPU per simulated bit, whole lane | | 2.1 s | 1.9 s | 3.0 s | |
+
+The lane carries 520 bits after a 20 ns warm-up at each corner; a run that short proves no low
+error rate. The model's figures are estimates that assume 2 ps rms random jitter and 1.5 mV rms
+noise at the integrator; the lane adds the same jitter to its clock edges (seed `jitter`) and
+pad noise sized by an .ac run to give 1.5 mV rms at the integrator (seed `noise`). The open items,
+with their reasons, are in `signoff/pending`, which `make test` prints. A table of the lane as each
+leaf cell was swapped from its behavioural view to transistors is in Behavioural-to-transistor
+swaps (docs folder).
 
 ## Running it
 
@@ -57,8 +87,8 @@ failed is on the list of open items, `signoff/pending`, which `make test` prints
 
 The plan of record holds, with the review's fixes folded in (edge-triggered hold flops on the
 quadrature edges, an SR latch after every StrongARM, both deserialisers capturing both hold flops
-on the CLK rise). The port and level contract of every leaf cell is in
-[docs/interfaces.md](docs/interfaces.md). Two ports differ from the plan's table:
+on the CLK rise). The port and level contract of every leaf cell is in Interfaces and levels (in
+the docs folder). Two ports differ from the plan's table:
 
 | cell | plan | here | why |
 |---|---|---|---|
@@ -73,5 +103,16 @@ The channel is the project's own model of a board trace: each side of the 100 oh
 Segment A is 1178 mm long, which gives exactly 14 dB of insertion loss at 1 GHz matched; segment
 B is 60 mm. No compliance with a standard is claimed.
 
-Until the sequencer exists, the model bench picks the tap codes by zero-forcing on the tap weights
-it measures at the corner, and the front-end codes are fixed (CTLE 7, GAIN in `benches/lane.py`).
+## How the model and the lane are run
+
+The `model` and `lane` benches are one script (`benches/lane.py`) run two ways. At the corner it
+runs the whole transistor lane on isolated ones launched at ten phases across a UI, and reads the
+integrator's main and early cursors at the lane's own sampling instants, so the model and the lane
+share one timing reference (the clock pins and the drop-1 pad) and one clock path through
+`mt_clkbuf`. A run of ones after the pulses gives the integrator's offset. A block run of summers,
+DACs and samplers, clocked through `mt_clkbuf` and with CPRE and C1 driven by real StrongARMs,
+gives the integrator gain and each tap's weight per LSB at both instants. The model then picks the
+phase and the tap codes by zero-forcing and prints the eye; `lane` goes on to send 560 bits of
+PRBS7 and compares the deserialised words with the bits sent. Until the sequencer exists, the
+front-end codes are fixed (CTLE 7, GAIN 0), because the summer's linear range is about 70 mV and
+the long-run level at GAIN 0 is already about 110 mV.

@@ -18,6 +18,21 @@ Each failure met while building the lane, with its cause and fix.
   operating point fails (gmin and source stepping), and the second `tran` after an `alter` began
   from the first run's end state: 94 V on the even integrator at 1 ns, WCLK stuck low. A `reset`
   before each code's `alter` gives every code a fresh start; codes 0 and 16 then read 0 and 1.
+- **Every lane run crashed after its simulation** on a vector read under the wrong name (the
+  reader strips `v(...)`). The analysis is now split from the simulation, so a design run can be
+  analysed again from its own data.
+- **The model's tap weights disagreed with the lane.** CPRE acted about twice as strongly in the
+  lane (1.8 mV per LSB, fitted from its samples) as the block run said (0.9 to 1.1 mV). One set of
+  clock buffers drove all twelve summers of the block run, ten times a buffer's load in the lane,
+  so the window edges were slow; each pair of summers now has its own buffers (1.7 mV per LSB).
+  The block run also held the taps' data static, where the lane drives CPRE and C1 with the other
+  path's return-to-zero sampler outputs; it now uses real StrongARMs there, which alone moved the
+  weight little.
+- **Lane and model disagreed by a steady 12 to 20 mV.** The model subtracted each pulse's own
+  baseline and so lost the integrator's offset. The pulse run now ends in a run of ones, and the
+  midway level between the runs of zeros and of ones is the offset that the model adds.
+- **The pulse run missed its pulses.** Segment A delays the pad by 7.8 ns, longer than the first
+  cut's search window. The windows now start one line delay after each launch.
 
 ## Channel and model
 
@@ -68,3 +83,22 @@ Each failure met while building the lane, with its cause and fix.
   PMOS 40/1 and NMOS 8/1 bring the error to 1.7 %.
 - **The setup and hold bench failed on its first cycle**, with one nominal clock-to-Q for both
   data polarities, which differ by about 10 %. It now keeps one for each.
+
+## Samplers, latches, hold flops
+
+- **Trim units written with `mult=` but no `m=`** acted as single devices (sky130 uses `mult` only
+  for mismatch), a 31 mV false offset. The cells are netlisted through the kit symbols now.
+- **Current-trim units** (NMOS gated by the code) added about 100 fF to the pair drains; return
+  to zero ran past 500 ps at ss and the trim was not monotonic. Varactor trim replaced them.
+- **A one-sided varactor trim** gave +40 mV at code 16 and a wrong-sign top bit because the
+  plates bounced. Varactors now sit on both pair drains in complement, with plate drivers scaled
+  to the bit weight.
+- **Raw offset sigma of 8.1 to 8.7 mV** with a 6/0.18 um pair, dominated by the minimum varactors'
+  threshold mismatch. An 8/0.3 um pair and lvt varactors give 6.3 mV.
+- **SR latch stacks cross-wired**, so an R pulse did not flip it (QB stuck at 0.35 V). Found by
+  the latch timing deck and rewired.
+- **SR latch took 180 ps from S to Q** with minimum input inverters; 0.84/1.68 um inverters and a
+  3 um set PMOS give 109 ps.
+- **Hold flop had 218 ps clock to Q** with minimum transmission gates; 0.84 um gates and larger
+  clock and output inverters give 164 ps.
+
