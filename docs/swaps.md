@@ -20,3 +20,11 @@ from zero-forcing at each step. These are design runs, shorter than the sign-off
 | 11 | mt_term | - | - | - | - | - | - | - | - | not run yet |
 | 12 | mt_ctle | - | - | - | - | - | - | - | - | not run yet |
 | 13 | mt_gca | - | - | - | - | - | - | - | - | not run yet |
+
+Steps 10 to 13 (the summer, the termination, the CTLE and the GCA, in that order) were not run in
+this study: the session ran out of time. Step 13 is the whole transistor lane, whose sign-off
+figures (560 bits sent, 520 compared) are in the README's results table. Step 7, where the
+StrongARMs become transistors, is where the lane's eye drops by about 20 mV and the model's by
+about 6 mV. The behavioural StrongARM models the common-mode kickback but no differential
+kickback; which difference costs the 20 mV was not isolated.
+
