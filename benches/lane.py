@@ -342,7 +342,7 @@ def train(pulses, taps):
     return best, outcomes
 
 
-def clock_phase(pulses, best, clock_pins=None):
+def clock_phase(pulses, best):
     """CLK pin rise against the centre of the drop-1 pad's pulse, folded into (-UI/2, UI/2]."""
     pad_centre = pulses["pad_peaks"][best]
     rise = fixture.FIRST_CLOCK + PERIOD * np.round((pad_centre - fixture.FIRST_CLOCK) / PERIOD)
