@@ -51,8 +51,10 @@ the sequencer is not built yet.
 The lane carries 520 bits after a 20 ns warm-up at each corner; a run that short proves no low
 error rate. The model's figures are estimates that assume 2 ps rms random jitter and 1.5 mV rms
 noise at the integrator; the lane adds the same jitter to its clock edges (seed `jitter`) and
-pad noise sized by an .ac run to give 1.5 mV rms at the integrator (seed `noise`). The open items,
-with their reasons, are in `signoff/pending`, which `make test` prints. A table of the lane as each
+pad noise sized by an .ac run to give 1.5 mV rms at the integrator (seed `noise`). The sampled eye of
+the tt run, drawn by `benches/plot_lane.py` from that run's data, is `docs/lane_eye_tt.png`; the
+channel's loss is `docs/channel_loss.png`. The open items, with their reasons, are in
+`signoff/pending`, which `make test` prints. A table of the lane as each
 leaf cell was swapped from its behavioural view to transistors is in Behavioural-to-transistor
 swaps (docs folder).
 
