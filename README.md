@@ -18,10 +18,9 @@ once the main decision has resolved, and C2 and C3 (with sign bits) follow the d
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/rx.toml` (CI's `.ci/run`) on a clean
-clone on 2026-12-20, at the corners tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow passives) and ff
-(1.89 V, -20 C, fast passives), except the calibration readback at ss and ff, which that run
-could not read (a bench bug, since fixed) and which comes from `signoff sim` runs of the same day. Every figure is from the schematics with estimated wire loads ("schematic") or from the
+All figures below come from `signoff run signoff/rx.toml`, run by CI's `.ci/run` on a clean clone
+on 2026-12-20 (verdict SIGNOFF OPEN, 36 minutes on 8 cores), at the corners tt (1.80 V, 27 C), ss
+(1.71 V, 105 C, slow passives) and ff (1.89 V, -20 C, fast passives). Every figure is from the schematics with estimated wire loads ("schematic") or from the
 model built on those schematics' block runs ("model"); nothing is from an extracted layout yet.
 The lane's tap codes come from zero-forcing on the tap weights measured at each corner, because
 the sequencer is not built yet.

@@ -13,7 +13,7 @@ Runs: "CI" is `signoff run signoff/rx.toml` on a clean clone on 2026-12-20 (tt, 
 | R2, early samplers in no budget | model prints `early_eye_mv` with CPRE driven by the early decisions; lane prints `early_errors` | model 78.9 / 83.9 / 58.7 mV; lane 0 / 99 / 0 errors in 520 bits (tt / ss / ff). The ss errors are open, with the ss agreement row | CI |
 | R3, deserialisers capture while the odd path changes | lane prints both hold flops' stability around the CLK rise; `deser_timing` gives the flop's own setup and hold | before the rise 70 / 14 / 113 ps, after 372 / 410 / 344 ps; the flop needs 5 / 5 / 23 ps setup. The plan's 100 ps before the rise is not met at tt and ss (open) | CI |
 | R4, model without a clock path | the model's cursors come from the whole lane, clocks through `mt_clkbuf`; `model.clock_phase_ps` beside `lane.lane_clock_phase_ps` | model 102 / 151 / 55 ps, lane 79 / 85 / 35 ps (each folded to a UI; they are measured on different edges of the pad signal, pulse peak against bit crossings) | CI |
-| R5, early samplers unreadable in calibration | bench `calibration`: CAL and SEL on, even early trim swept, ones counted at DOUT; row `early_trim_monotonic` | ones fraction steps from 0 to 1 between codes 8 and 12 (ss) and 12 and 16 (ff), never falling: met | sim (ss, ff) |
+| R5, early samplers unreadable in calibration | bench `calibration`: CAL and SEL on, even early trim swept, ones counted at DOUT; row `early_trim_monotonic` | ones fraction steps from 0 to 1 between codes 8 and 12 (ss) and 12 and 16 (ff), never falling: met | sim (ss, ff) and CI |
 | R6, front-end offsets outside the trim | path-level mismatch run and a TRIM_CENTER case in the logic bench | not built yet (pending) | none |
 | R7, OFFSET with trained taps | logic bench cases | not built yet (pending) | none |
 | R8, summer power against droop | bench `summer_droop` at ff, taps at full scale; lane prints `int_cm_min_v` | droop 310 mV (limit 500); lane's lowest integrator common mode at the sampling instant 1.76 / 1.67 / 1.83 V | CI |
