@@ -119,8 +119,7 @@ def main():
         _, cpu = spice_run.run(deck(setting, codes, vdd), setting.folder, "calibration")
         fractions, inputs = [], []
         for code in codes:
-            table = spice_run.read_table(setting.folder / data_name(code))
-            table = {key[2:-1] if key.startswith("v(") else key: value for key, value in table.items()}
+            table = spice_run.read_table(setting.folder / data_name(code), bare=True)
             if table["time"][-1] < STOP * 0.99:
                 raise spice_run.SimulationFailed(f"the run at code {code} stopped at {table['time'][-1] * 1e9:.2f} ns")
             levels = word_levels(table, vdd)

@@ -133,8 +133,7 @@ def transient(setting, name, body, stop, extra_saves=()):
         ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.dat " + " ".join(saves), ".endc", ".end"]
     log, cpu = spice_run.run("\n".join(lines), setting.folder, name, reuse=setting.reuse)
-    table = spice_run.read_table(setting.folder / f"{name}.dat")
-    return {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in table.items()}, cpu
+    return spice_run.read_table(setting.folder / f"{name}.dat", bare=True), cpu
 
 
 def instants(table, clock, vdd):
@@ -269,7 +268,7 @@ def tap_run(setting, front_cm):
         ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata taps.dat " + " ".join(saves), ".endc", ".end"]
     spice_run.run("\n".join(lines), setting.folder, "taps", reuse=setting.reuse)
-    table = {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in spice_run.read_table(setting.folder / "taps.dat").items()}
+    table = spice_run.read_table(setting.folder / "taps.dat", bare=True)
     return analyse_taps(table, setting.vdd)
 
 
@@ -372,6 +371,13 @@ def stable_margin(transitions, starts, ends):
     return float(np.min(margins))
 
 
+def gaps(transitions, instants):
+    """Least time from the last transition to each instant, and from each instant to the next transition."""
+    before = min(t - transitions[transitions < t][-1] for t in instants if np.any(transitions < t))
+    after = min(transitions[transitions > t][0] - t for t in instants if np.any(transitions > t))
+    return before, after
+
+
 def edges(table, node, vdd):
     return np.sort(np.concatenate([spice_run.crossings(table["time"], table[node], vdd / 2, rising)
                                    for rising in (True, False)]))
@@ -438,11 +444,9 @@ def analyse_lane(table, vdd, stop, pulses, taps, best, outcomes, least=MIN_BITS)
     d3_margin = min(stable_margin(edges(table, "xlane.hqo", vdd), ck_rise, [ck_fall[ck_fall > t][0] for t in ck_rise]),
                     stable_margin(edges(table, "xlane.hqe", vdd), ckb_rise, [ckb_fall[ckb_fall > t][0] for t in ckb_rise]))
     holds = np.sort(np.concatenate([edges(table, "xlane.hqe", vdd), edges(table, "xlane.hqo", vdd)]))
-    setup = min(t - holds[holds < t][-1] for t in ck_rise if np.any(holds < t))
-    hold = min(holds[holds > t][0] - t for t in ck_rise if np.any(holds > t))
+    setup, hold = gaps(holds, ck_rise)
     douts = np.sort(np.concatenate([edges(table, f"dout_{n}", vdd) for n in range(8)]))
-    word_setup = min(t - douts[douts < t][-1] for t in word_times if np.any(douts < t))
-    word_hold = min(douts[douts > t][0] - t for t in word_times if np.any(douts > t))
+    word_setup, word_hold = gaps(douts, word_times)
     pad = table["padp"] - table["padn"]
     pad_cross = spice_run.crossings(time, pad, 0.0, True)
     pad_cross = pad_cross[(pad_cross > COMPARE_FROM) & (pad_cross < stop)]

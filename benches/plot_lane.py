@@ -23,8 +23,7 @@ def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     folder, out, caption = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
-    table = {key.removeprefix("v(").removesuffix(")"): value
-             for key, value in spice_run.read_table(folder / "lane.dat").items()}
+    table = spice_run.read_table(folder / "lane.dat", bare=True)
     vdd = float(np.max(table["xlane.ck"]))
     times, main_values, _, _ = lane.path_samples(table, vdd)
     keep = times > lane.COMPARE_FROM

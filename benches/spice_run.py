@@ -47,8 +47,8 @@ def run(deck_text, folder, name, minutes=60, reuse=False):
     return text, cpu
 
 
-def read_table(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames: {name: column}."""
+def read_table(path, bare=False):
+    """A wrdata file written with wr_singlescale and wr_vecnames: {name: column}; bare drops v(...) from names."""
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise SimulationFailed(f"ngspice wrote no data to {path}")
@@ -57,7 +57,8 @@ def read_table(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(names) or data.shape[0] < 2:
         raise SimulationFailed(f"{path}: {data.shape[1]} columns under {len(names)} names, {data.shape[0]} rows")
-    return {name.lower(): data[:, n] for n, name in enumerate(names)}
+    return {(re.sub(r"^v\((.*)\)$", r"\1", name.lower()) if bare else name.lower()): data[:, n]
+            for n, name in enumerate(names)}
 
 
 def crossings(t, v, level, rising=True):
