@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before design work, by reading only. Each row below is a case that
 held for the plan, with its fix and the test or run that covers it. Results of those tests live in
-the results table of the project's review (Design review results, in the docs folder).
+the results table of the project's review (Design review results).
 
 First review
 ------------

@@ -51,11 +51,11 @@ The lane carries 520 bits after a 20 ns warm-up at each corner; a run that short
 error rate. The model's figures are estimates that assume 2 ps rms random jitter and 1.5 mV rms
 noise at the integrator; the lane adds the same jitter to its clock edges (seed `jitter`) and
 pad noise sized by an .ac run to give 1.5 mV rms at the integrator (seed `noise`). The sampled eye of
-the tt run, drawn by `benches/plot_lane.py` from that run's data, is `docs/lane_eye_tt.png`; the
-channel's loss is `docs/channel_loss.png`. The open items, with their reasons, are in
+the tt run, drawn by `benches/plot_lane.py` from that run's data, is `doc/lane_eye_tt.png`; the
+channel's loss is `doc/channel_loss.png`. The open items, with their reasons, are in
 `signoff/pending`, which `make test` prints. A table of the lane as each
 leaf cell was swapped from its behavioural view to transistors is in Behavioural-to-transistor
-swaps (docs folder).
+swaps (doc folder).
 
 ## Running it
 
@@ -81,15 +81,14 @@ failed is on the list of open items, `signoff/pending`, which `make test` prints
 | `benches/` | ngspice decks, and `lane.py`, the script behind the `model` and `lane` benches |
 | `model/` | the channel in scikit-rf, the SPICE ladder generator, and the DFE model |
 | `signoff/` | `rx.toml`, the locked `rx.limits.toml`, and `pending` |
-| `docs/` | interfaces, the review results, the swap table, failures and plots |
-| `doc/` | the design review table |
+| `doc/` | the design review and its results, interfaces, the swap table, failure notes and plots |
 
 ## Architecture
 
 The plan of record holds, with the review's fixes folded in (edge-triggered hold flops on the
 quadrature edges, an SR latch after every StrongARM, both deserialisers capturing both hold flops
 on the CLK rise). The port and level contract of every leaf cell is in Interfaces and levels (in
-the docs folder). Two ports differ from the plan's table:
+the doc folder). Two ports differ from the plan's table:
 
 | cell | plan | here | why |
 |---|---|---|---|
