@@ -71,6 +71,27 @@ def integrator_cursors(t, vx, t_pulse, phase, gain, ui=500e-12, n_post=4, n_pre=
     return main, early
 
 
+def running_integral(t, v, x):
+    """Integral of v from t[0] to each x, trapezoid rule, v interpolated linearly at x."""
+    t, v = _series(t, v)
+    x = np.asarray(x, dtype=float)
+    if np.any(x < t[0]) or np.any(x > t[-1]):
+        raise ValueError("x must lie inside t")
+    total = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    index = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
+    at = np.interp(x, t, v)
+    return total[index] + (x - t[index]) * (v[index] + at) / 2
+
+
+def cursor_table(t, vx, t_pulse, phases, gain, ui=500e-12, n_post=4, n_pre=1):
+    """integrator_cursors at every phase at once: main and early arrays of shape (phases, cursors)."""
+    if n_post < 0 or n_pre < 0 or not ui > 0:
+        raise ValueError("n_post and n_pre must be non-negative and ui positive")
+    starts = t_pulse + np.asarray(phases, dtype=float)[:, None] + ui * np.arange(-n_pre, n_post + 1)[None, :]
+    begin, middle, end = (running_integral(t, vx, starts + shift) for shift in (0.0, ui / 2, ui))
+    return gain * (end - begin) / ui, gain * (middle - begin) / ui
+
+
 def _sign(codes, name):
     return -1.0 if codes.get(name, 0) else 1.0
 
@@ -105,6 +126,68 @@ def _isi(symbols, cursors, n_pre):
     return sum(np.roll(symbols, j - n_pre) * c / 2 for j, c in enumerate(cursors))
 
 
+def feedback(open_main, open_early, threshold_main, threshold_early, taps_main, taps_early,
+             hysteresis_main=(0.0, 0.0), hysteresis_early=(0.0, 0.0), hold_early=False, history=None):
+    """The DFE loop, bit by bit: integrator values at both instants and the four samplers' decisions.
+
+    Bit n belongs to the even path when n is even. Decisions are symbols (+1 for a 1, -1 for a 0).
+      open_main[n], open_early[n]    the integrator at the main and early instants with everything
+                                     but the decision-fed taps (ISI, offset, margin DAC, noise)
+      threshold_main[n], _early[n]   each sampler's threshold apart from its memory
+      taps_main, taps_early          V per decision symbol of (CPRE, C1, C2, C3) at that instant,
+                                     their sign bits included
+      hysteresis_main, _early        (even, odd): the threshold moves by this times the sampler's
+                                     own previous decision, which is that of bit n - 2
+      hold_early                     SEL: the hold flops, and so C3, carry the early decisions
+      history                        (main, early) decisions of bits -1, -2, -3
+    The taps follow the samplers that drive them in the lane:
+      CPRE <- early decision n - 1 (the other path's early StrongARM, with its own errors)
+      C1   <- main decision n - 1 (the other path's main StrongARM)
+      C2   <- main decision n - 2 (this path's own SR latch)
+      C3   <- hold flop of the other path, bit n - 3
+    Returns (main values, early values, main decisions, early decisions, history after the last bit).
+    """
+    count = len(open_main)
+    if not (len(open_early) == len(threshold_main) == len(threshold_early) == count):
+        raise ValueError("every per-bit input must have one value a bit")
+    (m1, m2, m3), (e1, e2, e3) = history if history is not None else ((1.0, 1.0, 1.0), (1.0, 1.0, 1.0))
+    pm, am, bm, cm = (float(x) for x in taps_main)
+    pe, ae, be, ce = (float(x) for x in taps_early)
+    # C3 from the hold flop: main decisions, or early ones under SEL
+    cm_main, cm_early = (0.0, cm) if hold_early else (cm, 0.0)
+    ce_main, ce_early = (0.0, ce) if hold_early else (ce, 0.0)
+    hm, he = tuple(float(x) for x in hysteresis_main), tuple(float(x) for x in hysteresis_early)
+    om, oe = np.asarray(open_main, dtype=float).tolist(), np.asarray(open_early, dtype=float).tolist()
+    tm, te = np.asarray(threshold_main, dtype=float).tolist(), np.asarray(threshold_early, dtype=float).tolist()
+    values_main, values_early = [0.0] * count, [0.0] * count
+    decided_main, decided_early = [0.0] * count, [0.0] * count
+    for n in range(count):
+        p = n & 1
+        vm = om[n] - pm * e1 - am * m1 - bm * m2 - cm_main * m3 - cm_early * e3
+        ve = oe[n] - pe * e1 - ae * m1 - be * m2 - ce_main * m3 - ce_early * e3
+        dm = 1.0 if vm > tm[n] + hm[p] * m2 else -1.0
+        de = 1.0 if ve > te[n] + he[p] * e2 else -1.0
+        values_main[n], values_early[n], decided_main[n], decided_early[n] = vm, ve, dm, de
+        m3, m2, m1 = m2, m1, dm
+        e3, e2, e1 = e2, e1, de
+    return (np.array(values_main), np.array(values_early), np.array(decided_main), np.array(decided_early),
+            ((m1, m2, m3), (e1, e2, e3)))
+
+
+def tap_vectors(weights, codes, pedestals=None):
+    """V per decision symbol of (CPRE, C1, C2, C3) at the main and at the early instant.
+
+    weights[tap] = (V per LSB at the main instant, at the early instant); pedestals[tap] likewise, the
+    differential output a tap adds at code 0 per decision symbol. S2 and S3 reverse C2 and C3.
+    """
+    signs = {"cpre": 1.0, "c1": 1.0, "c2": _sign(codes, "s2"), "c3": _sign(codes, "s3")}
+    rows = []
+    for instant in (0, 1):
+        rows.append(tuple(signs[tap] * (codes.get(tap, 0) * weights[tap][instant]
+                                        + (pedestals[tap][instant] if pedestals else 0.0)) for tap in TAPS))
+    return rows[0], rows[1]
+
+
 def lane_samples(bits, main, early, weights, codes, offsets=None, n_pre=1):
     """Integrator outputs bit by bit at the main and early instants, with the taps fed back.
 
@@ -118,25 +201,13 @@ def lane_samples(bits, main, early, weights, codes, offsets=None, n_pre=1):
     main, early = np.asarray(main, dtype=float), np.asarray(early, dtype=float)
     offset_main, offset_early = offsets if offsets is not None else (0.0, 0.0)
     symbols = 2.0 * bits - 1
-    isi_main, isi_early = _isi(symbols, main, n_pre), _isi(symbols, early, n_pre)
-
-    pre_m, c1_m, c2_m, c3_m = (weights[name][0] * codes[name] for name in TAPS)
-    pre_e, c1_e, c2_e, c3_e = (weights[name][1] * codes[name] for name in TAPS)
-    c2_m, c2_e = c2_m * _sign(codes, "s2"), c2_e * _sign(codes, "s2")
-    c3_m, c3_e = c3_m * _sign(codes, "s3"), c3_e * _sign(codes, "s3")
-
-    count = bits.size
-    decided = np.concatenate((symbols[-3:], np.zeros(count)))
-    decided_early = np.concatenate((symbols[-3:], np.zeros(count)))
-    values, values_early = np.zeros(count), np.zeros(count)
-    for n in range(count):
-        k = n + 3
-        pre, d1, d2, d3 = decided_early[k - 1], decided[k - 1], decided[k - 2], decided[k - 3]
-        values_early[n] = isi_early[n] - pre * pre_e - d1 * c1_e - d2 * c2_e - d3 * c3_e
-        values[n] = isi_main[n] - pre * pre_m - d1 * c1_m - d2 * c2_m - d3 * c3_m
-        decided_early[k] = 1.0 if values_early[n] > offset_early else -1.0
-        decided[k] = 1.0 if values[n] > offset_main else -1.0
-    return values, values_early, (decided[3:] > 0).astype(int), (decided_early[3:] > 0).astype(int)
+    history = tuple(tuple(float(symbols[-k]) for k in (1, 2, 3)) for _ in range(2))
+    taps_main, taps_early = tap_vectors(weights, codes)
+    values, values_early, decided, decided_early, _ = feedback(
+        _isi(symbols, main, n_pre), _isi(symbols, early, n_pre),
+        np.full(bits.size, float(offset_main)), np.full(bits.size, float(offset_early)),
+        taps_main, taps_early, history=history)
+    return values, values_early, (decided > 0).astype(int), (decided_early > 0).astype(int)
 
 
 def eye_height(values, bits):

@@ -1,0 +1,165 @@
+"""Word-level model of the lane: PRBS7 from the transmitter to the deserialised words, bit by bit.
+
+Overrides, for test cases, are laid over the parameters key by key (see model.params for the keys),
+for example {"noise_mv": 0.0, "jitter_ps": 0.0, "samplers": {"early_o": {"hysteresis_mv": -3.0}}}.
+"""
+import hashlib
+
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+
+from model import eye, params as lane_params
+
+CODE_RANGES = {"CTLE": (0, 7), "GAIN": (0, 31), "PRE": (0, 63), "C1": (0, 63), "C2": (0, 31), "C3": (0, 31),
+               "S2": (0, 1), "S3": (0, 1), "TME": (0, 31), "TEE": (0, 31), "TMO": (0, 31), "TEO": (0, 31),
+               "MGE": (-31, 31), "MGO": (-31, 31), "MW": (0, 3), "CAL": (0, 1), "SEL": (0, 1)}
+DEFAULTS = {"TME": 16, "TEE": 16, "TMO": 16, "TEO": 16}
+TRIMS = {"main_e": "TME", "early_e": "TEE", "main_o": "TMO", "early_o": "TEO"}
+PATTERN = eye.prbs7(127)
+
+
+def load_params(path):
+    return lane_params.read(path)
+
+
+def seed_of(name):
+    return int.from_bytes(hashlib.sha256(str(name).encode()).digest()[:8], "little")
+
+
+def check_codes(codes):
+    unknown = set(codes) - set(CODE_RANGES)
+    if unknown:
+        raise ValueError(f"unknown codes: {', '.join(sorted(unknown))}")
+    full = {name: int(codes.get(name, DEFAULTS.get(name, 0))) for name in CODE_RANGES}
+    for name, value in full.items():
+        low, high = CODE_RANGES[name]
+        if not low <= value <= high or value != codes.get(name, value):
+            raise ValueError(f"code {name}={codes.get(name)} is not an integer in {low}..{high}")
+    return full
+
+
+class LaneModel:
+    """The lane at one corner; words() runs on from where the last call stopped."""
+
+    def __init__(self, params, seed="lane", offsets_mv=None, overrides=None):
+        merged = lane_params.merge(params, overrides or {})
+        if offsets_mv:
+            unknown = set(offsets_mv) - set(lane_params.SAMPLERS)
+            if unknown:
+                raise ValueError(f"offsets_mv names no sampler: {', '.join(sorted(unknown))}")
+            merged = lane_params.merge(merged, {"samplers": {name: {"offset_mv": float(value)}
+                                                             for name, value in offsets_mv.items()}})
+        self.params = lane_params.validate(merged)
+        p = self.params
+        self.rng = np.random.default_rng(seed_of(seed))
+        self.n_pre = int(p["pre_cursors"])
+        self.ui = p["ui_ps"] * 1e-12
+        self.starts = np.asarray(p["window_starts_ps"], dtype=float) * 1e-12
+        self.phase = p["clock_phase_ps"] * 1e-12
+        self.main = np.asarray(p["cursors_mv"]["main"], dtype=float) * 1e-3
+        self.early = np.asarray(p["cursors_mv"]["early"], dtype=float) * 1e-3
+        self.n_post = self.main.shape[3] - self.n_pre - 1
+        self.weights = {tap: tuple(np.asarray(p["taps"][tap]["lsb_mv"]) * 1e-3) for tap in eye.TAPS}
+        self.pedestals = {tap: tuple(np.asarray(p["taps"][tap]["pedestal_mv"]) * 1e-3) for tap in eye.TAPS}
+        self.margin = {half: np.asarray(p["margin_lsb_mv"][half]) * 1e-3 for half in ("first_half", "second_half")}
+        self.integrator_offset = np.array([p["integrator_offset_mv"]["even"], p["integrator_offset_mv"]["odd"]]) * 1e-3
+        self.samplers = {name: {"offset": s["offset_mv"] * 1e-3, "hysteresis": s["hysteresis_mv"] * 1e-3,
+                                "noise": s["noise_mv"] * 1e-3, "trim": np.asarray(s["trim_shift_mv"]) * 1e-3}
+                         for name, s in p["samplers"].items()}
+        self.noise = p["noise_mv"] * 1e-3
+        self.jitter = p["jitter_ps"] * 1e-12
+
+        # transmitter: the symbols not yet out of reach of the cursors, the last pre_cursors of them undecided
+        self.position = self.n_post + self.n_pre
+        self.tail = 2.0 * PATTERN[:self.position] - 1
+        past = self.tail[:self.n_post]
+        self.history = ((past[-1], past[-2], past[-3]),) * 2
+        self.words_sent = 0
+
+    def tables(self, ctle, gain):
+        """Cursor tables at one code pair, one window start beyond each end of the UI (wrapped by a cursor)."""
+        def extend(table):
+            before, after = np.zeros_like(table[:1]), np.zeros_like(table[:1])
+            before[0, 1:] = table[-1, :-1]
+            after[0, :-1] = table[0, 1:]
+            return np.concatenate([before, table, after])
+        return extend(self.main[ctle, gain]), extend(self.early[ctle, gain])
+
+    def cursors_at(self, table, phases):
+        """Each bit's cursors, interpolated between the table's window starts."""
+        step = self.starts[1] - self.starts[0]
+        position = (phases - self.starts[0]) / step + 1
+        index = np.clip(np.floor(position).astype(int), 0, table.shape[0] - 2)
+        fraction = (position - index)[:, None]
+        return table[index] + fraction * (table[index + 1] - table[index])
+
+    def words(self, codes, count):
+        return self.run(codes, count)["words"]
+
+    def run(self, codes, count):
+        """count words, with the trace behind them: the bits sent, the integrator's values at both instants
+        (V) and every sampler's decision, one entry a bit in time order."""
+        codes = check_codes(codes)
+        count = int(count)
+        if count < 0:
+            raise ValueError("count must not be negative")
+        bits = 8 * count
+        if bits == 0:
+            empty = np.zeros(0, dtype=int)
+            return {"words": empty, "sent": empty, "main": np.zeros(0), "early": np.zeros(0),
+                    "decided_main": empty, "decided_early": empty}
+        parity = np.arange(bits) & 1
+
+        # transmitter and the symbols each bit's cursors reach
+        new = 2.0 * PATTERN[(self.position + np.arange(bits)) % PATTERN.size] - 1
+        self.position = (self.position + bits) % PATTERN.size
+        sequence = np.concatenate([self.tail, new])
+        self.tail = sequence[-(self.n_post + self.n_pre):]
+        reach = sliding_window_view(sequence, self.n_pre + self.n_post + 1)[:, ::-1]
+
+        # ISI at each bit's own sampling phase; CAL shorts the front end's input
+        jitter = self.rng.standard_normal(bits) * self.jitter
+        if codes["CAL"]:
+            isi_main = isi_early = np.zeros(bits)
+        else:
+            table_main, table_early = self.tables(codes["CTLE"], codes["GAIN"])
+            phases = self.phase + jitter
+            isi_main = np.sum(reach * self.cursors_at(table_main, phases), axis=1) / 2
+            isi_early = np.sum(reach * self.cursors_at(table_early, phases), axis=1) / 2
+
+        # integrator noise: the early instant has integrated the first half of the main one's
+        first = self.rng.standard_normal(bits) * self.noise / np.sqrt(2)
+        second = self.rng.standard_normal(bits) * self.noise / np.sqrt(2)
+
+        # margin DAC, signed: MW_0 the first half (both instants), MW_1 the second
+        halves = [half for bit, half in ((1, "first_half"), (2, "second_half")) if codes["MW"] & bit]
+        margin = sum((self.margin[half] for half in halves), np.zeros(2))
+        steps = np.where(parity == 0, codes["MGE"], codes["MGO"])
+
+        open_main = isi_main + self.integrator_offset[parity, 0] + steps * margin[0] + first + second
+        open_early = isi_early + self.integrator_offset[parity, 1] + steps * margin[1] + first
+
+        # each sampler's threshold: offset, own noise, trim
+        thresholds = {}
+        for name, sampler in self.samplers.items():
+            base = sampler["offset"] - sampler["trim"][codes[TRIMS[name]]]
+            thresholds[name] = base + self.rng.standard_normal(bits) * sampler["noise"]
+        threshold_main = np.where(parity == 0, thresholds["main_e"], thresholds["main_o"])
+        threshold_early = np.where(parity == 0, thresholds["early_e"], thresholds["early_o"])
+
+        taps = {"cpre": codes["PRE"], "c1": codes["C1"], "c2": codes["C2"], "c3": codes["C3"],
+                "s2": codes["S2"], "s3": codes["S3"]}
+        taps_main, taps_early = eye.tap_vectors(self.weights, taps, self.pedestals)
+        hysteresis_main = (self.samplers["main_e"]["hysteresis"], self.samplers["main_o"]["hysteresis"])
+        hysteresis_early = (self.samplers["early_e"]["hysteresis"], self.samplers["early_o"]["hysteresis"])
+        values_main, values_early, decided_main, decided_early, self.history = eye.feedback(
+            open_main, open_early, threshold_main, threshold_early, taps_main, taps_early,
+            hysteresis_main, hysteresis_early, hold_early=bool(codes["SEL"]), history=self.history)
+
+        # DOUT: bit 2j the even path's j-th decision, oldest in bit 0
+        out = (decided_early if codes["SEL"] else decided_main) > 0
+        self.words_sent += count
+        return {"words": out.reshape(count, 8).astype(int) @ (1 << np.arange(8)),
+                "sent": (sequence[self.n_post:self.n_post + bits] > 0).astype(int),
+                "main": values_main, "early": values_early,
+                "decided_main": (decided_main > 0).astype(int), "decided_early": (decided_early > 0).astype(int)}

@@ -1,0 +1,244 @@
+"""Lane parameters for the word model at one corner: checks, file access, a synthetic set and assembly from block runs."""
+import argparse
+import copy
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import eye
+from model.channel import Channel
+
+SCHEMA = "magpie-tap lane parameters 1"
+SAMPLERS = ("main_e", "early_e", "main_o", "early_o")
+TAPS = eye.TAPS
+CTLE_CODES, GAIN_CODES, TRIM_CODES = 8, 32, 32
+
+# Keys, units and shapes (P window starts, K cursors from -pre_cursors on)
+#   schema, generated_by, corner, source               text
+#   ui_ps                                              500
+#   pre_cursors                                        cursors before the main one
+#   window_starts_ps[P]                                start of cursor 0's window after the pulse leaves the
+#                                                      transmitter (50 % of its rising edge), P steps spanning a UI
+#   clock_phase_ps                                     the lane's window start on that axis
+#   reference_codes                                    {"CTLE", "GAIN"} of the transistor pulse run
+#   cursors_mv.main / .early [8][32][P][K]             integrator cursors at each CTLE, GAIN code, full-swing pulse
+#   long_run_mv[8][32]                                 XP - XN for a run of ones against the zeros' midpoint
+#   integrator_gain                                    V/V, XP - XN held over a window to INTP - INTN
+#   taps.{cpre,c1,c2,c3}.lsb_mv [main, early]          per LSB at the main and early instants
+#   taps.{...}.pedestal_mv [main, early]               at code 0, per decision symbol
+#   margin_lsb_mv.first_half / .second_half [main, early]   margin DAC per LSB with MW_0 / MW_1 high
+#   integrator_offset_mv.even / .odd [main, early]     INTP - INTN of a nominal path with no input
+#   samplers.{main_e,...}.offset_mv                    static threshold at the integrator output, trims at 16
+#   samplers.{...}.hysteresis_mv                       threshold shift per previous decision symbol of the same
+#                                                      sampler; negative leans towards repeating it
+#   samplers.{...}.noise_mv                            the sampler's own input-referred rms noise
+#   samplers.{...}.trim_shift_mv[32]                   threshold lowered by this at each trim code (0 at 16)
+#   noise_mv                                           integrator rms noise at the main instant (assumed)
+#   jitter_ps                                          rms sampling jitter (assumed)
+
+
+def _shape(value, shape, name):
+    array = np.asarray(value, dtype=float)
+    if array.shape != shape or not np.all(np.isfinite(array)):
+        raise ValueError(f"lane parameters: {name} must be finite with shape {shape}, not {array.shape}")
+    return array
+
+
+def validate(params):
+    """Raise ValueError on anything the word model cannot use; return params."""
+    need = ("schema generated_by ui_ps pre_cursors window_starts_ps clock_phase_ps reference_codes cursors_mv "
+            "long_run_mv integrator_gain taps margin_lsb_mv integrator_offset_mv samplers noise_mv jitter_ps").split()
+    missing = [key for key in need if key not in params]
+    if missing:
+        raise ValueError(f"lane parameters: missing {', '.join(missing)}")
+    if params["schema"] != SCHEMA:
+        raise ValueError(f"lane parameters: schema {params['schema']!r}, expected {SCHEMA!r}")
+    if not str(params["generated_by"]).strip():
+        raise ValueError("lane parameters: generated_by is empty")
+    ui, pre = float(params["ui_ps"]), int(params["pre_cursors"])
+    starts = np.asarray(params["window_starts_ps"], dtype=float)
+    if starts.ndim != 1 or starts.size < 2 or np.any(np.diff(starts) <= 0):
+        raise ValueError("lane parameters: window_starts_ps must rise")
+    step = starts[1] - starts[0]
+    if not np.allclose(np.diff(starts), step) or not np.isclose(step * starts.size, ui):
+        raise ValueError("lane parameters: window_starts_ps must be equal steps spanning exactly one UI")
+    main = np.asarray(params["cursors_mv"]["main"], dtype=float)
+    if main.ndim != 4 or main.shape[:3] != (CTLE_CODES, GAIN_CODES, starts.size) or main.shape[3] < pre + 4:
+        raise ValueError(f"lane parameters: cursors_mv.main has shape {main.shape}")
+    _shape(main, main.shape, "cursors_mv.main")
+    _shape(params["cursors_mv"]["early"], main.shape, "cursors_mv.early")
+    _shape(params["long_run_mv"], (CTLE_CODES, GAIN_CODES), "long_run_mv")
+    for tap in TAPS:
+        _shape(params["taps"][tap]["lsb_mv"], (2,), f"taps.{tap}.lsb_mv")
+        _shape(params["taps"][tap]["pedestal_mv"], (2,), f"taps.{tap}.pedestal_mv")
+    for half in ("first_half", "second_half"):
+        _shape(params["margin_lsb_mv"][half], (2,), f"margin_lsb_mv.{half}")
+    for path in ("even", "odd"):
+        _shape(params["integrator_offset_mv"][path], (2,), f"integrator_offset_mv.{path}")
+    for name in SAMPLERS:
+        sampler = params["samplers"][name]
+        for key in ("offset_mv", "hysteresis_mv", "noise_mv"):
+            _shape(sampler[key], (), f"samplers.{name}.{key}")
+        trim = _shape(sampler["trim_shift_mv"], (TRIM_CODES,), f"samplers.{name}.trim_shift_mv")
+        if np.any(np.diff(trim) <= 0):
+            raise ValueError(f"lane parameters: samplers.{name}.trim_shift_mv must rise with the code")
+        if sampler["noise_mv"] < 0:
+            raise ValueError(f"lane parameters: samplers.{name}.noise_mv is negative")
+    for key in ("integrator_gain", "noise_mv", "jitter_ps", "clock_phase_ps"):
+        _shape(params[key], (), key)
+    if params["noise_mv"] < 0 or params["jitter_ps"] < 0 or not params["integrator_gain"] > 0:
+        raise ValueError("lane parameters: noise, jitter and integrator gain must be positive")
+    for name, top in (("CTLE", CTLE_CODES), ("GAIN", GAIN_CODES)):
+        if not 0 <= int(params["reference_codes"][name]) < top:
+            raise ValueError(f"lane parameters: reference code {name} out of range")
+    return params
+
+
+def merge(base, changes):
+    """A copy of base with changes laid over it key by key; a key base lacks is refused."""
+    merged = copy.deepcopy(base)
+    for key, value in changes.items():
+        if key not in merged:
+            raise ValueError(f"lane parameters: no key {key!r} to replace")
+        if isinstance(value, dict) and isinstance(merged[key], dict):
+            merged[key] = merge(merged[key], value)
+        else:
+            merged[key] = copy.deepcopy(value)
+    return merged
+
+
+def read(path):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no lane parameters at {path}")
+    return validate(json.loads(path.read_text()))
+
+
+def write(path, params):
+    validate(params)
+    text = json.dumps(_rounded(params), indent=1)
+    # one line a list of numbers
+    text = re.sub(r"\[\s+([-+0-9.eE,\s]+?)\s+\]", lambda match: "[" + re.sub(r"\s+", " ", match.group(1)) + "]", text)
+    Path(path).write_text(text + "\n")
+
+
+def _rounded(value):
+    if isinstance(value, dict):
+        return {key: _rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [_rounded(item) for item in (value.tolist() if isinstance(value, np.ndarray) else value)]
+    if isinstance(value, (float, np.floating)):
+        return float(f"{value:.5g}")
+    if isinstance(value, np.integer):
+        return int(value)
+    return value
+
+
+# Synthetic set: the project's channel model seen through a textbook front end
+
+SYNTHETIC_GAIN = 3.0
+SYNTHETIC_REFERENCE = {"CTLE": 4, "GAIN": 18}
+
+
+def synthetic_ctle(code, f):
+    """Source-degenerated stage: the zero stays at 450 MHz, each code lowers the DC gain by 1.6 dB and moves
+    the degeneration pole up by as much; 4.5 GHz output pole."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    loss = 10 ** (code * 1.6 / 20)
+    zero = 2 * np.pi * 0.45e9
+    return (1 + s / zero) / (1 + s / (zero * loss)) / loss / (1 + s / (2 * np.pi * 4.5e9))
+
+
+def synthetic_gca(code, f):
+    """-10 dB at code 0 in 0.5 dB steps, one pole at 5 GHz."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return 10 ** ((-10 + 0.5 * code) / 20) / (1 + s / (2 * np.pi * 5e9))
+
+
+def _trim_table(lsb, bit_errors):
+    """Offset-binary 5-bit trim from binary-weighted legs with small weight errors; 0 at code 16."""
+    weights = lsb * np.array([1, 2, 4, 8, 16]) * (1 + np.asarray(bit_errors))
+    shift = np.array([sum(weights[bit] for bit in range(5) if code >> bit & 1) for code in range(TRIM_CODES)])
+    return shift - shift[16]
+
+
+def synthetic(ui=500e-12, steps=10, n_post=4, n_pre=1):
+    """A plausible parameter set for tests of the logic and of the model itself; no circuit stands behind it."""
+    channel = Channel()
+    dt = 1e-12
+    t, pad = channel.pulse_response(dt=dt, duration=32e-9)
+    f = np.fft.rfftfreq(t.size, dt)
+    spectrum = np.fft.rfft(pad)
+    pad_long_run = channel.dc_gain() * channel.swing / 2
+
+    def front_end(ctle, gain, frequency):
+        return synthetic_ctle(ctle, frequency) * synthetic_gca(gain, frequency)
+
+    # window starts around the best zero-forced eye at the reference codes, one UI of equal steps
+    vx = np.fft.irfft(spectrum * front_end(SYNTHETIC_REFERENCE["CTLE"], SYNTHETIC_REFERENCE["GAIN"], f), t.size)
+    travel = t[np.argmax(vx)]
+    search = travel + np.arange(-ui, ui, 5e-12)
+    main, _ = eye.cursor_table(t, vx, 0.0, search, SYNTHETIC_GAIN, ui, n_post, n_pre)
+    opening = main[:, n_pre] - np.abs(main[:, :n_pre]).sum(axis=1) - np.abs(main[:, n_pre + 4:]).sum(axis=1)
+    best = search[np.argmax(opening)]
+    starts = best + ui / steps * (np.arange(steps) - steps // 2)
+
+    cursors = {"main": np.zeros((CTLE_CODES, GAIN_CODES, steps, n_pre + n_post + 1)), "early": None}
+    cursors["early"] = np.zeros_like(cursors["main"])
+    long_run = np.zeros((CTLE_CODES, GAIN_CODES))
+    for ctle in range(CTLE_CODES):
+        for gain in range(GAIN_CODES):
+            vx = np.fft.irfft(spectrum * front_end(ctle, gain, f), t.size)
+            main, early = eye.cursor_table(t, vx, 0.0, starts, SYNTHETIC_GAIN, ui, n_post, n_pre)
+            cursors["main"][ctle, gain], cursors["early"][ctle, gain] = main * 1e3, early * 1e3
+            long_run[ctle, gain] = pad_long_run * abs(front_end(ctle, gain, [0.0])[0]) * 1e3
+
+    def sampler(offset, bit_errors):
+        return {"offset_mv": offset, "hysteresis_mv": 1.0, "noise_mv": 0.5,
+                "trim_shift_mv": _trim_table(4.0, bit_errors)}
+
+    return {
+        "schema": SCHEMA,
+        "generated_by": "python -m model.params --synthetic tests/cases/lane_params_synthetic.json",
+        "corner": "synthetic",
+        "source": "channel model through a two-pole CTLE and a one-pole GCA, no circuit",
+        "ui_ps": ui * 1e12,
+        "pre_cursors": n_pre,
+        "window_starts_ps": starts * 1e12,
+        "clock_phase_ps": starts[steps // 2] * 1e12,
+        "reference_codes": dict(SYNTHETIC_REFERENCE),
+        "cursors_mv": cursors,
+        "long_run_mv": long_run,
+        "integrator_gain": SYNTHETIC_GAIN,
+        "taps": {"cpre": {"lsb_mv": [2.0, 1.9], "pedestal_mv": [0.1, 0.05]},
+                 "c1": {"lsb_mv": [2.0, 0.05], "pedestal_mv": [0.1, 0.0]},
+                 "c2": {"lsb_mv": [1.5, 0.75], "pedestal_mv": [0.05, 0.03]},
+                 "c3": {"lsb_mv": [1.5, 0.75], "pedestal_mv": [0.05, 0.03]}},
+        "margin_lsb_mv": {"first_half": [7.0, 7.0], "second_half": [7.0, 0.1]},
+        "integrator_offset_mv": {"even": [-1.2, -0.6], "odd": [0.8, 0.4]},
+        "samplers": {"main_e": sampler(2.0, [0.02, -0.01, 0.01, -0.02, 0.015]),
+                     "early_e": sampler(-1.5, [-0.01, 0.02, -0.015, 0.01, -0.01]),
+                     "main_o": sampler(-2.5, [0.01, 0.01, -0.02, 0.02, -0.015]),
+                     "early_o": sampler(1.0, [-0.02, -0.01, 0.02, -0.01, 0.02])},
+        "noise_mv": 1.5,
+        "jitter_ps": 2.0,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write a lane parameter file.")
+    parser.add_argument("--synthetic", metavar="PATH", help="the synthetic set, from the channel model alone")
+    args = parser.parse_args()
+    if not args.synthetic:
+        parser.error("nothing to write: give --synthetic PATH")
+    params = synthetic()
+    params["generated_by"] = "python -m model.params --synthetic " + args.synthetic
+    write(args.synthetic, params)
+    print(f"wrote {args.synthetic}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
