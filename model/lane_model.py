@@ -93,6 +93,40 @@ class LaneModel:
         fraction = (position - index)[:, None]
         return table[index] + fraction * (table[index + 1] - table[index])
 
+    def cursors(self, codes, phase=None):
+        """Main and early cursors (V) at the codes' CTLE and GAIN, at a window start (s) or the lane's own."""
+        codes = check_codes(codes)
+        tables = self.tables(codes["CTLE"], codes["GAIN"])
+        at = np.array([self.phase if phase is None else phase])
+        return tuple(self.cursors_at(table, at)[0] for table in tables)
+
+    def worst_case(self, codes, phase=None):
+        """Peak-distortion margin of each sampler (V): the residual eye less the distance between the
+        integrator's offset and the sampler's threshold, less its memory. Taps are taken as driven right."""
+        codes = check_codes(codes)
+        taps = {"cpre": codes["PRE"], "c1": codes["C1"], "c2": codes["C2"], "c3": codes["C3"],
+                "s2": codes["S2"], "s3": codes["S3"]}
+        main, early = self.cursors(codes, phase)
+        eyes = eye.peak_distortion_eye(main, early, self.weights, taps, n_pre=self.n_pre)
+        margins = {}
+        for name, sampler in self.samplers.items():
+            path, instant = (0 if name.endswith("_e") else 1), (0 if name.startswith("main") else 1)
+            level = self.integrator_offset[path, instant]
+            threshold = sampler["offset"] - sampler["trim"][codes[TRIMS[name]]]
+            margins[name] = eyes[instant] - abs(level - threshold) - abs(sampler["hysteresis"])
+        margins["main"] = min(margins["main_e"], margins["main_o"])
+        margins["early"] = min(margins["early_e"], margins["early_o"])
+        return margins
+
+    def eye_width(self, codes, q=7.034):
+        """Peak-distortion eye width (s) at the main samplers, codes held, across the table's window starts:
+        the span where the margin exceeds q times the noise (integrator and worst sampler in quadrature),
+        less 2 q times the jitter; q = 7.034 is a 1e-12 estimate."""
+        heights = np.array([self.worst_case(codes, start)["main"] for start in self.starts])
+        noise = np.hypot(self.noise, max(self.samplers[name]["noise"] for name in ("main_e", "main_o")))
+        starts = np.concatenate([self.starts - self.ui, self.starts, self.starts + self.ui])
+        return eye.eye_width(starts, np.tile(heights, 3), noise_rms=noise, jitter_rms=self.jitter, q=q)
+
     def words(self, codes, count):
         return self.run(codes, count)["words"]
 
@@ -108,13 +142,37 @@ class LaneModel:
             empty = np.zeros(0, dtype=int)
             return {"words": empty, "sent": empty, "main": np.zeros(0), "early": np.zeros(0),
                     "decided_main": empty, "decided_early": empty}
-        parity = np.arange(bits) & 1
-
-        # transmitter and the symbols each bit's cursors reach
         new = 2.0 * PATTERN[(self.position + np.arange(bits)) % PATTERN.size] - 1
         self.position = (self.position + bits) % PATTERN.size
         sequence = np.concatenate([self.tail, new])
         self.tail = sequence[-(self.n_post + self.n_pre):]
+        trace, self.history = self.trace(codes, sequence, self.history)
+        self.words_sent += count
+        out = trace["decided_early"] if codes["SEL"] else trace["decided_main"]
+        trace["words"] = out.reshape(count, 8) @ (1 << np.arange(8))
+        return trace
+
+    def replay(self, codes, bits, before=None, after=None, even_first=True):
+        """The trace for given bits, such as those sent to the transistor lane. before and after are the bits
+        around them (the decisions before the first are taken right); without them the bits repeat."""
+        codes = check_codes(codes)
+        bits = np.asarray(bits, dtype=int)
+        if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+            raise ValueError("bits must be a non-empty 1-D array of 0 and 1")
+        before = np.resize(bits[::-1], max(self.n_post, 3))[::-1] if before is None else np.asarray(before, dtype=int)
+        after = np.resize(bits, self.n_pre) if after is None else np.asarray(after, dtype=int)
+        if before.size < max(self.n_post, 3) or after.size < self.n_pre:
+            raise ValueError(f"need {max(self.n_post, 3)} bits before and {self.n_pre} after")
+        sequence = 2.0 * np.concatenate([before[before.size - self.n_post:], bits, after[:self.n_pre]]) - 1
+        symbols = 2.0 * before[-3:][::-1] - 1
+        history = (tuple(symbols), tuple(symbols))
+        trace, _ = self.trace(codes, sequence, history, 0 if even_first else 1)
+        return trace
+
+    def trace(self, codes, sequence, history, first_parity=0):
+        """The loop over every bit of sequence (symbols) that all its cursors reach: (trace, history after)."""
+        bits = sequence.size - self.n_post - self.n_pre
+        parity = (np.arange(bits) + first_parity) & 1
         reach = sliding_window_view(sequence, self.n_pre + self.n_post + 1)[:, ::-1]
 
         # ISI at each bit's own sampling phase; CAL shorts the front end's input
@@ -152,14 +210,12 @@ class LaneModel:
         taps_main, taps_early = eye.tap_vectors(self.weights, taps, self.pedestals)
         hysteresis_main = (self.samplers["main_e"]["hysteresis"], self.samplers["main_o"]["hysteresis"])
         hysteresis_early = (self.samplers["early_e"]["hysteresis"], self.samplers["early_o"]["hysteresis"])
-        values_main, values_early, decided_main, decided_early, self.history = eye.feedback(
+        if first_parity:
+            hysteresis_main, hysteresis_early = hysteresis_main[::-1], hysteresis_early[::-1]
+        values_main, values_early, decided_main, decided_early, history = eye.feedback(
             open_main, open_early, threshold_main, threshold_early, taps_main, taps_early,
-            hysteresis_main, hysteresis_early, hold_early=bool(codes["SEL"]), history=self.history)
+            hysteresis_main, hysteresis_early, hold_early=bool(codes["SEL"]), history=history)
 
-        # DOUT: bit 2j the even path's j-th decision, oldest in bit 0
-        out = (decided_early if codes["SEL"] else decided_main) > 0
-        self.words_sent += count
-        return {"words": out.reshape(count, 8).astype(int) @ (1 << np.arange(8)),
-                "sent": (sequence[self.n_post:self.n_post + bits] > 0).astype(int),
+        return {"sent": (sequence[self.n_post:self.n_post + bits] > 0).astype(int),
                 "main": values_main, "early": values_early,
-                "decided_main": (decided_main > 0).astype(int), "decided_early": (decided_early > 0).astype(int)}
+                "decided_main": (decided_main > 0).astype(int), "decided_early": (decided_early > 0).astype(int)}, history

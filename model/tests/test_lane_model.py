@@ -249,3 +249,59 @@ def test_zero_forced_codes_give_an_error_free_run():
     # with the taps off the first post-cursor alone closes the early eye on some bits
     untrained = LaneModel(PARAMS, seed="clean").run({"CTLE": 4, "GAIN": 18}, 2000)
     assert np.min(untrained["main"] * (2 * untrained["sent"] - 1)) < np.min(trace["main"] * (2 * trace["sent"] - 1))
+
+
+# replay, worst case, eye width
+
+def test_replay_matches_run_on_the_same_bits():
+    overrides = {"noise_mv": 0.0, "jitter_ps": 0.0}
+    codes = {"CTLE": 4, "GAIN": 18, "PRE": 21, "C1": 7, "C2": 12, "C3": 8}
+    run = LaneModel(PARAMS, overrides=overrides).run(codes, 40)
+    sent = run["sent"]
+    replayed = LaneModel(PARAMS, overrides=overrides).replay(codes, sent[8:], before=sent[:8], after=[sent[-1]] * 0 + [0])
+    assert replayed["main"][:-1] == pytest.approx(run["main"][8:-1], abs=1e-12)
+    odd_first = LaneModel(PARAMS, overrides=overrides).replay(codes, sent[9:], before=sent[:9], after=[0], even_first=False)
+    assert odd_first["main"][:-1] == pytest.approx(run["main"][9:-1], abs=1e-12)
+    with pytest.raises(ValueError):
+        LaneModel(PARAMS).replay(codes, [0, 1, 2])
+
+
+def test_early_errors_spread_through_cpre():
+    """An early sampler with a large offset errs on weak bits; the other path's main values see it through CPRE."""
+    codes = {"CTLE": 4, "GAIN": 18, "PRE": 21, "C1": 7, "C2": 12, "C3": 8}
+    clean = LaneModel(PARAMS, seed="early").run(codes, 500)
+    skewed = LaneModel(PARAMS, seed="early", offsets_mv={"early_o": 55.0}).run(codes, 500)
+    wrong = skewed["decided_early"] != skewed["sent"]
+    assert not (clean["decided_early"] != clean["sent"]).any()
+    assert wrong[1::2].any()
+    # the even early sampler errs only where the odd one erred just before it
+    even_wrong = np.flatnonzero(wrong[0::2]) * 2
+    assert even_wrong.size and np.all(wrong[even_wrong[even_wrong > 0] - 1])
+    # after a wrong odd early decision the next even bit loses 2 x CPRE's weight at the main instant
+    hit = np.flatnonzero(wrong[1::2][:-1]) * 2 + 2
+    symbols = 2 * skewed["sent"] - 1
+    loss = (clean["main"][hit] - skewed["main"][hit]) * symbols[hit]
+    assert np.median(loss) == pytest.approx(2 * 21 * 2.0e-3, abs=1.5e-3)
+
+
+@pytest.mark.parametrize("name", ["main_e", "main_o", "early_e", "early_o"])
+def test_worst_case_takes_each_sampler_in_both_orders(name):
+    quiet_lane = LaneModel(PARAMS, overrides=quiet())
+    codes = {"CTLE": 4, "GAIN": 18, "PRE": 21, "C1": 7, "C2": 12, "C3": 8}
+    base = quiet_lane.worst_case(codes)
+    assert base["main_e"] == pytest.approx(base["main_o"]) and base["early_e"] == pytest.approx(base["early_o"])
+    for offset in (4.0, -4.0):
+        skewed = LaneModel(PARAMS, offsets_mv={name: offset}, overrides=quiet()).worst_case(codes)
+        instant = "main" if name.startswith("main") else "early"
+        assert skewed[name] == pytest.approx(base[name] - 4e-3)
+        assert skewed[instant] == pytest.approx(base[instant] - 4e-3)
+    memory = LaneModel(PARAMS, overrides=quiet(samplers={name: {"hysteresis_mv": -1.5}})).worst_case(codes)
+    assert memory[name] == pytest.approx(base[name] - 1.5e-3)
+
+
+def test_eye_width_is_plausible_and_shrinks_with_jitter():
+    codes = {"CTLE": 4, "GAIN": 18, "PRE": 21, "C1": 7, "C2": 12, "C3": 8}
+    width = LaneModel(PARAMS).eye_width(codes)
+    assert 0.3 * 500e-12 < width < 500e-12
+    wider_jitter = LaneModel(PARAMS, overrides={"jitter_ps": 5.0}).eye_width(codes)
+    assert width - wider_jitter == pytest.approx(2 * 7.034 * 3e-12, rel=1e-6)
