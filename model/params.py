@@ -228,6 +228,174 @@ def synthetic(ui=500e-12, steps=10, n_post=4, n_pre=1):
     }
 
 
+# Assembly from the lane bench's block runs at one corner
+
+PULSE_BEFORE, PULSE_AFTER = 1e-9, 6.5e-9
+
+
+def lone_pulse(time, vx, launch, travel):
+    """One pulse of the pulse run at XP - XN, less the level of zeros just before it arrives."""
+    time, vx = eye._series(time, vx)
+    arrival = launch + travel
+    before = (time > arrival - 2 * PULSE_BEFORE) & (time < arrival - PULSE_BEFORE)
+    inside = (time >= arrival - PULSE_BEFORE) & (time <= arrival + PULSE_AFTER)
+    if before.sum() < 2 or inside.sum() < 2 or time[-1] < arrival + PULSE_AFTER:
+        raise ValueError("the pulse run does not cover the chosen pulse and the zeros before it")
+    return time[inside], vx[inside] - vx[before].mean()
+
+
+def regular_table(window_starts, cursors, best, ui, fill):
+    """Per-launch cursors on equal window-start steps spanning one UI around the chosen launch.
+
+    A launch whose window starts m UIs away from the grid is moved by m cursors; cursors that the move
+    leaves empty come from fill(start), the fitted model. Returns (starts, main, early)."""
+    starts = np.asarray(window_starts, dtype=float)
+    count = starts.size
+    step = ui / count
+    offsets = starts - starts[best]
+    moves = np.floor((offsets + ui / 2 + step / 2) / ui).astype(int)
+    folded = offsets - moves * ui
+    order = np.argsort(folded)
+    grid = starts[best] + step * (np.arange(count) - count // 2)
+    if not np.allclose(folded[order] + starts[best], grid, atol=2e-12):
+        raise ValueError("the launches' window starts are not equal steps spanning one UI")
+    tables = []
+    for instant in (0, 1):
+        table = np.zeros((count, len(cursors[0][instant])))
+        for row, launch in enumerate(order):
+            shifted = fill(grid[row])[instant].copy()
+            source = np.asarray(cursors[launch][instant], dtype=float)
+            move = moves[launch]
+            for index in range(table.shape[1]):
+                if 0 <= index - move < source.size:
+                    shifted[index] = source[index - move]
+            table[row] = shifted
+        tables.append(table)
+    return grid, tables[0], tables[1], count // 2
+
+
+def fit_window(t, vx, launch, starts, main, early, ui, n_post, n_pre):
+    """The shift of the integration window against the clock's and the gain that best map the pulse at
+    XP - XN onto the transistor cursors; returns (shift, gain, rms error, worst error)."""
+    from scipy.optimize import minimize_scalar
+
+    measured = np.concatenate([np.ravel(main), np.ravel(early)])
+
+    def computed(shift):
+        m, e = eye.cursor_table(t, vx, launch, starts + shift, 1.0, ui, n_post, n_pre)
+        return np.concatenate([m.ravel(), e.ravel()])
+
+    def residual(shift):
+        model = computed(shift)
+        scale = model @ measured / (model @ model)
+        return np.sum((scale * model - measured) ** 2)
+
+    best = minimize_scalar(residual, bounds=(-ui / 4, ui / 4), method="bounded", options={"xatol": 0.1e-12})
+    model = computed(best.x)
+    scale = model @ measured / (model @ model)
+    error = scale * model - measured
+    return float(best.x), float(scale), float(np.sqrt(np.mean(error ** 2))), float(np.max(np.abs(error)))
+
+
+def build(corner, generated_by, pulses, taps, transfer, samplers, reference_codes,
+          noise=1.5e-3, jitter=2e-12, ui=500e-12):
+    """The parameter set of one corner from the lane bench's runs (SI units in, the schema's units out).
+
+    pulses     the transistor pulse run at reference_codes: time, vx (XP - XN, V), launches, window_starts
+               (cursor 0's main window start after each launch, by the clock), cursors [(main, early)] per
+               launch, offset (main, early) or offsets {"even": (main, early), "odd": ...}, best (launch
+               index of the lane's phase), long_run (V), travel (segment A's delay)
+    taps       the tap run: gain, weights {tap: (main, early)}, margin {"first_half": (main, early),
+               "second_half": (main, early)} per LSB, pedestals {tap: (main, early)} or pedestal (main,
+               early) of all four taps together
+    transfer   benches/frontend.transfer: frequency, h [8][32][F]
+    samplers   per sampler name or per instant ("main", "early"): offset, hysteresis (the input needed beyond
+               the offset to decide against the previous decision; positive for a sampler that leans
+               towards repeating it), noise, trim_shift [32] (threshold lowered at each code, 0 at 16)
+    """
+    reference = (int(reference_codes["CTLE"]), int(reference_codes["GAIN"]))
+    main0, early0 = pulses["cursors"][0]
+    n_pre = 1
+    n_post = len(main0) - n_pre - 1
+    best = int(pulses["best"])
+    launch = pulses["launches"][best]
+    t, vx = lone_pulse(pulses["time"], pulses["vx"], launch, pulses["travel"])
+
+    # the linear model of the integrator fitted at the reference codes
+    starts = np.asarray(pulses["window_starts"], dtype=float)
+    measured_main = np.array([c[0] for c in pulses["cursors"]])
+    measured_early = np.array([c[1] for c in pulses["cursors"]])
+    shift, scale, rms, worst = fit_window(t, vx, launch, starts, measured_main, measured_early, ui, n_post, n_pre)
+
+    def fill(start):
+        main, early = eye.cursor_table(t, vx, launch, [start + shift], scale, ui, n_post, n_pre)
+        return main[0], early[0]
+
+    grid, table_main, table_early, middle = regular_table(starts, pulses["cursors"], best, ui, fill)
+    grid_error = np.concatenate([(table_main - np.array([fill(s)[0] for s in grid])).ravel(),
+                                 (table_early - np.array([fill(s)[1] for s in grid])).ravel()])
+
+    # every code: the reference's transistor cursors plus what the front end changes
+    frequency, h = np.asarray(transfer["frequency"]), np.asarray(transfer["h"])
+    from model.front_end import Reweighting
+    weighting = Reweighting(t, vx)
+    at_reference = eye.cursor_table(*weighting.pulse(frequency, np.ones(frequency.size)), launch, grid + shift,
+                                    scale, ui, n_post, n_pre)
+    main = np.zeros((CTLE_CODES, GAIN_CODES) + table_main.shape)
+    early = np.zeros_like(main)
+    for ctle in range(CTLE_CODES):
+        for gain in range(GAIN_CODES):
+            at_code = weighting.cursors(frequency, h[ctle, gain] / h[reference], launch, grid + shift, scale,
+                                        ui, n_post, n_pre)
+            main[ctle, gain] = table_main + at_code[0] - at_reference[0]
+            early[ctle, gain] = table_early + at_code[1] - at_reference[1]
+    long_run = pulses["long_run"] * np.abs(h[:, :, 0] / h[reference][0])
+
+    if "offsets" in pulses:
+        offsets = {path: list(np.asarray(pulses["offsets"][path], dtype=float) * 1e3) for path in ("even", "odd")}
+    else:
+        offsets = {path: list(np.asarray(pulses["offset"], dtype=float) * 1e3) for path in ("even", "odd")}
+    if "pedestals" in taps:
+        pedestals = {tap: list(np.asarray(taps["pedestals"][tap], dtype=float) * 1e3) for tap in TAPS}
+    else:
+        # data 1 against 0 on all four taps at once is twice the sum of their pedestals; shared equally
+        pedestals = {tap: list(np.asarray(taps["pedestal"], dtype=float) / 8 * 1e3) for tap in TAPS}
+
+    def sampler(name):
+        source = samplers[name] if name in samplers else samplers[name.split("_")[0]]
+        trim = np.asarray(source["trim_shift"], dtype=float) * 1e3
+        return {"offset_mv": float(source["offset"]) * 1e3, "hysteresis_mv": -float(source["hysteresis"]) * 1e3,
+                "noise_mv": float(source["noise"]) * 1e3, "trim_shift_mv": list(trim - trim[16])}
+
+    params = {
+        "schema": SCHEMA,
+        "generated_by": generated_by,
+        "corner": corner,
+        "source": "transistor lane pulse run, block runs of the summer, DACs and samplers, front-end .ac",
+        "ui_ps": ui * 1e12,
+        "pre_cursors": n_pre,
+        "window_starts_ps": list(grid * 1e12),
+        "clock_phase_ps": grid[middle] * 1e12,
+        "reference_codes": {"CTLE": reference[0], "GAIN": reference[1]},
+        "cursors_mv": {"main": main * 1e3, "early": early * 1e3},
+        "long_run_mv": long_run * 1e3,
+        "integrator_gain": float(taps["gain"]),
+        "taps": {tap: {"lsb_mv": list(np.asarray(taps["weights"][tap], dtype=float) * 1e3),
+                       "pedestal_mv": pedestals[tap]} for tap in TAPS},
+        "margin_lsb_mv": {half: list(np.asarray(taps["margin"][half], dtype=float) * 1e3)
+                          for half in ("first_half", "second_half")},
+        "integrator_offset_mv": offsets,
+        "samplers": {name: sampler(name) for name in SAMPLERS},
+        "noise_mv": noise * 1e3,
+        "jitter_ps": jitter * 1e12,
+        "fit": {"window_shift_ps": shift * 1e12, "gain": scale, "rms_error_mv": rms * 1e3,
+                "worst_error_mv": worst * 1e3,
+                "table_rms_error_mv": float(np.sqrt(np.mean(grid_error ** 2))) * 1e3,
+                "table_worst_error_mv": float(np.max(np.abs(grid_error))) * 1e3},
+    }
+    return validate(params)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write a lane parameter file.")
     parser.add_argument("--synthetic", metavar="PATH", help="the synthetic set, from the channel model alone")
