@@ -73,10 +73,14 @@ class LaneLoop:
     PINS = ("CTLE", "GAIN", "PRE", "C1", "C2", "C3", "S2", "S3", "TME", "TEE", "TMO", "TEO",
             "MGE", "MGO", "MW", "CAL", "SEL")
 
-    def __init__(self, dut, lane, invert_data=False):
+    def __init__(self, dut, lane, invert_data=False, data_offsets_mv=None):
         self.dut = dut
         self.lane = lane
         self.invert_data = invert_data
+        # an offset ahead of the point that CAL shorts, so seen in data mode only: it moves the named
+        # samplers' thresholds while CAL is low
+        self.data_offsets = {name: 1e-3 * value for name, value in (data_offsets_mv or {}).items()}
+        self.own_offsets = {name: lane.samplers[name]["offset"] for name in self.data_offsets}
         self.handles = {name: getattr(dut, name) for name in self.PINS}
         self.words = 0
         self.codes = None
@@ -110,6 +114,8 @@ class LaneLoop:
                 if self.codes["CAL"]:
                     self.taps_under_cal = max(self.taps_under_cal, self.codes["PRE"], self.codes["C1"],
                                               self.codes["C2"], self.codes["C3"])
+            for name, extra in self.data_offsets.items():
+                self.lane.samplers[name]["offset"] = self.own_offsets[name] + (0.0 if self.codes["CAL"] else extra)
             word = int(self.lane.words(self.codes, 1)[0])
             if self.invert_data and not self.codes["CAL"]:
                 word ^= 0xFF
@@ -145,7 +151,8 @@ class Recorder:
             await RisingEdge(sequencer.measure_done)
             errors = int(sequencer.errors_even_a.value) + int(sequencer.errors_odd_a.value)
             ones = int(sequencer.ones_even_a.value) + int(sequencer.ones_odd_a.value)
-            self.trace.append({"word": self.loop.words, "state": STATES[int(sequencer.phase.value)],
+            self.trace.append({"word": self.loop.words, "time_ns": self.now(),
+                               "state": STATES[int(sequencer.phase.value)],
                                "codes": self.loop.pins(), "errors": errors, "ones": ones})
 
     def start(self):
@@ -188,7 +195,8 @@ async def run_case(dut, case):
     params = load_params(ROOT / case["params"])
     lane = LaneModel(params, seed=case["seed"], offsets_mv=case.get("offsets_mv"),
                      overrides=case.get("overrides"))
-    loop = LaneLoop(dut, lane, invert_data=case.get("invert_data", False))
+    loop = LaneLoop(dut, lane, invert_data=case.get("invert_data", False),
+                    data_offsets_mv=case.get("data_offsets_mv"))
     dut.rst_n.value = 0
     apb = Apb(dut)
     cocotb.start_soon(loop.run())

@@ -1,0 +1,361 @@
+#!/usr/bin/env python3
+"""The logic's bench: each block on its own, the reset test, and the sequencer closed around the word model.
+Prints one line a case, then failures = N and offset_beyond_trim_flagged = 0|1."""
+import concurrent.futures
+import json
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "logic" / "tb")]
+
+from logic_runs import SOURCES, build, run_closed_loop, run_tests  # noqa: E402
+from model.lane_model import load_params  # noqa: E402
+
+# The word model's parameters at each corner. Until the model bench writes measured corner files
+# (tests/cases/lane_params_{tt,ss,ff}.json), tt is the synthetic set and ss and ff are its scaled
+# variants from tests/cases/logic_corner_params.py.
+CORNER_PARAMS = {
+    "tt": "tests/cases/lane_params_synthetic.json",
+    "ss": "tests/cases/logic_params_ss.json",
+    "ff": "tests/cases/logic_params_ff.json",
+}
+
+FOLDER = ROOT / "build" / "logic" / "bench"
+WORKERS = 3
+RUN_WORDS = 4000          # words the trained lane runs on, counted by the checker
+
+# Time-outs that end each state part of the way through it at the tt model (cycles of clk125)
+TIMEOUTS = {"OFFSET": 300, "CTLE_GAIN": 300, "OFFSET_GAIN": 300, "TAPS": 2500, "TRIM_CENTER": 700}
+
+# The whole-path mismatch run does not exist yet: its total offset at the main sampler is taken
+# as 3 sigma of 10 mV
+PATH_OFFSET_MV = 30.0
+
+# An offset that needs trim code 30 of 31 at the tt model
+NEAR_END_OFFSET_MV = 55.0
+
+# Offsets ahead of CAL's short (a CTLE offset), seen in data mode only, at the main even sampler:
+# one that a trim reaches from OFFSET_GAIN's code, and one that with the sampler's own 40 mV needs
+# about 71 mV of trim, beyond the range's 60 mV. Each is small enough that the untrained eye
+# still lets the checker lock.
+DATA_OFFSET_IN_REACH_MV = 30.0
+DATA_OFFSET_BEYOND_REACH_MV = 30.0
+OWN_OFFSET_BEYOND_REACH_MV = 40.0
+
+SAMPLERS = ("main_e", "main_o", "early_e", "early_o")   # the sequencer's sampler index
+
+UNITS = (("unit_gearbox", "mt_gearbox", "gearbox"), ("unit_prbs7_gen", "mt_prbs7_gen", "prbs7_gen"),
+         ("unit_checker", "mt_prbs7_chk", "checker"), ("unit_regs", "mt_regs", "regs"))
+
+
+def closed_loop_runs():
+    """Every simulation of the closed loop: name -> case for logic_harness.run_case."""
+    tt = CORNER_PARAMS["tt"]
+    runs = {}
+    for corner, path in CORNER_PARAMS.items():
+        runs[f"train_{corner}"] = {"params": path, "seed": f"logic-{corner}", "run_words": RUN_WORDS}
+    runs["offset_beyond_trim"] = {"params": tt, "seed": "logic-tt", "offsets_mv": {"main_o": 90.0}}
+    for state, cycles in TIMEOUTS.items():
+        runs[f"timeout_{state.lower()}"] = {"params": tt, "seed": "logic-tt",
+                                            "registers": {f"TIMEOUT_{state}": cycles}}
+    runs["no_lock"] = {"params": tt, "seed": "logic-tt", "invert_data": True}
+    runs["r6_path_offset"] = {"params": tt, "seed": "logic-r6", "offsets_mv": {"main_e": PATH_OFFSET_MV},
+                              "run_words": RUN_WORDS}
+    runs["r7_retrain"] = {"params": tt, "seed": "logic-r7", "trainings": 2, "run_words": RUN_WORDS}
+    runs["r7_preset"] = {"params": tt, "seed": "logic-r7-preset", "run_words": RUN_WORDS,
+                         "preset": {"TAPS": (1 << 29) | (10 << 24) | (1 << 21) | (10 << 16) | (30 << 8) | 40}}
+    runs["s1_offset_near_end"] = {"params": tt, "seed": "logic-s1", "offsets_mv": {"main_e": NEAR_END_OFFSET_MV},
+                                  "run_words": RUN_WORDS}
+    runs["s1_data_offset_in_reach"] = {"params": tt, "seed": "logic-s1-in-reach", "run_words": RUN_WORDS,
+                                       "data_offsets_mv": {"main_e": DATA_OFFSET_IN_REACH_MV}}
+    runs["s1_data_offset_beyond_reach"] = {"params": tt, "seed": "logic-s1-beyond-reach",
+                                           "offsets_mv": {"main_e": OWN_OFFSET_BEYOND_REACH_MV},
+                                           "data_offsets_mv": {"main_e": DATA_OFFSET_BEYOND_REACH_MV}}
+    for name, case in runs.items():
+        case["name"] = name
+    return runs
+
+
+# ---------------------------------------------------------------------------------------------
+# Checks: each returns a list of what is wrong (empty when the case passes)
+
+def lane_released(training):
+    pins = training["pins"]
+    wrong = []
+    if training["busy"]:
+        wrong.append("still busy")
+    for name in ("CAL", "SEL", "MGE", "MGO", "MW"):
+        if pins[name]:
+            wrong.append(f"{name} = {pins[name]} on the pins after the exit")
+    return wrong
+
+
+def pins_equal_registers(training):
+    pins, registers = training["pins"], training["registers_at_end"]
+    return [f"{name} on the pins {pins[name]}, code register {value}"
+            for name, value in registers.items() if pins[name] != value]
+
+
+def trained(training, name="training"):
+    wrong = []
+    if not training["done"] or training["state"] != "DONE":
+        wrong.append(f"{name} ended in {training['state']} {training['cause']} {training['detail']}")
+    if training.get("run_words", 0) < RUN_WORDS - 8:
+        wrong.append(f"{name}: the trained lane ran {training.get('run_words', 0)} words, not {RUN_WORDS}")
+    elif training.get("run_errors", 1):
+        wrong.append(f"{name}: {training['run_errors']} errors in {training['run_words']} words after training")
+    return wrong + lane_released(training) + pins_equal_registers(training)
+
+
+def residual_mv(params, sampler, code, offset_mv):
+    """Sampler threshold less the integrator's offset at its instant, at a trim code (mV), for a sampler
+    whose own offset is offset_mv."""
+    path, instant = (0 if sampler.endswith("_e") else 1), (0 if sampler.startswith("main") else 1)
+    integrator = params["integrator_offset_mv"]["even" if path == 0 else "odd"][instant]
+    return offset_mv - params["samplers"][sampler]["trim_shift_mv"][code] - integrator
+
+
+def registers_at(history, time_ns):
+    values = {}
+    for time, name, value in history:
+        if time <= time_ns:
+            values[name] = value
+    return values
+
+
+def check_train(result, **_):
+    return trained(result["trainings"][0])
+
+
+def check_offset_beyond_trim(result, **_):
+    t = result["trainings"][0]
+    wrong = lane_released(t) + pins_equal_registers(t)
+    if (t["state"], t["cause"], t["detail"]) != ("FAIL", "OFFSET_RANGE", SAMPLERS.index("main_o")):
+        wrong.append(f"ended in {t['state']} {t['cause']} sampler {t['detail']}, "
+                     f"not FAIL OFFSET_RANGE sampler {SAMPLERS.index('main_o')}")
+    return wrong
+
+
+def check_timeout(result, state, reference, **_):
+    """FAIL TIMEOUT in the state, and the pins carry exactly the codes that the uninterrupted run had
+    written to the code registers by the same moment: the best so far, never a trial."""
+    t = result["trainings"][0]
+    wrong = lane_released(t)
+    states = ("IDLE", "OFFSET", "CTLE_GAIN", "OFFSET_GAIN", "TAPS", "TRIM_CENTER")
+    if (t["state"], t["cause"], t["detail"]) != ("FAIL", "TIMEOUT", states.index(state)):
+        wrong.append(f"ended in {t['state']} {t['cause']} {t['detail']}, not FAIL TIMEOUT {state}")
+    if reference is None:
+        return wrong + ["the uninterrupted tt run is missing"]
+    best = registers_at(reference["history"], t["end_ns"])
+    trims = best["trims"]
+    expected = {"CTLE": best["ctle"], "GAIN": best["gain"], "PRE": best["pre"], "C1": best["c1"],
+                "C2": -(best["c2"] & 31) if best["c2"] & 32 else best["c2"],
+                "C3": -(best["c3"] & 31) if best["c3"] & 32 else best["c3"],
+                "TME": trims & 31, "TMO": trims >> 5 & 31, "TEE": trims >> 10 & 31, "TEO": trims >> 15 & 31}
+    for name, value in expected.items():
+        if t["pins"][name] != value:
+            wrong.append(f"{name} = {t['pins'][name]} on the pins, best so far {value}")
+    return wrong
+
+
+def check_no_lock(result, **_):
+    t = result["trainings"][0]
+    wrong = lane_released(t)
+    if (t["state"], t["cause"]) != ("FAIL", "NO_LOCK"):
+        wrong.append(f"ended in {t['state']} {t['cause']}, not FAIL NO_LOCK")
+    return wrong
+
+
+def check_path_offset(result, params, **_):
+    t = result["trainings"][0]
+    wrong = trained(t)
+    residual = residual_mv(params, "main_e", t["pins"]["TME"], PATH_OFFSET_MV)
+    if abs(residual) > 6.0:
+        wrong.append(f"main even sampler left {residual:.1f} mV off at TME = {t['pins']['TME']}")
+    return wrong
+
+
+def check_retrain(result, **_):
+    first, second = result["trainings"]
+    wrong = trained(first, "first training") + trained(second, "retraining")
+    if result["taps_under_cal"]:
+        wrong.append(f"a tap code of {result['taps_under_cal']} reached the lane with CAL high")
+    for name in ("PRE", "C1", "C2", "C3"):
+        if abs(first["pins"][name] - second["pins"][name]) > 4:
+            wrong.append(f"{name} {first['pins'][name]} after training, {second['pins'][name]} after retraining")
+    return wrong
+
+
+def check_preset(result, **_):
+    t = result["trainings"][0]
+    wrong = trained(t)
+    if result["taps_under_cal"]:
+        wrong.append(f"a preset tap code of {result['taps_under_cal']} reached the lane with CAL high")
+    return wrong
+
+
+def check_offset_near_end(result, params, **_):
+    """A centre is taken only with both edges in range; otherwise OFFSET_GAIN's code stays, flagged."""
+    t = result["trainings"][0]
+    wrong = trained(t)
+    code = t["pins"]["TME"]
+    taps_start = next((e["time_ns"] for e in result["trace"] if e["state"] == "TAPS"), None)
+    offset_code = registers_at(result["history"], taps_start)["trims"] & 31 if taps_start else None
+    if t["trim_clipped"] & 1:
+        if code != offset_code:
+            wrong.append(f"centre refused but TME = {code}, not OFFSET_GAIN's {offset_code}")
+    elif abs(residual_mv(params, "main_e", code, NEAR_END_OFFSET_MV)) > 6.0:
+        residual = residual_mv(params, "main_e", code, NEAR_END_OFFSET_MV)
+        wrong.append(f"centre taken at TME = {code}, {residual:.1f} mV off")
+    return wrong
+
+
+def check_data_offset_in_reach(result, params, **_):
+    """The centre found in data mode, not OFFSET's code, and no flag."""
+    t = result["trainings"][0]
+    wrong = trained(t)
+    own = params["samplers"]["main_e"]["offset_mv"]
+    residual = residual_mv(params, "main_e", t["pins"]["TME"], own + DATA_OFFSET_IN_REACH_MV)
+    if t["trim_clipped"]:
+        wrong.append(f"flagged a reachable offset (clipped trims {t['trim_clipped']:04b})")
+    if abs(residual) > 6.0:
+        wrong.append(f"TME = {t['pins']['TME']} leaves {residual:.1f} mV in data mode")
+    return wrong
+
+
+def check_data_offset_beyond_reach(result, **_):
+    """Flagged, with OFFSET_GAIN's code kept: never the middle of a clipped run."""
+    t = result["trainings"][0]
+    wrong = lane_released(t) + pins_equal_registers(t)
+    if t["state"] != "DONE":
+        wrong.append(f"ended in {t['state']} {t['cause']}")
+    if not t["trim_clipped"] & 1:
+        wrong.append(f"no flag for the main even sampler (clipped trims {t['trim_clipped']:04b})")
+    taps_start = next((e["time_ns"] for e in result["trace"] if e["state"] == "TAPS"), None)
+    offset_code = registers_at(result["history"], taps_start)["trims"] & 31 if taps_start else None
+    if t["pins"]["TME"] != offset_code:
+        wrong.append(f"TME = {t['pins']['TME']}, not OFFSET_GAIN's {offset_code}")
+    return wrong
+
+
+def check_cpre(results, **_):
+    wrong = []
+    for corner in CORNER_PARAMS:
+        result = results.get(f"train_{corner}")
+        if result is None:
+            wrong.append(f"no training at {corner}")
+        elif result["trainings"][0]["pins"]["PRE"] <= 0:
+            wrong.append(f"CPRE trained to 0 at {corner}")
+    return wrong
+
+
+# ---------------------------------------------------------------------------------------------
+
+def reset_test():
+    """The plain Icarus reset test: (passed, note)."""
+    folder = FOLDER / "reset"
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset.vvp"
+    sources = [str(path) for path in SOURCES] + [str(ROOT / "logic" / "tb" / "mt_reset_tb.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "mt_reset_tb", *sources],
+                              capture_output=True, text=True)
+    if compiled.returncode:
+        return False, "did not compile: " + compiled.stderr.strip().splitlines()[0]
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / "log.txt").write_text(run.stdout + run.stderr)
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+    if run.returncode or "reset_unknown_samples" not in figures:
+        return False, "did not run to its end"
+    unknown, checked = int(figures["reset_unknown_samples"]), int(figures["reset_checked_samples"])
+    return unknown == 0 and checked > 1000, f"{unknown} unknown in {checked} output samples"
+
+
+def main():
+    started = time.time()
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    outcomes = {}       # case name -> (passed, note)
+    crashed = []
+
+    # blocks on their own
+    for case_name, toplevel, prefix in UNITS:
+        try:
+            runner = build(FOLDER / "units", toplevel)
+            tests = run_tests(runner, FOLDER / "units" / toplevel, toplevel, "logic_units",
+                              name_filter=rf".*\.{prefix}_.*")
+            failed = [name for name, passed in tests.items() if not passed]
+            outcomes[case_name] = (bool(tests) and not failed,
+                                   f"{len(tests)} tests" + (f", failed: {', '.join(failed)}" if failed else ""))
+        except (RuntimeError, SystemExit, subprocess.CalledProcessError) as problem:
+            outcomes[case_name] = (False, f"did not run: {problem}")
+            crashed.append(case_name)
+
+    outcomes["reset_no_unknown_outputs"] = reset_test()
+
+    # closed loop
+    runs = closed_loop_runs()
+    build(FOLDER / "closed", "mt_rx_logic")
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_closed_loop, FOLDER / "closed" / name, case) for name, case in runs.items()]
+        for name, future in zip(runs, futures):
+            try:
+                finished, result = future.result()
+            except Exception as problem:  # a crashed run is a failing case, named below
+                finished, result = False, None
+                print(f"run {name} did not finish: {type(problem).__name__}: {problem}")
+            if finished:
+                results[name] = result
+            else:
+                crashed.append(name)
+
+    tt_params = load_params(ROOT / CORNER_PARAMS["tt"])
+    checks = {f"train_{corner}": (f"train_{corner}", check_train, {}) for corner in CORNER_PARAMS}
+    checks["offset_beyond_trim"] = ("offset_beyond_trim", check_offset_beyond_trim, {})
+    for state in TIMEOUTS:
+        checks[f"timeout_{state.lower()}"] = (f"timeout_{state.lower()}", check_timeout,
+                                              {"state": state, "reference": results.get("train_tt")})
+    checks["no_lock"] = ("no_lock", check_no_lock, {})
+    checks["r6_path_offset"] = ("r6_path_offset", check_path_offset, {"params": tt_params})
+    checks["r7_retrain"] = ("r7_retrain", check_retrain, {})
+    checks["r7_preset_then_train"] = ("r7_preset", check_preset, {})
+    checks["s1_offset_near_end"] = ("s1_offset_near_end", check_offset_near_end, {"params": tt_params})
+    checks["s1_data_offset_in_reach"] = ("s1_data_offset_in_reach", check_data_offset_in_reach,
+                                         {"params": tt_params})
+    checks["s1_data_offset_beyond_reach"] = ("s1_data_offset_beyond_reach", check_data_offset_beyond_reach, {})
+    for name, (run, check, extra) in checks.items():
+        if run not in results:
+            outcomes[name] = (False, "its simulation did not finish")
+            continue
+        wrong = check(results[run], **extra)
+        outcomes[name] = (not wrong, "; ".join(wrong))
+    wrong = check_cpre(results)
+    outcomes["m3_cpre_above_zero"] = (not wrong, "; ".join(wrong) or ", ".join(
+        f"{c} {results[f'train_{c}']['trainings'][0]['pins']['PRE']}" for c in CORNER_PARAMS))
+
+    # report
+    for name, (passed, note) in outcomes.items():
+        print(f"case {name}: {'pass' if passed else 'FAIL'}" + (f" ({note})" if note else ""))
+    for corner in CORNER_PARAMS:
+        result = results.get(f"train_{corner}")
+        if result:
+            t = result["trainings"][0]
+            margins = t["model_margins_mv"]
+            print(f"training at {corner} ({CORNER_PARAMS[corner]}): {t['state']}, training words {t['training_words']}, "
+                  f"codes {json.dumps({k: t['pins'][k] for k in ('CTLE', 'GAIN', 'PRE', 'C1', 'C2', 'C3', 'TME', 'TMO', 'TEE', 'TEO')})}, "
+                  f"model's worst-case margin main {margins['main']:.1f} mV early {margins['early']:.1f} mV")
+    failing = [name for name, (passed, _) in outcomes.items() if not passed]
+    flagged = int(outcomes.get("offset_beyond_trim", (False, ""))[0])
+    cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cases run: {len(outcomes)}; CPU time {cpu:.0f} s; wall time {time.time() - started:.0f} s")
+    print("failing cases: " + (", ".join(failing) if failing else "none"))
+    print(f"failures = {len(failing)}")
+    print(f"offset_beyond_trim_flagged = {flagged}")
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
