@@ -1,0 +1,267 @@
+"""Known answers for the lane bench's analysis, on synthetic waveforms built here."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parents[2])]
+
+import fixture  # noqa: E402
+import lane  # noqa: E402
+from model import eye  # noqa: E402
+
+VDD = 1.8
+UI = lane.UI
+STEP = 5e-12
+BUFFER = 150e-12
+EDGE = 50e-12
+
+
+def square(time, rises, width=UI):
+    """0..VDD, high from each rise for width, linear edges of EDGE centred on the nominal times."""
+    knots, values = [time[0]], [0.0]
+    for rise in rises:
+        knots += [rise - EDGE / 2, rise + EDGE / 2, rise + width - EDGE / 2, rise + width + EDGE / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    knots.append(time[-1])
+    values.append(0.0)
+    return np.interp(time, knots, values)
+
+
+def clocks(time):
+    """The pins' CLK and the four buffered phases, BUFFER behind the pins."""
+    period = 2 * UI
+    pins = fixture.FIRST_CLOCK + period * np.arange(int(time[-1] / period) + 1)
+    table = {"clk": square(time, pins)}
+    for name, offset in (("xlane.ck", 0.0), ("xlane.ckb", UI), ("xlane.ckp", -UI / 2), ("xlane.ckpb", UI / 2)):
+        table[name] = square(time, pins + BUFFER + offset)
+    return table, pins + BUFFER
+
+
+def integrators(time, main_instants, main, early, common=1.4):
+    """Both paths' integrator nodes: even bits (index 0, 2, ...) on the even path, sampled at main_instants
+    (main values) and half a UI before (early values)."""
+    table = {}
+    for path, first in (("e", 0), ("o", 1)):
+        knots, values = [time[0]], [0.0]
+        for k in range(first, main_instants.size, 2):
+            knots += [main_instants[k] - UI / 2, main_instants[k]]
+            values += [early[k], main[k]]
+        knots.append(time[-1])
+        values.append(values[-1])
+        difference = np.interp(time, knots, values)
+        table[f"xlane.intp{path}"] = common + difference / 2
+        table[f"xlane.intn{path}"] = common - difference / 2
+    return table
+
+
+# path_samples
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_path_samples_pairs_each_main_instant_with_its_early_one(order):
+    time = np.arange(0, 12e-9, STEP)
+    table, ck = clocks(time)
+    instants = np.concatenate([ck + UI, ck + 2 * UI])
+    instants = np.sort(instants[(instants > 2.5e-9) & (instants < 11e-9)])
+    count = instants.size
+    main = (0.1 + 0.01 * np.arange(count)) * (-1) ** np.arange(count) * order
+    early = main / 3 + 0.002
+    # the first instant is a CKB rise, so bit 0 is the even path's
+    table |= integrators(time, instants, main, early)
+    table["time"] = time
+    times, values, early_values, paths = lane.path_samples(table, VDD)
+    inside = (times >= instants[0] - 1e-12) & (times <= instants[-1] + 1e-12)
+    assert times[inside] == pytest.approx(instants, abs=0.1e-12)
+    assert values[inside] == pytest.approx(main, abs=1e-9)
+    assert early_values[inside] == pytest.approx(early, abs=1e-9)
+    assert "".join(paths[inside][:4]) == "eoeo"
+
+
+# analyse_pulses
+
+ZEROS = {"e": (-0.100, -0.040), "o": (-0.120, -0.050)}
+ONES = {"e": (0.090, 0.036), "o": (0.110, 0.046)}
+PULSE_MAIN = (0.2, 0.08, -0.01)
+PULSE_EARLY = (0.1, 0.05, 0.0)
+
+
+def pulse_table():
+    launches = [lane.PULSE_START + n * (lane.PULSE_SPACING + lane.PHASE_STEP) for n in range(lane.PHASES)]
+    ones_from = lane.ones_start(launches) + lane.TRAVEL
+    stop = ones_from + lane.ONES_SETTLE + 2e-9
+    time = np.arange(0, stop, STEP)
+    table, ck = clocks(time)
+    instants = np.sort(np.concatenate([ck + UI, ck + 2 * UI]))
+    instants = instants[instants < time[-1]]
+    paths = np.where(np.isin(instants, ck + UI), "e", "o")
+    main = np.array([ZEROS[p][0] for p in paths])
+    early = np.array([ZEROS[p][1] for p in paths])
+    ones = instants > ones_from + 1e-9
+    main[ones] = [ONES[p][0] for p in paths[ones]]
+    early[ones] = [ONES[p][1] for p in paths[ones]]
+    arrivals = []
+    for launch in launches:
+        first = np.flatnonzero(instants > launch + lane.TRAVEL + 100e-12)[0]
+        arrivals.append(first)
+        main[first:first + 3] += PULSE_MAIN
+        early[first:first + 3] += PULSE_EARLY
+    table |= integrators(time, instants, main, early)
+    pad_peaks = np.array([launch + lane.TRAVEL + 300e-12 for launch in launches])
+    bumps = np.zeros(time.size)
+    for peak in pad_peaks:
+        bumps += np.interp(time, [peak - 200e-12, peak, peak + 200e-12], [0.0, 0.3, 0.0])
+    table |= {"time": time, "padp": 1.2 + bumps / 2 - 0.1, "padn": 1.2 - bumps / 2 + 0.1,
+              "xlane.xp": np.full(time.size, 1.25), "xlane.xn": np.full(time.size, 1.15)}
+    return table, launches, pad_peaks, paths[arrivals]
+
+
+def test_analyse_pulses_cursors_offset_and_pad():
+    table, launches, pad_peaks, arrival_paths = pulse_table()
+    assert set(arrival_paths) == {"e", "o"}
+    result = lane.analyse_pulses(table, VDD, launches)
+    for main, early in result["cursors"]:
+        assert main == pytest.approx([0.0, *PULSE_MAIN, 0.0, 0.0], abs=1e-9)
+        assert early == pytest.approx([0.0, *PULSE_EARLY, 0.0, 0.0], abs=1e-9)
+    # midway between the mean of zeros and the mean of ones, with unequal paths
+    zeros = np.mean([ZEROS["e"], ZEROS["o"]], axis=0)
+    ones = np.mean([ONES["e"], ONES["o"]], axis=0)
+    assert result["offset"] == pytest.approx(tuple((zeros + ones) / 2), abs=1e-9)
+    assert result["offset"][0] == pytest.approx(-0.005, abs=1e-9)
+    assert result["pad_peaks"] == pytest.approx(pad_peaks, abs=STEP)
+    assert result["front_cm"] == pytest.approx(1.2)
+    assert result["clock_delay"] == pytest.approx(BUFFER, abs=0.1e-12)
+
+
+# analyse_lane
+
+CURSORS = (np.array([0.0, 0.2, 0.0, 0.0, 0.0, 0.0]), np.array([0.0, 0.1, 0.0, 0.0, 0.0, 0.0]))
+NO_TAPS = {"cpre": 0, "c1": 0, "c2": 0, "c3": 0, "s2": 0, "s3": 0}
+WEIGHTS = {"cpre": (1e-3, 1e-3), "c1": (1e-3, 0.0), "c2": (1e-3, 0.0), "c3": (1e-3, 0.0)}
+
+
+def lane_table(weak=None, flipped=(), early_wrong=(), bits_count=560):
+    """A lane run: bit n sampled at the n-th main instant with +-0.1 V, early +-0.05 V; weak = (index, value)
+    replaces one main value; flipped words' bits and wrong early decisions are listed by bit index."""
+    time = np.arange(0, 1e-9 + bits_count * UI + 4e-9, STEP)
+    table, ck = clocks(time)
+    instants = np.sort(np.concatenate([ck + UI, ck + 2 * UI]))
+    instants = instants[(instants > 2e-9) & (instants < time[-1] - UI)]
+    bits = np.tile(eye.prbs7(127), instants.size // 127 + 1)[:instants.size]
+    symbols = 2 * bits - 1
+    main, early = 0.1 * symbols, 0.05 * symbols
+    if weak is not None:
+        main[weak[0]] = weak[1] * symbols[weak[0]]
+    table |= integrators(time, instants, main, early)
+
+    # early latches: the early decision of each bit held over the UI after its main instant
+    decided_early = bits.copy()
+    decided_early[list(early_wrong)] ^= 1
+    for path, first in (("e", 0), ("o", 1)):
+        knots, values = [time[0]], [0.0]
+        for k in range(first, instants.size, 2):
+            level = VDD * decided_early[k]
+            knots += [instants[k] + 10e-12, instants[k] + UI - 10e-12]
+            values += [level, level]
+        table[f"xlane.xp{path}.qe"] = np.interp(time, knots + [time[-1]], values + [0.0])
+
+    # hold flops follow their path's decision a quarter period later; words on the word clock
+    for path, first in (("e", 0), ("o", 1)):
+        knots, values = [time[0]], [0.0]
+        for k in range(first, instants.size, 2):
+            knots += [instants[k] + UI / 2 - 10e-12, instants[k] + UI / 2 + 10e-12]
+            values += [values[-1], VDD * bits[k]]
+        table[f"xlane.hq{path}"] = np.interp(time, knots + [time[-1]], values + [values[-1]])
+    word_rises = instants[0] + 6e-9 + 4e-9 * np.arange(int((instants[-1] - instants[0] - 8e-9) / 4e-9))
+    table["wclk"] = square(time, word_rises, 2e-9)
+    received = bits.copy()
+    received[list(flipped)] ^= 1
+    for n in range(8):
+        knots, values = [time[0]], [0.0]
+        for m, rise in enumerate(word_rises):
+            level = VDD * received[8 * m + n]
+            knots += [rise - 2e-9 + 20e-12, rise + 2e-9 - 20e-12]
+            values += [level, level]
+        table[f"dout_{n}"] = np.interp(time, knots + [time[-1]], values + [0.0])
+
+    pad_bits = np.interp(time, instants - UI / 2 - 1.2e-9, symbols)
+    table |= {"time": time, "padp": 1.2 + 0.1 * pad_bits, "padn": 1.2 - 0.1 * pad_bits,
+              "i(vdd)": np.full(time.size, -20e-3), "ibias": np.full(time.size, VDD - 0.5)}
+    return table, instants[-1] - UI / 2, bits
+
+
+def analyse(table, stop, offset=0.0):
+    pulses = {"cursors": [CURSORS], "offset": (offset, 0.0)}
+    taps = {"weights": WEIGHTS}
+    return lane.analyse_lane(table, VDD, stop, pulses, taps, 0, [(NO_TAPS, None)], least=400)
+
+
+def test_analyse_lane_counts_bits_and_errors():
+    table, stop, _ = lane_table()
+    clean = analyse(table, stop)
+    assert clean["errors"] == 0 and clean["early_errors"] == 0 and clean["bits"] >= 400
+    flipped_table, _, _ = lane_table(flipped=(200, 333, 334))
+    assert analyse(flipped_table, stop)["errors"] == 3
+    wrong_table, _, _ = lane_table(early_wrong=(150, 151, 400))
+    assert analyse(wrong_table, stop)["early_errors"] == 3
+
+
+@pytest.mark.parametrize("index", [120, 121, 250])
+def test_eye_height_is_the_weakest_bit_on_either_path(index):
+    table, stop, bits = lane_table(weak=(index, 0.063))
+    figures = analyse(table, stop)
+    assert figures["int_eye_mv"] == pytest.approx(63.0, abs=1e-6)
+    assert figures["int_errors"] == 0
+
+
+@pytest.mark.parametrize("weak, offset, expected", [
+    (0.080, 0.0, abs(100 - 80) / 80 * 100),     # the model's eye above the lane's
+    (0.080, -0.03, abs(70 - 80) / 80 * 100),    # an offset takes the model below it
+    (0.125, 0.0, 0.0)])                          # a strong bit changes no eye
+def test_agreement_in_both_orders(weak, offset, expected):
+    table, stop, _ = lane_table(weak=(300, weak))
+    figures = analyse(table, stop, offset)
+    assert figures["model_eye_mv"] == pytest.approx(100 - abs(offset) * 1e3, abs=1e-6)
+    assert figures["eye_agreement_pct"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_analyse_lane_refuses_a_short_or_unaligned_run():
+    table, stop, _ = lane_table()
+    with pytest.raises(lane.spice_run.SimulationFailed):
+        lane.analyse_lane(table, VDD, stop, {"cursors": [CURSORS], "offset": (0.0, 0.0)}, {"weights": WEIGHTS}, 0,
+                          [(NO_TAPS, None)], least=10 ** 4)
+    for n in range(8):
+        table[f"dout_{n}"] = np.where(np.arange(table["time"].size) % 7 < 3, VDD, 0.0)
+    with pytest.raises(lane.spice_run.SimulationFailed):
+        analyse(table, stop)
+
+
+# align, gaps, stable_margin: unequal values in both orders
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_align_takes_the_offset_with_fewer_errors(order):
+    pattern = eye.prbs7(127)
+    tiled = np.tile(pattern, 6)
+    first, second = tiled[9:9 + 300], tiled[40:40 + 220]
+    received = np.concatenate([first, second] if order == 1 else [second, first])
+    offset, errors, _ = lane.align(received, pattern)
+    # the longer run matches: at the stream's start, or 220 bits into it
+    expected = 9 if order == 1 else (9 - 220) % 127
+    assert offset == expected
+    assert errors == int(np.sum(received != np.tile(pattern, 8)[expected:expected + received.size]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gaps_take_the_least_on_each_side(order):
+    transitions = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    instants = np.array([0.3, 1.8, 2.5])[::order]
+    # before: 0.3, 0.8, 0.5; after: 0.7, 0.2, 0.5
+    assert lane.gaps(transitions, instants) == pytest.approx((0.3, 0.2))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stable_margin_with_unequal_sides(order):
+    transitions = np.array([0.0, 1.0, 2.0, 3.0])
+    starts, ends = np.array([0.25, 2.1])[::order], np.array([0.6, 2.75])[::order]
+    # margins: min(0.25, 0.4) and min(0.1, 0.25)
+    assert lane.stable_margin(transitions, starts, ends) == pytest.approx(0.1)
