@@ -219,3 +219,25 @@ class LaneModel:
         return {"sent": (sequence[self.n_post:self.n_post + bits] > 0).astype(int),
                 "main": values_main, "early": values_early,
                 "decided_main": (decided_main > 0).astype(int), "decided_early": (decided_early > 0).astype(int)}, history
+
+
+def agreement(params, codes, sent, lane_main, lane_early_decisions, before=None, after=None, even_first=True,
+              seed="agreement"):
+    """The model replayed on the bits sent to the transistor lane, against what the lane's integrators and
+    early samplers did with them. Eye heights are the least, over the bits, of the value at the sampling
+    instant times the sign of the bit sent; the model's carry its assumed noise and jitter."""
+    sent = np.asarray(sent, dtype=int)
+    lane_main = np.asarray(lane_main, dtype=float)
+    lane_early_decisions = np.asarray(lane_early_decisions, dtype=int)
+    if not (sent.shape == lane_main.shape == lane_early_decisions.shape):
+        raise ValueError("sent bits, lane values and lane decisions must match")
+    trace = LaneModel(params, seed=seed).replay(codes, sent, before, after, even_first)
+    model_eye = eye.eye_height(trace["main"], sent)
+    lane_eye = eye.eye_height(lane_main, sent)
+    return {"model_eye_mv": model_eye * 1e3, "lane_eye_mv": lane_eye * 1e3,
+            "eye_agreement_pct": abs(model_eye - lane_eye) / abs(lane_eye) * 100 if lane_eye != 0 else 1e3,
+            "model_early_eye_mv": eye.eye_height(trace["early"], sent) * 1e3,
+            "model_early_errors": int(np.sum(trace["decided_early"] != sent)),
+            "lane_early_errors": int(np.sum(lane_early_decisions != sent)),
+            "early_decisions_differ": int(np.sum(trace["decided_early"] != lane_early_decisions)),
+            "model_errors": int(np.sum(trace["decided_main"] != sent))}

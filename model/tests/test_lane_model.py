@@ -305,3 +305,27 @@ def test_eye_width_is_plausible_and_shrinks_with_jitter():
     assert 0.3 * 500e-12 < width < 500e-12
     wider_jitter = LaneModel(PARAMS, overrides={"jitter_ps": 5.0}).eye_width(codes)
     assert width - wider_jitter == pytest.approx(2 * 7.034 * 3e-12, rel=1e-6)
+
+
+def test_agreement_against_a_lane_in_both_orders():
+    from model.lane_model import agreement
+    overrides = {"noise_mv": 0.0, "jitter_ps": 0.0}
+    params = lane_params.merge(PARAMS, overrides)
+    codes = {"CTLE": 4, "GAIN": 18, "PRE": 21, "C1": 7, "C2": 12, "C3": 8}
+    reference = LaneModel(params).run(codes, 70)
+    sent = reference["sent"][40:]
+    model_eye = eye.eye_height(LaneModel(params).replay(codes, sent, before=reference["sent"][:40],
+                                                        after=[0])["main"], sent)
+    for scale in (0.8, 1.25):
+        lane_main = reference["main"][40:] * scale
+        figures = agreement(params, codes, sent, lane_main, sent, before=reference["sent"][:40], after=[0])
+        assert figures["model_eye_mv"] == pytest.approx(model_eye * 1e3)
+        assert figures["lane_eye_mv"] == pytest.approx(eye.eye_height(lane_main, sent) * 1e3)
+        assert figures["eye_agreement_pct"] == pytest.approx(abs(1 - 1 / scale) * 100, rel=0.05)
+    wrong = sent.copy()
+    wrong[[3, 10, 11]] ^= 1
+    figures = agreement(params, codes, sent, reference["main"][40:], wrong, before=reference["sent"][:40], after=[0])
+    assert figures["lane_early_errors"] == 3 and figures["model_early_errors"] == 0
+    assert figures["early_decisions_differ"] == 3
+    with pytest.raises(ValueError):
+        agreement(params, codes, sent, reference["main"][41:], sent)
