@@ -35,3 +35,15 @@ test: venv netlist model-test
 	signoff run signoff/rx.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# The logic: block tests, the reset test and the sequencer closed around the word model
+.PHONY: logic train
+logic: venv
+	$(PYTHON) benches/logic.py
+
+# Training at one corner's model, with its trace drawn; the synthetic set stands in for a corner
+# whose parameter file the model bench has not written
+TRAIN_PARAMS = $(firstword $(wildcard tests/cases/lane_params_$(CORNER).json) \
+                           $(wildcard tests/cases/logic_params_$(CORNER).json) tests/cases/lane_params_synthetic.json)
+train: venv
+	$(PYTHON) benches/train.py $(TRAIN_PARAMS) --seed train-$(CORNER) --png doc/training_$(CORNER).png

@@ -40,11 +40,13 @@ NEAR_END_OFFSET_MV = 55.0
 
 # Offsets ahead of CAL's short (a CTLE offset), seen in data mode only, at the main even sampler:
 # one that a trim reaches from OFFSET_GAIN's code, and one that with the sampler's own 40 mV needs
-# about 71 mV of trim, beyond the range's 60 mV. Each is small enough that the untrained eye
-# still lets the checker lock.
+# about 71 mV of trim, beyond the range's 60 mV.
 DATA_OFFSET_IN_REACH_MV = 30.0
 DATA_OFFSET_BEYOND_REACH_MV = 30.0
 OWN_OFFSET_BEYOND_REACH_MV = 40.0
+
+# A data-mode offset that alone is beyond the trim range and closes the untrained eye of its path
+DATA_OFFSET_CLOSING_EYE_MV = 80.0
 
 SAMPLERS = ("main_e", "main_o", "early_e", "early_o")   # the sequencer's sampler index
 
@@ -75,6 +77,8 @@ def closed_loop_runs():
     runs["s1_data_offset_beyond_reach"] = {"params": tt, "seed": "logic-s1-beyond-reach",
                                            "offsets_mv": {"main_e": OWN_OFFSET_BEYOND_REACH_MV},
                                            "data_offsets_mv": {"main_e": DATA_OFFSET_BEYOND_REACH_MV}}
+    runs["s1_data_offset_closing_eye"] = {"params": tt, "seed": "logic-s1-closing-eye",
+                                          "data_offsets_mv": {"main_e": DATA_OFFSET_CLOSING_EYE_MV}}
     for name, case in runs.items():
         case["name"] = name
     return runs
@@ -326,6 +330,7 @@ def main():
     checks["s1_data_offset_in_reach"] = ("s1_data_offset_in_reach", check_data_offset_in_reach,
                                          {"params": tt_params})
     checks["s1_data_offset_beyond_reach"] = ("s1_data_offset_beyond_reach", check_data_offset_beyond_reach, {})
+    checks["s1_data_offset_closing_eye"] = ("s1_data_offset_closing_eye", check_data_offset_beyond_reach, {})
     for name, (run, check, extra) in checks.items():
         if run not in results:
             outcomes[name] = (False, "its simulation did not finish")

@@ -1,9 +1,11 @@
 `timescale 1ns/1ps
-// PRBS7 checker, 16 bits a cycle. Unlocked, it predicts each bit from the seven before it and
-// locks after LOCK_CYCLES clean cycles; it then loads its own generator from the received bits
-// and compares against that, so every wrong bit counts once and on its own path, even far
-// inside a closed eye. The lock holds until resync or reset. The window counters serve the
-// sequencer; the totals, which run only while locked, serve software.
+// PRBS7 checker, 16 bits a cycle. Each path's bits (even and odd positions) are a PRBS7 of their
+// own, so each path is predicted from its own seven bits before, and the checker locks after
+// LOCK_CYCLES clean cycles on either path: an untrained eye closed on one path still locks. It
+// then loads its own full-rate generator from that path's bits and compares against it, so every
+// wrong bit counts once and on its own path, even far inside a closed eye. The lock holds until
+// resync or reset. The window counters serve the sequencer; the totals, which run only while
+// locked, serve software.
 module mt_prbs7_chk #(
   parameter int LOCK_CYCLES = 4
 ) (
@@ -25,55 +27,92 @@ module mt_prbs7_chk #(
 
   import mt_pkg::*;
 
-  logic [6:0]  previous;        // last cycle's data[15:9]
-  logic [22:0] stream;          // seven old bits then this cycle's sixteen, oldest first
-  logic [15:0] flags;
-  logic [6:0]  reference;       // generator state, bit 0 the newest bit
+  // Generator state (bit i the bit i + 1 places before the next) as parities of one path's seven
+  // newest bits (bit k the k-th newest), solved from x^7 + x^6 + 1 for both paths; mask i is
+  // bits 7i + 6 to 7i
+  localparam logic [48:0] FROM_EVEN = {7'b1100100, 7'b0000100, 7'b0110010, 7'b0000010,
+                                          7'b0011001, 7'b0000001, 7'b1101100};
+  localparam logic [48:0] FROM_ODD  = {7'b0001000, 7'b1100100, 7'b0000100, 7'b0110010,
+                                          7'b0000010, 7'b0011001, 7'b0000001};
+
+  logic [7:0]  even_bits, odd_bits;
+  logic [6:0]  previous_even, previous_odd;   // last cycle's newest seven of each path
+  logic [14:0] even_stream, odd_stream;       // seven old bits then this cycle's eight, oldest first
+  logic [7:0]  even_flags, odd_flags;
+  logic [6:0]  even_state, odd_state;         // each path's seven newest bits, newest at bit 0
+  logic [6:0]  state_from_even, state_from_odd;
+  logic        even_clean, odd_clean;
+  logic [2:0]  even_clean_cycles, odd_clean_cycles;
+  logic [6:0]  reference;                     // generator state, bit 0 the newest bit
   logic [22:0] reference_step;
-  logic [15:0] errors;
-  logic [6:0]  received_state;
-  logic [2:0]  clean_cycles;
-  logic        clean;
-  logic [15:0] errors_q;
-  logic [15:0] data_q;
+  logic [15:0] flags, errors;
+  logic [15:0] errors_q, data_q;
   logic [3:0]  errors_even, errors_odd, ones_even, ones_odd;
 
-  // self-synchronising prediction
-  assign stream = {data, previous};
   always_comb
-    for (int j = 0; j < 16; j++)
-      flags[j] = stream[j + 7] ^ stream[j + 1] ^ stream[j];
+    for (int k = 0; k < 8; k++) begin
+      even_bits[k] = data[2 * k];
+      odd_bits[k]  = data[2 * k + 1];
+    end
 
-  // all-zero data predicts itself, so a clean cycle must carry a one
-  assign clean = (flags == '0) && (data != '0);
+  // self-synchronising prediction on each path
+  assign even_stream = {even_bits, previous_even};
+  assign odd_stream  = {odd_bits, previous_odd};
 
   always_comb
-    for (int i = 0; i < 7; i++)
-      received_state[i] = data[15 - i];
+    for (int k = 0; k < 8; k++) begin
+      even_flags[k]    = even_stream[k + 7] ^ even_stream[k + 1] ^ even_stream[k];
+      odd_flags[k]     = odd_stream[k + 7] ^ odd_stream[k + 1] ^ odd_stream[k];
+      flags[2 * k]     = even_flags[k];
+      flags[2 * k + 1] = odd_flags[k];
+    end
+
+  // all-zero bits predict themselves, so a clean cycle must carry a one
+  assign even_clean = (even_flags == '0) && (even_bits != '0);
+  assign odd_clean  = (odd_flags == '0) && (odd_bits != '0);
+
+  always_comb
+    for (int k = 0; k < 7; k++) begin
+      even_state[k]      = even_bits[7 - k];
+      odd_state[k]       = odd_bits[7 - k];
+    end
+
+  always_comb
+    for (int i = 0; i < 7; i++) begin
+      state_from_even[i] = ^(even_state & FROM_EVEN[7 * i +: 7]);
+      state_from_odd[i]  = ^(odd_state & FROM_ODD[7 * i +: 7]);
+    end
 
   assign reference_step = prbs7_step16(reference);
   assign errors = locked ? (data ^ reference_step[15:0]) : flags;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      previous     <= '0;
-      locked       <= 1'b0;
-      clean_cycles <= '0;
-      reference    <= '0;
+      previous_even     <= '0;
+      previous_odd      <= '0;
+      locked            <= 1'b0;
+      even_clean_cycles <= '0;
+      odd_clean_cycles  <= '0;
+      reference         <= '0;
     end else begin
-      previous <= data[15:9];
+      previous_even <= even_bits[7:1];
+      previous_odd  <= odd_bits[7:1];
       if (resync) begin
-        locked       <= 1'b0;
-        clean_cycles <= '0;
+        locked            <= 1'b0;
+        even_clean_cycles <= '0;
+        odd_clean_cycles  <= '0;
       end else if (locked) begin
         reference <= reference_step[22:16];
-      end else if (!clean) begin
-        clean_cycles <= '0;
-      end else if (clean_cycles == 3'(LOCK_CYCLES - 1)) begin
-        locked    <= 1'b1;
-        reference <= received_state;
       end else begin
-        clean_cycles <= clean_cycles + 3'd1;
+        even_clean_cycles <= even_clean ? even_clean_cycles + 3'd1 : 3'd0;
+        odd_clean_cycles  <= odd_clean ? odd_clean_cycles + 3'd1 : 3'd0;
+        if (even_clean && even_clean_cycles == 3'(LOCK_CYCLES - 1)) begin
+          locked    <= 1'b1;
+          reference <= state_from_even;
+        end else if (odd_clean && odd_clean_cycles == 3'(LOCK_CYCLES - 1)) begin
+          locked    <= 1'b1;
+          reference <= state_from_odd;
+        end
       end
     end
 

@@ -13,9 +13,10 @@ def stream_words(bits):
     return [sum(int(bit) << k for k, bit in enumerate(bits[i:i + 16])) for i in range(0, len(bits) - 15, 16)]
 
 
-async def reset_125(dut):
+async def reset_125(dut, start_clock=True):
     dut.rst_n.value = 0
-    Clock(dut.clk, 8, unit="ns").start()
+    if start_clock:
+        Clock(dut.clk, 8, unit="ns").start()
     await Timer(20, unit="ns")
     dut.rst_n.value = 1
     await RisingEdge(dut.clk)
@@ -156,6 +157,29 @@ async def checker_locks_and_counts_each_error_once(dut):
     await bench.idle()
     errors_even, errors_odd, _, _ = bench.window()
     assert (errors_even, errors_odd) == (3, 1), f"counted {errors_even} even, {errors_odd} odd"
+
+
+@cocotb.test()
+async def checker_locks_on_one_path(dut):
+    """With one path's bits random (a closed eye), the checker locks on the other path and counts the
+    random path's wrong bits, about half of them, and none on the clean path."""
+    for noisy in (0, 1):
+        generator = random.Random(11 + noisy)
+        mask = 0x5555 if noisy == 0 else 0xAAAA
+
+        def garble(k, word):
+            return (word & ~mask) | (generator.getrandbits(16) & mask)
+
+        bench = CheckerBench(dut, stream_words(prbs7(16 * 300 + 23)[23:]))
+        await reset_125(dut, start_clock=noisy == 0)
+        await bench.step(40, change=garble)
+        assert int(dut.locked.value), f"no lock with the {'even odd'.split()[noisy]} path random"
+        await bench.step(1, clear=True, change=garble)
+        await bench.step(64, count=True, change=garble)
+        await bench.idle()
+        errors = bench.window()[:2]
+        assert errors[1 - noisy] == 0, f"clean path counted {errors[1 - noisy]} errors"
+        assert 200 <= errors[noisy] <= 312, f"random path counted {errors[noisy]} of 512 bits"
 
 
 @cocotb.test()

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Training of the lane by the real logic (Icarus) closed around the word model, at one parameter file.
+
+    python benches/train.py PARAMS [--seed NAME] [--folder DIR] [--png OUT.png]
+"""
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "logic" / "tb")]
+
+from logic_runs import build, run_closed_loop  # noqa: E402
+
+TAPS = ("PRE", "C1", "C2", "C3")
+
+
+def lane_codes(pins):
+    """The lane's codes as the word model and the fixture take them: C2, C3 as magnitude and sign."""
+    codes = {name: pins[name] for name in ("CTLE", "GAIN", "PRE", "C1", "TME", "TEE", "TMO", "TEO")}
+    for tap, sign in (("C2", "S2"), ("C3", "S3")):
+        codes[tap], codes[sign] = abs(pins[tap]), int(pins[tap] < 0)
+    codes.update({"MGE": 0, "MGO": 0, "MW": 0, "CAL": 0, "SEL": 0})
+    return codes
+
+
+def train(params_path, folder, seed):
+    """Train at one parameter file. Returns done (bool), cause ("" or e.g. "TIMEOUT TAPS"), codes left on the
+    lane's pins, training_words (8-bit words from the start of TAPS to DONE), trim_clipped (a bit a sampler:
+    main E, main O, early E, early O) and trace (one entry a count window: word, state, codes, errors)."""
+    folder = Path(folder).resolve()
+    build(folder, "mt_rx_logic")
+    case = {"name": "train", "params": str(Path(params_path).resolve()), "seed": str(seed)}
+    finished, result = run_closed_loop(folder / "train", case)
+    if not finished:
+        raise RuntimeError(f"the closed loop did not finish: see {folder / 'train' / 'log.txt'}")
+    training = result["trainings"][0]
+    states = ("IDLE", "OFFSET", "CTLE_GAIN", "OFFSET_GAIN", "TAPS", "TRIM_CENTER")
+    cause = ""
+    if not training["done"]:
+        detail = training["detail"]
+        if training["cause"] == "TIMEOUT":
+            detail = states[detail]
+        elif training["cause"] == "OFFSET_RANGE":
+            detail = ("main_e", "main_o", "early_e", "early_o")[detail]
+        else:
+            detail = ""
+        cause = f"{training['cause']} {detail}".strip()
+    return {"done": bool(training["done"]), "cause": cause, "codes": lane_codes(training["pins"]),
+            "training_words": training["training_words"], "trim_clipped": training["trim_clipped"],
+            "trace": [{"word": entry["word"], "state": entry["state"], "codes": entry["codes"],
+                       "errors": entry["errors"]} for entry in result["trace"]]}
+
+
+def plot(outcome, title, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    trace = outcome["trace"]
+    words = [entry["word"] for entry in trace]
+    figure, (codes_axis, errors_axis) = plt.subplots(2, 1, figsize=(7.0, 4.6), sharex=True,
+                                                     gridspec_kw={"height_ratios": [3, 2]})
+    for name in TAPS + ("GAIN",):
+        codes_axis.step(words, [entry["codes"][name] for entry in trace], where="post", label=name, linewidth=1)
+    codes_axis.set_ylabel("code")
+    codes_axis.legend(ncol=5, fontsize=7, loc="lower right")
+    errors_axis.plot(words, [entry["errors"] for entry in trace], ".", markersize=2, color="black")
+    errors_axis.set_ylabel("errors a window")
+    errors_axis.set_xlabel("8-bit words since reset")
+
+    # state boundaries
+    previous = None
+    for entry in trace:
+        if entry["state"] != previous:
+            for axis in (codes_axis, errors_axis):
+                axis.axvline(entry["word"], color="grey", linewidth=0.5)
+            codes_axis.text(entry["word"], codes_axis.get_ylim()[1], " " + entry["state"].lower(),
+                            fontsize=6, rotation=90, va="top")
+            previous = entry["state"]
+    codes_axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Train the lane with the logic around the word model.")
+    parser.add_argument("params", help="lane parameter file (JSON)")
+    parser.add_argument("--seed", default="train", help="readable seed of the model's noise and jitter")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "logic" / "train"), help="run folder")
+    parser.add_argument("--png", help="draw the training trace here")
+    args = parser.parse_args()
+
+    outcome = train(args.params, args.folder, args.seed)
+    print(f"parameters: {args.params}")
+    print(f"ended: {'DONE' if outcome['done'] else 'FAIL ' + outcome['cause']}")
+    print("codes: " + ", ".join(f"{name} {value}" for name, value in outcome["codes"].items()))
+    print(f"trims whose centre was refused (main E, main O, early E, early O): {outcome['trim_clipped']:04b}")
+    print(f"trained = {int(outcome['done'])}")
+    print(f"training_words = {outcome['training_words']}")
+    if args.png:
+        name = Path(args.params).name
+        plot(outcome, f"Training around the word model ({name}, seed {args.seed}): "
+                      f"{'DONE' if outcome['done'] else 'FAIL'}, {outcome['training_words']} words from TAPS on",
+             args.png)
+        print(f"drew {args.png}")
+    return 0 if outcome["done"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

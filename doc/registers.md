@@ -1,0 +1,91 @@
+# Registers
+
+The receiver logic (`mt_rx_logic`) is an APB3 slave on `clk125`, the word clock divided by two,
+which the block drives out for the bus master. Every transfer completes without wait states
+(`PREADY` high) and never signals an error (`PSLVERR` low). Addresses are byte addresses of
+32-bit registers; an address not in the map reads 0 and ignores writes.
+
+The code registers drive the lane's code pins whenever the sequencer is idle. In manual mode
+(`AUTO` = 0) software writes them. In automatic mode (`AUTO` = 1) the sequencer owns them: a
+write from software is ignored, and while training runs the sequencer keeps the best codes
+found so far in them, with `CAL`, `SEL`, the margin codes and `MW` at 0. The pins show the
+sequencer's trial codes during training and return to the code registers on every exit, `FAIL`
+included. To train from preset taps, software writes `TAPS` in manual mode and then sets `AUTO`
+and `START` in one write.
+
+| address | name | access | reset | contents |
+|---|---|---|---|---|
+| 0x00 | CONTROL | RW | 0x0000_0000 | mode, start, loopback, checker controls |
+| 0x04 | STATUS | RO | 0x0000_0000 | sequencer state and result, checker lock |
+| 0x08 | FRONT_END | RW (manual) | 0x0000_1003 | CTLE, GAIN, CAL, SEL |
+| 0x0C | TAPS | RW (manual) | 0x0000_0000 | PRE, C1, C2 with S2, C3 with S3 |
+| 0x10 | TRIMS | RW (manual) | 0x1010_1010 | TME, TMO, TEE, TEO |
+| 0x14 | MARGIN | RW (manual) | 0x0000_0000 | MGE, MGO, MW |
+| 0x18 | MEASURE | RW | 0x0000_2004 | settling and counting words |
+| 0x1C | TARGETS | RW | 0x0102_0411 | level target, error threshold, margin backoff |
+| 0x20 | LIMITS | RW | 0x0000_0234 | pass and round limits, one-sided count |
+| 0x24 | TIMEOUT_OFFSET | RW | 4096 | OFFSET time-out, clk125 cycles |
+| 0x28 | TIMEOUT_CTLE_GAIN | RW | 8192 | CTLE_GAIN time-out, clk125 cycles |
+| 0x2C | TIMEOUT_OFFSET_GAIN | RW | 4096 | OFFSET_GAIN time-out, clk125 cycles |
+| 0x30 | TIMEOUT_TAPS | RW | 16384 | TAPS time-out, clk125 cycles |
+| 0x34 | TIMEOUT_TRIM_CENTER | RW | 16384 | TRIM_CENTER time-out, clk125 cycles |
+| 0x38 | TIMEOUT_LOCK | RW | 1024 | cycles the checker has to lock in CTLE_GAIN |
+| 0x3C | ERROR_COUNT | RO | 0 | wrong bits while locked, saturating |
+| 0x40 | WORD_COUNT | RO | 0 | 8-bit words compared while locked, saturating |
+| 0x44 | TRAINING_WORDS | RO | 0 | words from the start of TAPS to the end of the last training |
+
+## Fields
+
+| register | bits | field | meaning |
+|---|---|---|---|
+| CONTROL | 0 | AUTO | 1: automatic mode, the sequencer owns the code registers |
+| | 1 | START | write 1 with AUTO = 1 to start training (ignored while busy); reads 0 |
+| | 2 | LOOPBACK | the checker takes the PRBS7 generator instead of the lane |
+| | 3 | RESYNC | write 1 to drop the checker's lock and acquire again; reads 0 |
+| | 4 | CLEAR_COUNTS | write 1 to clear ERROR_COUNT and WORD_COUNT; reads 0 |
+| STATUS | 3:0 | STATE | 0 IDLE, 1 OFFSET, 2 CTLE_GAIN, 3 OFFSET_GAIN, 4 TAPS, 5 TRIM_CENTER, 6 DONE, 7 FAIL |
+| | 4 | BUSY | training runs |
+| | 5 | DONE | the last training ended in DONE |
+| | 6 | FAIL | the last training ended in FAIL |
+| | 9:8 | CAUSE | 0 none, 1 OFFSET_RANGE, 2 TIMEOUT, 3 NO_LOCK |
+| | 14:12 | DETAIL | OFFSET_RANGE: the sampler (0 main even, 1 main odd, 2 early even, 3 early odd); TIMEOUT and NO_LOCK: the state |
+| | 16 | LOCKED | the checker is locked |
+| | 23:20 | TRIM_CLIPPED | a bit a sampler, as DETAIL numbers them: its data-mode centre lay beyond the trim range, so OFFSET_GAIN's code stayed |
+| FRONT_END | 2:0 | CTLE | |
+| | 12:8 | GAIN | |
+| | 16 | CAL | shorts the GCA's inputs |
+| | 17 | SEL | the early samplers' decisions reach DOUT |
+| TAPS | 5:0 | PRE | CPRE |
+| | 13:8 | C1 | |
+| | 20:16, 21 | C2, S2 | magnitude, sign |
+| | 28:24, 29 | C3, S3 | magnitude, sign |
+| TRIMS | 4:0, 12:8, 20:16, 28:24 | TME, TMO, TEE, TEO | offset binary, 16 about zero |
+| MARGIN | 5:0 | MGE | even summer's margin DAC: bit 5 the sign (0 pushes towards one), bits 4:0 the magnitude |
+| | 13:8 | MGO | odd summer's margin DAC, likewise |
+| | 17:16 | MW | bit 16 MW_0 (first half of the window), bit 17 MW_1 (second half) |
+| MEASURE | 7:0 | SETTLE_WORDS | words waited after each code change before counting, on top of the logic's own latency |
+| | 15:8 | COUNT_WORDS | words in one count window (32 covers every PRBS7 pattern on each path) |
+| TARGETS | 4:0 | LEVEL_MARGIN | margin code, both halves, against which GAIN places the long run of ones |
+| | 15:8 | LEVEL_ONES | ones in a window that show the long run reaching the level |
+| | 23:16 | ERROR_THRESHOLD | errors in a window still taken as an open eye |
+| | 27:24 | MARGIN_BACKOFF | margin steps below the eye at which a tap's run is found |
+| LIMITS | 3:0 | PASS_LIMIT | most passes over the taps |
+| | 7:4 | ROUND_LIMIT | most rounds of one trim's centring |
+| | 15:8 | ONE_SIDED | a ones count this close to none or all, at an end of the trim range, is one-sided |
+
+The reset values of TARGETS were set on the word model's synthetic parameter set, where a margin
+step is 7 mV in each half of the window; `LEVEL_MARGIN` = 17 places the long run of ones near
+240 mV at the integrator, about 100 mV at the summer's input. Parts whose margin step differs
+scale `LEVEL_MARGIN` with it.
+
+## Example
+
+Training with the reset settings, then a check of the trained lane:
+
+| step | access | value |
+|---|---|---|
+| start | write CONTROL | 0x3 |
+| wait | read STATUS until BUSY = 0 | 0x0001_0026 (DONE, checker locked) |
+| codes | read FRONT_END, TAPS, TRIMS | the trained codes |
+| count | write CONTROL | 0x11 (clear the counts, automatic mode kept) |
+| result | read ERROR_COUNT, WORD_COUNT | errors over the words run since |
