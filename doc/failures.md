@@ -102,3 +102,24 @@ Each failure met while building the lane, with its cause and fix.
 - **Hold flop had 218 ps clock to Q** with minimum transmission gates; 0.84 um gates and larger
   clock and output inverters give 164 ps.
 
+
+## Logic
+
+- **The first closed-loop run read X from STATUS.** The top level left the sequencer's done and
+  fail outputs unconnected, and the register block read the top's undriven done and fail ports.
+  They are now wired; the Icarus reset test fails on exactly this (every sample unknown).
+- **Tap training landed C3 at 4 against the model's 12, and a later pass pulled CPRE from 29 to
+  16.** Each tap's margin was raised until its count reached a target, above the eye, and the
+  run was taken as every code counting at most a quarter more. Above the eye the count is flat
+  on one side (patterns that fail at any code, and wrong decisions fed back through the taps), so
+  the runs reached the ends of the code range and their middles moved towards the flat side.
+  The margin now stops at the eye (the largest margin still counting no more than the error
+  threshold) less one step, and the run is every code whose count stays at the threshold: the
+  codes whose eye is within a step of the current one's, whose middle is the peak from either
+  side. Trained codes now lie within one or two codes of the model's peak-distortion optimum.
+- **An 80 mV data-mode offset at one main sampler ended in NO_LOCK instead of S1's flag.** The
+  untrained even eye was closed, and the checker needed 64 clean bits in a row on both paths
+  together. Each path's bits are a PRBS7 of their own (decimation by two keeps the sequence), so
+  the checker now predicts each path from its own bits, locks on whichever path is clean, and
+  loads its generator from that path's bits. The case now ends in DONE with the trim flagged and
+  OFFSET_GAIN's code kept.
