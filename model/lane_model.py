@@ -16,6 +16,7 @@ CODE_RANGES = {"CTLE": (0, 7), "GAIN": (0, 31), "PRE": (0, 63), "C1": (0, 63), "
 DEFAULTS = {"TME": 16, "TEE": 16, "TMO": 16, "TEO": 16}
 TRIMS = {"main_e": "TME", "early_e": "TEE", "main_o": "TMO", "early_o": "TEO"}
 PATTERN = eye.prbs7(127)
+AHEAD = 256
 
 
 def load_params(path):
@@ -75,15 +76,22 @@ class LaneModel:
         past = self.tail[:self.n_post]
         self.history = ((past[-1], past[-2], past[-3]),) * 2
         self.words_sent = 0
+        self.ahead = None
+        self.stride = 1
+        self.cache = {}
 
     def tables(self, ctle, gain):
         """Cursor tables at one code pair, one window start beyond each end of the UI (wrapped by a cursor)."""
+        if (ctle, gain) in self.cache:
+            return self.cache[(ctle, gain)]
+
         def extend(table):
             before, after = np.zeros_like(table[:1]), np.zeros_like(table[:1])
             before[0, 1:] = table[-1, :-1]
             after[0, :-1] = table[0, 1:]
             return np.concatenate([before, table, after])
-        return extend(self.main[ctle, gain]), extend(self.early[ctle, gain])
+        self.cache[(ctle, gain)] = extend(self.main[ctle, gain]), extend(self.early[ctle, gain])
+        return self.cache[(ctle, gain)]
 
     def cursors_at(self, table, phases):
         """Each bit's cursors, interpolated between the table's window starts."""
@@ -128,11 +136,48 @@ class LaneModel:
         return eye.eye_width(starts, np.tile(heights, 3), noise_rms=noise, jitter_rms=self.jitter, q=q)
 
     def words(self, codes, count):
-        return self.run(codes, count)["words"]
+        """count words. While the codes stay, words are worked out ahead (up to AHEAD at a time) and handed out
+        as asked; new codes drop what was worked out ahead and take effect at the next bit."""
+        full = check_codes(codes)
+        count = int(count)
+        if count < 0:
+            raise ValueError("count must not be negative")
+        key = tuple(full.values())
+        if self.ahead is None or self.ahead["key"] != key or self.ahead["served"] + count > self.ahead["words"].size:
+            # the run worked out ahead doubles while the codes stay
+            same = self.ahead is not None and self.ahead["key"] == key
+            self.stride = min(2 * self.stride, AHEAD) if same else 1
+            self.settle()
+            state = (self.position, self.tail, self.history)
+            trace = self.run(full, max(count, self.stride))
+            self.ahead = {"key": key, "words": trace["words"], "served": 0, "start": state,
+                          "main": 2.0 * trace["decided_main"] - 1, "early": 2.0 * trace["decided_early"] - 1}
+            self.words_sent -= trace["words"].size
+        first = self.ahead["served"]
+        self.ahead["served"] += count
+        self.words_sent += count
+        return self.ahead["words"][first:first + count]
+
+    def settle(self):
+        """Bring the transmitter and the decisions back to the last word handed out (the noise drawn for words
+        never handed out stays drawn)."""
+        if self.ahead is None:
+            return
+        ahead, self.ahead = self.ahead, None
+        bits = 8 * ahead["served"]
+        position, tail, history = ahead["start"]
+        self.position = (position + bits) % PATTERN.size
+        self.tail = 2.0 * PATTERN[(self.position - tail.size + np.arange(tail.size)) % PATTERN.size] - 1
+        if bits:
+            m, e = ahead["main"], ahead["early"]
+            self.history = (tuple(m[bits - k] for k in (1, 2, 3)), tuple(e[bits - k] for k in (1, 2, 3)))
+        else:
+            self.history = history
 
     def run(self, codes, count):
         """count words, with the trace behind them: the bits sent, the integrator's values at both instants
         (V) and every sampler's decision, one entry a bit in time order."""
+        self.settle()
         codes = check_codes(codes)
         count = int(count)
         if count < 0:

@@ -329,3 +329,16 @@ def test_agreement_against_a_lane_in_both_orders():
     assert figures["early_decisions_differ"] == 3
     with pytest.raises(ValueError):
         agreement(params, codes, sent, reference["main"][41:], sent)
+
+
+def test_words_worked_out_ahead_match_word_by_word():
+    overrides = {"noise_mv": 0.0, "jitter_ps": 0.0}
+    ahead, direct = LaneModel(PARAMS, overrides=overrides), LaneModel(PARAMS, overrides=overrides)
+    schedule = [{"CTLE": 4, "GAIN": 18}] * 40 + [{"CTLE": 4, "GAIN": 18, "PRE": 21, "C1": 7}] * 3 + \
+               [{"CTLE": 4, "GAIN": 18, "MGE": -5, "MW": 2}] * 70 + [{"CTLE": 4, "GAIN": 18}] * 5
+    got = np.concatenate([ahead.words(codes, 1) for codes in schedule])
+    expected = np.concatenate([direct.run(codes, 1)["words"] for codes in schedule])
+    assert np.array_equal(got, expected)
+    assert ahead.words_sent == direct.words_sent == len(schedule)
+    # a trace after words picks up at the last word handed out
+    assert np.array_equal(ahead.run({}, 3)["words"], direct.run({}, 3)["words"])
