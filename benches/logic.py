@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""The logic's bench: each block on its own, the reset test, and the sequencer closed around the word model.
-Prints one line a case, then failures = N and offset_beyond_trim_flagged = 0|1."""
+"""The logic's bench: each block on its own, the reset test, and the sequencer closed around the word model."""
 import concurrent.futures
 import json
 import resource

@@ -64,8 +64,11 @@ def plot(outcome, title, path):
     for name in TAPS + ("GAIN",):
         codes_axis.step(words, [entry["codes"][name] for entry in trace], where="post", label=name, linewidth=1)
     codes_axis.set_ylabel("code")
-    codes_axis.legend(ncol=5, fontsize=7, loc="lower right")
-    errors_axis.plot(words, [entry["errors"] for entry in trace], ".", markersize=2, color="black")
+    codes_axis.legend(ncol=3, fontsize=7, loc="upper left", bbox_to_anchor=(0.02, 0.88))
+    # with the inputs shorted the checker compares nothing, so only data-mode windows are drawn
+    data_mode = [entry for entry in trace if entry["state"] not in ("OFFSET", "OFFSET_GAIN")]
+    errors_axis.plot([entry["word"] for entry in data_mode], [entry["errors"] for entry in data_mode], ".",
+                     markersize=2, color="black")
     errors_axis.set_ylabel("errors a window")
     errors_axis.set_xlabel("8-bit words since reset")
 
