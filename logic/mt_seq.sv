@@ -410,7 +410,7 @@ module mt_seq (
   logic signed [17:0] ctle_best_errors;
   logic [4:0]         margin_early, margin_main;
   logic               margin_early_known, margin_main_known;
-  logic signed [7:0]  tap_start, tap_high, edge_low;
+  logic signed [7:0]  tap_start, edge_high, edge_low;
   logic signed [17:0] tap_threshold;
   logic               taps_off;
   logic               fail_pending;
@@ -459,13 +459,13 @@ module mt_seq (
 
     ctle_winner = (metric < ctle_best_errors) ? ctle_index : ctle_best;
 
-    run_centre = 8'((9'(edge_low) + 9'(tap_high)) >>> 1);
+    run_centre = 8'((9'(edge_low) + 9'(edge_high)) >>> 1);
     tap_moved  = (run_centre - tap_start > 8'sd1) || (run_centre - tap_start < -8'sd1);
 
     trim_from      = (edge_low >= 8'sd31) ? 8'sd31 : edge_low + 8'sd1;
     run_low        = edge_low + 8'sd1;
-    run_high       = tap_high;
-    edges_in_range = (edge_low >= 8'sd0) && (edge_low < 8'sd31) && (tap_high < 8'sd31);
+    run_high       = edge_high;
+    edges_in_range = (edge_low >= 8'sd0) && (edge_low < 8'sd31) && (edge_high < 8'sd31);
     trim_code      = edges_in_range ? 8'((9'(run_low) + 9'(run_high)) >>> 1)
                                     : {3'b000, offset_trims[5 * sampler +: 5]};
     clamped_low    = (run_low < 8'sd0) ? 8'sd0 : run_low;
@@ -557,7 +557,7 @@ module mt_seq (
       margin_early_known <= 1'b0;
       margin_main_known  <= 1'b0;
       tap_start          <= '0;
-      tap_high           <= '0;
+      edge_high           <= '0;
       edge_low           <= '0;
       tap_threshold      <= '0;
       fail_pending       <= 1'b0;
@@ -701,8 +701,8 @@ module mt_seq (
             end
           end
 
-        // CTLE: the margin at which the current code reaches the error target, then every
-        // code counted at that margin
+        // CTLE: the first margin above the eye at the current code, then every code counted at
+        // that margin
         S_CTLE_MARGIN_START: begin
           margin_mode <= MARGIN_SPLIT;
           mw          <= 2'b10;
@@ -744,9 +744,9 @@ module mt_seq (
             end
           end
 
-        // TAPS: for each tap, the margin that brings the count at the current code to the
-        // target, then the two edges of the run whose count stays near it; the tap goes to
-        // the middle of the run
+        // TAPS: for each tap, the eye at the current code in margin steps (the largest margin
+        // counting no more than the error threshold), then, the backoff below it, the two edges
+        // of the run of codes that still count no more; the tap goes to the middle of the run
         S_TAP_MARGIN_START: begin
           cal         <= 1'b0;
           taps_off    <= 1'b0;
@@ -794,7 +794,7 @@ module mt_seq (
 
         S_TAP_UP_WAIT:
           if (engine_done) begin
-            tap_high      <= engine_result;
+            edge_high     <= engine_result;
             trial         <= with_code(trial, tap_var, tap_start);
             sequence_step <= S_TAP_DOWN_START;
           end
@@ -854,7 +854,6 @@ module mt_seq (
           end
 
         S_TRIM_LOW_START: begin
-          tap_start <= trim_now;
           search(4'(sampler), 1'b1, 1'b0, 1'b0, trim_now, 6'd2, 8'sd0, 8'sd31,
                  METRIC_PATH_DIFF, -18'(error_threshold) - 18'sd1);
           sequence_step <= S_TRIM_LOW_WAIT;
@@ -874,7 +873,7 @@ module mt_seq (
 
         S_TRIM_HIGH_WAIT:
           if (engine_done) begin
-            tap_high      <= engine_result;
+            edge_high     <= engine_result;
             sequence_step <= S_TRIM_NEXT;
           end
 
