@@ -47,6 +47,9 @@ OWN_OFFSET_BEYOND_REACH_MV = 40.0
 # A data-mode offset that alone is beyond the trim range and closes the untrained eye of its path
 DATA_OFFSET_CLOSING_EYE_MV = 80.0
 
+# CPRE preset and held at 0 through training, as the transistor lane's CPRE-off eye takes it
+HOLD_CPRE_OFF = {"PRE": 0}
+
 SAMPLERS = ("main_e", "main_o", "early_e", "early_o")   # the sequencer's sampler index
 
 UNITS = (("unit_gearbox", "mt_gearbox", "gearbox"), ("unit_prbs7_gen", "mt_prbs7_gen", "prbs7_gen"),
@@ -78,6 +81,8 @@ def closed_loop_runs():
                                            "data_offsets_mv": {"main_e": DATA_OFFSET_BEYOND_REACH_MV}}
     runs["s1_data_offset_closing_eye"] = {"params": tt, "seed": "logic-s1-closing-eye",
                                           "data_offsets_mv": {"main_e": DATA_OFFSET_CLOSING_EYE_MV}}
+    runs["tap_hold_cpre_off"] = {"params": tt, "seed": "logic-hold", "hold": HOLD_CPRE_OFF,
+                                 "run_words": RUN_WORDS}
     for name, case in runs.items():
         case["name"] = name
     return runs
@@ -245,6 +250,24 @@ def check_data_offset_beyond_reach(result, **_):
     return wrong
 
 
+def check_tap_hold(result, reference, **_):
+    """DONE with CPRE at its held code on the pins in every count window, and C1 trained above the tt run's,
+    where CPRE was searched."""
+    t = result["trainings"][0]
+    wrong = trained(t)
+    moved = sorted({entry["codes"]["PRE"] for entry in result["trace"]} - {HOLD_CPRE_OFF["PRE"]})
+    if moved:
+        wrong.append(f"held CPRE counted at codes {moved}")
+    if t["pins"]["PRE"] != HOLD_CPRE_OFF["PRE"]:
+        wrong.append(f"PRE = {t['pins']['PRE']} after training, held at {HOLD_CPRE_OFF['PRE']}")
+    if reference is None:
+        return wrong + ["the tt run is missing"]
+    c1, c1_searched = t["pins"]["C1"], reference["trainings"][0]["pins"]["C1"]
+    if c1 <= c1_searched:
+        wrong.append(f"C1 = {c1} with CPRE held, not above the tt run's {c1_searched}")
+    return wrong
+
+
 def check_cpre(results, **_):
     wrong = []
     for corner in CORNER_PARAMS:
@@ -330,6 +353,7 @@ def main():
                                          {"params": tt_params})
     checks["s1_data_offset_beyond_reach"] = ("s1_data_offset_beyond_reach", check_data_offset_beyond_reach, {})
     checks["s1_data_offset_closing_eye"] = ("s1_data_offset_closing_eye", check_data_offset_beyond_reach, {})
+    checks["tap_hold_cpre_off"] = ("tap_hold_cpre_off", check_tap_hold, {"reference": results.get("train_tt")})
     for name, (run, check, extra) in checks.items():
         if run not in results:
             outcomes[name] = (False, "its simulation did not finish")
@@ -351,6 +375,13 @@ def main():
             print(f"training at {corner} ({CORNER_PARAMS[corner]}): {t['state']}, training words {t['training_words']}, "
                   f"codes {json.dumps({k: t['pins'][k] for k in ('CTLE', 'GAIN', 'PRE', 'C1', 'C2', 'C3', 'TME', 'TMO', 'TEE', 'TEO')})}, "
                   f"model's worst-case margin main {margins['main']:.1f} mV early {margins['early']:.1f} mV")
+    held = results.get("tap_hold_cpre_off")
+    if held and results.get("train_tt"):
+        t, searched = held["trainings"][0], results["train_tt"]["trainings"][0]
+        print(f"tap hold at tt: {t['state']}, PRE {t['pins']['PRE']} held, C1 {t['pins']['C1']} "
+              f"(tt run with CPRE searched: PRE {searched['pins']['PRE']}, C1 {searched['pins']['C1']}), "
+              f"model's worst-case margin main {t['model_margins_mv']['main']:.1f} mV "
+              f"early {t['model_margins_mv']['early']:.1f} mV")
     failing = [name for name, (passed, _) in outcomes.items() if not passed]
     flagged = int(outcomes.get("offset_beyond_trim", (False, ""))[0])
     cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Training of the lane by the real logic (Icarus) closed around the word model, at one parameter file.
 
-    python benches/train.py PARAMS [--seed NAME] [--folder DIR] [--png OUT.png]
+    python benches/train.py PARAMS [--seed NAME] [--folder DIR] [--hold TAP=CODE ...] [--png OUT.png]
 """
 import argparse
 import sys
@@ -13,6 +13,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "logic" / "tb")]
 from logic_runs import build, run_closed_loop  # noqa: E402
 
 TAPS = ("PRE", "C1", "C2", "C3")
+TAP_RANGES = {"PRE": (0, 63), "C1": (0, 63), "C2": (-31, 31), "C3": (-31, 31)}
 
 
 def lane_codes(pins):
@@ -24,13 +25,24 @@ def lane_codes(pins):
     return codes
 
 
-def train(params_path, folder, seed):
-    """Train at one parameter file. Returns done (bool), cause ("" or e.g. "TIMEOUT TAPS"), codes left on the
-    lane's pins, training_words (8-bit words from the start of TAPS to DONE), trim_clipped (a bit a sampler:
-    main E, main O, early E, early O) and trace (one entry a count window: word, state, codes, errors)."""
+def train(params_path, folder, seed, hold=None):
+    """Train at one parameter file. hold, such as {"PRE": 0}, presets those taps (C2, C3 signed) and holds
+    them through TAPS (the TAP_HOLD register). Returns done (bool), cause ("" or e.g. "TIMEOUT TAPS"), codes
+    left on the lane's pins, training_words (8-bit words from the start of TAPS to DONE), trim_clipped (a bit
+    a sampler: main E, main O, early E, early O) and trace (one entry a count window: word, state, codes,
+    errors)."""
+    hold = {name: int(value) for name, value in (hold or {}).items()}
+    for name, value in hold.items():
+        if name not in TAP_RANGES:
+            raise ValueError(f"hold names no tap: {name} (taps: {', '.join(TAPS)})")
+        low, high = TAP_RANGES[name]
+        if not low <= value <= high:
+            raise ValueError(f"held {name} = {value} is outside {low}..{high}")
     folder = Path(folder).resolve()
     build(folder, "mt_rx_logic")
     case = {"name": "train", "params": str(Path(params_path).resolve()), "seed": str(seed)}
+    if hold:
+        case["hold"] = hold
     finished, result = run_closed_loop(folder / "train", case)
     if not finished:
         raise RuntimeError(f"the closed loop did not finish: see {folder / 'train' / 'log.txt'}")
@@ -92,11 +104,21 @@ def main():
     parser.add_argument("params", help="lane parameter file (JSON)")
     parser.add_argument("--seed", default="train", help="readable seed of the model's noise and jitter")
     parser.add_argument("--folder", default=str(ROOT / "build" / "logic" / "train"), help="run folder")
+    parser.add_argument("--hold", action="append", default=[], metavar="TAP=CODE",
+                        help="preset a tap (PRE, C1, C2, C3) and hold it through training; repeatable")
     parser.add_argument("--png", help="draw the training trace here")
     args = parser.parse_args()
 
-    outcome = train(args.params, args.folder, args.seed)
+    hold = {}
+    for item in args.hold:
+        name, _, value = item.partition("=")
+        if not value.lstrip("-").isdigit():
+            parser.error(f"--hold takes TAP=CODE, not {item}")
+        hold[name.strip().upper()] = int(value)
+    outcome = train(args.params, args.folder, args.seed, hold=hold)
     print(f"parameters: {args.params}")
+    if hold:
+        print("held: " + ", ".join(f"{name} {value}" for name, value in hold.items()))
     print(f"ended: {'DONE' if outcome['done'] else 'FAIL ' + outcome['cause']}")
     print("codes: " + ", ".join(f"{name} {value}" for name, value in outcome["codes"].items()))
     print(f"trims whose centre was refused (main E, main O, early E, early O): {outcome['trim_clipped']:04b}")
@@ -104,7 +126,8 @@ def main():
     print(f"training_words = {outcome['training_words']}")
     if args.png:
         name = Path(args.params).name
-        plot(outcome, f"Training around the word model ({name}, seed {args.seed}): "
+        held = "".join(f", {tap} held at {value}" for tap, value in hold.items())
+        plot(outcome, f"Training around the word model ({name}, seed {args.seed}{held}): "
                       f"{'DONE' if outcome['done'] else 'FAIL'}, {outcome['training_words']} words from TAPS on",
              args.png)
         print(f"drew {args.png}")

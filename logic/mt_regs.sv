@@ -38,6 +38,7 @@ module mt_regs (
   output logic [1:0]  mw,
 
   // sequencer settings
+  output logic [3:0]  tap_hold,       // PRE, C1, C2, C3 from bit 0: kept at their code registers' values
   output logic [7:0]  settle_words,
   output logic [7:0]  count_words,
   output logic [4:0]  level_margin,
@@ -97,6 +98,7 @@ module mt_regs (
   localparam logic [7:0] ADDR_ERROR_COUNT         = 8'h3c;
   localparam logic [7:0] ADDR_WORD_COUNT          = 8'h40;
   localparam logic [7:0] ADDR_TRAINING_WORDS      = 8'h44;
+  localparam logic [7:0] ADDR_TAP_HOLD            = 8'h48;
 
   // reset values
   localparam logic [2:0]  CTLE_RESET          = 3'd3;
@@ -145,6 +147,7 @@ module mt_regs (
       mge                 <= '0;
       mgo                 <= '0;
       mw                  <= '0;
+      tap_hold            <= '0;
       settle_words        <= SETTLE_RESET;
       count_words         <= COUNT_RESET;
       level_margin        <= LEVEL_MARGIN_RESET;
@@ -230,6 +233,7 @@ module mt_regs (
           ADDR_TIMEOUT_TAPS:        timeout_taps        <= pwdata;
           ADDR_TIMEOUT_TRIM_CENTER: timeout_trim_center <= pwdata;
           ADDR_TIMEOUT_LOCK:        timeout_lock        <= pwdata;
+          ADDR_TAP_HOLD:            tap_hold            <= pwdata[3:0];
           default: ;
         endcase
       end
@@ -264,6 +268,7 @@ module mt_regs (
         ADDR_ERROR_COUNT:         prdata = total_errors;
         ADDR_WORD_COUNT:          prdata = total_words;
         ADDR_TRAINING_WORDS:      prdata = training_words;
+        ADDR_TAP_HOLD:            prdata = {28'd0, tap_hold};
         default:                  prdata = '0;
       endcase
   end

@@ -48,7 +48,7 @@ module mt_rx_logic (
   logic        automatic_mode, start, loopback, resync_software, total_clear;
   logic [7:0]  settle_words, count_words, level_ones, error_threshold, one_sided;
   logic [4:0]  level_margin;
-  logic [3:0]  pass_limit, round_limit, margin_backoff;
+  logic [3:0]  pass_limit, round_limit, margin_backoff, tap_hold;
   logic [31:0] timeout_offset, timeout_ctle_gain, timeout_offset_gain, timeout_taps;
   logic [31:0] timeout_trim_center, timeout_lock;
 
@@ -107,7 +107,7 @@ module mt_rx_logic (
     .resync(resync_software), .total_clear(total_clear),
     .ctle(reg_ctle), .gain(reg_gain), .cal(reg_cal), .sel(reg_sel),
     .pre(reg_pre), .c1(reg_c1), .c2(reg_c2), .c3(reg_c3), .trims(reg_trims),
-    .mge(reg_mge), .mgo(reg_mgo), .mw(reg_mw),
+    .mge(reg_mge), .mgo(reg_mgo), .mw(reg_mw), .tap_hold(tap_hold),
     .settle_words(settle_words), .count_words(count_words),
     .level_margin(level_margin), .level_ones(level_ones),
     .error_threshold(error_threshold), .margin_backoff(margin_backoff),
@@ -133,7 +133,7 @@ module mt_rx_logic (
     .timeout_offset_gain(timeout_offset_gain), .timeout_taps(timeout_taps),
     .timeout_trim_center(timeout_trim_center), .timeout_lock(timeout_lock),
     .init_ctle(reg_ctle), .init_gain(reg_gain), .init_pre(reg_pre), .init_c1(reg_c1),
-    .init_c2(reg_c2), .init_c3(reg_c3), .init_trims(reg_trims),
+    .init_c2(reg_c2), .init_c3(reg_c3), .init_trims(reg_trims), .init_hold(tap_hold),
     .locked(locked),
     .window_errors_even(window_errors_even), .window_errors_odd(window_errors_odd),
     .window_ones_even(window_ones_even), .window_ones_odd(window_ones_odd),

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 // Training sequencer. It calibrates the four samplers' offsets with the inputs shorted, sets
 // GAIN to a level target and ranks the CTLE codes, calibrates the offsets again at that gain,
-// trains CPRE, C1, C2 and C3 in alternating passes, and centres every trim in data mode.
+// trains CPRE, C1, C2 and C3 in alternating passes, and centres every trim in data mode. A tap
+// held at START is never searched and keeps its code register's value.
 // Every count is taken by one search engine: it steps a single code from a known point,
 // doubling the step until a measured predicate changes, then bisects the last step. Trial
 // codes drive the lane only while training; the best codes so far go to the code registers,
@@ -36,6 +37,7 @@ module mt_seq (
   input  logic [5:0]  init_c2,        // {S2, magnitude}
   input  logic [5:0]  init_c3,        // {S3, magnitude}
   input  logic [19:0] init_trims,     // TME, TMO, TEE, TEO from bit 0
+  input  logic [3:0]  init_hold,      // held taps, PRE, C1, C2, C3 from bit 0
 
   // checker
   input  logic        locked,
@@ -403,6 +405,7 @@ module mt_seq (
   logic               top_measure_start;
   logic [1:0]         sampler;        // sampler being calibrated or centred
   logic [1:0]         tap;            // 0 PRE, 1 C1, 2 C2, 3 C3
+  logic [3:0]         hold;           // taps held, taken at START
   logic               second_gain;
   logic [3:0]         pass, rounds;
   logic               pass_changed;
@@ -418,6 +421,9 @@ module mt_seq (
   logic [2:0]         fail_detail;
   logic [11:0]        path_bits;      // bits one path gives in a window
   logic [3:0]         tap_var;
+  logic               tap_held;
+  logic [4:0]         trim_margin_start;
+  logic [5:0]         trim_margin_step;
   logic [4:0]         above_result;
   logic signed [7:0]  trim_now;
 
@@ -425,6 +431,7 @@ module mt_seq (
   assign path_bits     = 12'(count_words[7:1]) << 3;
 
   assign tap_var  = VAR_PRE + 4'(tap);
+  assign tap_held = hold[tap];
   assign trim_now = code_of(trial, 4'(sampler));
 
   // A search ends at the last code where its predicate holds. For a margin search that is the
@@ -460,7 +467,8 @@ module mt_seq (
     ctle_winner = (metric < ctle_best_errors) ? ctle_index : ctle_best;
 
     run_centre = 8'((9'(edge_low) + 9'(edge_high)) >>> 1);
-    tap_moved  = (run_centre - tap_start > 8'sd1) || (run_centre - tap_start < -8'sd1);
+    tap_moved  = !tap_held &&
+                 ((run_centre - tap_start > 8'sd1) || (run_centre - tap_start < -8'sd1));
 
     trim_from      = (edge_low >= 8'sd31) ? 8'sd31 : edge_low + 8'sd1;
     run_low        = edge_low + 8'sd1;
@@ -483,6 +491,16 @@ module mt_seq (
       ST_TRIM_CENTER: phase_limit = timeout_trim_center;
       default:        phase_limit = 32'hffff_ffff;
     endcase
+
+  // a path whose taps were all held has no eye measured yet: its margin search starts mid-range
+  always_comb
+    if (sampler[1] ? margin_early_known : margin_main_known) begin
+      trim_margin_start = sampler[1] ? margin_early : margin_main;
+      trim_margin_step  = 6'd1;
+    end else begin
+      trim_margin_start = 5'd16;
+      trim_margin_step  = 6'd8;
+    end
 
   logic running;
   assign running = (sequence_step != S_IDLE) && (sequence_step != S_EXIT);
@@ -545,6 +563,7 @@ module mt_seq (
       taps_off           <= 1'b0;
       sampler            <= '0;
       tap                <= '0;
+      hold               <= '0;
       second_gain        <= 1'b0;
       pass               <= '0;
       rounds             <= '0;
@@ -592,6 +611,7 @@ module mt_seq (
             best  <= {5'd0, 5'd0,
                       signed_of(init_c3), signed_of(init_c2), init_c1, init_pre,
                       init_ctle, init_gain, init_trims};
+            hold               <= init_hold;
             busy               <= 1'b1;
             best_write         <= 1'b1;
             done               <= 1'b0;
@@ -746,25 +766,30 @@ module mt_seq (
 
         // TAPS: for each tap, the eye at the current code in margin steps (the largest margin
         // counting no more than the error threshold), then, the backoff below it, the two edges
-        // of the run of codes that still count no more; the tap goes to the middle of the run
+        // of the run of codes that still count no more; the tap goes to the middle of the run.
+        // A held tap is passed over with its code as it stands.
         S_TAP_MARGIN_START: begin
           cal         <= 1'b0;
           taps_off    <= 1'b0;
           margin_mode <= MARGIN_SPLIT;
-          sel         <= (tap == 2'd0);
-          mw          <= (tap == 2'd0) ? 2'b01 : 2'b10;
-          tap_start   <= code_of(trial, tap_var);
-          if (tap == 2'd0)
-            search(VAR_MARGIN, 1'b1, 1'b0, 1'b0,
-                   margin_early_known ? 8'(margin_early) : 8'sd16,
-                   margin_early_known ? 6'd1 : 6'd8, 8'sd0, 8'sd31,
-                   METRIC_ERRORS, 18'(error_threshold));
-          else
-            search(VAR_MARGIN, 1'b1, 1'b0, 1'b0,
-                   margin_main_known ? 8'(margin_main) : 8'sd16,
-                   margin_main_known ? 6'd1 : 6'd8, 8'sd0, 8'sd31,
-                   METRIC_ERRORS, 18'(error_threshold));
-          sequence_step <= S_TAP_MARGIN_WAIT;
+          if (tap_held) begin
+            sequence_step <= S_TAP_NEXT;
+          end else begin
+            sel       <= (tap == 2'd0);
+            mw        <= (tap == 2'd0) ? 2'b01 : 2'b10;
+            tap_start <= code_of(trial, tap_var);
+            if (tap == 2'd0)
+              search(VAR_MARGIN, 1'b1, 1'b0, 1'b0,
+                     margin_early_known ? 8'(margin_early) : 8'sd16,
+                     margin_early_known ? 6'd1 : 6'd8, 8'sd0, 8'sd31,
+                     METRIC_ERRORS, 18'(error_threshold));
+            else
+              search(VAR_MARGIN, 1'b1, 1'b0, 1'b0,
+                     margin_main_known ? 8'(margin_main) : 8'sd16,
+                     margin_main_known ? 6'd1 : 6'd8, 8'sd0, 8'sd31,
+                     METRIC_ERRORS, 18'(error_threshold));
+            sequence_step <= S_TAP_MARGIN_WAIT;
+          end
         end
 
         // Below the eye, the run is every code whose eye is within the backoff of the current
@@ -813,8 +838,10 @@ module mt_seq (
           end
 
         S_TAP_NEXT: begin
-          trial <= with_code(trial, tap_var, run_centre);
-          best  <= with_code(best, tap_var, run_centre);
+          if (!tap_held) begin
+            trial <= with_code(trial, tap_var, run_centre);
+            best  <= with_code(best, tap_var, run_centre);
+          end
           if (tap_moved) pass_changed <= 1'b1;
           tap <= tap + 2'd1;
           if (tap != 2'd3) begin
@@ -841,9 +868,8 @@ module mt_seq (
           path        <= sampler[0];
           sel         <= sampler[1];
           mw          <= sampler[1] ? 2'b01 : 2'b10;
-          search(VAR_MARGIN, 1'b1, 1'b0, 1'b0,
-                 sampler[1] ? 8'(margin_early) : 8'(margin_main), 6'd1, 8'sd0, 8'sd31,
-                 METRIC_PATH_SUM, 18'(error_threshold));
+          search(VAR_MARGIN, 1'b1, 1'b0, 1'b0, 8'(trim_margin_start), trim_margin_step,
+                 8'sd0, 8'sd31, METRIC_PATH_SUM, 18'(error_threshold));
           sequence_step <= S_TRIM_MARGIN_WAIT;
         end
 

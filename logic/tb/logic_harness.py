@@ -14,7 +14,8 @@ REGISTERS = {"CONTROL": 0x00, "STATUS": 0x04, "FRONT_END": 0x08, "TAPS": 0x0C, "
              "MARGIN": 0x14, "MEASURE": 0x18, "TARGETS": 0x1C, "LIMITS": 0x20,
              "TIMEOUT_OFFSET": 0x24, "TIMEOUT_CTLE_GAIN": 0x28, "TIMEOUT_OFFSET_GAIN": 0x2C,
              "TIMEOUT_TAPS": 0x30, "TIMEOUT_TRIM_CENTER": 0x34, "TIMEOUT_LOCK": 0x38,
-             "ERROR_COUNT": 0x3C, "WORD_COUNT": 0x40, "TRAINING_WORDS": 0x44}
+             "ERROR_COUNT": 0x3C, "WORD_COUNT": 0x40, "TRAINING_WORDS": 0x44, "TAP_HOLD": 0x48}
+TAP_FIELDS = {"PRE": (0, 6), "C1": (8, 6), "C2": (16, 5), "C3": (24, 5)}   # TAPS: shift, magnitude bits
 STATES = ("IDLE", "OFFSET", "CTLE_GAIN", "OFFSET_GAIN", "TAPS", "TRIM_CENTER", "DONE", "FAIL")
 CAUSES = ("NONE", "OFFSET_RANGE", "TIMEOUT", "NO_LOCK")
 SAMPLERS = ("main_e", "main_o", "early_e", "early_o")   # the sequencer's sampler index
@@ -185,6 +186,15 @@ def model_codes(codes):
     return result
 
 
+def taps_word(word, codes):
+    """TAPS with the named taps (signed C2, C3) replaced."""
+    for name, value in codes.items():
+        shift, bits = TAP_FIELDS[name]
+        field = abs(value) | (1 << bits if value < 0 else 0) if bits == 5 else value
+        word = word & ~(0x3F << shift) | field << shift
+    return word
+
+
 def settings(case):
     """Register values written before training: the reset values unless the case names others."""
     return dict(case.get("registers", {}))
@@ -218,6 +228,13 @@ async def run_case(dut, case):
         await apb.write("CONTROL", 0)
         await apb.write("FRONT_END", preset.get("FRONT_END", await apb.read("FRONT_END")))
         await apb.write("TAPS", preset["TAPS"])
+
+    # held taps: preset in manual mode, then held through TAPS
+    hold = case.get("hold")
+    if hold:
+        await apb.write("CONTROL", 0)
+        await apb.write("TAPS", taps_word(await apb.read("TAPS"), hold))
+        await apb.write("TAP_HOLD", sum(1 << list(TAP_FIELDS).index(name) for name in hold))
 
     result = {"name": case["name"], "params": case["params"], "seed": case["seed"], "trainings": []}
     limit_words = int(case.get("limit_words", 400000))

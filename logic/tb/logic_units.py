@@ -233,11 +233,11 @@ ADDRESSES = {"CONTROL": 0x00, "STATUS": 0x04, "FRONT_END": 0x08, "TAPS": 0x0C, "
              "MARGIN": 0x14, "MEASURE": 0x18, "TARGETS": 0x1C, "LIMITS": 0x20, "TIMEOUT_OFFSET": 0x24,
              "TIMEOUT_CTLE_GAIN": 0x28, "TIMEOUT_OFFSET_GAIN": 0x2C, "TIMEOUT_TAPS": 0x30,
              "TIMEOUT_TRIM_CENTER": 0x34, "TIMEOUT_LOCK": 0x38, "ERROR_COUNT": 0x3C, "WORD_COUNT": 0x40,
-             "TRAINING_WORDS": 0x44}
+             "TRAINING_WORDS": 0x44, "TAP_HOLD": 0x48}
 RESET_VALUES = {"CONTROL": 0, "FRONT_END": 0x1003, "TAPS": 0, "TRIMS": 0x10101010, "MARGIN": 0,
                 "MEASURE": 0x2004, "TARGETS": 0x01020411, "LIMITS": 0x0234, "TIMEOUT_OFFSET": 4096,
                 "TIMEOUT_CTLE_GAIN": 8192, "TIMEOUT_OFFSET_GAIN": 4096, "TIMEOUT_TAPS": 16384,
-                "TIMEOUT_TRIM_CENTER": 16384, "TIMEOUT_LOCK": 1024}
+                "TIMEOUT_TRIM_CENTER": 16384, "TIMEOUT_LOCK": 1024, "TAP_HOLD": 0}
 
 
 class RegisterBench:
@@ -280,7 +280,7 @@ async def regs_reset_values_and_readback(dut):
         assert got == value, f"{name} resets to {got:#x}, expected {value:#x}"
     writes = {"MEASURE": 0x1006, "TARGETS": 0x03050312, "LIMITS": 0x0923, "TIMEOUT_OFFSET": 123,
               "TIMEOUT_CTLE_GAIN": 456, "TIMEOUT_OFFSET_GAIN": 789, "TIMEOUT_TAPS": 0x12345,
-              "TIMEOUT_TRIM_CENTER": 0x23456, "TIMEOUT_LOCK": 77}
+              "TIMEOUT_TRIM_CENTER": 0x23456, "TIMEOUT_LOCK": 77, "TAP_HOLD": 0xA}
     for name, value in writes.items():
         await bench.write(name, value)
     for name, value in writes.items():
@@ -288,6 +288,9 @@ async def regs_reset_values_and_readback(dut):
         assert got == value, f"{name} reads {got:#x} after writing {value:#x}"
     assert int(dut.settle_words.value) == 6 and int(dut.count_words.value) == 0x10
     assert int(dut.margin_backoff.value) == 3 and int(dut.round_limit.value) == 2
+    assert int(dut.tap_hold.value) == 0xA
+    await bench.write("TAP_HOLD", 0xFFFFFFF5)
+    assert await bench.read("TAP_HOLD") == 0x5, "TAP_HOLD keeps bits above its four"
 
 
 @cocotb.test()

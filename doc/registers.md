@@ -13,6 +13,15 @@ sequencer's trial codes during training and return to the code registers on ever
 included. To train from preset taps, software writes `TAPS` in manual mode and then sets `AUTO`
 and `START` in one write.
 
+A tap whose bit is set in `TAP_HOLD` is held: training never searches it, and it keeps the value
+of its code register from `START` to the end, on the pins and in `TAPS`. To train with a tap at a
+chosen code (CPRE off, for instance, with C1 retrained to the first post-cursor that CPRE no
+longer cancels), software writes that code into `TAPS` in manual mode, sets its bit in
+`TAP_HOLD`, and then sets `AUTO` and `START`. The sequencer takes `TAP_HOLD` at `START`; a write
+while training runs acts on the next training. When every tap that an instant's count trains is
+held (CPRE for the early samplers, C1 to C3 for the main ones), TRIM_CENTER starts that
+instant's margin search from the middle of the margin range instead of the eye that TAPS found.
+
 | address | name | access | reset | contents |
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | 0x0000_0000 | mode, start, loopback, checker controls |
@@ -33,6 +42,7 @@ and `START` in one write.
 | 0x3C | ERROR_COUNT | RO | 0 | wrong bits while locked, saturating |
 | 0x40 | WORD_COUNT | RO | 0 | 8-bit words compared while locked, saturating |
 | 0x44 | TRAINING_WORDS | RO | 0 | words from the start of TAPS to the end of the last training |
+| 0x48 | TAP_HOLD | RW | 0x0000_0000 | taps held at their code registers' values through training |
 
 ## Fields
 
@@ -72,6 +82,10 @@ and `START` in one write.
 | LIMITS | 3:0 | PASS_LIMIT | most passes over the taps |
 | | 7:4 | ROUND_LIMIT | most rounds of one trim's centring |
 | | 15:8 | ONE_SIDED | a ones count this close to none or all, at an end of the trim range, is one-sided |
+| TAP_HOLD | 0 | HOLD_PRE | 1: CPRE is not searched and keeps the value in `TAPS` |
+| | 1 | HOLD_C1 | 1: C1 likewise |
+| | 2 | HOLD_C2 | 1: C2 and S2 likewise |
+| | 3 | HOLD_C3 | 1: C3 and S3 likewise |
 
 The reset values of TARGETS were set on the word model's synthetic parameter set, where a margin
 step is 7 mV in each half of the window; `LEVEL_MARGIN` = 17 places the long run of ones near
@@ -89,3 +103,13 @@ Training with the reset settings, then a check of the trained lane:
 | codes | read FRONT_END, TAPS, TRIMS | the trained codes |
 | count | write CONTROL | 0x11 (clear the counts, automatic mode kept) |
 | result | read ERROR_COUNT, WORD_COUNT | errors over the words run since |
+
+Training with CPRE off (held at 0), the other taps searched:
+
+| step | access | value |
+|---|---|---|
+| manual mode | write CONTROL | 0x0 |
+| preset | write TAPS | PRE = 0, the other fields as wanted (0 at reset) |
+| hold | write TAP_HOLD | 0x1 |
+| start | write CONTROL | 0x3 |
+| wait | read STATUS until BUSY = 0 | DONE; TAPS reads PRE = 0 and the trained C1, C2, C3 |
