@@ -41,8 +41,8 @@ xpo XP XN CKB CK CKPB CKP
 + TMO_0 TMO_1 TMO_2 TMO_3 TMO_4 TEO_0 TEO_1 TEO_2 TEO_3 TEO_4 SEL
 + IB_SUMO IB_PREO IB_C1O IB_C2O IB_C3O INTPO INTNO VDD VSS mt_path
 
-* word clock and deserialisers; both capture the hold flops on the CK rise
-xdiv CK RSTB CK2 CK4 WCLK VDD VSS mt_clkdiv
-xdese HQE CK CK4 DOUT_0 DOUT_2 DOUT_4 DOUT_6 VDD VSS mt_deser
-xdeso HQO CK CK4 DOUT_1 DOUT_3 DOUT_5 DOUT_7 VDD VSS mt_deser
+* word clock and deserialisers; both capture the hold flops on CKD, the CK rise delayed by about a clock to Q
+xdiv CK RSTB CK2 CK4 WCLK CKD VDD VSS mt_clkdiv
+xdese HQE CKD CK4 DOUT_0 DOUT_2 DOUT_4 DOUT_6 VDD VSS mt_deser
+xdeso HQO CKD CK4 DOUT_1 DOUT_3 DOUT_5 DOUT_7 VDD VSS mt_deser
 .ends mt_lane
