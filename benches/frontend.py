@@ -26,10 +26,12 @@ def quiet_codes(ctle=0, gain=0):
 
 
 def deck(setting):
-    """The lane as in the lane bench, its pads driven by a differential AC current with the board attached;
-    the control block steps through every code by altering the code pins' sources."""
-    body = ["xlap txp padp mt_line_a", "xlan txn padn mt_line_a", "rtxp txp txcm 50", "rtxn txn txcm 50",
-            f"vtxcm txcm 0 {fixture.TX_CM}", "ctxp txp 0 200f", "ctxn txn 0 200f",
+    """The lane as in the lane bench, its pads driven by a differential AC current; the control block steps
+    through every code by altering the code pins' sources.
+
+    H is a ratio to the pads' own voltage, so what drives the pads does not enter it: segment A is left out
+    and the pads take the transmitter's common mode through its 50 ohm a side. Drop 2 stays on the pads."""
+    body = ["rtxp padp txcm 50", "rtxn padn txcm 50", f"vtxcm txcm 0 {fixture.TX_CM}",
             "xlbp padp drop2p mt_line_b", "xlbn padn drop2n mt_line_b",
             f"xdrop2 drop2p drop2n vcm2 vdd 0 {setting.cell('mt_term')}",
             "iacp 0 padp dc 0 ac 1", "iacn 0 padn dc 0 ac 1 180"]
