@@ -8,9 +8,11 @@ from scipy.optimize import nnls
 from model.channel import Channel
 
 BAND = (10e6, 10e9)
-CORNERS = (3e6, 30e9)   # branch corners reach past the band on both sides
+CORNERS = (3e6, 15e9)   # branch corners reach past the band on both sides
 BRANCHES = 6
-SECTION_DELAY = 250e-12
+# Equal lumped sections reflect together where each is half a wavelength long (1 / (2 x delay)); at
+# 42 ps that is 12 GHz, above the band that the S-parameters are checked over
+SECTION_DELAY = 42e-12
 
 
 def fit_branches(target, f, corners):

@@ -41,6 +41,35 @@ Each failure met while building the lane, with its cause and fix.
   followed by lumped skin and dielectric branches: 0.9 % at 884 elements.
 - **The lumped ladder's ABCD cascade overflowed to NaN in the Python check.** It was evaluated
   above the sections' cut-off; the check now stops at 12 GHz.
+- **The ladder rang near 2 GHz.** Its 32 equal sections of 250 ps, each a lossless line element
+  followed by lumped skin and dielectric branches, reflected together where a section is half a
+  wavelength long: 14.7 dB of return loss at 2 GHz against the line's 40 dB, and 2.2 dB more loss
+  there. The pulse check could not see it, because a 1-UI pulse has a null at 2 GHz. Sections of
+  42 ps move that frequency to 12 GHz, and the loss branches' corners now stop at 15 GHz, which
+  cuts the fit's loss error at 2 GHz from 0.35 to 0.09 dB. The ladder's S11 and S21 now lie within
+  0.025 and 0.004 of the line's up to 10 GHz. The price is CPU time: 560 bits through the channel
+  alone take 130 s instead of 12 s, and the transistor lane's pulse run at tt 451 s instead of
+  330 s. The lane's cursors moved by at most 2.6 mV.
+- **The model could not make an early error.** Its early samples carried no offset, noise or
+  memory, so CPRE was always driven right and the model's eye stayed open where the lane's early
+  samplers erred. Each of the four samplers now has its own threshold (offset, trim, noise and a
+  memory of its own last decision), and CPRE is driven by the other path's early decision as made.
+- **The model and the lane read the clock phase from two features.** The model took the pad
+  pulse's peak, the lane its data crossings plus half a UI, which put them 20 to 66 ps apart. A
+  lone one inside PRBS7 is no substitute for the lone pulse either: the bits before it move its
+  50 % point by up to 13 ps. Both now take the 50 % point of the rising edge of the lone ones
+  (0 0 1 0) of the PRBS7 that the lane is sent, the model on that PRBS7 built up from its lone
+  pulse.
+- **Tests that could not fail.** The loss test solved the length that it then checked, so a wrong
+  line parameter passed; one test skipped when ngspice was missing. The tests now hold typed known
+  answers (segment A 1.178 m, 21.9 dB at 2 GHz), compare the ladder's S-parameters with the line's
+  to 10 GHz, and fail when a tool or a file is missing.
+- **A linear integrator does not reproduce the transistor cursors.** Fitted to the tt pulse run
+  (CTLE 7, GAIN 0) over all ten launch phases, the best window shift (30 ps early) and gain (2.32
+  against the block run's 2.98) still leave 10 mV rms and 23 mV at worst on a 436 mV main
+  cursor, because the summer compresses at that input. The model's tables at the reference codes
+  are therefore the transistor cursors themselves; other codes add only the change that the
+  front end's transfer makes to the fitted linear model.
 
 ## Front end
 
