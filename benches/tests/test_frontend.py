@@ -69,3 +69,9 @@ def test_transfer_fails_on_a_missing_code(tmp_path, monkeypatch):
     monkeypatch.setattr(spice_run, "run", fake_run(np.logspace(6, 10, 41), broken=(5, 9)))
     with pytest.raises(spice_run.SimulationFailed):
         frontend.transfer(Setting(tmp_path))
+
+
+def test_transfer_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises((FileNotFoundError, spice_run.SimulationFailed)):
+        frontend.transfer(Setting(tmp_path))
