@@ -1,9 +1,9 @@
 * mt_clkdiv behavioural view
-.subckt mt_clkdiv_beh CK RSTB CK2 CK4 WCLK VDD VSS
+.subckt mt_clkdiv_beh CK RSTB CK2 CK4 WCLK CKD VDD VSS
 .param ron_ck=600 ron_wclk=500
 
-* clock and reset gate loads
-Cck CK VSS 5f
+* clock and reset gate loads (the divider's buffer and the capture-clock chain)
+Cck CK VSS 10f
 Crstb RSTB VSS 3f
 
 * levels scaled to the supply, thresholds at VDD/2
@@ -36,6 +36,13 @@ Bck4up VDD CK4 I = v(s4)*v(VDD,CK4)/ron_ck
 Bck4dn CK4 VSS I = (1-v(s4))*v(CK4,VSS)/ron_ck
 Bwclkup VDD WCLK I = v(sw)*v(VDD,WCLK)/ron_wclk
 Bwclkdn WCLK VSS I = (1-v(sw))*v(WCLK,VSS)/ron_wclk
+* capture clock: CK delayed about 160 ps, as the four-inverter chain at tt with its load
+Ackdelay dck dckd capture
+.model capture d_buffer(rise_delay=135p fall_delay=135p)
+Ackd [dckd] [sd] level
+Bckdup VDD CKD I = v(sd)*v(VDD,CKD)/ron_wclk
+Bckddn CKD VSS I = (1-v(sd))*v(CKD,VSS)/ron_wclk
+Cckd CKD VSS 20f
 Cck2 CK2 VSS 6f
 Cck4 CK4 VSS 10f
 Cwclk WCLK VSS 8f

@@ -1,7 +1,7 @@
 * mt_ctle behavioural view
 .subckt mt_ctle_beh INP INN OUTP OUTN CTLE_0 CTLE_1 CTLE_2 IB VDD VSS
 * H(s) = A0 (1 + s tz)/(1 + s tz/r), tz = tau_unit (1 + code), r = 1 + gm RS/2, A0 = gm_dc RL
-.param rload=440 gm_dc=1.95m ratio=3.44 tau_unit=110p tail_ratio=45
+.param rload=320 gm_dc=1.88m ratio=4.0 tau_unit=110p tail_ratio=45
 
 * bias diode; the tails mirror it 45 times
 Vbias_sense IB bias_diode 0

@@ -1,7 +1,7 @@
 * mt_gca behavioural view
 .subckt mt_gca_beh INP INN OUTP OUTN GAIN_0 GAIN_1 GAIN_2 GAIN_3 GAIN_4 CAL IB VDD VSS
-* gain = gm RL/(1 + gm/(2 G)), G = g_zero + g_step code; outputs held at 2/3 VDD
-.param rload=580 gm_pair=8.43m g_zero=0.5485m g_step=0.2166m tail_ratio=48
+* gain = gm RL/(1 + gm/(2 G)), G = g_zero + g_step code (12 + code units of the degeneration); outputs at 2/3 VDD
+.param rload=600 gm_pair=4.97m g_zero=0.2083m g_step=17.36u tail_ratio=50
 
 * bias diode; the tails mirror it 48 times
 Vbias_sense IB bias_diode 0

@@ -1,6 +1,6 @@
 * mt_hold behavioural view
 .subckt mt_hold_beh DM DE SEL CK Q QB VDD VSS
-.param tau_clock=50p tau_data=70p tau_master=20p tau_slave=30p tau_output=140p rout=1k
+.param tau_clock=30p tau_data=70p tau_master=20p tau_slave=20p tau_output=140p rout=1k
 
 * mux gates, select inverter and the first clock inverter
 Cdm DM VSS 1.5f

@@ -1,5 +1,4 @@
 mt_clkbuf: delay, edges and power into one phase's load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/mt_clkbuf.spice
 
 * supplies, one for the measured buffer

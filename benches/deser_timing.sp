@@ -1,5 +1,4 @@
 mt_deser first-stage setup and hold, mt_clkdiv and output timing
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/mt_clkbuf.spice
 .include ../build/netlist/mt_clkdiv.spice
 .include ../build/netlist/mt_deser.spice
@@ -14,7 +13,8 @@ Cphase ck 0 440f
 
 * divider, reset released after 2.3 ns
 Vreset rstb 0 PWL(0 0 2.3n 0 2.35n {vdd})
-Xdivider ck rstb ck2 ck4 wclk vdd 0 mt_clkdiv
+Xdivider ck rstb ck2 ck4 wclk ckd vdd 0 mt_clkdiv
+Cckd ckd 0 20f
 Cck2 ck2 0 20f
 Cck4 ck4 0 10f
 Cwclk wclk 0 50f

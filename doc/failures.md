@@ -83,6 +83,23 @@ Each failure met while building the lane, with its cause and fix.
   last point; the bench now takes the minimum over a sweep that is exactly the band.
 - **Pad load was 199 fF a side at ss** with 30 um2 ESD diodes. Fixed with 25.5 um2 diodes
   (189 fF).
+- **GCA pinned at code 0, its range collapsed at ss** (code 0 at -4.9/-1.7/-5.7 dB, codes 0 to 31
+  spanning only 3.9 dB at ss). The separate tails (2/0.5 um units) sat at 0.36 V at ss, in their
+  knee, with 1.4 kohm of output resistance in parallel with up to 4 kohm of degeneration, so the
+  resistor ratio set nothing. Fixed with cascoded tails biased from a 1/25 replica over a resistor,
+  the CTLE's load cut from 440 to 320 ohm so the GCA's input common mode rises 0.15 V (1.32 V at
+  ss), and load and degeneration from one 13.2 kohm unit: -12.7 to -3.2 dB, within 0.4 dB at
+  every corner.
+- **2 kohm/sq units voided runs.** The first one-unit range used res_xhigh_po; its voltage
+  coefficient overflowed during an .op's Newton steps ("out of range"), which prints an error.
+  The units are res_high_po (0.35/12.3 um).
+- **Off degeneration rows peaked the GCA.** With 0.69 um units the rows that are off, each a
+  capacitance behind its resistors, gave +4.6 dB at 1 GHz over DC at code 0. With 0.35 um units
+  and 1 um switches it is +0.4/+2.3/-0.3 dB (tt/ss/ff) at the codes that place the long-run level
+  at 100 mV; code 0 keeps +4 dB.
+- **GCA output common mode 1.055 V at ss** against 1.14 V: with 1.25 mA tails and the 600 ohm load
+  the injection needs 0.42 mA there, beyond a 16 um PMOS at the error amplifier's lowest output.
+  32 um: 1.12 V.
 
 ## Summer and DACs
 
@@ -112,6 +129,23 @@ Each failure met while building the lane, with its cause and fix.
   PMOS 40/1 and NMOS 8/1 bring the error to 1.7 %.
 - **The setup and hold bench failed on its first cycle**, with one nominal clock-to-Q for both
   data polarities, which differ by about 10 %. It now keeps one for each.
+- **The deserialisers captured HOLD O 70 ps (tt) and 14 ps (ss) after it changed.** Both hold
+  flops change a clock to Q after their quarter-period edges, so the CK rise sits at the odd one's
+  change. The divider now gives CKD, CK through four inverters (157/202/125 ps at tt/ss/ff, tracking
+  the clock to Q), and both deserialisers capture on it: 260/258/263 ps before, 189/176/199 ps after.
+- **C3's data changed inside its window at ss in the path deck.** With 10 fF of wire on each hold
+  output the flop took 218 ps (tt) and 284 ps (ss) from its clock. The slave gate's NMOS now takes
+  CK itself, one inverter earlier, and the master, slave and output inverters are larger: 147 ps
+  at tt, 194 ps at ss, 56 ps of margin at ss.
+- **QB lagged Q by 50 to 66 ps**, one inverter more, so the C3 switches' D3B changed 6 ps inside the
+  window at ss. QB now has its own master inverter and slave gate; the keeper takes the slave
+  inverter. Q and QB move within 7 ps of each other.
+- **Hand-edited design netlists ran faster than the drawn cells.** Netlists stripped of their
+  ad/as/pd/ps terms lost the junction capacitance: 25 ps of clock to Q and 23 ps of C3 margin at
+  ss. Design runs take the netlists made from the schematics.
+- **The path deck's measure windows missed edges** where the flop's rising and falling clock to Q
+  differ by 64 ps, so the next change came more than a period after a window's start. The windows
+  are 1.5 periods.
 
 ## Samplers, latches, hold flops
 
