@@ -157,6 +157,9 @@ def main():
         show(f"code_100mv_ctle{ctle}", run["nearest"], "GAIN code nearest a 100 mV long-run level")
         show(f"level_mv_nearest_ctle{ctle}", run["level"][run["nearest"]] * 1e3)
         show(f"code_spare_ctle{ctle}", min(run["nearest"], 31 - run["nearest"]), "codes left at the nearer end")
+    nearest = main_run["nearest"]
+    show("gain_dc_db_nearest", db(main_run["gain_dc"][nearest]), "GCA at the code nearest 100 mV, CTLE 7")
+    show("peaking_db_nearest", db(main_run["gain_1g"][nearest] / main_run["gain_dc"][nearest]), "its 1 GHz gain over DC")
     show("compression_db", main_run["compression"], "large-signal over small-signal GCA gain at that level, CTLE 7")
 
 
