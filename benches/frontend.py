@@ -25,9 +25,9 @@ def quiet_codes(ctle=0, gain=0):
     return codes
 
 
-def deck(setting):
+def deck(setting, pairs):
     """The lane as in the lane bench, its pads driven by a differential AC current; the control block steps
-    through every code by altering the code pins' sources.
+    through the (CTLE, GAIN) pairs given by altering the code pins' sources.
 
     H is a ratio to the pads' own voltage, so what drives the pads does not enter it: segment A is left out
     and the pads take the transmitter's common mode through its 50 ohm a side. Drop 2 stays on the pads."""
@@ -43,36 +43,54 @@ def deck(setting):
                "save " + " ".join(f"v({node})" for node in SAVED)]
     level = {0: "0", 1: f"{setting.vdd}"}
     state = {("CTLE", bit): 0 for bit in range(3)} | {("GAIN", bit): 0 for bit in range(5)}
-    for ctle in range(CTLE_CODES):
-        for gain in range(GAIN_CODES):
-            for bus, code in (("CTLE", ctle), ("GAIN", gain)):
-                for bit in range(fixture.CODE_BUSES[bus]):
-                    value = code >> bit & 1
-                    if state[(bus, bit)] != value:
-                        control.append(f"alter v{bus.lower()}{bit} dc = {level[value]}")
-                        state[(bus, bit)] = value
-            control += [f"ac {SWEEP}",
-                        "let h = (v(xlane.xp) - v(xlane.xn)) / (v(padp) - v(padn))",
-                        "let hr = real(h)", "let hi = imag(h)",
-                        f"wrdata fe_{ctle}_{gain}.dat hr hi", "destroy all"]
+    for ctle, gain in pairs:
+        for bus, code in (("CTLE", ctle), ("GAIN", gain)):
+            for bit in range(fixture.CODE_BUSES[bus]):
+                value = code >> bit & 1
+                if state[(bus, bit)] != value:
+                    control.append(f"alter v{bus.lower()}{bit} dc = {level[value]}")
+                    state[(bus, bit)] = value
+        control += [f"ac {SWEEP}",
+                    "let h = (v(xlane.xp) - v(xlane.xn)) / (v(padp) - v(padn))",
+                    "let hr = real(h)", "let hi = imag(h)",
+                    f"wrdata fe_{ctle}_{gain}.dat hr hi", "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(setting.head("magpie-tap front-end transfer at every code") + body + shunt + control)
 
 
-def transfer(setting):
+def separable_pairs(reference):
+    """Every CTLE code at the reference GAIN and every GAIN code at the reference CTLE."""
+    ctle, gain = reference
+    return sorted({(code, gain) for code in range(CTLE_CODES)} | {(ctle, code) for code in range(GAIN_CODES)})
+
+
+def transfer(setting, reference=None):
     """H(f) from the pads' differential voltage to XP - XN at every code: {"frequency": [F] Hz,
-    "h": complex [8][32][F]}."""
-    spice_run.run(deck(setting), setting.folder, "frontend", reuse=getattr(setting, "reuse", False))
-    frequency, h = None, np.zeros((CTLE_CODES, GAIN_CODES, 0), dtype=complex)
+    "h": complex [8][32][F]}.
+
+    With a reference (CTLE, GAIN) only that row and column are simulated, and the rest is the product
+        H(c, g) = H(c, g_ref) H(c_ref, g) / H(c_ref, g_ref),
+    which holds while the GCA's input loads the CTLE alike at every GAIN code (checked against all 256
+    codes at tt: within 1.2 % below 3 GHz). Without one, all 256 codes are simulated."""
+    pairs = separable_pairs(reference) if reference is not None else \
+        [(ctle, gain) for ctle in range(CTLE_CODES) for gain in range(GAIN_CODES)]
+    spice_run.run(deck(setting, pairs), setting.folder, "frontend", reuse=getattr(setting, "reuse", False))
+    frequency, measured = None, {}
+    for ctle, gain in pairs:
+        table = spice_run.read_table(setting.folder / f"fe_{ctle}_{gain}.dat")
+        if frequency is None:
+            frequency = table["frequency"]
+        elif not np.array_equal(table["frequency"], frequency):
+            raise spice_run.SimulationFailed(f"fe_{ctle}_{gain}.dat has another frequency grid")
+        measured[(ctle, gain)] = table["hr"] + 1j * table["hi"]
+    h = np.zeros((CTLE_CODES, GAIN_CODES, frequency.size), dtype=complex)
     for ctle in range(CTLE_CODES):
         for gain in range(GAIN_CODES):
-            table = spice_run.read_table(setting.folder / f"fe_{ctle}_{gain}.dat")
-            if frequency is None:
-                frequency = table["frequency"]
-                h = np.zeros((CTLE_CODES, GAIN_CODES, frequency.size), dtype=complex)
-            elif not np.array_equal(table["frequency"], frequency):
-                raise spice_run.SimulationFailed(f"fe_{ctle}_{gain}.dat has another frequency grid")
-            h[ctle, gain] = table["hr"] + 1j * table["hi"]
+            if (ctle, gain) in measured:
+                h[ctle, gain] = measured[(ctle, gain)]
+            else:
+                c, g = reference
+                h[ctle, gain] = measured[(ctle, g)] * measured[(c, gain)] / measured[(c, g)]
     if not np.all(np.isfinite(h)) or np.any(np.abs(h[:, :, 0]) == 0):
         raise spice_run.SimulationFailed("the front-end transfer has a zero or non-finite value")
     return {"frequency": frequency, "h": h}
@@ -94,9 +112,12 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "model" / "frontend"))
     parser.add_argument("--behavioural")
     parser.add_argument("--reuse", action="store_true")
-    setting = lane.Setting(parser.parse_args())
+    parser.add_argument("--reference", help="CTLE,GAIN: simulate that row and column only (default: every code)")
+    args = parser.parse_args()
+    setting = lane.Setting(args)
+    reference = tuple(int(code) for code in args.reference.split(",")) if args.reference else None
     try:
-        result = transfer(setting)
+        result = transfer(setting, reference)
     except spice_run.SimulationFailed as failure:
         sys.exit(f"frontend.py: {failure}")
     dc, peaking = summary(result)
