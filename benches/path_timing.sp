@@ -1,9 +1,8 @@
 magpie-tap path timing: hold flops, deserialisers' capture and C3's windows
-* Both paths' main decisions from real StrongARMs into their SR latches and hold flops, the four clocks
+* Both paths' main decisions as return-to-zero pulses into their SR latches and hold flops, the four clocks
 * through their buffers from 50 ohm, the divider with its reset, both deserialisers, lane loads.
 * Each path's decisions alternate, so both hold flops change once a period, rising and falling in turn.
 .include ../build/netlist/mt_clkbuf.spice
-.include ../build/netlist/mt_strongarm.spice
 .include ../build/netlist/mt_srlatch.spice
 .include ../build/netlist/mt_hold.spice
 .include ../build/netlist/mt_clkdiv.spice
@@ -30,27 +29,19 @@ Cckb ckb 0 460f
 Cckp ckp 0 460f
 Cckpb ckpb 0 460f
 
-* integrator levels at the main samplers: 60 mV of alternating sign about 1.45 V, changing as each
-* window opens (even path at the CK rise, odd path at the CKB rise)
-Vintpe intpe_src 0 PULSE(1.42 1.48 2.0n 20p 20p 980p 2n)
-Vintne intne_src 0 PULSE(1.48 1.42 2.0n 20p 20p 980p 2n)
-Vintpo intpo_src 0 PULSE(1.42 1.48 2.5n 20p 20p 980p 2n)
-Vintno intno_src 0 PULSE(1.48 1.42 2.5n 20p 20p 980p 2n)
-* each integrator node: its capacitance behind the summer's output resistance
-Rintpe intpe_src intpe 1k
-Rintne intne_src intne 1k
-Rintpo intpo_src intpo 1k
-Rintno intno_src intno 1k
-Cintpe intpe 0 300f
-Cintne intne 0 300f
-Cintpo intpo 0 300f
-Cintno intno 0 300f
-Vtrim trim 0 0
-Vtrimhi trimhi 0 {vdd}
+* main samplers' outputs as return-to-zero pulses through 200 ohm: each rises about 250 ps after its
+* sampler's clock pin rises (buffer and resolve) and falls as the clock falls; decisions alternate,
+* even path on CLKB (first rise 2.5 ns), odd path on CLK (3 ns)
+Vspe spe_src 0 PULSE(0 {vdd} 2.73n 40p 40p 330p 2n)
+Vsne sne_src 0 PULSE(0 {vdd} 3.73n 40p 40p 330p 2n)
+Vspo spo_src 0 PULSE(0 {vdd} 3.23n 40p 40p 330p 2n)
+Vsno sno_src 0 PULSE(0 {vdd} 4.23n 40p 40p 330p 2n)
+Rspe spe_src mpe 200
+Rsne sne_src mne 200
+Rspo spo_src mpo 200
+Rsno sno_src mno 200
 
-* main samplers (even on CKB, odd on CK), their latches and hold flops (even on CKPB, odd on CKP)
-Xsame intpe intne ckb mpe mne trim trim trim trim trimhi vdd 0 mt_strongarm
-Xsamo intpo intno ck mpo mno trim trim trim trim trimhi vdd 0 mt_strongarm
+* latches and hold flops (even on CKPB, odd on CKP)
 Xsrme mpe mne d2e d2be vdd 0 mt_srlatch
 Xsrmo mpo mno d2o d2bo vdd 0 mt_srlatch
 Vsel sel 0 0

@@ -146,6 +146,10 @@ Each failure met while building the lane, with its cause and fix.
 - **The path deck's measure windows missed edges** where the flop's rising and falling clock to Q
   differ by 64 ps, so the next change came more than a period after a window's start. The windows
   are 1.5 periods.
+- **The path deck's hold flops stopped toggling at ss and -20 C.** Its real StrongARMs, under
+  rework at the time, decided 1 for every input there, so no window saw a change. The deck now
+  drives the SR latches with return-to-zero pulses through 200 ohm, so its figures rest on the
+  latches, hold flops, clock buffers, divider and deserialisers alone.
 
 ## Samplers, latches, hold flops
 
