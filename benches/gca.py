@@ -161,6 +161,7 @@ def main():
     show("gain_dc_db_nearest", db(main_run["gain_dc"][nearest]), "GCA at the code nearest 100 mV, CTLE 7")
     show("peaking_db_nearest", db(main_run["gain_1g"][nearest] / main_run["gain_dc"][nearest]), "its 1 GHz gain over DC")
     show("compression_db", main_run["compression"], "large-signal over small-signal GCA gain at that level, CTLE 7")
+    show("linearity_error_db", abs(main_run["compression"]), "its size, either sign")
 
 
 if __name__ == "__main__":
