@@ -30,8 +30,8 @@ SUMMERS = "60f"         # both summers' input pairs, a side
 WIRE = "20f"
 
 
-def deck(setting, ctle):
-    """One deck: the front end at one CTLE code, every GAIN code in turn."""
+def deck(setting, ctle, small_signal=True):
+    """One deck: the front end at one CTLE code, every GAIN code in turn; the .ac only if small_signal."""
     vdd = setting.vdd
     high = fixture.TX_CM + fixture.TX_SWING
     low = fixture.TX_CM - fixture.TX_SWING
@@ -58,17 +58,18 @@ def deck(setting, ctle):
                     f'echo "op {code} plus $&level $&input $&cm"',
                     f"alter vtxp dc = {low}", f"alter vtxn dc = {high}", "op",
                     "let level = v(xp) - v(xn)", "let input = v(ctp) - v(ctn)",
-                    f'echo "op {code} minus $&level $&input"',
-                    f"alter vtxp dc = {fixture.TX_CM}", f"alter vtxn dc = {fixture.TX_CM}",
-                    "ac dec 10 10meg 1g",
-                    "let gain = mag((v(xp) - v(xn))/(v(ctp) - v(ctn)))",
-                    "meas ac gain_low find gain at=10meg", "meas ac gain_high find gain at=1g",
-                    f'echo "ac {code} $&gain_low $&gain_high"']
+                    f'echo "op {code} minus $&level $&input"']
+        if small_signal:
+            control += [f"alter vtxp dc = {fixture.TX_CM}", f"alter vtxn dc = {fixture.TX_CM}",
+                        "ac dec 1 10meg 1g",
+                        "let gain = mag((v(xp) - v(xn))/(v(ctp) - v(ctn)))",
+                        "meas ac gain_low find gain at=10meg", "meas ac gain_high find gain at=1g",
+                        f'echo "ac {code} $&gain_low $&gain_high"']
     control += [".endc", ".end"]
     return "\n".join(lines + control)
 
 
-def read(log):
+def read(log, small_signal=True):
     """Per code: level (+1), level (-1), GCA input at +1 and -1, output common mode, small-signal gains."""
     rows = {}
     for code, sign, level, source, *cm in re.findall(r"(?m)^op (\d+) (plus|minus) (\S+) (\S+)\s*(\S*)$", log):
@@ -78,26 +79,27 @@ def read(log):
             row["cm"] = float(cm[0])
     for code, low, high in re.findall(r"(?m)^ac (\d+) (\S+) (\S+)$", log):
         rows[int(code)].update(gain_dc=float(low), gain_1g=float(high))
-    missing = [code for code in CODES if len(rows.get(code, {})) != 7]
+    missing = [code for code in CODES if len(rows.get(code, {})) != (7 if small_signal else 5)]
     if missing:
         raise spice_run.SimulationFailed(f"the GCA deck gave no complete figures for codes {missing}")
     return rows
 
 
-def analyse(rows):
+def analyse(rows, small_signal=True):
     codes = np.array(list(CODES))
     level = np.array([rows[c]["level_plus"] for c in codes])
-    gain_dc = np.array([rows[c]["gain_dc"] for c in codes])
     if np.any(np.diff(level) <= 0):
         raise spice_run.SimulationFailed("the long-run level does not rise with every GAIN code")
     nearest = int(np.argmin(abs(level - TARGET)))
-    large = np.array([(rows[c]["level_plus"] - rows[c]["level_minus"]) / (rows[c]["input_plus"] - rows[c]["input_minus"])
-                      for c in codes])
-    steps = 20 * np.log10(gain_dc[1:] / gain_dc[:-1])
-    return {"nearest": nearest, "level": level, "gain_dc": gain_dc, "steps": steps,
-            "gain_1g": np.array([rows[c]["gain_1g"] for c in codes]),
-            "compression": 20 * np.log10(large[nearest] / gain_dc[nearest]),
-            "cm": np.array([rows[c]["cm"] for c in codes])}
+    result = {"nearest": nearest, "level": level, "cm": np.array([rows[c]["cm"] for c in codes])}
+    if small_signal:
+        gain_dc = np.array([rows[c]["gain_dc"] for c in codes])
+        large = (rows[nearest]["level_plus"] - rows[nearest]["level_minus"]) / \
+            (rows[nearest]["input_plus"] - rows[nearest]["input_minus"])
+        result.update(gain_dc=gain_dc, gain_1g=np.array([rows[c]["gain_1g"] for c in codes]),
+                      steps=20 * np.log10(gain_dc[1:] / gain_dc[:-1]),
+                      compression=20 * np.log10(large / gain_dc[nearest]))
+    return result
 
 
 class Setting:
@@ -135,9 +137,11 @@ def main():
     setting = Setting(args)
     results = {}
     try:
+        # the GCA's own gain from the first CTLE code; the CTLE's codes change no DC level, which the others show
         for ctle in CTLE_CODES:
-            log, _ = spice_run.run(deck(setting, ctle), setting.folder, f"gca_ctle{ctle}", minutes=20)
-            results[ctle] = analyse(read(log))
+            small_signal = ctle == CTLE_CODES[0]
+            log, _ = spice_run.run(deck(setting, ctle, small_signal), setting.folder, f"gca_ctle{ctle}", minutes=20)
+            results[ctle] = analyse(read(log, small_signal), small_signal)
     except spice_run.SimulationFailed as failure:
         sys.exit(f"gca.py: {failure}")
     main_run = results[CTLE_CODES[0]]
