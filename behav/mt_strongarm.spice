@@ -1,6 +1,6 @@
 * mt_strongarm behavioural view
 .subckt mt_strongarm_beh INP INN CK OUTP OUTN T_0 T_1 T_2 T_3 T_4 VDD VSS
-.param tau_regen=14p tau_integrate=80p tau_return=420p trim_lsb=3.5m rout=1.5k
+.param tau_regen=14p tau_integrate=80p tau_return=420p trim_lsb=3.6m rout=1.5k
 
 * input pair gates; part of it couples the tail swing back as common-mode kickback
 Cinp INP VSS 2f
@@ -24,10 +24,10 @@ Bresetting VSS resetting I = 1f*((1 - v(clock,VSS))*(1 - v(resetting,VSS))/tau_r
 Bcleared cleared VSS V = 0.5*(1 + tanh((v(resetting,VSS) - 0.5)/0.03))
 
 * regeneration: dx/dt = (x (1 - x^2/1.44) + vin + trim) / tau once fired, x cleared to 0 by the precharge
-* trim is offset binary with zero between codes 15 and 16, as in the cell
+* trim is offset binary with zero at code 16, as in the cell
 Cregen x VSS 1f
 Bregen VSS x I = 1f/tau_regen*v(fire,VSS)*(v(x,VSS)*(1 - v(x,VSS)*v(x,VSS)/1.44)
-+ + v(INP,INN) + trim_lsb*(v(code,VSS) - 15.5)) - 1f/5p*v(cleared,VSS)*v(x,VSS)
++ + v(INP,INN) + trim_lsb*(v(code,VSS) - 16)) - 1f/5p*v(cleared,VSS)*v(x,VSS)
 
 * output inverters, low once the latch is precharged
 Bdrivep drivep VSS V = v(VDD,VSS)*0.5*(1 + tanh((v(x,VSS) - 0.6)/0.05))

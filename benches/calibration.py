@@ -1,7 +1,17 @@
-"""The calibration bench (review R5): the even early sampler's trim swept with CAL and SEL high, read at DOUT."""
+"""The calibration bench (review R5, L10): the even early sampler's trim swept over all 32 codes with CAL and
+SEL high, read as the ones count at DOUT, on one path.
+
+The deck is the lane's even path as mt_lane builds it: its lines for the bias block, the four clock
+buffers, the even mt_path, the divider and the even deserialiser are taken from spice/mt_lane.spice, so
+the path's ports follow the lane. The summer's inputs are joined and held at the GCA's output common mode
+through the GCA's output resistance, as CAL leaves them; the odd path's sampler and hold outputs, which
+feed this path's taps, are driven as return-to-zero and static levels through 1 kohm; every tap code is 0.
+One transient steps the trim code up once every two words and reads one word a code.
+"""
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,29 +25,47 @@ import lane  # noqa: E402
 import spice_run  # noqa: E402
 from fixture import PERIOD  # noqa: E402
 
-# the even early sampler's trim, swept; the other three stay at mid code
+# the even early sampler's trim, swept; the other trims stay at mid code
 TRIM = "TEE"
-CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+CODES = tuple(range(32))
 EVEN_OUTPUTS = ("dout_0", "dout_2", "dout_4", "dout_6")
 
-# words change on the WCLK fall and are read on its rise
 WORD = 4 * PERIOD
-SETTLE = 10e-9          # reset released at 4.5 ns; first word filled after it
-WORDS = 2
-STOP = SETTLE + (WORDS - 1) * WORD + 2.5e-9    # reads near 11.9 and 15.9 ns at tt
+START = 10e-9                 # first code applied; the divider leaves reset at 4.5 ns
+SPAN = 2 * WORD               # each code held for two words
+# A word read at a WCLK rise holds the early decisions of about 7.75 to 3.75 ns before it (hold flop, the
+# deserialiser's shift and output register), so the rise read for a code lies 7.5 to 11.5 ns after the code
+# changed: one rise, every bit of it taken at that code.
+READ_FROM = 7.5e-9
+READ_TO = SPAN + 3.5e-9
+CODE_EDGE = 50e-12
+
+# CAL: the GCA's output common mode, and its output resistance (two 580 ohm loads in parallel)
+CAL_LEVEL = 1.2
+CAL_RESISTANCE = 290
 
 # a read level between these fractions of VDD is no bit
 LOW, HIGH = 0.3, 0.7
 
-SAVED = ["wclk", "xlane.ckpb", "xlane.intpe", "xlane.intne", "xlane.xpe.qe", "xlane.hqe"] + list(EVEN_OUTPUTS)
+# lines of mt_lane kept for the even path, by instance name
+KEPT = ("xbias", "xbck", "xbckb", "xbckp", "xbckpb", "xpe", "xdiv", "xdese")
+# this path's tap inputs come from the odd path; driven here (mt_path port names)
+FROM_OTHER_PATH = ("DPRE", "DPREB", "D1", "D1B", "D3", "D3B")
+
+SAVED = ["wclk", "ckpb", "intpe", "intne", "xpe.qe", "hqe"] + list(EVEN_OUTPUTS)
 
 
-def word_levels(table, vdd, after=SETTLE):
-    """Even-path outputs at each WCLK rise after `after`: words x 4 volts."""
+def stop_time(codes):
+    return START + len(codes) * SPAN + 2e-9
+
+
+def word_levels(table, vdd, after=START, before=None):
+    """Even-path outputs at each WCLK rise in (after, before): words x 4 volts."""
     if "wclk" not in table or any(name not in table for name in EVEN_OUTPUTS):
         raise ValueError("the table lacks WCLK or an even DOUT")
+    before = table["time"][-1] if before is None else min(before, table["time"][-1])
     rises = lane.instants(table, "wclk", vdd)
-    rises = rises[(rises > after) & (rises < table["time"][-1])]
+    rises = rises[(rises > after) & (rises < before)]
     return np.array([[np.interp(t, table["time"], table[name]) for name in EVEN_OUTPUTS] for t in rises])
 
 
@@ -72,73 +100,153 @@ def monotonic(codes, fractions):
     return int(never_falls and spans)
 
 
-def deck(setting, codes, vdd):
-    """One deck, one tran a code; reset clears the last run's state, then alter sets the code pins."""
-    pins = lane.codes_with(lane.FRONT_END, {}, CAL=1, SEL=1, **{TRIM: codes[0]})
-    body = fixture.tx_sources(np.zeros(2), 0.0) + fixture.board(setting.cell("mt_term"))
-    body += fixture.clock_sources(STOP, lambda n: 0.0)
-    body += fixture.supplies() + fixture.code_sources(pins) + fixture.lane_instance()
+def fractions_by_code(table, vdd, codes, start=START, span=SPAN):
+    """Ones fraction of each code's words, read READ_FROM to READ_TO after the code was applied."""
+    result = []
+    for k, code in enumerate(codes):
+        applied = start + k * span
+        levels = word_levels(table, vdd, after=applied + READ_FROM, before=applied + READ_TO)
+        if len(levels) == 0:
+            raise ValueError(f"no word was read at code {code}")
+        result.append(ones_fraction(levels, vdd))
+    return result
+
+
+# ------------------------------------------------------------------ the deck
+
+def _joined(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def lane_lines(lane_text):
+    """mt_lane's body, one instance a line: {instance: [words]}, and its port names."""
+    text = _joined(lane_text)
+    head = re.search(r"(?im)^\.subckt\s+mt_lane\s+(.*)$", text)
+    if not head:
+        raise ValueError("spice/mt_lane.spice holds no mt_lane subcircuit")
+    body = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            body[words[0].lower()] = words
+    missing = [name for name in KEPT if name not in body]
+    if missing:
+        raise ValueError(f"mt_lane lacks {', '.join(missing)}")
+    return body, head.group(1).split()
+
+
+def path_ports(path_text):
+    text = _joined(path_text)
+    head = re.search(r"(?im)^\.subckt\s+mt_path\s+(.*)$", text)
+    if not head:
+        raise ValueError("spice/mt_path.spice holds no mt_path subcircuit")
+    return head.group(1).split()
+
+
+def code_schedule(codes, bits, vdd, start=START, span=SPAN, edge=CODE_EDGE):
+    """PWL levels of each trim bit stepping through the codes: {bit: (times, levels)}."""
+    schedule = {}
+    for bit in range(bits):
+        times, levels = [0.0], [vdd if codes[0] >> bit & 1 else 0.0]
+        for k in range(1, len(codes)):
+            level = vdd if codes[k] >> bit & 1 else 0.0
+            if level != levels[-1]:
+                at = start + k * span
+                times += [at - edge / 2, at + edge / 2]
+                levels += [levels[-1], level]
+        schedule[bit] = (times, levels)
+    return schedule
+
+
+def deck(setting, codes, vdd, lane_text, path_text):
+    body, lane_ports = lane_lines(lane_text)
+    ports = path_ports(path_text)
+    pe = body["xpe"]
+    if len(pe) - 2 != len(ports):
+        raise ValueError(f"xpe has {len(pe) - 2} connections, mt_path {len(ports)} ports")
+    nets = dict(zip(ports, pe[1:-1]))
+    for port in ("XP", "XN", *FROM_OTHER_PATH):
+        if port not in nets:
+            raise ValueError(f"mt_path has no port {port}")
+    stop = stop_time(codes)
+    lines = [" ".join(body[name]) for name in KEPT]
+    # the summer's inputs joined, as CAL leaves them
+    xp, xn = nets["XP"], nets["XN"]
+    lines += [f"vshort short_src 0 {CAL_LEVEL}", f"rshort short_src {xp} {CAL_RESISTANCE}", f"rjoin {xp} {xn} 1"]
+    # the odd path's outputs: early and main return-to-zero ones, hold flop static
+    edge = 50e-12
+    rz = {"DPRE": (0.85e-9, 0.40e-9), "D1": (1.10e-9, 0.40e-9)}
+    for port in FROM_OTHER_PATH:
+        net = nets[port]
+        if port in rz:
+            delay, width = rz[port]
+            lines.append(f"v{net.lower()}_src {net.lower()}_src 0 pulse(0 {{vdd}} {fixture.FIRST_CLOCK + delay:.4e} "
+                         f"{edge:.1e} {edge:.1e} {width:.4e} {PERIOD:.4e})")
+        else:
+            level = "{vdd}" if port == "D3" else "0"
+            lines.append(f"v{net.lower()}_src {net.lower()}_src 0 {level}")
+        lines.append(f"r{net.lower()}_src {net.lower()}_src {net} 1k")
+    # clocks, supplies, bias, divider reset; every code pin held, the trim swept
+    pins = lane.codes_with({"CTLE": 0, "GAIN": 0}, {}, CAL=1, SEL=1, **{TRIM: 0})
+    sources = [line for line in fixture.code_sources(pins) if not line.lower().startswith(f"v{TRIM.lower()}")]
+    for bit, (times, levels) in code_schedule(codes, fixture.CODE_BUSES[TRIM], vdd).items():
+        sources.append(fixture.pwl(f"v{TRIM.lower()}{bit}", f"{TRIM}_{bit}", "0", times, levels))
+    lines += fixture.clock_sources(stop, lambda n: 0.0) + fixture.supplies() + sources
+    # a lane pin that the path uses and nothing here drives is held at 0 (codes the fixture does not know)
+    driven = {net.upper() for line in lines if line[:1].lower() in "vri" for net in line.split()[1:3]}
+    used = {net.upper() for name in KEPT for net in body[name][1:-1]}
+    for pin in lane_ports:
+        if pin.upper() in used and pin.upper() not in driven and not pin.upper().startswith(("DOUT", "WCLK", "VDD", "VSS")):
+            lines.append(f"v{pin.lower()}_held {pin} 0 0")
+    lines = [line.replace(" VDD", " vdd").replace(" VSS", " 0") if not line.startswith(("v", "r")) else line
+             for line in lines]
     saves = " ".join(f"v({node})" for node in SAVED)
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for code in codes:
-        control.append("reset")
-        control += [f"alter v{TRIM.lower()}{bit} dc = {vdd if code >> bit & 1 else 0:g}"
-                    for bit in range(fixture.CODE_BUSES[TRIM])]
-        control += [f"tran 2p {STOP:.4e} 0 10p", f"wrdata {data_name(code)} {saves}", "destroy all"]
-    control += [".endc", ".end"]
-    return "\n".join(setting.head(f"magpie-tap calibration, {TRIM} swept") + body + [".save " + saves] + control)
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran 5p {stop:.4e} 0 10p", f"wrdata {data_name()} {saves}", ".endc", ".end"]
+    return "\n".join(setting.head(f"magpie-tap calibration, one path, {TRIM} swept") + lines + [".save " + saves] +
+                     control)
 
 
-def data_name(code):
-    return f"cal_{code:02d}.dat"
-
-
-def early_input(table, vdd, after=SETTLE):
-    """Even integrator's differential at the early instants after `after`, volts."""
-    instants = lane.instants(table, "xlane.ckpb", vdd)
-    instants = instants[instants > after]
-    return lane.sample(table, "xlane.intpe", "xlane.intne", instants)
+def data_name():
+    return "calibration.dat"
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--behavioural", help="comma-separated leaf cells to run as behavioural views (design runs only)")
-    parser.add_argument("--codes", help="comma-separated trim codes (design runs only)")
+    parser.add_argument("--codes", help="comma-separated rising trim codes (design runs only)")
     args = parser.parse_args()
+    args.behavioural = None
     if not os.environ.get("SIGNOFF_DIR"):
         os.environ["SIGNOFF_DIR"] = str(ROOT / "build" / "calibration" / args.corner)
-    codes = sorted({int(code) for code in args.codes.split(",")}) if args.codes else list(CODES)
-    if len(codes) < 2 or not all(0 <= code < 2 ** fixture.CODE_BUSES[TRIM] for code in codes):
-        sys.exit(f"calibration.py: two codes at least, each within {fixture.CODE_BUSES[TRIM]} bits")
+    codes = [int(code) for code in args.codes.split(",")] if args.codes else list(CODES)
+    if len(codes) < 2 or any(b <= a for a, b in zip(codes, codes[1:])) or not all(0 <= c < 32 for c in codes):
+        sys.exit("calibration.py: two rising codes at least, each within 5 bits")
     if os.environ.get("SIGNOFF_HEADER") and args.codes:
         sys.exit("calibration.py: the code set is fixed under the sign-off command")
     setting = lane.Setting(args)
     vdd = setting.vdd
     try:
-        _, cpu = spice_run.run(deck(setting, codes, vdd), setting.folder, "calibration")
-        fractions, inputs = [], []
-        for code in codes:
-            table = spice_run.read_table(setting.folder / data_name(code), bare=True)
-            if table["time"][-1] < STOP * 0.99:
-                raise spice_run.SimulationFailed(f"the run at code {code} stopped at {table['time'][-1] * 1e9:.2f} ns")
-            levels = word_levels(table, vdd)
-            if len(levels) < WORDS:
-                raise spice_run.SimulationFailed(f"{len(levels)} words at code {code}, {WORDS} expected")
-            fractions.append(ones_fraction(levels, vdd))
-            inputs.append(early_input(table, vdd).mean())
+        text = deck(setting, codes, vdd, Path(setting.levels["mt_lane"]).read_text(),
+                    Path(setting.levels["mt_path"]).read_text())
+        _, cpu = spice_run.run(text, setting.folder, "calibration", minutes=30)
+        table = spice_run.read_table(setting.folder / data_name(), bare=True)
+        if table["time"][-1] < stop_time(codes) * 0.99:
+            raise spice_run.SimulationFailed(f"the run stopped at {table['time'][-1] * 1e9:.2f} ns")
+        fractions = fractions_by_code(table, vdd, codes)
         verdict = monotonic(codes, fractions)
     except (spice_run.SimulationFailed, ValueError, KeyError) as failure:
         sys.exit(f"calibration.py: {failure}")
-    print(f"corner {setting.corner}: CAL and SEL high, taps 0, main trims 16, {TRIM} swept; "
-          f"{WORDS} words of the even path after {SETTLE * 1e9:g} ns a code")
+    print(f"corner {setting.corner}: one path, CAL and SEL high, taps 0, main trim 16, {TRIM} stepped through "
+          f"{len(codes)} codes, one word read a code")
     for code, fraction in zip(codes, fractions):
         lane.show(f"ones_fraction_{code}", fraction)
     lane.show("calibration_monotonic", verdict, "never falls with the code, spans 0.5")
     lane.show("ones_at_min_code", fractions[0], f"ones fraction at code {codes[0]}")
     lane.show("ones_at_max_code", fractions[-1], f"ones fraction at code {codes[-1]}")
-    lane.show("early_input_mv", np.mean(inputs) * 1e3, "even integrator at the early instant, all codes")
-    lane.show("cpu_s", cpu, f"{len(codes)} codes of {STOP * 1e9:g} ns")
+    first_one = next((c for c, f in zip(codes, fractions) if f >= 0.5), -1)
+    lane.show("first_code_half_ones", first_one, "least code whose ones fraction reaches one half")
+    lane.show("cpu_s", cpu, f"{len(codes)} codes in one run of {stop_time(codes) * 1e9:g} ns")
 
 
 if __name__ == "__main__":

@@ -1,142 +1,360 @@
-mt_strongarm offset: raw at code 16, then trimmed, one mismatch sample a run
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+mt_strongarm offset at the lane's common modes: raw at code 16, trimmed, trim step and span; early and main samplers on one integrator
 .include ../build/netlist/mt_strongarm.spice
 .include ../build/netlist/mt_srlatch.spice
-.param vcm=1.4
 
-* supply and clock, 50 ohm source with 50 ps edges
+* supply; clocks through 50 ohm with 50 ps edges
+* early sampler rises at 250 ps, main at 500 ps, integrator reset low over [775, 1000)
 Vdd vdd 0 {vdd}
-Vck ckg 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
-Rck ckg ck 50
+Vcke ckeg 0 pulse(0 {vdd} 225p 50p 50p 450p 1n)
+Rcke ckeg cke 50
+Vckm ckmg 0 pulse(0 {vdd} 475p 50p 50p 450p 1n)
+Rckm ckmg ckm 50
+Vrst rstg 0 pulse(0 {vdd} 0 50p 50p 700p 1n)
+Rrst rstg rstb 50
+Vrsti rstig 0 pulse({vdd} 0 0 50p 50p 700p 1n)
+Rrsti rstig rst 50
 
-* inputs as the integrator presents them: 200 fF MIM and 50 fF of wiring a side
-Vip sp 0 dc {vcm}
-Vin sn 0 dc {vcm}
-Rip sp inp 2k
-Rin sn inn 2k
+* integrator as the lane presents it: 200 fF MIM and 50 fF of wiring a side, a reset PMOS to VDD (own supply),
+* and the integrating current as high-impedance sinks, so kickback charge stays on the nodes
 XCip inp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 XCin inn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 Cwip inp 0 50f
 Cwin inn 0 50f
+Vddi vddi 0 {vdd}
+XMrp inp rstb vddi vddi sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=2.9 as=2.9 pd=24 ps=24 mult=1 m=1
+XMrn inn rstb vddi vddi sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=2.9 as=2.9 pd=24 ps=24 mult=1 m=1
+* half-size dummies on the opposite clock take back the charge the resets let go, so no node rises above VDD
+XMdp inp rst inp vddi sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=1.45 as=1.45 pd=12 ps=12 mult=1 m=1
+XMdn inn rst inn vddi sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=1.45 as=1.45 pd=12 ps=12 mult=1 m=1
 
-* trim code, static levels
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 0
-Vt3 t3 0 0
-Vt4 t4 0 {vdd}
+* common-mode current over [50, 250) (i1) and [250, 465) (i2); differential charge over [70, 200)
+* (ae, seen by both samplers) and over [270, 440) (am, seen by the main sampler alone)
+Vw1 w1 0 pulse(0 1 50p 10p 10p 190p 1n)
+Vw2 w2 0 pulse(0 1 250p 10p 10p 205p 1n)
+Vdw1 dw1 0 pulse(0 1 70p 10p 10p 120p 1n)
+Vdw2 dw2 0 pulse(0 1 270p 10p 10p 150p 1n)
+* cycle 0 decides on the emulator's own small offset, cycle 1 is the test
+Vh2 h2 0 pwl(0 0 0.9n 0 0.91n 1)
+Vi1 i1 0 dc 0
+Vi2 i2 0 dc 0
+Vxe xe 0 dc 0
+Vxm xm 0 dc 0
+Bae ae 0 V = v(xe)*v(h2)
+Bam am 0 V = v(xm)*v(h2)
+* 1.6 mA per volt of differential over the window, about the emulator's capacitance over the window's length
+Bip inp 0 I = v(i1)*v(w1) + v(i2)*v(w2) - 0.8m*(v(dw1)*v(ae) + v(dw2)*v(am))
+Bin inn 0 I = v(i1)*v(w1) + v(i2)*v(w2) + 0.8m*(v(dw1)*v(ae) + v(dw2)*v(am))
 
-Xsampler inp inn ck outp outn t0 t1 t2 t3 t4 vdd 0 mt_strongarm
+* trim codes, static levels, one set a sampler
+Vte0 te0 0 0
+Vte1 te1 0 0
+Vte2 te2 0 0
+Vte3 te3 0 0
+Vte4 te4 0 {vdd}
+Vtm0 tm0 0 0
+Vtm1 tm1 0 0
+Vtm2 tm2 0 0
+Vtm3 tm3 0 0
+Vtm4 tm4 0 {vdd}
 
-* loads: SR latch, two tap switch gates and 10 fF of wiring per output
-Xlatch outp outn q qb vdd 0 mt_srlatch
-XMtp1 0 outp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XMtp2 0 outp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XMtn1 0 outn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XMtn2 0 outn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-Cwp outp 0 10f
-Cwn outn 0 10f
-Cwq q 0 8f
-Cwqb qb 0 8f
+* the path's two samplers on the integrator, each with its SR latch
+Xsae inp inn cke ep en te0 te1 te2 te3 te4 vdd 0 mt_strongarm
+Xsam inp inn ckm mp mn tm0 tm1 tm2 tm3 tm4 vdd 0 mt_strongarm
+Xsre ep en qe qeb vdd 0 mt_srlatch
+Xsrm mp mn qm qmb vdd 0 mt_srlatch
+
+* loads: two tap switch gates and 10 fF of wiring per sampler output; each latch output drives a tap's
+* switch pair and a hold flop, taken as two tap switch gates and 10 fF of wiring
+XMtep1 0 ep 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMtep2 0 ep 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMten1 0 en 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMten2 0 en 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMtmp1 0 mp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMtmp2 0 mp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMtmn1 0 mn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMtmn2 0 mn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+Cwep ep 0 10f
+Cwen en 0 10f
+Cwmp mp 0 10f
+Cwmn mn 0 10f
+XMlqe1 0 qe 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMlqe2 0 qe 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMlqeb1 0 qeb 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMlqeb2 0 qeb 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMlqm1 0 qm 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMlqm2 0 qm 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMlqmb1 0 qmb 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMlqmb2 0 qmb 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+Cwqe qe 0 10f
+Cwqeb qeb 0 10f
+Cwqm qm 0 10f
+Cwqmb qmb 0 10f
 
 .control
 let supply = @vdd[dc]
-let common = 1.4
-
-* Jobs: 0 reads the raw offset at code 16, 1 to 5 pick the code bit by bit from single decisions at zero input,
-* 6 and 7 read the offset at that code and the next one up.
-* The code is set with alter on the trim sources rather than alterparam, so no reset re-evaluates the models between steps.
-let offsets = vector(2)
-let codes = vector(2)
-let job = 0
-let code = 0
-let trial = 16
+* every vector is made before the first run, so that later runs see it
+let cm_early = supply - 0.25
+let cm_main = 1.35
+let current1 = (supply - cm_early)*0.33e-12/200e-12
+let current2 = (cm_early - cm_main)*0.33e-12/250e-12
+let pass = 0
+let cme = 0
+let cmm = 0
+let cme_v = 0
+let cmm_v = 0
+let zero_e = 0
+let zero_m = 0
+let code_e = 0
+let code_m = 0
 let step = 16
+let trial_e = 16
+let trial_m = 16
 let bit = 0
 let level = 0
-let decision = 0
-let low = 0
-let high = 0
-let mid = 0
-let best = 0
-let chosen = 0
+let job = 0
+let lowe = 0
+let highe = 0
+let lowm = 0
+let highm = 0
+let mide = 0
+let midm = 0
+let de_low = 0
+let de_high = 0
+let dm_low = 0
+let dm_high = 0
+let th_e = vector(7)
+let th_m = vector(7)
+let codes_e = vector(7)
+let codes_m = vector(7)
+let value = 0
+let best_e = 0
+let best_m = 0
+let chosen_e = 0
+let chosen_m = 0
+let lsb_e = 0
+let lsb_m = 0
+let up_e = 0
+let down_e = 0
+let up_m = 0
+let down_m = 0
+let reach_e = 0
+let reach_m = 0
+let raw_e = 0
+let raw_m = 0
+let index = 0
 
-while job < 8
-  if job >= 1
-    let trial = code + step
-  end
-  if job >= 6
-    let trial = code + job - 6
-  end
-  if trial > 31
-    let trial = 31
-  end
+* common-mode currents, corrected three times against the levels read at the instants
+alter vxe dc = 0
+alter vxm dc = 0
+while pass < 3
+  alter vi1 dc = current1
+  alter vi2 dc = current2
+  tran 5p 2n
+  let cmv = (v(inp) + v(inn))/2
+  meas tran cme find cmv at=1.225n
+  meas tran cmm find cmv at=1.475n
+  let current1 = current1 + (cme - cm_early)*0.33e-12/200e-12
+  let current2 = current2 + (cmm - cm_main)*0.33e-12/250e-12 - (cme - cm_early)*0.33e-12/250e-12
+  let pass = pass + 1
+end
+alter vi1 dc = current1
+alter vi2 dc = current2
+let cme_v = cme
+let cmm_v = cmm
 
+* settings that give zero input at each instant, corrected twice
+let pass = 0
+while pass < 3
+  alter vxe dc = zero_e
+  alter vxm dc = zero_m - zero_e
+  tran 5p 2n
+  let dif = v(inp) - v(inn)
+  meas tran din_e find dif at=1.225n
+  meas tran din_m find dif at=1.475n
+  let zero_e = zero_e - din_e*1.6
+  let zero_m = zero_m - din_m*1.15
+  let pass = pass + 1
+end
+
+* Jobs: 0 reads the offsets at code 16; 1 to 5 pick each sampler's code bit by bit from single decisions at
+* zero input; 6 and 7 read the offsets at that code and the next one up; 8 and 9 at codes 0 and 31.
+* An offset is the input at which the test decision turns; the decision before it was taken near zero input.
+let job = 0
+while job < 10
+  if job = 0
+    let trial_e = 16
+    let trial_m = 16
+  end
+  if job >= 1 and job <= 5
+    let trial_e = code_e + step
+    let trial_m = code_m + step
+  end
+  if job = 6 or job = 7
+    let trial_e = code_e + job - 6
+    let trial_m = code_m + job - 6
+  end
+  if job = 8
+    let trial_e = 0
+    let trial_m = 0
+  end
+  if job = 9
+    let trial_e = 31
+    let trial_m = 31
+  end
+  if trial_e > 31
+    let trial_e = 31
+  end
+  if trial_m > 31
+    let trial_m = 31
+  end
   let bit = 0
   while bit < 5
-    let level = supply*(floor(trial/(2^bit)) - 2*floor(trial/(2^(bit+1))))
+    let level = supply*(floor(trial_e/(2^bit)) - 2*floor(trial_e/(2^(bit+1))))
     if bit = 0
-      alter vt0 dc = level
+      alter vte0 dc = level
     end
     if bit = 1
-      alter vt1 dc = level
+      alter vte1 dc = level
     end
     if bit = 2
-      alter vt2 dc = level
+      alter vte2 dc = level
     end
     if bit = 3
-      alter vt3 dc = level
+      alter vte3 dc = level
     end
     if bit = 4
-      alter vt4 dc = level
+      alter vte4 dc = level
+    end
+    let level = supply*(floor(trial_m/(2^bit)) - 2*floor(trial_m/(2^(bit+1))))
+    if bit = 0
+      alter vtm0 dc = level
+    end
+    if bit = 1
+      alter vtm1 dc = level
+    end
+    if bit = 2
+      alter vtm2 dc = level
+    end
+    if bit = 3
+      alter vtm3 dc = level
+    end
+    if bit = 4
+      alter vtm4 dc = level
     end
     let bit = bit + 1
   end
 
   if job >= 1 and job <= 5
-    alter vip dc = common
-    alter vin dc = common
-    tran 2p 1.9n
-    let differential = v(outp) - v(outn)
-    let decision = differential[length(differential) - 1]
-    if decision < 0
-      let code = trial
+    * a higher code raises the ones count: keep the trial code while the decision at zero input is 0
+    alter vxe dc = zero_e
+    alter vxm dc = zero_m - zero_e
+    tran 5p 2n
+    meas tran ep_v find v(ep) at=1.70n
+    meas tran en_v find v(en) at=1.70n
+    meas tran mp_v find v(mp) at=1.95n
+    meas tran mn_v find v(mn) at=1.95n
+    if ep_v < en_v
+      let code_e = trial_e
+    end
+    if mp_v < mn_v
+      let code_m = trial_m
     end
     let step = step/2
   else
-    let low = -0.1024
-    let high = 0.1024
-    while high - low > 0.0003
-      let mid = (low + high)/2
-      alter vip dc = common + mid/2
-      alter vin dc = common - mid/2
-      tran 2p 1.9n
-      let differential = v(outp) - v(outn)
-      let decision = differential[length(differential) - 1]
-      if decision > 0
-        let high = mid
+    let lowe = -0.16
+    let highe = 0.16
+    let lowm = -0.16
+    let highm = 0.16
+    * an unbracketed search keeps these, so its figure is large
+    let de_low = -1
+    let de_high = 1
+    let dm_low = -1
+    let dm_high = 1
+    while highe - lowe > 0.0002
+      let mide = (lowe + highe)/2
+      let midm = (lowm + highm)/2
+      alter vxe dc = zero_e + mide
+      alter vxm dc = zero_m + midm - zero_e - mide
+      tran 5p 2n
+      let dif = v(inp) - v(inn)
+      meas tran din_e find dif at=1.225n
+      meas tran din_m find dif at=1.475n
+      meas tran ep_v find v(ep) at=1.70n
+      meas tran en_v find v(en) at=1.70n
+      meas tran mp_v find v(mp) at=1.95n
+      meas tran mn_v find v(mn) at=1.95n
+      if ep_v > en_v
+        let highe = mide
+        let de_high = din_e
       else
-        let low = mid
+        let lowe = mide
+        let de_low = din_e
+      end
+      if mp_v > mn_v
+        let highm = midm
+        let dm_high = din_m
+      else
+        let lowm = midm
+        let dm_low = din_m
       end
     end
-    let mid = 1000*(low + high)/2
-    if job = 0
-      echo "offset_raw_mv = $&mid"
-    else
-      let offsets[job - 6] = mid
-      let codes[job - 6] = trial
+    let index = job
+    if job >= 6
+      let index = job - 5
     end
+    let th_e[index] = 500*(de_low + de_high)
+    let th_m[index] = 500*(dm_low + dm_high)
+    let codes_e[index] = trial_e
+    let codes_m[index] = trial_m
   end
   let job = job + 1
 end
 
-let best = abs(offsets[0])
-let chosen = codes[0]
-if abs(offsets[1]) < best
-  let best = abs(offsets[1])
-  let chosen = codes[1]
+* th[0] code 16, th[1] and th[2] the chosen code and the next, th[3] code 0, th[4] code 31
+let raw_e = th_e[0]
+let raw_m = th_m[0]
+let best_e = abs(th_e[1])
+let chosen_e = codes_e[1]
+if abs(th_e[2]) < best_e
+  let best_e = abs(th_e[2])
+  let chosen_e = codes_e[2]
 end
-echo "trim_code = $&chosen"
-echo "offset_trimmed_mv = $&best"
+let best_m = abs(th_m[1])
+let chosen_m = codes_m[1]
+if abs(th_m[2]) < best_m
+  let best_m = abs(th_m[2])
+  let chosen_m = codes_m[2]
+end
+* a higher code lowers the threshold; the span is the offset the trim can cancel either way from code 16
+let lsb_e = (th_e[3] - th_e[4])/31
+let lsb_m = (th_m[3] - th_m[4])/31
+let up_e = th_e[3] - th_e[0]
+let down_e = th_e[0] - th_e[4]
+let up_m = th_m[3] - th_m[0]
+let down_m = th_m[0] - th_m[4]
+let reach_e = up_e
+if down_e < up_e
+  let reach_e = down_e
+end
+let reach_m = up_m
+if down_m < up_m
+  let reach_m = down_m
+end
+echo "early sampler, common mode $&cme_v V at its instant:"
+echo "offset_raw_mv = $&raw_e"
+echo "trim_code = $&chosen_e"
+echo "offset_trimmed_mv = $&best_e"
+echo "trim_lsb_mv = $&lsb_e"
+echo "trim_span_up_mv = $&up_e"
+echo "trim_span_down_mv = $&down_e"
+echo "trim_span_mv = $&reach_e"
+echo "main sampler, common mode $&cmm_v V at its instant:"
+echo "offset_raw_mv = $&raw_m"
+echo "trim_code = $&chosen_m"
+echo "offset_trimmed_mv = $&best_m"
+echo "trim_lsb_mv = $&lsb_m"
+echo "trim_span_up_mv = $&up_m"
+echo "trim_span_down_mv = $&down_m"
+echo "trim_span_mv = $&reach_m"
 .endc
 .end

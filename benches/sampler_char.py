@@ -1,0 +1,393 @@
+"""StrongARM characterisation for the lane model: trim shift at every code, hysteresis, offset, noise, resolve.
+
+characterise(setting) runs two short block decks at the setting's corner: the path's early and main
+StrongARMs, each with its SR latch and the lane's loads, on an integrator emulator (200 fF MIM and 50 fF
+of wiring a side, reset to VDD, driven by high-impedance current sinks, so kickback stays on it), then a
+.noise deck of the input pair. Every threshold is the integrator's differential at the sampler's clock
+edge at which the decision turns, found by bisection; the decision before each test is taken near zero
+input, or at 150 mV of a given sign for the hysteresis.
+
+Returned, for "early" and "main" (sampler = dict below):
+    common_mode_v       integrator common mode at the sampler's clock edge, V
+    offset_mv           zero-input threshold at code 16, nominal devices, mV
+    trim_shift_mv       32 values: threshold at each code less that at code 16, mV (a higher code gives
+                        more ones, so the shift falls with the code)
+    trim_lsb_mv         (shift at code 0 - shift at code 31) / 31, mV
+    trim_span_mv        (shift at code 0, shift at code 31), mV
+    hysteresis_mv       threshold shift after a decision, signed: positive favours repeating the last
+                        decision; it holds the sampler's own part and the kickback its reset leaves on
+                        the integrator
+    hysteresis_parts_mv {"node": sampler's own, "kickback": left on the integrator}, mV
+    noise_mv_rms        input-referred noise, mV rms, and noise_method, how it was obtained
+    aperture_ps         integration time used for the noise, ps
+    resolve_ps          {"10mv": ..., "5mv": ...}: clock 50 % to output 50 %, worst sign, after a
+                        150 mV decision of the other sign, ps
+plus "corner", "vdd", "cpu_s" and "noise_method".
+
+A decision model that uses these: the sampler decides 1 when
+    input > offset_mv + trim_shift_mv[code] - hysteresis_mv * previous,  previous = +1 or -1.
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import spice_run  # noqa: E402
+
+CODES = 32
+MIDDLE = 16
+INSTANCES = ("early", "main")
+PREVIOUS_MV = 150.0
+NOISE_FREQUENCY = 1e9          # white-noise level read here; flicker is negligible over a tens-of-ps aperture
+NOISE_METHOD = ("input pair and tail at their evaluation bias (tail on, inputs at the common mode, drains at "
+                "3/4 of VDD): .noise of the differential drain current referred to the input; the white level "
+                "at 1 GHz integrated over 1/(2 T) for an integrating aperture T, the time from the clock's 50 % "
+                "crossing until the pair's drains have fallen to VDD/2 in the block run")
+
+
+def default_common_modes(vdd):
+    """The lane's plan values: VDD - 0.25 V at the early instant, 1.35 V at the main one."""
+    return {"early": vdd - 0.25, "main": 1.35}
+
+
+# ------------------------------------------------------------------ decks
+
+def fixture(cell_sa, cell_sr):
+    """Early and main samplers on one integrator emulator; cycle 0 decides at the prior input, cycle 1 is the test."""
+    loads = []
+    for node in ("ep", "en", "mp", "mn", "qe", "qeb", "qm", "qmb"):
+        for k in (1, 2):
+            loads.append(f"XMl{node}{k} 0 {node} 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 "
+                         "pd=4.58 ps=4.58 mult=1 m=1")
+        loads.append(f"Cw{node} {node} 0 10f")
+    trims = [f"Vt{who}{bit} t{who}{bit} 0 {{{'vdd' if bit == 4 else 0}}}" for who in "em" for bit in range(5)]
+    return f"""
+Vdd vdd 0 {{vdd}}
+Vcke ckeg 0 pulse(0 {{vdd}} 225p 50p 50p 450p 1n)
+Rcke ckeg cke 50
+Vckm ckmg 0 pulse(0 {{vdd}} 475p 50p 50p 450p 1n)
+Rckm ckmg ckm 50
+Vrst rstg 0 pulse(0 {{vdd}} 0 50p 50p 700p 1n)
+Rrst rstg rstb 50
+Vrsti rstig 0 pulse({{vdd}} 0 0 50p 50p 700p 1n)
+Rrsti rstig rst 50
+XCip inp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCin inn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+Cwip inp 0 50f
+Cwin inn 0 50f
+Vddi vddi 0 {{vdd}}
+XMrp inp rstb vddi vddi sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=2.9 as=2.9 pd=24 ps=24 mult=1 m=1
+XMrn inn rstb vddi vddi sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=2.9 as=2.9 pd=24 ps=24 mult=1 m=1
+XMdp inp rst inp vddi sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=1.45 as=1.45 pd=12 ps=12 mult=1 m=1
+XMdn inn rst inn vddi sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=1.45 as=1.45 pd=12 ps=12 mult=1 m=1
+Vw1 w1 0 pulse(0 1 50p 10p 10p 190p 1n)
+Vw2 w2 0 pulse(0 1 250p 10p 10p 205p 1n)
+Vdw1 dw1 0 pulse(0 1 70p 10p 10p 120p 1n)
+Vdw2 dw2 0 pulse(0 1 270p 10p 10p 150p 1n)
+Vh1 h1 0 pwl(0 0 0.9n 0 0.91n 1)
+Vi1 i1 0 dc 0
+Vi2 i2 0 dc 0
+Vprior prior 0 dc 0
+Vxe xe 0 dc 0
+Vxm xm 0 dc 0
+Bae ae 0 V = v(prior)*(1 - v(h1)) + v(xe)*v(h1)
+Bam am 0 V = v(xm)*v(h1)
+Bip inp 0 I = v(i1)*v(w1) + v(i2)*v(w2) - 0.8m*(v(dw1)*v(ae) + v(dw2)*v(am))
+Bin inn 0 I = v(i1)*v(w1) + v(i2)*v(w2) + 0.8m*(v(dw1)*v(ae) + v(dw2)*v(am))
+""" + "\n".join(trims) + f"""
+Xsae inp inn cke ep en te0 te1 te2 te3 te4 vdd 0 {cell_sa}
+Xsam inp inn ckm mp mn tm0 tm1 tm2 tm3 tm4 vdd 0 {cell_sa}
+Xsre ep en qe qeb vdd 0 {cell_sr}
+Xsrm mp mn qm qmb vdd 0 {cell_sr}
+""" + "\n".join(loads) + "\n"
+
+
+def _set_code(who, code, vdd):
+    return [f"alter vt{who}{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(5)]
+
+
+def _trial(extra=()):
+    """One two-cycle run and the readings of the test cycle."""
+    return ["tran 5p 2n", "let dif = v(inp) - v(inn)", "let cmv = (v(inp) + v(inn))/2",
+            "meas tran din_e find dif at=1.225n", "meas tran din_m find dif at=1.475n",
+            "meas tran cme find cmv at=1.225n", "meas tran cmm find cmv at=1.475n",
+            "meas tran ep_v find v(ep) at=1.70n", "meas tran en_v find v(en) at=1.70n",
+            "meas tran mp_v find v(mp) at=1.95n", "meas tran mn_v find v(mn) at=1.95n", *extra]
+
+
+def _search(tag, centre_e, centre_m, half, steps):
+    """Bisection of both samplers' thresholds in lock step, in the emulator's settings; prints measured inputs."""
+    lines = [f"let lowe = {centre_e} - {half}", f"let highe = {centre_e} + {half}",
+             f"let lowm = {centre_m} - {half}", f"let highm = {centre_m} + {half}",
+             "let de_low = -1", "let de_high = 1", "let dm_low = -1", "let dm_high = 1", "let step = 0",
+             f"while step < {steps}",
+             "  let mide = (lowe + highe)/2", "  let midm = (lowm + highm)/2",
+             "  alter vxe dc = mide", "  alter vxm dc = midm - mide",
+             *["  " + line for line in _trial()],
+             "  if ep_v > en_v", "    let highe = mide", "    let de_high = din_e", "  else",
+             "    let lowe = mide", "    let de_low = din_e", "  end",
+             "  if mp_v > mn_v", "    let highm = midm", "    let dm_high = din_m", "  else",
+             "    let lowm = midm", "    let dm_low = din_m", "  end",
+             "  let step = step + 1", "end",
+             "let th_e = 500*(de_low + de_high)", "let th_m = 500*(dm_low + dm_high)",
+             "let xe_th = (lowe + highe)/2", "let xm_th = (lowm + highm)/2",
+             "let cme_v = cme", "let cmm_v = cmm",
+             f'echo "CHAR {tag} $&th_e $&th_m $&xe_th $&xm_th $&cme_v $&cmm_v"']
+    return lines
+
+
+def char_deck(setting, common_modes):
+    vdd = setting.vdd
+    cm_e, cm_m = common_modes["early"], common_modes["main"]
+    names = ("lowe highe lowm highm de_low de_high dm_low dm_high step mide midm th_e th_m xe_th xm_th cme_v cmm_v "
+             "cme cmm pass current1 current2 zero_e zero_m x16e x16m x0e x0m x31e x31m slope_e slope_m ke km "
+             "set_e set_m target t_e t_m ta_e ta_m right").split()
+    control = [".control", "set num_threads=1", f"let supply = {vdd}", f"let half = {vdd / 2}"]
+    control += [f"let {name} = 0" for name in names]
+    # common mode: three corrections against the levels read at the instants
+    control += [f"let current1 = {(vdd - cm_e) * 0.33e-12 / 200e-12:.6e}",
+                f"let current2 = {(cm_e - cm_m) * 0.33e-12 / 250e-12:.6e}",
+                "while pass < 3", "  alter vi1 dc = current1", "  alter vi2 dc = current2",
+                *["  " + line for line in _trial()],
+                f"  let current1 = current1 + (cme - {cm_e})*0.33e-12/200e-12",
+                f"  let current2 = current2 + (cmm - {cm_m})*0.33e-12/250e-12 - (cme - {cm_e})*0.33e-12/250e-12",
+                "  let pass = pass + 1", "end", "alter vi1 dc = current1", "alter vi2 dc = current2"]
+    # the settings that give zero input at each instant
+    control += ["let pass = 0", "while pass < 3", "  alter vxe dc = zero_e", "  alter vxm dc = zero_m - zero_e",
+                *["  " + line for line in _trial()],
+                "  let zero_e = zero_e - din_e*1.6", "  let zero_m = zero_m - din_m*1.15",
+                "  let pass = pass + 1", "end"]
+    # codes 16, 0 and 31 searched wide; the rest about the line through them
+    for code in (MIDDLE, 0, CODES - 1):
+        control += _set_code("e", code, vdd) + _set_code("m", code, vdd)
+        control += _search(f"code {code}", "zero_e", "zero_m", 0.16, 11)
+        control += [f"let x{code}e = xe_th", f"let x{code}m = xm_th"]
+    control += ["let slope_e = (x31e - x0e)/31", "let slope_m = (x31m - x0m)/31"]
+    for code in range(CODES):
+        if code in (MIDDLE, 0, CODES - 1):
+            continue
+        control += _set_code("e", code, vdd) + _set_code("m", code, vdd)
+        control += _search(f"code {code}", f"(x16e + {code - MIDDLE}*slope_e)", f"(x16m + {code - MIDDLE}*slope_m)",
+                           0.008, 6)
+        # a threshold outside the predicted bracket is searched again, wide
+        control += ["if de_low = -1 or de_high = 1 or dm_low = -1 or dm_high = 1",
+                    *["  " + line for line in _search(f"code {code}", "zero_e", "zero_m", 0.16, 11)], "end"]
+    control += _set_code("e", MIDDLE, vdd) + _set_code("m", MIDDLE, vdd)
+    # hysteresis: the threshold after a decision of each sign, and the input the reset leaves with no charge
+    for sign in (1, -1):
+        control += [f"alter vprior dc = {sign * PREVIOUS_MV / 1000:g}"]
+        control += _search(f"after {sign:+d}", "x16e", "x16m", 0.03, 9)
+        control += ["alter vxe dc = zero_e", "alter vxm dc = zero_m - zero_e", *_trial(),
+                    "let ke = 1000*din_e", "let km = 1000*din_m", f'echo "CHAR left {sign:+d} $&ke $&km"']
+    # resolve after a decision of the other sign; the input set by three corrections
+    saves = ["let cde = (v(xsae.dp) + v(xsae.dn))/2", "let cdm = (v(xsam.dp) + v(xsam.dn))/2"]
+    for size in (10, 5):
+        for sign in (1, -1):
+            target = sign * size / 1000
+            control += [f"alter vprior dc = {-sign * PREVIOUS_MV / 1000:g}", f"let target = {target}",
+                        "let set_e = zero_e + target*1.6", "let set_m = zero_m + target*1.6", "let pass = 0",
+                        "while pass < 3", "  alter vxe dc = set_e", "  alter vxm dc = set_m - set_e",
+                        *["  " + line for line in _trial(saves)],
+                        "  let set_e = set_e + (target - din_e)*1.6", "  let set_m = set_m + (target - din_m)*1.15",
+                        "  let pass = pass + 1", "end"]
+            up_e, up_m = ("ep", "mp") if sign > 0 else ("en", "mn")
+            down_e, down_m = ("en", "mn") if sign > 0 else ("ep", "mp")
+            for who, clock, up, down, start, cd in (("e", "cke", up_e, down_e, "1.1n", "cde"),
+                                                     ("m", "ckm", up_m, down_m, "1.35n", "cdm")):
+                read = "1.70n" if who == "e" else "1.95n"
+                control += [f"meas tran up_v find v({up}) at={read}", f"meas tran down_v find v({down}) at={read}",
+                            "if up_v > half and down_v < half",
+                            f"  meas tran t_{who} trig v({clock}) val=half rise=1 td={start} "
+                            f"targ v({up}) val=half rise=1 td={start}",
+                            f"  meas tran ta_{who} trig v({clock}) val=half rise=1 td={start} "
+                            f"targ {cd} val=half fall=1 td={start}",
+                            "else", f"  let t_{who} = -1", f"  let ta_{who} = -1", "end",
+                            f"let t_{who} = 1e12*t_{who}", f"let ta_{who} = 1e12*ta_{who}",
+                            f"let d_{who} = 1000*din_{who}",
+                            f'echo "CHAR resolve {who} {size} {sign:+d} $&t_{who} $&ta_{who} $&d_{who}"']
+    control += [".endc", ".end"]
+    body = fixture(setting.cell("mt_strongarm"), setting.cell("mt_srlatch"))
+    return "\n".join(setting.head("magpie-tap StrongARM characterisation") + [body] + control)
+
+
+def pair_lines(netlist_text):
+    """The input pair and tail of mt_strongarm from a netlist, continuation lines joined."""
+    text = netlist_text.replace("\n+", " ")
+    match = re.search(r"(?ims)^\.subckt\s+mt_strongarm\s.*?^\.ends", text)
+    if not match:
+        raise ValueError("the netlist holds no mt_strongarm subcircuit")
+    found = {}
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if words and words[0].upper() in ("XM1", "XM2", "XMTAIL"):
+            found[words[0].upper()] = words
+    if set(found) != {"XM1", "XM2", "XMTAIL"}:
+        raise ValueError("mt_strongarm lacks its input pair or tail (XM1, XM2, XMtail)")
+    return found
+
+
+def noise_deck(setting, common_mode, netlist_text):
+    vdd = setting.vdd
+    devices = pair_lines(netlist_text)
+    nets = {"XM1": ["dpx", "gp", "tail", "0"], "XM2": ["dnx", "gn", "tail", "0"], "XMTAIL": ["tail", "vdd", "0", "0"]}
+    lines = [" ".join([words[0]] + nets[name] + words[5:]) for name, words in devices.items()]
+    return "\n".join(setting.head("magpie-tap StrongARM input pair noise") + [
+        f"Vdd vdd 0 {vdd}", f"Vgp gp 0 dc {common_mode} ac 1", f"Vgn gn 0 dc {common_mode}",
+        f"Vdp dpx 0 dc {0.75 * vdd}", f"Vdn dnx 0 dc {0.75 * vdd}", "Hp op 0 Vdp 1", "Hn on 0 Vdn 1", *lines,
+        ".options sparse", ".control", "set num_threads=1", "noise v(op,on) Vgp dec 20 1e8 1e10", "setplot noise1",
+        "set wr_singlescale", "set wr_vecnames", "wrdata pair_noise.dat inoise_spectrum", ".endc", ".end"])
+
+
+# ------------------------------------------------------------------ analysis
+
+LINE = re.compile(r"^CHAR (.*)$", re.M)
+
+
+def parse_log(text):
+    """CHAR lines of the characterisation deck: {"codes": {code: (th_e, th_m, cm_e, cm_m)}, "after": {...},
+    "left": {...}, "resolve": [...]}; a garbled or missing line raises ValueError."""
+    result = {"codes": {}, "after": {}, "left": {}, "resolve": []}
+    for line in LINE.findall(text):
+        words = line.split()
+        try:
+            if words[0] == "code":
+                th_e, th_m, _, _, cm_e, cm_m = map(float, words[2:8])
+                result["codes"][int(words[1])] = (th_e, th_m, cm_e, cm_m)
+            elif words[0] == "after":
+                result["after"][int(words[1])] = tuple(map(float, words[2:4]))
+            elif words[0] == "left":
+                result["left"][int(words[1])] = tuple(map(float, words[2:4]))
+            elif words[0] == "resolve":
+                who, size, sign = words[1], int(words[2]), int(words[3])
+                result["resolve"].append((who, size, sign, *map(float, words[4:7])))
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise ValueError(f"garbled characterisation line: CHAR {line}") from None
+    missing = sorted(set(range(CODES)) - set(result["codes"]))
+    if missing:
+        raise ValueError(f"no threshold for codes {missing}")
+    if set(result["after"]) != {1, -1} or set(result["left"]) != {1, -1}:
+        raise ValueError("the hysteresis runs are incomplete")
+    if len(result["resolve"]) != 8:
+        raise ValueError(f"{len(result['resolve'])} resolve readings, 8 expected")
+    for row in result["codes"].values():
+        if not all(math.isfinite(v) for v in row) or abs(row[0]) >= 500 or abs(row[1]) >= 500:
+            raise ValueError("a threshold search did not close on a turn of the decision")
+    return result
+
+
+def trim_shift(thresholds):
+    """Thresholds at codes 0..31 (mV) less the one at code 16."""
+    values = np.asarray(thresholds, dtype=float)
+    if values.shape != (CODES,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"need {CODES} finite thresholds")
+    return values - values[MIDDLE]
+
+
+def hysteresis(after_plus, after_minus, left_plus, left_minus):
+    """Signed hysteresis from the thresholds after each sign and the inputs the resets leave (all mV).
+
+    Positive favours repeating: after a 1 the threshold drops by h and the reset leaves k on the input."""
+    node = (after_minus - after_plus) / 2
+    kick = (left_plus - left_minus) / 2
+    return node + kick, node, kick
+
+
+def noise_rms(density, aperture):
+    """Input-referred rms (V) of a white density (V/sqrt(Hz)) integrated over an aperture (s): bandwidth 1/(2 T)."""
+    if not (math.isfinite(density) and density > 0 and math.isfinite(aperture) and aperture > 0):
+        raise ValueError("noise density and aperture must be positive")
+    return density * math.sqrt(1 / (2 * aperture))
+
+
+def density_at(frequency, spectrum, at=NOISE_FREQUENCY):
+    frequency, spectrum = np.asarray(frequency, float), np.asarray(spectrum, float)
+    if frequency.size < 2 or not (frequency[0] <= at <= frequency[-1]):
+        raise ValueError("the noise spectrum does not cover the reading frequency")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(spectrum))))
+
+
+def resolve_worst(rows, who, size):
+    """Worst resolve time (ps) of one sampler at one input size over both signs; a wrong decision is infinite."""
+    times = [r[3] for r in rows if r[0] == who and r[1] == size]
+    if len(times) != 2:
+        raise ValueError(f"need both signs for {who} at {size} mV")
+    return float("inf") if any(t < 0 for t in times) else max(times)
+
+
+def assemble(parsed, densities, corner, vdd, cpu):
+    out = {"corner": corner, "vdd": vdd, "cpu_s": cpu, "noise_method": NOISE_METHOD}
+    for k, who in enumerate(INSTANCES):
+        letter = who[0]
+        th = [parsed["codes"][c][k] for c in range(CODES)]
+        shift = trim_shift(th)
+        total, node, kick = hysteresis(parsed["after"][1][k], parsed["after"][-1][k],
+                                       parsed["left"][1][k], parsed["left"][-1][k])
+        apertures = [r[4] for r in parsed["resolve"] if r[0] == letter and r[4] > 0]
+        if not apertures:
+            raise ValueError(f"no aperture reading for the {who} sampler")
+        aperture = float(np.mean(apertures)) * 1e-12
+        out[who] = {
+            "common_mode_v": parsed["codes"][MIDDLE][2 + k],
+            "offset_mv": th[MIDDLE],
+            "trim_shift_mv": [float(v) for v in shift],
+            "trim_lsb_mv": float((shift[0] - shift[-1]) / (CODES - 1)),
+            "trim_span_mv": (float(shift[0]), float(shift[-1])),
+            "hysteresis_mv": total,
+            "hysteresis_parts_mv": {"node": node, "kickback": kick},
+            "noise_mv_rms": 1000 * noise_rms(densities[who], aperture),
+            "aperture_ps": aperture * 1e12,
+            "resolve_ps": {"10mv": resolve_worst(parsed["resolve"], letter, 10),
+                           "5mv": resolve_worst(parsed["resolve"], letter, 5)},
+        }
+    return out
+
+
+def characterise(setting, common_modes=None):
+    """Block runs of the early and main StrongARM at the setting's corner; see the module's text."""
+    common_modes = dict(common_modes or default_common_modes(setting.vdd))
+    log, cpu = spice_run.run(char_deck(setting, common_modes), setting.folder, "sampler_char", minutes=20)
+    parsed = parse_log(log)
+    netlist_text = Path(setting.netlist).read_text()
+    densities = {}
+    for who in INSTANCES:
+        name = f"sampler_noise_{who}"
+        _, more = spice_run.run(noise_deck(setting, parsed["codes"][MIDDLE][2 + INSTANCES.index(who)], netlist_text)
+                                .replace("pair_noise.dat", f"{name}.dat"), setting.folder, name)
+        cpu += more
+        table = spice_run.read_table(setting.folder / f"{name}.dat")
+        key = next((k for k in table if "inoise" in k), None)
+        if key is None:
+            raise ValueError("the noise run wrote no input-referred spectrum")
+        densities[who] = density_at(table[next(k for k in table if k != key)], table[key])
+    return assemble(parsed, densities, setting.corner, setting.vdd, cpu)
+
+
+def main():
+    import argparse
+    import json
+    import lane
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", help="run folder (default build/sampler_char/CORNER)")
+    args = parser.parse_args()
+    args.behavioural = None
+    if not args.folder:
+        args.folder = str(ROOT / "build" / "sampler_char" / args.corner)
+    setting = lane.Setting(args)
+    try:
+        result = characterise(setting)
+    except (spice_run.SimulationFailed, ValueError) as failure:
+        sys.exit(f"sampler_char.py: {failure}")
+    print(json.dumps(result, indent=1))
+
+
+if __name__ == "__main__":
+    main()
