@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,16 +13,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import fixture  # noqa: E402
+import frontend  # noqa: E402
+import sampler_char  # noqa: E402
 import spice_run  # noqa: E402
+import train as training  # noqa: E402
 from fixture import UI, PERIOD  # noqa: E402
-from model import eye, ladder  # noqa: E402
+from model import eye, ladder, lane_model, timing  # noqa: E402
+from model import params as lane_params  # noqa: E402
 from model.channel import Channel  # noqa: E402
 
 CELLS = ("mt_term mt_ctle mt_gca mt_summer mt_tapdac6 mt_tapdac5 mt_strongarm mt_srlatch mt_hold "
          "mt_deser mt_clkdiv mt_clkbuf mt_bias").split()
 
-# Front-end codes until the sequencer ranks them
-FRONT_END = {"CTLE": 7, "GAIN": 0}
+# Front-end codes of the transistor pulse run; the model carries its pulse to every other code
+REFERENCE = {"CTLE": 7, "GAIN": 15}
 
 # Travel time of segment A, from the same line parameters as the ladder
 CHANNEL = Channel()
@@ -38,6 +43,8 @@ PRE_CURSORS = 1
 
 # Lane run
 LANE_BITS = 560
+CPRE_OFF_BITS = 200       # the warm-up, then every sequence of PRBS7 once
+CAPTURE_CLOCK = "xlane.ckd"
 LANE_LAUNCH = 1e-9
 COMPARE_FROM = 20e-9
 MIN_BITS = 508
@@ -122,7 +129,7 @@ def codes_with(front_end, taps, trims=16, **pins):
 
 SAVED = ["padp", "padn", "clk", "xlane.ck", "xlane.ckb", "xlane.ckp", "xlane.ckpb", "xlane.xp", "xlane.xn",
          "xlane.intpe", "xlane.intne", "xlane.intpo", "xlane.intno", "xlane.xpe.qe", "xlane.xpo.qe",
-         "xlane.hqe", "xlane.hqo", "wclk"] + [f"dout_{n}" for n in range(8)]
+         "xlane.hqe", "xlane.hqo", "xlane.ckd", "wclk"] + [f"dout_{n}" for n in range(8)]
 
 
 def transient(setting, name, body, stop, extra_saves=()):
@@ -165,7 +172,7 @@ def pulse_run(setting):
     launches = [PULSE_START + n * (PULSE_SPACING + PHASE_STEP) for n in range(PHASES)]
     stop = ones_start(launches) + TRAVEL + ONES_SETTLE + 2e-9
     body = fixture.tx_pulses(launches, ones_start(launches)) + fixture.board(setting.cell('mt_term')) + fixture.clock_sources(stop, lambda n: 0.0)
-    body += fixture.supplies() + fixture.code_sources(codes_with(FRONT_END, {})) + fixture.lane_instance()
+    body += fixture.supplies() + fixture.code_sources(codes_with(REFERENCE, {})) + fixture.lane_instance()
     table, cpu = transient(setting, "pulses", body, stop)
     return analyse_pulses(table, setting.vdd, launches) | {"cpu": cpu}
 
@@ -176,7 +183,7 @@ def ones_start(launches):
 
 def analyse_pulses(table, vdd, launches):
     times, main, early, paths = path_samples(table, vdd)
-    cursors, zeros = [], []
+    cursors, zeros, window_starts = [], {"e": [], "o": []}, []
     for launch in launches:
         # each path's own level just before this pulse arrives, when the last one has died away
         before = (times > launch + TRAVEL - 3e-9) & (times < launch + TRAVEL - UI)
@@ -186,18 +193,26 @@ def analyse_pulses(table, vdd, launches):
             if mine.sum() < 2:
                 raise spice_run.SimulationFailed("the pulse run has no settled integrator samples before a pulse")
             base_main[paths == path], base_early[paths == path] = main[mine].mean(), early[mine].mean()
-            zeros.append((main[mine].mean(), early[mine].mean()))
+            zeros[path].append((main[mine].mean(), early[mine].mean()))
         inside = np.nonzero((times > launch + TRAVEL - UI) & (times < launch + TRAVEL + PULSE_SPACING * 0.6))[0]
         peak = inside[np.argmax(main[inside] - base_main[inside])]
         span = slice(peak - PRE_CURSORS, peak + MAIN_CURSORS)
         cursors.append((main[span] - base_main[span], early[span] - base_early[span]))
+        # the main cursor's window ends at its sampling instant
+        window_starts.append(times[peak] - UI - launch)
     # a linear integrator would sit as far above zero for a run of ones as below it for zeros; the midway
     # level is an offset that the decisions see
     ones_from = ones_start(launches) + TRAVEL + ONES_SETTLE
-    ones = [(main[mine].mean(), early[mine].mean()) for path in "eo" for mine in [(times > ones_from) & (paths == path)]]
-    if any(np.isnan(level).any() for level in ones):
+    ones = {path: (main[mine].mean(), early[mine].mean()) for path in "eo"
+            for mine in [(times > ones_from) & (paths == path)]}
+    if any(np.isnan(level).any() for level in ones.values()):
         raise spice_run.SimulationFailed("the pulse run has no settled integrator samples in its run of ones")
-    offset = tuple(float((np.mean([z[k] for z in zeros]) + np.mean([o[k] for o in ones])) / 2) for k in (0, 1))
+    offsets = {name: tuple(float((np.mean([z[k] for z in zeros[path]]) + ones[path][k]) / 2) for k in (0, 1))
+               for name, path in (("even", "e"), ("odd", "o"))}
+    offset = tuple((offsets["even"][k] + offsets["odd"][k]) / 2 for k in (0, 1))
+    vx = table["xlane.xp"] - table["xlane.xn"]
+    quiet = (table["time"] > 4e-9) & (table["time"] < PULSE_START + TRAVEL)
+    long_run = (vx[table["time"] > ones_from].mean() - vx[quiet].mean()) / 2
     pad = table["padp"] - table["padn"]
     pad_base = pad[(table["time"] > 4e-9) & (table["time"] < PULSE_START + TRAVEL)].mean()
     pad_peaks = []
@@ -205,8 +220,9 @@ def analyse_pulses(table, vdd, launches):
         inside = (table["time"] > launch + TRAVEL - UI) & (table["time"] < launch + TRAVEL + PULSE_SPACING * 0.6)
         pad_peaks.append(table["time"][inside][np.argmax(pad[inside] - pad_base)])
     front_cm = 0.5 * (table["xlane.xp"] + table["xlane.xn"])[table["time"] > 4e-9].mean()
-    return {"launches": launches, "cursors": cursors, "pad_peaks": np.array(pad_peaks), "front_cm": front_cm, "offset": offset,
-            "clock_delay": _buffer_delay(table, vdd)}
+    return {"launches": launches, "cursors": cursors, "pad_peaks": np.array(pad_peaks), "front_cm": front_cm,
+            "offset": offset, "offsets": offsets, "window_starts": window_starts, "long_run": long_run,
+            "time": table["time"], "vx": vx, "pad": pad, "clock_delay": _buffer_delay(table, vdd)}
 
 
 def _buffer_delay(table, vdd):
@@ -330,22 +346,38 @@ def integrator_noise(frequency, impedance, gain, step=NOISE_STEP):
     return float(np.sqrt(np.trapezoid(density, frequency)))
 
 
-def train(pulses, taps):
-    """Zero-forcing codes at each launch phase; the phase with the widest worst-case eye wins."""
-    outcomes = []
-    for main, early in pulses["cursors"]:
-        codes = eye.zero_force(main, early, taps["weights"])
-        heights = eye.peak_distortion_eye(main, early, taps["weights"], codes)
-        outcomes.append((codes, heights))
-    best = int(np.argmax([heights[0] for _, heights in outcomes]))
-    return best, outcomes
+def best_launch(pulses):
+    """The launch phase at which the main cursor stands highest above what no tap reaches: the pre-cursor and
+    the cursors past C3. The bench has no clock recovery, so it sends the lane's data at that phase."""
+    scores = [main[PRE_CURSORS] - np.abs(main[:PRE_CURSORS]).sum() - np.abs(main[PRE_CURSORS + 4:]).sum()
+              for main, _ in pulses["cursors"]]
+    return int(np.argmax(scores))
 
 
-def clock_phase(pulses, best):
-    """CLK pin rise against the centre of the drop-1 pad's pulse, folded into (-UI/2, UI/2]."""
-    pad_centre = pulses["pad_peaks"][best]
-    rise = fixture.FIRST_CLOCK + PERIOD * np.round((pad_centre - fixture.FIRST_CLOCK) / PERIOD)
-    return fold(rise - pad_centre)
+def lane_launch(pulses, best):
+    """The chosen launch phase, moved by whole periods to the lane run's start."""
+    launch = pulses["launches"][best]
+    return launch - PERIOD * np.floor((launch - LANE_LAUNCH) / PERIOD)
+
+
+def pin_rises(stop):
+    """CLK's rises at the lane's pins, as the clock sources place them with no jitter."""
+    return fixture.FIRST_CLOCK + PERIOD * np.arange(int(stop / PERIOD) + 1)
+
+
+def model_clock_phase(pulses, best, count=LANE_BITS):
+    """The clock phase at the pad that the model sees: the lane's PRBS7 built from its lone pulse, and the
+    50 % point of each lone one's rising edge against the nearest CLK rise at the pins."""
+    time, pad = pulses["time"], pulses["pad"]
+    launch = pulses["launches"][best]
+    arrival = launch + TRAVEL
+    zeros = pad[(time > arrival - 3e-9) & (time < arrival - UI)].mean()
+    window = (time > launch) & (time < launch + PULSE_SPACING * 0.6)
+    lone = pad[window] - zeros
+    bits = np.tile(eye.prbs7(127), count // 127 + 1)[:count]
+    start = lane_launch(pulses, best)
+    grid, built = timing.superpose(time[window] - launch, lone, bits, start, zeros)
+    return timing.pad_phase(grid, built, bits, start, TRAVEL, pin_rises(grid[-1]), after=COMPARE_FROM)
 
 
 def fold(delta):
@@ -383,28 +415,44 @@ def edges(table, node, vdd):
                                    for rising in (True, False)]))
 
 
-def lane_run(setting, pulses, taps, best, outcomes, count=LANE_BITS, least=MIN_BITS):
-    tap_codes = outcomes[best][0]
-    codes = codes_with(FRONT_END, tap_codes)
-    sigma = noise_scale(setting, taps["gain"], codes)
-    pattern = eye.prbs7(127)
-    bits = np.tile(pattern, count // 127 + 1)[:count]
-    launch = pulses["launches"][best]
-    launch -= PERIOD * np.floor((launch - LANE_LAUNCH) / PERIOD)
+def lane_deck(setting, launch, codes, sigma, count, name):
+    """PRBS7 from the transmitter through the channel into the lane, clocks with seeded jitter, pad noise."""
+    bits = np.tile(eye.prbs7(127), count // 127 + 1)[:count]
     stop = launch + count * UI
     jitter = np.random.default_rng(SEEDS["jitter"]).standard_normal(int(stop / (UI / 2)) + 8) * JITTER_RMS
     body = fixture.tx_sources(bits, launch) + fixture.board(setting.cell("mt_term"))
     body += fixture.clock_sources(stop, lambda n: jitter[n])
     body += fixture.noise_sources(sigma, stop, np.random.default_rng(SEEDS["noise"]), NOISE_STEP)
     body += fixture.supplies() + fixture.code_sources(codes) + fixture.lane_instance()
-    table, cpu = transient(setting, "lane", body, stop, ["i(vdd)", "v(ibias)"])
-    return analyse_lane(table, setting.vdd, stop, pulses, taps, best, outcomes, least) | {
-        "cpu_s_per_bit": cpu / (stop / UI), "noise_pad_ua": sigma * 1e6}
+    table, cpu = transient(setting, name, body, stop, ["i(vdd)", "v(ibias)"])
+    return table, stop, cpu
 
 
-def analyse_lane(table, vdd, stop, pulses, taps, best, outcomes, least=MIN_BITS):
-    """Words against the PRBS7 sent, the integrator's eye, energy and the review's timing figures."""
-    tap_codes, pattern, time = outcomes[best][0], eye.prbs7(127), table["time"]
+def integrator_eye(table, vdd, stop):
+    """The integrators' samples at the main instants after the warm-up, in time order, aligned with PRBS7:
+    (times, values, paths, sent bits, alignment offset, errors of the integrators' signs, eye height)."""
+    pattern = eye.prbs7(127)
+    times, main, _, paths = path_samples(table, vdd)
+    keep = (times > COMPARE_FROM) & (times < stop)
+    times, main, paths = times[keep], main[keep], paths[keep]
+    if main.size < 2 * len(pattern) // 2:
+        raise spice_run.SimulationFailed(f"only {main.size} integrator samples after {COMPARE_FROM * 1e9:g} ns")
+    offset, errors, sent = align((main > 0).astype(int), pattern)
+    return times, main, paths, sent, offset, errors, eye.eye_height(main, sent)
+
+
+def around(offset, count, n_before, n_after, pattern=None):
+    """The bits of the repeating pattern just before and just after count bits taken from offset on."""
+    pattern = eye.prbs7(127) if pattern is None else pattern
+    before = pattern[(offset - n_before + np.arange(n_before)) % len(pattern)]
+    after = pattern[(offset + count + np.arange(n_after)) % len(pattern)]
+    return before, after
+
+
+def analyse_lane(table, vdd, stop, params, codes, least=MIN_BITS):
+    """Words against the PRBS7 sent, the integrator's eye, the model replayed on the same bits, energy and the
+    review's timing figures."""
+    pattern, time = eye.prbs7(127), table["time"]
 
     # words at the word clock's rise; DOUT changed on its fall
     word_times = instants(table, "wclk", vdd)
@@ -412,24 +460,25 @@ def analyse_lane(table, vdd, stop, pulses, taps, best, outcomes, least=MIN_BITS)
     received = np.array([[np.interp(t, time, table[f"dout_{n}"]) > vdd / 2 for n in range(8)] for t in word_times]).astype(int).ravel()
     if received.size < least:
         raise spice_run.SimulationFailed(f"only {received.size} bits came out of the deserialisers after {COMPARE_FROM * 1e9:g} ns")
-    offset, errors, expected = align(received, pattern)
+    _, errors, _ = align(received, pattern)
     if errors > received.size // 4:
         raise spice_run.SimulationFailed(f"no alignment with the sent PRBS7: at best {errors} of {received.size} bits differ")
 
     # integrator and early decisions at each main instant
-    times, main, early, paths = path_samples(table, vdd)
-    keep = (times > COMPARE_FROM) & (times < stop)
-    times, main = times[keep], main[keep]
-    _, int_errors, sent = align((main > 0).astype(int), pattern)
-    int_eye = eye.eye_height(main, sent)
+    times, main, paths, sent, offset, int_errors, int_eye = integrator_eye(table, vdd, stop)
     # the early latch settles about a quarter period after its sampler fires, so read it half a UI after the main instant
     early_decisions = np.array([np.interp(t + UI / 2, time, table["xlane.xpe.qe" if p == "e" else "xlane.xpo.qe"]) > vdd / 2
-                                for t, p in zip(times, paths[keep])]).astype(int)
-    early_errors = int(np.sum(early_decisions != sent))
-    int_common = np.interp(times, time, 0.5 * (table["xlane.intpe"] + table["xlane.intne"]))
+                                for t, p in zip(times, paths)]).astype(int)
+    common = {path: np.interp(times[paths == path[0]], time,
+                              0.5 * (table[f"xlane.intp{path[0]}"] + table[f"xlane.intn{path[0]}"])) for path in ("even", "odd")}
+    highest = max(table[node][(time > COMPARE_FROM) & (time < stop)].max()
+                  for node in ("xlane.intpe", "xlane.intne", "xlane.intpo", "xlane.intno"))
 
-    model_main, *_ = eye.lane_samples(sent, *pulses["cursors"][best], taps["weights"], tap_codes)
-    model_eye = eye.eye_height(model_main + pulses["offset"][0], sent)
+    # the model on the very bits the lane was sent
+    before, after = around(offset, sent.size, 8, 2)
+    model = lane_model.agreement(params, codes, sent, main, early_decisions, before, after,
+                                 even_first=paths[0] == "e", seed="agreement")
+
     span = (time > COMPARE_FROM) & (time < stop)
     supply = -np.trapezoid(table["i(vdd)"][span], time[span]) / (time[span][-1] - time[span][0]) * vdd
     bias = vdd * (100e-6 + np.mean(vdd - table["ibias"][span]) / 100e3)
@@ -439,32 +488,68 @@ def analyse_lane(table, vdd, stop, pulses, taps, best, outcomes, least=MIN_BITS)
     # and the words' valid window around the word clock's rise at the lane's pins
     ck_rise, ck_fall = instants(table, "xlane.ck", vdd), spice_run.crossings(time, table["xlane.ck"], vdd / 2, False)
     ckb_rise, ckb_fall = instants(table, "xlane.ckb", vdd), spice_run.crossings(time, table["xlane.ckb"], vdd / 2, False)
+    capture = instants(table, CAPTURE_CLOCK, vdd)
     late = lambda x: x[(x > COMPARE_FROM) & (x < stop - PERIOD)]
-    ck_rise, ckb_rise = late(ck_rise), late(ckb_rise)
+    ck_rise, ckb_rise, capture = late(ck_rise), late(ckb_rise), late(capture)
     d3_margin = min(stable_margin(edges(table, "xlane.hqo", vdd), ck_rise, [ck_fall[ck_fall > t][0] for t in ck_rise]),
                     stable_margin(edges(table, "xlane.hqe", vdd), ckb_rise, [ckb_fall[ckb_fall > t][0] for t in ckb_rise]))
     holds = np.sort(np.concatenate([edges(table, "xlane.hqe", vdd), edges(table, "xlane.hqo", vdd)]))
-    setup, hold = gaps(holds, ck_rise)
+    setup, hold = gaps(holds, capture)
     douts = np.sort(np.concatenate([edges(table, f"dout_{n}", vdd) for n in range(8)]))
     word_setup, word_hold = gaps(douts, word_times)
-    pad = table["padp"] - table["padn"]
-    pad_cross = spice_run.crossings(time, pad, 0.0, True)
-    pad_cross = pad_cross[(pad_cross > COMPARE_FROM) & (pad_cross < stop)]
-    pins = instants(table, "clk", vdd)
-    lane_phase = np.median([fold(pins[np.argmin(abs(pins - t))] - (t + UI / 2)) for t in pad_cross])
 
-    return {"errors": errors, "bits": received.size, "early_errors": early_errors, "int_errors": int_errors,
-            "int_eye_mv": int_eye * 1e3, "model_eye_mv": model_eye * 1e3,
-            "eye_agreement_pct": abs(model_eye - int_eye) / abs(int_eye) * 100 if int_eye != 0 else 1e3,
+    return {"errors": errors, "bits": received.size, "early_errors": model["lane_early_errors"],
+            "model_early_errors": model["model_early_errors"], "early_decisions_differ": model["early_decisions_differ"],
+            "int_errors": int_errors, "int_eye_mv": int_eye * 1e3, "model_eye_mv": model["model_eye_mv"],
+            "eye_agreement_pct": model["eye_agreement_pct"], "model_early_eye_mv": model["model_early_eye_mv"],
             "energy_pj_per_bit": energy * 1e12, "supply_mw": supply * 1e3,
-            "int_cm_min_v": float(int_common.min()), "d3_margin_ps": d3_margin * 1e12,
+            "int_cm_min_v": float(min(level.min() for level in common.values())),
+            "int_headroom_mv": (vdd - highest) * 1e3,
+            "d3_margin_ps": d3_margin * 1e12,
             "des_setup_margin_ps": setup * 1e12, "des_hold_margin_ps": hold * 1e12,
-            "dout_valid_before_wclk_ps": word_setup * 1e12, "dout_valid_after_wclk_ps": word_hold * 1e12,
-            "lane_clock_phase_ps": lane_phase * 1e12}
+            "dout_valid_before_wclk_ps": word_setup * 1e12, "dout_valid_after_wclk_ps": word_hold * 1e12}
+
+
+def lane_clock_phase(table, vdd, launch, count):
+    """The lane's clock phase at its own pad: lone ones' rising edges against the nearest CLK rise at the pins."""
+    bits = np.tile(eye.prbs7(127), count // 127 + 1)[:count]
+    return timing.pad_phase(table["time"], table["padp"] - table["padn"], bits, launch, TRAVEL,
+                            instants(table, "clk", vdd), after=COMPARE_FROM)
 
 
 def show(name, value, note=""):
     print(f"{name} = {value:.6g}" + (f"    ({note})" if note else ""))
+
+
+def measure_blocks(setting):
+    """The block runs that the model's parameters come from, three at a time: the transistor pulse run, the
+    front end's transfer at every code and the samplers; then the summer's gain and tap weights."""
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {"pulses": pool.submit(pulse_run, setting), "transfer": pool.submit(frontend.transfer, setting, (REFERENCE["CTLE"], REFERENCE["GAIN"])),
+                "samplers": pool.submit(sampler_char.characterise, setting)}
+        runs = {name: job.result() for name, job in jobs.items()}
+    runs["taps"] = tap_run(setting, runs["pulses"]["front_cm"])
+    return runs
+
+
+def sampler_inputs(characterised):
+    """The StrongARM block run's figures as the model's parameters take them, in volts: the threshold at
+    code 16, how far each code lowers it, the memory (positive leans towards repeating) and the noise."""
+    return {instant: {"offset": figures["offset_mv"] * 1e-3,
+                      "trim_shift": -np.asarray(figures["trim_shift_mv"], dtype=float) * 1e-3,
+                      "hysteresis": figures["hysteresis_mv"] * 1e-3,
+                      "noise": figures["noise_mv_rms"] * 1e-3}
+            for instant, figures in ((name, characterised[name]) for name in ("early", "main"))}
+
+
+def model_parameters(setting, runs, command):
+    pulses = runs["pulses"] | {"travel": TRAVEL, "best": best_launch(runs["pulses"])}
+    params = lane_params.build(setting.corner, command, pulses, runs["taps"], runs["transfer"],
+                               sampler_inputs(runs["samplers"]), REFERENCE, noise=NOISE_AT_INTEGRATOR,
+                               jitter=JITTER_RMS)
+    path = setting.folder / "lane_params.json"
+    lane_params.write(path, params)
+    return lane_params.read(path), path, pulses["best"]
 
 
 def main():
@@ -475,48 +560,77 @@ def main():
     parser.add_argument("--folder", help="run folder outside the sign-off command (default build/lane/CORNER)")
     parser.add_argument("--bits", type=int, help="a shorter PRBS7 run, for design runs outside the sign-off command only")
     parser.add_argument("--reuse", action="store_true", help="take runs of identical decks from the folder (design runs only)")
+    parser.add_argument("--params", help="also copy the parameter file here (design runs only)")
     args = parser.parse_args()
-    if (args.bits or args.reuse) and os.environ.get("SIGNOFF_HEADER"):
-        sys.exit("lane.py: --bits and --reuse are for design runs, never under the sign-off command")
+    if (args.bits or args.reuse or args.params) and os.environ.get("SIGNOFF_HEADER"):
+        sys.exit("lane.py: --bits, --reuse and --params are for design runs, never under the sign-off command")
     setting = Setting(args)
+    command = f"benches/lane.py {args.mode} at corner {setting.corner}"
     try:
-        pulses = pulse_run(setting)
-        taps = tap_run(setting, pulses["front_cm"])
-        best, outcomes = train(pulses, taps)
-    except spice_run.SimulationFailed as failure:
+        runs = measure_blocks(setting)
+        params, params_path, best = model_parameters(setting, runs, command)
+    except (spice_run.SimulationFailed, ValueError) as failure:
         sys.exit(f"lane.py: {failure}")
-    codes, (height, early_height) = outcomes[best]
-    # the worst case takes the integrator's offset against whichever bit it hurts
-    height, early_height = height - abs(pulses["offset"][0]), early_height - abs(pulses["offset"][1])
-    phases = np.arange(PHASES) * PHASE_STEP
-    # eye against clock phase with the codes held at those trained at the best phase
-    heights = np.array([eye.peak_distortion_eye(main, early, taps["weights"], codes)[0] for main, early in pulses["cursors"]])
-    heights -= abs(pulses["offset"][0])
-    width = eye.eye_width(np.concatenate([phases - UI, phases, phases + UI]), np.tile(heights, 3))
-    print(f"corner {setting.corner}: codes from zero-forcing on the measured tap weights; the sequencer does not train them yet")
-    print("codes " + " ".join(f"{name}={value}" for name, value in codes.items()) +
-          " " + " ".join(f"{name}={value}" for name, value in FRONT_END.items()))
+    if args.params:
+        Path(args.params).write_text(params_path.read_text())
+
+    # the real logic closed around the model at this corner
+    outcome = training.train(params_path, setting.folder / "logic", seed=f"model-{setting.corner}")
+    codes = outcome["codes"]
+    model = lane_model.LaneModel(params, seed=f"model-{setting.corner}")
+    margins = model.worst_case(codes)
+    width = model.eye_width(codes)
+    pulses, taps = runs["pulses"], runs["taps"]
+    print(f"corner {setting.corner}: training "
+          + ("ended in DONE" if outcome["done"] else f"ended in FAIL {outcome['cause']}"))
+    print("codes " + " ".join(f"{name}={value}" for name, value in codes.items()))
+    show("trained", int(outcome["done"]), "the sequencer closed around the model ended in DONE (1) or not (0)")
+    show("training_words", outcome["training_words"], "8-bit words from the start of TAPS to DONE, model")
     show("integrator_gain", taps["gain"], "differential, per volt held at XP - XN over a window")
     for tap, (main_weight, early_weight) in taps["weights"].items():
         show(f"lsb_{tap}_mv", main_weight * 1e3, "at the main instant")
         show(f"lsb_{tap}_early_mv", early_weight * 1e3, "at the early instant")
-    show("pedestal_mv", taps["pedestal"][0] * 1e3, "all taps at code 0, data 1 against 0")
-    show("summer_cm_v", taps["common_mode"], "integrator common mode at the main instant, block run")
-    show("main_cursor_mv", pulses["cursors"][best][0][PRE_CURSORS] * 1e3)
+    show("main_cursor_mv", pulses["cursors"][best][0][PRE_CURSORS] * 1e3, "reference codes, transistor pulse run")
     show("integrator_offset_mv", pulses["offset"][0] * 1e3, "midway between the runs of zeros and of ones, main instant")
-    show("eye_height_mv", height * 1e3, "model, peak distortion")
-    show("early_eye_mv", early_height * 1e3, "model, peak distortion")
+    show("model_fit_rms_mv", params["fit"]["rms_error_mv"], "linear integrator against the transistor cursors")
+    show("eye_height_mv", margins["main"] * 1e3, "model, peak distortion, trained codes, offsets and memory")
+    show("early_eye_mv", margins["early"] * 1e3, "model, peak distortion, trained codes, offsets and memory")
     show("eye_width_ui", width / UI, "model, 1e-12 estimate, 2 ps rms jitter, 1.5 mV rms noise")
-    show("clock_phase_ps", clock_phase(pulses, best) * 1e12, "CLK pin rise against the drop-1 pad's pulse centre")
+    show("clock_phase_ps", model_clock_phase(pulses, best) * 1e12,
+         "model: CLK pin rise against the lone ones' rising edges at the drop-1 pad")
     show("clock_buffer_ps", pulses["clock_delay"] * 1e12, "CLK pin to buffered CK, lane load")
-    if args.mode == "lane":
-        try:
-            shorter = {"count": args.bits, "least": args.bits - 2 * int((COMPARE_FROM + TRAVEL) / UI)} if args.bits else {}
-            figures = lane_run(setting, pulses, taps, best, outcomes, **shorter)
-        except spice_run.SimulationFailed as failure:
-            sys.exit(f"lane.py: {failure}")
-        for name, value in figures.items():
-            show(name, value)
+    if args.mode == "model":
+        return
+
+    count, least = LANE_BITS, MIN_BITS
+    if args.bits:
+        count, least = args.bits, args.bits - 2 * int((COMPARE_FROM + TRAVEL) / UI)
+    launch = lane_launch(pulses, best)
+    try:
+        sigma = noise_scale(setting, taps["gain"], codes)
+        table, stop, cpu = lane_deck(setting, launch, codes, sigma, count, "lane")
+        figures = analyse_lane(table, setting.vdd, stop, params, codes, least)
+        figures["lane_clock_phase_ps"] = lane_clock_phase(table, setting.vdd, launch, count) * 1e12
+        figures["cpu_s_per_bit"] = cpu / (stop / UI)
+        figures["noise_pad_ua"] = sigma * 1e6
+
+        # CPRE off, C1 retrained, over one pattern period after the warm-up
+        off = training.train(params_path, setting.folder / "logic_cpre_off", seed=f"model-{setting.corner}",
+                             hold={"PRE": 0})
+        print("codes with CPRE held at 0 " + " ".join(f"{name}={value}" for name, value in off["codes"].items()))
+        off_table, off_stop, _ = lane_deck(setting, launch, off["codes"], sigma, CPRE_OFF_BITS, "lane_cpre_off")
+        off_eye = integrator_eye(off_table, setting.vdd, off_stop)[-1]
+    except spice_run.SimulationFailed as failure:
+        sys.exit(f"lane.py: {failure}")
+    for name, value in figures.items():
+        show(name, value)
+    show("c1_trained", codes["C1"], "C1 as the logic trained it")
+    show("cpre_off_c1", off["codes"]["C1"], "C1 retrained with CPRE held at 0")
+    show("cpre_off_eye_mv", off_eye * 1e3, "integrator eye, CPRE off, one PRBS7 period")
+    if off_eye > 0:
+        show("cpre_eye_ratio", figures["int_eye_mv"] / (off_eye * 1e3), "integrator eye with CPRE on over CPRE off")
+    else:
+        print("the integrator eye with CPRE off is closed, so cpre_eye_ratio has no finite value")
 
 
 if __name__ == "__main__":

@@ -9,13 +9,15 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).res
 
 import fixture  # noqa: E402
 import lane  # noqa: E402
-from model import eye  # noqa: E402
+from model import eye, lane_model  # noqa: E402
 
 VDD = 1.8
 UI = lane.UI
 STEP = 5e-12
 BUFFER = 150e-12
+CAPTURE = 120e-12
 EDGE = 50e-12
+SYNTHETIC = Path(__file__).resolve().parents[2] / "tests" / "cases" / "lane_params_synthetic.json"
 
 
 def square(time, rises, width=UI):
@@ -34,7 +36,8 @@ def clocks(time):
     period = 2 * UI
     pins = fixture.FIRST_CLOCK + period * np.arange(int(time[-1] / period) + 1)
     table = {"clk": square(time, pins)}
-    for name, offset in (("xlane.ck", 0.0), ("xlane.ckb", UI), ("xlane.ckp", -UI / 2), ("xlane.ckpb", UI / 2)):
+    for name, offset in (("xlane.ck", 0.0), ("xlane.ckb", UI), ("xlane.ckp", -UI / 2), ("xlane.ckpb", UI / 2),
+                         ("xlane.ckd", CAPTURE)):
         table[name] = square(time, pins + BUFFER + offset)
     return table, pins + BUFFER
 
@@ -111,13 +114,15 @@ def pulse_table():
     bumps = np.zeros(time.size)
     for peak in pad_peaks:
         bumps += np.interp(time, [peak - 200e-12, peak, peak + 200e-12], [0.0, 0.3, 0.0])
+    # XP - XN: -40 mV over the zeros, +80 mV once the run of ones has settled
+    vx = np.where(time > ones_from + 1e-9, 0.08, -0.04)
     table |= {"time": time, "padp": 1.2 + bumps / 2 - 0.1, "padn": 1.2 - bumps / 2 + 0.1,
-              "xlane.xp": np.full(time.size, 1.25), "xlane.xn": np.full(time.size, 1.15)}
-    return table, launches, pad_peaks, paths[arrivals]
+              "xlane.xp": 1.2 + vx / 2, "xlane.xn": 1.2 - vx / 2}
+    return table, launches, pad_peaks, paths[arrivals], instants[arrivals]
 
 
 def test_analyse_pulses_cursors_offset_and_pad():
-    table, launches, pad_peaks, arrival_paths = pulse_table()
+    table, launches, pad_peaks, arrival_paths, arrivals = pulse_table()
     assert set(arrival_paths) == {"e", "o"}
     result = lane.analyse_pulses(table, VDD, launches)
     for main, early in result["cursors"]:
@@ -128,6 +133,15 @@ def test_analyse_pulses_cursors_offset_and_pad():
     ones = np.mean([ONES["e"], ONES["o"]], axis=0)
     assert result["offset"] == pytest.approx(tuple((zeros + ones) / 2), abs=1e-9)
     assert result["offset"][0] == pytest.approx(-0.005, abs=1e-9)
+    # each path's own midpoint, unequal: even -5 and odd -5 mV main, -2 mV early both
+    assert result["offsets"]["even"] == pytest.approx(((ZEROS["e"][0] + ONES["e"][0]) / 2,
+                                                       (ZEROS["e"][1] + ONES["e"][1]) / 2), abs=1e-9)
+    assert result["offsets"]["odd"] == pytest.approx(((ZEROS["o"][0] + ONES["o"][0]) / 2,
+                                                      (ZEROS["o"][1] + ONES["o"][1]) / 2), abs=1e-9)
+    # half the step of XP - XN from the zeros to the ones
+    assert result["long_run"] == pytest.approx(0.06, abs=1e-9)
+    # each main cursor's window starts a UI before its instant
+    assert result["window_starts"] == pytest.approx(arrivals - UI - np.array(launches), abs=0.1e-12)
     assert result["pad_peaks"] == pytest.approx(pad_peaks, abs=STEP)
     assert result["front_cm"] == pytest.approx(1.2)
     assert result["clock_delay"] == pytest.approx(BUFFER, abs=0.1e-12)
@@ -135,9 +149,22 @@ def test_analyse_pulses_cursors_offset_and_pad():
 
 # analyse_lane
 
-CURSORS = (np.array([0.0, 0.2, 0.0, 0.0, 0.0, 0.0]), np.array([0.0, 0.1, 0.0, 0.0, 0.0, 0.0]))
-NO_TAPS = {"cpre": 0, "c1": 0, "c2": 0, "c3": 0, "s2": 0, "s3": 0}
-WEIGHTS = {"cpre": (1e-3, 1e-3), "c1": (1e-3, 0.0), "c2": (1e-3, 0.0), "c3": (1e-3, 0.0)}
+CODES = {"CTLE": 4, "GAIN": 18}
+
+
+def ideal_params(offset=0.0):
+    """The synthetic set made an ideal lane: a lone cursor of 200 mV main and 100 mV early at every code and
+    phase, so each bit sits at +-100 mV; no noise, jitter, memory or sampler offset; an integrator offset."""
+    params = lane_model.load_params(SYNTHETIC)
+    main = np.zeros(np.shape(params["cursors_mv"]["main"]))
+    main[..., 1] = 200.0
+    early = main / 2
+    quiet = {name: {"offset_mv": 0.0, "hysteresis_mv": 0.0, "noise_mv": 0.0} for name in params["samplers"]}
+    no_pedestal = {tap: {"pedestal_mv": [0.0, 0.0]} for tap in params["taps"]}
+    return lane_model.lane_params.merge(params, {
+        "cursors_mv": {"main": main.tolist(), "early": early.tolist()}, "noise_mv": 0.0, "jitter_ps": 0.0,
+        "samplers": quiet, "taps": no_pedestal,
+        "integrator_offset_mv": {"even": [offset * 1e3, 0.0], "odd": [offset * 1e3, 0.0]}})
 
 
 def lane_table(weak=None, flipped=(), early_wrong=(), bits_count=560):
@@ -191,9 +218,7 @@ def lane_table(weak=None, flipped=(), early_wrong=(), bits_count=560):
 
 
 def analyse(table, stop, offset=0.0):
-    pulses = {"cursors": [CURSORS], "offset": (offset, 0.0)}
-    taps = {"weights": WEIGHTS}
-    return lane.analyse_lane(table, VDD, stop, pulses, taps, 0, [(NO_TAPS, None)], least=400)
+    return lane.analyse_lane(table, VDD, stop, ideal_params(offset), CODES, least=400)
 
 
 def test_analyse_lane_counts_bits_and_errors():
@@ -228,8 +253,7 @@ def test_agreement_in_both_orders(weak, offset, expected):
 def test_analyse_lane_refuses_a_short_or_unaligned_run():
     table, stop, _ = lane_table()
     with pytest.raises(lane.spice_run.SimulationFailed):
-        lane.analyse_lane(table, VDD, stop, {"cursors": [CURSORS], "offset": (0.0, 0.0)}, {"weights": WEIGHTS}, 0,
-                          [(NO_TAPS, None)], least=10 ** 4)
+        lane.analyse_lane(table, VDD, stop, ideal_params(), CODES, least=10 ** 4)
     for n in range(8):
         table[f"dout_{n}"] = np.where(np.arange(table["time"].size) % 7 < 3, VDD, 0.0)
     with pytest.raises(lane.spice_run.SimulationFailed):
