@@ -73,12 +73,12 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} -140 -340 0 1 {name=M3 L=0.15 W=6 nf=2 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {latch NMOS: lvt for fast regeneration} -100 -300 0 0 0.2 0.2 {}
+T {latch NMOS: lvt for fast regeneration} -440 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 140 -340 0 0 {name=M4 L=0.15 W=6 nf=2 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {latch NMOS} 60 -300 0 0 0.2 0.2 {}
+T {latch NMOS} 190 -350 0 0 0.2 0.2 {}
 N -120 -520 -120 -400 {}
 N -120 -400 -120 -340 {}
 N 120 -520 120 -400 {}

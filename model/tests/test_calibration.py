@@ -72,3 +72,65 @@ def test_monotonic_not_spanning_half_gives_zero():
 def test_monotonic_rejects_garbled_input(codes, fractions):
     with pytest.raises(ValueError):
         monotonic(codes, fractions)
+
+
+# the path-level sweep: one word read a code
+
+from calibration import (CODES, SPAN, START, code_schedule, fractions_by_code, lane_lines,  # noqa: E402
+                         path_ports)
+
+
+def test_code_schedule_holds_each_code_over_its_span():
+    schedule = code_schedule(list(CODES), 5, VDD)
+    for k, code in enumerate(CODES):
+        middle = START + (k + 0.5) * SPAN
+        read = sum(int(np.interp(middle, *schedule[bit]) > VDD / 2) << bit for bit in range(5))
+        assert read == code
+
+
+def test_fractions_by_code_reads_only_the_settled_word():
+    codes = [0, 5, 16, 31]
+    rng = np.random.default_rng(3)
+    words = [list(rng.integers(0, 2, 4)) for _ in range(4 + 2 * len(codes) + 2)]
+    expected = [[0, 0, 0, 0], [0, 1, 0, 0], [1, 1, 0, 1], [1, 1, 1, 1]]
+    for k, word in enumerate(expected):
+        words[4 + 2 * k] = word        # WCLK rises at 2 + 4 m ns; code k's read falls at 18 + 8 k ns
+    table = word_table(words, period=4e-9, first_rise=2e-9)
+    assert fractions_by_code(table, VDD, codes) == pytest.approx([0.0, 0.25, 0.75, 1.0])
+
+
+def test_fractions_by_code_fails_when_a_code_has_no_word():
+    table = word_table([[0, 0, 0, 0]] * 6, period=4e-9, first_rise=2e-9)
+    with pytest.raises(ValueError):
+        fractions_by_code(table, VDD, [0, 1, 2])
+
+
+LANE = """* lane
+.subckt mt_lane PADP PADN CLK VDD VSS
+xbias IBIAS IB_CTLE VDD VSS mt_bias
+xbck CLK CK VDD VSS mt_clkbuf
+xbckb CLKB CKB VDD VSS mt_clkbuf
+xbckp CLKPRE CKP VDD VSS mt_clkbuf
+xbckpb CLKPREB CKPB VDD VSS mt_clkbuf
+xpe XP XN CK CKB
++ EPO ENO VDD VSS mt_path
+xdiv CK RSTB CK2 CK4 WCLK CKD VDD VSS mt_clkdiv
+xdese HQE CKD CK4 DOUT_0 DOUT_2 DOUT_4 DOUT_6 VDD VSS mt_deser
+.ends mt_lane
+"""
+
+
+def test_lane_lines_joins_continuations_and_rejects_a_missing_block():
+    body, ports = lane_lines(LANE)
+    assert ports == ["PADP", "PADN", "CLK", "VDD", "VSS"]
+    assert body["xpe"] == ["xpe", "XP", "XN", "CK", "CKB", "EPO", "ENO", "VDD", "VSS", "mt_path"]
+    with pytest.raises(ValueError):
+        lane_lines(LANE.replace("xdese", "xdesx"))
+    with pytest.raises(ValueError):
+        lane_lines("* no lane here\n")
+
+
+def test_path_ports_reads_the_subcircuit_line():
+    assert path_ports(".subckt mt_path XP XN\n+ DPRE DPREB VDD VSS\n.ends\n") == ["XP", "XN", "DPRE", "DPREB", "VDD", "VSS"]
+    with pytest.raises(ValueError):
+        path_ports("* empty\n")

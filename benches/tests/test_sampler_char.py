@@ -1,0 +1,150 @@
+"""Known answers for the StrongARM characterisation's analysis, on log lines and spectra built here."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parents[2])]
+
+import sampler_char as sc  # noqa: E402
+
+
+def thresholds(offset, lsb, bend=0.0):
+    """Thresholds at codes 0..31: offset at code 16, falling lsb a code, a bend added at the high codes."""
+    codes = np.arange(sc.CODES)
+    return offset - lsb * (codes - sc.MIDDLE) + bend * np.maximum(codes - 24, 0)
+
+
+def log_text(early, main, after=((1, -0.5, 0.3), (-1, 0.5, 0.9)), left=((1, 0.2, -0.1), (-1, -0.2, 0.1)),
+             resolve=None, cm=(1.55, 1.35)):
+    lines = []
+    for code in range(sc.CODES):
+        lines.append(f"CHAR code {code} {early[code]} {main[code]} 0.01 0.02 {cm[0]} {cm[1]}")
+    for sign, e, m in after:
+        lines.append(f"CHAR after {sign:+d} {e} {m} 0 0 {cm[0]} {cm[1]}")
+    for sign, e, m in left:
+        lines.append(f"CHAR left {sign:+d} {e} {m}")
+    rows = resolve or [(w, s, g, 120.0 + s + (5 if g < 0 else 0), 30.0, g * s) for w in "em" for s in (10, 5)
+                       for g in (1, -1)]
+    for who, size, sign, t, ta, d in rows:
+        lines.append(f"CHAR resolve {who} {size} {sign:+d} {t} {ta} {d}")
+    return "ngspice chatter\n" + "\n".join(lines) + "\nmore chatter\n"
+
+
+# log reading
+
+def test_parse_and_assemble_known_answer():
+    early, main = thresholds(-0.5, 4.0), thresholds(0.7, 3.0, bend=0.5)
+    parsed = sc.parse_log(log_text(early, main))
+    out = sc.assemble(parsed, {"early": 3e-9, "main": 2e-9}, "tt", 1.8, 12.0)
+    assert out["early"]["offset_mv"] == pytest.approx(-0.5)
+    assert out["main"]["offset_mv"] == pytest.approx(0.7)
+    assert out["early"]["trim_shift_mv"][sc.MIDDLE] == 0.0
+    assert out["early"]["trim_shift_mv"][0] == pytest.approx(64.0)
+    assert out["early"]["trim_shift_mv"][31] == pytest.approx(-60.0)
+    assert out["early"]["trim_lsb_mv"] == pytest.approx(124.0 / 31)
+    # the main curve bends by 0.5 mV a code above 24: 3.5 mV at code 31
+    assert out["main"]["trim_shift_mv"][31] == pytest.approx(-45.0 + 3.5)
+    assert out["main"]["trim_span_mv"] == (pytest.approx(48.0), pytest.approx(-41.5))
+    assert out["early"]["common_mode_v"] == pytest.approx(1.55)
+    assert out["main"]["common_mode_v"] == pytest.approx(1.35)
+    # after +1 the early threshold is -0.5, after -1 it is +0.5: node part +0.5; the reset leaves +0.2 and -0.2
+    assert out["early"]["hysteresis_parts_mv"]["node"] == pytest.approx(0.5)
+    assert out["early"]["hysteresis_parts_mv"]["kickback"] == pytest.approx(0.2)
+    assert out["early"]["hysteresis_mv"] == pytest.approx(0.7)
+    assert out["main"]["hysteresis_mv"] == pytest.approx(0.3 - 0.1)
+    assert out["early"]["resolve_ps"] == {"10mv": pytest.approx(135.0), "5mv": pytest.approx(130.0)}
+    # 3 nV/sqrt(Hz) over an aperture of 30 ps
+    assert out["early"]["noise_mv_rms"] == pytest.approx(1000 * 3e-9 * math.sqrt(1 / 60e-12))
+    assert out["early"]["aperture_ps"] == pytest.approx(30.0)
+    assert out["cpu_s"] == 12.0 and out["corner"] == "tt"
+
+
+def test_wrong_decision_makes_resolve_infinite():
+    rows = [(w, s, g, 120.0, 30.0, g * s) for w in "em" for s in (10, 5) for g in (1, -1)]
+    rows[0] = ("e", 10, 1, -1.0, -1.0, 10)
+    parsed = sc.parse_log(log_text(thresholds(0, 4), thresholds(0, 3), resolve=rows))
+    assert sc.resolve_worst(parsed["resolve"], "e", 10) == math.inf
+    assert sc.resolve_worst(parsed["resolve"], "m", 10) == 120.0
+
+
+def test_parse_rejects_missing_code():
+    text = log_text(thresholds(0, 4), thresholds(0, 3)).replace("CHAR code 17 ", "CHAR skipped 17 ")
+    with pytest.raises(ValueError):
+        sc.parse_log(text)
+
+
+def test_parse_rejects_garbled_line():
+    text = log_text(thresholds(0, 4), thresholds(0, 3)).replace("CHAR code 5 ", "CHAR code 5 x", 1)
+    with pytest.raises(ValueError):
+        sc.parse_log(text)
+
+
+def test_parse_rejects_unclosed_search():
+    main = thresholds(0, 3)
+    main[9] = 1000.0        # a search that never saw the decision turn keeps its 1 V bound
+    with pytest.raises(ValueError):
+        sc.parse_log(log_text(thresholds(0, 4), main))
+
+
+def test_parse_rejects_missing_hysteresis_and_resolve():
+    text = log_text(thresholds(0, 4), thresholds(0, 3))
+    with pytest.raises(ValueError):
+        sc.parse_log("\n".join(line for line in text.splitlines() if "after -1" not in line))
+    with pytest.raises(ValueError):
+        sc.parse_log("\n".join(line for line in text.splitlines() if "resolve m 5 -1" not in line))
+    with pytest.raises(ValueError):
+        sc.parse_log("")
+
+
+# the pieces
+
+def test_trim_shift_is_relative_to_code_16():
+    shift = sc.trim_shift(thresholds(2.0, 3.0))
+    assert shift[16] == 0.0 and shift[15] == pytest.approx(3.0) and shift[17] == pytest.approx(-3.0)
+    with pytest.raises(ValueError):
+        sc.trim_shift(thresholds(2.0, 3.0)[:31])
+    bad = thresholds(2.0, 3.0)
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        sc.trim_shift(bad)
+
+
+def test_hysteresis_sign():
+    # a sampler that repeats: after a 1 its threshold is lower
+    total, node, kick = sc.hysteresis(after_plus=-1.0, after_minus=1.0, left_plus=0.0, left_minus=0.0)
+    assert (total, node, kick) == (1.0, 1.0, 0.0)
+    # a reset that pushes the input against the last decision
+    total, node, kick = sc.hysteresis(after_plus=0.0, after_minus=0.0, left_plus=-0.4, left_minus=0.4)
+    assert (total, node, kick) == (-0.4, 0.0, -0.4)
+
+
+def test_noise_rms_known_answer_and_rejects():
+    assert sc.noise_rms(1e-8, 50e-12) == pytest.approx(1e-3)
+    for density, aperture in ((0.0, 50e-12), (1e-8, 0.0), (math.nan, 50e-12), (1e-8, -1.0)):
+        with pytest.raises(ValueError):
+            sc.noise_rms(density, aperture)
+
+
+def test_density_at_reads_between_points_and_rejects_short_spectrum():
+    frequency = np.array([1e8, 1e9, 1e10])
+    assert sc.density_at(frequency, np.array([5e-9, 2e-9, 2e-9])) == pytest.approx(2e-9)
+    assert sc.density_at(np.array([1e8, 1e10]), np.array([1e-8, 1e-9])) == pytest.approx(math.sqrt(1e-17))
+    with pytest.raises(ValueError):
+        sc.density_at(np.array([2e9, 1e10]), np.array([1e-9, 1e-9]))
+
+
+def test_pair_lines_reads_the_cell_and_rejects_a_netlist_without_it():
+    text = (".subckt mt_strongarm INP INN CK OUTP OUTN T_0 T_1 T_2 T_3 T_4 VDD VSS\n"
+            "XMtail tail CK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4\n"
+            "XM1 dp INP tail VSS sky130_fd_pr__nfet_01v8 L=0.2 W=12\n+ nf=2 m=1\n"
+            "XM2 dn INN tail VSS sky130_fd_pr__nfet_01v8 L=0.2 W=12 nf=2 m=1\n.ends\n")
+    found = sc.pair_lines(text)
+    assert found["XM1"][5:] == ["sky130_fd_pr__nfet_01v8", "L=0.2", "W=12", "nf=2", "m=1"]
+    assert found["XMTAIL"][2] == "CK"
+    with pytest.raises(ValueError):
+        sc.pair_lines(text.replace("XM2", "XM9"))
+    with pytest.raises(ValueError):
+        sc.pair_lines("* nothing here\n")

@@ -168,6 +168,48 @@ Each failure met while building the lane, with its cause and fix.
   3 um set PMOS give 109 ps.
 - **Hold flop had 218 ps clock to Q** with minimum transmission gates; 0.84 um gates and larger
   clock and output inverters give 164 ps.
+- **The early samplers repeated their previous decision (review L1).** On an integrator emulator
+  (200 fF MIM and 50 fF a side, high-impedance current drive) the first StrongARM kept the last
+  decision against 25 to 79 mV at ss from 1.0 to 1.61 V common mode. Cause: incomplete, asymmetric
+  reset. The node that fell last (la) recharged through its 1.5 um precharge device while sharing
+  with dp and the tail through M3, whose gate lb was already high; it reached the next edge 60 mV
+  below lb, and dp and dn stood 30 mV apart. A high common mode makes it worse, as the tail charges
+  to the input less a threshold during reset. Fix at the cause: PMOS equalisers on CK between la
+  and lb (3 um) and between dp and dn (1 um). Hysteresis is now at most 1.5 mV at ss and 0.8 mV at
+  ff over 1.0 V to VDD - 0.1 V, both instants.
+- **Stronger precharge alone removed the memory but slowed the decision.** 3 and 2 um precharge
+  devices gave 0.4 mV hysteresis at ss but 205 ps for 10 mV: the pair drains then start the
+  evaluation at VDD rather than 1.3 V.
+- **A two-finger equaliser between la and lb put several mV of offset on the latch.** With nf=2 the
+  drain is the middle diffusion and both sources the outer ones, so la and lb carry unequal junction
+  capacitance; 5 mV inputs were decided wrong at code 16. Every device between the two halves is
+  one finger now.
+- **A 4 um la-lb equaliser kicked the integrator.** Its fast charge sharing at the start of the main
+  sampler's reset, which falls inside the next integration, pushed 1.7 mV against the last decision
+  onto the integrator at ff; 2 um left 3.6 mV of repetition at ss. 3 um sits between: at most
+  1.5 mV of either.
+- **An lvt input pair gave 8.9 mV raw sigma at the lane's common modes.** The kit's mismatch slope
+  is 5.5 mV um for lvt NMOS against 3.4 mV um for the regular device, and at VDD - 0.25 V the
+  integration gain is low, so the latch NMOS adds 4.9 mV. A regular-Vt 12/0.2 um pair gives 4.6 mV
+  (20 samples, tt) and resolves 10 mV 22 to 25 ps sooner at ss than the first 8/0.3 um lvt pair;
+  at 1.0 V and ss it still decides 10 mV, in 203 ps.
+- **Code 16 sat half an LSB from zero.** With 31 varactor units a side the zero fell between codes
+  15 and 16. A centring unit on dp (its driver's input held low) puts it at code 16: within 0.4 mV
+  at every corner.
+- **The block benches hid the memory.** Each decision started from the DC operating point with the
+  inputs on DC sources through 2 kohm or 100 kohm at 1.4 V: no earlier decision, no kickback left on
+  a held integrator, and a common mode the lane never presents. The sampler benches now decide after
+  a decision of the other sign, on an integrator emulator, at the lane's common modes.
+- **The first hysteresis deck read the SR latch.** Its set-to-output delay at 1.0 V and ss (230 ps)
+  ran past the read time, so the latch's old state was read as memory: 60 mV of false hysteresis.
+  Decisions are read at the sampler outputs before their reset.
+- **The bench's integrator emulator rose 90 mV above VDD** when its reset PMOS let go (the L1
+  mechanism itself). Half-size dummies on the opposite clock hold it within 25 mV.
+- **ngspice control scripts: `let a = b > c` writes a file named c.** `>` is an output redirect
+  outside `if`; comparisons in `let` use `gt` and `lt`. Vectors first made after a `tran` vanish
+  when the next `tran` makes a new plot, so every vector is made before the first run.
+- **The one-path calibration deck held the clocks at 0 V.** Its rule that holds any lane pin nothing
+  drives at 0 V did not count pins driven through a source resistor; it counts both ends now.
 
 
 ## Logic
