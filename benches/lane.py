@@ -32,17 +32,19 @@ REFERENCE = {"CTLE": 7, "GAIN": 15}
 CHANNEL = Channel()
 TRAVEL = ladder.LadderFit.of(CHANNEL.line).delay(CHANNEL.length_a)
 
-# Pulse run: isolated ones on a run of zeros, each launched 50 ps later in the period than the one before
+# Pulse run: isolated ones on a run of zeros, each launched 100 ps later in the period than the one before.
+# 7 ns apart, a pulse's tail is down to about 1 % of the main cursor where the next one's baseline is taken.
 PULSE_START = 6e-9
-PULSE_SPACING = 8e-9
-PHASE_STEP = 50e-12
+PULSE_SPACING = 7e-9
+PHASE_STEP = 100e-12
 PHASES = int(round(UI / PHASE_STEP))
 ONES_SETTLE = 4e-9
 MAIN_CURSORS = 5          # h0 .. h4
 PRE_CURSORS = 1
 
-# Lane run
-LANE_BITS = 560
+# Lane run: two runs side by side, each of its own part of the pattern, at least 508 bits compared in all
+LANE_BITS = 310
+LANE_RUNS = 2
 CPRE_OFF_BITS = 200       # the warm-up, then every sequence of PRBS7 once
 CAPTURE_CLOCK = "xlane.ckd"
 LANE_LAUNCH = 1e-9
@@ -50,7 +52,7 @@ COMPARE_FROM = 20e-9
 MIN_BITS = 508
 NOISE_AT_INTEGRATOR = 1.5e-3
 JITTER_RMS = 2e-12
-SEEDS = {"jitter": 20261219, "noise": 7127}
+SEEDS = {"jitter": 20261219, "noise": 7127}   # each run of the lane adds its index
 
 
 class Setting:
@@ -372,7 +374,7 @@ def model_clock_phase(pulses, best, count=LANE_BITS):
     launch = pulses["launches"][best]
     arrival = launch + TRAVEL
     zeros = pad[(time > arrival - 3e-9) & (time < arrival - UI)].mean()
-    window = (time > launch) & (time < launch + PULSE_SPACING * 0.6)
+    window = (time > launch) & (time < launch + TRAVEL + PULSE_SPACING * 0.6)
     lone = pad[window] - zeros
     bits = np.tile(eye.prbs7(127), count // 127 + 1)[:count]
     start = lane_launch(pulses, best)
@@ -415,14 +417,21 @@ def edges(table, node, vdd):
                                    for rising in (True, False)]))
 
 
-def lane_deck(setting, launch, codes, sigma, count, name):
-    """PRBS7 from the transmitter through the channel into the lane, clocks with seeded jitter, pad noise."""
-    bits = np.tile(eye.prbs7(127), count // 127 + 1)[:count]
+def sent_bits(count, start=0):
+    """count bits of the repeating PRBS7 from bit start of its period."""
+    pattern = eye.prbs7(127)
+    return pattern[(start + np.arange(count)) % len(pattern)]
+
+
+def lane_deck(setting, launch, codes, sigma, count, name, start=0, run=0):
+    """PRBS7 from bit start of its period, from the transmitter through the channel into the lane, clocks with
+    seeded jitter, pad noise; run numbers the seeds of runs side by side."""
+    bits = sent_bits(count, start)
     stop = launch + count * UI
-    jitter = np.random.default_rng(SEEDS["jitter"]).standard_normal(int(stop / (UI / 2)) + 8) * JITTER_RMS
+    jitter = np.random.default_rng(SEEDS["jitter"] + run).standard_normal(int(stop / (UI / 2)) + 8) * JITTER_RMS
     body = fixture.tx_sources(bits, launch) + fixture.board(setting.cell("mt_term"))
     body += fixture.clock_sources(stop, lambda n: jitter[n])
-    body += fixture.noise_sources(sigma, stop, np.random.default_rng(SEEDS["noise"]), NOISE_STEP)
+    body += fixture.noise_sources(sigma, stop, np.random.default_rng(SEEDS["noise"] + run), NOISE_STEP)
     body += fixture.supplies() + fixture.code_sources(codes) + fixture.lane_instance()
     table, cpu = transient(setting, name, body, stop, ["i(vdd)", "v(ibias)"])
     return table, stop, cpu
@@ -510,9 +519,25 @@ def analyse_lane(table, vdd, stop, params, codes, least=MIN_BITS):
             "dout_valid_before_wclk_ps": word_setup * 1e12, "dout_valid_after_wclk_ps": word_hold * 1e12}
 
 
-def lane_clock_phase(table, vdd, launch, count):
+SUMMED = ("errors", "bits", "early_errors", "model_early_errors", "early_decisions_differ", "int_errors")
+AVERAGED = ("energy_pj_per_bit", "supply_mw", "lane_clock_phase_ps", "cpu_s_per_bit")
+
+
+def combine(runs):
+    """The figures of runs side by side as one run's: counts added, energies and phases averaged, every other
+    figure the worst (least) of the runs; the agreement is taken again between the least eyes."""
+    combined = {}
+    for name in runs[0]:
+        values = [run[name] for run in runs]
+        combined[name] = sum(values) if name in SUMMED else float(np.mean(values)) if name in AVERAGED else min(values)
+    lane_eye, model_eye = combined["int_eye_mv"], combined["model_eye_mv"]
+    combined["eye_agreement_pct"] = abs(model_eye - lane_eye) / abs(lane_eye) * 100 if lane_eye != 0 else 1e3
+    return combined
+
+
+def lane_clock_phase(table, vdd, launch, count, start=0):
     """The lane's clock phase at its own pad: lone ones' rising edges against the nearest CLK rise at the pins."""
-    bits = np.tile(eye.prbs7(127), count // 127 + 1)[:count]
+    bits = sent_bits(count, start)
     return timing.pad_phase(table["time"], table["padp"] - table["padn"], bits, launch, TRAVEL,
                             instants(table, "clk", vdd), after=COMPARE_FROM)
 
@@ -602,26 +627,34 @@ def main():
     if args.mode == "model":
         return
 
-    count, least = LANE_BITS, MIN_BITS
-    if args.bits:
-        count, least = args.bits, args.bits - 2 * int((COMPARE_FROM + TRAVEL) / UI)
+    count = args.bits or LANE_BITS
     launch = lane_launch(pulses, best)
     try:
         sigma = noise_scale(setting, taps["gain"], codes)
-        table, stop, cpu = lane_deck(setting, launch, codes, sigma, count, "lane")
-        figures = analyse_lane(table, setting.vdd, stop, params, codes, least)
-        figures["lane_clock_phase_ps"] = lane_clock_phase(table, setting.vdd, launch, count) * 1e12
-        figures["cpu_s_per_bit"] = cpu / (stop / UI)
-        figures["noise_pad_ua"] = sigma * 1e6
-
-        # CPRE off, C1 retrained, over one pattern period after the warm-up
+        # CPRE off, C1 retrained, for the lane's eye ratio
         off = training.train(params_path, setting.folder / "logic_cpre_off", seed=f"model-{setting.corner}",
                              hold={"PRE": 0})
         print("codes with CPRE held at 0 " + " ".join(f"{name}={value}" for name, value in off["codes"].items()))
-        off_table, off_stop, _ = lane_deck(setting, launch, off["codes"], sigma, CPRE_OFF_BITS, "lane_cpre_off")
+        starts = [run * 64 for run in range(LANE_RUNS)]
+        with ThreadPoolExecutor(max_workers=LANE_RUNS + 1) as pool:
+            jobs = [pool.submit(lane_deck, setting, launch, codes, sigma, count, f"lane{run}", start, run)
+                    for run, start in enumerate(starts)]
+            off_job = pool.submit(lane_deck, setting, launch, off["codes"], sigma, CPRE_OFF_BITS, "lane_cpre_off")
+            runs = [job.result() for job in jobs]
+            off_table, off_stop, _ = off_job.result()
+        figures = []
+        for (table, stop, cpu), start in zip(runs, starts):
+            one = analyse_lane(table, setting.vdd, stop, params, codes, least=MIN_BITS // (2 * LANE_RUNS))
+            one["lane_clock_phase_ps"] = lane_clock_phase(table, setting.vdd, launch, count, start) * 1e12
+            one["cpu_s_per_bit"] = cpu / (stop / UI)
+            figures.append(one)
+        figures = combine(figures)
         off_eye = integrator_eye(off_table, setting.vdd, off_stop)[-1]
     except spice_run.SimulationFailed as failure:
         sys.exit(f"lane.py: {failure}")
+    if not args.bits and figures["bits"] < MIN_BITS:
+        sys.exit(f"lane.py: only {figures['bits']} bits were compared, fewer than {MIN_BITS}")
+    figures["noise_pad_ua"] = sigma * 1e6
     for name, value in figures.items():
         show(name, value)
     show("c1_trained", codes["C1"], "C1 as the logic trained it")

@@ -289,3 +289,18 @@ def test_stable_margin_with_unequal_sides(order):
     starts, ends = np.array([0.25, 2.1])[::order], np.array([0.6, 2.75])[::order]
     # margins: min(0.25, 0.4) and min(0.1, 0.25)
     assert lane.stable_margin(transitions, starts, ends) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combine_adds_counts_and_keeps_the_worst(order):
+    first = {"errors": 1, "bits": 264, "int_eye_mv": 80.0, "model_eye_mv": 90.0, "eye_agreement_pct": 12.5,
+             "energy_pj_per_bit": 10.0, "des_setup_margin_ps": 250.0}
+    second = {"errors": 0, "bits": 256, "int_eye_mv": 100.0, "model_eye_mv": 70.0, "eye_agreement_pct": 30.0,
+              "energy_pj_per_bit": 12.0, "des_setup_margin_ps": 240.0}
+    combined = lane.combine([first, second][::order])
+    assert combined["errors"] == 1 and combined["bits"] == 520
+    assert combined["int_eye_mv"] == 80.0 and combined["model_eye_mv"] == 70.0
+    # taken again between the least eyes, not the worse of the two runs' own
+    assert combined["eye_agreement_pct"] == pytest.approx(12.5)
+    assert combined["energy_pj_per_bit"] == pytest.approx(11.0)
+    assert combined["des_setup_margin_ps"] == 240.0
