@@ -4,14 +4,14 @@ characterise(setting) runs two short block decks at the setting's corner: the pa
 StrongARMs, each with its SR latch and the lane's loads, on an integrator emulator (200 fF MIM and 50 fF
 of wiring a side, reset to VDD, driven by high-impedance current sinks, so kickback stays on it), then a
 .noise deck of the input pair. Every threshold is the integrator's differential at the sampler's clock
-edge at which the decision turns, found by bisection; the decision before each test is taken near zero
-input, or at 150 mV of a given sign for the hysteresis.
+edge at which the decision turns, found by bisection, one sampler at a time; the decision before each
+test is a 1 taken at 150 mV (a 0 for the second hysteresis reading).
 
 Returned, for "early" and "main" (sampler = dict below):
     common_mode_v       integrator common mode at the sampler's clock edge, V
-    offset_mv           zero-input threshold at code 16, nominal devices, mV
-    trim_shift_mv       32 values: threshold at each code less that at code 16, mV (a higher code gives
-                        more ones, so the shift falls with the code)
+    offset_mv           threshold at code 16, nominal devices, midway between those after a 1 and after a 0, mV
+    trim_shift_mv       32 values: threshold at each code less that at code 16, each after a 1, mV (a higher
+                        code gives more ones, so the shift falls with the code)
     trim_lsb_mv         (shift at code 0 - shift at code 31) / 31, mV
     trim_span_mv        (shift at code 0, shift at code 31), mV
     hysteresis_mv       threshold shift after a decision, signed: positive favours repeating the last
@@ -114,40 +114,48 @@ def _set_code(who, code, vdd):
 
 def _trial(extra=()):
     """One two-cycle run and the readings of the test cycle."""
-    return ["tran 5p 2n", "let dif = v(inp) - v(inn)", "let cmv = (v(inp) + v(inn))/2",
+    return ["tran 10p 2n", "let dif = v(inp) - v(inn)", "let cmv = (v(inp) + v(inn))/2",
             "meas tran din_e find dif at=1.225n", "meas tran din_m find dif at=1.475n",
             "meas tran cme find cmv at=1.225n", "meas tran cmm find cmv at=1.475n",
             "meas tran ep_v find v(ep) at=1.70n", "meas tran en_v find v(en) at=1.70n",
             "meas tran mp_v find v(mp) at=1.95n", "meas tran mn_v find v(mn) at=1.95n", *extra]
 
 
-def _search(tag, centre_e, centre_m, half, steps):
-    """Bisection of both samplers' thresholds in lock step, in the emulator's settings; prints measured inputs."""
-    lines = [f"let lowe = {centre_e} - {half}", f"let highe = {centre_e} + {half}",
-             f"let lowm = {centre_m} - {half}", f"let highm = {centre_m} + {half}",
-             "let de_low = -1", "let de_high = 1", "let dm_low = -1", "let dm_high = 1", "let step = 0",
-             f"while step < {steps}",
-             "  let mide = (lowe + highe)/2", "  let midm = (lowm + highm)/2",
-             "  alter vxe dc = mide", "  alter vxm dc = midm - mide",
-             *["  " + line for line in _trial()],
-             "  if ep_v > en_v", "    let highe = mide", "    let de_high = din_e", "  else",
-             "    let lowe = mide", "    let de_low = din_e", "  end",
-             "  if mp_v > mn_v", "    let highm = midm", "    let dm_high = din_m", "  else",
-             "    let lowm = midm", "    let dm_low = din_m", "  end",
-             "  let step = step + 1", "end",
-             "let th_e = 500*(de_low + de_high)", "let th_m = 500*(dm_low + dm_high)",
-             "let xe_th = (lowe + highe)/2", "let xm_th = (lowm + highm)/2",
-             "let cme_v = cme", "let cmm_v = cmm",
-             f'echo "CHAR {tag} $&th_e $&th_m $&xe_th $&xm_th $&cme_v $&cmm_v"']
-    return lines
+def _search(who, tag, centre, half, steps, also=None):
+    """Bisection of one sampler's threshold on the emulator's first window, which both samplers see; prints
+    the measured input at the turn. The second window stays empty, so every search sees one input shape."""
+    up, down = ("ep_v", "en_v") if who == "e" else ("mp_v", "mn_v")
+    return [f"let low = {centre} - {half}", f"let high = {centre} + {half}", "let d_low = -1", "let d_high = 1",
+            "let step = 0", "alter vxm dc = 0", f"while step < {steps}",
+            "  let mid = (low + high)/2", "  alter vxe dc = mid",
+            *["  " + line for line in _trial()],
+            f"  if {up} > {down}", "    let high = mid", f"    let d_high = din_{who}", "  else",
+            "    let low = mid", f"    let d_low = din_{who}", "  end",
+            "  let step = step + 1", "end",
+            "let th = 500*(d_low + d_high)", "let x_th = (low + high)/2", f"let cm_v = cm{who}",
+            f'echo "CHAR {tag} {who} $&th $&x_th $&cm_v"'] + (
+            [f'echo "CHAR {also} {who} $&th $&x_th $&cm_v"'] if also else [])
+
+
+def _both(code, vdd, tag, centre_e, centre_m, half, steps, wide=None, also=None):
+    """The early sampler's search, then the main one's with the early sampler's code far from it, so the early
+    decision is firm and quick and does not move the main sampler's input while it decides."""
+    far = 0 if code >= MIDDLE else CODES - 1
+    lines = _set_code("e", code, vdd) + _set_code("m", code, vdd) + _search("e", tag, centre_e, half, steps, also)
+    if wide:
+        lines += ["if d_low = -1 or d_high = 1", *["  " + l for l in _search("e", tag, "zero", 0.16, wide)], "end"]
+    lines += [f"let xe{code} = x_th"] + _set_code("e", far, vdd) + _search("m", tag, centre_m, half, steps, also)
+    if wide:
+        lines += ["if d_low = -1 or d_high = 1", *["  " + l for l in _search("m", tag, "zero", 0.16, wide)], "end"]
+    return lines + [f"let xm{code} = x_th"]
 
 
 def char_deck(setting, common_modes):
     vdd = setting.vdd
     cm_e, cm_m = common_modes["early"], common_modes["main"]
-    names = ("lowe highe lowm highm de_low de_high dm_low dm_high step mide midm th_e th_m xe_th xm_th cme_v cmm_v "
-             "cme cmm pass current1 current2 zero_e zero_m x16e x16m x0e x0m x31e x31m slope_e slope_m ke km "
-             "set_e set_m target t_e t_m ta_e ta_m right").split()
+    names = ("low high d_low d_high step mid th x_th cm_v cme cmm pass current1 current2 zero slope_e slope_m "
+             "ke km set_e set_m target t_e t_m ta_e ta_m d_e d_m up_v down_v").split()
+    names += [f"x{w}{code}" for w in "em" for code in range(CODES)]
     control = [".control", "set num_threads=1", f"let supply = {vdd}", f"let half = {vdd / 2}"]
     control += [f"let {name} = 0" for name in names]
     # common mode: three corrections against the levels read at the instants
@@ -158,41 +166,37 @@ def char_deck(setting, common_modes):
                 f"  let current1 = current1 + (cme - {cm_e})*0.33e-12/200e-12",
                 f"  let current2 = current2 + (cmm - {cm_m})*0.33e-12/250e-12 - (cme - {cm_e})*0.33e-12/250e-12",
                 "  let pass = pass + 1", "end", "alter vi1 dc = current1", "alter vi2 dc = current2"]
-    # the settings that give zero input at each instant
-    control += ["let pass = 0", "while pass < 3", "  alter vxe dc = zero_e", "  alter vxm dc = zero_m - zero_e",
-                *["  " + line for line in _trial()],
-                "  let zero_e = zero_e - din_e*1.6", "  let zero_m = zero_m - din_m*1.15",
-                "  let pass = pass + 1", "end"]
-    # codes 16, 0 and 31 searched wide; the rest about the line through them
+    # the first window's setting that gives zero input at the early instant
+    control += ["let pass = 0", "while pass < 3", "  alter vxe dc = zero", "  alter vxm dc = 0",
+                *["  " + line for line in _trial()], "  let zero = zero - din_e*1.6", "  let pass = pass + 1", "end"]
+    # Every code is searched after a 1 decided at 150 mV, so the curve holds no hysteresis: codes 16, 0 and 31
+    # wide, the rest about the line through them, wide again if outside it. Code 16 is also "after +1".
+    control += [f"alter vprior dc = {PREVIOUS_MV / 1000:g}"]
     for code in (MIDDLE, 0, CODES - 1):
-        control += _set_code("e", code, vdd) + _set_code("m", code, vdd)
-        control += _search(f"code {code}", "zero_e", "zero_m", 0.16, 11)
-        control += [f"let x{code}e = xe_th", f"let x{code}m = xm_th"]
-    control += ["let slope_e = (x31e - x0e)/31", "let slope_m = (x31m - x0m)/31"]
+        control += _both(code, vdd, f"code {code}", "zero", "zero", 0.16, 10 if code == MIDDLE else 9,
+                         also="after +1" if code == MIDDLE else None)
+    control += ["let slope_e = (xe31 - xe0)/31", "let slope_m = (xm31 - xm0)/31"]
     for code in range(CODES):
-        if code in (MIDDLE, 0, CODES - 1):
-            continue
-        control += _set_code("e", code, vdd) + _set_code("m", code, vdd)
-        control += _search(f"code {code}", f"(x16e + {code - MIDDLE}*slope_e)", f"(x16m + {code - MIDDLE}*slope_m)",
-                           0.008, 6)
-        # a threshold outside the predicted bracket is searched again, wide
-        control += ["if de_low = -1 or de_high = 1 or dm_low = -1 or dm_high = 1",
-                    *["  " + line for line in _search(f"code {code}", "zero_e", "zero_m", 0.16, 11)], "end"]
-    control += _set_code("e", MIDDLE, vdd) + _set_code("m", MIDDLE, vdd)
-    # hysteresis: the threshold after a decision of each sign, and the input the reset leaves with no charge
+        if code not in (MIDDLE, 0, CODES - 1):
+            control += _both(code, vdd, f"code {code}", f"(xe16 + {code - MIDDLE}*slope_e)",
+                             f"(xm16 + {code - MIDDLE}*slope_m)", 0.004, 4, wide=9)
+    # hysteresis: the threshold after a 0, and the input the resets leave with no charge after each sign
+    control += [f"alter vprior dc = {-PREVIOUS_MV / 1000:g}"]
+    control += _both(MIDDLE, vdd, "after -1", "xe16", "xm16", 0.01, 7)
     for sign in (1, -1):
         control += [f"alter vprior dc = {sign * PREVIOUS_MV / 1000:g}"]
-        control += _search(f"after {sign:+d}", "x16e", "x16m", 0.03, 9)
-        control += ["alter vxe dc = zero_e", "alter vxm dc = zero_m - zero_e", *_trial(),
-                    "let ke = 1000*din_e", "let km = 1000*din_m", f'echo "CHAR left {sign:+d} $&ke $&km"']
-    # resolve after a decision of the other sign; the input set by three corrections
+        control += _set_code("e", MIDDLE, vdd) + ["alter vxe dc = zero", "alter vxm dc = 0", *_trial(),
+                                                  "let ke = 1000*din_e"]
+        control += _set_code("e", 0, vdd) + [*_trial(), "let km = 1000*din_m", f'echo "CHAR left {sign:+d} $&ke $&km"']
+    control += _set_code("e", MIDDLE, vdd)
+    # resolve after a decision of the other sign; both samplers see the target, set by two corrections
     saves = ["let cde = (v(xsae.dp) + v(xsae.dn))/2", "let cdm = (v(xsam.dp) + v(xsam.dn))/2"]
     for size in (10, 5):
         for sign in (1, -1):
             target = sign * size / 1000
             control += [f"alter vprior dc = {-sign * PREVIOUS_MV / 1000:g}", f"let target = {target}",
-                        "let set_e = zero_e + target*1.6", "let set_m = zero_m + target*1.6", "let pass = 0",
-                        "while pass < 3", "  alter vxe dc = set_e", "  alter vxm dc = set_m - set_e",
+                        "let set_e = zero + target*1.6", "let set_m = 0", "let pass = 0",
+                        "while pass < 2", "  alter vxe dc = set_e", "  alter vxm dc = set_m",
                         *["  " + line for line in _trial(saves)],
                         "  let set_e = set_e + (target - din_e)*1.6", "  let set_m = set_m + (target - din_m)*1.15",
                         "  let pass = pass + 1", "end"]
@@ -250,26 +254,38 @@ LINE = re.compile(r"^CHAR (.*)$", re.M)
 
 
 def parse_log(text):
-    """CHAR lines of the characterisation deck: {"codes": {code: (th_e, th_m, cm_e, cm_m)}, "after": {...},
-    "left": {...}, "resolve": [...]}; a garbled or missing line raises ValueError."""
+    """CHAR lines of the characterisation deck: {"codes": {code: (th_e, th_m, cm_e, cm_m)}, "after": {sign:
+    (th_e, th_m)}, "left": {sign: (early, main)}, "resolve": [...]}; a garbled or missing line raises ValueError.
+    A search repeated wide replaces the first reading of its code."""
     result = {"codes": {}, "after": {}, "left": {}, "resolve": []}
+    found = {}
     for line in LINE.findall(text):
         words = line.split()
         try:
-            if words[0] == "code":
-                th_e, th_m, _, _, cm_e, cm_m = map(float, words[2:8])
-                result["codes"][int(words[1])] = (th_e, th_m, cm_e, cm_m)
-            elif words[0] == "after":
-                result["after"][int(words[1])] = tuple(map(float, words[2:4]))
+            if words[0] in ("code", "after"):
+                key = (words[0], int(words[1]))
+                who = {"e": 0, "m": 1}[words[2]]
+                th, _, cm = map(float, words[3:6])
+                found.setdefault(key, [None, None, None, None])
+                found[key][who], found[key][2 + who] = th, cm
             elif words[0] == "left":
                 result["left"][int(words[1])] = tuple(map(float, words[2:4]))
             elif words[0] == "resolve":
                 who, size, sign = words[1], int(words[2]), int(words[3])
+                if who not in ("e", "m"):
+                    raise ValueError
                 result["resolve"].append((who, size, sign, *map(float, words[4:7])))
             else:
                 raise ValueError
-        except (ValueError, IndexError):
+        except (ValueError, IndexError, KeyError):
             raise ValueError(f"garbled characterisation line: CHAR {line}") from None
+    for (kind, number), row in found.items():
+        if None in row:
+            raise ValueError(f"{kind} {number}: a sampler's threshold is missing")
+        if kind == "code":
+            result["codes"][number] = tuple(row)
+        else:
+            result["after"][number] = tuple(row[:2])
     missing = sorted(set(range(CODES)) - set(result["codes"]))
     if missing:
         raise ValueError(f"no threshold for codes {missing}")
@@ -277,7 +293,7 @@ def parse_log(text):
         raise ValueError("the hysteresis runs are incomplete")
     if len(result["resolve"]) != 8:
         raise ValueError(f"{len(result['resolve'])} resolve readings, 8 expected")
-    for row in result["codes"].values():
+    for row in list(result["codes"].values()) + list(result["after"].values()):
         if not all(math.isfinite(v) for v in row) or abs(row[0]) >= 500 or abs(row[1]) >= 500:
             raise ValueError("a threshold search did not close on a turn of the decision")
     return result
@@ -336,7 +352,7 @@ def assemble(parsed, densities, corner, vdd, cpu):
         aperture = float(np.mean(apertures)) * 1e-12
         out[who] = {
             "common_mode_v": parsed["codes"][MIDDLE][2 + k],
-            "offset_mv": th[MIDDLE],
+            "offset_mv": (parsed["after"][1][k] + parsed["after"][-1][k]) / 2,
             "trim_shift_mv": [float(v) for v in shift],
             "trim_lsb_mv": float((shift[0] - shift[-1]) / (CODES - 1)),
             "trim_span_mv": (float(shift[0]), float(shift[-1])),

@@ -48,16 +48,21 @@ Bam am 0 V = v(xm)*v(h2)
 Bip inp 0 I = v(i1)*v(w1) + v(i2)*v(w2) - 0.8m*(v(dw1)*v(ae) + v(dw2)*v(am))
 Bin inn 0 I = v(i1)*v(w1) + v(i2)*v(w2) + 0.8m*(v(dw1)*v(ae) + v(dw2)*v(am))
 
-* trim code 16
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 0
-Vt3 t3 0 0
-Vt4 t4 0 {vdd}
+* trim codes, static levels, one set a sampler
+Vte0 te0 0 0
+Vte1 te1 0 0
+Vte2 te2 0 0
+Vte3 te3 0 0
+Vte4 te4 0 {vdd}
+Vtm0 tm0 0 0
+Vtm1 tm1 0 0
+Vtm2 tm2 0 0
+Vtm3 tm3 0 0
+Vtm4 tm4 0 {vdd}
 
 * the path's two samplers on the integrator, each with its SR latch
-Xsae inp inn cke ep en t0 t1 t2 t3 t4 vdd 0 mt_strongarm
-Xsam inp inn ckm mp mn t0 t1 t2 t3 t4 vdd 0 mt_strongarm
+Xsae inp inn cke ep en te0 te1 te2 te3 te4 vdd 0 mt_strongarm
+Xsam inp inn ckm mp mn tm0 tm1 tm2 tm3 tm4 vdd 0 mt_strongarm
 Xsre ep en qe qeb vdd 0 mt_srlatch
 Xsrm mp mn qm qmb vdd 0 mt_srlatch
 
@@ -104,24 +109,23 @@ let pass = 0
 let cme = 0
 let cmm = 0
 let sgn = 0
-let lowe = 0
-let highe = 0
-let lowm = 0
-let highm = 0
-let de_low = 0
-let de_high = 0
-let dm_low = 0
-let dm_high = 0
 let th_e = vector(2)
 let th_m = vector(2)
 let current1 = 0
 let current2 = 0
-let midm = 0
-let mide = 0
 let he = 0
 let hm = 0
-let ofs = 0
 let kick_p = vector(2)
+let who = 0
+let low = 0
+let high = 0
+let mid = 0
+let d_low = 0
+let d_high = 0
+let up = 0
+let din = 0
+let cme_v = 0
+let cmm_v = 0
 let kick_m = vector(2)
 let ke = 0
 let km = 0
@@ -149,70 +153,85 @@ while point < 5
   end
   alter vi1 dc = current1
   alter vi2 dc = current2
-  let sgn = 0
-  while sgn < 2
-    alter vprev dc = 0.15*(1 - 2*sgn)
-    let lowe = -0.2
-    let highe = 0.2
-    let lowm = -0.2
-    let highm = 0.2
-    * an unbracketed search keeps these, so its figure is large
-    let de_low = -1
-    let de_high = 1
-    let dm_low = -1
-    let dm_high = 1
-    while highe - lowe > 0.0002
-      let mide = (lowe + highe)/2
-      let midm = (lowm + highm)/2
-      alter vxe dc = mide
-      alter vxm dc = midm - mide
-      tran 5p 3n
-      let dif = v(inp) - v(inn)
-      let cmv = (v(inp) + v(inn))/2
-      meas tran din_e find dif at=2.225n
-      meas tran din_m find dif at=2.475n
-      meas tran cme find cmv at=2.225n
-      meas tran cmm find cmv at=2.475n
-      meas tran qe_v find v(ep) at=2.70n
-      meas tran qeb_v find v(en) at=2.70n
-      meas tran qm_v find v(mp) at=2.95n
-      meas tran qmb_v find v(mn) at=2.95n
-      if qe_v > qeb_v
-        let highe = mide
-        let de_high = din_e
-      else
-        let lowe = mide
-        let de_low = din_e
-      end
-      if qm_v > qmb_v
-        let highm = midm
-        let dm_high = din_m
-      else
-        let lowm = midm
-        let dm_low = din_m
-      end
+  * One sampler at a time, on the first window alone, so both see one input shape. While the main sampler
+  * is searched the early one's trim is at code 0, far from its threshold, so the early decision is firm
+  * and quick and does not move the integrator while the main sampler decides.
+  let who = 0
+  while who < 2
+    if who = 0
+      alter vte4 dc = supply
+    else
+      alter vte4 dc = 0
     end
-    let th_e[sgn] = 500*(de_low + de_high)
-    let th_m[sgn] = 500*(dm_low + dm_high)
-    let sgn = sgn + 1
+    let sgn = 0
+    while sgn < 2
+      alter vprev dc = 0.15*(1 - 2*sgn)
+      alter vxm dc = 0
+      let low = -0.2
+      let high = 0.2
+      * an unbracketed search keeps these, so its figure is large
+      let d_low = -1
+      let d_high = 1
+      while high - low > 0.0002
+        let mid = (low + high)/2
+        alter vxe dc = mid
+        tran 5p 3n
+        let dif = v(inp) - v(inn)
+        let cmv = (v(inp) + v(inn))/2
+        meas tran din_e find dif at=2.225n
+        meas tran din_m find dif at=2.475n
+        meas tran cme find cmv at=2.225n
+        meas tran cmm find cmv at=2.475n
+        meas tran qe_v find v(ep) at=2.70n
+        meas tran qeb_v find v(en) at=2.70n
+        meas tran qm_v find v(mp) at=2.95n
+        meas tran qmb_v find v(mn) at=2.95n
+        if who = 0
+          let up = qe_v - qeb_v
+          let din = din_e
+        else
+          let up = qm_v - qmb_v
+          let din = din_m
+        end
+        if up > 0
+          let high = mid
+          let d_high = din
+        else
+          let low = mid
+          let d_low = din
+        end
+      end
+      if who = 0
+        let th_e[sgn] = 500*(d_low + d_high)
+        let cme_v = cme
+      else
+        let th_m[sgn] = 500*(d_low + d_high)
+        let cmm_v = cmm
+      end
+      let sgn = sgn + 1
+    end
+    let who = who + 1
   end
-  * the input that the samplers' resets leave on the integrator, with no differential charge, after each sign
+  * the input that the samplers' resets leave on the integrator with no differential charge, after each
+  * sign: read at the early instant with both trims at 16, at the main one with the early trim far
   alter vxe dc = 0
   alter vxm dc = 0
   let sgn = 0
   while sgn < 2
     alter vprev dc = 0.15*(1 - 2*sgn)
+    alter vte4 dc = supply
     tran 5p 3n
     let dif = v(inp) - v(inn)
     meas tran din_e find dif at=2.225n
-    meas tran din_m find dif at=2.475n
-    let cmv = (v(inp) + v(inn))/2
-    meas tran cme find cmv at=2.225n
-    meas tran cmm find cmv at=2.475n
     let kick_p[sgn] = 1000*din_e
+    alter vte4 dc = 0
+    tran 5p 3n
+    let dif = v(inp) - v(inn)
+    meas tran din_m find dif at=2.475n
     let kick_m[sgn] = 1000*din_m
     let sgn = sgn + 1
   end
+  alter vte4 dc = supply
   * th[0] follows a positive decision, th[1] a negative one; positive hysteresis favours repeating.
   * The sampler's own part is read at the node, the kickback part as the input it leaves; the figure is their sum.
   let he = (th_e[1] - th_e[0])/2
@@ -221,8 +240,6 @@ while point < 5
   let km = (kick_m[0] - kick_m[1])/2
   let te = he + ke
   let tm = hm + km
-  let cme_v = cme
-  let cmm_v = cmm
   let plus_e = th_e[0]
   let minus_e = th_e[1]
   let plus_m = th_m[0]

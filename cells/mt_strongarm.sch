@@ -143,11 +143,11 @@ N -280 -330 -280 -600 {}
 N 280 -330 280 -600 {}
 C {devices/lab_pin.sym} -320 -300 0 0 {name=l6 lab=CK}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l7 lab=CK}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -290 1 0 {name=Meqd L=0.15 W=1 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -290 1 0 {name=Meqd L=0.15 W=3 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {equaliser of the pair drains} -60 -340 0 0 0.2 0.2 {}
+T {equaliser of the pair drains: 3 um, or the side that fell last starts 30 mV high at ss} -230 -345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -310 0 0 {name=l8 lab=CK}
 N -160 -310 -160 -270 {}
 N -160 -270 -160 -250 {}

@@ -21,9 +21,11 @@ def log_text(early, main, after=((1, -0.5, 0.3), (-1, 0.5, 0.9)), left=((1, 0.2,
              resolve=None, cm=(1.55, 1.35)):
     lines = []
     for code in range(sc.CODES):
-        lines.append(f"CHAR code {code} {early[code]} {main[code]} 0.01 0.02 {cm[0]} {cm[1]}")
+        lines.append(f"CHAR code {code} e {early[code]} 0.01 {cm[0]}")
+        lines.append(f"CHAR code {code} m {main[code]} 0.02 {cm[1]}")
     for sign, e, m in after:
-        lines.append(f"CHAR after {sign:+d} {e} {m} 0 0 {cm[0]} {cm[1]}")
+        lines.append(f"CHAR after {sign:+d} e {e} 0 {cm[0]}")
+        lines.append(f"CHAR after {sign:+d} m {m} 0 {cm[1]}")
     for sign, e, m in left:
         lines.append(f"CHAR left {sign:+d} {e} {m}")
     rows = resolve or [(w, s, g, 120.0 + s + (5 if g < 0 else 0), 30.0, g * s) for w in "em" for s in (10, 5)
@@ -39,8 +41,9 @@ def test_parse_and_assemble_known_answer():
     early, main = thresholds(-0.5, 4.0), thresholds(0.7, 3.0, bend=0.5)
     parsed = sc.parse_log(log_text(early, main))
     out = sc.assemble(parsed, {"early": 3e-9, "main": 2e-9}, "tt", 1.8, 12.0)
-    assert out["early"]["offset_mv"] == pytest.approx(-0.5)
-    assert out["main"]["offset_mv"] == pytest.approx(0.7)
+    # the offset lies midway between the thresholds after a 1 and after a 0
+    assert out["early"]["offset_mv"] == pytest.approx(0.0)
+    assert out["main"]["offset_mv"] == pytest.approx(0.6)
     assert out["early"]["trim_shift_mv"][sc.MIDDLE] == 0.0
     assert out["early"]["trim_shift_mv"][0] == pytest.approx(64.0)
     assert out["early"]["trim_shift_mv"][31] == pytest.approx(-60.0)
@@ -62,6 +65,12 @@ def test_parse_and_assemble_known_answer():
     assert out["cpu_s"] == 12.0 and out["corner"] == "tt"
 
 
+def test_a_repeated_search_replaces_the_first():
+    early, main = thresholds(0, 4), thresholds(0, 3)
+    text = log_text(early, main) + "CHAR code 9 m -7.5 0.0 1.35\n"
+    assert sc.parse_log(text)["codes"][9][1] == -7.5
+
+
 def test_wrong_decision_makes_resolve_infinite():
     rows = [(w, s, g, 120.0, 30.0, g * s) for w in "em" for s in (10, 5) for g in (1, -1)]
     rows[0] = ("e", 10, 1, -1.0, -1.0, 10)
@@ -71,13 +80,17 @@ def test_wrong_decision_makes_resolve_infinite():
 
 
 def test_parse_rejects_missing_code():
-    text = log_text(thresholds(0, 4), thresholds(0, 3)).replace("CHAR code 17 ", "CHAR skipped 17 ")
+    text = log_text(thresholds(0, 4), thresholds(0, 3)).replace("CHAR code 17 m ", "CHAR skipped 17 m ")
+    with pytest.raises(ValueError):
+        sc.parse_log(text)
+    text = "\n".join(line for line in log_text(thresholds(0, 4), thresholds(0, 3)).splitlines()
+                     if not line.startswith("CHAR code 17 m "))
     with pytest.raises(ValueError):
         sc.parse_log(text)
 
 
 def test_parse_rejects_garbled_line():
-    text = log_text(thresholds(0, 4), thresholds(0, 3)).replace("CHAR code 5 ", "CHAR code 5 x", 1)
+    text = log_text(thresholds(0, 4), thresholds(0, 3)).replace("CHAR code 5 e ", "CHAR code 5 e x", 1)
     with pytest.raises(ValueError):
         sc.parse_log(text)
 
@@ -92,7 +105,7 @@ def test_parse_rejects_unclosed_search():
 def test_parse_rejects_missing_hysteresis_and_resolve():
     text = log_text(thresholds(0, 4), thresholds(0, 3))
     with pytest.raises(ValueError):
-        sc.parse_log("\n".join(line for line in text.splitlines() if "after -1" not in line))
+        sc.parse_log("\n".join(line for line in text.splitlines() if "after -1 m" not in line))
     with pytest.raises(ValueError):
         sc.parse_log("\n".join(line for line in text.splitlines() if "resolve m 5 -1" not in line))
     with pytest.raises(ValueError):
