@@ -253,7 +253,9 @@ def regular_table(window_starts, cursors, best, ui, fill):
     count = starts.size
     step = ui / count
     offsets = starts - starts[best]
-    moves = np.floor((offsets + ui / 2 + step / 2) / ui).astype(int)
+    # fold onto [low, low + ui), the grid's own span around the chosen launch, for odd and even counts alike
+    low = -step * (count // 2) - step / 2
+    moves = np.floor((offsets - low) / ui).astype(int)
     folded = offsets - moves * ui
     order = np.argsort(folded)
     grid = starts[best] + step * (np.arange(count) - count // 2)

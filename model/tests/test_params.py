@@ -92,6 +92,20 @@ def test_regular_table_folds_launches_onto_one_ui():
                       lambda s: (np.zeros(6), np.zeros(6)))
 
 
+@pytest.mark.parametrize("best", [0, 2, 4])
+def test_regular_table_of_an_odd_count_centres_the_chosen_launch(best):
+    # five launches 100 ps apart in the period, the window starts falling by as much each time
+    starts = 8.1e-9 - 100e-12 * np.arange(5)
+    cursors = [(np.arange(6) + 10.0 * n, -np.arange(6) - 10.0 * n) for n in range(5)]
+    grid, main, early, middle = regular_table(starts, cursors, best, UI, lambda s: (np.zeros(6), np.zeros(6)))
+    assert middle == 2 and grid == pytest.approx(starts[best] + 100e-12 * (np.arange(5) - 2))
+    assert main[2] == pytest.approx(cursors[best][0])
+    # the launch 200 ps earlier in the UI than the chosen one is the grid's first row
+    folded = (best + 2) % 5
+    shift = (best + 2) // 5
+    assert main[0][shift:] == pytest.approx(cursors[folded][0][:6 - shift])
+
+
 def test_build_carries_the_cursors_to_every_code(run):
     params = build("tt", "python -m model.params (test)", run["pulses"], TAPS, run["transfer"], SAMPLERS, REFERENCE)
     main = np.asarray(params["cursors_mv"]["main"]) * 1e-3
