@@ -32,11 +32,11 @@ REFERENCE = {"CTLE": 7, "GAIN": 15}
 CHANNEL = Channel()
 TRAVEL = ladder.LadderFit.of(CHANNEL.line).delay(CHANNEL.length_a)
 
-# Pulse run: isolated ones on a run of zeros, each launched 100 ps later in the period than the one before.
+# Pulse run: isolated ones on a run of zeros, each launched 50 ps later in the period than the one before.
 # 7 ns apart, a pulse's tail is down to about 1 % of the main cursor where the next one's baseline is taken.
 PULSE_START = 6e-9
 PULSE_SPACING = 7e-9
-PHASE_STEP = 100e-12
+PHASE_STEP = 50e-12
 PHASES = int(round(UI / PHASE_STEP))
 ONES_SETTLE = 4e-9
 MAIN_CURSORS = 5          # h0 .. h4

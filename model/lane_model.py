@@ -133,7 +133,9 @@ class LaneModel:
         heights = np.array([self.worst_case(codes, start)["main"] for start in self.starts])
         noise = np.hypot(self.noise, max(self.samplers[name]["noise"] for name in ("main_e", "main_o")))
         starts = np.concatenate([self.starts - self.ui, self.starts, self.starts + self.ui])
-        return eye.eye_width(starts, np.tile(heights, 3), noise_rms=noise, jitter_rms=self.jitter, q=q)
+        width = eye.eye_width(starts, np.tile(heights, 3), noise_rms=noise, jitter_rms=self.jitter, q=q)
+        # open at every phase, the eye is the whole UI less the jitter
+        return min(width, self.ui - 2 * q * self.jitter)
 
     def words(self, codes, count):
         """count words. While the codes stay, words are worked out ahead (up to AHEAD at a time) and handed out

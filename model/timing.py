@@ -13,27 +13,29 @@ def fold(delta, ui=UI):
 
 
 def edge_crossing(t, v, start, end, fraction=0.5):
-    """Where v first rises through the given fraction of the way from its level at start to its highest
-    value in [start, end], by linear interpolation."""
+    """Where v first rises through the given fraction of the way from its lowest value in [start, end] to its
+    highest value after that, by linear interpolation. The valley, not the level at start, is the low end,
+    because the bits before a lone one can leave the pad falling into the window."""
     t, v = eye._series(t, v)
     if not (t[0] <= start < end <= t[-1]):
         raise ValueError("the window must lie inside the record")
     inside = np.flatnonzero((t >= start) & (t <= end))
     if inside.size < 3:
         raise ValueError("the window holds too few points")
-    low = np.interp(start, t, v)
-    peak = inside[np.argmax(v[inside])]
-    high = v[peak]
+    valley = inside[np.argmin(v[inside])]
+    after = inside[inside >= valley]
+    peak = after[np.argmax(v[after])]
+    low, high = v[valley], v[peak]
     if not high > low:
         raise ValueError("nothing rises in the window")
     level = low + fraction * (high - low)
-    rising = inside[inside <= peak]
+    rising = inside[(inside >= valley) & (inside <= peak)]
     above = np.flatnonzero(v[rising] >= level)
     first = rising[above[0]]
-    if first == inside[0]:
+    if first == valley:
         return float(t[first])
-    before = first - 1
-    return float(t[before] + (level - v[before]) / (v[first] - v[before]) * (t[first] - t[before]))
+    previous = first - 1
+    return float(t[previous] + (level - v[previous]) / (v[first] - v[previous]) * (t[first] - t[previous]))
 
 
 def isolated_ones(bits):

@@ -307,6 +307,13 @@ def test_eye_width_is_plausible_and_shrinks_with_jitter():
     assert width - wider_jitter == pytest.approx(2 * 7.034 * 3e-12, rel=1e-6)
 
 
+def test_eye_open_at_every_phase_is_one_ui_less_the_jitter():
+    # a lone 200 mV cursor at every phase leaves no phase closed
+    codes = {"CTLE": 4, "GAIN": 18}
+    lone = quiet(cursors_mv=flat_cursors([0, 200, 0, 0, 0, 0], [0, 100, 0, 0, 0, 0]), jitter_ps=2.0)
+    assert LaneModel(PARAMS, overrides=lone).eye_width(codes) == pytest.approx(500e-12 - 2 * 7.034 * 2e-12, rel=1e-9)
+
+
 def test_agreement_against_a_lane_in_both_orders():
     from model.lane_model import agreement
     overrides = {"noise_mv": 0.0, "jitter_ps": 0.0}

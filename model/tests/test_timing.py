@@ -22,6 +22,17 @@ def test_crossing_of_a_raised_cosine_and_of_a_ramp():
     assert edge_crossing(t, ramp, 0.3e-9, 1.8e-9, fraction=0.2) == pytest.approx(0.7e-9, abs=1e-15)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_starts_from_the_valley_when_the_pad_falls_into_the_window(order):
+    t = np.arange(0, 2e-9, 1e-12)
+    # falling from 0.3 to -0.2 over the first 0.4 ns, then a rise to 0.1 (below the start) or to 0.5 (above it)
+    high = 0.1 if order == 1 else 0.5
+    v = np.interp(t, [0, 0.4e-9, 0.8e-9, 1.2e-9, 2e-9], [0.3, -0.2, -0.2, high, high])
+    level = -0.2 + 0.5 * (high + 0.2)
+    assert edge_crossing(t, v, 0.0, 1.5e-9) == pytest.approx(0.8e-9 + 0.4e-9 * (level + 0.2) / (high + 0.2),
+                                                              abs=1e-15)
+
+
 def test_crossing_refuses_a_window_with_no_rise_or_outside():
     t = np.arange(0, 2e-9, 1e-12)
     falling = np.interp(t, [0, 1e-9, 2e-9], [1.0, 0.0, 0.0])
