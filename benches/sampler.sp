@@ -178,7 +178,10 @@ end
 
 * Jobs: 0 reads the offsets at code 16; 1 to 5 pick each sampler's code bit by bit from single decisions at
 * zero input; 6 and 7 read the offsets at that code and the next one up; 8 and 9 at codes 0 and 31.
-* An offset is the input at which the test decision turns; the decision before it was taken near zero input.
+* An offset is the input at which the test decision turns; the decision before it was taken near zero input,
+* so a reading holds up to one hysteresis (under 1 mV). Both samplers are searched together, as the
+* sequencer sees them with CAL: a main reading moves by about 1 mV when the two thresholds lie within a
+* millivolt of each other, as the early decision then resolves late.
 let job = 0
 while job < 10
   if job = 0

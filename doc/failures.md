@@ -173,10 +173,11 @@ Each failure met while building the lane, with its cause and fix.
   decision against 25 to 79 mV at ss from 1.0 to 1.61 V common mode. Cause: incomplete, asymmetric
   reset. The node that fell last (la) recharged through its 1.5 um precharge device while sharing
   with dp and the tail through M3, whose gate lb was already high; it reached the next edge 60 mV
-  below lb, and dp and dn stood 30 mV apart. A high common mode makes it worse, as the tail charges
+  below lb, and dp and dn stood 13 mV apart. A high common mode makes it worse, as the tail charges
   to the input less a threshold during reset. Fix at the cause: PMOS equalisers on CK between la
-  and lb (3 um) and between dp and dn (1 um). Hysteresis is now at most 1.5 mV at ss and 0.8 mV at
-  ff over 1.0 V to VDD - 0.1 V, both instants.
+  and lb and between dp and dn, 3 um each. Hysteresis, the sampler's own and the kickback its reset
+  leaves on the integrator together, is now at most 0.35 mV at tt, 0.74 mV at ss and 0.32 mV at ff
+  over 1.0 V to VDD - 0.1 V, both instants.
 - **Stronger precharge alone removed the memory but slowed the decision.** 3 and 2 um precharge
   devices gave 0.4 mV hysteresis at ss but 205 ps for 10 mV: the pair drains then start the
   evaluation at VDD rather than 1.3 V.
@@ -184,10 +185,10 @@ Each failure met while building the lane, with its cause and fix.
   drain is the middle diffusion and both sources the outer ones, so la and lb carry unequal junction
   capacitance; 5 mV inputs were decided wrong at code 16. Every device between the two halves is
   one finger now.
-- **A 4 um la-lb equaliser kicked the integrator.** Its fast charge sharing at the start of the main
-  sampler's reset, which falls inside the next integration, pushed 1.7 mV against the last decision
-  onto the integrator at ff; 2 um left 3.6 mV of repetition at ss. 3 um sits between: at most
-  1.5 mV of either.
+- **A 1 um pair-drain equaliser left 1.9 mV of memory at ss.** A PMOS equaliser conducts only once
+  dp and dn pass its threshold, late in the reset, and the drain on the side that fell last still
+  reached the edge higher: the main sampler then favoured switching (1.9 mV at 1.35 V). At 3 um it
+  is 0.3 mV, and the trim step at ss grows from 1.8 to 2.4 mV as the drains start higher.
 - **An lvt input pair gave 8.9 mV raw sigma at the lane's common modes.** The kit's mismatch slope
   is 5.5 mV um for lvt NMOS against 3.4 mV um for the regular device, and at VDD - 0.25 V the
   integration gain is low, so the latch NMOS adds 4.9 mV. A regular-Vt 12/0.2 um pair gives 4.6 mV
@@ -200,6 +201,16 @@ Each failure met while building the lane, with its cause and fix.
   inputs on DC sources through 2 kohm or 100 kohm at 1.4 V: no earlier decision, no kickback left on
   a held integrator, and a common mode the lane never presents. The sampler benches now decide after
   a decision of the other sign, on an integrator emulator, at the lane's common modes.
+- **Searching both samplers' thresholds together coupled them.** Near the end of each search the
+  early sampler sat within a fraction of a millivolt of its own threshold, resolved late and moved
+  the integrator while the main one decided, and the second window that set the main input apart
+  left a trace of its shape in the main decision: false steps of 1 to 2 mV in the main trim curve
+  at ss, and a main hysteresis of 1.9 mV that was 0.5 mV. The hysteresis and characterisation
+  benches search one sampler at a time on one input shape, the early trim set far from its
+  threshold while the main one is searched.
+- **The characterised trim curve jumped at code 16.** Each test followed a decision at near-zero
+  input, which went one way below code 16 and the other way above, so the curve carried twice the
+  hysteresis as a step. Every code is now read after a 1 at 150 mV.
 - **The first hysteresis deck read the SR latch.** Its set-to-output delay at 1.0 V and ss (230 ps)
   ran past the read time, so the latch's old state was read as memory: 60 mV of false hysteresis.
   Decisions are read at the sampler outputs before their reset.
