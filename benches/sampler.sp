@@ -344,13 +344,14 @@ if down_m < up_m
   let reach_m = down_m
 end
 echo "early sampler, common mode $&cme_v V at its instant:"
-echo "offset_raw_mv = $&raw_e"
+echo "offset_raw_early_mv = $&raw_e"
 echo "trim_code = $&chosen_e"
 echo "offset_trimmed_mv = $&best_e"
 echo "trim_lsb_mv = $&lsb_e"
 echo "trim_span_up_mv = $&up_e"
 echo "trim_span_down_mv = $&down_e"
 echo "trim_span_mv = $&reach_e"
+* the raw-sigma row takes one value a sample: the main sampler's, under offset_raw_mv
 echo "main sampler, common mode $&cmm_v V at its instant:"
 echo "offset_raw_mv = $&raw_m"
 echo "trim_code = $&chosen_m"

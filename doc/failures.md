@@ -191,9 +191,9 @@ Each failure met while building the lane, with its cause and fix.
   is 0.3 mV, and the trim step at ss grows from 1.8 to 2.4 mV as the drains start higher.
 - **An lvt input pair gave 8.9 mV raw sigma at the lane's common modes.** The kit's mismatch slope
   is 5.5 mV um for lvt NMOS against 3.4 mV um for the regular device, and at VDD - 0.25 V the
-  integration gain is low, so the latch NMOS adds 4.9 mV. A regular-Vt 12/0.2 um pair gives 4.6 mV
-  (20 samples, tt) and resolves 10 mV 22 to 25 ps sooner at ss than the first 8/0.3 um lvt pair;
-  at 1.0 V and ss it still decides 10 mV, in 203 ps.
+  integration gain is low, so the latch NMOS adds 4.9 mV. A regular-Vt 12/0.2 um pair gives 4.9 mV
+  (30 samples, tt, either sampler) and resolves 10 mV 22 to 25 ps sooner at ss than the first
+  8/0.3 um lvt pair; at 1.0 V and ss it still decides 10 mV, in 203 ps.
 - **Code 16 sat half an LSB from zero.** With 31 varactor units a side the zero fell between codes
   15 and 16. A centring unit on dp (its driver's input held low) puts it at code 16: within 0.4 mV
   at every corner.
@@ -214,6 +214,9 @@ Each failure met while building the lane, with its cause and fix.
 - **The first hysteresis deck read the SR latch.** Its set-to-output delay at 1.0 V and ss (230 ps)
   ran past the read time, so the latch's old state was read as memory: 60 mV of false hysteresis.
   Decisions are read at the sampler outputs before their reset.
+- **The raw-sigma row read no value from the two-sampler offset bench.** It printed offset_raw_mv for
+  both samplers, and a statistic takes one value a sample. The main sampler's reading keeps the name;
+  the early one's is offset_raw_early_mv.
 - **The bench's integrator emulator rose 90 mV above VDD** when its reset PMOS let go (the L1
   mechanism itself). Half-size dummies on the opposite clock hold it within 25 mV.
 - **ngspice control scripts: `let a = b > c` writes a file named c.** `>` is an output redirect
