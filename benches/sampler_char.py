@@ -1,9 +1,10 @@
 """StrongARM characterisation for the lane model: trim shift at every code, hysteresis, offset, noise, resolve.
 
-characterise(setting) runs two short block decks at the setting's corner: the path's early and main
-StrongARMs, each with its SR latch and the lane's loads, on an integrator emulator (200 fF MIM and 50 fF
-of wiring a side, reset to VDD, driven by high-impedance current sinks, so kickback stays on it), then a
-.noise deck of the input pair. Every threshold is the integrator's differential at the sampler's clock
+characterise(setting, common_modes=None) runs one block deck at the setting's corner: the path's early
+and main StrongARMs, each with its SR latch and the lane's loads, on an integrator emulator (200 fF MIM
+and 50 fF of wiring a side, reset to VDD, driven by high-impedance current sinks, so kickback stays on
+it) at VDD - 0.25 V and 1.35 V unless given, then a .noise deck of the input pair for each instant.
+About four CPU minutes a corner. Every threshold is the integrator's differential at the sampler's clock
 edge at which the decision turns, found by bisection, one sampler at a time; the decision before each
 test is a 1 taken at 150 mV (a 0 for the second hysteresis reading).
 
