@@ -92,7 +92,7 @@ Cwqmb qmb 0 10f
 
 .control
 let supply = @vdd[dc]
-* every vector is made before the first run, so that later runs see it
+* every vector is made before the first run, so that the runs after it see it
 let cm_early = supply - 0.25
 let cm_main = 1.35
 let current1 = (supply - cm_early)*0.33e-12/200e-12

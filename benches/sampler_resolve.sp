@@ -94,7 +94,7 @@ let half = supply/2
 * the integrator's common mode at the early instant (VDD - 0.25 V) and at the main one (1.35 V)
 let cm_early = supply - 0.25
 let cm_main = 1.35
-* every vector is made before the first run, so that later runs see it
+* every vector is made before the first run, so that the runs after it see it
 let sizes = vector(2)
 let sizes[0] = 0.010
 let sizes[1] = 0.005
