@@ -621,8 +621,8 @@ def main():
     show("eye_height_mv", margins["main"] * 1e3, "model, peak distortion, trained codes, offsets and memory")
     show("early_eye_mv", margins["early"] * 1e3, "model, peak distortion, trained codes, offsets and memory")
     show("eye_width_ui", width / UI, "model, 1e-12 estimate, 2 ps rms jitter, 1.5 mV rms noise")
-    show("clock_phase_ps", model_clock_phase(pulses, best) * 1e12,
-         "model: CLK pin rise against the lone ones' rising edges at the drop-1 pad")
+    phase = model_clock_phase(pulses, best)
+    show("clock_phase_ps", phase * 1e12, "model: CLK pin rise against the lone ones' rising edges at the drop-1 pad")
     show("clock_buffer_ps", pulses["clock_delay"] * 1e12, "CLK pin to buffered CK, lane load")
     if args.mode == "model":
         return
@@ -655,6 +655,7 @@ def main():
     if not args.bits and figures["bits"] < MIN_BITS:
         sys.exit(f"lane.py: only {figures['bits']} bits were compared, fewer than {MIN_BITS}")
     figures["noise_pad_ua"] = sigma * 1e6
+    figures["clock_phase_gap_ps"] = abs(figures["lane_clock_phase_ps"] - phase * 1e12)
     for name, value in figures.items():
         show(name, value)
     show("c1_trained", codes["C1"], "C1 as the logic trained it")
