@@ -11,12 +11,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 netlist: $(NETLISTS)
 
-# xschem comments out its top cell's .subckt lines; we restore them so that our own decks can include the file
+# xschem comments out its top cell's .subckt line and its continuations; we restore them so that our own decks can include the file
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*: see build/netlist/$*.log"; exit 1; }
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /,/^[^*]/s/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
 venv: .venv/done
 

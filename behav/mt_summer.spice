@@ -1,122 +1,152 @@
 * mt_summer behavioural view
 .subckt mt_summer_beh XP XN INTP INTN CKI CKIB CKQ CKQB DPRE DPREB D1 D1B D2 D2B D3 D3B S2 S3
-+ IIN IPRE IC1 IC2 IC3 VDD VSS
-+ cint=325f ntail=5 kd=0.41m vt=0.5 vlin=0.11 kw=6m vwin=0.9 gtop=20m gbot=10m cmid=65f epre=0.96
++ MG_0 MG_1 MG_2 MG_3 MG_4 MG_5 MW_0 MW_1 IIN IPRE IPREC IC1 IC1C IC2 IC2C IC3 IC3C IMG IMGC VDD VSS
++ cint=270f ntail=10.5 kd=0.41m vt=0.5 vlin=0.22 kw=6m vwin=0.9 gr=25m
 
-* bias diode and tail, 5 x IIN
-BIIN IIN VSS I = {kd}*pow(0.03*ln(1+exp((V(IIN,VSS)-{vt})/0.03)), 2)
-CIIN IIN VSS 40f
-BTAIL ITAIL VSS V = {ntail}*{kd}*pow(0.03*ln(1+exp((V(IIN,VSS)-{vt})/0.03)), 2)
+* bias: IIN is a diode stack of about 1.4 V; the tail is 10.5 times its current
+BIIN IIN VSS I = {kd}*pow(0.03*ln(1+exp((V(IIN,VSS)-0.7-{vt})/0.03)), 2)
+CIIN IIN VSS 300f
+BTAIL ITAIL VSS V = {ntail}*{kd}*pow(0.03*ln(1+exp((V(IIN,VSS)-0.7-{vt})/0.03)), 2)
 RTAIL ITAIL VSS 1meg
 
-* clock steering, pair against pair
+* windows: FI integrates, FQ the first half, G1 = CKQB while CKI (C1), GI the margin's by MW
 BFI FI VSS V = 0.5+0.5*tanh((V(CKI)-V(CKIB))/0.2)
 BFQ FQ VSS V = 0.5+0.5*tanh((V(CKQ)-V(CKQB))/0.2)
-BRSTI RSTI VSS V = 0.5-0.5*tanh((V(CKI,VSS)-0.5*V(VDD,VSS))/0.1)
-BRSTQ RSTQ VSS V = 0.5-0.5*tanh((V(CKQB,VSS)-0.5*V(VDD,VSS))/0.1)
+BG1 G1 VSS V = V(FI,VSS)*(1-V(FQ,VSS))
+BM0 M0 VSS V = 0.5+0.5*tanh((V(MW_0,VSS)-0.5*V(VDD,VSS))/0.1)
+BM1 M1 VSS V = 0.5+0.5*tanh((V(MW_1,VSS)-0.5*V(VDD,VSS))/0.1)
+BGI GI VSS V = V(M0,VSS)*(1-V(M1,VSS))*V(FQ,VSS) + (1-V(M0,VSS))*V(M1,VSS)*V(G1,VSS) + V(M0,VSS)*V(M1,VSS)*V(FI,VSS)
 RFI FI VSS 1meg
 RFQ FQ VSS 1meg
-RRSTI RSTI VSS 1meg
-RRSTQ RSTQ VSS 1meg
+RG1 G1 VSS 1meg
+RM0 M0 VSS 1meg
+RM1 M1 VSS 1meg
+RGI GI VSS 1meg
 
-* input pair, tail to VDD outside CKI
-BPN INTN VSS I = V(FI,VSS)*0.5*V(ITAIL,VSS)*(1+tanh((V(XP)-V(XN))/{vlin}))*tanh(max(V(INTN,VSS)-0.45,0)/0.15)
-BPP INTP VSS I = V(FI,VSS)*0.5*V(ITAIL,VSS)*(1-tanh((V(XP)-V(XN))/{vlin}))*tanh(max(V(INTP,VSS)-0.45,0)/0.15)
+* reset: one switch a side to VDD while CKI is low and CKQ high; its gate charge taken back on the same edge
+BRST RST VSS V = (1-V(FI,VSS))*V(FQ,VSS)
+RRST RST VSS 1meg
+BRP VDD INTP I = {gr}*V(RST,VSS)*V(VDD,INTP)
+BRN VDD INTN I = {gr}*V(RST,VSS)*V(VDD,INTN)
+
+* input pair: current steered out of INTN when XP is above XN, to VDD outside CKI
+BPN INTN VSS I = V(FI,VSS)*0.5*V(ITAIL,VSS)*(1+tanh((V(XP)-V(XN))/{vlin}))*tanh(max(V(INTN,VSS)-0.5,0)/0.15)
+BPP INTP VSS I = V(FI,VSS)*0.5*V(ITAIL,VSS)*(1-tanh((V(XP)-V(XN))/{vlin}))*tanh(max(V(INTP,VSS)-0.5,0)/0.15)
 BPV VDD VSS I = V(ITAIL,VSS)*(1-V(FI,VSS))
-CXP XP VSS 15f
-CXN XN VSS 15f
+CXP XP VSS 12f
+CXN XN VSS 12f
 
-* reset, two series PMOS a side; the middle node hangs on INT while CKQB is low
-BTOPP VDD RSTP I = {gtop}*V(RSTI,VSS)*V(VDD,RSTP)
-BBOTP RSTP INTP I = {gbot}*V(RSTQ,VSS)*V(RSTP,INTP)
-BTOPN VDD RSTN I = {gtop}*V(RSTI,VSS)*V(VDD,RSTN)
-BBOTN RSTN INTN I = {gbot}*V(RSTQ,VSS)*V(RSTN,INTN)
-CRSTP RSTP VSS {cmid}
-CRSTN RSTN VSS {cmid}
-* top device's gate charge, which lifts INT above VDD as integration starts
-CKICKP CKI RSTP 30f
-CKICKN CKI RSTN 30f
-
-* integrating nodes: MIM, wire estimate, junctions
+* integrating nodes: MIM, wire estimate, switches, samplers
 CINTP INTP VSS {cint}
 CINTN INTN VSS {cint}
 RLKP INTP VDD 1g
 RLKN INTN VDD 1g
 
-* tap windows
-BWPRE WPRE VSS V = V(FI,VSS)*V(FQ,VSS)
-BWC1 WC1 VSS V = V(FI,VSS)*(1-V(FQ,VSS))
-RWPRE WPRE VSS 1meg
-RWC1 WC1 VSS 1meg
+* data selects: the data devices, the sign swaps of C2 and C3, the margin's sign (neither at magnitude 0)
+BDPP DPP VSS V = (0.5+0.5*tanh((V(DPRE,VSS)-0.5*V(VDD,VSS))/0.1))
+BDPN DPN VSS V = (0.5+0.5*tanh((V(DPREB,VSS)-0.5*V(VDD,VSS))/0.1))
+BD1P D1P VSS V = (0.5+0.5*tanh((V(D1,VSS)-0.5*V(VDD,VSS))/0.1))
+BD1N D1N VSS V = (0.5+0.5*tanh((V(D1B,VSS)-0.5*V(VDD,VSS))/0.1))
+BSG2 SG2 VSS V = 0.5+0.5*tanh((V(S2,VSS)-0.5*V(VDD,VSS))/0.1)
+BSG3 SG3 VSS V = 0.5+0.5*tanh((V(S3,VSS)-0.5*V(VDD,VSS))/0.1)
+BD2P D2P VSS V = (1-V(SG2,VSS))*(0.5+0.5*tanh((V(D2)-V(D2B))/0.1)) + V(SG2,VSS)*(0.5-0.5*tanh((V(D2)-V(D2B))/0.1))
+BD3P D3P VSS V = (1-V(SG3,VSS))*(0.5+0.5*tanh((V(D3)-V(D3B))/0.1)) + V(SG3,VSS)*(0.5-0.5*tanh((V(D3)-V(D3B))/0.1))
+BNZ NZ VSS V = 0.5+0.5*tanh((max(max(max(V(MG_0,VSS),V(MG_1,VSS)),max(V(MG_2,VSS),V(MG_3,VSS))),V(MG_4,VSS))-0.5*V(VDD,VSS))/0.1)
+BMS MS VSS V = 0.5+0.5*tanh((V(MG_5,VSS)-0.5*V(VDD,VSS))/0.1)
+RDPP DPP VSS 1meg
+RDPN DPN VSS 1meg
+RD1P D1P VSS 1meg
+RD1N D1N VSS 1meg
+RSG2 SG2 VSS 1meg
+RSG3 SG3 VSS 1meg
+RD2P D2P VSS 1meg
+RD3P D3P VSS 1meg
+RNZ NZ VSS 1meg
+RMS MS VSS 1meg
 
-* tap data steering: data, data bar and a dump to VDD while both are low
-BNPRE NPRE VSS V = V(VDD,VSS)*(0.5-0.5*tanh((V(DPRE,VSS)-0.5*V(VDD,VSS))/0.1))*(0.5-0.5*tanh((V(DPREB,VSS)-0.5*V(VDD,VSS))/0.1))
-BNC1 NC1 VSS V = V(VDD,VSS)*(0.5-0.5*tanh((V(D1,VSS)-0.5*V(VDD,VSS))/0.1))*(0.5-0.5*tanh((V(D1B,VSS)-0.5*V(VDD,VSS))/0.1))
-RNPRE NPRE VSS 1meg
-RNC1 NC1 VSS 1meg
-BSP2 SP2 VSS V = 0.5+0.5*tanh((V(S2,VSS)-0.5*V(VDD,VSS))/0.1)
-BSP3 SP3 VSS V = 0.5+0.5*tanh((V(S3,VSS)-0.5*V(VDD,VSS))/0.1)
-RSP2 SP2 VSS 1meg
-RSP3 SP3 VSS 1meg
-
-* fraction of each tap into INTP and INTN; CPRE loses part of its charge to its stack as its window opens with CKI (epre)
-BGPREP GPREP VSS V = {epre}*V(WPRE,VSS)*exp(V(DPRE,VSS)/0.1)/(exp(V(DPRE,VSS)/0.1)+exp(V(DPREB,VSS)/0.1)+exp(V(NPRE,VSS)/0.1))*tanh(max(V(INTP,IPRE),0)/0.1)
-BGPREN GPREN VSS V = {epre}*V(WPRE,VSS)*exp(V(DPREB,VSS)/0.1)/(exp(V(DPRE,VSS)/0.1)+exp(V(DPREB,VSS)/0.1)+exp(V(NPRE,VSS)/0.1))*tanh(max(V(INTN,IPRE),0)/0.1)
-BGC1P GC1P VSS V = V(WC1,VSS)*exp(V(D1,VSS)/0.1)/(exp(V(D1,VSS)/0.1)+exp(V(D1B,VSS)/0.1)+exp(V(NC1,VSS)/0.1))*tanh(max(V(INTP,IC1),0)/0.1)
-BGC1N GC1N VSS V = V(WC1,VSS)*exp(V(D1B,VSS)/0.1)/(exp(V(D1,VSS)/0.1)+exp(V(D1B,VSS)/0.1)+exp(V(NC1,VSS)/0.1))*tanh(max(V(INTN,IC1),0)/0.1)
-BGC2P GC2P VSS V = V(FI,VSS)*((1-V(SP2,VSS))*(0.5+0.5*tanh((V(D2)-V(D2B))/0.1))+V(SP2,VSS)*(0.5-0.5*tanh((V(D2)-V(D2B))/0.1)))*tanh(max(V(INTP,IC2),0)/0.1)
-BGC2N GC2N VSS V = V(FI,VSS)*((1-V(SP2,VSS))*(0.5-0.5*tanh((V(D2)-V(D2B))/0.1))+V(SP2,VSS)*(0.5+0.5*tanh((V(D2)-V(D2B))/0.1)))*tanh(max(V(INTN,IC2),0)/0.1)
-BGC3P GC3P VSS V = V(FI,VSS)*((1-V(SP3,VSS))*(0.5+0.5*tanh((V(D3)-V(D3B))/0.1))+V(SP3,VSS)*(0.5-0.5*tanh((V(D3)-V(D3B))/0.1)))*tanh(max(V(INTP,IC3),0)/0.1)
-BGC3N GC3N VSS V = V(FI,VSS)*((1-V(SP3,VSS))*(0.5-0.5*tanh((V(D3)-V(D3B))/0.1))+V(SP3,VSS)*(0.5+0.5*tanh((V(D3)-V(D3B))/0.1)))*tanh(max(V(INTN,IC3),0)/0.1)
-RGPREP GPREP VSS 1meg
-RGPREN GPREN VSS 1meg
-RGC1P GC1P VSS 1meg
-RGC1N GC1N VSS 1meg
-RGC2P GC2P VSS 1meg
-RGC2N GC2N VSS 1meg
-RGC3P GC3P VSS 1meg
-RGC3N GC3N VSS 1meg
-
-* tap nodes: the switch stack settles each node about 1.1 V below VDD at full scale
+* each DAC output node: the steering stack above it settles it about 0.9 V below VDD (true legs) or at the
+* split's source (complementary legs), and passes what the DAC sinks
 BTPRE TPRE VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IPRE)-{vwin})/0.03)), 2)
 BTC1 TC1 VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IC1)-{vwin})/0.03)), 2)
 BTC2 TC2 VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IC2)-{vwin})/0.03)), 2)
 BTC3 TC3 VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IC3)-{vwin})/0.03)), 2)
+BTMG TMG VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IMG)-{vwin})/0.03)), 2)
+BTPREC TPREC VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IPREC)-1.1)/0.03)), 2)
+BTC1C TC1C VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IC1C)-1.1)/0.03)), 2)
+BTC2C TC2C VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IC2C)-1.1)/0.03)), 2)
+BTC3C TC3C VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IC3C)-1.1)/0.03)), 2)
+BTMGC TMGC VSS V = {kw}*pow(0.03*ln(1+exp((V(VDD,IMGC)-1.1)/0.03)), 2)
 RTPRE TPRE VSS 1meg
 RTC1 TC1 VSS 1meg
 RTC2 TC2 VSS 1meg
 RTC3 TC3 VSS 1meg
+RTMG TMG VSS 1meg
+RTPREC TPREC VSS 1meg
+RTC1C TC1C VSS 1meg
+RTC2C TC2C VSS 1meg
+RTC3C TC3C VSS 1meg
+RTMGC TMGC VSS 1meg
 
-BPREP INTP IPRE I = V(TPRE,VSS)*V(GPREP,VSS)
-BPREN INTN IPRE I = V(TPRE,VSS)*V(GPREN,VSS)
-BPREV VDD IPRE I = V(TPRE,VSS)*(1-V(GPREP,VSS)-V(GPREN,VSS))
-BC1P INTP IC1 I = V(TC1,VSS)*V(GC1P,VSS)
-BC1N INTN IC1 I = V(TC1,VSS)*V(GC1N,VSS)
-BC1V VDD IC1 I = V(TC1,VSS)*(1-V(GC1P,VSS)-V(GC1N,VSS))
-BC2P INTP IC2 I = V(TC2,VSS)*V(GC2P,VSS)
-BC2N INTN IC2 I = V(TC2,VSS)*V(GC2N,VSS)
-BC2V VDD IC2 I = V(TC2,VSS)*(1-V(GC2P,VSS)-V(GC2N,VSS))
-BC3P INTP IC3 I = V(TC3,VSS)*V(GC3P,VSS)
-BC3N INTN IC3 I = V(TC3,VSS)*V(GC3N,VSS)
-BC3V VDD IC3 I = V(TC3,VSS)*(1-V(GC3P,VSS)-V(GC3N,VSS))
-CPRE IPRE VSS 30f
-CC1 IC1 VSS 30f
-CC2 IC2 VSS 20f
-CC3 IC3 VSS 20f
+* true legs: to the side the data selects inside the window, else to VDD
+BPREP INTP IPRE I = V(TPRE,VSS)*V(FQ,VSS)*V(DPP,VSS)
+BPREN INTN IPRE I = V(TPRE,VSS)*V(FQ,VSS)*V(DPN,VSS)
+BPREV VDD IPRE I = V(TPRE,VSS)*(1-V(FQ,VSS)*(V(DPP,VSS)+V(DPN,VSS)))
+BC1P INTP IC1 I = V(TC1,VSS)*V(G1,VSS)*V(D1P,VSS)
+BC1N INTN IC1 I = V(TC1,VSS)*V(G1,VSS)*V(D1N,VSS)
+BC1V VDD IC1 I = V(TC1,VSS)*(1-V(G1,VSS)*(V(D1P,VSS)+V(D1N,VSS)))
+BC2P INTP IC2 I = V(TC2,VSS)*V(FI,VSS)*V(D2P,VSS)
+BC2N INTN IC2 I = V(TC2,VSS)*V(FI,VSS)*(1-V(D2P,VSS))
+BC2V VDD IC2 I = V(TC2,VSS)*(1-V(FI,VSS))
+BC3P INTP IC3 I = V(TC3,VSS)*V(FI,VSS)*V(D3P,VSS)
+BC3N INTN IC3 I = V(TC3,VSS)*V(FI,VSS)*(1-V(D3P,VSS))
+BC3V VDD IC3 I = V(TC3,VSS)*(1-V(FI,VSS))
+BMGP INTP IMG I = V(TMG,VSS)*V(GI,VSS)*V(NZ,VSS)*V(MS,VSS)
+BMGN INTN IMG I = V(TMG,VSS)*V(GI,VSS)*V(NZ,VSS)*(1-V(MS,VSS))
+BMGV VDD IMG I = V(TMG,VSS)*(1-V(GI,VSS)*V(NZ,VSS))
 
-* clock and data pin loads
-CCKI CKI VSS 240f
-CCKIB CKIB VSS 30f
-CCKQ CKQ VSS 45f
-CCKQB CKQB VSS 115f
+* complementary legs: half a side over the same window, else to VDD
+BPRECP INTP IPREC I = 0.5*V(TPREC,VSS)*V(FQ,VSS)
+BPRECN INTN IPREC I = 0.5*V(TPREC,VSS)*V(FQ,VSS)
+BPRECV VDD IPREC I = V(TPREC,VSS)*(1-V(FQ,VSS))
+BC1CP INTP IC1C I = 0.5*V(TC1C,VSS)*V(G1,VSS)
+BC1CN INTN IC1C I = 0.5*V(TC1C,VSS)*V(G1,VSS)
+BC1CV VDD IC1C I = V(TC1C,VSS)*(1-V(G1,VSS))
+BC2CP INTP IC2C I = 0.5*V(TC2C,VSS)*V(FI,VSS)
+BC2CN INTN IC2C I = 0.5*V(TC2C,VSS)*V(FI,VSS)
+BC2CV VDD IC2C I = V(TC2C,VSS)*(1-V(FI,VSS))
+BC3CP INTP IC3C I = 0.5*V(TC3C,VSS)*V(FI,VSS)
+BC3CN INTN IC3C I = 0.5*V(TC3C,VSS)*V(FI,VSS)
+BC3CV VDD IC3C I = V(TC3C,VSS)*(1-V(FI,VSS))
+BMGCP INTP IMGC I = 0.5*V(TMGC,VSS)*V(GI,VSS)
+BMGCN INTN IMGC I = 0.5*V(TMGC,VSS)*V(GI,VSS)
+BMGCV VDD IMGC I = V(TMGC,VSS)*(1-V(GI,VSS))
+CPRE IPRE VSS 10f
+CC1 IC1 VSS 10f
+CC2 IC2 VSS 8f
+CC3 IC3 VSS 8f
+CMG IMG VSS 12f
+CPREC IPREC VSS 30f
+CC1C IC1C VSS 30f
+CC2C IC2C VSS 15f
+CC3C IC3C VSS 15f
+CMGC IMGC VSS 30f
+
+* clock, data and code pin loads
+CCKI CKI VSS 200f
+CCKIB CKIB VSS 200f
+CCKQ CKQ VSS 80f
+CCKQB CKQB VSS 80f
 CDPRE DPRE VSS 4f
 CDPREB DPREB VSS 4f
 CD1 D1 VSS 4f
 CD1B D1B VSS 4f
-CD2 D2 VSS 3f
-CD2B D2B VSS 3f
-CD3 D3 VSS 3f
-CD3B D3B VSS 3f
-CS2 S2 VSS 2f
-CS3 S3 VSS 2f
+CD2 D2 VSS 6f
+CD2B D2B VSS 6f
+CD3 D3 VSS 6f
+CD3B D3B VSS 6f
+CS2 S2 VSS 6f
+CS3 S3 VSS 6f
+CMW0 MW_0 VSS 6f
+CMW1 MW_1 VSS 6f
+CMG5 MG_5 VSS 6f
 .ends mt_summer_beh

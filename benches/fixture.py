@@ -12,13 +12,18 @@ FIRST_CLOCK = 2e-9      # first CLK rise at the pins
 RESET_RELEASE = 4.5e-9
 
 CODE_BUSES = {"CTLE": 3, "GAIN": 5, "PRE": 6, "C1": 6, "C2": 5, "C3": 5,
-              "TME": 5, "TEE": 5, "TMO": 5, "TEO": 5}
+              "TME": 5, "TEE": 5, "TMO": 5, "TEO": 5, "MGE": 6, "MGO": 6, "MW": 2}
+# the margin DACs' codes are signed, -31..31: bits 0..4 the magnitude, bit 5 set for a negative code
+SIGNED_BUSES = ("MGE", "MGO")
+# codes that default to 0 when a caller leaves them out
+OPTIONAL_BUSES = ("MGE", "MGO", "MW")
 LANE_PINS = ("PADP PADN CLK CLKB CLKPRE CLKPREB IBIAS RSTB CAL "
              "CTLE_0 CTLE_1 CTLE_2 GAIN_0 GAIN_1 GAIN_2 GAIN_3 GAIN_4 "
              "PRE_0 PRE_1 PRE_2 PRE_3 PRE_4 PRE_5 C1_0 C1_1 C1_2 C1_3 C1_4 C1_5 "
              "C2_0 C2_1 C2_2 C2_3 C2_4 C3_0 C3_1 C3_2 C3_3 C3_4 S2 S3 "
              "TME_0 TME_1 TME_2 TME_3 TME_4 TEE_0 TEE_1 TEE_2 TEE_3 TEE_4 "
              "TMO_0 TMO_1 TMO_2 TMO_3 TMO_4 TEO_0 TEO_1 TEO_2 TEO_3 TEO_4 SEL "
+             "MGE_0 MGE_1 MGE_2 MGE_3 MGE_4 MGE_5 MGO_0 MGO_1 MGO_2 MGO_3 MGO_4 MGO_5 MW_0 MW_1 "
              "DOUT_0 DOUT_1 DOUT_2 DOUT_3 DOUT_4 DOUT_5 DOUT_6 DOUT_7 WCLK VDD VSS")
 
 # The four phases: name and rising-edge offset in the period
@@ -98,13 +103,27 @@ def noise_sources(sigma, stop, rng, step=50e-12):
     return [pwl("inoisep", "0", "padp", times, values), pwl("inoisen", "0", "padn", times, -values)]
 
 
+def bus_word(bus, value):
+    """The bits a code drives on its pins: unsigned as is, a margin code as sign and magnitude."""
+    width = CODE_BUSES[bus]
+    if bus in SIGNED_BUSES:
+        limit = 2 ** (width - 1) - 1
+        if not -limit <= value <= limit:
+            raise ValueError(f"code {bus}={value} is outside -{limit}..{limit}")
+        return abs(value) | (2 ** (width - 1) if value < 0 else 0)
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"code {bus}={value} is outside {width} bits")
+    return value
+
+
 def code_sources(codes):
-    """DC levels on the code pins. codes: bus name -> integer, plus S2, S3, SEL, CAL as 0/1."""
+    """DC levels on the code pins. codes: bus name -> integer, plus S2, S3, SEL, CAL as 0/1.
+
+    MGE and MGO are signed (-31..31), MW is 0..3 (bit 0 MW_0); these three are 0 when absent.
+    """
     lines = []
     for bus, width in CODE_BUSES.items():
-        value = int(codes[bus])
-        if not 0 <= value < 2 ** width:
-            raise ValueError(f"code {bus}={value} is outside {width} bits")
+        value = bus_word(bus, int(codes.get(bus, 0) if bus in OPTIONAL_BUSES else codes[bus]))
         for bit in range(width):
             lines.append(f"v{bus.lower()}{bit} {bus}_{bit} 0 {{{'vdd' if value >> bit & 1 else 0}}}")
     for pin in ("S2", "S3", "SEL", "CAL"):

@@ -4,125 +4,214 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p0 lab=B_0}
-C {devices/ipin.sym} -400 -270 0 0 {name=p1 lab=B_1}
-C {devices/ipin.sym} -400 -240 0 0 {name=p2 lab=B_2}
-C {devices/ipin.sym} -400 -210 0 0 {name=p3 lab=B_3}
-C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=B_4}
-C {devices/ipin.sym} -400 -150 0 0 {name=p5 lab=B_5}
-C {devices/iopin.sym} -400 -120 0 0 {name=p6 lab=IOUT}
-C {devices/ipin.sym} -400 -90 0 0 {name=p7 lab=IREF}
-C {devices/iopin.sym} -400 -60 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=MREF L=1 W=0.5 nf=1 mult=15 model=nfet_01v8 spiceprefix=X
+T {Binary-weighted current DAC with a complementary leg: bit k steers 2^k unit sinks to IOUT when B_k is high,} -400 -420 0 0 0.25 0.25 {}
+T {else to IOUTC, so IOUT + IOUTC is always full scale. The complementary switches' gate sits a diode above} -400 -395 0 0 0.25 0.25 {}
+T {the sinks' gate, so they turn fully off when the bit is high. IOUT sinks code x IREF/15.} -400 -370 0 0 0.25 0.25 {}
+N -40 30 -40 0 {lab=IREF}
+N -40 0 0 0 {lab=IREF}
+N 0 60 0 120 {lab=}
+N -40 150 -40 120 {lab=}
+N -40 120 0 120 {lab=}
+N 0 -140 0 0 {lab=IREF}
+N 0 180 0 210 {lab=VSS}
+N 200 30 200 60 {lab=}
+N 200 60 240 60 {lab=}
+N 280 30 280 60 {lab=}
+N 280 60 240 60 {lab=}
+N 240 60 240 120 {lab=}
+N -40 150 200 150 {lab=}
+N 240 180 240 210 {lab=VSS}
+N 240 210 0 210 {lab=VSS}
+N 200 -30 200 -60 {lab=}
+N 280 -30 280 -90 {lab=IOUTC}
+N 130 0 160 0 {lab=B_0}
+N 440 30 440 60 {lab=}
+N 440 60 480 60 {lab=}
+N 520 30 520 60 {lab=}
+N 520 60 480 60 {lab=}
+N 480 60 480 120 {lab=}
+N 200 150 440 150 {lab=}
+N 480 180 480 210 {lab=VSS}
+N 480 210 240 210 {lab=VSS}
+N 440 -30 440 -60 {lab=}
+N 520 -30 520 -90 {lab=IOUTC}
+N 200 -60 440 -60 {lab=}
+N 280 -90 520 -90 {lab=IOUTC}
+N 370 0 400 0 {lab=B_1}
+N 680 30 680 60 {lab=}
+N 680 60 720 60 {lab=}
+N 760 30 760 60 {lab=}
+N 760 60 720 60 {lab=}
+N 720 60 720 120 {lab=}
+N 440 150 680 150 {lab=}
+N 720 180 720 210 {lab=VSS}
+N 720 210 480 210 {lab=VSS}
+N 680 -30 680 -60 {lab=}
+N 760 -30 760 -90 {lab=IOUTC}
+N 440 -60 680 -60 {lab=}
+N 520 -90 760 -90 {lab=IOUTC}
+N 610 0 640 0 {lab=B_2}
+N 920 30 920 60 {lab=}
+N 920 60 960 60 {lab=}
+N 1000 30 1000 60 {lab=}
+N 1000 60 960 60 {lab=}
+N 960 60 960 120 {lab=}
+N 680 150 920 150 {lab=}
+N 960 180 960 210 {lab=VSS}
+N 960 210 720 210 {lab=VSS}
+N 920 -30 920 -60 {lab=}
+N 1000 -30 1000 -90 {lab=IOUTC}
+N 680 -60 920 -60 {lab=}
+N 760 -90 1000 -90 {lab=IOUTC}
+N 850 0 880 0 {lab=B_3}
+N 1160 30 1160 60 {lab=}
+N 1160 60 1200 60 {lab=}
+N 1240 30 1240 60 {lab=}
+N 1240 60 1200 60 {lab=}
+N 1200 60 1200 120 {lab=}
+N 920 150 1160 150 {lab=}
+N 1200 180 1200 210 {lab=VSS}
+N 1200 210 960 210 {lab=VSS}
+N 1160 -30 1160 -60 {lab=}
+N 1240 -30 1240 -90 {lab=IOUTC}
+N 920 -60 1160 -60 {lab=}
+N 1000 -90 1240 -90 {lab=IOUTC}
+N 1090 0 1120 0 {lab=B_4}
+N 1400 30 1400 60 {lab=}
+N 1400 60 1440 60 {lab=}
+N 1480 30 1480 60 {lab=}
+N 1480 60 1440 60 {lab=}
+N 1440 60 1440 120 {lab=}
+N 1160 150 1400 150 {lab=}
+N 1440 180 1440 210 {lab=VSS}
+N 1440 210 1200 210 {lab=VSS}
+N 1400 -30 1400 -60 {lab=}
+N 1480 -30 1480 -90 {lab=IOUTC}
+N 1160 -60 1400 -60 {lab=}
+N 1240 -90 1480 -90 {lab=IOUTC}
+N 1330 0 1360 0 {lab=B_5}
+N 1400 -60 1700 -60 {lab=}
+N 1700 -60 1700 -110 {lab=}
+N 1700 -170 1700 -260 {lab=IOUT}
+N 1480 -90 1800 -90 {lab=IOUTC}
+N 1800 -90 1800 -260 {lab=IOUTC}
+N 0 210 0 260 {lab=VSS}
+N 1700 -260 1600 -260 {lab=IOUT}
+N 1600 -260 1600 -230 {lab=IOUT}
+N 1600 -170 1600 -150 {lab=VSS}
+N 1800 -90 2000 -90 {lab=IOUTC}
+N 2000 -90 2000 -60 {lab=IOUTC}
+N 2000 0 2000 20 {lab=VSS}
+C {devices/ipin.sym} 130 0 0 0 {name=p2 lab=B_0}
+C {devices/ipin.sym} 370 0 0 0 {name=p3 lab=B_1}
+C {devices/ipin.sym} 610 0 0 0 {name=p4 lab=B_2}
+C {devices/ipin.sym} 850 0 0 0 {name=p5 lab=B_3}
+C {devices/ipin.sym} 1090 0 0 0 {name=p6 lab=B_4}
+C {devices/ipin.sym} 1330 0 0 0 {name=p7 lab=B_5}
+C {devices/iopin.sym} 1700 -260 0 0 {name=p8 lab=IOUT}
+C {devices/iopin.sym} 1800 -260 0 0 {name=p9 lab=IOUTC}
+C {devices/ipin.sym} 0 -140 0 0 {name=p1 lab=IREF}
+C {devices/iopin.sym} 0 260 0 0 {name=p10 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -20 30 0 0 {name=MCAS L=0.5 W=20 nf=1 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -180 170 0 1 {name=l1 lab=IREF}
-C {devices/lab_pin.sym} -220 200 0 0 {name=l2 lab=IREF}
-C {devices/lab_pin.sym} -180 230 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} -180 200 0 1 {name=l4 lab=VSS}
-T {reference diode: 15 units, so one unit carries IREF/15 (about 3.3 uA)} -130 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSW0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {sets IREF a diode above VG: complementary switches' gate} -350 22 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} -20 150 0 0 {name=MREF L=1 W=1 nf=1 mult=15 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=IOUT}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=B_0}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=N0}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-T {bit switch} 70 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MSINK0 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {reference diode: 15 units, one unit is IREF/15} -320 142 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 180 0 0 0 {name=MSW0 L=0.15 W=0.5 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l9 lab=N0}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=IREF}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
-T {unit sink, L = 1 for matching and output resistance} 70 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MSW1 L=0.15 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+T {bit switch} 50 -8 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 0 0 1 {name=MSC0 L=0.15 W=0.5 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l13 lab=IOUT}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l14 lab=B_1}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l15 lab=N1}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MSINK1 L=1 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+T {complementary switch} 340 -8 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 220 150 0 0 {name=MSINK0 L=1 W=1 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l17 lab=N1}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l18 lab=IREF}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSW2 L=0.15 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+T {2^k unit sinks, L = 1 for matching} 250 142 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l1 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/nfet3_01v8.sym} 420 0 0 0 {name=MSW1 L=0.15 W=0.5 nf=1 mult=2 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l21 lab=IOUT}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l22 lab=B_2}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l23 lab=N2}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MSINK2 L=1 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 540 0 0 1 {name=MSC1 L=0.15 W=0.5 nf=1 mult=2 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l25 lab=N2}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l26 lab=IREF}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MSW3 L=0.15 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 460 150 0 0 {name=MSINK1 L=1 W=1 nf=1 mult=2 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l29 lab=IOUT}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l30 lab=B_3}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l31 lab=N3}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MSINK3 L=1 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 560 0 0 1 {name=l2 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 0 0 0 {name=MSW2 L=0.15 W=0.5 nf=1 mult=4 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l33 lab=N3}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l34 lab=IREF}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSW4 L=0.15 W=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 780 0 0 1 {name=MSC2 L=0.15 W=0.5 nf=1 mult=4 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l37 lab=IOUT}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l38 lab=B_4}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l39 lab=N4}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MSINK4 L=1 W=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 700 150 0 0 {name=MSINK2 L=1 W=1 nf=1 mult=4 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l41 lab=N4}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l42 lab=IREF}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MSW5 L=0.15 W=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 800 0 0 1 {name=l3 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/nfet3_01v8.sym} 900 0 0 0 {name=MSW3 L=0.15 W=0.5 nf=1 mult=8 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l45 lab=IOUT}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l46 lab=B_5}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l47 lab=N5}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MSINK5 L=1 W=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1020 0 0 1 {name=MSC3 L=0.15 W=0.5 nf=1 mult=8 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l49 lab=N5}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l50 lab=IREF}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l52 lab=VSS}
-T {Every bit is 2^k copies of one sink and one switch, so the weights track.} -400 350 0 0 0.2 0.2 {}
-T {Output stays within 5% of its value at 1 V down to 0.5 V.} -400 375 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -100 0 0 {name=CwOUT m=1 value=5f}
-C {devices/lab_pin.sym} 1200 -130 0 1 {name=l53 lab=IOUT}
-C {devices/lab_pin.sym} 1200 -70 0 1 {name=l54 lab=VSS}
-T {wire estimate} 1230 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 940 150 0 0 {name=MSINK3 L=1 W=1 nf=1 mult=8 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1040 0 0 1 {name=l4 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/nfet3_01v8.sym} 1140 0 0 0 {name=MSW4 L=0.15 W=0.5 nf=1 mult=16 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1260 0 0 1 {name=MSC4 L=0.15 W=0.5 nf=1 mult=16 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 150 0 0 {name=MSINK4 L=1 W=1 nf=1 mult=16 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l5 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/nfet3_01v8.sym} 1380 0 0 0 {name=MSW5 L=0.15 W=0.5 nf=1 mult=32 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 0 0 1 {name=MSC5 L=0.15 W=0.5 nf=1 mult=32 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1420 150 0 0 {name=MSINK5 L=1 W=1 nf=1 mult=32 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l6 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1680 -140 0 0 {name=MCO L=0.15 W=4 nf=1 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {output cascode: IOUT's node is small, the switches' drains hold} 1720 -148 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1660 -140 0 0 {name=l7 sig_type=std_logic lab=IREF}
+C {devices/capa.sym} 1600 -200 0 0 {name=CwOUT m=1 value=5f}
+T {wire estimate} 1620 -208 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 -150 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2000 -30 0 0 {name=CwOUTC m=1 value=5f}
+T {wire estimate} 2020 -38 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2000 20 0 0 {name=l9 sig_type=std_logic lab=VSS}

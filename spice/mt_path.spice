@@ -1,22 +1,28 @@
-* mt_path: one half-rate path (summer, tap DACs, main and early samplers, their latches, hold flop)
+* mt_path: one half-rate path (summer, tap and margin DACs, main and early samplers, their latches, hold flop)
 
 .subckt mt_path XP XN CKI CKIB CKQ CKQB
 + DPRE DPREB D1 D1B D3 D3B
 + EP EN MP MN HQ HQB
 + PRE_0 PRE_1 PRE_2 PRE_3 PRE_4 PRE_5 C1_0 C1_1 C1_2 C1_3 C1_4 C1_5
 + C2_0 C2_1 C2_2 C2_3 C2_4 C3_0 C3_1 C3_2 C3_3 C3_4 S2 S3
++ MG_0 MG_1 MG_2 MG_3 MG_4 MG_5 MW_0 MW_1
 + TM_0 TM_1 TM_2 TM_3 TM_4 TE_0 TE_1 TE_2 TE_3 TE_4 SEL
-+ IIN IRPRE IRC1 IRC2 IRC3 INTP INTN VDD VSS
++ IIN IRPRE IRC1 IRC2 IRC3 IRMG INTP INTN VDD VSS
 
 * integrating summer
 xsum XP XN INTP INTN CKI CKIB CKQ CKQB DPRE DPREB D1 D1B D2 D2B D3 D3B S2 S3
-+ IIN IPRE IC1 IC2 IC3 VDD VSS mt_summer
++ MG_0 MG_1 MG_2 MG_3 MG_4 MG_5 MW_0 MW_1
++ IIN IPRE IPREC IC1 IC1C IC2 IC2C IC3 IC3C IMG IMGC VDD VSS mt_summer
 
-* tap DACs
-xdpre PRE_0 PRE_1 PRE_2 PRE_3 PRE_4 PRE_5 IPRE IRPRE VSS mt_tapdac6
-xdc1 C1_0 C1_1 C1_2 C1_3 C1_4 C1_5 IC1 IRC1 VSS mt_tapdac6
-xdc2 C2_0 C2_1 C2_2 C2_3 C2_4 IC2 IRC2 VSS mt_tapdac5
-xdc3 C3_0 C3_1 C3_2 C3_3 C3_4 IC3 IRC3 VSS mt_tapdac5
+* tap DACs: each sinks its code on IOUT and the rest of full scale on IOUTC
+xdpre PRE_0 PRE_1 PRE_2 PRE_3 PRE_4 PRE_5 IPRE IPREC IRPRE VSS mt_tapdac6
+xdc1 C1_0 C1_1 C1_2 C1_3 C1_4 C1_5 IC1 IC1C IRC1 VSS mt_tapdac6
+xdc2 C2_0 C2_1 C2_2 C2_3 C2_4 IC2 IC2C IRC2 VSS mt_tapdac5
+xdc3 C3_0 C3_1 C3_2 C3_3 C3_4 IC3 IC3C IRC3 VSS mt_tapdac5
+
+* margin DAC: the magnitude on bits 1 to 5, so one LSB is two units; bit 0 held low sends one unit
+* to the complementary side for good
+xdmg VSS MG_0 MG_1 MG_2 MG_3 MG_4 IMG IMGC IRMG VSS mt_tapdac6
 
 * main sampler fires at the end of integration, early one half way
 xsam INTP INTN CKIB MP MN TM_0 TM_1 TM_2 TM_3 TM_4 VDD VSS mt_strongarm
