@@ -229,7 +229,7 @@ def main():
     try:
         text = deck(setting, codes, vdd, Path(setting.levels["mt_lane"]).read_text(),
                     Path(setting.levels["mt_path"]).read_text())
-        _, cpu = spice_run.run(text, setting.folder, "calibration", minutes=30)
+        _, cpu = spice_run.run(text, setting.folder, "calibration")
         table = spice_run.read_table(setting.folder / data_name(), bare=True)
         if table["time"][-1] < stop_time(codes) * 0.99:
             raise spice_run.SimulationFailed(f"the run stopped at {table['time'][-1] * 1e9:.2f} ns")

@@ -140,7 +140,7 @@ def main():
         # the GCA's own gain from the first CTLE code; the CTLE's codes change no DC level, which the others show
         for ctle in CTLE_CODES:
             small_signal = ctle == CTLE_CODES[0]
-            log, _ = spice_run.run(deck(setting, ctle, small_signal), setting.folder, f"gca_ctle{ctle}", minutes=20)
+            log, _ = spice_run.run(deck(setting, ctle, small_signal), setting.folder, f"gca_ctle{ctle}")
             results[ctle] = analyse(read(log, small_signal), small_signal)
     except spice_run.SimulationFailed as failure:
         sys.exit(f"gca.py: {failure}")

@@ -370,7 +370,7 @@ def assemble(parsed, densities, corner, vdd, cpu):
 def characterise(setting, common_modes=None):
     """Block runs of the early and main StrongARM at the setting's corner; see the module's text."""
     common_modes = dict(common_modes or default_common_modes(setting.vdd))
-    log, cpu = spice_run.run(char_deck(setting, common_modes), setting.folder, "sampler_char", minutes=20)
+    log, cpu = spice_run.run(char_deck(setting, common_modes), setting.folder, "sampler_char")
     parsed = parse_log(log)
     netlist_text = Path(setting.netlist).read_text()
     densities = {}

@@ -16,10 +16,12 @@ class SimulationFailed(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name, minutes=60, reuse=False):
+def run(deck_text, folder, name, reuse=False):
     """Run one deck in folder; returns (log text, CPU seconds). Raises SimulationFailed on any ngspice error.
 
-    reuse (design runs only) takes an earlier run of the very same deck from the folder instead.
+    No run has a wall-clock limit of its own, since a loaded machine stretches it: the bench's time-out
+    under the sign-off command bounds the whole command. reuse (design runs only) takes an earlier run of
+    the very same deck from the folder instead.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -30,11 +32,8 @@ def run(deck_text, folder, name, minutes=60, reuse=False):
         return log.read_text(), float(cpu_file.read_text())
     deck.write_text(deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"ngspice ran past {minutes} minutes on {deck}") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=os.environ | {"OMP_NUM_THREADS": "1"})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = done.stdout + done.stderr
     log.write_text(text)

@@ -4,48 +4,63 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=IN}
-C {devices/opin.sym} -400 40 0 0 {name=p2 lab=OUT}
-C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=42 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/ipin.sym} -160 0 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} 600 0 0 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} -160 -160 0 1 {name=p3 lab=VDD}
+C {devices/iopin.sym} -160 160 0 1 {name=p4 lab=VSS}
+T {receiver: 3x NMOS evens rise and fall
+delays for duty cycle} -40 -240 0 0 0.2 0.2 {}
+T {receiver: about 70 fF on the 50 ohm
+source; fan-out 4.5 to the driver} -40 200 0 0 0.2 0.2 {}
+T {driver: rise matches fall into 500 fF} 360 -240 0 0 0.2 0.2 {}
+T {driver: 500 fF in 50 ps at ss (20-80%)
+needs about 20 mA peak} 360 200 0 0 0.2 0.2 {}
+T {wire estimate} 232 108 0 0 0.2 0.2 {}
+T {Two stages only: the 50 ohm source drives the receiver
+gates, so the chain is short and its delay moves little with
+load.} -160 270 0 0 0.25 0.25 {}
+N -160 0 -60 0 {}
+N -60 -80 -20 -80 {}
+N -60 -80 -60 0 {}
+N -60 0 -60 80 {}
+N -60 80 -20 80 {}
+N 20 -50 20 0 {}
+N 20 0 20 50 {}
+N 20 -160 20 -110 {}
+N 20 110 20 160 {}
+N 20 0 220 0 {}
+N 220 0 340 0 {}
+N 220 0 220 30 {}
+N 220 90 220 160 {}
+N 340 -80 380 -80 {}
+N 340 -80 340 0 {}
+N 340 0 340 80 {}
+N 340 80 380 80 {}
+N 420 -50 420 0 {}
+N 420 0 420 50 {}
+N 420 0 600 0 {}
+N 420 -160 420 -110 {}
+N 420 110 420 160 {}
+N -160 -160 20 -160 {}
+N 20 -160 420 -160 {}
+N -160 160 20 160 {}
+N 20 160 220 160 {}
+N 220 160 420 160 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -80 0 0 {name=MP1 L=0.15 W=42 body=VDD nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=mid}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {receiver: 3x NMOS evens rise and fall delays for duty cycle} 90 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN1 L=0.15 W=14 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 0 80 0 0 {name=MN1 L=0.15 W=14 body=VSS nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l5 lab=mid}
-C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=IN}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 20 160 0 1 {name=l8 lab=VSS}
-T {receiver: about 70 fF on the 50 ohm source; fan-out 4.5 to the driver} 90 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MP2 L=0.15 W=160 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -80 0 0 {name=MP2 L=0.15 W=160 body=VDD nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=mid}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l11 lab=OUT}
-C {devices/lab_pin.sym} 20 320 0 1 {name=l12 lab=VDD}
-T {driver: rise matches fall into 500 fF} 90 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MN2 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 400 80 0 0 {name=MN2 L=0.15 W=60 body=VSS nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l13 lab=OUT}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=mid}
-C {devices/lab_pin.sym} 20 510 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l16 lab=VSS}
-T {driver: 500 fF in 50 ps at ss (20-80%) needs about 20 mA peak} 90 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 640 0 0 {name=Cw1 m=1 value=5f}
-C {devices/lab_pin.sym} 0 610 0 1 {name=l17 lab=mid}
-C {devices/lab_pin.sym} 0 670 0 1 {name=l18 lab=VSS}
-T {wire estimate} 40 630 0 0 0.2 0.2 {}
-T {Two stages only: the 50 ohm source drives the receiver gates, so the chain is short and its delay moves little with load.} -20 780 0 0 0.25 0.25 {}
+C {devices/capa.sym} 220 60 0 0 {name=Cw1 m=1 value=5f}
+C {devices/lab_wire.sym} 220 0 0 0 {name=l1 lab=mid}
