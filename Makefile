@@ -41,9 +41,8 @@ test: venv netlist model-test
 logic: venv
 	$(PYTHON) benches/logic.py
 
-# Training at one corner's model, with its trace drawn; the synthetic set stands in for a corner
-# whose parameter file the model bench has not written
-TRAIN_PARAMS = $(firstword $(wildcard tests/cases/lane_params_$(CORNER).json) \
-                           $(wildcard tests/cases/logic_params_$(CORNER).json) tests/cases/lane_params_synthetic.json)
+# Training at one corner's model (the parameter file the lane bench wrote at that corner), with its
+# trace drawn
 train: venv
-	$(PYTHON) benches/train.py $(TRAIN_PARAMS) --seed train-$(CORNER) --png doc/training_$(CORNER).png
+	@test -f tests/cases/lane_params_$(CORNER).json || { echo "no parameter file for corner $(CORNER)"; exit 1; }
+	$(PYTHON) benches/train.py tests/cases/lane_params_$(CORNER).json --seed train-$(CORNER) --png doc/training_$(CORNER).png

@@ -252,11 +252,12 @@ TAP_CASES += [(f"{half}_{sign}", {"mg": MARGIN_CODE * (1 if sign == "up" else -1
               for half, mw in MARGIN_HALVES.items() for sign in ("up", "down")]
 
 
-def tap_run(setting, front_cm):
-    """Summer, DACs and both samplers a block, clocks through mt_clkbuf: gain, tap and margin weights, pedestals,
-    common modes. The other path's samplers drive CPRE and C1 with return-to-zero data, as in the lane."""
-    cases = TAP_CASES
-    stop = 7e-9
+# cases a deck: all sixteen in one deck took over 6 GB of memory in ngspice, so four run at a time
+TAP_GROUP = 4
+
+
+def tap_deck(setting, front_cm, cases, stop):
+    """One deck of tap cases (an even number, paired on clock buffers and bias blocks); returns lines and saves."""
     body = fixture.clock_sources(stop, lambda n: 0.0) + ["vdd vdd 0 {vdd}", "vone one 0 {vdd}"]
     # one set of clock buffers and one bias block for each pair of summers, about the load each carries in the lane
     for pair in range(0, len(cases), 2):
@@ -293,25 +294,52 @@ def tap_run(setting, front_cm):
         # the margin's magnitude on bits 1 to 5, as in mt_path
         body.append(f"xdmg{n} 0 {' '.join(mg.split()[:5])} img{n} imgc{n} irmg{n} 0 {setting.cell('mt_tapdac6')}")
     saves = ["v(ckb0)", "v(ckpb0)"] + [f"v(intp{n})" for n in range(len(cases))] + [f"v(intn{n})" for n in range(len(cases))]
-    lines = setting.head("magpie-tap tap weights") + body + [
-        f".tran 2p {stop:.4e} 0 10p", ".save " + " ".join(saves),
-        ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata taps.dat " + " ".join(saves), ".endc", ".end"]
-    spice_run.run("\n".join(lines), setting.folder, "taps", reuse=setting.reuse)
-    table = spice_run.read_table(setting.folder / "taps.dat", bare=True)
-    return analyse_taps(table, setting.vdd)
+    return body, saves
 
 
-def analyse_taps(table, vdd):
-    """Per-LSB weights (V at the main and the early instant), the integrator gain, pedestals and common modes."""
+def tap_run(setting, front_cm):
+    """Summer, DACs and both samplers a block, clocks through mt_clkbuf: gain, tap and margin weights, pedestals,
+    common modes. The other path's samplers drive CPRE and C1 with return-to-zero data, as in the lane. The cases
+    run TAP_GROUP to a deck, one deck after another."""
+    stop = 7e-9
+    values, common = {}, None
+    for group in range(0, len(TAP_CASES), TAP_GROUP):
+        cases = TAP_CASES[group:group + TAP_GROUP]
+        name = f"taps{group // TAP_GROUP}"
+        body, saves = tap_deck(setting, front_cm, cases, stop)
+        lines = setting.head("magpie-tap tap weights, " + ", ".join(case[0] for case in cases)) + body + [
+            ".option klu", f".tran 2p {stop:.4e} 0 10p", ".save " + " ".join(saves),
+            ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.dat " + " ".join(saves), ".endc", ".end"]
+        spice_run.run("\n".join(lines), setting.folder, name, reuse=setting.reuse)
+        table = spice_run.read_table(setting.folder / f"{name}.dat", bare=True)
+        found, levels = case_values(table, setting.vdd, cases)
+        values.update(found)
+        if common is None:
+            common = levels
+    return analyse_taps(values, common)
+
+
+def case_values(table, vdd, cases):
+    """INTP - INTN of each case at the main and the early instant, averaged over the last two windows, and the
+    common mode of the deck's first case at both instants."""
     main_times = instants(table, "ckb0", vdd)[-2:]
     early_times = instants(table, "ckpb0", vdd)[-2:]
     value = {}
-    for n, (name, *_rest) in enumerate(TAP_CASES):
+    for n, (name, *_rest) in enumerate(cases):
         value[name] = (sample(table, f"intp{n}", f"intn{n}", main_times).mean(),
                        sample(table, f"intp{n}", f"intn{n}", early_times).mean())
     common = {label: np.interp(times, table["time"], 0.5 * (table["intp0"] + table["intn0"])).mean()
               for label, times in (("main", main_times), ("early", early_times))}
+    return value, common
+
+
+def analyse_taps(value, common):
+    """Per-LSB weights (V at the main and the early instant), the integrator gain, pedestals and common modes,
+    from each case's INTP - INTN (value) and the base case's common modes."""
+    missing = [case[0] for case in TAP_CASES if case[0] not in value]
+    if missing:
+        raise ValueError(f"the tap run lacks the cases {', '.join(missing)}")
     weights = {tap: tuple((value[f"{tap}_zero"][k] - value[f"{tap}_one"][k]) / (2 * code) for k in (0, 1))
                for tap, code in TAP_CODES.items()}
     # C1's window opens at the early instant, so what it shows there is coupling of a few tenths of a mV, either sign

@@ -114,6 +114,7 @@ let wrong = 0
 let t_e = 0
 let t_m = 0
 let t_rz = 0
+let back = 0
 let t_l = 0
 let t_lb = 0
 let k_d = 0
@@ -167,7 +168,7 @@ while size < 2
     while pass < 3
       alter vxe dc = set_e
       alter vxm dc = set_m
-      tran 5p 3.3n
+      tran 5p 3.5n
       let dif = v(inp) - v(inn)
       meas tran din_e find dif at=2.225n
       meas tran din_m find dif at=2.475n
@@ -192,19 +193,32 @@ while size < 2
       let right_e = en_end gt half and ep_end lt half
       let right_m = mn_end gt half and mp_end lt half
     end
+    * A return to zero is read only if the output is back below half before the sampler's next clock edge
+    * (the window ends at the main one's); a sampler still high there has not worked, and both its figures
+    * are set to 1 ns.
     if right_e
       if sgn = 0
         meas tran t_e trig v(cke) val=half rise=1 td=2.1n targ v(ep) val=half rise=1 td=2.1n
-        meas tran t_rz trig v(cke) val=half fall=1 td=2.6n targ v(ep) val=half fall=1 td=2.6n
         meas tran t_l trig v(ep) val=half rise=1 td=2.1n targ v(qe) val=half rise=1 td=2.1n
         meas tran t_lb trig v(ep) val=half rise=1 td=2.1n targ v(qeb) val=half fall=1 td=2.1n
-        let t_l = max(t_l, t_lb)
+        meas tran back find v(ep) at=3.24n
       else
         meas tran t_e trig v(cke) val=half rise=1 td=2.1n targ v(en) val=half rise=1 td=2.1n
-        meas tran t_rz trig v(cke) val=half fall=1 td=2.6n targ v(en) val=half fall=1 td=2.6n
         meas tran t_l trig v(en) val=half rise=1 td=2.1n targ v(qe) val=half fall=1 td=2.1n
         meas tran t_lb trig v(en) val=half rise=1 td=2.1n targ v(qeb) val=half rise=1 td=2.1n
-        let t_l = max(t_l, t_lb)
+        meas tran back find v(en) at=3.24n
+      end
+      let t_l = max(t_l, t_lb)
+      let t_rz = 1e-9
+      if back lt half
+        if sgn = 0
+          meas tran t_rz trig v(cke) val=half fall=1 td=2.6n targ v(ep) val=half fall=1 td=2.6n
+        else
+          meas tran t_rz trig v(cke) val=half fall=1 td=2.6n targ v(en) val=half fall=1 td=2.6n
+        end
+      else
+        echo "early sampler still high at its next clock edge"
+        let t_e = 1e-9
       end
     else
       echo "early sampler decided wrong or not at all, input $&din_e V"
@@ -224,10 +238,21 @@ while size < 2
     if right_m
       if sgn = 0
         meas tran t_m trig v(ckm) val=half rise=1 td=2.35n targ v(mp) val=half rise=1 td=2.35n
-        meas tran t_rz trig v(ckm) val=half fall=1 td=2.85n targ v(mp) val=half fall=1 td=2.85n
+        meas tran back find v(mp) at=3.49n
       else
         meas tran t_m trig v(ckm) val=half rise=1 td=2.35n targ v(mn) val=half rise=1 td=2.35n
-        meas tran t_rz trig v(ckm) val=half fall=1 td=2.85n targ v(mn) val=half fall=1 td=2.85n
+        meas tran back find v(mn) at=3.49n
+      end
+      let t_rz = 1e-9
+      if back lt half
+        if sgn = 0
+          meas tran t_rz trig v(ckm) val=half fall=1 td=2.85n targ v(mp) val=half fall=1 td=2.85n
+        else
+          meas tran t_rz trig v(ckm) val=half fall=1 td=2.85n targ v(mn) val=half fall=1 td=2.85n
+        end
+      else
+        echo "main sampler still high at its next clock edge"
+        let t_m = 1e-9
       end
     else
       echo "main sampler decided wrong or not at all, input $&din_m V"

@@ -63,24 +63,26 @@ xsam INTP INTN CKB mp mn 0 0 0 0 VDD VDD 0 mt_strongarm
 xsae INTP INTN CKPB ep en 0 0 0 0 VDD VDD 0 mt_strongarm
 .ends slice
 
-* supply, bias current, clocks from 50 ohm with 50 ps edges into mt_clkbuf; CLK rises at 0.5, 1.5, 2.5, 3.5 ns
+* supply, bias current, clocks with 50 ps edges; CLK rises at 0.5, 1.5, 2.5, 3.5 ns
 Vdd vdd 0 {vdd}
-Vclk clk_s 0 PULSE(0 {vdd} 0.475n 50p 50p 450p 1n)
-Vclkb clkb_s 0 PULSE({vdd} 0 0.475n 50p 50p 450p 1n)
-Vclkp clkp_s 0 PULSE(0 {vdd} 0.225n 50p 50p 450p 1n)
-Vclkpb clkpb_s 0 PULSE({vdd} 0 0.225n 50p 50p 450p 1n)
-Rclk clk_s clk 50
-Rclkb clkb_s clkb 50
-Rclkp clkp_s clkp 50
-Rclkpb clkpb_s clkpb 50
+Vclk clk 0 PULSE(0 {vdd} 0.475n 50p 50p 450p 1n)
+Vclkb clkb 0 PULSE({vdd} 0 0.475n 50p 50p 450p 1n)
+Vclkp clkp 0 PULSE(0 {vdd} 0.225n 50p 50p 450p 1n)
+Vclkpb clkpb 0 PULSE({vdd} 0 0.225n 50p 50p 450p 1n)
 
-* one set of clock buffers and one bias block for each pair of slices, about their load in the lane
+* one set of clock buffers and one bias block for each pair of slices, about their load in the lane; as at the
+* lane's clock pins, each buffer has a 50 ohm source of its own (six buffers on one 50 ohm would slow their input
+* edges, and with them the kick each buffer's output gives before its edge)
 .subckt pairclocks CLK CLKB CLKP CLKPB CK CKB CKP CKPB IRSUM0 IRPRE0 IRC10 IRC20 IRC30 IRMG0
 + IRSUM1 IRPRE1 IRC11 IRC21 IRC31 IRMG1 VDD
-xb1 CLK CK VDD 0 mt_clkbuf
-xb2 CLKB CKB VDD 0 mt_clkbuf
-xb3 CLKP CKP VDD 0 mt_clkbuf
-xb4 CLKPB CKPB VDD 0 mt_clkbuf
+rs1 CLK clk_r 50
+rs2 CLKB clkb_r 50
+rs3 CLKP clkp_r 50
+rs4 CLKPB clkpb_r 50
+xb1 clk_r CK VDD 0 mt_clkbuf
+xb2 clkb_r CKB VDD 0 mt_clkbuf
+xb3 clkp_r CKP VDD 0 mt_clkbuf
+xb4 clkpb_r CKPB VDD 0 mt_clkbuf
 ibias VDD ibias 100u
 rbias VDD ibias 100k
 xbias ibias ibc ibg IRSUM0 IRSUM1 IRPRE0 IRPRE1 IRC10 IRC11 IRC20 IRC21 IRC30 IRC31 IRMG0 IRMG1 VDD 0 mt_bias
@@ -166,10 +168,12 @@ let margin_second_lsb_early_mv = 1e3*(de[8]-de[9])/62
 let margin_first_span_mv = 1e3*(dm[6]-dm[7])/2
 let margin_second_span_mv = 1e3*(dm[8]-dm[9])/2
 let margin_zero_sign_mv = 1e3*abs(dm[11]-dm[10])
+* the whole window (MW_0 and MW_1 high) by superposition of the halves, as the model takes it
+let margin_whole_span_mv = margin_first_span_mv + margin_second_span_mv
 print int_headroom_mv main_cm_v early_cm_v early_cm_below_vdd_mv main_cm_margin_on_v
 print int_offset_mv int_offset_early_mv int_offset_abs_mv int_offset_early_abs_mv
 print int_gain int_gain_early int_gain_150 summer_compression_db
 print margin_first_lsb_mv margin_first_lsb_early_mv margin_second_lsb_mv margin_second_lsb_early_mv
-print margin_first_span_mv margin_second_span_mv margin_zero_sign_mv
+print margin_first_span_mv margin_second_span_mv margin_whole_span_mv margin_zero_sign_mv
 .endc
 .end

@@ -160,7 +160,7 @@ N -100 -270 -160 -270 {}
 N 30 -270 100 -270 {}
 N 100 -270 160 -270 {}
 C {devices/capa.sym} -100 -240 0 0 {name=Cwdp m=1 value=1f}
-T {wire estimate} -80 -250 0 0 0.2 0.2 {}
+T {wire estimate} -130 -195 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -100 -210 0 0 {name=l9 lab=VSS}
 C {devices/capa.sym} 100 -240 0 0 {name=Cwdn m=1 value=1f}
 T {wire estimate} 120 -250 0 0 0.2 0.2 {}
@@ -521,3 +521,28 @@ N 1050 460 1050 520 {}
 C {devices/lab_pin.sym} 930 490 0 1 {name=l27 lab=dn}
 C {devices/lab_pin.sym} 1010 490 0 0 {name=l28 lab=dp}
 T {x1} 910 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 -250 3 0 {name=Meqdn L=0.15 W=2 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {Meqdn, NMOS half of the pair-drain equaliser, on CKB: conducts while dp and dn are low, early in the reset, where the PMOS half is off. 2 um: at ss and -20 C the main drains then reach the edge within 3 mV of each other (30 mV without it, 7 mV with 1 um); hysteresis 1.5 against 6.2 mV} -830 0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 -230 0 0 {name=l29 lab=ckb}
+C {sky130_fd_pr/pfet3_01v8.sym} 700 -300 0 0 {name=Mckp L=0.15 W=1 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {CKB for the NMOS equaliser: 1/0.5 um, a few fF on CK; the 10 mV resolve rows move by under 1 ps at tt, ss and ff} 620 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 700 -200 0 0 {name=Mckn L=0.15 W=0.5 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 720 -270 720 -250 {}
+N 720 -250 720 -230 {}
+N 680 -300 680 -250 {}
+N 680 -250 680 -200 {}
+N 640 -250 680 -250 {}
+N 720 -250 780 -250 {}
+C {devices/lab_pin.sym} 640 -250 0 0 {name=l30 lab=CK}
+C {devices/lab_pin.sym} 780 -250 0 1 {name=l31 lab=ckb}
+C {devices/lab_pin.sym} 720 -330 0 0 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 720 -170 0 0 {name=l33 lab=VSS}

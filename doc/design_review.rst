@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading only. Each row below is a case that
-held for the plan, with its fix and the test or run that covers it. Results of those tests live in
-the results table of the project's review (Design review results).
+The plan was reviewed twice before design work, by reading only. The first built lane was then
+reviewed on its schematics and its sign-off run, and the revised sequencer and budgets were reviewed
+once more by reading. Each row below is a case that held for the plan or the built lane, with its fix
+and the test or run that covers it. Results of those tests live in the results table of the
+project's review (Design review results).
 
 First review
 ------------
@@ -45,17 +47,18 @@ First review
      - Return-to-zero early outputs cannot be read for calibration.
      - high
      - An SR latch after each early StrongARM feeds the hold flop's select input.
-     - Ones count against trim code with CAL and SEL on (not run yet, listed as pending).
+     - Bench ``calibration``: one path with CAL and SEL high, the even early trim stepped through
+       all 32 codes, ones counted at DOUT; row ``early_trim_monotonic`` at ss and ff.
    * - R6
      - CAL at the GCA output leaves front-end offsets outside the trim.
      - medium
      - CAL shorts the GCA inputs; TRIM_CENTER in the sequencer.
-     - Path-level mismatch run and a logic bench case (not built yet, listed as pending).
+     - Whole-path mismatch run (bench ``path_offset``); logic bench case ``r6_path_offset``.
    * - R7
      - OFFSET with trained taps latches the DFE loop.
      - medium
      - The sequencer forces tap codes to zero on entering OFFSET.
-     - Logic bench cases (not built yet, listed as pending).
+     - Logic bench cases ``r7_retrain`` and ``r7_preset``.
    * - R8
      - Summer power and droop budget contradicted each other.
      - high
@@ -93,14 +96,17 @@ Second review
      - A centre is accepted only if both error edges lie inside the code range; otherwise
        OFFSET's code is kept, re-measured at the trained gain, and the CTLE offset is nulled or
        flagged on its own.
-     - Residual offset checked in the logic bench (sequencer not built yet, listed as pending).
+     - Logic bench cases ``s1_offset_near_end`` and the data-mode offset cases; the logic's fault
+       ``trim_center_clipped`` undoes the rule and must be caught.
    * - S2
      - Five trim bits of about 4 mV cannot span six sigma of the total offset at the decision
        point once GCA and summer mismatch are referred there.
      - high
      - A static offset-current DAC in each summer, set first in OFFSET, with the sampler trim
        for the remainder.
-     - A mismatch run of the whole path (not built yet, listed as pending).
+     - Whole-path mismatch run (bench ``path_offset``, rows ``path_offset_sigma_main`` and
+       ``path_offset_sigma_early``, 30 samples): total offset sigma at each decision point against
+       the trim span; row ``summer_margin_span``.
    * - S3
      - No timing was agreed between the words and the word clock, so the gearbox could capture
        a word while it changes.
@@ -108,4 +114,144 @@ Second review
      - The deserialisers' output registers load on CK4's rise, and WCLK is CK4 inverted, so the
        words change on WCLK's fall and are stable around its rise.
      - The lane prints the words' valid window before and after the WCLK rise at every corner;
-       those figures become the flow's input delays when the flow is built.
+       those figures are the flow's input delays.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ss the early StrongARMs repeated their previous decision on 99 of 520 bits: the reset
+       PMOS's clock feedthrough lifted the integrator above VDD, and the sampler kept its last
+       decision at a common mode near VDD.
+     - high
+     - Summer: reset and feedthrough reworked so no node rises above VDD, common mode at the early
+       instant at least 150 mV below VDD. StrongARM: equalisers on the latch nodes and the pair
+       drains, so the reset leaves no trace of the last decision.
+     - Bench ``sampler_hysteresis`` (rows ``sampler_hysteresis``, at most 2 mV from 1.0 V to
+       VDD - 0.1 V, and ``sampler_hysteresis_ss_cold``); bench ``summer_levels`` (rows
+       ``summer_headroom``, at least 0 mV, and ``summer_early_cm_headroom``, at least 150 mV); the
+       lane's ``int_headroom_mv`` and ``early_errors`` (row, at most 0) at every corner.
+   * - L2
+     - The model's early samples carried no offset, noise or memory, so it could make no early
+       error and disagreed with the lane by 42 % at ss.
+     - high
+     - Each sampler's measured offset, trim, noise and memory in the model, path by path; one
+       bit-by-bit loop drives CPRE from early decisions with their errors.
+     - Row ``model_agreement``; the lane prints ``model_early_errors``,
+       ``early_decisions_differ`` and ``model_early_eye_mv`` beside ``early_errors``.
+   * - L3
+     - The summer compressed inside its own signal (gain 3.04 at 10 mV, 1.93 at 160 mV).
+     - high
+     - A linear input stage over the largest input the trained GAIN gives; the GCA holds the
+       summer's input at a 100 mV long-run level.
+     - Bench ``summer_levels`` (row ``summer_compression``, at most 1 dB at 150 mV); bench
+       ``gca`` (row ``gca_linearity``).
+   * - L4
+     - The GCA was pinned at code 0 and could not absorb the chain's 5.7 dB spread over corners.
+     - medium
+     - Cascoded tails; load and degeneration from one resistor unit; a range of -12.8 to -3.2 dB.
+     - Bench ``gca`` (rows ``gca_level``, ``gca_codes_to_spare``); the trained GAIN at each
+       corner.
+   * - L5
+     - The sampler benches ran at 1.4 V common mode, where the lane never works.
+     - medium
+     - Every sampler bench runs on an integrator emulator at VDD - 0.25 V (early) and 1.35 V
+       (main).
+     - Benches ``sampler``, ``sampler_resolve``, ``sampler_hysteresis``.
+   * - L6
+     - C1 was never exercised: CPRE's charge kept arriving after the early instant, so
+       zero-forcing left C1 at 0.
+     - medium
+     - CPRE's window closes before the early sampler fires; the logic trains CPRE and C1 on
+       separate counts.
+     - Bench ``tap_weights`` (row ``cpre_main_over_early``, 0.9 to 1.1); the lane's CPRE-off run
+       with C1 retrained prints ``cpre_off_c1`` and the trained ``c1_trained``.
+   * - L7
+     - Model and lane measured the clock phase on different pad features (23 to 66 ps apart).
+     - medium
+     - One feature for both: the 50 % point of each lone one's rising edge at the drop-1 pad.
+     - Row ``clock_phase_gap``.
+   * - L8
+     - Tests that could not fail where it mattered: the loss test re-solved its own length, the
+       ladder rang near 2 GHz, the lane's analysis had no known-answer test, a test skipped
+       without ngspice.
+     - medium
+     - Known answers typed in (1.178 m, 21.9 dB at 2 GHz); 42 ps ladder sections checked against
+       the line's S-parameters to 10 GHz; synthetic waveforms for the analysis with unequal values
+       in both orders; no skips.
+     - ``make test`` (pytest of ``model/tests`` and ``benches/tests``).
+   * - L9
+     - The deserialisers captured HOLD O only 14 ps after it changed at ss.
+     - medium
+     - The deserialisers capture on CKD, the CK rise delayed through four inverters in the
+       divider; the hold flop's slave is faster and balanced.
+     - Bench ``path_timing`` (rows ``path_setup_window``, ``path_hold_window``); the lane's
+       ``deser_setup_window`` and ``deser_hold_window``.
+   * - L10
+     - The calibration readback covered 9 of 32 trim codes and never tested the 15 to 16 carry.
+     - low
+     - One path instead of the whole lane, stepped through all 32 codes in one run.
+     - Bench ``calibration``, row ``early_trim_monotonic`` at ss and ff.
+   * - L11
+     - A systematic integrator offset of -12 to -23 mV with every device nominal.
+     - medium
+     - Removed at its cause in the summer.
+     - Bench ``summer_levels`` (rows ``summer_offset`` and ``summer_offset_early``, at most 5 mV);
+       the model bench prints the lane's own ``integrator_offset_mv`` from the pulse run.
+
+Review of the revised sequencer and budgets
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The 5-bit trim cannot move the threshold across the whole eye plus the offset, so counts at
+       margin never reach errors on a good part.
+     - high
+     - A signed 6-bit margin DAC in each summer, switched into either half of the window; GAIN set
+       to a level target and only CTLE ranked on errors.
+     - Bench ``summer_levels`` (row ``summer_margin_span`` at ff); logic bench: training ends in
+       DONE on the tt, ss and ff models; row ``training`` at every corner.
+   * - M2
+     - Re-measuring OFFSET after TAPS either wipes the taps or latches the loop.
+     - high
+     - OFFSET again right after CTLE_GAIN with the taps at zero; CAL is never used after it.
+     - Logic bench cases ``s1_offset_near_end``, ``r7_retrain``, ``r7_preset``.
+   * - M3
+     - The main count cannot tell CPRE from C1, so CPRE ends near zero.
+     - high
+     - CPRE is trained on the early samplers' own count, C1, C2, C3 on the main count.
+     - Logic bench case ``m3_cpre_above_zero``; trained CPRE at every corner; stretch row
+       ``cpre_gain``.
+   * - M4
+     - The integrators' common mode moved with the tap codes.
+     - medium-high
+     - Every DAC has a complementary leg split equally onto both sides over the same window.
+     - Bench ``summer_levels`` prints the early and main common modes with the codes at 0
+       (``summer_early_cm_headroom``, ``summer_main_cm``) and with the margin DAC on;
+       bench ``summer_droop`` the main common mode with every tap at full scale.
+   * - M5
+     - Full sweeps of the taps cannot fit in 20,000 words, and a time-out left trial codes on the
+       pins.
+     - medium
+     - Each run's two edges bisected from the current code; trial values apart from the pin
+       registers; every exit writes back the best codes.
+     - Stretch row ``training_words``; logic bench time-out cases check the codes left on the
+       pins.
+

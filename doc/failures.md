@@ -33,6 +33,19 @@ Each failure met while building the lane, with its cause and fix.
   midway level between the runs of zeros and of ones is the offset that the model adds.
 - **The pulse run missed its pulses.** Segment A delays the pad by 7.8 ns, longer than the first
   cut's search window. The windows now start one line delay after each launch.
+- **The tap block run was killed for memory.** Sixteen summers with their DACs and 64 StrongARMs in
+  one deck took over 6 GB in ngspice; three corners at once ran the machine out of memory and the
+  kernel killed two of them (ss and ff, run folders `build/lead/sim2_*`). The cases now run four to
+  a deck, one deck after another.
+- **A StrongARM block run inside the model bench never started to compute.** Under three parallel
+  corner runs its ngspice process sat at no CPU time until the bench's own 20-minute wall-clock
+  limit ended it (runs `build/lead/lane_tt`, `sim_ss`, `sim_ff`); run on its own, the same deck ran
+  at once. The cause was not isolated. Every ngspice run now gets an empty standard input, and no
+  single run has a wall-clock limit of its own: the sign-off command's time-out for the whole bench
+  bounds it, since a loaded machine stretches any per-run limit.
+- **Netlists lost their port lists' continuation lines.** Restoring xschem's commented `.subckt`
+  line left its `*+` continuation commented, so a cell with many ports (the summer, the bias block)
+  was included with half its ports. The netlist rule now restores the continuation lines too.
 
 ## Channel and model
 
@@ -115,6 +128,39 @@ Each failure met while building the lane, with its cause and fix.
   (330 to 420 fF a side with switches and wiring) is larger than planned. The DAC's reference
   diode went from 22 to 15 units (3.3 uA LSB).
 - **Reset PMOS at 60/30 um** left a 4 % residual at tt; 80/40 um gives 1.75 % at tt, 4.3 % at ss.
+- **The first summer rose above VDD and compressed inside its own signal (reviews L1, L3).** The
+  reset PMOS's turn-off kicked the integrator above VDD, and the gain fell from 3.04 at 10 mV to
+  1.93 at 160 mV. The redesign resets through one PMOS a side whose gate is CKI passed while CKQ is
+  high, with a capacitor from the complementary gate taking its charge back, and uses an lvt pair
+  of 4 um fingers on a 525 uA tail: compression 0.44 / 0.39 / 0.34 dB at 150 mV (tt / ss / ff),
+  early common mode 393 / 384 / 403 mV below VDD (bench summer_levels, runs `build/sumC/sln_*`).
+- **The integrator's common mode moved with the tap codes (review M4).** Each DAC now sinks the rest
+  of its full scale on a complementary output, which the summer splits equally onto both sides over
+  the same window. Main common mode 1.04 / 1.00 / 1.07 V with every code at 0 (summer_levels) and
+  0.98 / 0.91 / 1.02 V with every tap at full scale (summer_droop).
+- **The droop budget is now missed (open).** With the complementary legs every tap's full scale and
+  the margin DAC's reach the integrator at every code, so the common mode falls by 843 / 834 / 894 mV
+  over a window (tt / ss / ff; plan 500 mV at ff; runs `build/sumC/dr_*`).
+- **A node rises above VDD just before each window (open).** 10 to 40 ps before CKI rises, while
+  the reset still holds the integrator: at tt the clock buffer's 66 mV overshoot on CKIB reaches
+  RST through its transmission gate and the take-back capacitors; at ff CKI's rise couples through
+  the CKI-gated switches while RSTB is half up. -0.14 / +7.7 / -5.3 mV of headroom (tt / ss / ff).
+  Widening the RST gate's PMOS (100 and 160 um) and a 4 fF CKIB dummy, tried on private netlists
+  (`build/sumC/mini*`), moved it either way and are not taken.
+- **CPRE's weight fades after its window (open).** Main over early is 0.84 / 0.81 / 0.80 (tt / ss /
+  ff, bench tap_weights, runs `build/sumC/tw_*`), against 0.9 to 1.1; the cause is not found yet.
+- **The summer's block benches ran on ideal clocks.** With ideal clock edges the integrator's common
+  mode fell 200 to 250 mV lower than in the lane, and CPRE's main over early read about 0.5. The tap
+  and droop benches now clock through mt_clkbuf with the lane's samplers as load and buffered data
+  pulses; summer_levels gives each pair of slices its own 50 ohm clock source, as the lane has one
+  buffer on each 50 ohm source (headroom at tt moved from -0.62 to -0.14 mV).
+- **No systematic integrator offset is left in the summer (review L11), but one is left in the
+  lane (open).** The summer alone gives 0.67 / 2.3 / 0.10 mV at the main instant with no mismatch
+  (tt / ss / ff), and the whole path with CAL on under 1 mV at tt (bench path_offset, nominal run
+  `build/poff/try0`); which change of the redesign removed the first summer's -12 to -23 mV was not
+  isolated by a run of its own. The lane's pulse run still gives -24.5 / -23.5 / -26.3 mV midway
+  between its runs of zeros and of ones (model bench, design runs `build/lead/sim3_*`): that part
+  arises only with a large signal ahead of CAL's short, and its source is not found.
 
 ## Clocks, deserialiser, bias
 
@@ -224,7 +270,24 @@ Each failure met while building the lane, with its cause and fix.
   when the next `tran` makes a new plot, so every vector is made before the first run.
 - **The one-path calibration deck held the clocks at 0 V.** Its rule that holds any lane pin nothing
   drives at 0 V did not count pins driven through a source resistor; it counts both ends now.
-
+- **At ss and -20 C the main StrongARM leaned to the opposite of its last decision by 6.2 mV**
+  (crossed corner; the limit is 2 mV). After a decision the winning latch node is at 0 V; during
+  the reset its precharge also lifts that side's pair drain through M3, whose gate is still high,
+  while the PMOS pair-drain equaliser and the precharge devices conduct only once the drains pass a
+  PMOS threshold, late in a cold reset. The main sampler reached its next edge with the drains 18 to
+  31 mV apart (node probe, `build/sampA/p0_ss_m20`). An NMOS half (2/0.15 um) now joins the
+  pair-drain equaliser as a transmission gate, on a local CKB from a small inverter, and conducts
+  while the drains are low: 1.52 mV at ss and -20 C, 0.29 / 0.28 / 0.25 mV at tt / ss / ff
+  (runs `build/sampA/a1_h_*`). A 1 um NMOS left up to 7 mV between the drains in the probe.
+- **The resolve deck gave no figure at ss and -20 C.** The main sampler returned to zero about
+  320 ps after its clock fell, at the very end of the 3.3 ns window. The window is 3.5 ns, and a
+  return to zero is read only when the output is back low before the sampler's next clock edge;
+  otherwise both of that sampler's figures are set to 1 ns, which fails the row.
+- **The 5-bit trim is nearly dead at ss and -20 C** (crossed corner, open): the step there is 0.5 to
+  1.4 mV against 2.1 to 2.7 mV at ss and 27 C, and the span 10 to 16 mV, where the plan asks about
+  30 mV (runs `build/sampA/b_s_ss_m20`, `a1_s_ss_m20`). The likely cause, not checked, is the lvt
+  trim varactors staying depleted over the range the pair drains cross when cold. Listed in the
+  open items.
 
 ## Logic
 
