@@ -18,77 +18,105 @@ once the main decision has resolved, and C2 and C3 (with sign bits) follow the d
 
 ## Results
 
-All figures below come from `signoff run signoff/rx.toml`, run by CI's `.ci/run` on a clean clone
-on 2026-12-20 (verdict SIGNOFF OPEN, 36 minutes on 8 cores), at the corners tt (1.80 V, 27 C), ss
-(1.71 V, 105 C, slow passives) and ff (1.89 V, -20 C, fast passives). Every figure is from the schematics with estimated wire loads ("schematic") or from the
-model built on those schematics' block runs ("model"); nothing is from an extracted layout yet.
-The lane's tap codes come from zero-forcing on the tap weights measured at each corner, because
-the sequencer is not built yet.
+The figures below come from design runs of 2026-12-20 on the circuits of commit 8058d5e, each
+named: the `lane` bench through `signoff sim` at each corner (run folders `build/lead/sim3_tt`,
+`sim3_ss`, `sim3_ff`; the bench also runs the model's block runs and the real logic around the
+model), the block benches through `signoff sim` (summer: `build/sumC/sln_*`, `tw_*`, `dr_*`;
+samplers: `build/sampA/a1_*`; whole-path mismatch: `build/poff/{tt,ss,ff}`), and `make logic`.
+Corners: tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow passives), ff (1.89 V, -20 C, fast
+passives). Every figure is from the schematics with estimated wire loads ("schematic") or from
+the model built on those schematics' block runs ("model"); nothing is from an extracted layout.
+The lane runs the codes that the logic (`logic/`, SystemVerilog in Icarus) found when closed
+around the model at the same corner; nothing is zero-forced. The sign-off run of CI judges the
+same rows again.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
+| training on the model ends in DONE | 1 | 1 | 1 | 1 | model + logic |
+| words from TAPS to DONE (stretch) | 20000 | 12096 | 8100 | 13512 | model + logic |
+| trained codes CTLE / GAIN / CPRE / C1 / C2 / C3 | | 4 / 10 / 11 / 3 / 4 / 3 | 4 / 0 / 5 / 1 / 5 / 1 | 4 / 13 / 19 / 9 / 10 / 12 | model + logic |
 | PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | 0 | schematic |
-| PRBS7 bits compared | at least 508 | 520 | 520 | 520 | schematic |
-| integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 156.3 mV | 136.7 mV | 147.1 mV | schematic |
-| model's eye height for the same bits | | 171.7 mV | 194.1 mV | 157.5 mV | model |
-| model against lane, integrator eye | at most 20 % | 9.8 % | 42.0 % (open) | 7.1 % | both |
-| peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.77 UI | 0.84 UI | 0.69 UI | model |
-| early-sampler worst-case eye | | 78.9 mV | 83.9 mV | 58.7 mV | model |
-| early-sampler errors in the lane | | 0 | 99 | 0 | schematic |
-| energy per bit, clock buffers and bias included | at most 30 pJ/bit at tt | 11.4 pJ/bit | 10.4 pJ/bit | 12.5 pJ/bit | schematic |
-| differential return loss at the pad, 50 MHz to 1 GHz | at least 12 dB | 31.2 dB | 21.6 dB | 21.9 dB | schematic |
-| CTLE peaking at 1 GHz, code 7 | at least 6 dB at ss | | 8.5 dB | | schematic |
-| sampler offset after trim, worst of 30 mismatch samples | at most 12 mV | 1.7 mV | | | schematic |
-| sampler raw offset sigma, 30 samples | reported | 6.3 mV | | | schematic |
-| sampler resolve, 10 mV input | plan: 200 ps | 143 ps | 163 ps | 119 ps | schematic |
-| summer droop, taps at full scale | plan: 500 mV at ff | | | 310 mV | schematic |
-| hold flops stable before the deserialisers' capture | plan: 100 ps | 70 ps (open) | 14 ps (open) | 113 ps | schematic |
-| words stable before / after the WCLK rise | | 1938 / 2032 ps | 1912 / 2049 ps | 1950 / 2027 ps | schematic |
-| early trim readback monotonic (CAL and SEL on) | 1 at ss and ff | | 1 | 1 | schematic |
-| ngspice CPU per simulated bit, whole lane | | 2.1 s | 1.9 s | 3.0 s | |
+| PRBS7 bits compared | at least 508 | 544 | 544 | 544 | schematic |
+| early-sampler errors in the lane | 0 | 0 | 0 | 0 | schematic |
+| integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 86.6 mV | 52.9 mV | 70.1 mV | schematic |
+| model's eye height for the same bits | | 82.8 mV | 36.9 mV | 91.4 mV | model |
+| model against lane, integrator eye | at most 20 % | 4.4 % | 30.3 % (open) | 30.3 % (open) | both |
+| model's worst-case eye, main / early | | 109.2 / 64.2 mV | 63.5 / 44.9 mV | 120.1 / 59.8 mV | model |
+| peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.81 UI | 0.74 UI | 0.81 UI | model |
+| integrator eye with CPRE on over CPRE off, C1 retrained (stretch) | 1.2 | 0.94 | 0.96 | 0.88 | schematic |
+| energy per bit, clock buffers and bias included | at most 30 pJ/bit at tt | 13.9 pJ/bit | 12.9 pJ/bit | 15.1 pJ/bit | schematic |
+| highest integrator node below VDD, lane | | -0.2 mV | 11.1 mV | -6.7 mV | schematic |
+| clock phase, model against lane | at most 25 ps apart | 9.9 ps | 4.4 ps | 5.6 ps | both |
+| hold flops stable before / after the deserialisers' capture | 100 ps | 271 / 168 ps | 271 / 152 ps | 272 / 180 ps | schematic |
+| summer: early common mode below VDD / compression at 150 mV | 150 mV / 1 dB | 393 mV / 0.44 dB | 384 mV / 0.39 dB | 403 mV / 0.34 dB | schematic |
+| summer: offset with no mismatch, main instant | at most 5 mV | 0.67 mV | 2.33 mV | 0.10 mV | schematic |
+| summer: highest node below VDD (block bench) | at least 0 | -0.14 mV (open) | 7.7 mV | -5.3 mV (open) | schematic |
+| summer: common-mode droop, taps at full scale | at most 500 mV at ff | 843 mV | 834 mV | 894 mV (open) | schematic |
+| summer: margin DAC's reach, whole window | at least 200 mV at ff | 211 mV | 155 mV | 282 mV | schematic |
+| CPRE main over early per LSB | 0.9 to 1.1 | 0.84 (open) | 0.81 (open) | 0.80 (open) | schematic |
+| StrongARM memory (hysteresis), 1.0 V to VDD - 0.1 V | at most 2 mV | 0.29 mV | 0.28 mV | 0.25 mV | schematic |
+| StrongARM resolve, 10 mV / early 5 mV | at most 200 ps | 121 / 130 ps | 151 / 166 ps | 100 / 102 ps | schematic |
+| whole-path offset sigma at the main / early instant, 30 samples | reported | 22.3 / 12.9 mV | 17.5 / 10.5 mV | 26.3 / 15.9 mV | schematic |
+| logic bench: failing cases, listed misses | 0 failing | 0 failing, 2 listed misses (all corners' models) | | | logic + model |
 
-The lane carries 520 bits after a 20 ns warm-up at each corner; a run that short proves no low
-error rate. The model's figures are estimates that assume 2 ps rms random jitter and 1.5 mV rms
-noise at the integrator; the lane adds the same jitter to its clock edges (seed `jitter`) and
-pad noise sized by an .ac run to give 1.5 mV rms at the integrator (seed `noise`). The sampled eye of
-the tt run, drawn by `benches/plot_lane.py` from that run's data, is `doc/lane_eye_tt.png`; the
-channel's loss is `doc/channel_loss.png`. The open items, with their reasons, are in
-`signoff/pending`, which `make test` prints. A table of the lane as each
-leaf cell was swapped from its behavioural view to transistors is in Behavioural-to-transistor
-swaps (doc folder).
+The lane carries 544 bits in two runs after a 20 ns warm-up at each corner; a run that short proves
+no low error rate. The model's figures assume 2 ps rms random jitter and 1.5 mV rms noise at the
+integrator; the lane adds the same jitter to its clock edges and pad noise sized by an .ac run to
+give 1.5 mV rms at the integrator. The eye-height agreement between model and lane is 30 % at ss and
+ff, outside the 20 % row, with the model pessimistic at ss and optimistic at ff; the early
+decisions agree bit for bit at every corner. CPRE does not raise the eye on transistors yet: its
+weight fades by 15 to 20 % between the early and the main instant, and with CPRE held at 0 the
+logic trains C1 up and gets about the same eye. The whole path's offset (3 sigma of 55 to 80 mV at
+the main sampler) lies beyond the sampler trim's reach; the summers' margin-and-offset DAC that
+review S2 asks the sequencer to set first in OFFSET is built in the circuit but not used for that
+by the logic yet. The open items, each with its reason and best figure, are in `signoff/pending`,
+which `make test` prints. The training trace at ss is `doc/training_ss.png`; the channel's loss is
+`doc/channel_loss.png`; `doc/lane_eye_tt.png` is the sampled eye of an earlier tt run, drawn by
+`benches/plot_lane.py` from that run's data, before the summer's redesign.
 
 ## Running it
 
     make lane CORNER=tt     # netlists, then the whole transistor lane through the channel at one corner
+    make logic              # the logic's block tests, the reset test and the sequencer around the model
+    make train CORNER=ss    # the sequencer trained on one corner's model, its trace drawn to doc/training_ss.png
     make test               # netlists, the model's tests, signoff run signoff/rx.toml, then the open items
 
 `make lane` builds a Python environment inside the project (`.venv`, from `requirements.txt`:
-numpy, scipy, scikit-rf, matplotlib, pytest) on first use and netlists every leaf cell with
+numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) on first use and netlists every leaf cell with
 xschem. It then runs the `lane` bench through `signoff sim`, which supplies the corner's models.
 
-Tools: ngspice 45, xschem, Python 3.11, GNU make, and the SKY130 kit under `$PDK_ROOT`. The
-sign-off command is `signoff`, which judges every row of `signoff/rx.toml` at the tt, ss and ff
-corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
-failed is on the list of open items, `signoff/pending`, which `make test` prints.
+Tools: ngspice 45, xschem, Icarus Verilog, Python 3.11, GNU make, patch, and the SKY130 kit under
+`$PDK_ROOT`. The project needs the sign-off command `signoff`, which judges every row of
+`signoff/rx.toml` at the tt, ss and ff corners, and plants the project's faults in copies of it.
+Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
+on the list of open items, `signoff/pending`, which `make test` prints. The whole sign-off run takes
+about an hour and a half on 8 cores, dominated by the transistor lane at three corners, against the
+half hour aimed at.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
-| `cells/` | the thirteen leaf cells as xschem schematics |
+| `cells/` | the thirteen leaf cells as xschem schematics, each drawn as a circuit |
 | `behav/` | a behavioural view of each leaf (`<cell>_beh`), a design aid that sign-off never simulates |
 | `spice/` | `mt_path` (one half-rate path) and `mt_lane` (the receiver), hand-written SPICE |
-| `benches/` | ngspice decks, and `lane.py`, the script behind the `model` and `lane` benches |
+| `benches/` | ngspice decks, `lane.py` (the `model` and `lane` benches), `logic.py` and `train.py` (the logic's bench and training runs) |
+| `logic/` | the synthesisable SystemVerilog of the lane's logic (gearbox, PRBS7 generator and checker, registers, sequencer, top) and its cocotb harness |
+| `tests/cases/` | inputs the project writes itself: fault patches, synthetic parameter sets, the corners' model parameters |
 | `model/` | the channel in scikit-rf, the SPICE ladder generator, and the DFE model |
 | `signoff/` | `rx.toml`, the locked `rx.limits.toml`, and `pending` |
-| `doc/` | the design review and its results, interfaces, the swap table, failure notes and plots |
+| `doc/` | the design review and its results, interfaces, registers, the swap table, failure notes and plots |
 
 ## Architecture
 
-The plan of record holds, with the review's fixes folded in (edge-triggered hold flops on the
+The plan of record holds, with both reviews' fixes folded in (edge-triggered hold flops on the
 quadrature edges, an SR latch after every StrongARM, both deserialisers capturing both hold flops
-on the CLK rise). The port and level contract of every leaf cell is in Interfaces and levels (in
-the doc folder). Two ports differ from the plan's table:
+on CKD, the CLK rise delayed by about a hold flop's clock to Q) and the revised sequencer. Each
+summer carries a signed 6-bit margin DAC (sign and magnitude on MGE or MGO) that MW_0 and MW_1
+switch into the first half, the second half or the whole window, and every DAC's complementary
+current is split onto both sides so that the integrator's common mode does not follow the codes.
+The port and level contract of every leaf cell is in Interfaces and levels, and the logic's
+registers in Registers (both in the doc folder). Two ports differ from the plan's table:
 
 | cell | plan | here | why |
 |---|---|---|---|
@@ -96,23 +124,33 @@ the doc folder). Two ports differ from the plan's table:
 | `mt_deser` | D CK CK2 CK4 Q_0..3 | D CK CK4 Q_0..3 | a four-bit shift register on CK and an output register on CK4 need no CK2 |
 
 The deserialisers' output registers load on CK4's rise, and the word clock WCLK is CK4 inverted,
-so DOUT changes on WCLK's fall and is stable around its rise, where the logic will capture it.
+so DOUT changes on WCLK's fall and is stable around its rise, where the logic's gearbox captures it.
 
 The channel is the project's own model of a board trace: each side of the 100 ohm pair is a
 50 ohm line (effective permittivity 4.2, loss tangent 0.02, skin resistance 85 ohm/m at 1 GHz).
 Segment A is 1178 mm long, which gives exactly 14 dB of insertion loss at 1 GHz matched; segment
 B is 60 mm. No compliance with a standard is claimed.
 
-## How the model and the lane are run
+## How the model, the logic and the lane are run
 
 The `model` and `lane` benches are one script (`benches/lane.py`) run two ways. At the corner it
 runs the whole transistor lane on isolated ones launched at ten phases across a UI, and reads the
 integrator's main and early cursors at the lane's own sampling instants, so the model and the lane
 share one timing reference (the clock pins and the drop-1 pad) and one clock path through
-`mt_clkbuf`. A run of ones after the pulses gives the integrator's offset. A block run of summers,
-DACs and samplers, clocked through `mt_clkbuf` and with CPRE and C1 driven by real StrongARMs,
-gives the integrator gain and each tap's weight per LSB at both instants. The model then picks the
-phase and the tap codes by zero-forcing and prints the eye; `lane` goes on to send 560 bits of
-PRBS7 and compares the deserialised words with the bits sent. Until the sequencer exists, the
-front-end codes are fixed (CTLE 7, GAIN 0), because the summer's linear range is about 70 mV and
-the long-run level at GAIN 0 is already about 110 mV.
+`mt_clkbuf`. A run of ones after the pulses gives the integrator's offset. The front end's
+transfer at every CTLE and GAIN code comes from small-signal runs (`benches/frontend.py`); each
+StrongARM's offset, trim curve, noise and memory at the lane's common modes from
+`benches/sampler_char.py`; and the integrator gain, each tap's and the margin DAC's weight per LSB
+at both instants from block runs of summers, DACs and samplers, four to a deck, clocked through
+`mt_clkbuf` and with CPRE and C1 driven by real StrongARMs. These make the corner's parameter file
+(`lane_params.json`), which the word model (`model/lane_model.py`) reads.
+
+The real logic, the sequencer `mt_seq` inside `mt_rx_logic`, then trains in Icarus around that
+model (`benches/train.py`): the model turns the codes on the logic's pins into the deserialised
+words, offsets, noise, memory and jitter included. The `model` bench prints whether training ended
+in DONE, its words and the model's eyes at the trained codes; the `lane` bench goes on with those
+codes on transistors, two runs of 310 bits of PRBS7 and a CPRE-off run with C1 retrained, and
+compares the deserialised words with the bits sent. The logic's own bench (`benches/logic.py`,
+`make logic`) holds the block tests, a reset test that fails on any unknown output, and the
+sequencer's cases on the tt, ss and ff parameter files in `tests/cases/`, which are copies of the
+files the design runs named above wrote.

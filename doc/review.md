@@ -1,24 +1,75 @@
 # Design review results
 
-Each finding of the plan's review, with the test or run that covers it and what that run printed.
-The findings themselves and their fixes are in the design review table (Design review, first and
-second review). Figures come from the schematics with estimated wire loads.
+Each finding of the reviews, with the test or run that covers it and what that run printed. The
+findings themselves and their fixes are in the design review table (Design review: first review,
+second review, review of the first lane, review of the revised sequencer and budgets). Figures
+come from the schematics with estimated wire loads, or from the model built on them.
 
-Runs: "CI" is `signoff run signoff/rx.toml` on a clean clone on 2026-12-20 (tt, ss, ff);
-"sim" is `signoff sim` of one bench on the same day.
+Runs, all of 2026-12-20 on the circuits of commit 8058d5e unless named otherwise: "lane" is the
+`lane` bench through `signoff sim` at each corner (folders `build/lead/sim3_{tt,ss,ff}`; it runs
+the model's block runs, the logic around the model and the transistor lane); "blocks" are block
+benches through `signoff sim` (summer `build/sumC/sln_*`, `tw_*`, `dr_*`; samplers
+`build/sampA/a1_*`; whole path `build/poff/{tt,ss,ff}`; front end and clocks `build/lead/x_*`);
+"logic" is `make logic` on the parameter files those lane runs wrote. Figures are given tt / ss /
+ff.
 
 | finding | test or run | result | run |
 |---|---|---|---|
-| R1, C3 latch transparent in its window | lane prints `d3_margin_ps`, the least distance from any change of C3's data (the other path's hold flop) to the window it drives; row `c3_data_margin` (at least 0) | 70 ps tt, 14 ps ss, 113 ps ff: met, tight at ss | CI |
-| R2, early samplers in no budget | model prints `early_eye_mv` with CPRE driven by the early decisions; lane prints `early_errors` | model 78.9 / 83.9 / 58.7 mV; lane 0 / 99 / 0 errors in 520 bits (tt / ss / ff). The ss errors are open, with the ss agreement row | CI |
-| R3, deserialisers capture while the odd path changes | lane prints both hold flops' stability around the CLK rise; `deser_timing` gives the flop's own setup and hold | before the rise 70 / 14 / 113 ps, after 372 / 410 / 344 ps; the flop needs 5 / 5 / 23 ps setup. The plan's 100 ps before the rise is not met at tt and ss (open) | CI |
-| R4, model without a clock path | the model's cursors come from the whole lane, clocks through `mt_clkbuf`; `model.clock_phase_ps` beside `lane.lane_clock_phase_ps` | model 102 / 151 / 55 ps, lane 79 / 85 / 35 ps (each folded to a UI; they are measured on different edges of the pad signal, pulse peak against bit crossings) | CI |
-| R5, early samplers unreadable in calibration | bench `calibration`: CAL and SEL on, even early trim swept, ones counted at DOUT; row `early_trim_monotonic` | ones fraction steps from 0 to 1 between codes 8 and 12 (ss) and 12 and 16 (ff), never falling: met | sim (ss, ff) and CI |
-| R6, front-end offsets outside the trim | path-level mismatch run and a TRIM_CENTER case in the logic bench | not built yet (pending) | none |
-| R7, OFFSET with trained taps | logic bench cases | not built yet (pending) | none |
-| R8, summer power against droop | bench `summer_droop` at ff, taps at full scale; lane prints `int_cm_min_v` | droop 310 mV (limit 500); lane's lowest integrator common mode at the sampling instant 1.76 / 1.67 / 1.83 V | CI |
-| R9, two meanings of eye height | one definition in `model.eye.eye_height`, used by the model and the lane | rows `integrator_eye` and `model_agreement` read it; agreement 9.8 / 42.0 / 7.1 % (ss open) | CI |
-| R10, tap switches dump charge | bench `tap_weights`: each tap's code-0 pedestal and its LSB, data from return-to-zero drivers | CPRE pedestal -4.6 mV, LSB 1.88 mV; C1 pedestal 4.3 mV, LSB 2.45 mV (tt); pedestals are 2 to 3 LSB, stretch rows | CI |
-| second review 1, TRIM_CENTER on a clipped run | logic bench with residual offset | not built yet (pending) | none |
-| second review 2, trim span against total offset | offset-current DAC in the summer and a whole-path mismatch run | not built yet (pending) | none |
-| second review 3, words against the word clock | DOUT launched on WCLK's fall; lane prints the words' stability around the WCLK rise | before 1938 / 1912 / 1950 ps, after 2032 / 2049 / 2027 ps (of a 4 ns word) | CI |
+| R1, C3 latch transparent in its window | lane prints `d3_margin_ps`; path deck rows `path_c3_data_margin` | lane 116 / 71 / 148 ps; met | lane |
+| R2, early samplers in no budget | model prints `early_eye_mv` with CPRE driven by the early decisions, errors included; lane prints `early_errors` | model 64.2 / 44.9 / 59.8 mV; lane 0 / 0 / 0 early errors: met | lane |
+| R3, deserialisers capture while the odd path changes | lane's `des_setup_margin_ps`, `des_hold_margin_ps`; path deck | before the capture 271 / 271 / 272 ps, after 168 / 152 / 180 ps; met | lane |
+| R4, model without a clock path | model's cursors from the whole lane, clocks through `mt_clkbuf`; row `clock_phase_gap` | model -154.8 / -150.8 / -148.8 ps, gap 9.9 / 4.4 / 5.6 ps: met | lane |
+| R5, early samplers unreadable in calibration | bench `calibration`, row `early_trim_monotonic` at ss and ff | judged in the sign-off run (not rerun in these design runs) | CI |
+| R6, front-end offsets outside the trim | bench `path_offset` (30 samples); logic case `r6_path_offset` | sigma 22.3 / 17.5 / 26.3 mV at the main instant, 12.9 / 10.5 / 15.9 mV early; with the sampler's 4.9 mV, 3 sigma is 68 / 55 / 80 mV, beyond the trim's reach of +-35 to +-42 mV at ss. The logic case ends in OFFSET_RANGE: open (listed miss) | blocks, logic |
+| R7, OFFSET with trained taps | logic cases `r7_retrain`, `r7_preset_then_train` | preset then train passes; retraining moves C2 from 4 to -1 (4 codes allowed): open (listed miss) | logic |
+| R8, summer power against droop | bench `summer_droop`, taps at full scale | 843 / 834 / 894 mV (plan 500 mV at ff): open | blocks |
+| R9, two meanings of eye height | one definition in `model.eye.eye_height`, used by the model and the lane | rows `integrator_eye` and `model_agreement` read it | lane |
+| R10, tap switches dump charge | bench `tap_weights`: code-0 pedestals and LSBs | CPRE pedestal 4.1 / 0.4 / 2.2 mV, LSB 0.80 / 0.51 / 1.06 mV; C1 pedestal 1.0 / 1.7 / 6.2 mV, LSB 0.89 / 0.49 / 1.14 mV | blocks |
+| S1, TRIM_CENTER on a clipped run | logic cases `s1_offset_near_end` and three data-mode offset cases; fault `trim_center_clipped` | all four pass; the fault fails two of them | logic |
+| S2, trim span against total offset | margin-and-offset DAC in each summer (row `summer_margin_span`); bench `path_offset` | reach over the whole window 211 / 155 / 282 mV against 200 mV at ff: met; the sequencer does not yet set it in OFFSET: open | blocks |
+| S3, words against the word clock | lane prints the words' stability around the WCLK rise | before 1936 / 1912 / 1949 ps, after 2032 / 2048 / 2027 ps | lane |
+| L1, early StrongARMs repeated their last decision | bench `sampler_hysteresis` (rows at tt, ss, ff and at ss -20 C); bench `summer_levels` (headroom, early common mode); lane's `early_errors`, `int_headroom_mv` | hysteresis 0.29 / 0.28 / 0.25 mV, 1.52 mV at ss -20 C; early common mode 393 / 384 / 403 mV below VDD; block headroom -0.14 / 7.7 / -5.3 mV and lane headroom -0.2 / 11.1 / -6.7 mV (a node above VDD during reset at tt and ff: open); early errors 0 / 0 / 0 | blocks, lane |
+| L2, the model could make no early error | model with each sampler's offset, trim, noise and memory; one loop drives CPRE from early decisions | early decisions that differ between model and lane 0 / 0 / 0; main eye agreement 4.4 / 30.3 / 30.3 % against 20 %: open | lane |
+| L3, summer compression | bench `summer_levels`, row `summer_compression`; bench `gca` | 0.44 / 0.39 / 0.34 dB at 150 mV: met | blocks |
+| L4, GCA pinned at code 0 | bench `gca` (rows `gca_level`, `gca_codes_to_spare`); trained GAIN | the GCA bench leaves 11 to 12 codes to spare at every corner, crossed ones too; the logic's level target still leaves GAIN at 0 at ss (10 / 0 / 13): open | blocks, lane |
+| L5, sampler benches at the wrong common mode | benches `sampler`, `sampler_resolve`, `sampler_hysteresis` on an integrator emulator at the lane's common modes | resolve 121 / 151 / 100 ps (10 mV), early 130 / 166 / 102 ps (5 mV): met | blocks |
+| L6, C1 never exercised; CPRE's charge late | bench `tap_weights` (row `cpre_main_over_early`); lane's CPRE-off run | CPRE main over early 0.84 / 0.81 / 0.80 against 0.9 to 1.1: open; C1 trained to 3 / 1 / 9, and 10 / 4 / 20 with CPRE held at 0; eye ratio CPRE on over off 0.94 / 0.96 / 0.88 | blocks, lane |
+| L7, clock phase on different pad features | one feature in both; row `clock_phase_gap` | 9.9 / 4.4 / 5.6 ps: met | lane |
+| L8, tests that could not fail | known answers in `model/tests`, `benches/tests` | 177 tests pass (pytest, this commit) | make test |
+| L9, deserialisers too close to HOLD O | bench `path_timing`; lane's setup window | path deck setup window 258.6 ps at tt (run `build/redraw/after_path_timing`), 254 to 259 ps at the crossed corners; lane 271 / 271 / 272 ps: met | blocks, lane |
+| L10, readback over 9 of 32 codes | bench `calibration`: one path, all 32 codes, row `early_trim_monotonic` | judged in the sign-off run | CI |
+| L11, integrator offset with no mismatch | bench `summer_levels` (rows `summer_offset`, `summer_offset_early`); model bench's `integrator_offset_mv` | summer alone 0.67 / 2.33 / 0.10 mV: met; the lane's pulse run still gives -24.5 / -23.5 / -26.3 mV: open | blocks, lane |
+| M1, margin reach | bench `summer_levels` (row `summer_margin_span`); training on each corner's model | 211 / 155 / 282 mV; training DONE at tt, ss, ff: met | blocks, logic |
+| M2, OFFSET after TAPS | logic cases `s1_offset_near_end`, `r7_retrain`, `r7_preset_then_train` | see S1 and R7 | logic |
+| M3, CPRE near zero | logic case `m3_cpre_above_zero`; stretch row `cpre_gain` | CPRE trained to 11 / 5 / 18 on the models: met | logic |
+| M4, common mode with the codes | benches `summer_levels` (codes 0) and `summer_droop` (full scale) | main 1.04 / 1.00 / 1.07 V at code 0 and 0.98 / 0.91 / 1.02 V at full scale; early 393 / 384 / 403 mV below VDD at code 0 | blocks |
+| M5, training length and time-outs | stretch row `training_words`; logic's time-out cases | 12096 / 8100 / 13512 words; each time-out case passes with the best codes on the pins | lane, logic |
+
+## Crossed corners
+
+Each block's shortest bench ran once, outside CI, at ss and -20 C, at ff and 105 C with 1.71 V,
+and at tt with the passives high and low (runs `build/lead/x_*`, `build/sampA/*`, `build/sumC/x_*`).
+
+| block | bench | ss, -20 C | ff, 105 C, 1.71 V | tt, passives high | tt, passives low |
+|---|---|---|---|---|---|
+| termination | `rl`, return loss (at least 12 dB) | 23.7 dB | 24.2 dB | 22.9 dB | 22.4 dB |
+| CTLE | `ctle`, peaking at code 7 (at least 6 dB) | 10.9 dB | 8.5 dB | 10.9 dB | 8.8 dB |
+| GCA | `gca`, level at the nearest code, codes to spare, linearity | 99.4 mV, 11, 0.02 dB | 100.2 mV, 11, 0.03 dB | 98.3 mV, 12, 0.01 dB | 100.5 mV, 11, 0.02 dB |
+| clock buffer | `clkbuf`, delay | 120 ps | 99 ps | 100 ps | 100 ps |
+| hold flops, deserialisers | `path_timing`, setup / hold window (at least 100 ps) | 254 / 179 ps | 254 / 193 ps | 259 / 191 ps | 259 / 191 ps |
+| deserialiser flop | `deser_timing`, setup / hold | 22.5 / 62.4 ps | 6.2 / 53.4 ps | 5.3 / 39.5 ps | 5.3 / 39.5 ps |
+| StrongARM | `sampler_hysteresis` (at most 2 mV) | 6.16 mV before the fix, 1.52 mV after (row) | not run | not run | not run |
+| StrongARM | `sampler_resolve`, 10 mV (at most 200 ps) | 146 ps | at most 122 ps | at most 122 ps | at most 122 ps |
+| StrongARM | `sampler`, trim span | 10 to 16 mV (open) | 61 mV or more | | |
+| summer | `summer_levels`, headroom (at least 0) | 4.8 mV | 1.9 mV | -0.015 mV (open) | -0.31 mV (open) |
+| summer | `summer_levels`, early common mode below VDD (at least 150 mV) | 495 mV | 346 mV | 404 mV | 383 mV |
+| summer | `summer_levels`, compression (at most 1 dB) | 0.90 dB | 0.34 dB | 0.43 dB | 0.47 dB |
+| summer | `tap_weights`, CPRE main over early (0.9 to 1.1) | 0.85 (open) | 0.67 (open) | not run | not run |
+| summer | `summer_droop` (plan 500 mV) | 814 mV | 913 mV | 825 mV | 863 mV |
+| summer | `summer_levels`, margin reach, first / second half | 64 / 40 mV | 118 / 102 mV | 114 / 87 mV | 122 / 99 mV |
+
+What failed: the StrongARM's memory at ss and -20 C (mended; the case is the row
+`sampler_hysteresis_ss_cold`), its trim span at ss and -20 C (open), and the summer's headroom at
+tt with either passive extreme and CPRE's main over early at the two crossed corners run (both open,
+with the same causes as at the locked corners). The front end, the clocks and the timing met every
+row at every crossing.
