@@ -1,7 +1,10 @@
 """The model and lane benches: block runs at the corner, the model, then (lane) the whole transistor deck."""
 
 import argparse
+import fcntl
+import hashlib
 import os
+import pickle
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -593,6 +596,45 @@ def show(name, value, note=""):
 
 
 def measure_blocks(setting):
+    """The block runs of measure_corner, shared under the sign-off command between the model and lane benches
+    at one corner: the first to take the corner's lock runs them and leaves them in the run's shared folder,
+    the other waits for the lock and reads them. The key is the content of every input (models, netlists,
+    channel, supply) and of the scripts, so a bench whose inputs differ in anything runs its own."""
+    store = shared_blocks(setting)
+    if store is None:
+        return measure_corner(setting)
+    store.parent.mkdir(parents=True, exist_ok=True)
+    with open(store.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if store.exists():
+            print(f"block runs taken from {store.parent.name}/{store.name}, made by the other bench at this corner")
+            return pickle.loads(store.read_bytes())
+        runs = measure_corner(setting)
+        try:
+            text = pickle.dumps(runs)
+        except (pickle.PicklingError, TypeError, AttributeError) as problem:
+            print(f"block runs not shared: {problem}")
+            return runs
+        partial = store.with_suffix(".part")
+        partial.write_bytes(text)
+        partial.replace(store)
+        return runs
+
+
+def shared_blocks(setting):
+    """Where the corner's block runs are shared under the sign-off command (spec/shared_blocks/KEY.pickle next
+    to the benches' own folders), or None outside it."""
+    if not os.environ.get("SIGNOFF_HEADER"):
+        return None
+    digest = hashlib.sha256(f"{setting.corner} {setting.vdd!r} {setting.behavioural}".encode())
+    for path in (setting.header, setting.netlist, setting.levels["mt_path"], setting.levels["mt_lane"], setting.channel):
+        digest.update(Path(path).read_bytes())
+    for source in sorted((ROOT / "benches").glob("*.py")) + sorted((ROOT / "model").glob("*.py")):
+        digest.update(source.read_bytes())
+    return setting.folder.parents[1] / "shared_blocks" / f"{digest.hexdigest()[:24]}.pickle"
+
+
+def measure_corner(setting):
     """The block runs that the model's parameters come from, three at a time: the transistor pulse run, the
     front end's transfer at every code and the samplers; then the summer's gain and tap weights."""
     with ThreadPoolExecutor(max_workers=3) as pool:
