@@ -49,6 +49,9 @@ PRE_CURSORS = 1
 LANE_BITS = 310
 LANE_RUNS = 2
 CPRE_OFF_BITS = 200       # the warm-up, then every sequence of PRBS7 once
+# The CPRE-off run costs a quarter of a corner's lane CPU; it runs at tt only, so that the sign-off run holds
+# CI's time. Design runs at ss and ff gave 0.96 and 0.88 (see the review results).
+CPRE_OFF_CORNERS = ("tt",)
 CAPTURE_CLOCK = "xlane.ckd"
 LANE_LAUNCH = 1e-9
 COMPARE_FROM = 20e-9
@@ -720,16 +723,19 @@ def main():
     try:
         sigma = noise_scale(setting, taps["gain"], codes)
         # CPRE off, C1 retrained, for the lane's eye ratio
-        off = training.train(params_path, setting.folder / "logic_cpre_off", seed=f"model-{setting.corner}",
-                             hold={"PRE": 0})
-        print("codes with CPRE held at 0 " + " ".join(f"{name}={value}" for name, value in off["codes"].items()))
+        off = None
+        if setting.corner in CPRE_OFF_CORNERS:
+            off = training.train(params_path, setting.folder / "logic_cpre_off", seed=f"model-{setting.corner}",
+                                 hold={"PRE": 0})
+            print("codes with CPRE held at 0 " + " ".join(f"{name}={value}" for name, value in off["codes"].items()))
         starts = [run * 64 for run in range(LANE_RUNS)]
         with ThreadPoolExecutor(max_workers=LANE_RUNS + 1) as pool:
             jobs = [pool.submit(lane_deck, setting, launch, codes, sigma, count, f"lane{run}", start, run)
                     for run, start in enumerate(starts)]
-            off_job = pool.submit(lane_deck, setting, launch, off["codes"], sigma, CPRE_OFF_BITS, "lane_cpre_off")
+            off_job = (pool.submit(lane_deck, setting, launch, off["codes"], sigma, CPRE_OFF_BITS, "lane_cpre_off")
+                       if off else None)
             runs = [job.result() for job in jobs]
-            off_table, off_stop, _ = off_job.result()
+            off_table, off_stop, _ = off_job.result() if off_job else (None, None, None)
         figures = []
         for (table, stop, cpu), start in zip(runs, starts):
             one = analyse_lane(table, setting.vdd, stop, params, codes, least=MIN_BITS // (2 * LANE_RUNS))
@@ -737,7 +743,7 @@ def main():
             one["cpu_s_per_bit"] = cpu / (stop / UI)
             figures.append(one)
         figures = combine(figures)
-        off_eye = integrator_eye(off_table, setting.vdd, off_stop)[-1]
+        off_eye = integrator_eye(off_table, setting.vdd, off_stop)[-1] if off else None
     except spice_run.SimulationFailed as failure:
         sys.exit(f"lane.py: {failure}")
     if not args.bits and figures["bits"] < MIN_BITS:
@@ -747,6 +753,10 @@ def main():
     for name, value in figures.items():
         show(name, value)
     show("c1_trained", codes["C1"], "C1 as the logic trained it")
+    if off is None:
+        print(f"no CPRE-off run at {setting.corner}: it runs at {', '.join(CPRE_OFF_CORNERS)} only, so cpre_eye_ratio "
+              "is not measured here")
+        return
     show("cpre_off_c1", off["codes"]["C1"], "C1 retrained with CPRE held at 0")
     show("cpre_off_eye_mv", off_eye * 1e3, "integrator eye, CPRE off, one PRBS7 period")
     if off_eye > 0:
