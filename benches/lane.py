@@ -45,9 +45,11 @@ ONES_SETTLE = 4e-9
 MAIN_CURSORS = 5          # h0 .. h4
 PRE_CURSORS = 1
 
-# Lane run: two runs side by side, each of its own part of the pattern, at least 508 bits compared in all
-LANE_BITS = 310
-LANE_RUNS = 2
+# Lane run: three runs side by side, each of its own part of the pattern, at least 508 bits compared in all
+# (about 182 a run after the warm-up); three short runs rather than two long ones keep the longest single
+# ngspice run, which sets the sign-off run's length, near 40 CPU minutes
+LANE_BITS = 220
+LANE_RUNS = 3
 CPRE_OFF_BITS = 200       # the warm-up, then every sequence of PRBS7 once
 # The CPRE-off run costs a quarter of a corner's lane CPU; it runs at tt only, so that the sign-off run holds
 # CI's time. Design runs at ss and ff gave 0.96 and 0.88 (see the review results).
@@ -728,7 +730,7 @@ def main():
             off = training.train(params_path, setting.folder / "logic_cpre_off", seed=f"model-{setting.corner}",
                                  hold={"PRE": 0})
             print("codes with CPRE held at 0 " + " ".join(f"{name}={value}" for name, value in off["codes"].items()))
-        starts = [run * 64 for run in range(LANE_RUNS)]
+        starts = [run * (127 // LANE_RUNS) for run in range(LANE_RUNS)]
         with ThreadPoolExecutor(max_workers=LANE_RUNS + 1) as pool:
             jobs = [pool.submit(lane_deck, setting, launch, codes, sigma, count, f"lane{run}", start, run)
                     for run, start in enumerate(starts)]

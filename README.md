@@ -59,8 +59,9 @@ same rows again.
 | whole-path offset sigma at the main / early instant, 30 samples | reported | 22.3 / 12.9 mV | 17.5 / 10.5 mV | 26.3 / 15.9 mV | schematic |
 | logic bench: failing cases, listed misses | 0 failing | 0 failing, 2 listed misses (all corners' models) | | | logic + model |
 
-The lane carries 544 bits in two runs after a 20 ns warm-up at each corner; a run that short proves
-no low error rate. The model's figures assume 2 ps rms random jitter and 1.5 mV rms noise at the
+The design runs' lane carried 544 bits in two runs of 310 bits after a 20 ns warm-up at each corner;
+the sign-off run's lane carries three runs of 220 bits, about 546 bits compared. A run that short
+proves no low error rate. The model's figures assume 2 ps rms random jitter and 1.5 mV rms noise at the
 integrator; the lane adds the same jitter to its clock edges and pad noise sized by an .ac run to
 give 1.5 mV rms at the integrator. The eye-height agreement between model and lane is 30 % at ss and
 ff, outside the 20 % row, with the model pessimistic at ss and optimistic at ff; the early
@@ -149,7 +150,7 @@ The real logic, the sequencer `mt_seq` inside `mt_rx_logic`, then trains in Icar
 model (`benches/train.py`): the model turns the codes on the logic's pins into the deserialised
 words, offsets, noise, memory and jitter included. The `model` bench prints whether training ended
 in DONE, its words and the model's eyes at the trained codes; the `lane` bench goes on with those
-codes on transistors, two runs of 310 bits of PRBS7 and a CPRE-off run with C1 retrained, and
+codes on transistors, three runs of 220 bits of PRBS7 and, at tt, a CPRE-off run with C1 retrained, and
 compares the deserialised words with the bits sent. The logic's own bench (`benches/logic.py`,
 `make logic`) holds the block tests, a reset test that fails on any unknown output, and the
 sequencer's cases on the tt, ss and ff parameter files in `tests/cases/`, which are copies of the
