@@ -633,7 +633,9 @@ def shared_blocks(setting):
         return None
     digest = hashlib.sha256(f"{setting.corner} {setting.vdd!r} {setting.behavioural}".encode())
     for path in (setting.header, setting.netlist, setting.levels["mt_path"], setting.levels["mt_lane"], setting.channel):
-        digest.update(Path(path).read_bytes())
+        # comment lines left out: the sign-off command names the bench in the netlist's first line
+        lines = [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
+        digest.update("\n".join(lines).encode())
     for source in sorted((ROOT / "benches").glob("*.py")) + sorted((ROOT / "model").glob("*.py")):
         digest.update(source.read_bytes())
     return setting.folder.parents[1] / "shared_blocks" / f"{digest.hexdigest()[:24]}.pickle"

@@ -14,8 +14,8 @@ class FakeSetting:
         self.corner, self.vdd, self.behavioural = "tt", 1.8, []
         self.folder = spec / bench / "tt"
         self.folder.mkdir(parents=True)
-        for name, text in (("header", "models"), ("cells", netlist_text), ("path", "path"), ("lane", "lane"),
-                           ("channel", "channel")):
+        for name, text in (("header", "models"), ("cells", f"* The cells of bench {bench}\n{netlist_text}"),
+                           ("path", "path"), ("lane", "lane"), ("channel", "channel")):
             (self.folder / name).write_text(text)
         self.header, self.netlist, self.channel = self.folder / "header", self.folder / "cells", self.folder / "channel"
         self.levels = {"mt_path": self.folder / "path", "mt_lane": self.folder / "lane"}
