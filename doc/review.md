@@ -35,7 +35,7 @@ ff.
 | L5, sampler benches at the wrong common mode | benches `sampler`, `sampler_resolve`, `sampler_hysteresis` on an integrator emulator at the lane's common modes | resolve 121 / 151 / 100 ps (10 mV), early 130 / 166 / 102 ps (5 mV): met | blocks |
 | L6, C1 never exercised; CPRE's charge late | bench `tap_weights` (row `cpre_main_over_early`); lane's CPRE-off run | CPRE main over early 0.84 / 0.81 / 0.80 against 0.9 to 1.1: open; C1 trained to 3 / 1 / 9, and 10 / 4 / 20 with CPRE held at 0; eye ratio CPRE on over off 0.94 / 0.96 / 0.88 | blocks, lane |
 | L7, clock phase on different pad features | one feature in both; row `clock_phase_gap` | 9.9 / 4.4 / 5.6 ps: met | lane |
-| L8, tests that could not fail | known answers in `model/tests`, `benches/tests` | 177 tests pass (pytest, this commit) | make test |
+| L8, tests that could not fail | known answers in `model/tests`, `benches/tests` | 179 tests pass (pytest of `model/tests` and `benches/tests`, 2026-12-20) | make test |
 | L9, deserialisers too close to HOLD O | bench `path_timing`; lane's setup window | path deck setup window 258.6 ps at tt (run `build/redraw/after_path_timing`), 254 to 259 ps at the crossed corners; lane 271 / 271 / 272 ps: met | blocks, lane |
 | L10, readback over 9 of 32 codes | bench `calibration`: one path, all 32 codes, row `early_trim_monotonic` | judged in the sign-off run | CI |
 | L11, integrator offset with no mismatch | bench `summer_levels` (rows `summer_offset`, `summer_offset_early`); model bench's `integrator_offset_mv` | summer alone 0.67 / 2.33 / 0.10 mV: met; the lane's pulse run still gives -24.5 / -23.5 / -26.3 mV: open | blocks, lane |
