@@ -1,4 +1,4 @@
-mt_summer: integrator levels, headroom, offset, linearity and the margin DAC at the lane's conditions
+mt_summer: integrator levels, headroom, offset and linearity at the lane's conditions
 .include ../build/netlist/mt_summer.spice
 .include ../build/netlist/mt_tapdac6.spice
 .include ../build/netlist/mt_tapdac5.spice
@@ -91,26 +91,17 @@ rbg ibg 0 10k
 .ends pairclocks
 
 * slices: 0, 1 all taps at 0 with their data low and high (levels, offset); 2, 3 +-10 mV (gain);
-* 4, 5 +-150 mV (compression, headroom); 6, 7 the margin at +-31 in the first half; 8, 9 in the second;
-* 10, 11 the margin over the whole window at magnitude 0, sign 0 and sign 1
+* 4, 5 +-150 mV (compression, headroom); the margin DAC's slices are in summer_margin.sp (one deck of
+* twelve slices took over 4 GB of memory)
 xk0 clk clkb clkp clkpb ck0 ckb0 ckp0 ckpb0 rs0 rp0 rq0 rr0 rt0 rm0 rs1 rp1 rq1 rr1 rt1 rm1 vdd pairclocks
 xk2 clk clkb clkp clkpb ck2 ckb2 ckp2 ckpb2 rs2 rp2 rq2 rr2 rt2 rm2 rs3 rp3 rq3 rr3 rt3 rm3 vdd pairclocks
 xk4 clk clkb clkp clkpb ck4 ckb4 ckp4 ckpb4 rs4 rp4 rq4 rr4 rt4 rm4 rs5 rp5 rq5 rr5 rt5 rm5 vdd pairclocks
-xk6 clk clkb clkp clkpb ck6 ckb6 ckp6 ckpb6 rs6 rp6 rq6 rr6 rt6 rm6 rs7 rp7 rq7 rr7 rt7 rm7 vdd pairclocks
-xk8 clk clkb clkp clkpb ck8 ckb8 ckp8 ckpb8 rs8 rp8 rq8 rr8 rt8 rm8 rs9 rp9 rq9 rr9 rt9 rm9 vdd pairclocks
-xk10 clk clkb clkp clkpb ck10 ckb10 ckp10 ckpb10 rs10 rp10 rq10 rr10 rt10 rm10 rs11 rp11 rq11 rr11 rt11 rm11 vdd pairclocks
 xs0 ck0 ckb0 ckp0 ckpb0 rs0 rp0 rq0 rr0 rt0 rm0 ip0 in0 vdd slice
 xs1 ck0 ckb0 ckp0 ckpb0 rs1 rp1 rq1 rr1 rt1 rm1 ip1 in1 vdd slice dpre=1 dc1=1 dc2=1 dc3=1
 xs2 ck2 ckb2 ckp2 ckpb2 rs2 rp2 rq2 rr2 rt2 rm2 ip2 in2 vdd slice vd=0.01
 xs3 ck2 ckb2 ckp2 ckpb2 rs3 rp3 rq3 rr3 rt3 rm3 ip3 in3 vdd slice vd=-0.01
 xs4 ck4 ckb4 ckp4 ckpb4 rs4 rp4 rq4 rr4 rt4 rm4 ip4 in4 vdd slice vd=0.15
 xs5 ck4 ckb4 ckp4 ckpb4 rs5 rp5 rq5 rr5 rt5 rm5 ip5 in5 vdd slice vd=-0.15
-xs6 ck6 ckb6 ckp6 ckpb6 rs6 rp6 rq6 rr6 rt6 rm6 ip6 in6 vdd slice mgm=31 mgs=0 mw=1
-xs7 ck6 ckb6 ckp6 ckpb6 rs7 rp7 rq7 rr7 rt7 rm7 ip7 in7 vdd slice mgm=31 mgs=1 mw=1
-xs8 ck8 ckb8 ckp8 ckpb8 rs8 rp8 rq8 rr8 rt8 rm8 ip8 in8 vdd slice mgm=31 mgs=0 mw=2
-xs9 ck8 ckb8 ckp8 ckpb8 rs9 rp9 rq9 rr9 rt9 rm9 ip9 in9 vdd slice mgm=31 mgs=1 mw=2
-xs10 ck10 ckb10 ckp10 ckpb10 rs10 rp10 rq10 rr10 rt10 rm10 ip10 in10 vdd slice mw=3
-xs11 ck10 ckb10 ckp10 ckpb10 rs11 rp11 rq11 rr11 rt11 rm11 ip11 in11 vdd slice mgs=1 mw=3
 
 .control
 set num_threads=1
@@ -121,12 +112,12 @@ meas tran ts when v(ck0)=$&half rise=4
 meas tran te when v(ckpb0)=$&half rise=4
 meas tran tm when v(ckb0)=$&half rise=4
 let k = 0
-let dm = vector(12)
-let de = vector(12)
-let cm = vector(12)
-let ce = vector(12)
-let top = vector(12)
-while k < 12
+let dm = vector(6)
+let de = vector(6)
+let cm = vector(6)
+let ce = vector(6)
+let top = vector(6)
+while k < 6
   let dv = v(ip$&k) - v(in$&k)
   let com = (v(ip$&k) + v(in$&k))/2
   let hi = (v(ip$&k) + v(in$&k) + abs(v(ip$&k) - v(in$&k)))/2
@@ -145,11 +136,10 @@ end
 let vdd_now = v(vdd)[0]
 * headroom: the highest integrator node at any time after the first window, below VDD (positive is below)
 let int_headroom_mv = 1e3*(vdd_now - vecmax(top))
-* common modes with every tap at 0 (slices 0 and 1 averaged), and the margin on over the whole window
+* common modes with every tap at 0 (slices 0 and 1 averaged)
 let main_cm_v = (cm[0]+cm[1])/2
 let early_cm_v = (ce[0]+ce[1])/2
 let early_cm_below_vdd_mv = 1e3*(vdd_now - early_cm_v)
-let main_cm_margin_on_v = (cm[10]+cm[11])/2
 * offset with no mismatch: the mean of the taps' data low and high, at both instants, and its size
 let int_offset_mv = 1e3*(dm[0]+dm[1])/2
 let int_offset_early_mv = 1e3*(de[0]+de[1])/2
@@ -160,20 +150,8 @@ let int_gain = (dm[2]-dm[3])/0.02
 let int_gain_early = (de[2]-de[3])/0.02
 let int_gain_150 = (dm[4]-dm[5])/0.3
 let summer_compression_db = 20*log10(int_gain/int_gain_150)
-* margin DAC: per LSB from +-31, each half at both instants; the span is what +31 gives against -31, halved
-let margin_first_lsb_mv = 1e3*(dm[6]-dm[7])/62
-let margin_first_lsb_early_mv = 1e3*(de[6]-de[7])/62
-let margin_second_lsb_mv = 1e3*(dm[8]-dm[9])/62
-let margin_second_lsb_early_mv = 1e3*(de[8]-de[9])/62
-let margin_first_span_mv = 1e3*(dm[6]-dm[7])/2
-let margin_second_span_mv = 1e3*(dm[8]-dm[9])/2
-let margin_zero_sign_mv = 1e3*abs(dm[11]-dm[10])
-* the whole window (MW_0 and MW_1 high) by superposition of the halves, as the model takes it
-let margin_whole_span_mv = margin_first_span_mv + margin_second_span_mv
-print int_headroom_mv main_cm_v early_cm_v early_cm_below_vdd_mv main_cm_margin_on_v
+print int_headroom_mv main_cm_v early_cm_v early_cm_below_vdd_mv
 print int_offset_mv int_offset_early_mv int_offset_abs_mv int_offset_early_abs_mv
 print int_gain int_gain_early int_gain_150 summer_compression_db
-print margin_first_lsb_mv margin_first_lsb_early_mv margin_second_lsb_mv margin_second_lsb_early_mv
-print margin_first_span_mv margin_second_span_mv margin_whole_span_mv margin_zero_sign_mv
 .endc
 .end

@@ -46,6 +46,11 @@ Each failure met while building the lane, with its cause and fix.
 - **Netlists lost their port lists' continuation lines.** Restoring xschem's commented `.subckt`
   line left its `*+` continuation commented, so a cell with many ports (the summer, the bias block)
   was included with half its ports. The netlist rule now restores the continuation lines too.
+- **The sign-off run lost the summer's block bench and the calibration readback at ss.** A clean-clone
+  run of `.ci/run` killed summer_levels at ss for memory (twelve slices in one deck, over 4 GB, beside
+  nine lane transients) and timed out the calibration bench after its 20 minutes under the same load.
+  The summer's bench is now two decks of six slices (summer_levels, summer_margin), and the
+  calibration bench has 60 minutes.
 
 ## Channel and model
 
