@@ -91,10 +91,10 @@ Tools: ngspice 45, xschem, Icarus Verilog, Python 3.11, GNU make, patch, and the
 `signoff/rx.toml` at the tt, ss and ff corners, and plants the project's faults in copies of it.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the list of open items, `signoff/pending`, which `make test` prints. The whole sign-off run takes
-about 100 minutes on 8 cores, against the half hour aimed at: a clean-clone run of `.ci/run` on
-2026-12-20 shared each corner's block runs between the model and lane benches by 20 minutes in, and
-its nine lane transients of about 38 CPU minutes each, run side by side with the other benches,
-set the length.
+about 90 to 100 minutes on 8 cores, against the half hour aimed at: in a clean-clone run of
+`.ci/run` on 2026-12-20 the spec part took 73 minutes (each corner's block runs shared between the
+model and lane benches, then nine lane transients of about 38 CPU minutes each beside the other
+benches), and the faults follow it.
 
 ## Layout of the tree
 
