@@ -46,7 +46,7 @@ MAIN_CURSORS = 5          # h0 .. h4
 PRE_CURSORS = 1
 
 # Lane run: three runs side by side, each of its own part of the pattern, at least 508 bits compared in all
-# (about 182 a run after the warm-up); three short runs rather than two long ones keep the longest single
+# (176 a run after the warm-up in the sign-off run); three short runs rather than two long ones keep the longest single
 # ngspice run, which sets the sign-off run's length, near 40 CPU minutes
 LANE_BITS = 220
 LANE_RUNS = 3

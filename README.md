@@ -60,7 +60,7 @@ same rows again.
 | logic bench: failing cases, listed misses | 0 failing | 0 failing, 2 listed misses (all corners' models) | | | logic + model |
 
 The design runs' lane carried 544 bits in two runs of 310 bits after a 20 ns warm-up at each corner;
-the sign-off run's lane carries three runs of 220 bits, about 546 bits compared. A run that short
+the sign-off run's lane carries three runs of 220 bits, 528 bits compared. A run that short
 proves no low error rate. The model's figures assume 2 ps rms random jitter and 1.5 mV rms noise at the
 integrator; the lane adds the same jitter to its clock edges and pad noise sized by an .ac run to
 give 1.5 mV rms at the integrator. The eye-height agreement between model and lane is 30 % at ss and
