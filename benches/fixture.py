@@ -56,9 +56,12 @@ def clock_sources(stop, jitter):
 
 
 def tx_sources(bits, launch, edge=TX_EDGE):
-    """Differential NRZ from 50 ohm a side, bit k launched at launch + k UI, linear edges of width edge."""
+    """Differential NRZ from 50 ohm a side, bit k launched at launch + k UI, linear edges of width edge. Until
+    the first bit the transmitter sits at its midpoint, the pattern's mean: a start from the first bit's level
+    would be a long run, whose slow tail through the channel (skin effect) still moved the integrators by
+    10 to 20 mV some 20 ns later."""
     level = np.where(np.asarray(bits) > 0, 1.0, -1.0)
-    times, values = [0.0], [level[0]]
+    times, values = [0.0, launch - edge / 2, launch + edge / 2], [0.0, 0.0, level[0]]
     for k in range(1, len(level)):
         if level[k] != level[k - 1]:
             start = launch + k * UI - edge / 2
@@ -85,14 +88,19 @@ def board(term="mt_term"):
             f"xdrop2 drop2p drop2n vcm2 vdd 0 {term}"]
 
 
-def tx_pulses(launches, ones_from, edge=TX_EDGE):
-    """Zeros, with a one of 1 UI launched at each time given, then ones from ones_from on."""
+def tx_pulses(launches, tail_from, stop, edge=TX_EDGE):
+    """Zeros, with a one of 1 UI launched at each time given, then 1100 repeated from tail_from to stop. The
+    1100 tail has no content at DC, so the channel's slow tail (skin effect) does not bias its midpoint the way
+    it biases a run of ones that has not settled."""
     times, values = [0.0], [-1.0]
     for launch in launches:
         times += [launch - edge / 2, launch + edge / 2, launch + UI - edge / 2, launch + UI + edge / 2]
         values += [-1.0, 1.0, 1.0, -1.0]
-    times += [ones_from - edge / 2, ones_from + edge / 2]
-    values += [-1.0, 1.0]
+    start = tail_from
+    while start < stop:
+        times += [start - edge / 2, start + edge / 2, start + 2 * UI - edge / 2, start + 2 * UI + edge / 2]
+        values += [-1.0, 1.0, 1.0, -1.0]
+        start += 4 * UI
     return _transmitter(times, values)
 
 

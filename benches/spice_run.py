@@ -2,8 +2,8 @@
 
 import os
 import re
-import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +14,16 @@ FAILURES = re.compile(r"(?im)^\s*(error\b.*|fatal.*|.*timestep too small.*|.*sim
 
 class SimulationFailed(RuntimeError):
     pass
+
+
+# ngspice runs under a small Python parent of its own, which writes the CPU time of its one child: the
+# children's usage of the calling process would also count every other deck that a thread pool ran and
+# finished meanwhile
+TIMED = ("import resource, subprocess, sys\n"
+         "done = subprocess.run(sys.argv[2:], stdin=subprocess.DEVNULL)\n"
+         "usage = resource.getrusage(resource.RUSAGE_CHILDREN)\n"
+         "open(sys.argv[1], 'w').write(f'{usage.ru_utime + usage.ru_stime:.3f}\\n')\n"
+         "sys.exit(done.returncode)\n")
 
 
 def run(deck_text, folder, name, reuse=False):
@@ -31,18 +41,19 @@ def run(deck_text, folder, name, reuse=False):
     if reuse and deck.exists() and deck.read_text() == deck_text and cpu_file.exists() and log.exists():
         return log.read_text(), float(cpu_file.read_text())
     deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_file.unlink(missing_ok=True)
+    done = subprocess.run([sys.executable, "-c", TIMED, cpu_file.name, "ngspice", "-b", deck.name], cwd=folder,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
     text = done.stdout + done.stderr
     log.write_text(text)
     problems = [line.strip() for line in FAILURES.findall(text)]
     if done.returncode != 0 or problems:
         first = problems[0] if problems else f"exit code {done.returncode}"
         raise SimulationFailed(f"ngspice failed on {deck.name}: {first[:200]} (log {log})")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    cpu_file.write_text(f"{cpu:.3f}\n")
+    if not cpu_file.exists():
+        raise SimulationFailed(f"no CPU time was written for {deck.name}")
+    cpu = float(cpu_file.read_text())
     return text, cpu
 
 

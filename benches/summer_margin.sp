@@ -146,7 +146,9 @@ let margin_second_span_mv = 1e3*(dm[8]-dm[9])/2
 let margin_zero_sign_mv = 1e3*abs(dm[11]-dm[10])
 * the whole window (MW_0 and MW_1 high) by superposition of the halves, as the model takes it
 let margin_whole_span_mv = margin_first_span_mv + margin_second_span_mv
-print main_cm_margin_on_v
+* headroom of the margin slices: VDD less their highest integrator node after the first window
+let margin_int_headroom_mv = 1e3*(vdd_now - vecmax(top[6,11]))
+print main_cm_margin_on_v margin_int_headroom_mv
 print margin_first_lsb_mv margin_first_lsb_early_mv margin_second_lsb_mv margin_second_lsb_early_mv
 print margin_first_span_mv margin_second_span_mv margin_whole_span_mv margin_zero_sign_mv
 .endc

@@ -204,9 +204,12 @@ Review of the first lane
    * - L11
      - A systematic integrator offset of -12 to -23 mV with every device nominal.
      - medium
-     - Removed at its cause in the summer.
+     - Removed at its cause in the summer. The lane's pulse run read -24 mV more, which was its own
+       error: the channel's slow tail under a run of ones too short to settle. It now ends in a
+       1100 tail and reads each level at a pad mean of zero.
      - Bench ``summer_levels`` (rows ``summer_offset`` and ``summer_offset_early``, at most 5 mV);
-       the model bench prints the lane's own ``integrator_offset_mv`` from the pulse run.
+       the model bench prints the lane's own ``integrator_offset_mv`` from the pulse run; a test
+       of the pulse analysis with known offsets under a pad mean held off zero.
 
 Review of the revised sequencer and budgets
 -------------------------------------------

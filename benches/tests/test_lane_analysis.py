@@ -9,6 +9,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).res
 
 import fixture  # noqa: E402
 import lane  # noqa: E402
+import spice_run  # noqa: E402
 from model import eye, lane_model  # noqa: E402
 
 VDD = 1.8
@@ -83,16 +84,22 @@ def test_path_samples_pairs_each_main_instant_with_its_early_one(order):
 
 # analyse_pulses
 
-ZEROS = {"e": (-0.100, -0.040), "o": (-0.120, -0.050)}
-ONES = {"e": (0.090, 0.036), "o": (0.110, 0.046)}
+# every level follows the pads' mean linearly, offset + G x pad mean, with unequal paths; the channel's slow
+# tail holds the pads' mean at PAD_TAIL in the 1100 tail, against PAD_ZEROS before the first pulse
+OFFSET = {"e": (-0.005, -0.002), "o": (-0.008, -0.003)}
+G = (0.5, 0.2)
+PAD_ZEROS, PAD_TAIL = -0.2, -0.02
+ZEROS = {p: tuple(OFFSET[p][k] + G[k] * PAD_ZEROS for k in (0, 1)) for p in "eo"}
+TAIL_MEAN = {p: tuple(OFFSET[p][k] + G[k] * PAD_TAIL for k in (0, 1)) for p in "eo"}
+TAIL_SWING = (0.15, 0.06)
 PULSE_MAIN = (0.2, 0.08, -0.01)
 PULSE_EARLY = (0.1, 0.05, 0.0)
 
 
 def pulse_table():
     launches = [lane.PULSE_START + n * (lane.PULSE_SPACING + lane.PHASE_STEP) for n in range(lane.PHASES)]
-    ones_from = lane.ones_start(launches) + lane.TRAVEL
-    stop = ones_from + lane.ONES_SETTLE + 2e-9
+    tail_from = lane.tail_start(launches) + lane.TRAVEL
+    stop = tail_from + lane.TAIL_SETTLE + lane.TAIL_MEASURED + 0.5e-9
     time = np.arange(0, stop, STEP)
     table, ck = clocks(time)
     instants = np.sort(np.concatenate([ck + UI, ck + 2 * UI]))
@@ -100,9 +107,11 @@ def pulse_table():
     paths = np.where(np.isin(instants, ck + UI), "e", "o")
     main = np.array([ZEROS[p][0] for p in paths])
     early = np.array([ZEROS[p][1] for p in paths])
-    ones = instants > ones_from + 1e-9
-    main[ones] = [ONES[p][0] for p in paths[ones]]
-    early[ones] = [ONES[p][1] for p in paths[ones]]
+    for path in "eo":
+        mine = np.flatnonzero((instants > tail_from + 1e-9) & (paths == path))
+        sign = np.where(np.arange(mine.size) % 2 == 0, 1.0, -1.0)
+        main[mine] = TAIL_MEAN[path][0] + sign * TAIL_SWING[0]
+        early[mine] = TAIL_MEAN[path][1] + sign * TAIL_SWING[1]
     arrivals = []
     for launch in launches:
         first = np.flatnonzero(instants > launch + lane.TRAVEL + 100e-12)[0]
@@ -114,9 +123,12 @@ def pulse_table():
     bumps = np.zeros(time.size)
     for peak in pad_peaks:
         bumps += np.interp(time, [peak - 200e-12, peak, peak + 200e-12], [0.0, 0.3, 0.0])
-    # XP - XN: -40 mV over the zeros, +80 mV once the run of ones has settled
-    vx = np.where(time > ones_from + 1e-9, 0.08, -0.04)
-    table |= {"time": time, "padp": 1.2 + bumps / 2 - 0.1, "padn": 1.2 - bumps / 2 + 0.1,
+    # the pads: -200 mV over the zeros, 1100 at +-100 mV about PAD_TAIL in the tail; XP - XN a fifth of them
+    ui_index = np.floor((time - tail_from) / UI).astype(int)
+    tail = PAD_TAIL + np.where(ui_index % 4 < 2, 0.1, -0.1)
+    pad = np.where(time > tail_from, tail, PAD_ZEROS + bumps)
+    vx = 0.2 * np.where(time > tail_from, tail, PAD_ZEROS)
+    table |= {"time": time, "padp": 1.2 + pad / 2, "padn": 1.2 - pad / 2,
               "xlane.xp": 1.2 + vx / 2, "xlane.xn": 1.2 - vx / 2}
     return table, launches, pad_peaks, paths[arrivals], instants[arrivals]
 
@@ -128,18 +140,12 @@ def test_analyse_pulses_cursors_offset_and_pad():
     for main, early in result["cursors"]:
         assert main == pytest.approx([0.0, *PULSE_MAIN, 0.0, 0.0], abs=1e-9)
         assert early == pytest.approx([0.0, *PULSE_EARLY, 0.0, 0.0], abs=1e-9)
-    # midway between the mean of zeros and the mean of ones, with unequal paths
-    zeros = np.mean([ZEROS["e"], ZEROS["o"]], axis=0)
-    ones = np.mean([ONES["e"], ONES["o"]], axis=0)
-    assert result["offset"] == pytest.approx(tuple((zeros + ones) / 2), abs=1e-9)
-    assert result["offset"][0] == pytest.approx(-0.005, abs=1e-9)
-    # each path's own midpoint, unequal: even -5 and odd -5 mV main, -2 mV early both
-    assert result["offsets"]["even"] == pytest.approx(((ZEROS["e"][0] + ONES["e"][0]) / 2,
-                                                       (ZEROS["e"][1] + ONES["e"][1]) / 2), abs=1e-9)
-    assert result["offsets"]["odd"] == pytest.approx(((ZEROS["o"][0] + ONES["o"][0]) / 2,
-                                                      (ZEROS["o"][1] + ONES["o"][1]) / 2), abs=1e-9)
-    # half the step of XP - XN from the zeros to the ones
-    assert result["long_run"] == pytest.approx(0.06, abs=1e-9)
+    # each path's level at a pad mean of zero, unequal paths, and their mean
+    assert result["offsets"]["even"] == pytest.approx(OFFSET["e"], abs=1e-6)
+    assert result["offsets"]["odd"] == pytest.approx(OFFSET["o"], abs=1e-6)
+    assert result["offset"] == pytest.approx((-0.0065, -0.0025), abs=1e-6)
+    # half a long run's step at XP - XN: the zeros' distance from XP - XN at a pad mean of zero
+    assert result["long_run"] == pytest.approx(0.04, abs=1e-4)
     # each main cursor's window starts a UI before its instant
     assert result["window_starts"] == pytest.approx(arrivals - UI - np.array(launches), abs=0.1e-12)
     assert result["pad_peaks"] == pytest.approx(pad_peaks, abs=STEP)
@@ -304,3 +310,12 @@ def test_combine_adds_counts_and_keeps_the_worst(order):
     assert combined["eye_agreement_pct"] == pytest.approx(12.5)
     assert combined["energy_pj_per_bit"] == pytest.approx(11.0)
     assert combined["des_setup_margin_ps"] == 240.0
+
+
+def test_analyse_pulses_fails_when_the_tail_leaves_the_pads_on_the_zeros():
+    table, launches, *_ = pulse_table()
+    quiet = table["time"] > lane.tail_start(launches) + lane.TRAVEL
+    table["padp"], table["padn"] = table["padp"].copy(), table["padn"].copy()
+    table["padp"][quiet], table["padn"][quiet] = 1.2 + PAD_ZEROS / 2, 1.2 - PAD_ZEROS / 2
+    with pytest.raises(spice_run.SimulationFailed, match="does not lift"):
+        lane.analyse_pulses(table, VDD, launches)

@@ -18,36 +18,38 @@ once the main decision has resolved, and C2 and C3 (with sign bits) follow the d
 
 ## Results
 
-The figures below come from design runs of 2026-12-20 on the circuits of commit 8058d5e, each
-named: the `lane` bench through `signoff sim` at each corner (run folders `build/lead/sim3_tt`,
-`sim3_ss`, `sim3_ff`; the bench also runs the model's block runs and the real logic around the
-model), the block benches through `signoff sim` (summer: `build/sumC/sln_*`, `tw_*`, `dr_*`;
-samplers: `build/sampA/a1_*`; whole-path mismatch: `build/poff/{tt,ss,ff}`), and `make logic`.
-Corners: tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow passives), ff (1.89 V, -20 C, fast
-passives). Every figure is from the schematics with estimated wire loads ("schematic") or from
-the model built on those schematics' block runs ("model"); nothing is from an extracted layout.
-The lane runs the codes that the logic (`logic/`, SystemVerilog in Icarus) found when closed
-around the model at the same corner; nothing is zero-forced. The sign-off run of CI judges the
-same rows again.
+The figures below come from design runs of 2026-12-20 on the circuits of commit 8058d5e (unchanged
+since), each named: the `lane` bench through `signoff sim` at each corner (run folders
+`build/lead/m4_tt`, `m4_ss`, `m4_ff`, with the pulse run's offset read at a pad mean of zero and
+the transmitter at its midpoint before the first bit; the bench also runs the model's block runs and
+the real logic around the model), the block benches through `signoff sim` (summer:
+`build/sumC/sln_*`, `tw_*`, `dr_*`; samplers: `build/sampA/a1_*`; whole-path mismatch:
+`build/poff/{tt,ss,ff}`), and `make logic`. Corners: tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow
+passives), ff (1.89 V, -20 C, fast passives). Every figure is from the schematics with estimated
+wire loads ("schematic") or from the model built on those schematics' block runs ("model"); nothing
+is from an extracted layout. The lane runs the codes that the logic (`logic/`, SystemVerilog in
+Icarus) found when closed around the model at the same corner; nothing is zero-forced. The sign-off
+run of CI judges the same rows again.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | training on the model ends in DONE | 1 | 1 | 1 | 1 | model + logic |
-| words from TAPS to DONE (stretch) | 20000 | 12096 | 8100 | 13512 | model + logic |
-| trained codes CTLE / GAIN / CPRE / C1 / C2 / C3 | | 4 / 10 / 11 / 3 / 4 / 3 | 4 / 0 / 5 / 1 / 5 / 1 | 4 / 13 / 19 / 9 / 10 / 12 | model + logic |
+| words from TAPS to DONE (stretch) | 20000 | 12108 | 8008 | 16260 | model + logic |
+| trained codes CTLE / GAIN / CPRE / C1 / C2 / C3 | | 4 / 10 / 12 / 4 / 3 / 4 | 5 / 0 / 4 / 3 / 2 / 1 | 4 / 12 / 16 / 8 / 7 / 10 | model + logic |
 | PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | 0 | schematic |
-| PRBS7 bits compared | at least 508 | 544 | 544 | 544 | schematic |
+| PRBS7 bits compared | at least 508 | 528 | 528 | 528 | schematic |
 | early-sampler errors in the lane | 0 | 0 | 0 | 0 | schematic |
-| integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 86.6 mV | 52.9 mV | 70.1 mV | schematic |
-| model's eye height for the same bits | | 82.8 mV | 36.9 mV | 91.4 mV | model |
-| model against lane, integrator eye | at most 20 % | 4.4 % | 30.3 % (open) | 30.3 % (open) | both |
-| model's worst-case eye, main / early | | 109.2 / 64.2 mV | 63.5 / 44.9 mV | 120.1 / 59.8 mV | model |
-| peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.81 UI | 0.74 UI | 0.81 UI | model |
-| integrator eye with CPRE on over CPRE off, C1 retrained (stretch) | 1.2 | 0.94 | 0.96 | 0.88 | schematic |
+| integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 101.6 mV | 66.3 mV | 92.8 mV | schematic |
+| model's eye height for the same bits | | 105.7 mV | 63.7 mV | 110.9 mV | model |
+| model against lane, integrator eye | at most 20 % | 4.0 % | 4.0 % | 19.6 % | both |
+| model's worst-case eye, main / early | | 107.5 / 64.4 mV | 65.8 / 48.9 mV | 114.0 / 60.7 mV | model |
+| integrator offset with no mismatch, lane's pulse run | | 1.5 mV | 1.7 mV | 1.5 mV | schematic |
+| peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.82 UI | 0.73 UI | 0.82 UI | model |
+| integrator eye with CPRE on over CPRE off, C1 retrained (stretch) | 1.2 | 0.94 | not run | not run | schematic |
 | energy per bit, clock buffers and bias included | at most 30 pJ/bit at tt | 13.9 pJ/bit | 12.9 pJ/bit | 15.1 pJ/bit | schematic |
-| highest integrator node below VDD, lane | | -0.2 mV | 11.1 mV | -6.7 mV | schematic |
-| clock phase, model against lane | at most 25 ps apart | 9.9 ps | 4.4 ps | 5.6 ps | both |
-| hold flops stable before / after the deserialisers' capture | 100 ps | 271 / 168 ps | 271 / 152 ps | 272 / 180 ps | schematic |
+| highest integrator node below VDD, lane | | -0.2 mV | 11.0 mV | -6.5 mV | schematic |
+| clock phase, model against lane | at most 25 ps apart | 2.1 ps | 1.5 ps | 4.3 ps | both |
+| hold flops stable before / after the deserialisers' capture | 100 ps | 272 / 167 ps | 272 / 151 ps | 273 / 179 ps | schematic |
 | summer: early common mode below VDD / compression at 150 mV | 150 mV / 1 dB | 393 mV / 0.44 dB | 384 mV / 0.39 dB | 403 mV / 0.34 dB | schematic |
 | summer: offset with no mismatch, main instant | at most 5 mV | 0.67 mV | 2.33 mV | 0.10 mV | schematic |
 | summer: highest node below VDD (block bench) | at least 0 | -0.14 mV (open) | 7.7 mV | -5.3 mV (open) | schematic |
@@ -59,15 +61,16 @@ same rows again.
 | whole-path offset sigma at the main / early instant, 30 samples | reported | 22.3 / 12.9 mV | 17.5 / 10.5 mV | 26.3 / 15.9 mV | schematic |
 | logic bench: failing cases, listed misses | 0 failing | 0 failing, 2 listed misses (all corners' models) | | | logic + model |
 
-The design runs' lane carried 544 bits in two runs of 310 bits after a 20 ns warm-up at each corner;
-the sign-off run's lane carries three runs of 220 bits, 528 bits compared. A run that short
-proves no low error rate. The model's figures assume 2 ps rms random jitter and 1.5 mV rms noise at the
-integrator; the lane adds the same jitter to its clock edges and pad noise sized by an .ac run to
-give 1.5 mV rms at the integrator. The eye-height agreement between model and lane is 30 % at ss and
-ff, outside the 20 % row, with the model pessimistic at ss and optimistic at ff; the early
-decisions agree bit for bit at every corner. CPRE does not raise the eye on transistors yet: its
-weight fades by 15 to 20 % between the early and the main instant, and with CPRE held at 0 the
-logic trains C1 up and gets about the same eye. The whole path's offset (3 sigma of 55 to 80 mV at
+Each lane run carries three runs of 220 bits, 528 bits compared after a 20 ns warm-up at each
+corner, as the sign-off run does. A run that short proves no low error rate. The model's figures
+assume 2 ps rms random jitter and 1.5 mV rms noise at the integrator; the lane adds the same jitter
+to its clock edges and pad noise sized by an .ac run to give 1.5 mV rms at the integrator. The
+eye-height agreement between model and lane is within the 20 % row at every corner, at ff only just:
+there the summer leaks its differential in the second half of the window (the common mode falls to
+0.9 to 1.0 V), which the linear model does not follow; the early decisions agree bit for bit at
+every corner. CPRE does not raise the eye on transistors yet: its weight fades by 15 to 20 % between
+the early and the main instant, for the same reason, and with CPRE held at 0 the logic trains C1 up
+and gets about the same eye. The whole path's offset (3 sigma of 55 to 80 mV at
 the main sampler) lies beyond the sampler trim's reach; the summers' margin-and-offset DAC that
 review S2 asks the sequencer to set first in OFFSET is built in the circuit but not used for that
 by the logic yet. The open items, each with its reason and best figure, are in `signoff/pending`,
@@ -108,7 +111,7 @@ benches), and the faults follow it.
 | `tests/cases/` | inputs the project writes itself: fault patches, synthetic parameter sets, the corners' model parameters |
 | `model/` | the channel in scikit-rf, the SPICE ladder generator, and the DFE model |
 | `signoff/` | `rx.toml`, the locked `rx.limits.toml`, and `pending` |
-| `doc/` | the design review and its results, interfaces, registers, the swap table, failure notes and plots |
+| `doc/` | the design review and its results, interfaces, registers, the swap table, failure notes, plots, and diffs of design attempts not taken (`doc/attempts`) |
 
 ## Architecture
 
@@ -140,7 +143,9 @@ The `model` and `lane` benches are one script (`benches/lane.py`) run two ways. 
 runs the whole transistor lane on isolated ones launched at ten phases across a UI, and reads the
 integrator's main and early cursors at the lane's own sampling instants, so the model and the lane
 share one timing reference (the clock pins and the drop-1 pad) and one clock path through
-`mt_clkbuf`. A run of ones after the pulses gives the integrator's offset. The front end's
+`mt_clkbuf`. A 1100 tail after the pulses gives the integrator's offset: each level taken at a pad mean
+of zero, from the zeros before the first pulse and the tail's mean, since the channel's slow tail
+still holds the pads there. The front end's
 transfer at every CTLE and GAIN code comes from small-signal runs (`benches/frontend.py`); each
 StrongARM's offset, trim curve, noise and memory at the lane's common modes from
 `benches/sampler_char.py`; and the integrator gain, each tap's and the margin DAC's weight per LSB

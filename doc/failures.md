@@ -145,27 +145,86 @@ Each failure met while building the lane, with its cause and fix.
   0.98 / 0.91 / 1.02 V with every tap at full scale (summer_droop).
 - **The droop budget is now missed (open).** With the complementary legs every tap's full scale and
   the margin DAC's reach the integrator at every code, so the common mode falls by 843 / 834 / 894 mV
-  over a window (tt / ss / ff; plan 500 mV at ff; runs `build/sumC/dr_*`).
+  over a window (tt / ss / ff; plan 500 mV at ff; runs `build/sumC/dr_*`). The charge into each node
+  over one window at ff, taps at full scale (`build/drp/diag`): the pair 135 fC, CPRE 17, C1 16, C2
+  and C3 8 each, the complementary legs 7.6 fC a side, on about 232 fF: the pair gives about 590 mV
+  of the fall, the taps about 140 mV and the reset's release and feedthrough the rest. Recorded
+  attempts (benches summer_droop, tap_weights, summer_levels, summer_margin, runs `build/drp/runs`):
+  (1) a PMOS source always on, about 200 uA into each side, mirrored from the tail's bias: droop
+  423 mV at ff, but the gain falls (2.17 against 2.44 at ss) because the source's PMOS in triode
+  near VDD leaks the differential; (2) the same with the pair at W 10: droop 425 mV, gain held in
+  the tap run (2.51 at ss) but not in summer_levels (2.36 against 2.52), compression 1.13 dB at ff
+  and headroom -24 to -31 mV, because a source larger than the weak side's current at +-150 mV pins
+  that node at VDD, where the reset's kick lifts it above. (3) The source switched on by CKIB only
+  while the integrator integrates, its units 16/0.5 (runs `build/drp3/runs`): 655 mV at ff, with
+  every other summer row met (compression 0.69 / 0.40 / 0.97 dB, headroom +3.6 / +8.8 / -2.1 mV,
+  gain 3.70 / 2.68 / 4.73 at tt / ss / ff). Over the variants tried (`build/drp3/q`) every 100 mV of
+  droop taken off costs 3 to 4 % of the gain at ss, and a wider pair that wins it back breaks the
+  compression at ff. None is taken yet: the third moves the main samplers' common mode from about
+  1.0 to 1.2-1.3 V, and the sampler benches, set at the lane's common modes (review L5), and the
+  lane must run at it first. Its diff against the cell is kept in `doc/attempts`.
 - **A node rises above VDD just before each window (open).** 10 to 40 ps before CKI rises, while
   the reset still holds the integrator: at tt the clock buffer's 66 mV overshoot on CKIB reaches
   RST through its transmission gate and the take-back capacitors; at ff CKI's rise couples through
   the CKI-gated switches while RSTB is half up. -0.14 / +7.7 / -5.3 mV of headroom (tt / ss / ff).
   Widening the RST gate's PMOS (100 and 160 um) and a 4 fF CKIB dummy, tried on private netlists
-  (`build/sumC/mini*`), moved it either way and are not taken.
+  (`build/sumC/mini*`), moved it either way and are not taken. Probed at a 1 ps step at ff
+  (`build/hdr/probe`), the peak is +7.6 mV in two steps while the reset PMOS is fully on: CKIB's
+  overshoot lifts RST 52 mV above VDD through the RST gate's PMOS, and at CKI's rise RSTB follows
+  CKI's first 0.3 V through the gate's NMOS before RST falls. Three recorded attempts on the cell
+  (bench summer_levels, runs `build/hdr/runs`): (1) the RSTB gate's NMOS 6 to 3 um and a 4 um NMOS
+  holding RSTB low until RST has fallen: -2.63 / -0.30 mV (ff / tt); (2) with a 30 um PMOS holding
+  RST at VDD while RSTB is low: -0.94 / +2.96 mV; (3) that PMOS at 60 um: -0.35 / +5.18 / +16.8 mV
+  (ff / tt / ss). The third costs 28 % more summer current at tt (1371 against 1075 uA, the holder
+  fighting the RST gate at release), the early gain (1.64 against 1.95 at tt) and the reset
+  residual (5.9 against 4.8 % at tt), and still misses at ff; none is taken. A 10 um holder alone,
+  wider reset PMOS, an NMOS pulling RST down on CKI, RST from a local NOR and an NMOS-only RST gate
+  were tried on private netlists at ff and left the peak at 7 to 24 mV. The bench's 10 ps step
+  reads the peak about 2 mV low (+5.3 against +7.6 mV at 1 ps at ff).
 - **CPRE's weight fades after its window (open).** Main over early is 0.84 / 0.81 / 0.80 (tt / ss /
-  ff, bench tap_weights, runs `build/sumC/tw_*`), against 0.9 to 1.1; the cause is not found yet.
+  ff, bench tap_weights, runs `build/sumC/tw_*`), against 0.9 to 1.1. Cause (`build/drp/diag`, ss):
+  with the common mode near 0.9 V at the main instant the complementary legs' split devices MSP and
+  MSN sit at the edge of saturation (Vds 0.157 V against Vdsat 0.155 V, 166 uS) and the pair's
+  cascode switches lose their output resistance, so the integrator leaks its differential between
+  the early and the main instant; at ff the same shows in the tap run as C2's weight at the main
+  instant below its weight at the early one. The droop attempts above, which hold the common mode
+  up, give 0.935 / 0.906 / 0.946, 0.936 / 0.907 / 0.945 and 0.958 / 0.956 / 0.945 (attempts 1 to
+  3), within the row; the first two miss the rows named there, and the third waits for the sampler
+  benches and the lane at its common mode.
 - **The summer's block benches ran on ideal clocks.** With ideal clock edges the integrator's common
   mode fell 200 to 250 mV lower than in the lane, and CPRE's main over early read about 0.5. The tap
   and droop benches now clock through mt_clkbuf with the lane's samplers as load and buffered data
   pulses; summer_levels gives each pair of slices its own 50 ohm clock source, as the lane has one
   buffer on each 50 ohm source (headroom at tt moved from -0.62 to -0.14 mV).
-- **No systematic integrator offset is left in the summer (review L11), but one is left in the
-  lane (open).** The summer alone gives 0.67 / 2.3 / 0.10 mV at the main instant with no mismatch
-  (tt / ss / ff), and the whole path with CAL on under 1 mV at tt (bench path_offset, nominal run
-  `build/poff/try0`); which change of the redesign removed the first summer's -12 to -23 mV was not
-  isolated by a run of its own. The lane's pulse run still gives -24.5 / -23.5 / -26.3 mV midway
-  between its runs of zeros and of ones (model bench, design runs `build/lead/sim3_*`): that part
-  arises only with a large signal ahead of CAL's short, and its source is not found.
+- **No systematic integrator offset is left in the summer (review L11); the lane's -24 mV was the
+  pulse run's own error.** The summer alone gives 0.67 / 2.3 / 0.10 mV at the main instant with no
+  mismatch (tt / ss / ff), and the whole path with CAL on under 1 mV at tt (bench path_offset,
+  nominal run `build/poff/try0`); which change of the redesign removed the first summer's -12 to
+  -23 mV was not isolated by a run of its own. The lane's pulse run gave -24.5 / -23.5 / -26.3 mV
+  midway between its runs of zeros and of ones. Cause: the run of ones, 4 ns long, had not settled.
+  The channel's slow tail (skin effect) left the pads at +191 mV against -258 mV for the zeros at
+  ss, so the midway level read 13 % of the step as offset. A 1100 tail in place of the run of ones
+  still left the pads' mean at -27 mV, the tail of the long stretch of zeros before it, and read
+  -21 mV. Fix: the offset is now each level at a pad mean of zero, found from two settled levels
+  (the zeros before the first pulse and the 1100 tail's mean over whole periods) that follow the
+  pads linearly. That gives 1.5 / 1.9 / 1.4 mV at tt / ss / ff (pulse run alone on the sign-off run's
+  netlists, `build/lead/agree/p_*`), close to the summer's own offset. The model had added the
+  -24 mV, so the trims were trained against an offset that the lane does not have. The model's
+  eye was then about 18 mV below the lane's for ones and above it for zeros at every corner.
+- **The lane's first compared bits carried the start's long run.** Each lane run held the
+  transmitter at its first bit's level from the start. The channel's slow tail from that long run
+  still moved the integrators by 10 to 20 mV 20 ns later, when the comparison begins, and set the
+  eye of the sign-off run's first run at every corner (its bit 7; ff: 70.1 mV against 89 and 95 mV
+  in the other two runs). The transmitter now sits at its midpoint, the pattern's mean, until the
+  first bit. With both mends the model's eye agrees with the lane's to 4.0 / 4.0 / 19.6 % (tt / ss /
+  ff, lane bench, design runs `build/lead/m4_*`; 5.4 / 31.9 / 29.4 % in the sign-off run before), the
+  lane's eye rising to 101.6 / 66.3 / 92.8 mV. This is the third recorded attempt on the agreement
+  row (the first, with no sampler figures in the model, gave 42 % at ss; the second, with them,
+  30 %). At ff what is left follows the bits two and three back and the tail beyond four: a fit of
+  the sign-off run's ff data (scripts and figures in `build/lead/agree`) of
+  the lane's values on the bits sent leaves -6 and -7 mV on those two and +1 to +3 mV on each later
+  one, where the tap run shows C2's weight smaller at the main instant than at the early one, the
+  same leak as CPRE's.
 
 ## Clocks, deserialiser, bias
 
