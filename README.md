@@ -96,8 +96,9 @@ Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everythi
 on the list of open items, `signoff/pending`, which `make test` prints. The whole sign-off run takes
 about 90 to 100 minutes on 8 cores, against the half hour aimed at: in a clean-clone run of
 `.ci/run` on 2026-12-20 the spec part took 73 minutes (each corner's block runs shared between the
-model and lane benches, then nine lane transients of about 38 CPU minutes each beside the other
-benches), and the faults follow it.
+model and lane benches, then nine lane transients beside the other benches), and the faults
+follow it. (The CPU time that each lane run printed then counted every other deck finished beside
+it; each deck's own time is measured from commit 583d053 on.)
 
 ## Layout of the tree
 
