@@ -37,9 +37,9 @@ TRAVEL = ladder.LadderFit.of(CHANNEL.line).delay(CHANNEL.length_a)
 
 # Pulse run: isolated ones on a run of zeros, each launched 50 ps later in the period than the one before.
 # 7 ns apart, a pulse's tail is down to about 1 % of the main cursor where the next one's baseline is taken.
-# Then 1100 repeated: each path sees one and zero in turn, so the mean of a path's samples over whole periods
-# is the integrator's offset in data mode. (A run of ones 4 ns long, used before, had not settled: the
-# channel's slow tail left it about 13 % short of the zeros' level, which read as a -24 mV offset.)
+# Then 1100 repeated, from which the integrator's offset in data mode is read (see analyse_pulses). (A run
+# of ones 4 ns long, used before, had not settled: the channel's slow tail left it about 13 % short of the
+# zeros' level, which read as a -24 mV offset.)
 PULSE_START = 6e-9
 PULSE_SPACING = 7e-9
 PHASE_STEP = 50e-12
@@ -730,7 +730,7 @@ def main():
         show(f"lsb_{tap}_mv", main_weight * 1e3, "at the main instant")
         show(f"lsb_{tap}_early_mv", early_weight * 1e3, "at the early instant")
     show("main_cursor_mv", pulses["cursors"][best][0][PRE_CURSORS] * 1e3, "reference codes, transistor pulse run")
-    show("integrator_offset_mv", pulses["offset"][0] * 1e3, "mean over whole periods of 1100, both paths, main instant")
+    show("integrator_offset_mv", pulses["offset"][0] * 1e3, "at a pad mean of zero, from the zeros and the 1100 tail, both paths, main instant")
     show("model_fit_rms_mv", params["fit"]["rms_error_mv"], "linear integrator against the transistor cursors")
     show("eye_height_mv", margins["main"] * 1e3, "model, peak distortion, trained codes, offsets and memory")
     show("early_eye_mv", margins["early"] * 1e3, "model, peak distortion, trained codes, offsets and memory")
