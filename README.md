@@ -29,7 +29,8 @@ passives), ff (1.89 V, -20 C, fast passives). Every figure is from the schematic
 wire loads ("schematic") or from the model built on those schematics' block runs ("model"); nothing
 is from an extracted layout. The lane runs the codes that the logic (`logic/`, SystemVerilog in
 Icarus) found when closed around the model at the same corner; nothing is zero-forced. The sign-off
-run of CI judges the same rows again.
+run of CI judges the same rows again; its clean-clone run on commit 3df7478 printed the same lane
+figures at every corner (same decks, same seeds).
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -94,11 +95,13 @@ Tools: ngspice 45, xschem, Icarus Verilog, Python 3.11, GNU make, patch, and the
 `signoff/rx.toml` at the tt, ss and ff corners, and plants the project's faults in copies of it.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the list of open items, `signoff/pending`, which `make test` prints. The whole sign-off run takes
-about 90 to 100 minutes on 8 cores, against the half hour aimed at: in a clean-clone run of
-`.ci/run` on 2026-12-20 the spec part took 73 minutes (each corner's block runs shared between the
-model and lane benches, then nine lane transients beside the other benches), and the faults
-follow it. (The CPU time that each lane run printed then counted every other deck finished beside
-it; each deck's own time is measured from commit 583d053 on.)
+about 100 minutes on 8 cores, against the half hour aimed at: a clean-clone run of `.ci/run` with an
+empty HOME on commit 3df7478 (2026-12-20) took 98 minutes, its spec part 80 minutes (each corner's
+block runs shared between the model and lane benches, then nine lane transients of 6.0 to 7.3 CPU
+seconds a bit beside the other benches) and the three faults 16.5 minutes; it ended SIGNOFF OPEN with
+every failure on `signoff/pending` and every fault caught. (The CPU time that earlier lane runs
+printed counted every other deck finished beside them; each deck's own time is measured from commit
+583d053 on.)
 
 ## Layout of the tree
 
