@@ -221,7 +221,8 @@ def analyse_pulses(table, vdd, launches):
     # and the offset that the decisions see is the level at a pad mean of zero.
     tail_from = tail_start(launches) + TRAVEL + TAIL_SETTLE
     time = table["time"]
-    quiet = (time > 4e-9) & (time < PULSE_START + TRAVEL)
+    settled_zeros = lambda t: (t > 4e-9) & (t < PULSE_START + TRAVEL)
+    quiet = settled_zeros(time)
     whole = (time >= tail_from) & (time < tail_from + TAIL_MEASURED)
     mean_over = lambda signal: np.trapezoid(signal[whole], time[whole]) / np.ptp(time[whole])
     pad = table["padp"] - table["padn"]
@@ -234,7 +235,7 @@ def analyse_pulses(table, vdd, launches):
 
     offsets = {}
     for name, path in (("even", "e"), ("odd", "o")):
-        before = np.flatnonzero((times > 4e-9) & (times < PULSE_START + TRAVEL) & (paths == path))
+        before = np.flatnonzero(settled_zeros(times) & (paths == path))
         mine = np.flatnonzero((times > tail_from) & (times < tail_from + TAIL_MEASURED) & (paths == path))
         mine = mine[:mine.size - mine.size % 2]
         if before.size < 2 or mine.size < 2:
@@ -244,11 +245,10 @@ def analyse_pulses(table, vdd, launches):
     # a long run's half step at the summer's input: the zeros' distance from XP - XN at a pad mean of zero
     vx = table["xlane.xp"] - table["xlane.xn"]
     long_run = at_zero_pad(vx[quiet].mean(), mean_over(vx)) - vx[quiet].mean()
-    pad_base = pad_zeros
     pad_peaks = []
     for launch in launches:
         inside = (table["time"] > launch + TRAVEL - UI) & (table["time"] < launch + TRAVEL + PULSE_SPACING * 0.6)
-        pad_peaks.append(table["time"][inside][np.argmax(pad[inside] - pad_base)])
+        pad_peaks.append(table["time"][inside][np.argmax(pad[inside] - pad_zeros)])
     front_cm = 0.5 * (table["xlane.xp"] + table["xlane.xn"])[table["time"] > 4e-9].mean()
     return {"launches": launches, "cursors": cursors, "pad_peaks": np.array(pad_peaks), "front_cm": front_cm,
             "offset": offset, "offsets": offsets, "window_starts": window_starts, "long_run": long_run,
