@@ -34,6 +34,19 @@ TIMEOUTS = {"OFFSET": 300, "CTLE_GAIN": 300, "OFFSET_GAIN": 300, "TAPS": 2500, "
 # 22.8 mV)
 PATH_OFFSET_MV = 68.0
 
+# The same run's offsets at the integrator itself at each corner, sigma at the main and the early instant
+# (mV; bench path_offset, 30 samples: the sign-off run's at tt, the design runs build/poff/ss and ff). Three
+# sigma is added to the corner model's own offsets with opposite signs on the two paths, so that both
+# summers' offset codes are searched, one in each direction.
+PATH_OFFSET_SIGMA_MV = {"tt": (22.3, 12.9), "ss": (17.5, 10.5), "ff": (26.3, 15.9)}
+
+
+def _integrator_offsets(corner):
+    params = json.loads((ROOT / CORNER_PARAMS[corner]).read_text())["integrator_offset_mv"]
+    main, early = (3 * sigma for sigma in PATH_OFFSET_SIGMA_MV[corner])
+    return {"even": [params["even"][0] + main, params["even"][1] + early],
+            "odd": [params["odd"][0] - main, params["odd"][1] - early]}
+
 
 
 def _main_even_reach(path):
@@ -45,9 +58,21 @@ def _main_even_reach(path):
     return shift[30] + integrator, shift[31] + integrator
 
 
+def _main_odd_whole_reach(path):
+    """The main odd sampler's reach with its summer's offset code at full scale over the second half and
+    its trim at its end (mV): the largest own offset that OFFSET can still null."""
+    params = json.loads((ROOT / path).read_text())
+    shift = params["samplers"]["main_o"]["trim_shift_mv"]
+    return 31 * params["margin_lsb_mv"]["second_half"][0] + max(abs(shift[0]), abs(shift[31]))
+
+
 # The cases below are stated against the tt model's own trim reach, so that each means what it says
 # whatever the reach of the measured samplers is.
 _NEAR_END, _REACH = _main_even_reach(CORNER_PARAMS["tt"])
+
+# An own offset of the main odd sampler a quarter beyond what the trim and the summer's offset code
+# together reach
+OFFSET_BEYOND_REACH_MV = round(1.25 * _main_odd_whole_reach(CORNER_PARAMS["tt"]), 1)
 
 # An offset that needs trim code 30 of 31 at the tt model
 NEAR_END_OFFSET_MV = round(_NEAR_END, 1)
@@ -65,9 +90,9 @@ DATA_OFFSET_CLOSING_EYE_MV = 80.0
 # Cases that fail today and stay in, run and printed, as listed misses that the failure count leaves
 # out; each also stands in signoff/pending. A listed case that passes is printed as such.
 LISTED_MISSES = {
-    "r6_path_offset": "review S2 is not built in the sequencer: OFFSET trims the samplers only, and 3 sigma of "
-                      "the whole-path offset lies beyond the main sampler's trim reach",
-    "r7_retrain": "retraining at the tt model moves C2 by 5 codes (4 allowed); not analysed yet",
+    "r7_retrain": "retraining at the tt model moves C2 by 5 codes (4 allowed): C2's least-error run at the margin "
+                  "is 13 to 17 codes wide and each of its edges, found where a window's count crosses the error "
+                  "threshold, wanders by 2 to 3 codes from count to count",
 }
 
 # CPRE preset and held at 0 through training, as the transistor lane's CPRE-off eye takes it
@@ -85,13 +110,17 @@ def closed_loop_runs():
     runs = {}
     for corner, path in CORNER_PARAMS.items():
         runs[f"train_{corner}"] = {"params": path, "seed": f"logic-{corner}", "run_words": RUN_WORDS}
-    runs["offset_beyond_trim"] = {"params": tt, "seed": "logic-tt", "offsets_mv": {"main_o": 90.0}}
+    runs["offset_beyond_trim"] = {"params": tt, "seed": "logic-tt", "offsets_mv": {"main_o": OFFSET_BEYOND_REACH_MV}}
     for state, cycles in TIMEOUTS.items():
         runs[f"timeout_{state.lower()}"] = {"params": tt, "seed": "logic-tt",
                                             "registers": {f"TIMEOUT_{state}": cycles}}
     runs["no_lock"] = {"params": tt, "seed": "logic-tt", "invert_data": True}
     runs["r6_path_offset"] = {"params": tt, "seed": "logic-r6", "offsets_mv": {"main_e": PATH_OFFSET_MV},
                               "run_words": RUN_WORDS}
+    for corner, path in CORNER_PARAMS.items():
+        runs[f"r6_path_offset_integrator_{corner}"] = {
+            "params": path, "seed": f"logic-r6-integrator-{corner}", "run_words": RUN_WORDS,
+            "overrides": {"integrator_offset_mv": _integrator_offsets(corner)}}
     runs["r7_retrain"] = {"params": tt, "seed": "logic-r7", "trainings": 2, "run_words": RUN_WORDS}
     runs["r7_preset"] = {"params": tt, "seed": "logic-r7-preset", "run_words": RUN_WORDS,
                          "preset": {"TAPS": (1 << 29) | (10 << 24) | (1 << 21) | (10 << 16) | (30 << 8) | 40}}
@@ -115,13 +144,17 @@ def closed_loop_runs():
 # Checks: each returns a list of what is wrong (empty when the case passes)
 
 def lane_released(training):
+    """Inputs open, main samplers, and no margin: the margin-and-offset DAC carries the offset codes alone,
+    over the second half (MW 2) or not at all (MW 0, codes 0)."""
     pins = training["pins"]
     wrong = []
     if training["busy"]:
         wrong.append("still busy")
-    for name in ("CAL", "SEL", "MGE", "MGO", "MW"):
+    for name in ("CAL", "SEL"):
         if pins[name]:
             wrong.append(f"{name} = {pins[name]} on the pins after the exit")
+    if pins["MW"] not in (0, 2) or pins["MW"] == 0 and (pins["MGE"] or pins["MGO"]):
+        wrong.append(f"MW = {pins['MW']}, MGE = {pins['MGE']}, MGO = {pins['MGO']} on the pins after the exit")
     return wrong
 
 
@@ -142,11 +175,18 @@ def trained(training, name="training"):
     return wrong + lane_released(training) + pins_equal_registers(training)
 
 
-def residual_mv(params, sampler, code, offset_mv):
-    """Sampler threshold less the integrator's offset at its instant, at a trim code (mV), for a sampler
-    whose own offset is offset_mv."""
+def residual_mv(params, sampler, code, offset_mv, pins=None, integrator_mv=None):
+    """Sampler threshold less the integrator's level with no data at its instant (mV): the integrator's offset
+    (the model's, or integrator_mv as {"even": [main, early], "odd": [...]}) and, with the pins after training,
+    the summer's offset code over the halves that MW switches in; at a trim code, for a sampler whose own
+    offset is offset_mv."""
     path, instant = (0 if sampler.endswith("_e") else 1), (0 if sampler.startswith("main") else 1)
-    integrator = params["integrator_offset_mv"]["even" if path == 0 else "odd"][instant]
+    offsets = integrator_mv or params["integrator_offset_mv"]
+    integrator = offsets["even" if path == 0 else "odd"][instant]
+    if pins:
+        lsb = sum(params["margin_lsb_mv"][half][instant]
+                  for bit, half in ((1, "first_half"), (2, "second_half")) if pins["MW"] & bit)
+        integrator += pins["MGE" if path == 0 else "MGO"] * lsb
     return offset_mv - params["samplers"][sampler]["trim_shift_mv"][code] - integrator
 
 
@@ -186,7 +226,9 @@ def check_timeout(result, state, reference, **_):
     expected = {"CTLE": best["ctle"], "GAIN": best["gain"], "PRE": best["pre"], "C1": best["c1"],
                 "C2": -(best["c2"] & 31) if best["c2"] & 32 else best["c2"],
                 "C3": -(best["c3"] & 31) if best["c3"] & 32 else best["c3"],
-                "TME": trims & 31, "TMO": trims >> 5 & 31, "TEE": trims >> 10 & 31, "TEO": trims >> 15 & 31}
+                "TME": trims & 31, "TMO": trims >> 5 & 31, "TEE": trims >> 10 & 31, "TEO": trims >> 15 & 31,
+                "MGE": -(best["mge"] & 31) if best["mge"] & 32 else best["mge"],
+                "MGO": -(best["mgo"] & 31) if best["mgo"] & 32 else best["mgo"], "MW": best["mw"]}
     for name, value in expected.items():
         if t["pins"][name] != value:
             wrong.append(f"{name} = {t['pins'][name]} on the pins, best so far {value}")
@@ -204,9 +246,24 @@ def check_no_lock(result, **_):
 def check_path_offset(result, params, **_):
     t = result["trainings"][0]
     wrong = trained(t)
-    residual = residual_mv(params, "main_e", t["pins"]["TME"], PATH_OFFSET_MV)
+    residual = residual_mv(params, "main_e", t["pins"]["TME"], PATH_OFFSET_MV, t["pins"])
     if abs(residual) > 6.0:
-        wrong.append(f"main even sampler left {residual:.1f} mV off at TME = {t['pins']['TME']}")
+        wrong.append(f"main even sampler left {residual:.1f} mV off at TME = {t['pins']['TME']}, "
+                     f"MGE = {t['pins']['MGE']}, MW = {t['pins']['MW']}")
+    return wrong
+
+
+def check_path_offset_integrator(result, params, corner, **_):
+    """Every sampler within 6 mV of its integrator's level with no data, offset codes and trims together."""
+    t = result["trainings"][0]
+    wrong = trained(t)
+    integrator = _integrator_offsets(corner)
+    for sampler, trim in (("main_e", "TME"), ("main_o", "TMO"), ("early_e", "TEE"), ("early_o", "TEO")):
+        own = params["samplers"][sampler]["offset_mv"]
+        residual = residual_mv(params, sampler, t["pins"][trim], own, t["pins"], integrator)
+        if abs(residual) > 6.0:
+            wrong.append(f"{sampler} left {residual:.1f} mV off at {trim} = {t['pins'][trim]}, "
+                         f"MGE = {t['pins']['MGE']}, MGO = {t['pins']['MGO']}, MW = {t['pins']['MW']}")
     return wrong
 
 
@@ -369,6 +426,9 @@ def main():
                                               {"state": state, "reference": results.get("train_tt")})
     checks["no_lock"] = ("no_lock", check_no_lock, {})
     checks["r6_path_offset"] = ("r6_path_offset", check_path_offset, {"params": tt_params})
+    for corner, path in CORNER_PARAMS.items():
+        name = f"r6_path_offset_integrator_{corner}"
+        checks[name] = (name, check_path_offset_integrator, {"params": load_params(ROOT / path), "corner": corner})
     checks["r7_retrain"] = ("r7_retrain", check_retrain, {})
     checks["r7_preset_then_train"] = ("r7_preset", check_preset, {})
     checks["s1_offset_near_end"] = ("s1_offset_near_end", check_offset_near_end, {"params": tt_params})

@@ -17,11 +17,13 @@ TAP_RANGES = {"PRE": (0, 63), "C1": (0, 63), "C2": (-31, 31), "C3": (-31, 31)}
 
 
 def lane_codes(pins):
-    """The lane's codes as the word model and the fixture take them: C2, C3 as magnitude and sign."""
-    codes = {name: pins[name] for name in ("CTLE", "GAIN", "PRE", "C1", "TME", "TEE", "TMO", "TEO")}
+    """The lane's codes as the word model and the fixture take them: C2, C3 as magnitude and sign; MGE, MGO
+    and MW the summers' offset codes that training left on the pins (review S2)."""
+    codes = {name: pins[name] for name in ("CTLE", "GAIN", "PRE", "C1", "TME", "TEE", "TMO", "TEO",
+                                           "MGE", "MGO", "MW")}
     for tap, sign in (("C2", "S2"), ("C3", "S3")):
         codes[tap], codes[sign] = abs(pins[tap]), int(pins[tap] < 0)
-    codes.update({"MGE": 0, "MGO": 0, "MW": 0, "CAL": 0, "SEL": 0})
+    codes.update({"CAL": 0, "SEL": 0})
     return codes
 
 

@@ -53,7 +53,8 @@ First review
      - CAL at the GCA output leaves front-end offsets outside the trim.
      - medium
      - CAL shorts the GCA inputs; TRIM_CENTER in the sequencer.
-     - Whole-path mismatch run (bench ``path_offset``); logic bench case ``r6_path_offset``.
+     - Whole-path mismatch run (bench ``path_offset``); logic bench cases ``r6_path_offset`` and
+       ``r6_path_offset_integrator``.
    * - R7
      - OFFSET with trained taps latches the DFE loop.
      - medium
@@ -106,7 +107,10 @@ Second review
        for the remainder.
      - Whole-path mismatch run (bench ``path_offset``, rows ``path_offset_sigma_main`` and
        ``path_offset_sigma_early``, 30 samples): total offset sigma at each decision point against
-       the trim span; row ``summer_margin_span``.
+       the trim span; row ``summer_margin_span``. The sequencer's OFFSET sets the summer's
+       margin-and-offset DAC over the second half when a main trim ends at an end code; logic bench
+       cases ``r6_path_offset`` (3 sigma at the main sampler) and ``r6_path_offset_integrator``
+       (3 sigma at the integrator, both instants, both paths, opposite signs).
    * - S3
      - No timing was agreed between the words and the word clock, so the gearbox could capture
        a word while it changes.

@@ -64,6 +64,9 @@ module mt_regs (
   input  logic [5:0]  best_c2,
   input  logic [5:0]  best_c3,
   input  logic [19:0] best_trims,
+  input  logic [5:0]  best_mge,
+  input  logic [5:0]  best_mgo,
+  input  logic [1:0]  best_mw,
   input  logic [3:0]  state,
   input  logic        busy,
   input  logic        done,
@@ -168,7 +171,7 @@ module mt_regs (
       resync      <= 1'b0;
       total_clear <= 1'b0;
 
-      // the sequencer's best codes; inputs open, main samplers, no margin
+      // the sequencer's best codes; inputs open, main samplers, the summers' offset codes
       if (automatic_mode && best_write) begin
         ctle  <= best_ctle;
         gain  <= best_gain;
@@ -179,9 +182,9 @@ module mt_regs (
         trims <= best_trims;
         cal   <= 1'b0;
         sel   <= 1'b0;
-        mge   <= '0;
-        mgo   <= '0;
-        mw    <= '0;
+        mge   <= best_mge;
+        mgo   <= best_mgo;
+        mw    <= best_mw;
       end
 
       if (write) begin

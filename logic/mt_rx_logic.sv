@@ -65,7 +65,8 @@ module mt_rx_logic (
   logic [2:0]  seq_ctle, best_ctle;
   logic [4:0]  seq_gain, best_gain;
   logic [5:0]  seq_pre, seq_c1, seq_c2, seq_c3, seq_mge, seq_mgo;
-  logic [5:0]  best_pre, best_c1, best_c2, best_c3;
+  logic [5:0]  best_pre, best_c1, best_c2, best_c3, best_mge, best_mgo;
+  logic [1:0]  best_mw;
   logic [19:0] seq_trims, best_trims;
   logic [1:0]  seq_mw;
   logic        seq_cal, seq_sel;
@@ -117,7 +118,7 @@ module mt_rx_logic (
     .timeout_trim_center(timeout_trim_center), .timeout_lock(timeout_lock),
     .best_write(best_write), .best_ctle(best_ctle), .best_gain(best_gain),
     .best_pre(best_pre), .best_c1(best_c1), .best_c2(best_c2), .best_c3(best_c3),
-    .best_trims(best_trims),
+    .best_trims(best_trims), .best_mge(best_mge), .best_mgo(best_mgo), .best_mw(best_mw),
     .state(seq_state), .busy(seq_busy), .done(done), .fail(fail), .cause(cause),
     .detail(detail), .trim_clipped(trim_clipped), .training_words(training_words),
     .locked(locked), .total_errors(total_errors), .total_words(total_words)
@@ -133,7 +134,8 @@ module mt_rx_logic (
     .timeout_offset_gain(timeout_offset_gain), .timeout_taps(timeout_taps),
     .timeout_trim_center(timeout_trim_center), .timeout_lock(timeout_lock),
     .init_ctle(reg_ctle), .init_gain(reg_gain), .init_pre(reg_pre), .init_c1(reg_c1),
-    .init_c2(reg_c2), .init_c3(reg_c3), .init_trims(reg_trims), .init_hold(tap_hold),
+    .init_c2(reg_c2), .init_c3(reg_c3), .init_trims(reg_trims), .init_mge(reg_mge),
+    .init_mgo(reg_mgo), .init_hold(tap_hold),
     .locked(locked),
     .window_errors_even(window_errors_even), .window_errors_odd(window_errors_odd),
     .window_ones_even(window_ones_even), .window_ones_odd(window_ones_odd),
@@ -144,7 +146,7 @@ module mt_rx_logic (
     .sel(seq_sel),
     .best_write(best_write), .best_ctle(best_ctle), .best_gain(best_gain),
     .best_pre(best_pre), .best_c1(best_c1), .best_c2(best_c2), .best_c3(best_c3),
-    .best_trims(best_trims),
+    .best_trims(best_trims), .best_mge(best_mge), .best_mgo(best_mgo), .best_mw(best_mw),
     .state(seq_state), .done(done), .fail(fail), .cause(cause), .detail(detail),
     .trim_clipped(trim_clipped), .training_words(training_words)
   );

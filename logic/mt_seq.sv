@@ -1,5 +1,7 @@
 `timescale 1ns/1ps
-// Training sequencer. It calibrates the four samplers' offsets with the inputs shorted, sets
+// Training sequencer. It calibrates the four samplers' offsets with the inputs shorted (a main
+// sampler whose trim cannot reach its offset has the rest taken by its summer's margin-and-offset
+// DAC over the second half of the window, review S2), sets
 // GAIN to a level target and ranks the CTLE codes, calibrates the offsets again at that gain,
 // trains CPRE, C1, C2 and C3 in alternating passes, and centres every trim in data mode. A tap
 // held at START is never searched and keeps its code register's value.
@@ -37,6 +39,8 @@ module mt_seq (
   input  logic [5:0]  init_c2,        // {S2, magnitude}
   input  logic [5:0]  init_c3,        // {S3, magnitude}
   input  logic [19:0] init_trims,     // TME, TMO, TEE, TEO from bit 0
+  input  logic [5:0]  init_mge,       // the summers' offset codes, {sign, magnitude}
+  input  logic [5:0]  init_mgo,
   input  logic [3:0]  init_hold,      // held taps, PRE, C1, C2, C3 from bit 0
 
   // checker
@@ -73,6 +77,9 @@ module mt_seq (
   output logic [5:0]  best_c2,
   output logic [5:0]  best_c3,
   output logic [19:0] best_trims,
+  output logic [5:0]  best_mge,       // offset codes, {sign, magnitude}, over the second half
+  output logic [5:0]  best_mgo,
+  output logic [1:0]  best_mw,
 
   // status
   output logic [3:0]  state,
@@ -104,10 +111,12 @@ module mt_seq (
   localparam logic [3:0] VAR_C2     = 4'd8;
   localparam logic [3:0] VAR_C3     = 4'd9;
   localparam logic [3:0] VAR_MARGIN = 4'd10;
+  localparam logic [3:0] VAR_DAC_E  = 4'd11;  // even summer's offset code
+  localparam logic [3:0] VAR_DAC_O  = 4'd12;  // odd summer's offset code
 
-  localparam int CODES_W = 62;
+  localparam int CODES_W = 74;
   // fields: trims 0..19, gain 20..24, ctle 25..27, pre 28..33, c1 34..39, c2 40..45 (signed),
-  // c3 46..51 (signed), margin 52..56, spare 57..61
+  // c3 46..51 (signed), margin 52..56, spare 57..61, offset codes 62..67 and 68..73 (signed)
 
   function automatic logic [CODES_W-1:0] with_code(input logic [CODES_W-1:0] codes,
                                                    input logic [3:0] variable,
@@ -126,6 +135,8 @@ module mt_seq (
       VAR_C2:     result[45:40] = value[5:0];
       VAR_C3:     result[51:46] = value[5:0];
       VAR_MARGIN: result[56:52] = value[4:0];
+      VAR_DAC_E:  result[67:62] = value[5:0];
+      VAR_DAC_O:  result[73:68] = value[5:0];
       default:    result = codes;
     endcase
     return result;
@@ -145,6 +156,8 @@ module mt_seq (
       VAR_C2:     return {{2{codes[45]}}, codes[45:40]};
       VAR_C3:     return {{2{codes[51]}}, codes[51:46]};
       VAR_MARGIN: return {3'b000, codes[56:52]};
+      VAR_DAC_E:  return {{2{codes[67]}}, codes[67:62]};
+      VAR_DAC_O:  return {{2{codes[73]}}, codes[73:68]};
       default:    return 8'sd0;
     endcase
   endfunction
@@ -158,6 +171,11 @@ module mt_seq (
   logic [CODES_W-1:0] trial;       // drives the lane while busy
   logic [CODES_W-1:0] best;        // best so far, goes to the code registers
   logic [19:0]        offset_trims; // trims of the last OFFSET pass, kept when a centre is refused
+  logic [1:0]         margin_window; // the margin's window: 00 none, 01 first half, 10 second, 11 both
+  logic [1:0]         dac_done;     // a path whose offset code this OFFSET pass has searched
+  logic signed [7:0]  dac_even, dac_odd;  // the summers' offset codes in the trial codes
+  logic signed [7:0]  margin_top;   // the largest margin over the second half that leaves every
+                                    // offset code plus margin inside the DAC's range
 
   // ---------------------------------------------------------------------------------------
   // Measurement: settle, count one window, and for two-window counts push the margin the
@@ -396,7 +414,7 @@ module mt_seq (
     S_TAP_MARGIN_START, S_TAP_MARGIN_WAIT,
     S_TAP_UP_START, S_TAP_UP_WAIT, S_TAP_DOWN_START, S_TAP_DOWN_WAIT, S_TAP_NEXT,
     S_TRIM_MARGIN_START, S_TRIM_MARGIN_WAIT, S_TRIM_LOW_START, S_TRIM_LOW_WAIT,
-    S_TRIM_HIGH_START, S_TRIM_HIGH_WAIT, S_TRIM_NEXT, S_EXIT
+    S_TRIM_HIGH_START, S_TRIM_HIGH_WAIT, S_TRIM_NEXT, S_DAC_START, S_DAC_WAIT, S_EXIT
   } step_t;
 
   step_t              sequence_step;
@@ -440,15 +458,24 @@ module mt_seq (
   logic [4:0] margin_eye, margin_run;
 
   always_comb begin
-    if (engine_result >= 8'sd31) above_result = 5'd31;
-    else                         above_result = 5'(engine_result + 8'sd1);
+    if (engine_result >= engine_hi) above_result = 5'(engine_hi);
+    else                            above_result = 5'(engine_result + 8'sd1);
     margin_eye = (engine_result < 8'sd0) ? 5'd0 : 5'(engine_result);
     margin_run = (engine_result < 8'sd0 || engine_result < 8'(margin_backoff)) ? 5'd0
                : 5'(engine_result - 8'(margin_backoff));
   end
 
+  // A margin over the second half adds to the offset codes; held below margin_top it never
+  // saturates, so that a margin pushes a path as far each way
+  always_comb begin
+    logic signed [7:0] magnitude_even, magnitude_odd;
+    magnitude_even = (dac_even < 8'sd0) ? -dac_even : dac_even;
+    magnitude_odd  = (dac_odd < 8'sd0) ? -dac_odd : dac_odd;
+    margin_top     = 8'sd31 - ((magnitude_even > magnitude_odd) ? magnitude_even : magnitude_odd);
+  end
+
   // results of the searches
-  logic signed [7:0] offset_code, run_centre, trim_from, trim_code, trim_retry;
+  logic signed [7:0] offset_code, dac_code, run_centre, trim_from, trim_code, trim_retry;
   logic signed [7:0] run_low, run_high, clamped_low, clamped_high;
   logic [2:0]        ctle_winner;
   logic              tap_moved, edges_in_range;
@@ -463,6 +490,16 @@ module mt_seq (
       offset_code = engine_result;
     else
       offset_code = engine_result + 8'sd1;
+
+    // the same over the offset DAC's signed range; holding nowhere, its lowest code
+    if (engine_result < -8'sd31)
+      dac_code = -8'sd31;
+    else if (engine_clip)
+      dac_code = engine_result;
+    else if (18'(path_bits >> 1) - metric_inner <= metric_outer - 18'(path_bits >> 1))
+      dac_code = engine_result;
+    else
+      dac_code = engine_result + 8'sd1;
 
     ctle_winner = (metric < ctle_best_errors) ? ctle_index : ctle_best;
 
@@ -557,7 +594,8 @@ module mt_seq (
       metric_select      <= METRIC_ONES_PATH;
       margin_mode        <= MARGIN_OFF;
       path               <= 1'b0;
-      mw                 <= 2'b00;
+      margin_window      <= 2'b00;
+      dac_done           <= 2'b00;
       cal                <= 1'b0;
       sel                <= 1'b0;
       taps_off           <= 1'b0;
@@ -605,12 +643,13 @@ module mt_seq (
 
         S_IDLE:
           if (start) begin
-            trial <= {5'd0, 5'd0,
+            trial <= {signed_of(init_mgo), signed_of(init_mge), 5'd0, 5'd0,
                       signed_of(init_c3), signed_of(init_c2), init_c1, init_pre,
                       init_ctle, init_gain, init_trims};
-            best  <= {5'd0, 5'd0,
+            best  <= {signed_of(init_mgo), signed_of(init_mge), 5'd0, 5'd0,
                       signed_of(init_c3), signed_of(init_c2), init_c1, init_pre,
                       init_ctle, init_gain, init_trims};
+            dac_done           <= 2'b00;
             hold               <= init_hold;
             busy               <= 1'b1;
             best_write         <= 1'b1;
@@ -630,12 +669,13 @@ module mt_seq (
             sequence_step      <= S_OFFSET_START;
           end
 
-        // OFFSET and OFFSET_GAIN: inputs shorted, taps differentially zero, no margin
+        // OFFSET and OFFSET_GAIN: inputs shorted, taps differentially zero, no margin; the
+        // summers' offset codes stay on over the second half of the window
         S_OFFSET_START: begin
           cal         <= 1'b1;
           taps_off    <= 1'b1;
           margin_mode <= MARGIN_OFF;
-          mw          <= 2'b00;
+          margin_window <= 2'b00;
           sel         <= sampler[1];
           path        <= sampler[0];
           search(4'(sampler), 1'b1, 1'b0, 1'b0, 8'sd16, 6'd8, 8'sd0, 8'sd31,
@@ -645,8 +685,18 @@ module mt_seq (
 
         S_OFFSET_WAIT:
           if (engine_done) begin
-            // a code at an end whose count is still one-sided cannot reach the offset
-            if (engine_clip && engine_result == 8'sd31 && metric_inner <= 18'(one_sided) ||
+            // A main sampler whose trim ends at an end code has the rest of its offset taken by
+            // its summer's offset code (review S2), with the trim held three codes from that end:
+            // room for TRIM_CENTER, and as small an offset code as that leaves, since the code and
+            // the main margin share the DAC's range. Then the trim is searched again. A code at
+            // an end whose count is still one-sided cannot reach the offset: at an early sampler,
+            // or at a main one whose offset code was searched in this pass, that is a failure.
+            if ((offset_code == 8'sd31 || offset_code == 8'sd0) &&
+                !sampler[1] && !dac_done[sampler[0]]) begin
+              dac_done[sampler[0]] <= 1'b1;
+              trial         <= with_code(trial, 4'(sampler), (offset_code == 8'sd31) ? 8'sd28 : 8'sd3);
+              sequence_step <= S_DAC_START;
+            end else if (engine_clip && engine_result == 8'sd31 && metric_inner <= 18'(one_sided) ||
                 engine_clip && engine_result == -8'sd1 &&
                 metric_outer >= 18'(path_bits) - 18'(one_sided)) begin
               fail_pending  <= 1'b1;
@@ -675,6 +725,23 @@ module mt_seq (
             end
           end
 
+        // the path's offset code on its main sampler's ones count, trim held, second half only
+        S_DAC_START: begin
+          sel  <= 1'b0;
+          path <= sampler[0];
+          search(sampler[0] ? VAR_DAC_O : VAR_DAC_E, 1'b1, 1'b0, 1'b0,
+                 code_of(trial, sampler[0] ? VAR_DAC_O : VAR_DAC_E), 6'd4, -8'sd31, 8'sd31,
+                 METRIC_ONES_PATH, 18'(path_bits >> 1));
+          sequence_step <= S_DAC_WAIT;
+        end
+
+        S_DAC_WAIT:
+          if (engine_done) begin
+            trial         <= with_code(trial, sampler[0] ? VAR_DAC_O : VAR_DAC_E, dac_code);
+            best          <= with_code(best, sampler[0] ? VAR_DAC_O : VAR_DAC_E, dac_code);
+            sequence_step <= S_OFFSET_START;
+          end
+
         // CTLE_GAIN: data mode, taps zero; the checker locks first
         S_LOCK_START: begin
           cal           <= 1'b0;
@@ -700,7 +767,7 @@ module mt_seq (
         // margin at the level target pushing towards zero
         S_GAIN_START: begin
           margin_mode <= MARGIN_LEVEL;
-          mw          <= 2'b11;
+          margin_window <= 2'b11;
           trial       <= with_code(trial, VAR_MARGIN, 8'(level_margin));
           search(VAR_GAIN, 1'b1, 1'b0, 1'b0, code_of(trial, VAR_GAIN), 6'd4, 8'sd0, 8'sd31,
                  METRIC_ONES_BOTH, 18'(level_ones) - 18'sd1);
@@ -715,6 +782,7 @@ module mt_seq (
               phase         <= ST_OFFSET_GAIN;
               phase_timer   <= '0;
               sampler       <= '0;
+              dac_done      <= 2'b00;
               sequence_step <= S_OFFSET_START;
             end else begin
               sequence_step <= S_CTLE_MARGIN_START;
@@ -725,9 +793,9 @@ module mt_seq (
         // that margin
         S_CTLE_MARGIN_START: begin
           margin_mode <= MARGIN_SPLIT;
-          mw          <= 2'b10;
-          search(VAR_MARGIN, 1'b1, 1'b0, 1'b0, 8'sd16, 6'd8, 8'sd0, 8'sd31,
-                 METRIC_ERRORS, 18'(error_threshold));
+          margin_window <= 2'b10;
+          search(VAR_MARGIN, 1'b1, 1'b0, 1'b0, (margin_top < 8'sd16) ? margin_top : 8'sd16, 6'd8,
+                 8'sd0, margin_top, METRIC_ERRORS, 18'(error_threshold));
           sequence_step <= S_CTLE_MARGIN_WAIT;
         end
 
@@ -776,7 +844,7 @@ module mt_seq (
             sequence_step <= S_TAP_NEXT;
           end else begin
             sel       <= (tap == 2'd0);
-            mw        <= (tap == 2'd0) ? 2'b01 : 2'b10;
+            margin_window <= (tap == 2'd0) ? 2'b01 : 2'b10;
             tap_start <= code_of(trial, tap_var);
             if (tap == 2'd0)
               search(VAR_MARGIN, 1'b1, 1'b0, 1'b0,
@@ -785,8 +853,9 @@ module mt_seq (
                      METRIC_ERRORS, 18'(error_threshold));
             else
               search(VAR_MARGIN, 1'b1, 1'b0, 1'b0,
-                     margin_main_known ? 8'(margin_main) : 8'sd16,
-                     margin_main_known ? 6'd1 : 6'd8, 8'sd0, 8'sd31,
+                     margin_main_known ? 8'(margin_main)
+                                       : ((margin_top < 8'sd16) ? margin_top : 8'sd16),
+                     margin_main_known ? 6'd1 : 6'd8, 8'sd0, margin_top,
                      METRIC_ERRORS, 18'(error_threshold));
             sequence_step <= S_TAP_MARGIN_WAIT;
           end
@@ -867,9 +936,12 @@ module mt_seq (
           margin_mode <= MARGIN_PATH;
           path        <= sampler[0];
           sel         <= sampler[1];
-          mw          <= sampler[1] ? 2'b01 : 2'b10;
-          search(VAR_MARGIN, 1'b1, 1'b0, 1'b0, 8'(trim_margin_start), trim_margin_step,
-                 8'sd0, 8'sd31, METRIC_PATH_SUM, 18'(error_threshold));
+          margin_window <= sampler[1] ? 2'b01 : 2'b10;
+          search(VAR_MARGIN, 1'b1, 1'b0, 1'b0,
+                 (!sampler[1] && 8'(trim_margin_start) > margin_top) ? margin_top
+                                                                     : 8'(trim_margin_start),
+                 trim_margin_step, 8'sd0, sampler[1] ? 8'sd31 : margin_top,
+                 METRIC_PATH_SUM, 18'(error_threshold));
           sequence_step <= S_TRIM_MARGIN_WAIT;
         end
 
@@ -929,7 +1001,7 @@ module mt_seq (
           abort       <= 1'b1;
           cal         <= 1'b0;
           sel         <= 1'b0;
-          mw          <= 2'b00;
+          margin_window <= 2'b00;
           margin_mode <= MARGIN_OFF;
           taps_off    <= 1'b0;
           busy        <= 1'b0;
@@ -950,8 +1022,20 @@ module mt_seq (
   // Lane codes while busy
   // ---------------------------------------------------------------------------------------
   logic signed [7:0] margin_value, margin_even, margin_odd;
+  logic signed [7:0] pin_even, pin_odd;
+  logic              has_offset, best_has_offset;
 
-  assign margin_value = code_of(trial, VAR_MARGIN);
+  assign margin_value    = code_of(trial, VAR_MARGIN);
+  assign dac_even        = code_of(trial, VAR_DAC_E);
+  assign dac_odd         = code_of(trial, VAR_DAC_O);
+  assign has_offset      = (dac_even != 8'sd0) || (dac_odd != 8'sd0);
+  assign best_has_offset = (code_of(best, VAR_DAC_E) != 8'sd0) || (code_of(best, VAR_DAC_O) != 8'sd0);
+
+  function automatic logic signed [7:0] saturated(input logic signed [7:0] value);
+    if (value > 8'sd31)  return 8'sd31;
+    if (value < -8'sd31) return -8'sd31;
+    return value;
+  endfunction
 
   always_comb begin
     case (margin_mode)
@@ -963,6 +1047,20 @@ module mt_seq (
       end
       default:     begin margin_even = 8'sd0;         margin_odd = 8'sd0; end
     endcase
+
+    // The offset codes act over the second half. A margin over the second half adds to them; over
+    // the whole window (GAIN's level) half of each offset code goes with it, as the second half
+    // gives about half of the whole window's charge at the main instant; a margin over the first
+    // half alone (the early counts) leaves them off, so the early samplers see what OFFSET saw.
+    case (margin_window)
+      2'b00:   begin pin_even = dac_even; pin_odd = dac_odd;
+                     mw = has_offset ? 2'b10 : 2'b00; end
+      2'b10:   begin pin_even = saturated(dac_even + margin_even);
+                     pin_odd  = saturated(dac_odd + margin_odd);   mw = 2'b10; end
+      2'b11:   begin pin_even = saturated((dac_even >>> 1) + margin_even);
+                     pin_odd  = saturated((dac_odd >>> 1) + margin_odd); mw = 2'b11; end
+      default: begin pin_even = margin_even; pin_odd = margin_odd; mw = 2'b01; end
+    endcase
   end
 
   assign ctle  = trial[27:25];
@@ -972,8 +1070,8 @@ module mt_seq (
   assign c2    = taps_off ? 6'd0 : sign_magnitude(code_of(trial, VAR_C2));
   assign c3    = taps_off ? 6'd0 : sign_magnitude(code_of(trial, VAR_C3));
   assign trims = trial[19:0];
-  assign mge   = sign_magnitude(margin_even);
-  assign mgo   = sign_magnitude(margin_odd);
+  assign mge   = sign_magnitude(pin_even);
+  assign mgo   = sign_magnitude(pin_odd);
 
   assign best_ctle  = best[27:25];
   assign best_gain  = best[24:20];
@@ -982,6 +1080,9 @@ module mt_seq (
   assign best_c2    = sign_magnitude(code_of(best, VAR_C2));
   assign best_c3    = sign_magnitude(code_of(best, VAR_C3));
   assign best_trims = best[19:0];
+  assign best_mge   = sign_magnitude(code_of(best, VAR_DAC_E));
+  assign best_mgo   = sign_magnitude(code_of(best, VAR_DAC_O));
+  assign best_mw    = best_has_offset ? 2'b10 : 2'b00;
   assign state      = phase;
 
 endmodule

@@ -110,21 +110,30 @@ class LaneModel:
 
     def worst_case(self, codes, phase=None):
         """Peak-distortion margin of each sampler (V): the residual eye less the distance between the
-        integrator's offset and the sampler's threshold, less its memory. Taps are taken as driven right."""
+        integrator's level with no data (its offset and the margin-and-offset DAC) and the sampler's threshold,
+        less its memory. Taps are taken as driven right."""
         codes = check_codes(codes)
         taps = {"cpre": codes["PRE"], "c1": codes["C1"], "c2": codes["C2"], "c3": codes["C3"],
                 "s2": codes["S2"], "s3": codes["S3"]}
         main, early = self.cursors(codes, phase)
         eyes = eye.peak_distortion_eye(main, early, self.weights, taps, n_pre=self.n_pre)
+        dac = self.dac_levels(codes)
         margins = {}
         for name, sampler in self.samplers.items():
             path, instant = (0 if name.endswith("_e") else 1), (0 if name.startswith("main") else 1)
-            level = self.integrator_offset[path, instant]
+            level = self.integrator_offset[path, instant] + dac[path, instant]
             threshold = sampler["offset"] - sampler["trim"][codes[TRIMS[name]]]
             margins[name] = eyes[instant] - abs(level - threshold) - abs(sampler["hysteresis"])
         margins["main"] = min(margins["main_e"], margins["main_o"])
         margins["early"] = min(margins["early_e"], margins["early_o"])
         return margins
+
+    def dac_levels(self, codes):
+        """The margin-and-offset DAC's differential at each path (rows even, odd) and instant (columns main,
+        early), V: signed code times the LSB of each half that MW switches in (MW_0 the first, MW_1 the second)."""
+        halves = [half for bit, half in ((1, "first_half"), (2, "second_half")) if codes["MW"] & bit]
+        lsb = sum((self.margin[half] for half in halves), np.zeros(2))
+        return np.outer([codes["MGE"], codes["MGO"]], lsb)
 
     def eye_width(self, codes, q=7.034):
         """Peak-distortion eye width (s) at the main samplers, codes held, across the table's window starts:
@@ -236,13 +245,11 @@ class LaneModel:
         first = self.rng.standard_normal(bits) * self.noise / np.sqrt(2)
         second = self.rng.standard_normal(bits) * self.noise / np.sqrt(2)
 
-        # margin DAC, signed: MW_0 the first half (both instants), MW_1 the second
-        halves = [half for bit, half in ((1, "first_half"), (2, "second_half")) if codes["MW"] & bit]
-        margin = sum((self.margin[half] for half in halves), np.zeros(2))
-        steps = np.where(parity == 0, codes["MGE"], codes["MGO"])
+        # margin-and-offset DAC, signed: MW_0 the first half (both instants), MW_1 the second
+        dac = self.dac_levels(codes)
 
-        open_main = isi_main + self.integrator_offset[parity, 0] + steps * margin[0] + first + second
-        open_early = isi_early + self.integrator_offset[parity, 1] + steps * margin[1] + first
+        open_main = isi_main + self.integrator_offset[parity, 0] + dac[parity, 0] + first + second
+        open_early = isi_early + self.integrator_offset[parity, 1] + dac[parity, 1] + first
 
         # each sampler's threshold: offset, own noise, trim
         thresholds = {}

@@ -128,7 +128,7 @@ class LaneLoop:
 class Recorder:
     """The code registers' history (time in ns, name, value) and one trace entry a count window."""
 
-    REGISTERS = ("ctle", "gain", "pre", "c1", "c2", "c3", "trims")
+    REGISTERS = ("ctle", "gain", "pre", "c1", "c2", "c3", "trims", "mge", "mgo", "mw")
 
     def __init__(self, dut, loop):
         self.dut = dut
@@ -170,19 +170,20 @@ class Recorder:
 
 
 def register_codes(values):
-    """Code registers (raw) as lane codes, signed C2 and C3."""
+    """Code registers (raw) as lane codes, signed C2, C3, MGE and MGO."""
     trims = values["trims"]
     return {"CTLE": values["ctle"], "GAIN": values["gain"], "PRE": values["pre"], "C1": values["c1"],
             "C2": signed(values["c2"], 5), "C3": signed(values["c3"], 5),
-            "TME": trims & 31, "TMO": trims >> 5 & 31, "TEE": trims >> 10 & 31, "TEO": trims >> 15 & 31}
+            "TME": trims & 31, "TMO": trims >> 5 & 31, "TEE": trims >> 10 & 31, "TEO": trims >> 15 & 31,
+            "MGE": signed(values["mge"], 5), "MGO": signed(values["mgo"], 5), "MW": values["mw"]}
 
 
 def model_codes(codes):
-    """Signed C2 and C3 back to magnitude and sign for the word model."""
+    """Signed C2 and C3 back to magnitude and sign for the word model; the offset codes as they stand."""
     result = {key: value for key, value in codes.items() if key in LaneLoop.PINS}
     for tap, sign in (("C2", "S2"), ("C3", "S3")):
         result[sign], result[tap] = int(codes[tap] < 0), abs(codes[tap])
-    result.update({"MGE": 0, "MGO": 0, "MW": 0, "CAL": 0, "SEL": 0})
+    result.update({"CAL": 0, "SEL": 0})
     return result
 
 

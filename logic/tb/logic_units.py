@@ -296,8 +296,8 @@ async def regs_reset_values_and_readback(dut):
 @cocotb.test()
 async def regs_code_ownership(dut):
     """Manual mode: software's codes reach the outputs. Automatic mode: software's writes are ignored,
-    the sequencer's best codes load with the inputs open and the main samplers selected; start pulses
-    once, only in automatic mode and only while the sequencer is idle."""
+    the sequencer's best codes load with the inputs open, the main samplers selected and the summers'
+    offset codes in MARGIN; start pulses once, only in automatic mode and only while the sequencer is idle."""
     bench = RegisterBench(dut)
     await reset_125(dut)
     await bench.write("FRONT_END", (1 << 17) | (1 << 16) | (9 << 8) | 6)
@@ -331,13 +331,17 @@ async def regs_code_ownership(dut):
     assert len(starts) == 1, "start taken while busy"
     d.best_ctle.value, d.best_gain.value, d.best_pre.value, d.best_c1.value = 2, 20, 11, 12
     d.best_c2.value, d.best_c3.value, d.best_trims.value = 0x21, 4, 0xABCDE
+    d.best_mge.value, d.best_mgo.value, d.best_mw.value = 0x27, 9, 2
     d.best_write.value = 1
     await RisingEdge(d.clk)
     await FallingEdge(d.clk)
     d.best_write.value = 0
     assert (int(d.ctle.value), int(d.gain.value), int(d.pre.value), int(d.c1.value)) == (2, 20, 11, 12)
     assert (int(d.c2.value), int(d.c3.value), int(d.trims.value)) == (0x21, 4, 0xABCDE)
-    assert (int(d.cal.value), int(d.sel.value), int(d.mge.value), int(d.mgo.value), int(d.mw.value)) == (0,) * 5
+    assert (int(d.cal.value), int(d.sel.value)) == (0, 0)
+    assert (int(d.mge.value), int(d.mgo.value), int(d.mw.value)) == (0x27, 9, 2)
+    await bench.write("MARGIN", 0)
+    assert int(d.mge.value) == 0x27, "a software write reached an offset code in automatic mode"
 
 
 @cocotb.test()

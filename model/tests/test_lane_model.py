@@ -349,3 +349,24 @@ def test_words_worked_out_ahead_match_word_by_word():
     assert ahead.words_sent == direct.words_sent == len(schedule)
     # a trace after words picks up at the last word handed out
     assert np.array_equal(ahead.run({}, 3)["words"], direct.run({}, 3)["words"])
+
+
+@pytest.mark.parametrize("path, code", [("even", 6), ("odd", -6)])
+def test_worst_case_counts_the_offset_code_against_an_integrator_offset(path, code):
+    """An integrator offset at the main instant that the summer's offset code over the second half cancels
+    leaves the main margins as with neither; the same code with the wrong sign costs twice the offset."""
+    codes = {"CTLE": 4, "GAIN": 18, "PRE": 21, "C1": 7, "C2": 12, "C3": 8}
+    base = LaneModel(PARAMS, overrides=quiet()).worst_case(codes)
+    lsb = PARAMS["margin_lsb_mv"]["second_half"]
+    offsets = {"even": [0.0, 0.0], "odd": [0.0, 0.0]}
+    offsets[path] = [-code * lsb[0], -code * lsb[1]]
+    lane = LaneModel(PARAMS, overrides=quiet(integrator_offset_mv=offsets))
+    sampler = "main_e" if path == "even" else "main_o"
+    name = "MGE" if path == "even" else "MGO"
+    nulled = lane.worst_case(dict(codes, **{name: code, "MW": 2}))
+    wrong = lane.worst_case(dict(codes, **{name: -code, "MW": 2}))
+    assert nulled[sampler] == pytest.approx(base[sampler])
+    assert wrong[sampler] == pytest.approx(base[sampler] - 2 * abs(code * lsb[0]) * 1e-3)
+    # with no window switched in the code does nothing
+    idle = lane.worst_case(dict(codes, **{name: code, "MW": 0}))
+    assert idle[sampler] == pytest.approx(base[sampler] - abs(code * lsb[0]) * 1e-3)

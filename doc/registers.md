@@ -8,9 +8,21 @@ which the block drives out for the bus master. Every transfer completes without 
 The code registers drive the lane's code pins whenever the sequencer is idle. In manual mode
 (`AUTO` = 0) software writes them. In automatic mode (`AUTO` = 1) the sequencer owns them: a
 write from software is ignored, and while training runs the sequencer keeps the best codes
-found so far in them, with `CAL`, `SEL`, the margin codes and `MW` at 0. The pins show the
-sequencer's trial codes during training and return to the code registers on every exit, `FAIL`
-included. To train from preset taps, software writes `TAPS` in manual mode and then sets `AUTO`
+found so far in them, with `CAL` and `SEL` at 0 and in `MARGIN` the summers' offset codes (below).
+The pins show the sequencer's trial codes during training and return to the code registers on
+every exit, `FAIL` included.
+
+Each summer's margin DAC also nulls its path's offset where the main sampler's trim cannot
+(review S2). When OFFSET's search leaves a main sampler's trim at code 0 or 31, the sequencer
+holds that trim three codes from the end, searches the path's DAC code over the second half of
+the window (`MW` = 2) on the same ones count, and searches the trim again; an end code that is
+still one-sided after that is `FAIL OFFSET_RANGE`. After training `MARGIN` holds the two offset
+codes with `MW` = 2, or all zero when neither path needed one. During training a margin over the
+second half adds to the offset codes, and every margin search stops below 31 less the larger
+offset code, so that no code plus margin leaves the DAC's range; GAIN's level over the whole
+window carries half of each offset code; a margin over the first half alone (the early counts)
+leaves the offset codes off, as OFFSET had them for the early samplers. Training starts from the
+offset codes in `MARGIN`. To train from preset taps, software writes `TAPS` in manual mode and then sets `AUTO`
 and `START` in one write.
 
 A tap whose bit is set in `TAP_HOLD` is held: training never searches it, and it keeps the value
@@ -70,7 +82,7 @@ instant's margin search from the middle of the margin range instead of the eye t
 | | 20:16, 21 | C2, S2 | magnitude, sign |
 | | 28:24, 29 | C3, S3 | magnitude, sign |
 | TRIMS | 4:0, 12:8, 20:16, 28:24 | TME, TMO, TEE, TEO | offset binary, 16 about zero |
-| MARGIN | 5:0 | MGE | even summer's margin DAC: bit 5 the sign (0 pushes towards one), bits 4:0 the magnitude |
+| MARGIN | 5:0 | MGE | even summer's margin DAC: bit 5 the sign (0 pushes towards one), bits 4:0 the magnitude; after training the even path's offset code |
 | | 13:8 | MGO | odd summer's margin DAC, likewise |
 | | 17:16 | MW | bit 16 MW_0 (first half of the window), bit 17 MW_1 (second half) |
 | MEASURE | 7:0 | SETTLE_WORDS | words waited after each code change before counting, on top of the logic's own latency |

@@ -20,13 +20,13 @@ ff.
 | R3, deserialisers capture while the odd path changes | lane's `des_setup_margin_ps`, `des_hold_margin_ps`; path deck | before the capture 272 / 272 / 273 ps, after 167 / 151 / 179 ps; met | lane |
 | R4, model without a clock path | model's cursors from the whole lane, clocks through `mt_clkbuf`; row `clock_phase_gap` | model -148.6 / -146.6 / -148.8 ps, gap 2.1 / 1.5 / 4.3 ps: met | lane |
 | R5, early samplers unreadable in calibration | bench `calibration`, row `early_trim_monotonic` at ss and ff | judged in the sign-off run (not rerun in these design runs) | CI |
-| R6, front-end offsets outside the trim | bench `path_offset` (30 samples); logic case `r6_path_offset` | sigma 22.3 / 17.5 / 26.3 mV at the main instant, 12.9 / 10.5 / 15.9 mV early; with the sampler's 4.9 mV, 3 sigma is 68 / 55 / 80 mV, beyond the trim's reach of +-35 to +-42 mV at ss. The logic case ends in OFFSET_RANGE: open (listed miss) | blocks, logic |
-| R7, OFFSET with trained taps | logic cases `r7_retrain`, `r7_preset_then_train` | preset then train passes; retraining moves C2 from 4 to -1 (4 codes allowed): open (listed miss) | logic |
+| R6, front-end offsets outside the trim | bench `path_offset` (30 samples); logic cases `r6_path_offset`, `r6_path_offset_integrator_{tt,ss,ff}` | sigma 22.3 / 17.5 / 26.3 mV at the main instant, 12.9 / 10.5 / 15.9 mV early; with the sampler's 4.9 mV, 3 sigma is 68 / 55 / 80 mV, beyond the trim's reach of +-35 to +-42 mV at ss. With the summers' offset codes set in OFFSET (S2) every case trains to DONE with 0 errors in 4000 words; at 3 sigma on both paths and instants each sampler is left within 2.9 mV (tt), 1.8 mV (ss), 2.6 mV (ff) of its integrator's level, offset codes -6/+6, -9/+8, -6/+5 (make logic, and the single-case runs build/lead/s2, s2c): met | blocks, logic |
+| R7, OFFSET with trained taps | logic cases `r7_retrain`, `r7_preset_then_train` | preset then train passes; retraining moves C2 from 4 to -1 (4 codes allowed): open (listed miss). Cause: C2's run at the margin is 13 to 17 codes wide and its edges, where a 32-word window's count crosses the threshold of 2, wander by 2 to 3 codes from count to count (one run of the case, build/lead/s2) | logic |
 | R8, summer power against droop | bench `summer_droop`, taps at full scale | 843 / 834 / 894 mV (plan 500 mV at ff): open after three recorded attempts (423, 425, 655 mV at ff, each missing another summer row or not yet run in the lane) | blocks |
 | R9, two meanings of eye height | one definition in `model.eye.eye_height`, used by the model and the lane | rows `integrator_eye` and `model_agreement` read it | lane |
 | R10, tap switches dump charge | bench `tap_weights`: code-0 pedestals and LSBs | CPRE pedestal 4.1 / 0.4 / 2.2 mV, LSB 0.80 / 0.51 / 1.06 mV; C1 pedestal 1.0 / 1.7 / 6.2 mV, LSB 0.89 / 0.49 / 1.14 mV | blocks |
 | S1, TRIM_CENTER on a clipped run | logic cases `s1_offset_near_end` and three data-mode offset cases; fault `trim_center_clipped` | all four pass; the fault fails two of them | logic |
-| S2, trim span against total offset | margin-and-offset DAC in each summer (row `summer_margin_span`); bench `path_offset` | reach over the whole window 211 / 155 / 282 mV against 200 mV at ff: met; the sequencer does not yet set it in OFFSET: open | blocks |
+| S2, trim span against total offset | margin-and-offset DAC in each summer (row `summer_margin_span`); bench `path_offset`; the sequencer's OFFSET (logic cases of R6) | reach over the whole window 211 / 155 / 282 mV against 200 mV at ff. OFFSET sets a path's DAC over the second half when its main trim ends at an end code, the trim held three codes from that end; the R6 cases are met. The DAC's 31 codes over the second half carry the offset code and the main margin together, and the main eye is about 25 of them at every corner, so an offset code above about 6 lowers the margin searches' top below the eye (the margin's window and the offset's are one DAC): met at 3 sigma, not beyond | blocks, logic |
 | S3, words against the word clock | lane prints the words' stability around the WCLK rise | before 1938 / 1913 / 1950 ps, after 2032 / 2048 / 2027 ps | lane |
 | L1, early StrongARMs repeated their last decision | bench `sampler_hysteresis` (rows at tt, ss, ff and at ss -20 C); bench `summer_levels` (headroom, early common mode); lane's `early_errors`, `int_headroom_mv` | hysteresis 0.29 / 0.28 / 0.25 mV, 1.52 mV at ss -20 C; early common mode 393 / 384 / 403 mV below VDD; block headroom -0.14 / 7.7 / -5.3 mV and lane headroom -0.2 / 11.0 / -6.5 mV (a node above VDD during reset at tt and ff: open after three recorded attempts); early errors 0 / 0 / 0 | blocks, lane |
 | L2, the model could make no early error | model with each sampler's offset, trim, noise and memory; one loop drives CPRE from early decisions | early decisions that differ between model and lane 0 / 0 / 0; main eye agreement 4.0 / 4.0 / 19.6 % against 20 %: met, at ff only just (the summer's leak in the second half of the window) | lane |
