@@ -30,15 +30,15 @@ RUN_WORDS = 4000          # words the trained lane runs on, counted by the check
 TIMEOUTS = {"OFFSET": 300, "CTLE_GAIN": 300, "OFFSET_GAIN": 300, "TAPS": 2500, "TRIM_CENTER": 700}
 
 # A path's total offset at the main sampler: 3 sigma of the whole-path mismatch run at tt (bench
-# path_offset, 30 samples: 22.3 mV at the integrator, with the sampler's own 4.9 mV in root-sum-square
-# 22.8 mV)
-PATH_OFFSET_MV = 68.0
+# path_offset, 30 samples: 27.3 mV at the integrator, with the sampler's own 4.9 mV in root-sum-square
+# 27.7 mV; design run build/lead/d3/poff_tt, on the summer before its reset change of 2026-12-21)
+PATH_OFFSET_MV = 83.2
 
 # The same run's offsets at the integrator itself at each corner, sigma at the main and the early instant
-# (mV; bench path_offset, 30 samples: the sign-off run's at tt, the design runs build/poff/ss and ff). Three
-# sigma is added to the corner model's own offsets with opposite signs on the two paths, so that both
-# summers' offset codes are searched, one in each direction.
-PATH_OFFSET_SIGMA_MV = {"tt": (22.3, 12.9), "ss": (17.5, 10.5), "ff": (26.3, 15.9)}
+# (mV; bench path_offset, 30 samples, design runs build/lead/d3/poff_{tt,ss,ff} as above). Three sigma is
+# added to the corner model's own offsets with opposite signs on the two paths, so that both summers'
+# offset codes are searched, one in each direction.
+PATH_OFFSET_SIGMA_MV = {"tt": (27.3, 14.1), "ss": (20.6, 10.7), "ff": (34.6, 18.1)}
 
 
 def _integrator_offsets(corner):
@@ -90,9 +90,9 @@ DATA_OFFSET_CLOSING_EYE_MV = 80.0
 # Cases that fail today and stay in, run and printed, as listed misses that the failure count leaves
 # out; each also stands in signoff/pending. A listed case that passes is printed as such.
 LISTED_MISSES = {
-    "r7_retrain": "retraining at the tt model moves C2 by 5 codes (4 allowed): C2's least-error run at the margin "
-                  "is 13 to 17 codes wide and each of its edges, found where a window's count crosses the error "
-                  "threshold, wanders by 2 to 3 codes from count to count",
+    "r7_retrain": "on the tt model of the earlier cells retraining moved C2 by 5 codes (4 allowed): C2's least-error "
+                  "run at the margin is 13 to 17 codes wide and each of its edges, found where a window's count "
+                  "crosses the error threshold, wanders by 2 to 3 codes from count to count",
 }
 
 # CPRE preset and held at 0 through training, as the transistor lane's CPRE-off eye takes it

@@ -94,7 +94,8 @@ Cwqmb qmb 0 10f
 let supply = @vdd[dc]
 * every vector is made before the first run, so that the runs after it see it
 let cm_early = supply - 0.25
-let cm_main = 1.35
+* the lane's main-instant common mode is 1.28 / 1.23 / 1.34 V at tt / ss / ff (lane bench, integrator_common_mode)
+let cm_main = 1.25
 let current1 = (supply - cm_early)*0.33e-12/200e-12
 let current2 = (cm_early - cm_main)*0.33e-12/250e-12
 let pass = 0

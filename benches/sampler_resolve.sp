@@ -91,9 +91,10 @@ Cwqmb qmb 0 10f
 .control
 let supply = @vdd[dc]
 let half = supply/2
-* the integrator's common mode at the early instant (VDD - 0.25 V) and at the main one (1.35 V)
+* the integrator's common mode at the early instant (VDD - 0.25 V) and at the main one (1.25 V)
 let cm_early = supply - 0.25
-let cm_main = 1.35
+* the lane's main-instant common mode is 1.28 / 1.23 / 1.34 V at tt / ss / ff (lane bench, integrator_common_mode)
+let cm_main = 1.25
 * every vector is made before the first run, so that the runs after it see it
 let sizes = vector(2)
 let sizes[0] = 0.010

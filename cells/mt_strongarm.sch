@@ -129,12 +129,16 @@ C {devices/lab_pin.sym} -360 -400 0 0 {name=l4 lab=VSS}
 C {devices/capa.sym} 360 -430 0 0 {name=Cwlb m=1 value=2f}
 T {wire estimate} 380 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 360 -400 0 1 {name=l5 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} -300 -300 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} -300 -300 0 0 {name=M9 L=0.15 W=1.1 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {precharge of the pair drains} -560 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 300 -300 0 1 {name=M10 L=0.15 W=0.84 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
+T {precharge of the pair drains: 1.1 um. The drains
+end the reset short of VDD and the side with more
+trim capacitance lags, which undoes the trim: at
+0.84 um it spanned 10 to 16 mV at ss and -20 C.
+Wider starts the evaluation higher, a slower decision} -560 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -300 0 1 {name=M10 L=0.15 W=1.1 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -168,15 +168,17 @@ Review of the first lane
    * - L5
      - The sampler benches ran at 1.4 V common mode, where the lane never works.
      - medium
-     - Every sampler bench runs on an integrator emulator at VDD - 0.25 V (early) and 1.35 V
-       (main).
+     - Every sampler bench runs on an integrator emulator at VDD - 0.25 V (early) and 1.25 V
+       (main), the lane's main-instant common mode with the summer's common-mode source (1.23 to
+       1.34 V); the memory bench sweeps 1.0 V to VDD - 0.1 V.
      - Benches ``sampler``, ``sampler_resolve``, ``sampler_hysteresis``.
    * - L6
      - C1 was never exercised: CPRE's charge kept arriving after the early instant, so
        zero-forcing left C1 at 0.
      - medium
      - CPRE's window closes before the early sampler fires; the logic trains CPRE and C1 on
-       separate counts.
+       separate counts; a common-mode source in each summer, on only while it integrates, keeps
+       the main instant's common mode high enough that the integrator holds CPRE's charge.
      - Bench ``tap_weights`` (row ``cpre_main_over_early``, 0.9 to 1.1); the lane's CPRE-off run
        with C1 retrained prints ``cpre_off_c1`` and the trained ``c1_trained``.
    * - L7

@@ -18,63 +18,67 @@ once the main decision has resolved, and C2 and C3 (with sign bits) follow the d
 
 ## Results
 
-The figures below come from design runs of 2026-12-20 on the circuits of commit 8058d5e (unchanged
-since), each named: the `lane` bench through `signoff sim` at each corner (run folders
-`build/lead/m4_tt`, `m4_ss`, `m4_ff`, with the pulse run's offset read at a pad mean of zero and
-the transmitter at its midpoint before the first bit; the bench also runs the model's block runs and
-the real logic around the model), the block benches through `signoff sim` (summer:
-`build/sumC/sln_*`, `tw_*`, `dr_*`; samplers: `build/sampA/a1_*`; whole-path mismatch:
-`build/poff/{tt,ss,ff}`), and `make logic`. Corners: tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow
-passives), ff (1.89 V, -20 C, fast passives). Every figure is from the schematics with estimated
-wire loads ("schematic") or from the model built on those schematics' block runs ("model"); nothing
-is from an extracted layout. The lane runs the codes that the logic (`logic/`, SystemVerilog in
-Icarus) found when closed around the model at the same corner; nothing is zero-forced. The sign-off
-run of CI judges the same rows again; its clean-clone run on commit 3df7478 printed the same lane
-figures at every corner (same decks, same seeds).
+The figures below come from design runs of 2026-12-21 on the circuits of this commit, each named:
+the `lane` bench through `signoff sim` at each corner (run folders `build/lead/g/lane_tt`,
+`lane_ss`, `lane_ff`; the bench also runs the model's block runs and the real logic around the
+model), the block benches through `signoff sim` (summer: `build/lead/g/sum_*`; samplers:
+`build/lead/f/smp_*`; whole-path mismatch: `build/lead/d3/poff_*`, on the summer before its reset
+change, about 3 % more gain), and `make logic`. The lane runs used the sequencer of this commit.
+Corners: tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow passives), ff (1.89 V, -20 C, fast passives).
+Every figure is from the schematics with estimated wire loads ("schematic") or from the model built
+on those schematics' block runs ("model"); nothing is from an extracted layout. The lane runs the
+codes that the logic (`logic/`, SystemVerilog in Icarus) found when closed around the model at the
+same corner; nothing is zero-forced. The sign-off run of CI judges the same rows again.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | training on the model ends in DONE | 1 | 1 | 1 | 1 | model + logic |
-| words from TAPS to DONE (stretch) | 20000 | 12108 | 8008 | 16260 | model + logic |
-| trained codes CTLE / GAIN / CPRE / C1 / C2 / C3 | | 4 / 10 / 12 / 4 / 3 / 4 | 5 / 0 / 4 / 3 / 2 / 1 | 4 / 12 / 16 / 8 / 7 / 10 | model + logic |
+| words from TAPS to DONE (stretch) | 20000 | 11952 | 8112 | 12628 | model + logic |
+| trained codes CTLE / GAIN / CPRE / C1 / C2 / C3 | | 4 / 13 / 16 / 4 / 1 / 3 | 4 / 0 / 6 / 3 / 4 / 1 | 4 / 17 / 22 / 6 / 2 / 3 | model + logic |
 | PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | 0 | schematic |
-| PRBS7 bits compared | at least 508 | 528 | 528 | 528 | schematic |
+| PRBS7 bits compared | at least 508 | 528 | 536 | 528 | schematic |
 | early-sampler errors in the lane | 0 | 0 | 0 | 0 | schematic |
-| integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 101.6 mV | 66.3 mV | 92.8 mV | schematic |
-| model's eye height for the same bits | | 105.7 mV | 63.7 mV | 110.9 mV | model |
-| model against lane, integrator eye | at most 20 % | 4.0 % | 4.0 % | 19.6 % | both |
-| model's worst-case eye, main / early | | 107.5 / 64.4 mV | 65.8 / 48.9 mV | 114.0 / 60.7 mV | model |
-| integrator offset with no mismatch, lane's pulse run | | 1.5 mV | 1.7 mV | 1.5 mV | schematic |
-| peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.82 UI | 0.73 UI | 0.82 UI | model |
-| integrator eye with CPRE on over CPRE off, C1 retrained (stretch) | 1.2 | 0.94 | not run | not run | schematic |
-| energy per bit, clock buffers and bias included | at most 30 pJ/bit at tt | 13.9 pJ/bit | 12.9 pJ/bit | 15.1 pJ/bit | schematic |
-| highest integrator node below VDD, lane | | -0.2 mV | 11.0 mV | -6.5 mV | schematic |
-| clock phase, model against lane | at most 25 ps apart | 2.1 ps | 1.5 ps | 4.3 ps | both |
-| hold flops stable before / after the deserialisers' capture | 100 ps | 272 / 167 ps | 272 / 151 ps | 273 / 179 ps | schematic |
-| summer: early common mode below VDD / compression at 150 mV | 150 mV / 1 dB | 393 mV / 0.44 dB | 384 mV / 0.39 dB | 403 mV / 0.34 dB | schematic |
-| summer: offset with no mismatch, main instant | at most 5 mV | 0.67 mV | 2.33 mV | 0.10 mV | schematic |
-| summer: highest node below VDD (block bench) | at least 0 | -0.14 mV (open) | 7.7 mV | -5.3 mV (open) | schematic |
-| summer: common-mode droop, taps at full scale | at most 500 mV at ff | 843 mV | 834 mV | 894 mV (open) | schematic |
-| summer: margin DAC's reach, whole window | at least 200 mV at ff | 211 mV | 155 mV | 282 mV | schematic |
-| CPRE main over early per LSB | 0.9 to 1.1 | 0.84 (open) | 0.81 (open) | 0.80 (open) | schematic |
-| StrongARM memory (hysteresis), 1.0 V to VDD - 0.1 V | at most 2 mV | 0.29 mV | 0.28 mV | 0.25 mV | schematic |
-| StrongARM resolve, 10 mV / early 5 mV | at most 200 ps | 121 / 130 ps | 151 / 166 ps | 100 / 102 ps | schematic |
-| whole-path offset sigma at the main / early instant, 30 samples | reported | 22.3 / 12.9 mV | 17.5 / 10.5 mV | 26.3 / 15.9 mV | schematic |
-| logic bench: failing cases, listed misses | 0 failing | 0 failing, 2 listed misses (all corners' models) | | | logic + model |
+| integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 128.3 mV | 65.0 mV | 138.3 mV | schematic |
+| model's eye height for the same bits | | 128.1 mV | 64.1 mV | 146.9 mV | model |
+| model against lane, integrator eye | at most 20 % | 0.2 % | 1.4 % | 6.2 % | both |
+| model's worst-case eye, main / early | | 130.9 / 64.0 mV | 67.7 / 31.6 mV | 147.8 / 62.3 mV | model |
+| integrator offset with no mismatch, lane's pulse run | | 2.0 mV | 2.4 mV | 1.3 mV | schematic |
+| peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.84 UI | 0.76 UI | 0.82 UI | model |
+| integrator eye with CPRE on over CPRE off, C1 retrained (stretch) | 1.2 | 1.01 | not run | not run | schematic |
+| energy per bit, clock buffers and bias included | at most 30 pJ/bit at tt | 14.2 pJ/bit | 13.2 pJ/bit | 15.3 pJ/bit | schematic |
+| highest integrator node below VDD, lane | | 5.3 mV | 15.0 mV | 1.6 mV | schematic |
+| integrator common mode at the main instant, lane | | 1.28 V | 1.23 V | 1.34 V | schematic |
+| clock phase, model against lane | at most 25 ps apart | 1.6 ps | 1.6 ps | 3.8 ps | both |
+| hold flops stable before / after the deserialisers' capture | 100 ps | 273 / 166 ps | 273 / 150 ps | 273 / 178 ps | schematic |
+| summer: early common mode below VDD / compression at 150 mV | 150 mV / 1 dB | 248 mV / 0.67 dB | 251 mV / 0.42 dB | 239 mV / 0.93 dB | schematic |
+| summer: offset with no mismatch, main instant | at most 5 mV | 0.87 mV | 0.44 mV | 0.23 mV | schematic |
+| summer: highest node below VDD (block bench), data / margin slices | at least 0 | 3.2 / 6.6 mV | 8.6 / 14.4 mV | 1.2 / 2.6 mV | schematic |
+| summer: common-mode droop, taps at full scale | at most 500 mV at ff | 589 mV | 591 mV | 614 mV (open) | schematic |
+| summer: margin DAC's reach, whole window | at least 255 mV at ff | 215 mV | 153 mV | 297 mV | schematic |
+| CPRE main over early per LSB | 0.9 to 1.1 | 0.968 | 0.965 | 0.962 | schematic |
+| StrongARM memory (hysteresis), 1.0 V to VDD - 0.1 V | at most 2 mV | 0.17 mV | 0.40 mV (0.72 mV at -20 C) | 0.25 mV (main common mode 1.35 V, `build/trimcold`) | schematic |
+| StrongARM resolve, 10 mV / early 5 mV | at most 200 ps | 130 / 132 ps | 158 / 168 ps | 101 / 103 ps (main common mode 1.35 V, `build/trimcold`) | schematic |
+| StrongARM trim span either way, least of the two samplers | | 48 mV | 41 mV (29 mV at -20 C) | 65 mV (main common mode 1.35 V, `build/trimcold`) | schematic |
+| whole-path offset sigma at the main / early instant, 30 samples | reported | 27.3 / 14.1 mV | 20.6 / 10.7 mV | 34.6 / 18.1 mV | schematic |
+| logic bench: failing cases, listed misses | 0 failing | 0 failing, 0 listed misses failing (27 cases on all corners' models; `make logic` on this commit) | | | logic + model |
 
 Each lane run carries three runs of 220 bits, 528 bits compared after a 20 ns warm-up at each
 corner, as the sign-off run does. A run that short proves no low error rate. The model's figures
 assume 2 ps rms random jitter and 1.5 mV rms noise at the integrator; the lane adds the same jitter
 to its clock edges and pad noise sized by an .ac run to give 1.5 mV rms at the integrator. The
-eye-height agreement between model and lane is within the 20 % row at every corner, at ff only just:
-there the summer leaks its differential in the second half of the window (the common mode falls to
-0.9 to 1.0 V), which the linear model does not follow; the early decisions agree bit for bit at
-every corner. CPRE does not raise the eye on transistors yet: its weight fades by 15 to 20 % between
-the early and the main instant, for the same reason, and with CPRE held at 0 the logic trains C1 up
-and gets about the same eye. The whole path's offset (3 sigma of 55 to 80 mV at
-the main sampler) lies beyond the sampler trim's reach; the summers' margin-and-offset DAC that
-review S2 asks the sequencer to set first in OFFSET is built in the circuit but not used for that
-by the logic yet. The open items, each with its reason and best figure, are in `signoff/pending`,
+eye-height agreement between model and lane is within 1.4 % at tt and ss and 6.2 % at ff (model
+146.9 mV against the lane's 138.3 mV there; that gap is not analysed); the early decisions agree
+bit for bit at every corner. A switched PMOS common-mode source in each summer holds the
+integrator's common mode at 1.23 to 1.34 V at the main instant, so CPRE's weight no longer fades
+after its window (main over early 0.96 to 0.97). CPRE still raises the eye on transistors by only
+1 % at tt: with CPRE held at 0 the logic trains C1 up (14 against 4) and cancels most of the same
+post-cursor in the second half of the window. The whole path's offset
+(3 sigma of 64 to 105 mV at the main sampler) lies beyond the sampler trim's reach; OFFSET gives what a main trim cannot reach
+to its summer's margin-and-offset DAC over the second half of the window (review S2), and the logic
+bench trains every corner's model to DONE with 0 errors with 3 sigma of that offset on both paths
+(`make logic`, cases `r6_path_offset_integrator_*`). That DAC's code and the main margin share its
+31 codes, so a larger offset narrows the margin searches (listed in `signoff/pending`). The open
+items, each with its reason and best figure, are in `signoff/pending`,
 which `make test` prints. The training trace at ss is `doc/training_ss.png`; the channel's loss is
 `doc/channel_loss.png`; `doc/lane_eye_tt.png` is the sampled eye of an earlier tt run, drawn by
 `benches/plot_lane.py` from that run's data, before the summer's redesign.

@@ -143,7 +143,7 @@ Each failure met while building the lane, with its cause and fix.
   of its full scale on a complementary output, which the summer splits equally onto both sides over
   the same window. Main common mode 1.04 / 1.00 / 1.07 V with every code at 0 (summer_levels) and
   0.98 / 0.91 / 1.02 V with every tap at full scale (summer_droop).
-- **The droop budget is now missed (open).** With the complementary legs every tap's full scale and
+- **The droop budget is missed (open; the third attempt below is in the cell).** With the complementary legs every tap's full scale and
   the margin DAC's reach the integrator at every code, so the common mode falls by 843 / 834 / 894 mV
   over a window (tt / ss / ff; plan 500 mV at ff; runs `build/sumC/dr_*`). The charge into each node
   over one window at ff, taps at full scale (`build/drp/diag`): the pair 135 fC, CPRE 17, C1 16, C2
@@ -160,13 +160,17 @@ Each failure met while building the lane, with its cause and fix.
   every other summer row met (compression 0.69 / 0.40 / 0.97 dB, headroom +3.6 / +8.8 / -2.1 mV,
   gain 3.70 / 2.68 / 4.73 at tt / ss / ff). Over the variants tried (`build/drp3/q`) every 100 mV of
   droop taken off costs 3 to 4 % of the gain at ss, and a wider pair that wins it back breaks the
-  compression at ff. None is taken yet: the third moves the main samplers' common mode from about
-  1.0 to 1.2-1.3 V, and the sampler benches, set at the lane's common modes (review L5), and the
-  lane must run at it first. Its diff against the cell is kept in `doc/attempts`.
-- **A node rises above VDD just before each window (open).** 10 to 40 ps before CKI rises, while
+  compression at ff. The third is taken: it moves the main samplers' common mode from about 1.0 to
+  1.19 / 1.24 / 1.29 V (ss / tt / ff, lane bench), so the sampler benches' main common mode moved
+  from 1.35 to 1.25 V with it, and the lane ran at every corner with 0 errors, integrator eye
+  129.3 / 64.0 / 138.2 mV (tt / ss / ff, against 101.6 / 66.3 / 92.8 before) and model agreement
+  0.6 / 0.6 / 6.2 % (runs `build/lead/d3/lane_*`). Droop 655 mV at ff on the cell as taken
+  (`build/lead/d3/droop_ff`). Its diff against the earlier cell stays in `doc/attempts`.
+- **A node rose above VDD just before each window (mended by the fourth attempt).** 10 to 40 ps before CKI rises, while
   the reset still holds the integrator: at tt the clock buffer's 66 mV overshoot on CKIB reaches
   RST through its transmission gate and the take-back capacitors; at ff CKI's rise couples through
-  the CKI-gated switches while RSTB is half up. -0.14 / +7.7 / -5.3 mV of headroom (tt / ss / ff).
+  the CKI-gated switches while RSTB is half up. -0.14 / +7.7 / -5.3 mV of headroom (tt / ss / ff)
+  before the droop's third attempt, +3.6 / +8.8 / -2.1 mV with it (`build/lead/d3/sum_*`).
   Widening the RST gate's PMOS (100 and 160 um) and a 4 fF CKIB dummy, tried on private netlists
   (`build/sumC/mini*`), moved it either way and are not taken. Probed at a 1 ps step at ff
   (`build/hdr/probe`), the peak is +7.6 mV in two steps while the reset PMOS is fully on: CKIB's
@@ -180,17 +184,22 @@ Each failure met while building the lane, with its cause and fix.
   residual (5.9 against 4.8 % at tt), and still misses at ff; none is taken. A 10 um holder alone,
   wider reset PMOS, an NMOS pulling RST down on CKI, RST from a local NOR and an NMOS-only RST gate
   were tried on private netlists at ff and left the peak at 7 to 24 mV. The bench's 10 ps step
-  reads the peak about 2 mV low (+5.3 against +7.6 mV at 1 ps at ff).
-- **CPRE's weight fades after its window (open).** Main over early is 0.84 / 0.81 / 0.80 (tt / ss /
-  ff, bench tap_weights, runs `build/sumC/tw_*`), against 0.9 to 1.1. Cause (`build/drp/diag`, ss):
+  reads the peak about 2 mV low (+5.3 against +7.6 mV at 1 ps at ff). (4) Attempt 1's change on the
+  cell with the droop's common-mode source, which had already lifted the ff headroom to -2.05 mV:
+  +3.4 / +8.9 / +0.6 mV, and the margin slices +6.8 / +14.7 / +2.1 mV, at no cost in current, the
+  gain 3 % lower and the common mode 40 mV higher (`build/hdr4`; record and diff in
+  `doc/attempts`). Taken; the lane ran on it (`build/lead/g/lane_*`).
+- **CPRE's weight faded after its window (mended by the droop's third attempt).** Main over early
+  was 0.84 / 0.81 / 0.80 (tt / ss / ff, bench tap_weights, runs `build/sumC/tw_*`), against 0.9 to 1.1. Cause (`build/drp/diag`, ss):
   with the common mode near 0.9 V at the main instant the complementary legs' split devices MSP and
   MSN sit at the edge of saturation (Vds 0.157 V against Vdsat 0.155 V, 166 uS) and the pair's
   cascode switches lose their output resistance, so the integrator leaks its differential between
   the early and the main instant; at ff the same shows in the tap run as C2's weight at the main
   instant below its weight at the early one. The droop attempts above, which hold the common mode
   up, give 0.935 / 0.906 / 0.946, 0.936 / 0.907 / 0.945 and 0.958 / 0.956 / 0.945 (attempts 1 to
-  3), within the row; the first two miss the rows named there, and the third waits for the sampler
-  benches and the lane at its common mode.
+  3), within the row; the first two miss the rows named there. The third is in the cell: 0.958 /
+  0.956 / 0.945 (`build/lead/d3/sum_*`), and 0.964 at ss and -20 C, 0.961 at ff, 105 C and 1.71 V
+  (`build/lead/d3/x_*`).
 - **The summer's block benches ran on ideal clocks.** With ideal clock edges the integrator's common
   mode fell 200 to 250 mV lower than in the lane, and CPRE's main over early read about 0.5. The tap
   and droop benches now clock through mt_clkbuf with the lane's samplers as load and buffered data
@@ -347,11 +356,20 @@ Each failure met while building the lane, with its cause and fix.
   320 ps after its clock fell, at the very end of the 3.3 ns window. The window is 3.5 ns, and a
   return to zero is read only when the output is back low before the sampler's next clock edge;
   otherwise both of that sampler's figures are set to 1 ns, which fails the row.
-- **The 5-bit trim is nearly dead at ss and -20 C** (crossed corner, open): the step there is 0.5 to
-  1.4 mV against 2.1 to 2.7 mV at ss and 27 C, and the span 10 to 16 mV, where the plan asks about
-  30 mV (runs `build/sampA/b_s_ss_m20`, `a1_s_ss_m20`). The likely cause, not checked, is the lvt
-  trim varactors staying depleted over the range the pair drains cross when cold. Listed in the
-  open items.
+- **The 5-bit trim was nearly dead at ss and -20 C** (crossed corner, mended): the step there was
+  0.5 to 1.4 mV against 2.1 to 2.7 mV at ss and 105 C, a span of 10 to 16 mV where the plan asks
+  about 30 mV (runs `build/sampA/b_s_ss_m20`, `a1_s_ss_m20`). The first guess, trim varactors
+  depleted when cold, was wrong: a C-V probe of one unit gives the same 0.28 fF between on and off
+  above 0.9 V warm and cold, and the drains sit at 1.2 to 1.3 V when the evaluation starts. The
+  cause is the precharge: the pair drains end the reset short of VDD and still rising (main 1.195 V
+  at ss -20 C against 1.321 V at ss 105 C), and the side with more trim capacitance charges more
+  slowly, so it starts the evaluation lower, which undoes the trim that slows its discharge. Between
+  codes 0 and 31 the main drains started +-83 mV apart cold (early +-72) against +-44 mV warm. The
+  precharge PMOS M9 and M10 went from 0.84 to 1.1 um: the drains reach 1.41 V cold, the span at ss
+  and -20 C is 39.2 mV (early) and 33.3 mV (main), monotonic over all 32 codes. Tried and not taken:
+  a wider drain equaliser (6 um, span 14.5 / 8.1 mV) and a 1.5 um precharge (54 / 49 mV, coarser
+  than needed). Runs `build/trimcold` (helper's copy, sampler main common mode 1.35 V); the
+  sampler benches at the 1.25 V common mode ran again on the cell as taken (`build/lead/f/smp_*`).
 
 ## Logic
 

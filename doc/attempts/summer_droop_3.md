@@ -27,6 +27,7 @@ second-half source 339 to 420 mV with the gain at 2.05; a 300 uA source 584 mV. 
 taken off costs 3 to 4 % of the gain at ss, 12 to 25 % from 894 to 500 mV, and a wider pair that
 wins it back breaks the compression at ff.
 
-Outcome: the droop is missed; every other summer row is met or better. Not taken yet: it moves the
-main samplers' common mode from about 1.0 to 1.2-1.3 V, where the sampler benches (review L5) and
-the lane have not run.
+Outcome: the droop is missed; every other summer row is met or better. Taken into the cell on
+2026-12-21 after the lane ran on it at tt, ss and ff (0 errors, integrator eye 129.3 / 64.0 /
+138.2 mV, runs build/lead/d3/lane_*) and the sampler benches' main common mode moved to 1.25 V
+(runs build/lead/f/smp_*, on the StrongARM with its wider precharge). The diff beside this record is against the cell before it was taken.
