@@ -28,7 +28,11 @@ Corners: tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow passives), ff (1.89 V, -20 C
 Every figure is from the schematics with estimated wire loads ("schematic") or from the model built
 on those schematics' block runs ("model"); nothing is from an extracted layout. The lane runs the
 codes that the logic (`logic/`, SystemVerilog in Icarus) found when closed around the model at the
-same corner; nothing is zero-forced. The sign-off run of CI judges the same rows again.
+same corner; nothing is zero-forced. The sign-off run of CI judges the same rows again: `.ci/run` on a
+clean clone of commit 8c9bb9e with an empty HOME (2026-12-21) ended in SIGNOFF OPEN with exit 0
+after 76 minutes (spec 40 of 47 items in 3697 s, the seven open ones on `signoff/pending`; faults 3
+of 3 caught in 783 s) and printed the lane and block figures below unchanged; its whole-path
+mismatch run at tt on the present summer gave 26.3 / 12.7 mV.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
