@@ -60,9 +60,9 @@ mismatch run at tt on the present summer gave 26.3 / 12.7 mV.
 | summer: common-mode droop, taps at full scale | at most 500 mV at ff | 589 mV | 591 mV | 614 mV (open) | schematic |
 | summer: margin DAC's reach, whole window | at least 255 mV at ff | 215 mV | 153 mV | 297 mV | schematic |
 | CPRE main over early per LSB | 0.9 to 1.1 | 0.968 | 0.965 | 0.962 | schematic |
-| StrongARM memory (hysteresis), 1.0 V to VDD - 0.1 V | at most 2 mV | 0.17 mV | 0.40 mV (0.72 mV at -20 C) | 0.25 mV (main common mode 1.35 V, `build/trimcold`) | schematic |
-| StrongARM resolve, 10 mV / early 5 mV | at most 200 ps | 130 / 132 ps | 158 / 168 ps | 101 / 103 ps (main common mode 1.35 V, `build/trimcold`) | schematic |
-| StrongARM trim span either way, least of the two samplers | | 48 mV | 41 mV (29 mV at -20 C) | 65 mV (main common mode 1.35 V, `build/trimcold`) | schematic |
+| StrongARM memory (hysteresis), 1.0 V to VDD - 0.1 V | at most 2 mV | 0.17 mV | 0.40 mV (0.72 mV at -20 C) | 0.25 mV | schematic |
+| StrongARM resolve, 10 mV / early 5 mV | at most 200 ps | 130 / 132 ps | 158 / 168 ps | 108 / 103 ps | schematic |
+| StrongARM trim span either way, least of the two samplers | | 48 mV | 41 mV (29 mV at -20 C) | 58 mV | schematic |
 | whole-path offset sigma at the main / early instant, 30 samples | reported | 27.3 / 14.1 mV | 20.6 / 10.7 mV | 34.6 / 18.1 mV | schematic |
 | logic bench: failing cases, listed misses | 0 failing | 0 failing, 0 listed misses failing (27 cases on all corners' models; `make logic` on this commit) | | | logic + model |
 

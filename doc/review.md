@@ -28,11 +28,11 @@ wrote. Figures are given tt / ss / ff.
 | S1, TRIM_CENTER on a clipped run | logic cases `s1_offset_near_end` and three data-mode offset cases; fault `trim_center_clipped` | all four pass; the fault fails two of them | logic |
 | S2, trim span against total offset | margin-and-offset DAC in each summer (row `summer_margin_span`); bench `path_offset`; the sequencer's OFFSET (logic cases of R6) | reach over the whole window 215 / 153 / 297 mV against 255 mV at ff (the model's largest eye, 147.8 mV, and 3 sigma of the total offset, 104.8 mV). OFFSET sets a path's DAC over the second half when its main trim ends at an end code, the trim held three codes from that end; the R6 cases are met. The DAC's 31 codes over the second half carry the offset code and the main margin together, and the main eye is about 25 of them at every corner, so an offset code above about 6 lowers the margin searches' top below the eye (the margin's window and the offset's are one DAC): met at 3 sigma (offset codes 7 to 8), not beyond | blocks, logic |
 | S3, words against the word clock | lane prints the words' stability around the WCLK rise | before 1938 / 1913 / 1950 ps, after 2032 / 2048 / 2027 ps | lane |
-| L1, early StrongARMs repeated their last decision | bench `sampler_hysteresis` (rows at tt, ss, ff and at ss -20 C); bench `summer_levels` (headroom, early common mode); lane's `early_errors`, `int_headroom_mv` | hysteresis 0.17 / 0.40 mV at tt / ss, 0.72 mV at ss -20 C (ff 0.25 mV in the helper's run at a 1.35 V main common mode, `build/trimcold`); early common mode 248 / 251 / 239 mV below VDD; block headroom 3.2 / 8.6 / 1.2 mV (margin slices 6.6 / 14.4 / 2.6 mV) and lane headroom 5.3 / 15.0 / 1.6 mV; early errors 0 / 0 / 0: met | blocks, lane |
+| L1, early StrongARMs repeated their last decision | bench `sampler_hysteresis` (rows at tt, ss, ff and at ss -20 C); bench `summer_levels` (headroom, early common mode); lane's `early_errors`, `int_headroom_mv` | hysteresis 0.17 / 0.40 / 0.25 mV, 0.72 mV at ss -20 C; early common mode 248 / 251 / 239 mV below VDD; block headroom 3.2 / 8.6 / 1.2 mV (margin slices 6.6 / 14.4 / 2.6 mV) and lane headroom 5.3 / 15.0 / 1.6 mV; early errors 0 / 0 / 0: met | blocks, lane |
 | L2, the model could make no early error | model with each sampler's offset, trim, noise and memory; one loop drives CPRE from early decisions | early decisions that differ between model and lane 0 / 0 / 0; main eye agreement 0.2 / 1.4 / 6.2 % against 20 %: met | lane |
 | L3, summer compression | bench `summer_levels`, row `summer_compression`; bench `gca` | 0.67 / 0.42 / 0.93 dB at 150 mV: met | blocks |
 | L4, GCA pinned at code 0 | bench `gca` (rows `gca_level`, `gca_codes_to_spare`); trained GAIN | the GCA bench leaves 11 to 12 codes to spare at every corner, crossed ones too; the logic's level target still leaves GAIN at 0 at ss (13 / 0 / 17): open. Cause: the margin DAC's LSB, against which the level is set, is 7.9 mV over the whole window at ss and 10.2 mV at tt, while the slow passives raise the front end's gain at ss (word model at each corner's parameters) | blocks, lane |
-| L5, sampler benches at the wrong common mode | benches `sampler`, `sampler_resolve`, `sampler_hysteresis` on an integrator emulator at the lane's common modes (main 1.25 V, the lane's 1.28 / 1.23 / 1.34 V; early VDD - 0.25 V, the lane's VDD less 248 / 251 / 239 mV; memory over 1.0 V to VDD - 0.1 V) | resolve 130 / 158 ps (10 mV) and 132 / 168 ps (early, 5 mV) at tt / ss, 148 / 168 ps at ss -20 C; ff 101 / 103 ps at a 1.35 V main common mode (`build/trimcold`): met | blocks |
+| L5, sampler benches at the wrong common mode | benches `sampler`, `sampler_resolve`, `sampler_hysteresis` on an integrator emulator at the lane's common modes (main 1.25 V, the lane's 1.28 / 1.23 / 1.34 V; early VDD - 0.25 V, the lane's VDD less 248 / 251 / 239 mV; memory over 1.0 V to VDD - 0.1 V) | resolve 130 / 158 / 108 ps (10 mV) and 132 / 168 / 103 ps (early, 5 mV), 148 / 168 ps at ss -20 C: met | blocks |
 | L6, C1 never exercised; CPRE's charge late | bench `tap_weights` (row `cpre_main_over_early`); lane's CPRE-off run | CPRE main over early 0.968 / 0.965 / 0.962 against 0.9 to 1.1: met, with the common-mode source that holds the main instant's common mode at 1.23 to 1.34 V; C1 trained to 4 / 3 / 6, and 14 with CPRE held at 0 at tt; eye ratio CPRE on over off 1.01 at tt (stretch row, 1.2 aimed at) | blocks, lane |
 | L7, clock phase on different pad features | one feature in both; row `clock_phase_gap` | 1.6 / 1.6 / 3.8 ps: met | lane |
 | L8, tests that could not fail | known answers in `model/tests`, `benches/tests` | 184 tests pass (pytest of `model/tests` and `benches/tests`, 2026-12-21) | make test |
