@@ -2,6 +2,7 @@
 """The logic's bench: each block on its own, the reset test, and the sequencer closed around the word model."""
 import concurrent.futures
 import json
+import math
 import resource
 import subprocess
 import sys
@@ -29,17 +30,18 @@ RUN_WORDS = 4000          # words the trained lane runs on, counted by the check
 # Time-outs that end each state part of the way through it at the tt model (cycles of clk125)
 TIMEOUTS = {"OFFSET": 300, "CTLE_GAIN": 300, "OFFSET_GAIN": 300, "TAPS": 2500, "TRIM_CENTER": 700}
 
-# A path's total offset at the main sampler: 3 sigma of the whole-path mismatch run at tt (bench
-# path_offset, 30 samples: 27.3 mV at the integrator, with the sampler's own 4.9 mV in root-sum-square
-# 27.7 mV; design run build/lead/d3/poff_tt, on the summer before its reset change of 2026-12-21)
-PATH_OFFSET_MV = 83.2
-
-# The same run's offsets at the integrator itself at each corner, sigma at the main and the early instant
-# (mV; bench path_offset, 30 samples, design runs build/lead/d3/poff_{tt,ss,ff} as above). Three sigma is
-# added to the corner model's own offsets with opposite signs on the two paths, so that both summers'
-# offset codes are searched, one in each direction.
+# A path's offsets at the integrator at each corner, sigma at the main and the early instant (mV; bench
+# path_offset, 30 samples, design runs build/lead/d3/poff_{tt,ss,ff}, on the summer before its reset change
+# of 2026-12-21). Three sigma is added to the corner model's own offsets with opposite signs on the two
+# paths, so that both summers' offset codes are searched, one in each direction.
 PATH_OFFSET_SIGMA_MV = {"tt": (27.3, 14.1), "ss": (20.6, 10.7), "ff": (34.6, 18.1)}
 
+# The main sampler's own offset sigma (mV), which the path_offset run leaves out
+SAMPLER_OWN_SIGMA_MV = 4.9
+
+# A path's total offset at the main sampler: 3 sigma of the tt run's main instant with the sampler's own in
+# root-sum-square (83.2 mV)
+PATH_OFFSET_MV = round(3 * math.hypot(PATH_OFFSET_SIGMA_MV["tt"][0], SAMPLER_OWN_SIGMA_MV), 1)
 
 def _integrator_offsets(corner):
     params = json.loads((ROOT / CORNER_PARAMS[corner]).read_text())["integrator_offset_mv"]

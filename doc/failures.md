@@ -368,7 +368,7 @@ Each failure met while building the lane, with its cause and fix.
   precharge PMOS M9 and M10 went from 0.84 to 1.1 um: the drains reach 1.41 V cold, the span at ss
   and -20 C is 39.2 mV (early) and 33.3 mV (main), monotonic over all 32 codes. Tried and not taken:
   a wider drain equaliser (6 um, span 14.5 / 8.1 mV) and a 1.5 um precharge (54 / 49 mV, coarser
-  than needed). Runs in a helper's copy at a 1.35 V sampler main common mode (its run folders not kept; the probes in `build/trimcold/probe`); the
+  than needed). Runs in a private copy at a 1.35 V sampler main common mode (its run folders not kept; the probes in `build/trimcold/probe`); the
   sampler benches at the 1.25 V common mode ran again on the cell as taken (`build/lead/f/smp_*`).
 
 ## Logic

@@ -11,7 +11,7 @@ go only after the take-back capacitors' edge. MRSL is off while RST is low and d
 current.
 
 Runs: benches summer_levels and summer_margin (tt, ss, ff), tap_weights (tt, ss, ff) and
-summer_droop (ff) through `signoff sim`, 2026-12-21 (helper's copy, folders build/hdr4/a4_*).
+summer_droop (ff) through `signoff sim`, 2026-12-21 (private copy, folders build/hdr4/a4_*).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
