@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading only. The first built lane was then
-reviewed on its schematics and its sign-off run, and the revised sequencer and budgets were reviewed
-once more by reading. Each row below is a case that held for the plan or the built lane, with its fix
-and the test or run that covers it. Results of those tests live in the results table of the
+reviewed on its schematics and its sign-off run, the revised sequencer and budgets were reviewed
+once more by reading, and the trained lane was reviewed on its cells, model, logic, tests and
+documents read side by side, with short decks and the model at every GAIN code. Each row below is a
+case that held for the plan or the built lane, with its fix and the test or run that covers it. Results of those tests live in the results table of the
 project's review (Design review results).
 
 First review
@@ -264,3 +265,87 @@ Review of the revised sequencer and budgets
      - Stretch row ``training_words``; logic bench time-out cases check the codes left on the
        pins.
 
+
+Review of the trained lane
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A count window held 15 cycles (120 bits a path) while the thresholds assumed 128, so an
+       offset beyond the trim on the all-ones side ended in DONE.
+     - high
+     - Every count window holds 16 cycles, 128 bits a path.
+     - Row ``offset_beyond_trim``: the least over four logic cases, main and early sampler, each
+       sign, beyond the trim and the margin-and-offset DAC together.
+   * - T2
+     - GAIN was held to a level of 17 margin steps, about 44 mV at the summer's input, which code 0
+       already exceeds at ss: GAIN trained to 0 and the ss eye was 65 mV.
+     - high
+     - The model carries the summer's, the GCA's and the margin DAC's large-signal curves from
+       block runs at the corner; GAIN is trained to a level set from those benches, and the margin
+       DAC is sized with it.
+     - Logic case at each corner's model: the trained main eye at least 90 % of the model's best
+       inside the summer's 1 dB compression; the lane's ss eye at the trained codes.
+   * - T3
+     - TAPS centred a least-error run clipped at code 0, and taking the end blindly is wrong too.
+     - medium
+     - A run that reaches an end code is bisected again at its far edge with no backoff; the end is
+       taken only where the run at the eye still reaches it and the eye is open.
+     - Logic cases for a tap whose best is 0 and one whose best lies inside a run reaching 0;
+       ``m3_cpre_above_zero`` where the model's best CPRE is above zero.
+   * - T4
+     - No circuit fault moved a row of the model.
+     - medium
+     - A circuit slip declared against a row of the model bench.
+     - The new ``[[fault]]`` against the model bench.
+   * - T5
+     - The model and lane benches shared their block runs through a cache.
+     - medium
+     - Each bench runs its own block runs.
+     - The benches' source; the sign-off run.
+   * - T6
+     - The sign-off run took 76 of CI's 120 minutes, before the summer's extraction and the flow.
+     - high
+     - The lane's runs made cheaper per bit and split so that the longest run is short.
+     - New deck against old on one tt run (CPU ratio, decisions, integrator samples within 1 mV);
+       ``lane.cpu_s_per_bit``; the clean-clone CI time.
+   * - T7
+     - The routes from the summer to its four StrongARMs carried no wire load.
+     - medium
+     - Wire estimates on those routes in ``mt_path``, each with its floorplan length.
+     - The lane at every corner; bench ``path_timing``.
+   * - T8
+     - The margin DAC's reach was judged at ff only, and tt had 0.9 mV to spare.
+     - medium
+     - A row at every corner against that corner's own need, the DAC sized for all three.
+     - Rows ``summer_margin_span``, ``summer_margin_span_tt``, ``summer_margin_span_ss``.
+   * - T9
+     - The margin DAC's output node floated at magnitude 0.
+     - low
+     - The node is steered to VDD outside its window, as the tap DACs' are.
+     - The summer's offset with the margin code stepping off 0.
+   * - T10
+     - Documents named run folders and work history, and left items out of the open list.
+     - medium
+     - Each mended; the open list complete.
+     - Reading of the tree before each landing.
+   * - T11
+     - The model's margin DAC was 46 % stronger than the bench's at full scale.
+     - medium
+     - The DAC's curve over every code at both instants carried into the model.
+     - The model's reach at code 31 against bench ``summer_margin``, within 5 %.
+   * - T12
+     - CPRE bought nothing on this lane's eye height: C1 recovers CPRE's charge over the second
+       half.
+     - medium
+     - Measured and stated; no circuit is weakened to favour CPRE.
+     - The model's eye width at 1e-12 and main eye with CPRE trained and held at 0 at every corner;
+       stretch row ``cpre_gain``.
