@@ -76,6 +76,26 @@ _NEAR_END, _REACH = _main_even_reach(CORNER_PARAMS["tt"])
 # together reach
 OFFSET_BEYOND_REACH_MV = round(1.25 * _main_odd_whole_reach(CORNER_PARAMS["tt"]), 1)
 
+
+def _early_odd_whole_reach(path):
+    """The early odd sampler's reach (mV): OFFSET nulls it with its trim alone, so the trim's span, with the
+    integrator's offset at the early instant and the most that the summer's offset code moves the early instant
+    (over the second half) added: the largest own offset that OFFSET could meet there."""
+    params = json.loads((ROOT / path).read_text())
+    shift = params["samplers"]["early_o"]["trim_shift_mv"]
+    integrator = abs(params["integrator_offset_mv"]["odd"][1])
+    return max(abs(shift[0]), abs(shift[31])) + integrator + 31 * abs(params["margin_lsb_mv"]["second_half"][1])
+
+
+# Offsets beyond what OFFSET reaches, each sign, at a main and an early sampler: each must end in FAIL OFFSET_RANGE
+# with that sampler's index (review T1)
+OFFSETS_BEYOND_REACH = {
+    "offset_beyond_trim_main_positive": ("main_o", OFFSET_BEYOND_REACH_MV),
+    "offset_beyond_trim_main_negative": ("main_o", -OFFSET_BEYOND_REACH_MV),
+    "offset_beyond_trim_early_positive": ("early_o", round(1.25 * _early_odd_whole_reach(CORNER_PARAMS["tt"]), 1)),
+    "offset_beyond_trim_early_negative": ("early_o", -round(1.25 * _early_odd_whole_reach(CORNER_PARAMS["tt"]), 1)),
+}
+
 # An offset that needs trim code 30 of 31 at the tt model
 NEAR_END_OFFSET_MV = round(_NEAR_END, 1)
 
@@ -112,7 +132,8 @@ def closed_loop_runs():
     runs = {}
     for corner, path in CORNER_PARAMS.items():
         runs[f"train_{corner}"] = {"params": path, "seed": f"logic-{corner}", "run_words": RUN_WORDS}
-    runs["offset_beyond_trim"] = {"params": tt, "seed": "logic-tt", "offsets_mv": {"main_o": OFFSET_BEYOND_REACH_MV}}
+    for name, (sampler, offset_mv) in OFFSETS_BEYOND_REACH.items():
+        runs[name] = {"params": tt, "seed": "logic-tt", "offsets_mv": {sampler: offset_mv}}
     for state, cycles in TIMEOUTS.items():
         runs[f"timeout_{state.lower()}"] = {"params": tt, "seed": "logic-tt",
                                             "registers": {f"TIMEOUT_{state}": cycles}}
@@ -204,12 +225,12 @@ def check_train(result, **_):
     return trained(result["trainings"][0])
 
 
-def check_offset_beyond_trim(result, **_):
+def check_offset_beyond_trim(result, sampler, **_):
     t = result["trainings"][0]
     wrong = lane_released(t) + pins_equal_registers(t)
-    if (t["state"], t["cause"], t["detail"]) != ("FAIL", "OFFSET_RANGE", SAMPLERS.index("main_o")):
+    if (t["state"], t["cause"], t["detail"]) != ("FAIL", "OFFSET_RANGE", SAMPLERS.index(sampler)):
         wrong.append(f"ended in {t['state']} {t['cause']} sampler {t['detail']}, "
-                     f"not FAIL OFFSET_RANGE sampler {SAMPLERS.index('main_o')}")
+                     f"not FAIL OFFSET_RANGE sampler {SAMPLERS.index(sampler)}")
     return wrong
 
 
@@ -422,7 +443,8 @@ def main():
 
     tt_params = load_params(ROOT / CORNER_PARAMS["tt"])
     checks = {f"train_{corner}": (f"train_{corner}", check_train, {}) for corner in CORNER_PARAMS}
-    checks["offset_beyond_trim"] = ("offset_beyond_trim", check_offset_beyond_trim, {})
+    for name, (sampler, _) in OFFSETS_BEYOND_REACH.items():
+        checks[name] = (name, check_offset_beyond_trim, {"sampler": sampler})
     for state in TIMEOUTS:
         checks[f"timeout_{state.lower()}"] = (f"timeout_{state.lower()}", check_timeout,
                                               {"state": state, "reference": results.get("train_tt")})
@@ -467,12 +489,17 @@ def main():
               f"(tt run with CPRE searched: PRE {searched['pins']['PRE']}, C1 {searched['pins']['C1']}), "
               f"model's worst-case margin main {t['model_margins_mv']['main']:.1f} mV "
               f"early {t['model_margins_mv']['early']:.1f} mV")
+    for name, (sampler, offset_mv) in OFFSETS_BEYOND_REACH.items():
+        t = results[name]["trainings"][0] if name in results else None
+        ending = f"{t['state']} {t['cause']} sampler {t['detail']}" if t else "no result"
+        print(f"offset beyond the trim, {sampler} at {offset_mv:+.1f} mV (tt model): ended in {ending}; "
+              f"{'pass' if outcomes[name][0] else 'FAIL'}")
     listed = [name for name in LISTED_MISSES if name in outcomes and not outcomes[name][0]]
     for name in LISTED_MISSES:
         if name in outcomes:
             print(f"listed miss {name}: {'still fails' if name in listed else 'now passes'}; {LISTED_MISSES[name]}")
     failing = [name for name, (passed, _) in outcomes.items() if not passed and name not in LISTED_MISSES]
-    flagged = int(outcomes.get("offset_beyond_trim", (False, ""))[0])
+    flagged = min(int(outcomes.get(name, (False, ""))[0]) for name in OFFSETS_BEYOND_REACH)
     cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cases run: {len(outcomes)}; CPU time {cpu:.0f} s; wall time {time.time() - started:.0f} s")
     print("failing cases: " + (", ".join(failing) if failing else "none"))

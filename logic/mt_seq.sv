@@ -236,10 +236,11 @@ module mt_seq (
           end
         M_SETTLE:
           if (measure_timer == 9'd0) begin
-            window_clear  <= 1'b1;
             measure_timer <= {1'b0, count_words[7:1]} - 9'd1;
             measure_state <= M_COUNT;
           end else begin
+            // the clear lands on the last settle cycle's edge, so every count cycle counts
+            if (measure_timer == 9'd1) window_clear <= 1'b1;
             measure_timer <= measure_timer - 9'd1;
           end
         M_COUNT:
@@ -268,7 +269,7 @@ module mt_seq (
       endcase
     end
 
-  // the window clear lands on the first counted cycle's edge, so counting starts after it
+  // count_words / 2 cycles, 4 x count_words bits a path (128 at the default, a PRBS7 period and one)
   assign window_enable = (measure_state == M_COUNT);
 
   always_comb begin

@@ -391,3 +391,10 @@ Each failure met while building the lane, with its cause and fix.
   the checker now predicts each path from its own bits, locks on whichever path is clean, and
   loads its generator from that path's bits. The case now ends in DONE with the trim flagged and
   OFFSET_GAIN's code kept.
+- **An offset beyond the trim on the all-ones side ended in DONE (review T1).** The measurement
+  raised the window's clear on the first count cycle's edge, so a window counted 15 cycles, 120
+  bits a path, while the one-sided test asked for at least 126 ones of 128. An early sampler's own
+  -90.3 mV and -266.9 mV at a main sampler ended in DONE with cause NONE on the tt model. The clear
+  now lands on the last settle cycle's edge, so every window counts its 16 cycles, 128 bits a path
+  (a PRBS7 period and one bit), at no cost in words; both offsets now end in FAIL OFFSET_RANGE with
+  the sampler's index, as do their mirrors.
