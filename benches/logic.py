@@ -111,11 +111,7 @@ DATA_OFFSET_CLOSING_EYE_MV = 80.0
 
 # Cases that fail today and stay in, run and printed, as listed misses that the failure count leaves
 # out; each also stands in signoff/pending. A listed case that passes is printed as such.
-LISTED_MISSES = {
-    "r7_retrain": "on the tt model of the earlier cells retraining moved C2 by 5 codes (4 allowed): C2's least-error "
-                  "run at the margin is 13 to 17 codes wide and each of its edges, found where a window's count "
-                  "crosses the error threshold, wanders by 2 to 3 codes from count to count",
-}
+LISTED_MISSES = {}
 
 # CPRE preset and held at 0 through training, as the transistor lane's CPRE-off eye takes it
 HOLD_CPRE_OFF = {"PRE": 0}

@@ -12,6 +12,11 @@ package mt_pkg;
   localparam logic [3:0] ST_DONE        = 4'd6;
   localparam logic [3:0] ST_FAIL        = 4'd7;
 
+  // Front-end codes at reset, and where every training starts its GAIN and CTLE searches, so that
+  // a retraining repeats the first training's search whatever codes the last one left
+  localparam logic [2:0] CTLE_START = 3'd3;
+  localparam logic [4:0] GAIN_START = 5'd16;
+
   // Failure causes
   localparam logic [1:0] CAUSE_NONE         = 2'd0;
   localparam logic [1:0] CAUSE_OFFSET_RANGE = 2'd1;

@@ -104,8 +104,8 @@ module mt_regs (
   localparam logic [7:0] ADDR_TAP_HOLD            = 8'h48;
 
   // reset values
-  localparam logic [2:0]  CTLE_RESET          = 3'd3;
-  localparam logic [4:0]  GAIN_RESET          = 5'd16;
+  localparam logic [2:0]  CTLE_RESET          = mt_pkg::CTLE_START;
+  localparam logic [4:0]  GAIN_RESET          = mt_pkg::GAIN_START;
   localparam logic [4:0]  TRIM_RESET          = 5'd16;
   localparam logic [7:0]  SETTLE_RESET        = 8'd4;
   localparam logic [7:0]  COUNT_RESET         = 8'd32;

@@ -133,7 +133,7 @@ module mt_rx_logic (
     .timeout_offset(timeout_offset), .timeout_ctle_gain(timeout_ctle_gain),
     .timeout_offset_gain(timeout_offset_gain), .timeout_taps(timeout_taps),
     .timeout_trim_center(timeout_trim_center), .timeout_lock(timeout_lock),
-    .init_ctle(reg_ctle), .init_gain(reg_gain), .init_pre(reg_pre), .init_c1(reg_c1),
+    .init_pre(reg_pre), .init_c1(reg_c1),
     .init_c2(reg_c2), .init_c3(reg_c3), .init_trims(reg_trims), .init_mge(reg_mge),
     .init_mgo(reg_mgo), .init_hold(tap_hold),
     .locked(locked),

@@ -31,9 +31,7 @@ module mt_seq (
   input  logic [31:0] timeout_trim_center,
   input  logic [31:0] timeout_lock,
 
-  // code registers at start
-  input  logic [2:0]  init_ctle,
-  input  logic [4:0]  init_gain,
+  // code registers at start (CTLE and GAIN start from CTLE_START and GAIN_START)
   input  logic [5:0]  init_pre,
   input  logic [5:0]  init_c1,
   input  logic [5:0]  init_c2,        // {S2, magnitude}
@@ -646,10 +644,10 @@ module mt_seq (
           if (start) begin
             trial <= {signed_of(init_mgo), signed_of(init_mge), 5'd0, 5'd0,
                       signed_of(init_c3), signed_of(init_c2), init_c1, init_pre,
-                      init_ctle, init_gain, init_trims};
+                      CTLE_START, GAIN_START, init_trims};
             best  <= {signed_of(init_mgo), signed_of(init_mge), 5'd0, 5'd0,
                       signed_of(init_c3), signed_of(init_c2), init_c1, init_pre,
-                      init_ctle, init_gain, init_trims};
+                      CTLE_START, GAIN_START, init_trims};
             dac_done           <= 2'b00;
             hold               <= init_hold;
             busy               <= 1'b1;

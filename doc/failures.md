@@ -398,3 +398,15 @@ Each failure met while building the lane, with its cause and fix.
   now lands on the last settle cycle's edge, so every window counts its 16 cycles, 128 bits a path
   (a PRBS7 period and one bit), at no cost in words; both offsets now end in FAIL OFFSET_RANGE with
   the sampler's index, as do their mirrors.
+- **Retraining moved C2 by 4 to 5 codes (case r7_retrain, then a listed miss).** The open item
+  put it down to the wander of C2's run edges. Ten runs of the case at other seeds (tt model,
+  16-cycle windows) showed a larger cause: the first training ended at CTLE 4, GAIN 13 and the
+  retraining at CTLE 5, GAIN 12 in all ten, and the model's best C2 is 2 at the first pair and -2
+  at the second; the trained C2 lay within one code of the model's best in every run (1 to 3,
+  then -1 to -3). Each training started its GAIN search from the code registers, 16 after reset
+  and 13 after a training, and the CTLE ranking's margin is found at the starting code: at the
+  first training's margin (20) CTLE 4 to 7 count no errors and the lowest wins, at the
+  retraining's (24) CTLE 4 counts 4 and CTLE 5 wins. Every training now starts its GAIN and CTLE
+  searches from the reset codes (CTLE 3, GAIN 16), so a retraining repeats the first training's
+  search: over eight seeds no tap moved by more than one code on retraining, and the case counts
+  in the bench's failures again.

@@ -21,7 +21,7 @@ wrote. Figures are given tt / ss / ff.
 | R4, model without a clock path | model's cursors from the whole lane, clocks through `mt_clkbuf`; row `clock_phase_gap` | model -148.6 / -146.6 / -148.8 ps, gap 1.6 / 1.6 / 3.8 ps: met | lane |
 | R5, early samplers unreadable in calibration | bench `calibration`, row `early_trim_monotonic` at ss and ff | judged in the sign-off run (not rerun in these design runs) | CI |
 | R6, front-end offsets outside the trim | bench `path_offset` (30 samples); logic cases `r6_path_offset`, `r6_path_offset_integrator_{tt,ss,ff}` | sigma 27.3 / 20.6 / 34.6 mV at the main instant, 14.1 / 10.7 / 18.1 mV early (on the summer before its reset change); with the sampler's 4.9 mV, 3 sigma is 83 / 64 / 105 mV, beyond the main trim's reach (about +-41 mV at ss). With the summers' offset codes set in OFFSET (S2) every case trains to DONE with 0 errors in 4000 words; at 3 sigma on both paths and instants each sampler is left within 3.1 mV (tt), 3.2 mV (ss), 2.6 mV (ff) of its integrator's level, offset codes -7/+7, -8/+8, -7/+8 (make logic on this commit): met | blocks, logic |
-| R7, OFFSET with trained taps | logic cases `r7_retrain`, `r7_preset_then_train` | preset then train passes; retraining on the present models moves C2 from 2 to -1 and C3 from 3 to 0 (4 codes allowed): passes. On the earlier cells' tt model it moved C2 from 4 to -1, and the case stays listed: C2's run at the margin is 13 to 17 codes wide and its edges, where a 32-word window's count crosses the threshold of 2, wander by 2 to 3 codes from count to count (one run of the case, build/lead/s2) | logic |
+| R7, OFFSET with trained taps | logic cases `r7_retrain`, `r7_preset_then_train` | both pass, and `r7_retrain` counts in the bench's failures again: every training now starts GAIN and CTLE from their reset codes, so a retraining repeats the first training's search, and over eight seeds of the case no tap moved by more than one code (tt model). Before, the retraining began GAIN from the first training's code and ended at CTLE 5, GAIN 12 against 4, 13 in ten seeds of ten, which moves the model's best C2 by 4 codes (Design failures, Logic) | logic |
 | R8, summer power against droop | bench `summer_droop`, taps at full scale | 589 / 591 / 614 mV (plan 500 mV at ff): open after three recorded attempts (423, 425, 655 mV at ff); the third, a common-mode source switched on while integrating, is in the cell, and the headroom's fourth attempt took 40 mV more off | blocks |
 | R9, two meanings of eye height | one definition in `model.eye.eye_height`, used by the model and the lane | rows `integrator_eye` and `model_agreement` read it | lane |
 | R10, tap switches dump charge | bench `tap_weights`: code-0 pedestals and LSBs | CPRE pedestal 2.2 / -0.1 / 1.5 mV, LSB 0.78 / 0.52 / 1.06 mV; C1 pedestal -0.1 / 0.0 / 0.0 mV, LSB 0.83 / 0.53 / 1.16 mV | blocks |
