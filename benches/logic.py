@@ -9,11 +9,13 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "logic" / "tb")]
 
 from logic_runs import SOURCES, build, run_closed_loop, run_tests  # noqa: E402
-from model.lane_model import load_params  # noqa: E402
+from model.lane_model import LaneModel, load_params  # noqa: E402
 
 # The word model's parameters at each corner: the files that the lane bench wrote from its block runs
 # (tests/cases/lane_params_{tt,ss,ff}.json, copied from the design runs that doc/review.md names).
@@ -116,6 +118,32 @@ LISTED_MISSES = {}
 # CPRE preset and held at 0 through training, as the transistor lane's CPRE-off eye takes it
 HOLD_CPRE_OFF = {"PRE": 0}
 
+
+def _first_post_cursor(path, instant, h1_mv):
+    """An override of one instant's cursor tables (every CTLE and GAIN code, every window start) with the first
+    post-cursor set to h1_mv."""
+    params = json.loads((ROOT / path).read_text())
+    table = np.array(params["cursors_mv"][instant], dtype=float)
+    table[..., params["pre_cursors"] + 1] = h1_mv
+    return {"cursors_mv": {instant: table.tolist()}}
+
+
+def _tap_end_cases(path):
+    """Review T3, at a corner's model: tap, instant of its count, held taps, override, and where its best lies.
+    Each first post-cursor is set from the file's own margin step, so each case means what it says on any file.
+    CPRE: none at the early instant, so every CPRE code above 0 only adds one and CPRE's best is 0. C1, with CPRE
+    held at 0: 1.6 main margin steps at the main instant, so C1's best cancels its half, 0.8 steps above code 0's
+    eye, and the run one step below the eye reaches 0 while the best lies inside it."""
+    step = json.loads((ROOT / path).read_text())["margin_lsb_mv"]["second_half"][0]
+    return {
+        "t3_cpre_best_at_zero": ("PRE", "early", {}, _first_post_cursor(path, "early", 0.0), "zero"),
+        "t3_c1_best_inside_run_at_zero": ("C1", "main", {"PRE": 0}, _first_post_cursor(path, "main", 1.6 * step),
+                                          "inside"),
+    }
+
+
+TAP_END_CASES = _tap_end_cases(CORNER_PARAMS["tt"])
+
 SAMPLERS = ("main_e", "main_o", "early_e", "early_o")   # the sequencer's sampler index
 
 UNITS = (("unit_gearbox", "mt_gearbox", "gearbox"), ("unit_prbs7_gen", "mt_prbs7_gen", "prbs7_gen"),
@@ -154,6 +182,10 @@ def closed_loop_runs():
                                           "data_offsets_mv": {"main_e": DATA_OFFSET_CLOSING_EYE_MV}}
     runs["tap_hold_cpre_off"] = {"params": tt, "seed": "logic-hold", "hold": HOLD_CPRE_OFF,
                                  "run_words": RUN_WORDS}
+    for name, (_, _, hold, overrides, _) in TAP_END_CASES.items():
+        runs[name] = {"params": tt, "seed": f"logic-{name}", "run_words": RUN_WORDS, "overrides": overrides}
+        if hold:
+            runs[name]["hold"] = hold
     for name, case in runs.items():
         case["name"] = name
     return runs
@@ -367,14 +399,62 @@ def check_tap_hold(result, reference, **_):
     return wrong
 
 
+def model_codes(pins):
+    """The pins as the word model takes them: C2 and C3 as magnitude and sign, CAL and SEL off."""
+    codes = {name: pins[name] for name in ("CTLE", "GAIN", "PRE", "C1", "TME", "TEE", "TMO", "TEO", "MGE", "MGO", "MW")}
+    for tap, sign in (("C2", "S2"), ("C3", "S3")):
+        codes[tap], codes[sign] = abs(pins[tap]), int(pins[tap] < 0)
+    codes.update({"CAL": 0, "SEL": 0})
+    return codes
+
+
+def model_eyes(model, pins, tap, instant):
+    """The model's worst-case eye (mV) at one instant ("main" or "early") over every code of a tap from 0, the
+    other codes as on the pins."""
+    codes = model_codes(pins)
+    return np.array([1e3 * model.worst_case({**codes, tap: code})[instant] for code in range(64)])
+
+
+def check_tap_end(result, params, tap, instant, overrides, where, **_):
+    """The model's own best over the tap's codes, the rest as trained, is where the case says (0, or inside a
+    run one margin step deep that reaches 0); training took 0 for the first and, for the second, a code within
+    two of the best and better than 0."""
+    t = result["trainings"][0]
+    wrong = trained(t)
+    eyes = model_eyes(LaneModel(params, overrides=overrides), t["pins"], tap, instant)
+    best, code = int(np.argmax(eyes)), t["pins"][tap]
+    step = params["margin_lsb_mv"]["first_half" if instant == "early" else "second_half"][0 if instant == "main" else 1]
+    note = (f"{tap} trained {code}, model's best {best}; {instant} eye {eyes[code]:.1f} mV trained, "
+            f"{eyes[best]:.1f} mV at the best, {eyes[0]:.1f} mV at 0")
+    if where == "zero":
+        if best != 0:
+            wrong.append(f"the case misses its aim: the model's best {tap} is {best}, not 0")
+        if code != 0:
+            wrong.append(f"{tap} trained to {code}, not 0")
+    else:
+        if best < 1 or eyes[0] < eyes[best] - step:
+            wrong.append(f"the case misses its aim: the model's best {tap} is {best}, its eye at 0 "
+                         f"{eyes[best] - eyes[0]:.1f} mV below the best (a margin step is {step:.1f} mV)")
+        if code < 1 or abs(code - best) > 2 or eyes[code] <= eyes[0]:
+            wrong.append(f"{tap} trained to {code}, not within 2 of the best {best} and above 0's eye")
+    return wrong, note
+
+
+def best_cpre(results, corner):
+    """The model's best CPRE at a corner on the early eye, which CPRE is trained on, the other codes as trained."""
+    pins = results[f"train_{corner}"]["trainings"][0]["pins"]
+    return int(np.argmax(model_eyes(LaneModel(load_params(ROOT / CORNER_PARAMS[corner])), pins, "PRE", "early")))
+
+
 def check_cpre(results, **_):
+    """CPRE trained above 0 at every corner whose model has its best CPRE above 0 (review T3)."""
     wrong = []
     for corner in CORNER_PARAMS:
         result = results.get(f"train_{corner}")
         if result is None:
             wrong.append(f"no training at {corner}")
-        elif result["trainings"][0]["pins"]["PRE"] <= 0:
-            wrong.append(f"CPRE trained to 0 at {corner}")
+        elif result["trainings"][0]["pins"]["PRE"] <= 0 and best_cpre(results, corner) > 0:
+            wrong.append(f"CPRE trained to 0 at {corner}, where the model's best is {best_cpre(results, corner)}")
     return wrong
 
 
@@ -457,15 +537,23 @@ def main():
     checks["s1_data_offset_beyond_reach"] = ("s1_data_offset_beyond_reach", check_data_offset_beyond_reach, {})
     checks["s1_data_offset_closing_eye"] = ("s1_data_offset_closing_eye", check_data_offset_beyond_reach, {})
     checks["tap_hold_cpre_off"] = ("tap_hold_cpre_off", check_tap_hold, {"reference": results.get("train_tt")})
+    for name, (tap, instant, _, overrides, where) in TAP_END_CASES.items():
+        checks[name] = (name, check_tap_end, {"params": tt_params, "tap": tap, "instant": instant,
+                                              "overrides": overrides, "where": where})
     for name, (run, check, extra) in checks.items():
         if run not in results:
             outcomes[name] = (False, "its simulation did not finish")
             continue
         wrong = check(results[run], **extra)
-        outcomes[name] = (not wrong, "; ".join(wrong))
+        if isinstance(wrong, tuple):
+            wrong, note = wrong
+            outcomes[name] = (not wrong, "; ".join(wrong + [note]))
+        else:
+            outcomes[name] = (not wrong, "; ".join(wrong))
     wrong = check_cpre(results)
     outcomes["m3_cpre_above_zero"] = (not wrong, "; ".join(wrong) or ", ".join(
-        f"{c} {results[f'train_{c}']['trainings'][0]['pins']['PRE']}" for c in CORNER_PARAMS))
+        f"{c} {results[f'train_{c}']['trainings'][0]['pins']['PRE']} (model's best {best_cpre(results, c)})"
+        for c in CORNER_PARAMS if f"train_{c}" in results))
 
     # report
     for name, (passed, note) in outcomes.items():

@@ -129,7 +129,7 @@ def main():
     if args.png:
         name = Path(args.params).name
         held = "".join(f", {tap} held at {value}" for tap, value in hold.items())
-        plot(outcome, f"Training around the word model ({name}, seed {args.seed}{held}): "
+        plot(outcome, f"Training around the word model ({name}, seed {args.seed}{held}):\n"
                       f"{'DONE' if outcome['done'] else 'FAIL'}, {outcome['training_words']} words from TAPS on",
              args.png)
         print(f"drew {args.png}")

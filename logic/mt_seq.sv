@@ -285,11 +285,11 @@ module mt_seq (
 
   // ---------------------------------------------------------------------------------------
   // Search engine. The predicate is metric <= reference. From x0 where it holds (known, or
-  // found by the first count) it steps away, in the given direction or upwards in automatic
-  // mode, doubling the step until the predicate fails, then bisects. In automatic mode a
-  // failing x0 sends the search downwards for the first code where it holds. The result is the
-  // last code where the predicate holds, lo - 1 when it holds nowhere, with clip set when the
-  // search ran into an end of the range.
+  // found by the first count) it steps away in the given direction, doubling the step until the
+  // predicate fails, then bisects. In automatic mode a failing x0 sends the search the other
+  // way for the first code where it holds. The result is the last code where the predicate
+  // holds, lo - 1 (hi + 1 downwards) when it holds nowhere, with clip set when the search ran
+  // into an end of the range.
   // ---------------------------------------------------------------------------------------
   typedef enum logic [1:0] {E_IDLE, E_PROBE, E_WAIT, E_NEXT} engine_t;
 
@@ -309,7 +309,7 @@ module mt_seq (
   logic               upwards;
 
   assign probe_write = (engine_state == E_PROBE);
-  assign upwards     = engine_auto || !engine_down;
+  assign upwards     = !engine_down;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -378,8 +378,8 @@ module mt_seq (
               engine_state <= E_PROBE;
             end
           end else begin
-            if (outer == engine_lo) begin
-              engine_result <= engine_lo - 8'sd1;
+            if (outer == (upwards ? engine_lo : engine_hi)) begin
+              engine_result <= upwards ? engine_lo - 8'sd1 : engine_hi + 8'sd1;
               engine_clip   <= 1'b1;
               engine_done   <= 1'b1;
               engine_state  <= E_IDLE;
@@ -398,7 +398,8 @@ module mt_seq (
   always_comb begin
     if (have_inner && upwards)  reach = 9'(inner) + 9'(step);
     else if (have_inner)        reach = 9'(inner) - 9'(step);
-    else                        reach = 9'(outer) - 9'(step);
+    else if (upwards)           reach = 9'(outer) - 9'(step);
+    else                        reach = 9'(outer) + 9'(step);
     if (reach > 9'(engine_hi)) reach = 9'(engine_hi);
     if (reach < 9'(engine_lo)) reach = 9'(engine_lo);
   end
@@ -411,7 +412,7 @@ module mt_seq (
     S_GAIN_START, S_GAIN_WAIT, S_CTLE_MARGIN_START, S_CTLE_MARGIN_WAIT,
     S_CTLE_COUNT_START, S_CTLE_COUNT_WAIT,
     S_TAP_MARGIN_START, S_TAP_MARGIN_WAIT,
-    S_TAP_UP_START, S_TAP_UP_WAIT, S_TAP_DOWN_START, S_TAP_DOWN_WAIT, S_TAP_NEXT,
+    S_TAP_UP_START, S_TAP_UP_WAIT, S_TAP_DOWN_START, S_TAP_DOWN_WAIT, S_TAP_RUN, S_TAP_END_START, S_TAP_END_WAIT, S_TAP_NEXT,
     S_TRIM_MARGIN_START, S_TRIM_MARGIN_WAIT, S_TRIM_LOW_START, S_TRIM_LOW_WAIT,
     S_TRIM_HIGH_START, S_TRIM_HIGH_WAIT, S_TRIM_NEXT, S_DAC_START, S_DAC_WAIT, S_EXIT
   } step_t;
@@ -432,6 +433,20 @@ module mt_seq (
   logic               margin_early_known, margin_main_known;
   logic signed [7:0]  tap_start, edge_high, edge_low;
   logic signed [17:0] tap_threshold;
+  logic signed [7:0]  tap_origin;     // the tap's code when its turn began
+  logic               refine;         // its run reached an end code: edges searched again at the eye
+  logic               refine_high;    // that end is the top of the range
+  logic               eye_open;       // the last margin search found an eye at no margin
+  logic signed [7:0]  backoff_centre; // middle of the run below the eye
+  logic               eye_at_top;     // the eye reached the top of the margin range
+  logic               count_inner;    // the count above the eye is at the run's middle, not its end
+  logic signed [17:0] end_errors;     // counts one margin step above the eye: at the end code,
+  logic signed [17:0] inner_errors;   // and at the middle of the run at the eye
+  logic signed [7:0]  last_low [4];   // each tap's run below the eye in the last pass,
+  logic signed [7:0]  last_high [4];
+  logic [4:0]         last_margin [4]; // and the margin it was found at
+  logic [3:0]         last_known;
+  logic               from_last;      // this run's margin is the last pass's: its edges start there
   logic               taps_off;
   logic               fail_pending;
   logic [1:0]         fail_cause;
@@ -448,6 +463,7 @@ module mt_seq (
   assign path_bits     = 12'(count_words[7:1]) << 3;
 
   assign tap_var  = VAR_PRE + 4'(tap);
+  assign from_last = !refine && last_known[tap] && last_margin[tap] == 5'(code_of(trial, VAR_MARGIN));
   assign tap_held = hold[tap];
   assign trim_now = code_of(trial, 4'(sampler));
 
@@ -478,6 +494,8 @@ module mt_seq (
   logic signed [7:0] run_low, run_high, clamped_low, clamped_high;
   logic [2:0]        ctle_winner;
   logic              tap_moved, edges_in_range;
+  logic signed [7:0] tap_lo, tap_hi, tap_end, refine_from, refine_end, tap_value;
+  logic              reaches, at_end, take_end;
 
   always_comb begin
     // of the two codes around one half, the one nearer
@@ -503,8 +521,25 @@ module mt_seq (
     ctle_winner = (metric < ctle_best_errors) ? ctle_index : ctle_best;
 
     run_centre = 8'((9'(edge_low) + 9'(edge_high)) >>> 1);
+
+    // A run that reaches an end code is searched again at the eye from a code inside it (review T3).
+    // The end is taken when that run still reaches it, the eye is open, and one margin step above
+    // the eye the end counts no more than the middle of that run (a margin step is coarser than
+    // the eye's change over a few codes); otherwise the middle of the run at the eye.
+    tap_lo      = (tap >= 2'd2) ? -8'sd31 : 8'sd0;
+    tap_hi      = (tap >= 2'd2) ? 8'sd31 : 8'sd63;
+    tap_end     = (edge_high == tap_hi) ? tap_hi : tap_lo;
+    reaches     = (edge_low == tap_lo) != (edge_high == tap_hi);
+    refine_from = (tap_start == tap_end) ? run_centre : tap_start;
+    refine_end  = refine_high ? tap_hi : tap_lo;
+    at_end      = refine_high ? (edge_high == tap_hi) : (edge_low == tap_lo);
+    take_end    = eye_open && at_end && (eye_at_top || end_errors <= inner_errors);
+    if (!refine)        tap_value = run_centre;
+    else if (!eye_open) tap_value = backoff_centre;
+    else if (take_end)  tap_value = refine_end;
+    else                tap_value = run_centre;
     tap_moved  = !tap_held &&
-                 ((run_centre - tap_start > 8'sd1) || (run_centre - tap_start < -8'sd1));
+                 ((tap_value - tap_origin > 8'sd1) || (tap_value - tap_origin < -8'sd1));
 
     trim_from      = (edge_low >= 8'sd31) ? 8'sd31 : edge_low + 8'sd1;
     run_low        = edge_low + 8'sd1;
@@ -616,6 +651,21 @@ module mt_seq (
       edge_high           <= '0;
       edge_low           <= '0;
       tap_threshold      <= '0;
+      tap_origin         <= '0;
+      refine             <= 1'b0;
+      refine_high        <= 1'b0;
+      eye_open           <= 1'b0;
+      backoff_centre     <= '0;
+      eye_at_top         <= 1'b0;
+      count_inner        <= 1'b0;
+      end_errors         <= '0;
+      inner_errors       <= '0;
+      last_known         <= '0;
+      for (int k = 0; k < 4; k++) begin
+        last_low[k]    <= '0;
+        last_high[k]   <= '0;
+        last_margin[k] <= '0;
+      end
       fail_pending       <= 1'b0;
       fail_cause         <= CAUSE_NONE;
       fail_detail        <= '0;
@@ -661,6 +711,7 @@ module mt_seq (
             fail_pending       <= 1'b0;
             margin_early_known <= 1'b0;
             margin_main_known  <= 1'b0;
+            last_known         <= '0;
             second_gain        <= 1'b0;
             phase              <= ST_OFFSET;
             phase_timer        <= '0;
@@ -833,8 +884,9 @@ module mt_seq (
 
         // TAPS: for each tap, the eye at the current code in margin steps (the largest margin
         // counting no more than the error threshold), then, the backoff below it, the two edges
-        // of the run of codes that still count no more; the tap goes to the middle of the run.
-        // A held tap is passed over with its code as it stands.
+        // of the run of codes that still count no more; the tap goes to the middle of the run,
+        // or, for a run that reaches an end code, as S_TAP_RUN decides. A held tap is passed over
+        // with its code as it stands.
         S_TAP_MARGIN_START: begin
           cal         <= 1'b0;
           taps_off    <= 1'b0;
@@ -845,6 +897,7 @@ module mt_seq (
             sel       <= (tap == 2'd0);
             margin_window <= (tap == 2'd0) ? 2'b01 : 2'b10;
             tap_start <= code_of(trial, tap_var);
+            if (!refine) tap_origin <= code_of(trial, tap_var);
             if (tap == 2'd0)
               search(VAR_MARGIN, 1'b1, 1'b0, 1'b0,
                      margin_early_known ? 8'(margin_early) : 8'sd16,
@@ -863,11 +916,14 @@ module mt_seq (
         // Below the eye, the run is every code whose eye is within the backoff of the current
         // one's, so its middle is the peak whatever side the current code is on. With the eye
         // closed at no margin, the run is every code counting no more than the current one.
+        // Searching a run again, the margin stays at the eye.
         S_TAP_MARGIN_WAIT:
           if (engine_done) begin
-            trial <= with_code(trial, VAR_MARGIN, 8'(margin_run));
+            trial <= with_code(trial, VAR_MARGIN, 8'(refine ? margin_eye : margin_run));
             if (engine_result >= 8'sd0) tap_threshold <= 18'(error_threshold);
             else tap_threshold <= metric_outer + (metric_outer >>> 2) + 18'(error_threshold);
+            eye_open   <= (engine_result >= 8'sd0);
+            eye_at_top <= engine_clip && (engine_result >= 8'sd0);
             if (tap == 2'd0) begin
               margin_early       <= margin_eye;
               margin_early_known <= 1'b1;
@@ -875,13 +931,19 @@ module mt_seq (
               margin_main        <= margin_eye;
               margin_main_known  <= 1'b1;
             end
-            sequence_step <= S_TAP_UP_START;
+            if (refine && engine_result < 8'sd0) sequence_step <= S_TAP_NEXT;
+            else                                 sequence_step <= S_TAP_UP_START;
           end
 
+        // Each edge is searched outwards from the current code, or from where the last pass found
+        // it at the same margin, when it lies on that side of the current code
         S_TAP_UP_START: begin
-          search(tap_var, 1'b0, 1'b0, 1'b1, tap_start, 6'd1,
-                 (tap >= 2'd2) ? -8'sd31 : 8'sd0, (tap >= 2'd2) ? 8'sd31 : 8'sd63,
-                 METRIC_ERRORS, tap_threshold);
+          if (from_last && last_high[tap] > tap_start)
+            search(tap_var, 1'b1, 1'b0, 1'b0, last_high[tap], 6'd1, tap_start + 8'sd1, tap_hi,
+                   METRIC_ERRORS, tap_threshold);
+          else
+            search(tap_var, 1'b0, 1'b0, 1'b1, tap_start, 6'd1, tap_lo, tap_hi,
+                   METRIC_ERRORS, tap_threshold);
           sequence_step <= S_TAP_UP_WAIT;
         end
 
@@ -893,23 +955,84 @@ module mt_seq (
           end
 
         S_TAP_DOWN_START: begin
-          search(tap_var, 1'b0, 1'b1, 1'b1, tap_start, 6'd1,
-                 (tap >= 2'd2) ? -8'sd31 : 8'sd0, (tap >= 2'd2) ? 8'sd31 : 8'sd63,
-                 METRIC_ERRORS, tap_threshold);
+          if (from_last && last_low[tap] < tap_start)
+            search(tap_var, 1'b1, 1'b1, 1'b0, last_low[tap], 6'd1, tap_lo, tap_start - 8'sd1,
+                   METRIC_ERRORS, tap_threshold);
+          else
+            search(tap_var, 1'b0, 1'b1, 1'b1, tap_start, 6'd1, tap_lo, tap_hi,
+                   METRIC_ERRORS, tap_threshold);
           sequence_step <= S_TAP_DOWN_WAIT;
         end
 
         S_TAP_DOWN_WAIT:
           if (engine_done) begin
             edge_low      <= engine_result;
-            sequence_step <= S_TAP_NEXT;
+            sequence_step <= S_TAP_RUN;
+          end
+
+        // A run below the eye that reaches one end code, with the eye open, is searched again at
+        // the eye, from the current code or, when that is the end itself, from the run's middle,
+        // whose eye is found first
+        S_TAP_RUN:
+          if (refine) begin
+            count_inner <= 1'b0;
+            if (eye_open && at_end && !eye_at_top && run_centre != refine_end)
+              sequence_step <= S_TAP_END_START;
+            else
+              sequence_step <= S_TAP_NEXT;
+          end else if (!eye_open || !reaches || refine_from == tap_end) begin
+            last_low[tap]    <= edge_low;
+            last_high[tap]   <= edge_high;
+            last_margin[tap] <= 5'(code_of(trial, VAR_MARGIN));
+            last_known[tap]  <= 1'b1;
+            sequence_step   <= S_TAP_NEXT;
+          end else begin
+            last_low[tap]    <= edge_low;
+            last_high[tap]   <= edge_high;
+            last_margin[tap] <= 5'(code_of(trial, VAR_MARGIN));
+            last_known[tap]  <= 1'b1;
+            refine         <= 1'b1;
+            refine_high    <= (tap_end == tap_hi);
+            backoff_centre <= run_centre;
+            tap_threshold  <= 18'(error_threshold);
+            if (refine_from != tap_start) begin
+              trial         <= with_code(trial, tap_var, refine_from);
+              sequence_step <= S_TAP_MARGIN_START;
+            end else begin
+              trial         <= with_code(with_code(trial, tap_var, tap_start), VAR_MARGIN,
+                                         8'((tap == 2'd0) ? margin_early : margin_main));
+              sequence_step <= S_TAP_UP_START;
+            end
+          end
+
+        // the end code, then the middle of the run at the eye, one margin step above the eye
+        S_TAP_END_START: begin
+          trial             <= with_code(with_code(trial, tap_var, count_inner ? run_centre : refine_end),
+                                         VAR_MARGIN,
+                                         8'((tap == 2'd0) ? margin_early : margin_main) + 8'sd1);
+          metric_select     <= METRIC_ERRORS;
+          top_measure_start <= 1'b1;
+          sequence_step     <= S_TAP_END_WAIT;
+        end
+
+        S_TAP_END_WAIT:
+          if (measure_done) begin
+            if (count_inner) begin
+              inner_errors  <= metric;
+              sequence_step <= S_TAP_NEXT;
+            end else begin
+              end_errors    <= metric;
+              count_inner   <= 1'b1;
+              sequence_step <= S_TAP_END_START;
+            end
           end
 
         S_TAP_NEXT: begin
           if (!tap_held) begin
-            trial <= with_code(trial, tap_var, run_centre);
-            best  <= with_code(best, tap_var, run_centre);
+            trial <= with_code(trial, tap_var, tap_value);
+            best  <= with_code(best, tap_var, tap_value);
           end
+          refine <= 1'b0;
           if (tap_moved) pass_changed <= 1'b1;
           tap <= tap + 2'd1;
           if (tap != 2'd3) begin

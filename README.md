@@ -23,7 +23,10 @@ the `lane` bench through `signoff sim` at each corner (run folders `build/lead/g
 `lane_ss`, `lane_ff`; the bench also runs the model's block runs and the real logic around the
 model), the block benches through `signoff sim` (summer: `build/lead/g/sum_*`; samplers:
 `build/lead/f/smp_*`; whole-path mismatch: `build/lead/d3/poff_*`, on the summer before its reset
-change, about 3 % more gain), and `make logic`. The lane runs used the sequencer of this commit.
+change, about 3 % more gain), and `make logic`. The lane runs used the sequencer of commit 362da69;
+the sequencer has changed since (16-cycle count windows, tap runs at an end code, training's start
+codes: reviews T1 and T3), so the trained codes, training words and lane figures below are those of
+that sequencer until the lane runs again.
 Corners: tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow passives), ff (1.89 V, -20 C, fast passives).
 Every figure is from the schematics with estimated wire loads ("schematic") or from the model built
 on those schematics' block runs ("model"); nothing is from an extracted layout. The lane runs the
@@ -64,7 +67,7 @@ mismatch run at tt on the present summer gave 26.3 / 12.7 mV.
 | StrongARM resolve, 10 mV / early 5 mV | at most 200 ps | 130 / 132 ps | 158 / 168 ps | 108 / 103 ps | schematic |
 | StrongARM trim span either way, least of the two samplers | | 48 mV | 41 mV (29 mV at -20 C) | 58 mV | schematic |
 | whole-path offset sigma at the main / early instant, 30 samples | reported | 27.3 / 14.1 mV | 20.6 / 10.7 mV | 34.6 / 18.1 mV | schematic |
-| logic bench: failing cases, listed misses | 0 failing | 0 failing, 0 listed misses failing (27 cases on all corners' models; `make logic` on this commit) | | | logic + model |
+| logic bench: failing cases, listed misses | 0 failing | 0 failing, no listed misses (32 cases on all corners' models; `make logic` on this commit) | | | logic + model |
 
 Each lane run carries three runs of 220 bits, 528 bits compared after a 20 ns warm-up at each
 corner, as the sign-off run does. A run that short proves no low error rate. The model's figures

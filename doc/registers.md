@@ -88,11 +88,11 @@ instant's margin search from the middle of the margin range instead of the eye t
 | | 13:8 | MGO | odd summer's margin DAC, likewise |
 | | 17:16 | MW | bit 16 MW_0 (first half of the window), bit 17 MW_1 (second half) |
 | MEASURE | 7:0 | SETTLE_WORDS | words waited after each code change before counting, on top of the logic's own latency |
-| | 15:8 | COUNT_WORDS | words in one count window (32 covers every PRBS7 pattern on each path) |
+| | 15:8 | COUNT_WORDS | words in one count window, COUNT_WORDS / 2 cycles of `clk125` and 4 x COUNT_WORDS bits a path (32: 128 bits, a PRBS7 period and one bit on each path) |
 | TARGETS | 4:0 | LEVEL_MARGIN | margin code, both halves, against which GAIN places the long run of ones |
 | | 15:8 | LEVEL_ONES | ones in a window that show the long run reaching the level |
 | | 23:16 | ERROR_THRESHOLD | errors in a window still taken as an open eye |
-| | 27:24 | MARGIN_BACKOFF | margin steps below the eye at which a tap's run is found |
+| | 27:24 | MARGIN_BACKOFF | margin steps below the eye at which a tap's run is found; a run that reaches one end code is searched again at the eye |
 | LIMITS | 3:0 | PASS_LIMIT | most passes over the taps |
 | | 7:4 | ROUND_LIMIT | most rounds of one trim's centring |
 | | 15:8 | ONE_SIDED | a ones count this close to none or all, at an end of the trim range, is one-sided |

@@ -20,7 +20,7 @@ wrote. Figures are given tt / ss / ff.
 | R3, deserialisers capture while the odd path changes | lane's `des_setup_margin_ps`, `des_hold_margin_ps`; path deck | before the capture 273 / 273 / 273 ps, after 166 / 150 / 178 ps; met | lane |
 | R4, model without a clock path | model's cursors from the whole lane, clocks through `mt_clkbuf`; row `clock_phase_gap` | model -148.6 / -146.6 / -148.8 ps, gap 1.6 / 1.6 / 3.8 ps: met | lane |
 | R5, early samplers unreadable in calibration | bench `calibration`, row `early_trim_monotonic` at ss and ff | judged in the sign-off run (not rerun in these design runs) | CI |
-| R6, front-end offsets outside the trim | bench `path_offset` (30 samples); logic cases `r6_path_offset`, `r6_path_offset_integrator_{tt,ss,ff}` | sigma 27.3 / 20.6 / 34.6 mV at the main instant, 14.1 / 10.7 / 18.1 mV early (on the summer before its reset change); with the sampler's 4.9 mV, 3 sigma is 83 / 64 / 105 mV, beyond the main trim's reach (about +-41 mV at ss). With the summers' offset codes set in OFFSET (S2) every case trains to DONE with 0 errors in 4000 words; at 3 sigma on both paths and instants each sampler is left within 3.1 mV (tt), 3.2 mV (ss), 2.6 mV (ff) of its integrator's level, offset codes -7/+7, -8/+8, -7/+8 (make logic on this commit): met | blocks, logic |
+| R6, front-end offsets outside the trim | bench `path_offset` (30 samples); logic cases `r6_path_offset`, `r6_path_offset_integrator_{tt,ss,ff}` | sigma 27.3 / 20.6 / 34.6 mV at the main instant, 14.1 / 10.7 / 18.1 mV early (on the summer before its reset change); with the sampler's 4.9 mV, 3 sigma is 83 / 64 / 105 mV, beyond the main trim's reach (about +-41 mV at ss). With the summers' offset codes set in OFFSET (S2) every case trains to DONE with 0 errors in 4000 words; at 3 sigma on both paths and instants each sampler is left within 1.1 mV (tt), 3.2 mV (ss), 3.2 mV (ff) of its integrator's level, offset codes -7/+7, -8/+7, -8/+8 (make logic on this commit): met | blocks, logic |
 | R7, OFFSET with trained taps | logic cases `r7_retrain`, `r7_preset_then_train` | both pass, and `r7_retrain` counts in the bench's failures again: every training now starts GAIN and CTLE from their reset codes, so a retraining repeats the first training's search, and over eight seeds of the case no tap moved by more than one code (tt model). Before, the retraining began GAIN from the first training's code and ended at CTLE 5, GAIN 12 against 4, 13 in ten seeds of ten, which moves the model's best C2 by 4 codes (Design failures, Logic) | logic |
 | R8, summer power against droop | bench `summer_droop`, taps at full scale | 589 / 591 / 614 mV (plan 500 mV at ff): open after three recorded attempts (423, 425, 655 mV at ff); the third, a common-mode source switched on while integrating, is in the cell, and the headroom's fourth attempt took 40 mV more off | blocks |
 | R9, two meanings of eye height | one definition in `model.eye.eye_height`, used by the model and the lane | rows `integrator_eye` and `model_agreement` read it | lane |
@@ -41,7 +41,7 @@ wrote. Figures are given tt / ss / ff.
 | L11, integrator offset with no mismatch | bench `summer_levels` (rows `summer_offset`, `summer_offset_early`); model bench's `integrator_offset_mv` | summer alone 0.87 / 0.44 / 0.23 mV; the lane's pulse run 2.0 / 2.4 / 1.3 mV, read at a pad mean of zero: met | blocks, lane |
 | M1, margin reach | bench `summer_margin` (row `summer_margin_span`, at least 255 mV at ff); training on each corner's model | 215 / 153 / 297 mV; training DONE at tt, ss, ff: met | blocks, logic |
 | M2, OFFSET after TAPS | logic cases `s1_offset_near_end`, `r7_retrain`, `r7_preset_then_train` | see S1 and R7 | logic |
-| M3, CPRE near zero | logic case `m3_cpre_above_zero`; stretch row `cpre_gain` | CPRE trained to 16 / 6 / 22 in the lane runs (16 / 7 / 23 in the logic bench): met | logic |
+| M3, CPRE near zero | logic case `m3_cpre_above_zero`, which asks for CPRE above 0 at each corner whose model has its best CPRE above 0 (on the early eye, the other codes as trained; review T3); stretch row `cpre_gain` | logic bench: CPRE 15 / 0 / 22, the model's best 16 / 0 / 23: met. At ss the model's best CPRE is 0 and training now takes it (review T3). The lane runs trained 16 / 6 / 22 on the earlier sequencer | logic |
 | M4, common mode with the codes | benches `summer_levels` (codes 0) and `summer_droop` (full scale) | main 1.29 / 1.23 / 1.34 V at code 0 and 1.30 V at ff at full scale; early 248 / 251 / 239 mV below VDD at code 0 | blocks |
 | M5, training length and time-outs | stretch row `training_words`; logic's time-out cases | 11952 / 8112 / 12628 words; each time-out case passes with the best codes on the pins | lane, logic |
 
