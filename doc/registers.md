@@ -23,9 +23,9 @@ offset code, so that no code plus margin leaves the DAC's range; GAIN's level ov
 window carries half of each offset code; a margin over the first half alone (the early counts)
 leaves the offset codes off, as OFFSET had them for the early samplers. Training starts from the
 offset codes in `MARGIN`. Every training starts its GAIN and CTLE searches from the codes that
-`FRONT_END` resets to (CTLE 3, GAIN 16), whatever `FRONT_END` holds, so that a retraining repeats the
-first training's search. To train from preset taps, software writes `TAPS` in manual mode and then sets `AUTO`
-and `START` in one write.
+`FRONT_END` resets to (CTLE 3, GAIN 16), whatever `FRONT_END` holds, so that a retraining repeats
+the first training's search. To train from preset taps, software writes `TAPS` in manual mode and
+then sets `AUTO` and `START` in one write.
 
 A tap whose bit is set in `TAP_HOLD` is held: training never searches it, and it keeps the value
 of its code register from `START` to the end, on the pins and in `TAPS`. To train with a tap at a
