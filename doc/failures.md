@@ -410,20 +410,22 @@ Each failure met while building the lane, with its cause and fix.
   searches from the reset codes (CTLE 3, GAIN 16), so a retraining repeats the first training's
   search: over eight seeds no tap moved by more than one code on retraining, and the case counts
   in the bench's failures again.
-- **TAPS took the middle of a run clipped at code 0 (review T3).** At ss CPRE's least-error run
-  one margin step below the eye was 0 to 15 and training took 7 (main eye 65.8 mV on the model,
-  74.9 mV at CPRE 0, C1 0); at tt C1's run reached 0 as well and training took 4 to 9, where the
-  model's best is 0. A run that reaches one end code, with the eye open, is now searched again at
-  the eye with no backoff, from a code inside it: the current code, or, when the tap sits at the
-  end, the run's middle, whose eye is found first. The end is taken when the run at the eye still
-  reaches it and, one margin step above the eye, the end counts no more errors than the middle of
-  the run at the eye; otherwise that middle. The count above the eye is needed because a margin
-  step (5.0 / 3.2 / 6.4 mV at the main instant, tt / ss / ff) is wider than the eye's change over
-  the few codes in question (a first form, which took the end whenever the run at the eye
-  reached it, took C1 0 at every corner). ss now trains CPRE 0 and C1 0 (74.9 mV), tt C1 0 or 1.
-  At ff the model's best C1 is 3 (151.6 mV) and C1 0 gives 147.9 mV, but one step above the eye
-  the end and the middle count alike (4 to 14 errors at 0 against 1 to 14 at the middle, 23
-  comparisons over eight seeds), so training ends at C1 0 in 3 of 8 seeds. The new searches made training longer (up to 18844 words
-  from TAPS to DONE at ff over eight seeds); after the first pass each edge is now searched from
-  where the last pass found it when the margin is the same (up to 16926 words at tt, 16462 at ss,
-  15746 at ff over eight seeds each).
+- **TAPS took the middle of a run clipped at code 0 (review T3).** At ss CPRE's least-error run one
+  margin step below the eye was 0 to 15 and training took 7 (the review gives the model's main eye
+  as 65.8 mV there against 74.9 mV at CPRE 0, C1 0); at tt C1's run reached 0 as well and training
+  took 3 to 9 (eleven seeds), where the model's best is 0. A run that reaches one end code, with the
+  eye open, is now searched again at the eye with no backoff, from a code inside it: the current
+  code, or, when the tap sits at the end, the run's middle, whose eye is found first. The end is
+  taken when the run at the eye still reaches it and, one margin step above the eye, the end counts
+  no more errors than the middle of the run at the eye; otherwise that middle. The count above the
+  eye is needed because a margin step (5.0 / 3.2 / 6.4 mV at the main instant, tt / ss / ff) is
+  wider than the eye's change over the few codes in question (a first form, which took the end
+  whenever the run at the eye reached it, took C1 0 at every corner). ss now trains CPRE 0 and C1 0
+  (main eye 71.8 to 75.1 mV over nine seeds), tt C1 0 or 1. At ff the model's best C1 is 3 (151.6
+  mV) and C1 0 gives 147.9 mV, but one step above the eye the end and the middle count alike (4 to
+  14 errors at 0 against 1 to 14 at the middle, 23 comparisons over eight seeds), so training ends
+  at C1 0 in 3 of 8 seeds; counting the two over windows twice as long left it so (4 of 8 at 0) and
+  is not taken. The new searches made training longer (up to 18844 words from TAPS to DONE at ff
+  over eight seeds); after the first pass each edge is now searched from where the last pass found
+  it when the margin is the same (up to 16926 words at tt, 16462 at ss, 15746 at ff over eight seeds
+  each).
