@@ -391,3 +391,41 @@ Each failure met while building the lane, with its cause and fix.
   the checker now predicts each path from its own bits, locks on whichever path is clean, and
   loads its generator from that path's bits. The case now ends in DONE with the trim flagged and
   OFFSET_GAIN's code kept.
+- **An offset beyond the trim on the all-ones side ended in DONE (review T1).** The measurement
+  raised the window's clear on the first count cycle's edge, so a window counted 15 cycles, 120
+  bits a path, while the one-sided test asked for at least 126 ones of 128. An early sampler's own
+  -90.3 mV and -266.9 mV at a main sampler ended in DONE with cause NONE on the tt model. The clear
+  now lands on the last settle cycle's edge, so every window counts its 16 cycles, 128 bits a path
+  (a PRBS7 period and one bit), at no cost in words; both offsets now end in FAIL OFFSET_RANGE with
+  the sampler's index, as do their mirrors.
+- **Retraining moved C2 by 4 to 5 codes (case r7_retrain, then a listed miss).** The open item
+  put it down to the wander of C2's run edges. Ten runs of the case at other seeds (tt model,
+  16-cycle windows) showed a larger cause: the first training ended at CTLE 4, GAIN 13 and the
+  retraining at CTLE 5, GAIN 12 in all ten, and the model's best C2 is 2 at the first pair and -2
+  at the second; the trained C2 lay within one code of the model's best in every run (1 to 3,
+  then -1 to -3). Each training started its GAIN search from the code registers, 16 after reset
+  and 13 after a training, and the CTLE ranking's margin is found at the starting code: at the
+  first training's margin (20) CTLE 4 to 7 count no errors and the lowest wins, at the
+  retraining's (24) CTLE 4 counts 4 and CTLE 5 wins. Every training now starts its GAIN and CTLE
+  searches from the reset codes (CTLE 3, GAIN 16), so a retraining repeats the first training's
+  search: over eight seeds no tap moved by more than one code on retraining, and the case counts
+  in the bench's failures again.
+- **TAPS took the middle of a run clipped at code 0 (review T3).** At ss CPRE's least-error run one
+  margin step below the eye was 0 to 15 and training took 7 (the review gives the model's main eye
+  as 65.8 mV there against 74.9 mV at CPRE 0, C1 0); at tt C1's run reached 0 as well and training
+  took 3 to 9 (eleven seeds), where the model's best is 0. A run that reaches one end code, with the
+  eye open, is now searched again at the eye with no backoff, from a code inside it: the current
+  code, or, when the tap sits at the end, the run's middle, whose eye is found first. The end is
+  taken when the run at the eye still reaches it and, one margin step above the eye, the end counts
+  no more errors than the middle of the run at the eye; otherwise that middle. The count above the
+  eye is needed because a margin step (5.0 / 3.2 / 6.4 mV at the main instant, tt / ss / ff) is
+  wider than the eye's change over the few codes in question (a first form, which took the end
+  whenever the run at the eye reached it, took C1 0 at every corner). ss now trains CPRE 0 and C1 0
+  (main eye 71.8 to 75.1 mV over nine seeds), tt C1 0 or 1. At ff the model's best C1 is 3 (151.6
+  mV) and C1 0 gives 147.9 mV, but one step above the eye the end and the middle count alike (4 to
+  14 errors at 0 against 1 to 14 at the middle, 23 comparisons over eight seeds), so training ends
+  at C1 0 in 3 of 8 seeds; counting the two over windows twice as long left it so (4 of 8 at 0) and
+  is not taken. The new searches made training longer (up to 18844 words from TAPS to DONE at ff
+  over eight seeds); after the first pass each edge is now searched from where the last pass found
+  it when the margin is the same (up to 16926 words at tt, 16462 at ss, 15746 at ff over eight seeds
+  each).
