@@ -1,4 +1,4 @@
-mt_summer: the margin DAC at the lane's conditions (slices 6 to 11 of the summer's block bench)
+mt_summer: the margin DAC's reach, curve, linearity and step at the lane's conditions
 .include ../build/netlist/mt_summer.spice
 .include ../build/netlist/mt_tapdac6.spice
 .include ../build/netlist/mt_tapdac5.spice
@@ -9,7 +9,7 @@ mt_summer: the margin DAC at the lane's conditions (slices 6 to 11 of the summer
 * one even path as the lane has it: summer, tap and margin DACs, both samplers as its load, and the other
 * path's samplers giving CPRE and C1 their return-to-zero data (their inputs held 50 mV apart)
 .subckt slice CK CKB CKP CKPB IRSUM IRPRE IRC1 IRC2 IRC3 IRMG INTP INTN VDD
-+ vd=0 pre=0 c1=0 c2=0 c3=0 dpre=0 dc1=0 dc2=0 dc3=0 mgm=0 mgs=0 mw=0
++ vd=0 pre=0 c1=0 c2=0 c3=0 dpre=0 dc1=0 dc2=0 dc3=0 mgm=0 mgs=0 mw=0 st=0 mgt=3.6n
 vxp xp 0 {1.2+vd/2}
 vxn xn 0 {1.2-vd/2}
 vdph dph 0 {1.6+0.025*(2*dpre-1)}
@@ -44,11 +44,11 @@ vc31 s1 0 {vdd*(floor(c3/2)-2*floor(c3/4))}
 vc32 s2 0 {vdd*(floor(c3/4)-2*floor(c3/8))}
 vc33 s3 0 {vdd*(floor(c3/8)-2*floor(c3/16))}
 vc34 s4 0 {vdd*floor(c3/16)}
-vm0 m0 0 {vdd*(floor(mgm/1)-2*floor(mgm/2))}
-vm1 m1 0 {vdd*(floor(mgm/2)-2*floor(mgm/4))}
-vm2 m2 0 {vdd*(floor(mgm/4)-2*floor(mgm/8))}
-vm3 m3 0 {vdd*(floor(mgm/8)-2*floor(mgm/16))}
-vm4 m4 0 {vdd*floor(mgm/16)}
+vm0 m0 0 PULSE({vdd*(floor(mgm/1)-2*floor(mgm/2))*(1-st)} {vdd*(floor(mgm/1)-2*floor(mgm/2))} {mgt} 30p 30p 1 2)
+vm1 m1 0 PULSE({vdd*(floor(mgm/2)-2*floor(mgm/4))*(1-st)} {vdd*(floor(mgm/2)-2*floor(mgm/4))} {mgt} 30p 30p 1 2)
+vm2 m2 0 PULSE({vdd*(floor(mgm/4)-2*floor(mgm/8))*(1-st)} {vdd*(floor(mgm/4)-2*floor(mgm/8))} {mgt} 30p 30p 1 2)
+vm3 m3 0 PULSE({vdd*(floor(mgm/8)-2*floor(mgm/16))*(1-st)} {vdd*(floor(mgm/8)-2*floor(mgm/16))} {mgt} 30p 30p 1 2)
+vm4 m4 0 PULSE({vdd*floor(mgm/16)*(1-st)} {vdd*floor(mgm/16)} {mgt} 30p 30p 1 2)
 vm5 m5 0 {vdd*mgs}
 vw0 w0 0 {vdd*(floor(mw/1)-2*floor(mw/2))}
 vw1 w1 0 {vdd*floor(mw/2)}
@@ -90,66 +90,141 @@ rbc ibc 0 10k
 rbg ibg 0 10k
 .ends pairclocks
 
-* slices: 0, 1 all taps at 0 with their data low and high (levels, offset); 2, 3 +-10 mV (gain);
-* 4, 5 +-150 mV (compression, headroom); 6, 7 the margin at +-31 in the first half; 8, 9 in the second;
-* 10, 11 the margin over the whole window at magnitude 0, sign 0 and sign 1
-xk6 clk clkb clkp clkpb ck6 ckb6 ckp6 ckpb6 rs6 rp6 rq6 rr6 rt6 rm6 rs7 rp7 rq7 rr7 rt7 rm7 vdd pairclocks
-xk8 clk clkb clkp clkpb ck8 ckb8 ckp8 ckpb8 rs8 rp8 rq8 rr8 rt8 rm8 rs9 rp9 rq9 rr9 rt9 rm9 vdd pairclocks
-xk10 clk clkb clkp clkpb ck10 ckb10 ckp10 ckpb10 rs10 rp10 rq10 rr10 rt10 rm10 rs11 rp11 rq11 rr11 rt11 rm11 vdd pairclocks
-xs6 ck6 ckb6 ckp6 ckpb6 rs6 rp6 rq6 rr6 rt6 rm6 ip6 in6 vdd slice mgm=31 mgs=0 mw=1
-xs7 ck6 ckb6 ckp6 ckpb6 rs7 rp7 rq7 rr7 rt7 rm7 ip7 in7 vdd slice mgm=31 mgs=1 mw=1
-xs8 ck8 ckb8 ckp8 ckpb8 rs8 rp8 rq8 rr8 rt8 rm8 ip8 in8 vdd slice mgm=31 mgs=0 mw=2
-xs9 ck8 ckb8 ckp8 ckpb8 rs9 rp9 rq9 rr9 rt9 rm9 ip9 in9 vdd slice mgm=31 mgs=1 mw=2
-xs10 ck10 ckb10 ckp10 ckpb10 rs10 rp10 rq10 rr10 rt10 rm10 ip10 in10 vdd slice mw=3
-xs11 ck10 ckb10 ckp10 ckpb10 rs11 rp11 rq11 rr11 rt11 rm11 ip11 in11 vdd slice mgs=1 mw=3
+* six slices, every tap at 0 and its data low, run three times with the margin's magnitude (kc), sign (ks),
+* window (kw: 1 the first half, 2 the second, 3 the whole) and step (kt: the magnitude steps on from 0 just after
+* the fourth window opens) taken from the cases below (eighteen slices in one deck took over 7 GB)
+.param kc0=0 ks0=0 kw0=3 kt0=0 kc1=0 ks1=0 kw1=3 kt1=0 kc2=0 ks2=0 kw2=3 kt2=0
+.param kc3=0 ks3=0 kw3=3 kt3=0 kc4=0 ks4=0 kw4=3 kt4=0 kc5=0 ks5=0 kw5=3 kt5=0
+xk0 clk clkb clkp clkpb ck0 ckb0 ckp0 ckpb0 rs0 rp0 rq0 rr0 rt0 rm0 rs1 rp1 rq1 rr1 rt1 rm1 vdd pairclocks
+xk2 clk clkb clkp clkpb ck2 ckb2 ckp2 ckpb2 rs2 rp2 rq2 rr2 rt2 rm2 rs3 rp3 rq3 rr3 rt3 rm3 vdd pairclocks
+xk4 clk clkb clkp clkpb ck4 ckb4 ckp4 ckpb4 rs4 rp4 rq4 rr4 rt4 rm4 rs5 rp5 rq5 rr5 rt5 rm5 vdd pairclocks
+xs0 ck0 ckb0 ckp0 ckpb0 rs0 rp0 rq0 rr0 rt0 rm0 ip0 in0 vdd slice mgm={kc0} mgs={ks0} mw={kw0} st={kt0}
+xs1 ck0 ckb0 ckp0 ckpb0 rs1 rp1 rq1 rr1 rt1 rm1 ip1 in1 vdd slice mgm={kc1} mgs={ks1} mw={kw1} st={kt1}
+xs2 ck2 ckb2 ckp2 ckpb2 rs2 rp2 rq2 rr2 rt2 rm2 ip2 in2 vdd slice mgm={kc2} mgs={ks2} mw={kw2} st={kt2}
+xs3 ck2 ckb2 ckp2 ckpb2 rs3 rp3 rq3 rr3 rt3 rm3 ip3 in3 vdd slice mgm={kc3} mgs={ks3} mw={kw3} st={kt3}
+xs4 ck4 ckb4 ckp4 ckpb4 rs4 rp4 rq4 rr4 rt4 rm4 ip4 in4 vdd slice mgm={kc4} mgs={ks4} mw={kw4} st={kt4}
+xs5 ck4 ckb4 ckp4 ckpb4 rs5 rp5 rq5 rr5 rt5 rm5 ip5 in5 vdd slice mgm={kc5} mgs={ks5} mw={kw5} st={kt5}
 
 .control
 set num_threads=1
-tran 2p 4.25n 0 10p
-let half = v(vdd)[0]/2
+* cases 0 to 17, six a run: the whole window at +31, -31, +16, -16 and the curve's +4, +8, +24; magnitude 0
+* with sign 0 and 1; the step from 0 to +4; the first half at +-31 and +-16; the second half at +-31 and +-16
+compose case_c values 31 31 16 16 4 8 24 0 0 4 31 31 16 16 31 31 16 16
+compose case_s values 0 1 0 1 0 0 0 0 1 0 0 1 0 1 0 1 0 1
+compose case_w values 3 3 3 3 3 3 3 3 3 3 1 1 1 1 2 2 2 2
+compose case_t values 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0
+let dm = vector(18)
+let de = vector(18)
+let cm = vector(18)
+let top = vector(18)
+let run = 0
+while run < 3
+  let j = 0
+  while j < 6
+    let k = 6*run + j
+    let value = case_c[k]
+    alterparam kc$&j = $&value
+    let value = case_s[k]
+    alterparam ks$&j = $&value
+    let value = case_w[k]
+    alterparam kw$&j = $&value
+    let value = case_t[k]
+    alterparam kt$&j = $&value
+    let j = j + 1
+  end
+  reset
+  tran 2p 4.25n 0 10p
+  let half = v(vdd)[0]/2
 * the fourth window: its start, the early instant (CKPB rise) and the main instant (CKB rise)
-meas tran ts when v(ck6)=$&half rise=4
-meas tran te when v(ckpb6)=$&half rise=4
-meas tran tm when v(ckb6)=$&half rise=4
-let k = 6
-let dm = vector(12)
-let de = vector(12)
-let cm = vector(12)
-let ce = vector(12)
-let top = vector(12)
-while k < 12
-  let dv = v(ip$&k) - v(in$&k)
-  let com = (v(ip$&k) + v(in$&k))/2
-  let hi = (v(ip$&k) + v(in$&k) + abs(v(ip$&k) - v(in$&k)))/2
-  meas tran a find dv at=tm
-  meas tran b find dv at=te
-  meas tran c find com at=tm
-  meas tran d find com at=te
-  meas tran e max hi from=1n to=4.25n
-  let dm[k] = a
-  let de[k] = b
-  let cm[k] = c
-  let ce[k] = d
-  let top[k] = e
-  let k = k + 1
+  meas tran te when v(ckpb0)=$&half rise=4
+  meas tran tm when v(ckb0)=$&half rise=4
+  let j = 0
+  while j < 6
+    let k = 6*run + j
+    let dv = v(ip$&j) - v(in$&j)
+    let com = (v(ip$&j) + v(in$&j))/2
+    let hi = (v(ip$&j) + v(in$&j) + abs(v(ip$&j) - v(in$&j)))/2
+    meas tran a find dv at=tm
+    meas tran b find dv at=te
+    meas tran c find com at=tm
+    meas tran e max hi from=1n to=4.25n
+    let dm[k] = a
+    let de[k] = b
+    let cm[k] = c
+    let top[k] = e
+    let j = j + 1
+  end
+  let vdd_now = v(vdd)[0]
+  let run = run + 1
 end
-let vdd_now = v(vdd)[0]
-* the main common mode with the margin on over the whole window (slices 10 and 11)
-let main_cm_margin_on_v = (cm[10]+cm[11])/2
-* margin DAC: per LSB from +-31, each half at both instants; the span is what +31 gives against -31, halved
-let margin_first_lsb_mv = 1e3*(dm[6]-dm[7])/62
-let margin_first_lsb_early_mv = 1e3*(de[6]-de[7])/62
-let margin_second_lsb_mv = 1e3*(dm[8]-dm[9])/62
-let margin_second_lsb_early_mv = 1e3*(de[8]-de[9])/62
-let margin_first_span_mv = 1e3*(dm[6]-dm[7])/2
-let margin_second_span_mv = 1e3*(dm[8]-dm[9])/2
-let margin_zero_sign_mv = 1e3*abs(dm[11]-dm[10])
-* the whole window (MW_0 and MW_1 high) by superposition of the halves, as the model takes it
-let margin_whole_span_mv = margin_first_span_mv + margin_second_span_mv
-* headroom of the margin slices: VDD less their highest integrator node after the first window
-let margin_int_headroom_mv = 1e3*(vdd_now - vecmax(top[6,11]))
-print main_cm_margin_on_v margin_int_headroom_mv
+
+* the main common mode with the margin on over the whole window at magnitude 0 (cases 7 and 8)
+let main_cm_margin_on_v = (cm[7]+cm[8])/2
+let margin_zero_sign_mv = 1e3*abs(dm[8]-dm[7])
+let zero_main = (dm[7]+dm[8])/2
+let zero_early = (de[7]+de[8])/2
+
+* the whole window: reach at 31 from its own slices (+31 against -31, halved), and the weight per code from
+* +-16, at both instants
+let margin_whole_span_mv = 1e3*(dm[0]-dm[1])/2
+let margin_whole_span_early_mv = 1e3*(de[0]-de[1])/2
+let margin_whole_lsb_mv = 1e3*(dm[2]-dm[3])/32
+let margin_whole_lsb_early_mv = 1e3*(de[2]-de[3])/32
+* the curve: output per code from magnitude 0, at 4, 8, 16, 24 and 31
+let margin_code4_mv = 1e3*(dm[4]-zero_main)/4
+let margin_code8_mv = 1e3*(dm[5]-zero_main)/8
+let margin_code16_mv = 1e3*(dm[2]-zero_main)/16
+let margin_code24_mv = 1e3*(dm[6]-zero_main)/24
+let margin_code31_mv = 1e3*(dm[0]-zero_main)/31
+let margin_code4_early_mv = 1e3*(de[4]-zero_early)/4
+let margin_code8_early_mv = 1e3*(de[5]-zero_early)/8
+let margin_code16_early_mv = 1e3*(de[2]-zero_early)/16
+let margin_code24_early_mv = 1e3*(de[6]-zero_early)/24
+let margin_code31_early_mv = 1e3*(de[0]-zero_early)/31
+
+* each half: per LSB and span from +-31, and per LSB from +-16; the second half opens after the early instant,
+* so its early weight is about zero and has no curve
+let margin_first_lsb_mv = 1e3*(dm[10]-dm[11])/62
+let margin_first_lsb_early_mv = 1e3*(de[10]-de[11])/62
+let margin_second_lsb_mv = 1e3*(dm[14]-dm[15])/62
+let margin_second_lsb_early_mv = 1e3*(de[14]-de[15])/62
+let margin_first_lsb16_mv = 1e3*(dm[12]-dm[13])/32
+let margin_first_lsb16_early_mv = 1e3*(de[12]-de[13])/32
+let margin_second_lsb16_mv = 1e3*(dm[16]-dm[17])/32
+let margin_first_span_mv = 1e3*(dm[10]-dm[11])/2
+let margin_second_span_mv = 1e3*(dm[14]-dm[15])/2
+* the halves added, as a model that superposes them takes the whole window
+let margin_halves_sum_mv = margin_first_span_mv + margin_second_span_mv
+
+* linearity: the weight per code at 31 over the weight per code from +-16, less one, in percent; the worst of the
+* whole window and the first half at both instants and the second half at the main one
+let lin = vector(5)
+let lin[0] = 100*(margin_whole_span_mv/31/margin_whole_lsb_mv - 1)
+let lin[1] = 100*(margin_whole_span_early_mv/31/margin_whole_lsb_early_mv - 1)
+let lin[2] = 100*(margin_first_lsb_mv/margin_first_lsb16_mv - 1)
+let lin[3] = 100*(margin_first_lsb_early_mv/margin_first_lsb16_early_mv - 1)
+let lin[4] = 100*(margin_second_lsb_mv/margin_second_lsb16_mv - 1)
+let margin_whole_linearity_pct = lin[0]
+let margin_whole_linearity_early_pct = lin[1]
+let margin_first_linearity_pct = lin[2]
+let margin_first_linearity_early_pct = lin[3]
+let margin_second_linearity_pct = lin[4]
+let margin_linearity_pct = vecmax(abs(lin))
+
+* the magnitude stepping from 0 to +4 just inside the fourth window, against +4 held: what the DAC's output
+* node takes from the integrator as it leaves magnitude 0
+let margin_step_error_mv = 1e3*(dm[9]-dm[4])
+
+* headroom of the margin cases: VDD less their highest integrator node after the first window
+let margin_int_headroom_mv = 1e3*(vdd_now - vecmax(top))
+print main_cm_margin_on_v margin_int_headroom_mv margin_zero_sign_mv margin_step_error_mv
+print margin_whole_span_mv margin_whole_span_early_mv margin_whole_lsb_mv margin_whole_lsb_early_mv margin_halves_sum_mv
+print margin_code4_mv margin_code8_mv margin_code16_mv margin_code24_mv margin_code31_mv
+print margin_code4_early_mv margin_code8_early_mv margin_code16_early_mv margin_code24_early_mv margin_code31_early_mv
 print margin_first_lsb_mv margin_first_lsb_early_mv margin_second_lsb_mv margin_second_lsb_early_mv
-print margin_first_span_mv margin_second_span_mv margin_whole_span_mv margin_zero_sign_mv
+print margin_first_lsb16_mv margin_first_lsb16_early_mv margin_second_lsb16_mv
+print margin_first_span_mv margin_second_span_mv
+print margin_whole_linearity_pct margin_whole_linearity_early_pct margin_first_linearity_pct
+print margin_first_linearity_early_pct margin_second_linearity_pct margin_linearity_pct
 .endc
 .end

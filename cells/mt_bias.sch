@@ -193,15 +193,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {4 x 2/1} 2105 -135 0 0 0.2 0.2 {}
 T {10 uA} 2105 5 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2240 -150 0 0 {name=MPMGE L=1 W=44 nf=22 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 2240 -150 0 0 {name=MPMGE L=1 W=38 nf=19 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {22 x 2/1} 2265 -135 0 0 0.2 0.2 {}
-T {55 uA: margin DAC, LSB 7.3 uA} 2265 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2400 -150 0 0 {name=MPMGO L=1 W=44 nf=22 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
+T {19 x 2/1} 2265 -135 0 0 0.2 0.2 {}
+T {47.5 uA: margin DAC, LSB 6.3 uA; whole-window reach at code 31 sized on the ff need} 2265 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2400 -150 0 0 {name=MPMGO L=1 W=38 nf=19 mult=1 body=VDD model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {22 x 2/1} 2425 -135 0 0 0.2 0.2 {}
-T {55 uA} 2425 5 0 0 0.15 0.15 {}
+T {19 x 2/1} 2425 -135 0 0 0.2 0.2 {}
+T {47.5 uA} 2425 5 0 0 0.15 0.15 {}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Binary-weighted current DAC with a complementary leg: bit k steers 2^k unit sinks to IOUT when B_k is high,} -400 -420 0 0 0.25 0.25 {}
-T {else to IOUTC, so IOUT + IOUTC is always full scale. The complementary switches' gate sits a diode above} -400 -395 0 0 0.25 0.25 {}
-T {the sinks' gate, so they turn fully off when the bit is high. IOUT sinks code x IREF/15.} -400 -370 0 0 0.25 0.25 {}
+T {else to IOUTC, so IOUT + IOUTC is always full scale. Each complementary switch is driven by its bit inverted,} -400 -395 0 0 0.25 0.25 {}
+T {an inverter supplied from IREF, so it is fully off when the bit is high. IOUT sinks code x IREF/15.} -400 -370 0 0 0.25 0.25 {}
 N -40 30 -40 0 {lab=IREF}
 N -40 0 0 0 {lab=IREF}
 N 0 60 0 120 {lab=}
@@ -102,7 +102,7 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} -20 30 0 0 {name=MCAS L=0.5 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {sets IREF a diode above VG: complementary switches' gate} -350 22 0 0 0.2 0.2 {}
+T {sets IREF a diode above VG: the cascode's gate and the inverters' supply} -350 22 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} -20 150 0 0 {name=MREF L=1 W=1 nf=1 mult=15 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -123,7 +123,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {2^k unit sinks, L = 1 for matching} 250 142 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l1 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l1 sig_type=std_logic lab=BB_0}
 C {sky130_fd_pr/nfet3_01v8.sym} 420 0 0 0 {name=MSW1 L=0.15 W=0.5 nf=1 mult=2 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -136,7 +136,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 460 150 0 0 {name=MSINK1 L=1 W=1 nf=1 mult=2 bod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 560 0 0 1 {name=l2 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 560 0 0 1 {name=l2 sig_type=std_logic lab=BB_1}
 C {sky130_fd_pr/nfet3_01v8.sym} 660 0 0 0 {name=MSW2 L=0.15 W=0.5 nf=1 mult=4 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -149,7 +149,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 700 150 0 0 {name=MSINK2 L=1 W=1 nf=1 mult=4 bod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 0 0 1 {name=l3 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 800 0 0 1 {name=l3 sig_type=std_logic lab=BB_2}
 C {sky130_fd_pr/nfet3_01v8.sym} 900 0 0 0 {name=MSW3 L=0.15 W=0.5 nf=1 mult=8 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -162,7 +162,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 940 150 0 0 {name=MSINK3 L=1 W=1 nf=1 mult=8 bod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1040 0 0 1 {name=l4 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1040 0 0 1 {name=l4 sig_type=std_logic lab=BB_3}
 C {sky130_fd_pr/nfet3_01v8.sym} 1140 0 0 0 {name=MSW4 L=0.15 W=0.5 nf=1 mult=16 body=VSS model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,7 +175,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1180 150 0 0 {name=MSINK4 L=1 W=1 nf=1 mult=16 b
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 0 0 1 {name=l5 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l5 sig_type=std_logic lab=BB_4}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1440 -140 0 0 {name=MCO L=0.15 W=2 nf=1 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -188,3 +188,94 @@ C {devices/lab_pin.sym} 1360 -150 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1760 -30 0 0 {name=CwOUTC m=1 value=5f}
 T {wire estimate} 1780 -38 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1760 20 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 160 300 0 0 {name=MIP0 L=0.15 W=0.42 nf=1 mult=1 body=IREF model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 160 400 0 0 {name=MIN0 L=0.15 W=0.42 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 180 330 180 350 {lab=BB_0}
+N 180 350 180 370 {lab=BB_0}
+N 180 350 220 350 {lab=BB_0}
+N 140 300 140 350 {lab=B_0}
+N 140 350 140 400 {lab=B_0}
+N 120 350 140 350 {lab=B_0}
+C {devices/lab_pin.sym} 180 270 0 0 {name=l100 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 180 430 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 350 0 1 {name=l102 sig_type=std_logic lab=BB_0}
+C {devices/lab_pin.sym} 120 350 0 0 {name=l103 sig_type=std_logic lab=B_0}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 300 0 0 {name=MIP1 L=0.15 W=0.42 nf=1 mult=1 body=IREF model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 400 0 0 {name=MIN1 L=0.15 W=0.42 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 420 330 420 350 {lab=BB_1}
+N 420 350 420 370 {lab=BB_1}
+N 420 350 460 350 {lab=BB_1}
+N 380 300 380 350 {lab=B_1}
+N 380 350 380 400 {lab=B_1}
+N 360 350 380 350 {lab=B_1}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l104 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 350 0 1 {name=l106 sig_type=std_logic lab=BB_1}
+C {devices/lab_pin.sym} 360 350 0 0 {name=l107 sig_type=std_logic lab=B_1}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 300 0 0 {name=MIP2 L=0.15 W=0.42 nf=1 mult=1 body=IREF model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 400 0 0 {name=MIN2 L=0.15 W=0.42 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 660 330 660 350 {lab=BB_2}
+N 660 350 660 370 {lab=BB_2}
+N 660 350 700 350 {lab=BB_2}
+N 620 300 620 350 {lab=B_2}
+N 620 350 620 400 {lab=B_2}
+N 600 350 620 350 {lab=B_2}
+C {devices/lab_pin.sym} 660 270 0 0 {name=l108 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 660 430 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 350 0 1 {name=l110 sig_type=std_logic lab=BB_2}
+C {devices/lab_pin.sym} 600 350 0 0 {name=l111 sig_type=std_logic lab=B_2}
+C {sky130_fd_pr/pfet3_01v8.sym} 880 300 0 0 {name=MIP3 L=0.15 W=0.42 nf=1 mult=1 body=IREF model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 880 400 0 0 {name=MIN3 L=0.15 W=0.42 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 900 330 900 350 {lab=BB_3}
+N 900 350 900 370 {lab=BB_3}
+N 900 350 940 350 {lab=BB_3}
+N 860 300 860 350 {lab=B_3}
+N 860 350 860 400 {lab=B_3}
+N 840 350 860 350 {lab=B_3}
+C {devices/lab_pin.sym} 900 270 0 0 {name=l112 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 900 430 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 940 350 0 1 {name=l114 sig_type=std_logic lab=BB_3}
+C {devices/lab_pin.sym} 840 350 0 0 {name=l115 sig_type=std_logic lab=B_3}
+C {sky130_fd_pr/pfet3_01v8.sym} 1120 300 0 0 {name=MIP4 L=0.15 W=0.42 nf=1 mult=1 body=IREF model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1120 400 0 0 {name=MIN4 L=0.15 W=0.42 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1140 330 1140 350 {lab=BB_4}
+N 1140 350 1140 370 {lab=BB_4}
+N 1140 350 1180 350 {lab=BB_4}
+N 1100 300 1100 350 {lab=B_4}
+N 1100 350 1100 400 {lab=B_4}
+N 1080 350 1100 350 {lab=B_4}
+C {devices/lab_pin.sym} 1140 270 0 0 {name=l116 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1140 430 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 350 0 1 {name=l118 sig_type=std_logic lab=BB_4}
+C {devices/lab_pin.sym} 1080 350 0 0 {name=l119 sig_type=std_logic lab=B_4}
+T {bit inverters on IREF: no supply pin, no static current; their wells on IREF} 140 460 0 0 0.2 0.2 {}

@@ -234,6 +234,33 @@ Each failure met while building the lane, with its cause and fix.
   the lane's values on the bits sent leaves -6 and -7 mV on those two and +1 to +3 mV on each later
   one, where the tap run shows C2's weight smaller at the main instant than at the early one, the
   same leak as CPRE's.
+- **The margin DAC's curve bent at high codes (review T11).** Over the whole window at tt the
+  summer gave 228 mV at code 31 against 351 mV from its weight per code at +-16, and 0.60 of it at
+  ss. The DAC alone (mt_tapdac6 with 60 uA into IREF and IOUT held at 0.75 V, DC) delivered 92 % of
+  its code's current at code 4 and 48 % at code 31 (42 % at ss). Cause: each complementary switch's
+  gate sat at IREF. As the code's current grows, the output cascode MCO (4 um lvt) needs more
+  gate-source voltage, the sinks' drains fall with its source, and the complementary switches of
+  the bits that are on conduct again and take their current to IOUTC. A 48 um cascode alone still
+  lost 9 % at ss. The tap DACs had the same fault (CPRE and C1 kept 69 % at code 63 at tt, C2 and C3
+  70 % at code 31). Fix, in both DAC cells: each complementary switch is driven by its bit inverted,
+  an inverter supplied from IREF (the cells have no supply pin, and the inverters draw no static
+  current), so it is fully off while its bit is high; the 6-bit cell's cascode is 8 um. The DACs
+  alone then keep 97.3 to 98.9 % at their full code at every corner.
+- **The margin's second half lost 8 % at code 31 with 4 um window switches.** At tt its weight per
+  code at 31 was 4.35 mV against 4.73 mV from +-16. While the first half runs, the DAC's 205 uA
+  leaves through the VDD-side switch, a follower that holds the DAC's nodes near 0.9 V; at mid-window
+  both switches' gates cross near half the supply and those nodes dip to 0.6 V, and at code 31 they
+  had not recovered by the main instant. With 8 um window, dump and sign switches the second half
+  is linear to 1.4 % in the same run.
+- **The margin DAC's output node floated at magnitude 0 (review T9).** With both sign switches and
+  every bit off, IMG leaked to 0.07 V (tt, operating point), and a step from 0 to +4 just inside a
+  window put 152 mV on the integrator against 44.7 mV with +4 held. Steered to VDD through an lvt
+  NMOS, as the tap DACs' data switches do, IMG sat at 1.47 V and the DAC's cascode source rose to
+  1.23 V; the DAC's own current then spent the first window pulling them down, and that window gave
+  the output of code 0 (-46.7 mV against +4 held), whether the step came inside the window or 500 ps
+  before it. Fix: MMGZ holds IMG at SCV, the level the complementary legs already dump to, so the
+  cascode's source stays near its working level. The step's first window is now within a few LSBs
+  of the held code (bench summer_margin, `margin_step_error_mv`).
 
 ## Clocks, deserialiser, bias
 
