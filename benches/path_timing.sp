@@ -67,6 +67,11 @@ Xlhqe hqe 0 intlevel switchgates
 Xlhqbe hqbe 0 intlevel switchgates
 Xlhqo hqo 0 intlevel switchgates
 Xlhqbo hqbo 0 intlevel switchgates
+* the main samplers' routes to the other path's C1 switches, as mt_path's wire estimate on D1 and D1B
+Cwmpe mpe 0 15f
+Cwmne mne 0 15f
+Cwmpo mpo 0 15f
+Cwmno mno 0 15f
 Cwhqe hqe 0 10f
 Cwhqbe hqbe 0 10f
 Cwhqo hqo 0 10f

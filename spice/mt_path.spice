@@ -24,6 +24,20 @@ xdc3 C3_0 C3_1 C3_2 C3_3 C3_4 IC3 IC3C IRC3 VSS mt_tapdac5
 * to the complementary side for good
 xdmg VSS MG_0 MG_1 MG_2 MG_3 MG_4 IMG IMGC IRMG VSS mt_tapdac6
 
+* wire estimates of the routes outside the summer, kept when it is drawn (its own 50 fF a side goes then).
+* Floorplan: the two paths side by side and mirrored, each path's samplers at the inner edge of its summer.
+* Per length, from the kit's extraction rules (to substrate, area and fringe, plus one neighbour at minimum
+* spacing): met2 at 0.14 um about 0.13 fF/um, met3 at 0.3 um about 0.15 fF/um.
+* INTP, INTN to this path's two StrongARMs: 40 um of met2 a side
+cwintp INTP VSS 5f
+cwintn INTN VSS 5f
+* the other path's early and main samplers' outputs to this summer's CPRE and C1 switches: 100 um of met3
+* a side, across the lane's centre line
+cwdpre DPRE VSS 15f
+cwdpreb DPREB VSS 15f
+cwd1 D1 VSS 15f
+cwd1b D1B VSS 15f
+
 * main sampler fires at the end of integration, early one half way
 xsam INTP INTN CKIB MP MN TM_0 TM_1 TM_2 TM_3 TM_4 VDD VSS mt_strongarm
 xsae INTP INTN CKQB EP EN TE_0 TE_1 TE_2 TE_3 TE_4 VDD VSS mt_strongarm
