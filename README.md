@@ -34,6 +34,14 @@ after 76 minutes (spec 40 of 47 items in 3697 s, the seven open ones on `signoff
 of 3 caught in 783 s) and printed the lane and block figures below unchanged; its whole-path
 mismatch run at tt on the present summer gave 26.3 / 12.7 mV.
 
+The summer's rows (those that begin with "summer:" and CPRE's main over early) come from block runs on
+the cells of this commit (`build/v5/sm_*`, `sl_*`, `sd_*`, `tw_*`), after the DACs' complementary
+switches were driven by their inverted bits, the margin DAC's full scale set on each corner's need and
+the routes to the samplers given wire estimates in `mt_path`. The lane and model rows are from the
+cells before that change and have not been run again on it. The tap DACs now keep their weight at
+high codes (CPRE's LSB from codes 24 and 40 is 1.12 / 0.96 / 1.24 mV, where the review results give
+0.78 / 0.52 / 1.06 mV for the earlier cells), so the trained codes will move.
+
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | training on the model ends in DONE | 1 | 1 | 1 | 1 | model + logic |
@@ -54,12 +62,14 @@ mismatch run at tt on the present summer gave 26.3 / 12.7 mV.
 | integrator common mode at the main instant, lane | | 1.28 V | 1.23 V | 1.34 V | schematic |
 | clock phase, model against lane | at most 25 ps apart | 1.6 ps | 1.6 ps | 3.8 ps | both |
 | hold flops stable before / after the deserialisers' capture | 100 ps | 273 / 166 ps | 273 / 150 ps | 273 / 178 ps | schematic |
-| summer: early common mode below VDD / compression at 150 mV | 150 mV / 1 dB | 248 mV / 0.67 dB | 251 mV / 0.42 dB | 239 mV / 0.93 dB | schematic |
-| summer: offset with no mismatch, main instant | at most 5 mV | 0.87 mV | 0.44 mV | 0.23 mV | schematic |
-| summer: highest node below VDD (block bench), data / margin slices | at least 0 | 3.2 / 6.6 mV | 8.6 / 14.4 mV | 1.2 / 2.6 mV | schematic |
-| summer: common-mode droop, taps at full scale | at most 500 mV at ff | 589 mV | 591 mV | 614 mV (open) | schematic |
-| summer: margin DAC's reach, whole window | at least 255 mV at ff | 215 mV | 153 mV | 297 mV | schematic |
-| CPRE main over early per LSB | 0.9 to 1.1 | 0.968 | 0.965 | 0.962 | schematic |
+| summer: early common mode below VDD / compression at 150 mV | 150 mV / 1 dB | 246 mV / 0.66 dB | 249 mV / 0.42 dB | 237 mV / 0.92 dB | schematic |
+| summer: offset with no mismatch, main instant | at most 5 mV | 0.77 mV | 0.48 mV | 0.01 mV | schematic |
+| summer: highest node below VDD (block bench), data / margin slices | at least 0 | 3.2 / 5.6 mV | 8.5 / 12.3 mV | 1.3 / 2.4 mV | schematic |
+| summer: common-mode droop, taps at full scale | at most 500 mV at ff | 590 mV | 596 mV | 612 mV (open) | schematic |
+| summer: margin DAC's reach at code 31, whole window | at least 300 / 260 / 330 mV | 336 mV | 311 mV | 354 mV | schematic |
+| summer: margin DAC's weight per code at 31 against +-16, worst of both instants and halves | at most 5 % | 2.6 % | 4.4 % | 2.6 % | schematic |
+| summer: margin step from 0 to +4 inside a window, against +4 held (stretch) | | -20.9 mV | -35.8 mV | +5.4 mV | schematic |
+| CPRE main over early per LSB | 0.9 to 1.1 | 0.971 | 0.970 | 0.964 | schematic |
 | StrongARM memory (hysteresis), 1.0 V to VDD - 0.1 V | at most 2 mV | 0.17 mV | 0.40 mV (0.72 mV at -20 C) | 0.25 mV | schematic |
 | StrongARM resolve, 10 mV / early 5 mV | at most 200 ps | 130 / 132 ps | 158 / 168 ps | 108 / 103 ps | schematic |
 | StrongARM trim span either way, least of the two samplers | | 48 mV | 41 mV (29 mV at -20 C) | 58 mV | schematic |

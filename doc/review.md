@@ -22,28 +22,32 @@ wrote. Figures are given tt / ss / ff.
 | R5, early samplers unreadable in calibration | bench `calibration`, row `early_trim_monotonic` at ss and ff | judged in the sign-off run (not rerun in these design runs) | CI |
 | R6, front-end offsets outside the trim | bench `path_offset` (30 samples); logic cases `r6_path_offset`, `r6_path_offset_integrator_{tt,ss,ff}` | sigma 27.3 / 20.6 / 34.6 mV at the main instant, 14.1 / 10.7 / 18.1 mV early (on the summer before its reset change); with the sampler's 4.9 mV, 3 sigma is 83 / 64 / 105 mV, beyond the main trim's reach (about +-41 mV at ss). With the summers' offset codes set in OFFSET (S2) every case trains to DONE with 0 errors in 4000 words; at 3 sigma on both paths and instants each sampler is left within 3.1 mV (tt), 3.2 mV (ss), 2.6 mV (ff) of its integrator's level, offset codes -7/+7, -8/+8, -7/+8 (make logic on this commit): met | blocks, logic |
 | R7, OFFSET with trained taps | logic cases `r7_retrain`, `r7_preset_then_train` | preset then train passes; retraining on the present models moves C2 from 2 to -1 and C3 from 3 to 0 (4 codes allowed): passes. On the earlier cells' tt model it moved C2 from 4 to -1, and the case stays listed: C2's run at the margin is 13 to 17 codes wide and its edges, where a 32-word window's count crosses the threshold of 2, wander by 2 to 3 codes from count to count (one run of the case, build/lead/s2) | logic |
-| R8, summer power against droop | bench `summer_droop`, taps at full scale | 589 / 591 / 614 mV (plan 500 mV at ff): open after three recorded attempts (423, 425, 655 mV at ff); the third, a common-mode source switched on while integrating, is in the cell, and the headroom's fourth attempt took 40 mV more off | blocks |
+| R8, summer power against droop | bench `summer_droop`, taps at full scale | 590 / 596 / 612 mV (plan 500 mV at ff): open after three recorded attempts (423, 425, 655 mV at ff; the first, rerun on the present cell, 524 mV); the third, a common-mode source switched on while integrating, is in the cell, and the headroom's fourth attempt took 40 mV more off | blocks |
 | R9, two meanings of eye height | one definition in `model.eye.eye_height`, used by the model and the lane | rows `integrator_eye` and `model_agreement` read it | lane |
 | R10, tap switches dump charge | bench `tap_weights`: code-0 pedestals and LSBs | CPRE pedestal 2.2 / -0.1 / 1.5 mV, LSB 0.78 / 0.52 / 1.06 mV; C1 pedestal -0.1 / 0.0 / 0.0 mV, LSB 0.83 / 0.53 / 1.16 mV | blocks |
 | S1, TRIM_CENTER on a clipped run | logic cases `s1_offset_near_end` and three data-mode offset cases; fault `trim_center_clipped` | all four pass; the fault fails two of them | logic |
-| S2, trim span against total offset | margin-and-offset DAC in each summer (row `summer_margin_span`); bench `path_offset`; the sequencer's OFFSET (logic cases of R6) | reach over the whole window 215 / 153 / 297 mV against 255 mV at ff (the model's largest eye, 147.8 mV, and 3 sigma of the total offset, 104.8 mV). OFFSET sets a path's DAC over the second half when its main trim ends at an end code, the trim held three codes from that end; the R6 cases are met. The DAC's 31 codes over the second half carry the offset code and the main margin together, and the main eye is about 25 of them at every corner, so an offset code above about 6 lowers the margin searches' top below the eye (the margin's window and the offset's are one DAC): met at 3 sigma (offset codes 7 to 8), not beyond | blocks, logic |
+| S2, trim span against total offset | margin-and-offset DAC in each summer (row `summer_margin_span`); bench `path_offset`; the sequencer's OFFSET (logic cases of R6) | reach at code 31 over the whole window 336 / 311 / 354 mV against each corner's need of 300 / 260 / 330 mV (the model's worst-case main eye at GAIN 30 and 3 sigma of the total offset, review T8). OFFSET sets a path's DAC over the second half when its main trim ends at an end code, the trim held three codes from that end; the R6 cases are met. The DAC's 31 codes over the second half carry the offset code and the main margin together, and the main eye is about 25 of them at every corner, so an offset code above about 6 lowers the margin searches' top below the eye (the margin's window and the offset's are one DAC): met at 3 sigma (offset codes 7 to 8), not beyond | blocks, logic |
 | S3, words against the word clock | lane prints the words' stability around the WCLK rise | before 1938 / 1913 / 1950 ps, after 2032 / 2048 / 2027 ps | lane |
-| L1, early StrongARMs repeated their last decision | bench `sampler_hysteresis` (rows at tt, ss, ff and at ss -20 C); bench `summer_levels` (headroom, early common mode); lane's `early_errors`, `int_headroom_mv` | hysteresis 0.17 / 0.40 / 0.25 mV, 0.72 mV at ss -20 C; early common mode 248 / 251 / 239 mV below VDD; block headroom 3.2 / 8.6 / 1.2 mV (margin slices 6.6 / 14.4 / 2.6 mV) and lane headroom 5.3 / 15.0 / 1.6 mV; early errors 0 / 0 / 0: met | blocks, lane |
+| L1, early StrongARMs repeated their last decision | bench `sampler_hysteresis` (rows at tt, ss, ff and at ss -20 C); bench `summer_levels` (headroom, early common mode); lane's `early_errors`, `int_headroom_mv` | hysteresis 0.17 / 0.40 / 0.25 mV, 0.72 mV at ss -20 C; early common mode 246 / 249 / 237 mV below VDD; block headroom 3.2 / 8.5 / 1.3 mV (margin slices 5.6 / 12.3 / 2.4 mV) and lane headroom 5.3 / 15.0 / 1.6 mV; early errors 0 / 0 / 0: met | blocks, lane |
 | L2, the model could make no early error | model with each sampler's offset, trim, noise and memory; one loop drives CPRE from early decisions | early decisions that differ between model and lane 0 / 0 / 0; main eye agreement 0.2 / 1.4 / 6.2 % against 20 %: met | lane |
-| L3, summer compression | bench `summer_levels`, row `summer_compression`; bench `gca` | 0.67 / 0.42 / 0.93 dB at 150 mV: met | blocks |
+| L3, summer compression | bench `summer_levels`, row `summer_compression`; bench `gca` | 0.66 / 0.42 / 0.92 dB at 150 mV: met | blocks |
 | L4, GCA pinned at code 0 | bench `gca` (rows `gca_level`, `gca_codes_to_spare`); trained GAIN | the GCA bench leaves 11 to 12 codes to spare at every corner, crossed ones too; the logic's level target still leaves GAIN at 0 at ss (13 / 0 / 17): open. Cause: the margin DAC's LSB, against which the level is set, is 7.9 mV over the whole window at ss and 10.2 mV at tt, while the slow passives raise the front end's gain at ss (word model at each corner's parameters) | blocks, lane |
 | L5, sampler benches at the wrong common mode | benches `sampler`, `sampler_resolve`, `sampler_hysteresis` on an integrator emulator at the lane's common modes (main 1.25 V, the lane's 1.28 / 1.23 / 1.34 V; early VDD - 0.25 V, the lane's VDD less 248 / 251 / 239 mV; memory over 1.0 V to VDD - 0.1 V) | resolve 130 / 158 / 108 ps (10 mV) and 132 / 168 / 103 ps (early, 5 mV), 148 / 168 ps at ss -20 C: met | blocks |
-| L6, C1 never exercised; CPRE's charge late | bench `tap_weights` (row `cpre_main_over_early`); lane's CPRE-off run | CPRE main over early 0.968 / 0.965 / 0.962 against 0.9 to 1.1: met, with the common-mode source that holds the main instant's common mode at 1.23 to 1.34 V; C1 trained to 4 / 3 / 6, and 14 with CPRE held at 0 at tt; eye ratio CPRE on over off 1.01 at tt (stretch row, 1.2 aimed at) | blocks, lane |
+| L6, C1 never exercised; CPRE's charge late | bench `tap_weights` (row `cpre_main_over_early`); lane's CPRE-off run | CPRE main over early 0.971 / 0.970 / 0.964 against 0.9 to 1.1: met, with the common-mode source that holds the main instant's common mode at 1.23 to 1.34 V; C1 trained to 4 / 3 / 6, and 14 with CPRE held at 0 at tt; eye ratio CPRE on over off 1.01 at tt (stretch row, 1.2 aimed at) | blocks, lane |
 | L7, clock phase on different pad features | one feature in both; row `clock_phase_gap` | 1.6 / 1.6 / 3.8 ps: met | lane |
 | L8, tests that could not fail | known answers in `model/tests`, `benches/tests` | 184 tests pass (pytest of `model/tests` and `benches/tests`, 2026-12-21) | make test |
 | L9, deserialisers too close to HOLD O | bench `path_timing`; lane's setup window | path deck setup window 258.6 ps at tt (run `build/redraw/after_path_timing`), 254 to 259 ps at the crossed corners; lane 273 / 273 / 273 ps: met | blocks, lane |
 | L10, readback over 9 of 32 codes | bench `calibration`: one path, all 32 codes, row `early_trim_monotonic` | judged in the sign-off run | CI |
-| L11, integrator offset with no mismatch | bench `summer_levels` (rows `summer_offset`, `summer_offset_early`); model bench's `integrator_offset_mv` | summer alone 0.87 / 0.44 / 0.23 mV; the lane's pulse run 2.0 / 2.4 / 1.3 mV, read at a pad mean of zero: met | blocks, lane |
-| M1, margin reach | bench `summer_margin` (row `summer_margin_span`, at least 255 mV at ff); training on each corner's model | 215 / 153 / 297 mV; training DONE at tt, ss, ff: met | blocks, logic |
+| L11, integrator offset with no mismatch | bench `summer_levels` (rows `summer_offset`, `summer_offset_early`); model bench's `integrator_offset_mv` | summer alone 0.77 / 0.48 / 0.01 mV; the lane's pulse run 2.0 / 2.4 / 1.3 mV, read at a pad mean of zero: met | blocks, lane |
+| M1, margin reach | bench `summer_margin` (rows `summer_margin_span`, `_tt`, `_ss`); training on each corner's model | 336 / 311 / 354 mV against 300 / 260 / 330 mV; training DONE at tt, ss, ff on the earlier cells: met | blocks, logic |
 | M2, OFFSET after TAPS | logic cases `s1_offset_near_end`, `r7_retrain`, `r7_preset_then_train` | see S1 and R7 | logic |
 | M3, CPRE near zero | logic case `m3_cpre_above_zero`; stretch row `cpre_gain` | CPRE trained to 16 / 6 / 22 in the lane runs (16 / 7 / 23 in the logic bench): met | logic |
-| M4, common mode with the codes | benches `summer_levels` (codes 0) and `summer_droop` (full scale) | main 1.29 / 1.23 / 1.34 V at code 0 and 1.30 V at ff at full scale; early 248 / 251 / 239 mV below VDD at code 0 | blocks |
+| M4, common mode with the codes | benches `summer_levels` (codes 0) and `summer_droop` (full scale) | main 1.29 / 1.23 / 1.35 V at code 0 and 1.30 V at ff at full scale; early 246 / 249 / 237 mV below VDD at code 0 | blocks |
 | M5, training length and time-outs | stretch row `training_words`; logic's time-out cases | 11952 / 8112 / 12628 words; each time-out case passes with the best codes on the pins | lane, logic |
+| T7, routes to the samplers without wire load | wire estimates on INTP, INTN (5 fF a side) and DPRE, DPREB, D1, D1B (15 fF a side) in `mt_path`, kept when the summer is drawn, and on the main samplers' routes in the path deck; bench `path_timing` | path deck setup / hold windows and C3 margins met at tt, ss, ff (figures in the block table below); the lane not run on them | blocks |
+| T8, margin reach judged at ff only | rows `summer_margin_span` (ff, 330 mV), `summer_margin_span_tt` (300 mV), `summer_margin_span_ss` (260 mV) | 336 / 311 / 354 mV: met | blocks |
+| T9, margin DAC's output node floats at magnitude 0 | `summer_margin` prints the main instant's output in the window where the magnitude steps from 0 to +4, against +4 held (stretch row `summer_margin_step`) | -20.9 / -35.8 / +5.4 mV with IMG held at SCV; +107 mV at tt with IMG floating, -46.7 mV at tt with IMG steered to VDD (design runs `build/diag/st0_tt`, `st1_tt`, with 4 um margin switches) | blocks |
+| T11, margin DAC's curve bends at high codes | `summer_margin` prints the whole window at +-31 from its own slices, the weight per code at 4, 8, 16, 24 and 31 at both instants and each half's weight from +-16 and +-31; row `summer_margin_linearity` | worst 2.6 / 4.4 / 2.6 % against 5 %; the halves added give 319 / 260 / 362 mV against the whole window's 336 / 311 / 354 mV, so a model that superposes the halves takes the whole window 17 % low at ss | blocks |
 
 ## Crossed corners
 
