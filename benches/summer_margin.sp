@@ -91,8 +91,8 @@ rbg ibg 0 10k
 .ends pairclocks
 
 * six slices, every tap at 0 and its data low, run three times with the margin's magnitude (kc), sign (ks),
-* window (kw: 1 the first half, 2 the second, 3 the whole) and step (kt: the magnitude steps on from 0 just after
-* the fourth window opens) taken from the cases below (eighteen slices in one deck took over 7 GB)
+* window (kw: 1 the first half, 2 the second, 3 the whole) and step (kt: the magnitude steps on from 0 at 3.6 ns,
+* as the fourth window opens) taken from the cases below (eighteen slices in one deck took over 7 GB)
 .param kc0=0 ks0=0 kw0=3 kt0=0 kc1=0 ks1=0 kw1=3 kt1=0 kc2=0 ks2=0 kw2=3 kt2=0
 .param kc3=0 ks3=0 kw3=3 kt3=0 kc4=0 ks4=0 kw4=3 kt4=0 kc5=0 ks5=0 kw5=3 kt5=0
 xk0 clk clkb clkp clkpb ck0 ckb0 ckp0 ckpb0 rs0 rp0 rq0 rr0 rt0 rm0 rs1 rp1 rq1 rr1 rt1 rm1 vdd pairclocks
@@ -135,7 +135,7 @@ while run < 3
   reset
   tran 2p 4.25n 0 10p
   let half = v(vdd)[0]/2
-* the fourth window: its start, the early instant (CKPB rise) and the main instant (CKB rise)
+* the fourth window's early instant (CKPB rise) and main instant (CKB rise)
   meas tran te when v(ckpb0)=$&half rise=4
   meas tran tm when v(ckb0)=$&half rise=4
   let j = 0
@@ -211,7 +211,7 @@ let margin_first_linearity_early_pct = lin[3]
 let margin_second_linearity_pct = lin[4]
 let margin_linearity_pct = vecmax(abs(lin))
 
-* the magnitude stepping from 0 to +4 just inside the fourth window, against +4 held: what the DAC's output
+* the magnitude stepping from 0 to +4 as the fourth window opens, against +4 held: what the DAC's output
 * node takes from the integrator as it leaves magnitude 0
 let margin_step_error_mv = 1e3*(dm[9]-dm[4])
 

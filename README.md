@@ -68,7 +68,7 @@ high codes (CPRE's LSB from codes 24 and 40 is 1.12 / 0.96 / 1.24 mV, where the 
 | summer: common-mode droop, taps at full scale | at most 500 mV at ff | 590 mV | 596 mV | 612 mV (open) | schematic |
 | summer: margin DAC's reach at code 31, whole window | at least 300 / 260 / 330 mV | 336 mV | 311 mV | 354 mV | schematic |
 | summer: margin DAC's weight per code at 31 against +-16, worst of both instants and halves | at most 5 % | 2.6 % | 4.4 % | 2.6 % | schematic |
-| summer: margin step from 0 to +4 inside a window, against +4 held (stretch) | | -20.9 mV | -35.8 mV | +5.4 mV | schematic |
+| summer: margin step from 0 to +4 as a window opens, against +4 held (stretch) | | -20.9 mV | -35.8 mV | +5.4 mV | schematic |
 | CPRE main over early per LSB | 0.9 to 1.1 | 0.971 | 0.970 | 0.964 | schematic |
 | StrongARM memory (hysteresis), 1.0 V to VDD - 0.1 V | at most 2 mV | 0.17 mV | 0.40 mV (0.72 mV at -20 C) | 0.25 mV | schematic |
 | StrongARM resolve, 10 mV / early 5 mV | at most 200 ps | 130 / 132 ps | 158 / 168 ps | 108 / 103 ps | schematic |

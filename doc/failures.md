@@ -259,8 +259,10 @@ Each failure met while building the lane, with its cause and fix.
   1.23 V; the DAC's own current then spent the first window pulling them down, and that window gave
   the output of code 0 (-46.7 mV against +4 held), whether the step came inside the window or 500 ps
   before it. Fix: MMGZ holds IMG at SCV, the level the complementary legs already dump to, so the
-  cascode's source stays near its working level. The step's first window is now within a few LSBs
-  of the held code (bench summer_margin, `margin_step_error_mv`).
+  cascode's source stays near its working level. The step's first window now lies -20.9 / -35.8 /
+  +5.4 mV (tt / ss / ff, bench summer_margin, `margin_step_error_mv`) from the held code, at most
+  3.5 LSBs of the whole window; with 4 um margin switches it was +0.3 mV at tt, so the wider
+  switches (above) cost some of it.
 
 ## Clocks, deserialiser, bias
 
