@@ -28,8 +28,8 @@ Bc2e  VDD IB_C2E  I = 0.2*v(ref,VSS)*tanh(max(v(VDD,IB_C2E),0)/vknee)*(1+(v(VDD,
 Bc2o  VDD IB_C2O  I = 0.2*v(ref,VSS)*tanh(max(v(VDD,IB_C2O),0)/vknee)*(1+(v(VDD,IB_C2O)-1.1)/early)
 Bc3e  VDD IB_C3E  I = 0.2*v(ref,VSS)*tanh(max(v(VDD,IB_C3E),0)/vknee)*(1+(v(VDD,IB_C3E)-1.1)/early)
 Bc3o  VDD IB_C3O  I = 0.2*v(ref,VSS)*tanh(max(v(VDD,IB_C3O),0)/vknee)*(1+(v(VDD,IB_C3O)-1.1)/early)
-Bmge  VDD IB_MGE  I = 1.1*v(ref,VSS)*tanh(max(v(VDD,IB_MGE),0)/vknee)*(1+(v(VDD,IB_MGE)-1.1)/early)
-Bmgo  VDD IB_MGO  I = 1.1*v(ref,VSS)*tanh(max(v(VDD,IB_MGO),0)/vknee)*(1+(v(VDD,IB_MGO)-1.1)/early)
+Bmge  VDD IB_MGE  I = 0.95*v(ref,VSS)*tanh(max(v(VDD,IB_MGE),0)/vknee)*(1+(v(VDD,IB_MGE)-1.1)/early)
+Bmgo  VDD IB_MGO  I = 0.95*v(ref,VSS)*tanh(max(v(VDD,IB_MGO),0)/vknee)*(1+(v(VDD,IB_MGO)-1.1)/early)
 
 * drain capacitance of each output
 Cctle IB_CTLE VSS 20f

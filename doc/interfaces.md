@@ -40,7 +40,8 @@ each side, so the integrator's common mode does not depend on the codes (review 
 The bench sinks 100 uA into `mt_bias` IBIAS (a current source with 100 kohm across it). Each
 `IB_*` output of `mt_bias` sources a multiple of 2.5 uA from VDD (PMOS fingers of 2/1 um): 50 uA
 for the CTLE, the GCA and each summer's tail; 20 uA for each CPRE and C1 DAC (LSB 1.33 uA); 10 uA
-for each C2 and C3 DAC (LSB 0.67 uA); 55 uA for each margin DAC. Each consumer takes its current
+for each C2 and C3 DAC (LSB 0.67 uA); 47.5 uA for each margin DAC (LSB 6.3 uA, two units, as its
+magnitude drives bits 1 to 5). Each consumer takes its current
 into a diode-connected NMOS of its own and mirrors it to what it needs.
 
 ## Signal conventions
@@ -61,7 +62,7 @@ is low (return to zero).
 | mt_ctle | INP INN OUTP OUTN CTLE_0 CTLE_1 CTLE_2 IB VDD VSS | input common mode 1.2 V (the transmitter's, DC coupled); code 7 peaks most |
 | mt_gca | INP INN OUTP OUTN GAIN_0 GAIN_1 GAIN_2 GAIN_3 GAIN_4 CAL IB VDD VSS | DC gain about (12 + GAIN)/42: -12.7 dB at code 0 to -3.2 dB at code 31 at tt; outputs held at 2/3 VDD; CAL high shorts its inputs and opens them from the CTLE; drives both summers; 2 x 1.25 mA tails |
 | mt_summer | XP XN INTP INTN CKI CKIB CKQ CKQB DPRE DPREB D1 D1B D2 D2B D3 D3B S2 S3 MG_0 MG_1 MG_2 MG_3 MG_4 MG_5 MW_0 MW_1 IIN IPRE IPREC IC1 IC1C IC2 IC2C IC3 IC3C IMG IMGC VDD VSS | about 270 fF a side with switches and samplers; lvt pair, tail 525 uA from IIN's 50 uA; IPRE..IMG are the DACs' outputs, IPREC..IMGC their complementary outputs; MG_* the margin DAC's sign and magnitude (the DAC itself sits outside, in `mt_path`), MW_* its window |
-| mt_tapdac6 | B_0 B_1 B_2 B_3 B_4 B_5 IOUT IOUTC IREF VSS | binary-weighted NMOS sinks with a complementary leg: IOUT sinks code x IREF/15, IOUTC the rest of full scale; IREF about 1.3 V |
+| mt_tapdac6 | B_0 B_1 B_2 B_3 B_4 B_5 IOUT IOUTC IREF VSS | binary-weighted NMOS sinks with a complementary leg: IOUT sinks code x IREF/15, IOUTC the rest of full scale; each complementary switch driven by its bit inverted (inverters supplied from IREF); IREF about 1.3 V (1.45 V at the margin DAC's 47.5 uA, tt) |
 | mt_tapdac5 | B_0 B_1 B_2 B_3 B_4 IOUT IOUTC IREF VSS | as mt_tapdac6, five bits |
 | mt_strongarm | INP INN CK OUTP OUTN T_0 T_1 T_2 T_3 T_4 VDD VSS | fires on the CK rise; input common mode 1.0 V to VDD; trim offset binary, code 16 about zero, higher code raises the ones count, LSB about 4 mV |
 | mt_srlatch | S R Q QB VDD VSS | NAND latch with input inverters; S and R are a StrongARM's return-to-zero outputs |
@@ -69,7 +70,7 @@ is low (return to zero).
 | mt_deser | D CK CK4 Q_0 Q_1 Q_2 Q_3 VDD VSS | first stage takes D on the CK rise (the lane gives it CKD); Q_0 is the oldest of the four bits; Q_* change on the CK4 rise |
 | mt_clkdiv | CK RSTB CK2 CK4 WCLK CKD VDD VSS | /2 and /4 of CK, toggling on CK falls; WCLK is CK4 inverted, so words change on WCLK's fall; RSTB low holds CK2 and CK4 low; CKD is CK through four inverters (157 ps at tt), the deserialisers' capture clock |
 | mt_clkbuf | IN OUT VDD VSS | non-inverting; drives one phase's whole load in the lane |
-| mt_bias | IBIAS IB_CTLE IB_GCA IB_SUME IB_SUMO IB_PREE IB_PREO IB_C1E IB_C1O IB_C2E IB_C2O IB_C3E IB_C3O IB_MGE IB_MGO VDD VSS | fourteen outputs, 10 to 55 uA (see Bias) |
+| mt_bias | IBIAS IB_CTLE IB_GCA IB_SUME IB_SUMO IB_PREE IB_PREO IB_C1E IB_C1O IB_C2E IB_C2O IB_C3E IB_C3O IB_MGE IB_MGO VDD VSS | fourteen outputs, 10 to 50 uA (see Bias) |
 
 Two ports differ from the plan of record. The SR latch takes the StrongARM's active-high
 return-to-zero outputs, so its inputs are S and R, and its input inverters sit inside it. The
