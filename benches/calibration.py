@@ -21,8 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import fixture  # noqa: E402
-import lane  # noqa: E402
 import spice_run  # noqa: E402
+from probes import instants  # noqa: E402
+from setting import Setting, codes_with, show  # noqa: E402
 from fixture import PERIOD  # noqa: E402
 
 # the even early sampler's trim, swept; the other trims stay at mid code
@@ -64,7 +65,7 @@ def word_levels(table, vdd, after=START, before=None):
     if "wclk" not in table or any(name not in table for name in EVEN_OUTPUTS):
         raise ValueError("the table lacks WCLK or an even DOUT")
     before = table["time"][-1] if before is None else min(before, table["time"][-1])
-    rises = lane.instants(table, "wclk", vdd)
+    rises = instants(table, "wclk", vdd)
     rises = rises[(rises > after) & (rises < before)]
     return np.array([[np.interp(t, table["time"], table[name]) for name in EVEN_OUTPUTS] for t in rises])
 
@@ -187,7 +188,7 @@ def deck(setting, codes, vdd, lane_text, path_text):
             lines.append(f"v{net.lower()}_src {net.lower()}_src 0 {level}")
         lines.append(f"r{net.lower()}_src {net.lower()}_src {net} 1k")
     # clocks, supplies, bias, divider reset; every code pin held, the trim swept
-    pins = lane.codes_with({"CTLE": 0, "GAIN": 0}, {}, CAL=1, SEL=1, **{TRIM: 0})
+    pins = codes_with({"CTLE": 0, "GAIN": 0}, {}, CAL=1, SEL=1, **{TRIM: 0})
     sources = [line for line in fixture.code_sources(pins) if not line.lower().startswith(f"v{TRIM.lower()}")]
     for bit, (times, levels) in code_schedule(codes, fixture.CODE_BUSES[TRIM], vdd).items():
         sources.append(fixture.pwl(f"v{TRIM.lower()}{bit}", f"{TRIM}_{bit}", "0", times, levels))
@@ -224,7 +225,7 @@ def main():
         sys.exit("calibration.py: two rising codes at least, each within 5 bits")
     if os.environ.get("SIGNOFF_HEADER") and args.codes:
         sys.exit("calibration.py: the code set is fixed under the sign-off command")
-    setting = lane.Setting(args)
+    setting = Setting(args)
     vdd = setting.vdd
     try:
         text = deck(setting, codes, vdd, Path(setting.levels["mt_lane"]).read_text(),
@@ -240,13 +241,13 @@ def main():
     print(f"corner {setting.corner}: one path, CAL and SEL high, taps 0, main trim 16, {TRIM} stepped through "
           f"{len(codes)} codes, one word read a code")
     for code, fraction in zip(codes, fractions):
-        lane.show(f"ones_fraction_{code}", fraction)
-    lane.show("calibration_monotonic", verdict, "never falls with the code, spans 0.5")
-    lane.show("ones_at_min_code", fractions[0], f"ones fraction at code {codes[0]}")
-    lane.show("ones_at_max_code", fractions[-1], f"ones fraction at code {codes[-1]}")
+        show(f"ones_fraction_{code}", fraction)
+    show("calibration_monotonic", verdict, "never falls with the code, spans 0.5")
+    show("ones_at_min_code", fractions[0], f"ones fraction at code {codes[0]}")
+    show("ones_at_max_code", fractions[-1], f"ones fraction at code {codes[-1]}")
     first_one = next((c for c, f in zip(codes, fractions) if f >= 0.5), -1)
-    lane.show("first_code_half_ones", first_one, "least code whose ones fraction reaches one half")
-    lane.show("cpu_s", cpu, f"{len(codes)} codes in one run of {stop_time(codes) * 1e9:g} ns")
+    show("first_code_half_ones", first_one, "least code whose ones fraction reaches one half")
+    show("cpu_s", cpu, f"{len(codes)} codes in one run of {stop_time(codes) * 1e9:g} ns")
 
 
 if __name__ == "__main__":

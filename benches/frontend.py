@@ -106,7 +106,7 @@ def summary(result):
 
 
 def main():
-    import lane
+    from setting import Setting
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=str(ROOT / "build" / "model" / "frontend"))
@@ -114,7 +114,7 @@ def main():
     parser.add_argument("--reuse", action="store_true")
     parser.add_argument("--reference", help="CTLE,GAIN: simulate that row and column only (default: every code)")
     args = parser.parse_args()
-    setting = lane.Setting(args)
+    setting = Setting(args)
     reference = tuple(int(code) for code in args.reference.split(",")) if args.reference else None
     try:
         result = transfer(setting, reference)

@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parent.parent)]
 
 import lane  # noqa: E402
+import probes  # noqa: E402
 import spice_run  # noqa: E402
 from model import eye  # noqa: E402
 
@@ -25,7 +26,7 @@ def main():
     folder, out, caption = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
     table = spice_run.read_table(folder / "lane.dat", bare=True)
     vdd = float(np.max(table["xlane.ck"]))
-    times, main_values, _, _ = lane.path_samples(table, vdd)
+    times, main_values, _, _ = probes.path_samples(table, vdd)
     keep = times > lane.COMPARE_FROM
     times, main_values = times[keep], main_values[keep]
     _, errors, sent = lane.align((main_values > 0).astype(int), eye.prbs7(127))

@@ -390,7 +390,7 @@ def characterise(setting, common_modes=None):
 def main():
     import argparse
     import json
-    import lane
+    from setting import Setting
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", help="run folder (default build/sampler_char/CORNER)")
@@ -398,7 +398,7 @@ def main():
     args.behavioural = None
     if not args.folder:
         args.folder = str(ROOT / "build" / "sampler_char" / args.corner)
-    setting = lane.Setting(args)
+    setting = Setting(args)
     try:
         result = characterise(setting)
     except (spice_run.SimulationFailed, ValueError) as failure:

@@ -9,6 +9,8 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).res
 
 import fixture  # noqa: E402
 import lane  # noqa: E402
+import probes  # noqa: E402
+import pulses  # noqa: E402
 import spice_run  # noqa: E402
 from model import eye, lane_model  # noqa: E402
 
@@ -74,7 +76,7 @@ def test_path_samples_pairs_each_main_instant_with_its_early_one(order):
     # the first instant is a CKB rise, so bit 0 is the even path's
     table |= integrators(time, instants, main, early)
     table["time"] = time
-    times, values, early_values, paths = lane.path_samples(table, VDD)
+    times, values, early_values, paths = probes.path_samples(table, VDD)
     inside = (times >= instants[0] - 1e-12) & (times <= instants[-1] + 1e-12)
     assert times[inside] == pytest.approx(instants, abs=0.1e-12)
     assert values[inside] == pytest.approx(main, abs=1e-9)
@@ -97,9 +99,9 @@ PULSE_EARLY = (0.1, 0.05, 0.0)
 
 
 def pulse_table():
-    launches = [lane.PULSE_START + n * (lane.PULSE_SPACING + lane.PHASE_STEP) for n in range(lane.PHASES)]
-    tail_from = lane.tail_start(launches) + lane.TRAVEL
-    stop = tail_from + lane.TAIL_SETTLE + lane.TAIL_MEASURED + 0.5e-9
+    launches = [pulses.PULSE_START + n * (pulses.PULSE_SPACING + pulses.PHASE_STEP) for n in range(pulses.PHASES)]
+    tail_from = pulses.tail_start(launches) + pulses.TRAVEL
+    stop = tail_from + pulses.TAIL_SETTLE + pulses.TAIL_MEASURED + 0.5e-9
     time = np.arange(0, stop, STEP)
     table, ck = clocks(time)
     instants = np.sort(np.concatenate([ck + UI, ck + 2 * UI]))
@@ -114,12 +116,12 @@ def pulse_table():
         early[mine] = TAIL_MEAN[path][1] + sign * TAIL_SWING[1]
     arrivals = []
     for launch in launches:
-        first = np.flatnonzero(instants > launch + lane.TRAVEL + 100e-12)[0]
+        first = np.flatnonzero(instants > launch + pulses.TRAVEL + 100e-12)[0]
         arrivals.append(first)
         main[first:first + 3] += PULSE_MAIN
         early[first:first + 3] += PULSE_EARLY
     table |= integrators(time, instants, main, early)
-    pad_peaks = np.array([launch + lane.TRAVEL + 300e-12 for launch in launches])
+    pad_peaks = np.array([launch + pulses.TRAVEL + 300e-12 for launch in launches])
     bumps = np.zeros(time.size)
     for peak in pad_peaks:
         bumps += np.interp(time, [peak - 200e-12, peak, peak + 200e-12], [0.0, 0.3, 0.0])
@@ -136,7 +138,7 @@ def pulse_table():
 def test_analyse_pulses_cursors_offset_and_pad():
     table, launches, pad_peaks, arrival_paths, arrivals = pulse_table()
     assert set(arrival_paths) == {"e", "o"}
-    result = lane.analyse_pulses(table, VDD, launches)
+    result = pulses.analyse_pulses(table, VDD, launches)
     for main, early in result["cursors"]:
         assert main == pytest.approx([0.0, *PULSE_MAIN, 0.0, 0.0], abs=1e-9)
         assert early == pytest.approx([0.0, *PULSE_EARLY, 0.0, 0.0], abs=1e-9)
@@ -314,8 +316,8 @@ def test_combine_adds_counts_and_keeps_the_worst(order):
 
 def test_analyse_pulses_fails_when_the_tail_leaves_the_pads_on_the_zeros():
     table, launches, *_ = pulse_table()
-    quiet = table["time"] > lane.tail_start(launches) + lane.TRAVEL
+    quiet = table["time"] > pulses.tail_start(launches) + pulses.TRAVEL
     table["padp"], table["padn"] = table["padp"].copy(), table["padn"].copy()
     table["padp"][quiet], table["padn"][quiet] = 1.2 + PAD_ZEROS / 2, 1.2 - PAD_ZEROS / 2
     with pytest.raises(spice_run.SimulationFailed, match="does not lift"):
-        lane.analyse_pulses(table, VDD, launches)
+        pulses.analyse_pulses(table, VDD, launches)

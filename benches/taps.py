@@ -1,0 +1,128 @@
+"""The tap runs: summer, DACs and both samplers a block, clocked through mt_clkbuf, for the integrator gain, each
+tap's and the margin DAC's weight per LSB at both instants, the pedestals and the common modes."""
+
+import numpy as np
+
+import fixture
+import spice_run
+from probes import instants, sample
+
+TAP_CODES = {"cpre": 32, "c1": 32, "c2": 16, "c3": 16}
+TAP_BITS = {"cpre": ("mt_tapdac6", 6), "c1": ("mt_tapdac6", 6), "c2": ("mt_tapdac5", 5), "c3": ("mt_tapdac5", 5)}
+MARGIN_CODE = 16
+MARGIN_HALVES = {"margin_first": 1, "margin_second": 2}     # MW: bit 0 the first half, bit 1 the second
+GAIN_STEP = 20e-3
+DRIVE_CM = 1.6
+
+
+# (name, tap codes with the margin code and MW, data level of every tap, XP - XN held)
+TAP_CASES = [("base", {}, 0, 0.0), ("pedestal", {}, 1, 0.0), ("gain_up", {}, 0, GAIN_STEP / 2),
+             ("gain_down", {}, 0, -GAIN_STEP / 2)]
+TAP_CASES += [(f"{tap}_{data}", {tap: code}, level, 0.0) for tap, code in TAP_CODES.items()
+              for data, level in (("one", 1), ("zero", 0))]
+TAP_CASES += [(f"{half}_{sign}", {"mg": MARGIN_CODE * (1 if sign == "up" else -1), "mw": mw}, 0, 0.0)
+              for half, mw in MARGIN_HALVES.items() for sign in ("up", "down")]
+
+
+# cases a deck: all sixteen in one deck took over 6 GB of memory in ngspice, so four run at a time
+TAP_GROUP = 4
+
+
+def deck(setting, front_cm, cases, stop):
+    """One deck of tap cases (an even number, paired on clock buffers and bias blocks); returns lines and saves."""
+    body = fixture.clock_sources(stop, lambda n: 0.0) + ["vdd vdd 0 {vdd}", "vone one 0 {vdd}"]
+    # one set of clock buffers and one bias block for each pair of summers, about the load each carries in the lane
+    for pair in range(0, len(cases), 2):
+        for phase, node in (("CLK", "ck"), ("CLKB", "ckb"), ("CLKPRE", "ckp"), ("CLKPREB", "ckpb")):
+            body.append(f"xb{node}{pair} {phase} {node}{pair} vdd 0 {setting.cell('mt_clkbuf')}")
+        body += [f"ibias{pair} vdd ibias{pair} 100u", f"rbias{pair} vdd ibias{pair} 100k",
+                 f"xbias{pair} ibias{pair} ibc{pair} ibg{pair} "
+                 + " ".join(f"ir{name}{pair + side}" for name in ("sum", "pre", "c1", "c2", "c3", "mg") for side in (0, 1))
+                 + f" vdd 0 {setting.cell('mt_bias')}",
+                 f"rbc{pair} ibc{pair} 0 10k", f"rbg{pair} ibg{pair} 0 10k"]
+    # the drivers of CPRE and C1 see their inputs held 50 mV apart
+    body += [f"vhigh high 0 {DRIVE_CM + 0.025:.4f}", f"vlow low 0 {DRIVE_CM - 0.025:.4f}"]
+    for n, (name, codes, data, differential) in enumerate(cases):
+        one, zero = ("one", "0") if data else ("0", "one")
+        plus, minus = ("high", "low") if data else ("low", "high")
+        strongarm = setting.cell("mt_strongarm")
+        ck, ckb, ckp, ckpb = (f"{node}{n - n % 2}" for node in ("ck", "ckb", "ckp", "ckpb"))
+        margin = fixture.bus_word("MGE", codes.get("mg", 0))
+        mg = " ".join("one" if margin >> bit & 1 else "0" for bit in range(6))
+        mw = " ".join("one" if codes.get("mw", 0) >> bit & 1 else "0" for bit in range(2))
+        body += [f"vxp{n} xp{n} 0 {front_cm + differential / 2:.6f}", f"vxn{n} xn{n} 0 {front_cm - differential / 2:.6f}",
+                 f"xsoe{n} {plus} {minus} {ckp} dpre{n} dpreb{n} 0 0 0 0 one vdd 0 {strongarm}",
+                 f"xsom{n} {plus} {minus} {ck} d1{n} d1b{n} 0 0 0 0 one vdd 0 {strongarm}",
+                 f"xsum{n} xp{n} xn{n} intp{n} intn{n} {ck} {ckb} {ckp} {ckpb} dpre{n} dpreb{n} d1{n} d1b{n}"
+                 f" {one} {zero} {one} {zero} 0 0 {mg} {mw} irsum{n} ipre{n} iprec{n} ic1{n} ic1c{n} ic2{n} ic2c{n}"
+                 f" ic3{n} ic3c{n} img{n} imgc{n} vdd 0 {setting.cell('mt_summer')}",
+                 f"xsam{n} intp{n} intn{n} {ckb} mp{n} mn{n} 0 0 0 0 one vdd 0 {strongarm}",
+                 f"xsae{n} intp{n} intn{n} {ckpb} ep{n} en{n} 0 0 0 0 one vdd 0 {strongarm}"]
+        for tap, (cell, width) in TAP_BITS.items():
+            code = codes.get(tap, 0)
+            bits = " ".join("one" if code >> bit & 1 else "0" for bit in range(width))
+            node = {"cpre": "pre"}.get(tap, tap)
+            body.append(f"xd{node}{n} {bits} i{node}{n} i{node}c{n} ir{node}{n} 0 {setting.cell(cell)}")
+        # the margin's magnitude on bits 1 to 5, as in mt_path
+        body.append(f"xdmg{n} 0 {' '.join(mg.split()[:5])} img{n} imgc{n} irmg{n} 0 {setting.cell('mt_tapdac6')}")
+    saves = ["v(ckb0)", "v(ckpb0)"] + [f"v(intp{n})" for n in range(len(cases))] + [f"v(intn{n})" for n in range(len(cases))]
+    return body, saves
+
+
+def run(setting, front_cm):
+    """Summer, DACs and both samplers a block, clocks through mt_clkbuf: gain, tap and margin weights, pedestals,
+    common modes. The other path's samplers drive CPRE and C1 with return-to-zero data, as in the lane. The cases
+    run TAP_GROUP to a deck, one deck after another."""
+    stop = 7e-9
+    values, common = {}, None
+    for group in range(0, len(TAP_CASES), TAP_GROUP):
+        cases = TAP_CASES[group:group + TAP_GROUP]
+        name = f"taps{group // TAP_GROUP}"
+        body, saves = deck(setting, front_cm, cases, stop)
+        lines = setting.head("magpie-tap tap weights, " + ", ".join(case[0] for case in cases)) + body + [
+            ".option klu", f".tran 2p {stop:.4e} 0 10p", ".save " + " ".join(saves),
+            ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.dat " + " ".join(saves), ".endc", ".end"]
+        spice_run.run("\n".join(lines), setting.folder, name, reuse=setting.reuse)
+        table = spice_run.read_table(setting.folder / f"{name}.dat", bare=True)
+        found, levels = case_values(table, setting.vdd, cases)
+        values.update(found)
+        if common is None:
+            common = levels
+    return analyse(values, common)
+
+
+def case_values(table, vdd, cases):
+    """INTP - INTN of each case at the main and the early instant, averaged over the last two windows, and the
+    common mode of the deck's first case at both instants."""
+    main_times = instants(table, "ckb0", vdd)[-2:]
+    early_times = instants(table, "ckpb0", vdd)[-2:]
+    value = {}
+    for n, (name, *_rest) in enumerate(cases):
+        value[name] = (sample(table, f"intp{n}", f"intn{n}", main_times).mean(),
+                       sample(table, f"intp{n}", f"intn{n}", early_times).mean())
+    common = {label: np.interp(times, table["time"], 0.5 * (table["intp0"] + table["intn0"])).mean()
+              for label, times in (("main", main_times), ("early", early_times))}
+    return value, common
+
+
+def analyse(value, common):
+    """Per-LSB weights (V at the main and the early instant), the integrator gain, pedestals and common modes,
+    from each case's INTP - INTN (value) and the base case's common modes."""
+    missing = [case[0] for case in TAP_CASES if case[0] not in value]
+    if missing:
+        raise ValueError(f"the tap run lacks the cases {', '.join(missing)}")
+    weights = {tap: tuple((value[f"{tap}_zero"][k] - value[f"{tap}_one"][k]) / (2 * code) for k in (0, 1))
+               for tap, code in TAP_CODES.items()}
+    # C1's window opens at the early instant, so what it shows there is coupling of a few tenths of a mV, either sign
+    weights["c1"] = (weights["c1"][0], max(weights["c1"][1], 0.0))
+    # the margin: a positive code raises INTP - INTN
+    for half in MARGIN_HALVES:
+        weights[half] = tuple((value[f"{half}_up"][k] - value[f"{half}_down"][k]) / (2 * MARGIN_CODE) for k in (0, 1))
+    return {"gain": (value["gain_up"][0] - value["gain_down"][0]) / GAIN_STEP,
+            "weights": weights,
+            "margin": {"first_half": weights["margin_first"], "second_half": weights["margin_second"]},
+            "pedestal": tuple(value["pedestal"][k] - value["base"][k] for k in (0, 1)),
+            "common_mode": common["main"], "common_mode_early": common["early"]}
+
+
