@@ -46,3 +46,10 @@ logic: venv
 train: venv
 	@test -f tests/cases/lane_params_$(CORNER).json || { echo "no parameter file for corner $(CORNER)"; exit 1; }
 	$(PYTHON) benches/train.py tests/cases/lane_params_$(CORNER).json --seed train-$(CORNER) --png doc/training_$(CORNER).png
+
+# The lane's decks against their reference form (as they were before their cost was cut), side by side at tt:
+# COST=lane (one short PRBS7 run), pulses (the pulse run) or taps (the tap runs)
+.PHONY: cost
+COST ?= lane
+cost: venv netlist
+	$(PYTHON) benches/lane_cost.py $(COST)

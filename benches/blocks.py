@@ -15,15 +15,29 @@ NOISE_AT_INTEGRATOR = 1.5e-3
 JITTER_RMS = 2e-12
 
 
-def measure_corner(setting):
-    """The block runs that the model's parameters come from, three at a time: the transistor pulse run, the
-    front end's transfer at every code and the samplers; then the summer's gain and tap weights."""
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {"pulses": pool.submit(pulses.run, setting), "transfer": pool.submit(frontend.transfer, setting, (REFERENCE["CTLE"], REFERENCE["GAIN"])),
-                "samplers": pool.submit(sampler_char.characterise, setting)}
-        runs = {name: job.result() for name, job in jobs.items()}
-    runs["taps"] = taps.run(setting, runs["pulses"]["front_cm"])
-    return runs
+# The corner's block runs: a name, and the call that runs it given the setting and the runs named before it
+# (futures, each read with result()). All start together; a run waits only for what it reads, and ngspice runs
+# at most spice_run.slots decks at once.
+BLOCK_RUNS = [
+    ("pulse_tail", lambda setting, runs: pulses.tail_run(setting)),
+    ("pulses", lambda setting, runs: pulses.run(setting)),
+    ("transfer", lambda setting, runs: frontend.transfer(setting, (REFERENCE["CTLE"], REFERENCE["GAIN"]))),
+    ("samplers", lambda setting, runs: sampler_char.characterise(setting)),
+    ("taps", lambda setting, runs: taps.run(setting, runs["pulse_tail"].result()["front_cm"])),
+]
+
+
+def measure_corner(setting, block_runs=BLOCK_RUNS):
+    """The block runs that the model's parameters come from: {name: result}. The pulse run's figures are its
+    decks' and its tail deck's together."""
+    runs = {}
+    with ThreadPoolExecutor(max_workers=len(block_runs)) as pool:
+        for name, call in block_runs:
+            runs[name] = pool.submit(call, setting, runs)
+        done = {name: job.result() for name, job in runs.items()}
+    tail = done.pop("pulse_tail")
+    done["pulses"] = done["pulses"] | {name: value for name, value in tail.items() if name != "cpu"}
+    return done
 
 
 def sampler_inputs(characterised):
@@ -37,13 +51,15 @@ def sampler_inputs(characterised):
 
 
 def model_parameters(setting, runs, command):
-    measured = runs["pulses"] | {"travel": TRAVEL, "best": best_launch(runs["pulses"])}
+    """The corner's parameter file, written and read back: (parameters, its path, the pulse run's figures seen
+    at the launch chosen for the lane)."""
+    measured = pulses.seen_at(runs["pulses"], best_launch(runs["pulses"])) | {"travel": TRAVEL}
     params = lane_params.build(setting.corner, command, measured, runs["taps"], runs["transfer"],
                                sampler_inputs(runs["samplers"]), REFERENCE, noise=NOISE_AT_INTEGRATOR,
                                jitter=JITTER_RMS)
     path = setting.folder / "lane_params.json"
     lane_params.write(path, params)
-    return lane_params.read(path), path, measured["best"]
+    return lane_params.read(path), path, measured
 
 
 def best_launch(measured):

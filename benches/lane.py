@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,30 +13,34 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import blocks  # noqa: E402
+import pulses  # noqa: E402
 import fixture  # noqa: E402
 import spice_run  # noqa: E402
 import train as training  # noqa: E402
 from blocks import JITTER_RMS, NOISE_AT_INTEGRATOR  # noqa: E402
 from fixture import UI, PERIOD  # noqa: E402
 from model import eye, lane_model, timing  # noqa: E402
-from probes import instants, path_samples, transient  # noqa: E402
+from probes import instants, path_samples, smooth, transient  # noqa: E402
 from pulses import PULSE_SPACING, TRAVEL  # noqa: E402
 from setting import Setting, show  # noqa: E402
 
 # Lane run: three runs side by side, each of its own part of the pattern, at least 508 bits compared in all
-# (176 a run after the warm-up in the sign-off run); three short runs rather than two long ones keep the longest single
-# ngspice run, which sets the sign-off run's length, near 40 CPU minutes
+# (176 a run after the warm-up in the sign-off run); three short runs rather than two long ones keep the longest
+# single ngspice run short
 LANE_BITS = 220
 LANE_RUNS = 3
 CPRE_OFF_BITS = 200       # the warm-up, then every sequence of PRBS7 once
-# The CPRE-off run costs a quarter of a corner's lane CPU; it runs at tt only, so that the sign-off run holds
-# CI's time. Design runs at ss and ff gave 0.96 and 0.88 (see the review results).
-CPRE_OFF_CORNERS = ("tt",)
+# The CPRE-off run is read at the integrators only, so it carries the lane without its deserialisers; it runs at
+# every corner
+CPRE_OFF_CORNERS = ("tt", "ss", "ff")
 CAPTURE_CLOCK = "xlane.ckd"
 LANE_LAUNCH = 1e-9
 COMPARE_FROM = 20e-9
 MIN_BITS = 508
 SEEDS = {"jitter": 20261219, "noise": 7127}   # each run of the lane adds its index
+# ngspice decks of one bench at once, block runs and lane runs alike: each takes about 1 GB, and six such benches
+# share the sign-off run with the others
+DECKS_AT_ONCE = 3
 
 
 NOISE_STEP = 50e-12
@@ -146,17 +151,25 @@ def sent_bits(count, start=0):
     return pattern[(start + np.arange(count)) % len(pattern)]
 
 
-def lane_deck(setting, launch, codes, sigma, count, name, start=0, run=0):
+def lane_deck(setting, launch, codes, sigma, count, name, start=0, run=0, reference=False, integrators_only=False):
     """PRBS7 from bit start of its period, from the transmitter through the channel into the lane, clocks with
-    seeded jitter, pad noise; run numbers the seeds of runs side by side."""
+    seeded jitter, pad noise; run numbers the seeds of runs side by side. integrators_only carries the lane
+    without its deserialisers, for a run read at the integrators alone. reference writes the clocks and the
+    noise as PWL sources and runs the deck with the options it had before its cost was cut (benches/lane_cost.py)."""
     bits = sent_bits(count, start)
     stop = launch + count * UI
     jitter = np.random.default_rng(SEEDS["jitter"] + run).standard_normal(int(stop / (UI / 2)) + 8) * JITTER_RMS
     body = fixture.tx_sources(bits, launch) + fixture.board(setting.cell("mt_term"))
-    body += fixture.clock_sources(stop, lambda n: jitter[n])
-    body += fixture.noise_sources(sigma, stop, np.random.default_rng(SEEDS["noise"] + run), NOISE_STEP)
-    body += fixture.supplies() + fixture.code_sources(codes) + fixture.lane_instance()
-    table, cpu = transient(setting, name, body, stop, ["i(vdd)", "v(ibias)"])
+    sources = fixture.clock_sources(stop, lambda n: jitter[n])
+    sources += fixture.noise_sources(sigma, stop, np.random.default_rng(SEEDS["noise"] + run), NOISE_STEP)
+    body += sources if reference else smooth(sources)
+    body += fixture.supplies() + fixture.code_sources(codes)
+    if integrators_only:
+        body = [f'.include "{pulses.lane_to_samplers(setting)}"'] + body + fixture.lane_instance(cell="mt_lane_samplers")
+        table, cpu = transient(setting, name, body, stop, saved=pulses.SAVED, reference=reference)
+    else:
+        body += fixture.lane_instance()
+        table, cpu = transient(setting, name, body, stop, ["i(vdd)", "v(ibias)"], reference=reference)
     return table, stop, cpu
 
 
@@ -265,6 +278,13 @@ def lane_clock_phase(table, vdd, launch, count, start=0):
                             instants(table, "clk", vdd), after=COMPARE_FROM)
 
 
+def show_cpu(group, decks):
+    """Each deck's own CPU seconds and their sum."""
+    for name, cpu in sorted(decks.items()):
+        show(f"cpu_s_{name}", cpu, "ngspice CPU seconds of this deck")
+    show(f"cpu_s_{group}", sum(decks.values()), f"ngspice CPU seconds of the {group.replace('_', ' ')}, all decks")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("model", "lane"))
@@ -278,10 +298,11 @@ def main():
     if (args.bits or args.reuse or args.params) and os.environ.get("SIGNOFF_HEADER"):
         sys.exit("lane.py: --bits, --reuse and --params are for design runs, never under the sign-off command")
     setting = Setting(args)
+    spice_run.slots = threading.BoundedSemaphore(DECKS_AT_ONCE)
     command = f"benches/lane.py {args.mode} at corner {setting.corner}"
     try:
         runs = blocks.measure_corner(setting)
-        params, params_path, best = blocks.model_parameters(setting, runs, command)
+        params, params_path, pulses = blocks.model_parameters(setting, runs, command)
     except (spice_run.SimulationFailed, ValueError) as failure:
         sys.exit(f"lane.py: {failure}")
     if args.params:
@@ -293,7 +314,8 @@ def main():
     model = lane_model.LaneModel(params, seed=f"model-{setting.corner}")
     margins = model.worst_case(codes)
     width = model.eye_width(codes)
-    pulses, taps = runs["pulses"], runs["taps"]
+    best, taps = pulses["best"], runs["taps"]
+    block_decks = dict(spice_run.spent)
     print(f"corner {setting.corner}: training "
           + ("ended in DONE" if outcome["done"] else f"ended in FAIL {outcome['cause']}"))
     print("codes " + " ".join(f"{name}={value}" for name, value in codes.items()))
@@ -312,25 +334,28 @@ def main():
     phase = model_clock_phase(pulses, best)
     show("clock_phase_ps", phase * 1e12, "model: CLK pin rise against the lone ones' rising edges at the drop-1 pad")
     show("clock_buffer_ps", pulses["clock_delay"] * 1e12, "CLK pin to buffered CK, lane load")
+    show_cpu("block_runs", block_decks)
     if args.mode == "model":
         return
 
     count = args.bits or LANE_BITS
     launch = lane_launch(pulses, best)
     try:
-        sigma = noise_scale(setting, taps["gain"], codes)
-        # CPRE off, C1 retrained, for the lane's eye ratio
-        off = None
-        if setting.corner in CPRE_OFF_CORNERS:
-            off = training.train(params_path, setting.folder / "logic_cpre_off", seed=f"model-{setting.corner}",
-                                 hold={"PRE": 0})
-            print("codes with CPRE held at 0 " + " ".join(f"{name}={value}" for name, value in off["codes"].items()))
+        # the noise's .ac run beside the training with CPRE off, C1 retrained, for the lane's eye ratio
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            noise_job = pool.submit(noise_scale, setting, taps["gain"], codes)
+            off = None
+            if setting.corner in CPRE_OFF_CORNERS:
+                off = training.train(params_path, setting.folder / "logic_cpre_off", seed=f"model-{setting.corner}",
+                                     hold={"PRE": 0})
+                print("codes with CPRE held at 0 " + " ".join(f"{name}={value}" for name, value in off["codes"].items()))
+            sigma = noise_job.result()
         starts = [run * (127 // LANE_RUNS) for run in range(LANE_RUNS)]
         with ThreadPoolExecutor(max_workers=LANE_RUNS + 1) as pool:
             jobs = [pool.submit(lane_deck, setting, launch, codes, sigma, count, f"lane{run}", start, run)
                     for run, start in enumerate(starts)]
-            off_job = (pool.submit(lane_deck, setting, launch, off["codes"], sigma, CPRE_OFF_BITS, "lane_cpre_off")
-                       if off else None)
+            off_job = (pool.submit(lane_deck, setting, launch, off["codes"], sigma, CPRE_OFF_BITS, "lane_cpre_off",
+                                   integrators_only=True) if off else None)
             runs = [job.result() for job in jobs]
             off_table, off_stop, _ = off_job.result() if off_job else (None, None, None)
         figures = []
@@ -350,6 +375,7 @@ def main():
     for name, value in figures.items():
         show(name, value)
     show("c1_trained", codes["C1"], "C1 as the logic trained it")
+    show_cpu("lane_runs", {name: cpu for name, cpu in spice_run.spent.items() if name not in block_decks})
     if off is None:
         print(f"no CPRE-off run at {setting.corner}: it runs at {', '.join(CPRE_OFF_CORNERS)} only, so cpre_eye_ratio "
               "is not measured here")

@@ -1,5 +1,6 @@
 """Running ngspice in batch mode and reading back what a deck wrote."""
 
+import contextlib
 import os
 import re
 import subprocess
@@ -26,6 +27,13 @@ TIMED = ("import resource, subprocess, sys\n"
          "sys.exit(done.returncode)\n")
 
 
+# CPU seconds of each deck this process ran, by name
+spent = {}
+# ngspice runs of this process at once: None for no bound, or a semaphore set by a bench that runs decks from
+# several threads
+slots = None
+
+
 def run(deck_text, folder, name, reuse=False):
     """Run one deck in folder; returns (log text, CPU seconds). Raises SimulationFailed on any ngspice error.
 
@@ -39,12 +47,14 @@ def run(deck_text, folder, name, reuse=False):
     log = folder / f"{name}.log"
     cpu_file = folder / f"{name}.cpu"
     if reuse and deck.exists() and deck.read_text() == deck_text and cpu_file.exists() and log.exists():
-        return log.read_text(), float(cpu_file.read_text())
+        spent[name] = float(cpu_file.read_text())
+        return log.read_text(), spent[name]
     deck.write_text(deck_text)
     cpu_file.unlink(missing_ok=True)
-    done = subprocess.run([sys.executable, "-c", TIMED, cpu_file.name, "ngspice", "-b", deck.name], cwd=folder,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    with slots or contextlib.nullcontext():
+        done = subprocess.run([sys.executable, "-c", TIMED, cpu_file.name, "ngspice", "-b", deck.name], cwd=folder,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
     text = done.stdout + done.stderr
     log.write_text(text)
     problems = [line.strip() for line in FAILURES.findall(text)]
@@ -54,6 +64,7 @@ def run(deck_text, folder, name, reuse=False):
     if not cpu_file.exists():
         raise SimulationFailed(f"no CPU time was written for {deck.name}")
     cpu = float(cpu_file.read_text())
+    spent[name] = cpu
     return text, cpu
 
 

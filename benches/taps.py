@@ -1,11 +1,12 @@
 """The tap runs: summer, DACs and both samplers a block, clocked through mt_clkbuf, for the integrator gain, each
 tap's and the margin DAC's weight per LSB at both instants, the pedestals and the common modes."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 import fixture
-import spice_run
-from probes import instants, sample
+from probes import instants, sample, smooth, transient
 
 TAP_CODES = {"cpre": 32, "c1": 32, "c2": 16, "c3": 16}
 TAP_BITS = {"cpre": ("mt_tapdac6", 6), "c1": ("mt_tapdac6", 6), "c2": ("mt_tapdac5", 5), "c3": ("mt_tapdac5", 5)}
@@ -26,11 +27,13 @@ TAP_CASES += [(f"{half}_{sign}", {"mg": MARGIN_CODE * (1 if sign == "up" else -1
 
 # cases a deck: all sixteen in one deck took over 6 GB of memory in ngspice, so four run at a time
 TAP_GROUP = 4
+STOP = 7e-9
 
 
-def deck(setting, front_cm, cases, stop):
+def deck(setting, front_cm, cases, stop, reference=False):
     """One deck of tap cases (an even number, paired on clock buffers and bias blocks); returns lines and saves."""
-    body = fixture.clock_sources(stop, lambda n: 0.0) + ["vdd vdd 0 {vdd}", "vone one 0 {vdd}"]
+    clocks = fixture.clock_sources(stop, lambda n: 0.0)
+    body = (clocks if reference else smooth(clocks)) + ["vdd vdd 0 {vdd}", "vone one 0 {vdd}"]
     # one set of clock buffers and one bias block for each pair of summers, about the load each carries in the lane
     for pair in range(0, len(cases), 2):
         for phase, node in (("CLK", "ck"), ("CLKB", "ckb"), ("CLKPRE", "ckp"), ("CLKPREB", "ckpb")):
@@ -69,27 +72,27 @@ def deck(setting, front_cm, cases, stop):
     return body, saves
 
 
-def run(setting, front_cm):
+def run(setting, front_cm, reference=False):
     """Summer, DACs and both samplers a block, clocks through mt_clkbuf: gain, tap and margin weights, pedestals,
     common modes. The other path's samplers drive CPRE and C1 with return-to-zero data, as in the lane. The cases
-    run TAP_GROUP to a deck, one deck after another."""
-    stop = 7e-9
-    values, common = {}, None
-    for group in range(0, len(TAP_CASES), TAP_GROUP):
-        cases = TAP_CASES[group:group + TAP_GROUP]
-        name = f"taps{group // TAP_GROUP}"
-        body, saves = deck(setting, front_cm, cases, stop)
-        lines = setting.head("magpie-tap tap weights, " + ", ".join(case[0] for case in cases)) + body + [
-            ".option klu", f".tran 2p {stop:.4e} 0 10p", ".save " + " ".join(saves),
-            ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {name}.dat " + " ".join(saves), ".endc", ".end"]
-        spice_run.run("\n".join(lines), setting.folder, name, reuse=setting.reuse)
-        table = spice_run.read_table(setting.folder / f"{name}.dat", bare=True)
-        found, levels = case_values(table, setting.vdd, cases)
-        values.update(found)
-        if common is None:
-            common = levels
-    return analyse(values, common)
+    run TAP_GROUP to a deck, the decks side by side. reference runs them one after another with PWL clocks and
+    the former options, for benches/lane_cost.py."""
+    groups = [TAP_CASES[group:group + TAP_GROUP] for group in range(0, len(TAP_CASES), TAP_GROUP)]
+    if reference:
+        found = [tap_deck(setting, front_cm, f"taps_reference{k}", cases, True) for k, cases in enumerate(groups)]
+    else:
+        with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+            found = list(pool.map(lambda k: tap_deck(setting, front_cm, f"taps{k}", groups[k]), range(len(groups))))
+    values = {name: value for one, _ in found for name, value in one.items()}
+    return analyse(values, found[0][1])
+
+
+def tap_deck(setting, front_cm, name, cases, reference=False):
+    """One deck's cases: their values, and the common modes of its first case."""
+    body, saves = deck(setting, front_cm, cases, STOP, reference)
+    table, _ = transient(setting, name, body, STOP, saved=[], extra_saves=saves, reference=reference,
+                         title="tap weights, " + ", ".join(case[0] for case in cases))
+    return case_values(table, setting.vdd, cases)
 
 
 def case_values(table, vdd, cases):

@@ -98,9 +98,17 @@ PULSE_MAIN = (0.2, 0.08, -0.01)
 PULSE_EARLY = (0.1, 0.05, 0.0)
 
 
-def pulse_table():
-    launches = [pulses.PULSE_START + n * (pulses.PULSE_SPACING + pulses.PHASE_STEP) for n in range(pulses.PHASES)]
-    tail_from = pulses.tail_start(launches) + pulses.TRAVEL
+FIRST_LAUNCH = 6e-9
+
+
+def tail_start(launches):
+    return launches[-1] + pulses.PULSE_SPACING * 0.7 if launches else pulses.TAIL_START
+
+
+def pulse_table(count=pulses.PHASES):
+    """Ones at count phases from FIRST_LAUNCH on, then the 1100 tail (with count 0: settled zeros, then the tail)."""
+    launches = [FIRST_LAUNCH + n * (pulses.PULSE_SPACING + pulses.PHASE_STEP) for n in range(count)]
+    tail_from = tail_start(launches) + pulses.TRAVEL
     stop = tail_from + pulses.TAIL_SETTLE + pulses.TAIL_MEASURED + 0.5e-9
     time = np.arange(0, stop, STEP)
     table, ck = clocks(time)
@@ -142,15 +150,26 @@ def test_analyse_pulses_cursors_offset_and_pad():
     for main, early in result["cursors"]:
         assert main == pytest.approx([0.0, *PULSE_MAIN, 0.0, 0.0], abs=1e-9)
         assert early == pytest.approx([0.0, *PULSE_EARLY, 0.0, 0.0], abs=1e-9)
+    # each main cursor's window starts a UI before its instant
+    assert result["window_starts"] == pytest.approx(arrivals - UI - np.array(launches), abs=0.1e-12)
+    assert result["pad_peaks"] == pytest.approx(pad_peaks, abs=STEP)
+    # the tail after the pulses, its zeros taken before the first pulse
+    result = pulses.analyse_tail(table, VDD, tail_start(launches), zeros_until=launches[0] + pulses.TRAVEL)
+    check_tail(result)
+
+
+def test_analyse_tail_on_its_own_deck():
+    table, *_ = pulse_table(0)
+    check_tail(pulses.analyse_tail(table, VDD, pulses.TAIL_START))
+
+
+def check_tail(result):
     # each path's level at a pad mean of zero, unequal paths, and their mean
     assert result["offsets"]["even"] == pytest.approx(OFFSET["e"], abs=1e-6)
     assert result["offsets"]["odd"] == pytest.approx(OFFSET["o"], abs=1e-6)
     assert result["offset"] == pytest.approx((-0.0065, -0.0025), abs=1e-6)
     # half a long run's step at XP - XN: the zeros' distance from XP - XN at a pad mean of zero
     assert result["long_run"] == pytest.approx(0.04, abs=1e-4)
-    # each main cursor's window starts a UI before its instant
-    assert result["window_starts"] == pytest.approx(arrivals - UI - np.array(launches), abs=0.1e-12)
-    assert result["pad_peaks"] == pytest.approx(pad_peaks, abs=STEP)
     assert result["front_cm"] == pytest.approx(1.2)
     assert result["clock_delay"] == pytest.approx(BUFFER, abs=0.1e-12)
 
@@ -314,10 +333,38 @@ def test_combine_adds_counts_and_keeps_the_worst(order):
     assert combined["des_setup_margin_ps"] == 240.0
 
 
-def test_analyse_pulses_fails_when_the_tail_leaves_the_pads_on_the_zeros():
-    table, launches, *_ = pulse_table()
-    quiet = table["time"] > pulses.tail_start(launches) + pulses.TRAVEL
+def test_analyse_tail_fails_when_the_tail_leaves_the_pads_on_the_zeros():
+    table, *_ = pulse_table(0)
+    quiet = table["time"] > pulses.TAIL_START + pulses.TRAVEL
     table["padp"], table["padn"] = table["padp"].copy(), table["padn"].copy()
     table["padp"][quiet], table["padn"][quiet] = 1.2 + PAD_ZEROS / 2, 1.2 - PAD_ZEROS / 2
     with pytest.raises(spice_run.SimulationFailed, match="does not lift"):
+        pulses.analyse_tail(table, VDD, pulses.TAIL_START)
+
+
+def test_analyse_tail_fails_on_a_deck_that_ends_before_its_tail_is_measured():
+    table, *_ = pulse_table(0)
+    short = table["time"] < pulses.TAIL_START + pulses.TRAVEL + pulses.TAIL_SETTLE + 1e-9
+    table = {name: values[short] for name, values in table.items()}
+    with pytest.raises(spice_run.SimulationFailed):
+        pulses.analyse_tail(table, VDD, pulses.TAIL_START)
+
+
+def test_analyse_pulses_fails_on_a_deck_that_ends_before_the_last_cursor():
+    table, launches, *_ = pulse_table(2)
+    short = table["time"] < launches[-1] + pulses.TRAVEL + 1.5e-9
+    table = {name: values[short] for name, values in table.items()}
+    with pytest.raises(spice_run.SimulationFailed, match="last cursor"):
         pulses.analyse_pulses(table, VDD, launches)
+
+
+def test_launch_times_cover_each_phase_once_in_their_decks():
+    launches = pulses.launch_times()
+    assert len(launches) == pulses.PHASES == 10
+    steps = round(fixture.PERIOD / pulses.PHASE_STEP)
+    phases = sorted(round(launch / pulses.PHASE_STEP) % steps for _, launch in launches)
+    assert phases == list(range(10))
+    for deck in range(pulses.PULSE_DECKS):
+        times = [launch for k, launch in launches if k == deck]
+        assert times[0] == pulses.PULSE_STARTS[deck]
+        assert np.diff(times) == pytest.approx(pulses.PULSE_SPACING + pulses.PHASE_STEP)

@@ -93,6 +93,7 @@ which `make test` prints. The training trace at ss is `doc/training_ss.png`; the
     make logic              # the logic's block tests, the reset test and the sequencer around the model
     make train CORNER=ss    # the sequencer trained on one corner's model, its trace drawn to doc/training_ss.png
     make test               # netlists, the model's tests, signoff run signoff/rx.toml, then the open items
+    make cost COST=lane     # the lane's decks against their former form at tt (lane, pulses or taps)
 
 `make lane` builds a Python environment inside the project (`.venv`, from `requirements.txt`:
 numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) on first use and netlists every leaf cell with
@@ -118,7 +119,7 @@ printed counted every other deck finished beside them; each deck's own time is m
 | `cells/` | the thirteen leaf cells as xschem schematics, each drawn as a circuit |
 | `behav/` | a behavioural view of each leaf (`<cell>_beh`), a design aid that sign-off never simulates |
 | `spice/` | `mt_path` (one half-rate path) and `mt_lane` (the receiver), hand-written SPICE |
-| `benches/` | ngspice decks, `lane.py` (the `model` and `lane` benches), `logic.py` and `train.py` (the logic's bench and training runs) |
+| `benches/` | ngspice decks; `lane.py` (the `model` and `lane` benches: the lane's decks, their analysis and the bench itself) with the block runs it calls, `blocks.py` (the list of a corner's block runs and the parameter file), `pulses.py`, `taps.py`, and `setting.py` and `probes.py` (the run setting, the lane's transient and its samples); `lane_cost.py` (the lane's decks against their former form); `logic.py` and `train.py` (the logic's bench and training runs) |
 | `logic/` | the synthesisable SystemVerilog of the lane's logic (gearbox, PRBS7 generator and checker, registers, sequencer, top) and its cocotb harness |
 | `tests/cases/` | inputs the project writes itself: fault patches, synthetic parameter sets, the corners' model parameters |
 | `model/` | the channel in scikit-rf, the SPICE ladder generator, and the DFE model |
@@ -151,19 +152,24 @@ B is 60 mm. No compliance with a standard is claimed.
 
 ## How the model, the logic and the lane are run
 
-The `model` and `lane` benches are one script (`benches/lane.py`) run two ways. At the corner it
-runs the whole transistor lane on isolated ones launched at ten phases across a UI, and reads the
+The `model` and `lane` benches are one script (`benches/lane.py`) run two ways, and each runs its own
+block runs at the corner; none is shared. The pulse run (`benches/pulses.py`) sends isolated ones
+launched at ten phases across a UI through the channel into the lane's own circuit from the pads to
+the integrators and samplers (the deserialisers, which no integrator sees, left out), and reads the
 integrator's main and early cursors at the lane's own sampling instants, so the model and the lane
 share one timing reference (the clock pins and the drop-1 pad) and one clock path through
-`mt_clkbuf`. A 1100 tail after the pulses gives the integrator's offset: each level taken at a pad mean
-of zero, from the zeros before the first pulse and the tail's mean, since the channel's slow tail
-still holds the pads there. The front end's
+`mt_clkbuf`. A second deck beside it, settled zeros and then 1100 repeated, gives the integrator's
+offset: each level taken at a pad mean of zero, from the zeros and the tail's mean, since the
+channel's slow tail still holds the pads there. The front end's
 transfer at every CTLE and GAIN code comes from small-signal runs (`benches/frontend.py`); each
 StrongARM's offset, trim curve, noise and memory at the lane's common modes from
 `benches/sampler_char.py`; and the integrator gain, each tap's and the margin DAC's weight per LSB
 at both instants from block runs of summers, DACs and samplers, four to a deck, clocked through
-`mt_clkbuf` and with CPRE and C1 driven by real StrongARMs. These make the corner's parameter file
-(`lane_params.json`), which the word model (`model/lane_model.py`) reads.
+`mt_clkbuf` and with CPRE and C1 driven by real StrongARMs (`benches/taps.py`). The block runs are
+one list in `benches/blocks.py`; they start together, each waits only for what it reads (the tap
+runs for the front end's common mode from the offset deck), and a bench runs at most three ngspice
+decks at a time. These make the corner's parameter file (`lane_params.json`), which the word model
+(`model/lane_model.py`) reads.
 
 The real logic, the sequencer `mt_seq` inside `mt_rx_logic`, then trains in Icarus around that
 model (`benches/train.py`): the model turns the codes on the logic's pins into the deserialised

@@ -51,6 +51,24 @@ Each failure met while building the lane, with its cause and fix.
   nine lane transients) and timed out the calibration bench after its 20 minutes under the same load.
   The summer's bench is now two decks of six slices (summer_levels, summer_margin), and the
   calibration bench has 60 minutes.
+- **The lane's sources set half its time points.** Every knot of a PWL source is a breakpoint, where
+  ngspice cuts its step to a tenth of the distance to the next one. The pad noise's knots every 50 ps
+  and the jittered clocks' edges gave a 40-bit tt lane deck 4096 time points and 15328 Newton
+  iterations; the same waveforms as B sources (`pwl` of time), which set no breakpoints, gave 2253
+  and 9514 (with trtol 14, no step rejected), the integrator samples within 0.51 mV and every
+  decision the same. The maximum step of 10 ps then bounds the time points.
+- **An XSPICE file source for the same waveforms was slower.** It sets no breakpoints either, but the
+  run rejected 1691 of 5600 time points and took more CPU than the PWL deck. Not used.
+- **A longer maximum step, or device bypass, moved the integrator samples.** Against the PWL deck at
+  10 ps: 25 ps 2.5 mV, 15 ps 1.9 mV, 12 ps 0.97 mV, bypass 3.7 mV; a tighter reltol (5e-4) at 25 ps
+  kept 0.85 mV but took more iterations than it saved. The lane keeps 10 ps.
+- **The pulse run split into decks read its first pulses 10 mV off.** The integrators' level over
+  the zeros creeps for some 30 ns after the operating point (25 mV in the first 10 ns); a deck whose
+  first pulse arrived at 8.9 ns took that pulse's baseline on the slope, and the second deck's first
+  pulse, arriving at 16 ns, was still 2 to 3 mV off the one-deck run's settled pulse. The first deck
+  now keeps the one-deck run's schedule and the second starts late enough to have settled. The
+  one-deck run's own first pulse (baseline at 11 to 13 ns) carries the same creep, about 2 mV, as
+  the split run's first deck does; it is kept so that the cursors stay as they were.
 
 ## Channel and model
 
