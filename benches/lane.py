@@ -153,16 +153,16 @@ def sent_bits(count, start=0):
 
 def lane_deck(setting, launch, codes, sigma, count, name, start=0, run=0, reference=False, integrators_only=False):
     """PRBS7 from bit start of its period, from the transmitter through the channel into the lane, clocks with
-    seeded jitter, pad noise; run numbers the seeds of runs side by side. integrators_only carries the lane
-    without its deserialisers, for a run read at the integrators alone. reference writes the clocks and the
-    noise as PWL sources and runs the deck with the options it had before its cost was cut (benches/lane_cost.py)."""
+    seeded jitter, pad noise; run numbers the seeds of runs side by side. The transmitter, the clocks and the
+    noise are B sources through the points of their PWL form (probes.smooth); reference writes them as PWL
+    sources and runs the deck with the options it had before its cost was cut (benches/lane_cost.py).
+    integrators_only carries the lane without its deserialisers, for a run read at the integrators alone."""
     bits = sent_bits(count, start)
     stop = launch + count * UI
     jitter = np.random.default_rng(SEEDS["jitter"] + run).standard_normal(int(stop / (UI / 2)) + 8) * JITTER_RMS
-    body = fixture.tx_sources(bits, launch) + fixture.board(setting.cell("mt_term"))
-    sources = fixture.clock_sources(stop, lambda n: jitter[n])
+    sources = fixture.tx_sources(bits, launch) + fixture.clock_sources(stop, lambda n: jitter[n])
     sources += fixture.noise_sources(sigma, stop, np.random.default_rng(SEEDS["noise"] + run), NOISE_STEP)
-    body += sources if reference else smooth(sources)
+    body = (sources if reference else smooth(sources)) + fixture.board(setting.cell("mt_term"))
     body += fixture.supplies() + fixture.code_sources(codes)
     if integrators_only:
         body = [f'.include "{pulses.lane_to_samplers(setting)}"'] + body + fixture.lane_instance(cell="mt_lane_samplers")
@@ -308,7 +308,12 @@ def main():
     if args.params:
         Path(args.params).write_text(params_path.read_text())
 
-    # the real logic closed around the model at this corner
+    # the real logic closed around the model at this corner; in the lane bench, beside it, the training with CPRE
+    # held at 0 (C1 retrained) for the lane's eye ratio
+    background = ThreadPoolExecutor(max_workers=1)
+    off_training = (background.submit(training.train, params_path, setting.folder / "logic_cpre_off",
+                                      seed=f"model-{setting.corner}", hold={"PRE": 0})
+                    if args.mode == "lane" and setting.corner in CPRE_OFF_CORNERS else None)
     outcome = training.train(params_path, setting.folder / "logic", seed=f"model-{setting.corner}")
     codes = outcome["codes"]
     model = lane_model.LaneModel(params, seed=f"model-{setting.corner}")
@@ -336,20 +341,17 @@ def main():
     show("clock_buffer_ps", pulses["clock_delay"] * 1e12, "CLK pin to buffered CK, lane load")
     show_cpu("block_runs", block_decks)
     if args.mode == "model":
+        background.shutdown()
         return
 
     count = args.bits or LANE_BITS
     launch = lane_launch(pulses, best)
     try:
-        # the noise's .ac run beside the training with CPRE off, C1 retrained, for the lane's eye ratio
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            noise_job = pool.submit(noise_scale, setting, taps["gain"], codes)
-            off = None
-            if setting.corner in CPRE_OFF_CORNERS:
-                off = training.train(params_path, setting.folder / "logic_cpre_off", seed=f"model-{setting.corner}",
-                                     hold={"PRE": 0})
-                print("codes with CPRE held at 0 " + " ".join(f"{name}={value}" for name, value in off["codes"].items()))
-            sigma = noise_job.result()
+        sigma = noise_scale(setting, taps["gain"], codes)
+        off = off_training.result() if off_training else None
+        background.shutdown()
+        if off:
+            print("codes with CPRE held at 0 " + " ".join(f"{name}={value}" for name, value in off["codes"].items()))
         starts = [run * (127 // LANE_RUNS) for run in range(LANE_RUNS)]
         with ThreadPoolExecutor(max_workers=LANE_RUNS + 1) as pool:
             jobs = [pool.submit(lane_deck, setting, launch, codes, sigma, count, f"lane{run}", start, run)

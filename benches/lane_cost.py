@@ -38,7 +38,7 @@ DECKS_AT_ONCE = 3
 
 
 def cost(setting, names):
-    """CPU seconds, transient analysis seconds (setup left out), time points and iterations of the decks named."""
+    """CPU seconds, time points and Newton iterations of the decks named."""
     totals = {"cpu_s": sum(spice_run.spent[name] for name in names)}
     for name in names:
         for key, value in statistics((setting.folder / f"{name}.log").read_text()).items():
@@ -46,15 +46,14 @@ def cost(setting, names):
     return totals
 
 
-def show_costs(setting, reference, new, span_ns=None):
+def show_costs(setting, reference, new):
     """The two forms' costs and their ratios."""
     costs = {"reference": cost(setting, reference), "new": cost(setting, new)}
     for form, figures in costs.items():
         for key, value in figures.items():
             show(f"{key}_{form}", value)
     show("cpu_ratio", costs["new"]["cpu_s"] / costs["reference"]["cpu_s"], "new over reference, whole decks")
-    show("analysis_ratio", costs["new"]["analysis_s"] / costs["reference"]["analysis_s"],
-         "new over reference, transient analysis only (each deck's set-up left out)")
+    show("iterations_ratio", costs["new"]["iterations"] / costs["reference"]["iterations"], "new over reference")
     return costs
 
 

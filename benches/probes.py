@@ -26,7 +26,7 @@ def transient(setting, name, body, stop, extra_saves=(), saved=SAVED, reference=
     lines = setting.head(f"magpie-tap {title or name}") + body + options + [
         f".tran 2p {stop:.4e} 0 {REFERENCE_STEP if reference else MAX_STEP}",
         ".save " + " ".join(saves),
-        # rusage writes the run's time points, iterations and analysis time to its log
+        # rusage writes the run's time points and Newton iterations to its log
         ".control", "set num_threads=1", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.dat " + " ".join(saves), ".endc", ".end"]
     log, cpu = spice_run.run("\n".join(lines), setting.folder, name, reuse=setting.reuse)
@@ -36,7 +36,7 @@ def transient(setting, name, body, stop, extra_saves=(), saved=SAVED, reference=
 def smooth(lines):
     """PWL sources as B sources through the same points. The waveform is the same, but ngspice sets no
     breakpoint at each knot, where it would cut its step to a tenth of the distance to the next one: with the
-    pad noise's knots every 50 ps and the four clocks' edges, those cuts gave the lane half its time points."""
+    pad noise's knots every 50 ps and the four clocks' edges, those cuts gave the lane nearly half its time points."""
     out = []
     for line in lines:
         found = PWL.match(line)
@@ -77,8 +77,8 @@ def path_samples(table, vdd):
 def statistics(log):
     """ngspice's own counts from a run's log (rusage all): {name: value} for the transient."""
     found = {}
-    for key, name in (("Transient analysis time", "analysis_s"), ("Transient timepoints", "time_points"),
-                      ("Transient iterations", "iterations"), ("Rejected timepoints", "rejected")):
+    for key, name in (("Transient timepoints", "time_points"), ("Transient iterations", "iterations"),
+                      ("Rejected timepoints", "rejected")):
         match = re.search(rf"(?m)^{key}\s*=\s*([0-9.eE+-]+)\s*$", log)
         if not match:
             raise spice_run.SimulationFailed(f"the run's log has no '{key}'")

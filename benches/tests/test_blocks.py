@@ -77,6 +77,6 @@ def test_smooth_keeps_every_point_and_leaves_other_lines():
 def test_statistics_reads_the_transient_counts_and_refuses_a_log_without_them():
     log = ("Transient iterations = 9514\nTransient timepoints = 2253\nAccepted timepoints = 2253\n"
            "Rejected timepoints = 0\nTransient analysis time = 122.566\nTransient iterations for the last time point = 0\n")
-    assert probes.statistics(log) == {"analysis_s": 122.566, "time_points": 2253, "iterations": 9514, "rejected": 0}
+    assert probes.statistics(log) == {"time_points": 2253, "iterations": 9514, "rejected": 0}
     with pytest.raises(probes.spice_run.SimulationFailed):
-        probes.statistics(log.replace("Transient analysis time", "Analysis time"))
+        probes.statistics(log.replace("Transient iterations = 9514", "Transient iterations = "))
