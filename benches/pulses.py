@@ -17,6 +17,7 @@ import spice_run
 from fixture import UI
 from model import ladder
 from model.channel import Channel
+from model.params import PULSE_AFTER
 from probes import instants, path_samples, smooth, transient
 from setting import codes_with
 
@@ -136,9 +137,14 @@ def pulse_body(setting, lane, launches, tail_from, stop):
     return [f'.include "{lane}"'] + body + fixture.lane_instance(cell="mt_lane_samplers")
 
 
+def deck_stop(launches):
+    """A pulse deck's end: the last pulse's cursors read, and its waveform as far as the model takes it."""
+    return launches[-1] + TRAVEL + max(PULSE_SPACING * 0.6, PULSE_AFTER) + 0.5e-9
+
+
 def pulse_deck(setting, lane, name, launches, lead=None):
     """Isolated ones at the launches given, after a leading one that is not read (if lead is given)."""
-    stop = launches[-1] + TRAVEL + PULSE_SPACING * 0.6
+    stop = deck_stop(launches)
     sent = ([lead] if lead is not None else []) + list(launches)
     table, cpu = transient(setting, name, pulse_body(setting, lane, sent, stop, stop), stop, saved=SAVED)
     return analyse_pulses(table, setting.vdd, launches) | {"cpu": cpu}

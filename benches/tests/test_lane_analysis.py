@@ -368,3 +368,11 @@ def test_launch_times_cover_each_phase_once_in_their_decks():
         times = [launch for k, launch in launches if k == deck]
         assert times[0] == pulses.PULSE_STARTS[deck]
         assert np.diff(times) == pytest.approx(pulses.PULSE_SPACING + pulses.PHASE_STEP)
+
+
+def test_a_pulse_deck_covers_each_pulse_as_far_as_the_model_takes_it():
+    from model import params
+    launches = [launch for _, launch in pulses.launch_times()]
+    stop = pulses.deck_stop(launches)
+    assert stop >= launches[-1] + pulses.TRAVEL + params.PULSE_AFTER
+    assert stop >= launches[-1] + pulses.TRAVEL + 0.6 * pulses.PULSE_SPACING

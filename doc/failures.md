@@ -55,20 +55,23 @@ Each failure met while building the lane, with its cause and fix.
   ngspice cuts its step to a tenth of the distance to the next one. The pad noise's knots every 50 ps
   and the jittered clocks' edges gave a 40-bit tt lane deck 4096 time points and 15328 Newton
   iterations; the same waveforms as B sources (`pwl` of time), which set no breakpoints, gave 2253
-  and 9514 (with trtol 14, no step rejected), the integrator samples within 0.51 mV and every
-  decision the same. The maximum step of 10 ps then bounds the time points.
+  and 9514 (with trtol 14, no step rejected), and 2151 and 9146 with the transmitter's too, the
+  integrator samples within 0.47 mV and every decision the same. The maximum step of 10 ps then
+  bounds the time points.
 - **An XSPICE file source for the same waveforms was slower.** It sets no breakpoints either, but the
   run rejected 1691 of 5600 time points and took more CPU than the PWL deck. Not used.
 - **A longer maximum step, or device bypass, moved the integrator samples.** Against the PWL deck at
   10 ps: 25 ps 2.5 mV, 15 ps 1.9 mV, 12 ps 0.97 mV, bypass 3.7 mV; a tighter reltol (5e-4) at 25 ps
   kept 0.85 mV but took more iterations than it saved. The lane keeps 10 ps.
-- **The pulse run split into decks read its first pulses 10 mV off.** The integrators' level over
-  the zeros creeps for some 30 ns after the operating point (25 mV in the first 10 ns); a deck whose
-  first pulse arrived at 8.9 ns took that pulse's baseline on the slope, and the second deck's first
-  pulse, arriving at 16 ns, was still 2 to 3 mV off the one-deck run's settled pulse. The first deck
-  now keeps the one-deck run's schedule and the second starts late enough to have settled. The
-  one-deck run's own first pulse (baseline at 11 to 13 ns) carries the same creep, about 2 mV, as
-  the split run's first deck does; it is kept so that the cursors stay as they were.
+- **The pulse run split into decks read its first pulses off.** Two causes. The integrators' level
+  over the zeros creeps by some 25 mV in the first 10 ns after the operating point, so a deck whose
+  first pulse arrived at 8.9 ns read it 10 mV off; no deck starts before 6 ns now, as the one-deck
+  run did. And each pulse carries the tail of the one launched 7 ns before it, which moves its
+  cursors by 2 to 3 mV: a second deck's first pulse, with no pulse before it, read 2.5 to 3.0 mV
+  off the one-deck run whether it arrived at 16 or 29 ns. A deck that begins a later phase must
+  open with the phase before it; with that leading pulse two decks take 18 ns more than one, so the
+  ten phases stay in one deck (cursors within 0.39 mV of the one-deck run) and only the offset's
+  zeros and 1100 tail run beside it.
 
 ## Channel and model
 
