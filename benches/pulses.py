@@ -44,7 +44,12 @@ PHASE_STEP = 50e-12
 PHASES = int(round(UI / PHASE_STEP))
 PULSE_DECKS = len(PULSE_STARTS)
 SETTLED_FROM = 4e-9       # zeros on the pads from here, as the offset's reading takes them
-TAIL_START = 2e-9         # the tail deck's 1100 launched; its zeros last from SETTLED_FROM to its arrival
+# The tail deck: its zeros are read from SETTLED_FROM until the pulse deck's first pulse would arrive, over the
+# same stretch of the integrators' creep as that deck's, and its 1100 is launched after them, 0.35 ns into the
+# 2 ns period of 1100, as the tail after the ten pulses fell (74.35 ns). Each path's level depends on both: with
+# zeros to 10 ns and a tail from 2 ns each path read up to 1.3 mV off, the two paths' mean the same.
+ZEROS_UNTIL = PULSE_STARTS[0] + TRAVEL
+TAIL_START = 6.35e-9
 TAIL_SETTLE = 4e-9        # the 1100 tail's settling after it reaches the pads
 TAIL_MEASURED = 4e-9      # two periods of 1100 measured
 MAIN_CURSORS = 5          # h0 .. h4
@@ -90,7 +95,7 @@ def tail_run(setting):
     stop = TAIL_START + TRAVEL + TAIL_SETTLE + TAIL_MEASURED + 0.5e-9
     body = pulse_body(setting, lane_to_samplers(setting), [], TAIL_START, stop)
     table, cpu = transient(setting, "pulse_tail", body, stop, saved=SAVED)
-    return analyse_tail(table, setting.vdd, TAIL_START) | {"cpu": {"pulse_tail": cpu}}
+    return analyse_tail(table, setting.vdd, TAIL_START, zeros_until=ZEROS_UNTIL) | {"cpu": {"pulse_tail": cpu}}
 
 
 def reference_run(setting):

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import fixture
-from probes import instants, sample, smooth, transient
+from probes import instants, sample, transient
 
 TAP_CODES = {"cpre": 32, "c1": 32, "c2": 16, "c3": 16}
 TAP_BITS = {"cpre": ("mt_tapdac6", 6), "c1": ("mt_tapdac6", 6), "c2": ("mt_tapdac5", 5), "c3": ("mt_tapdac5", 5)}
@@ -30,10 +30,9 @@ TAP_GROUP = 4
 STOP = 7e-9
 
 
-def deck(setting, front_cm, cases, stop, reference=False):
+def deck(setting, front_cm, cases, stop):
     """One deck of tap cases (an even number, paired on clock buffers and bias blocks); returns lines and saves."""
-    clocks = fixture.clock_sources(stop, lambda n: 0.0)
-    body = (clocks if reference else smooth(clocks)) + ["vdd vdd 0 {vdd}", "vone one 0 {vdd}"]
+    body = fixture.clock_sources(stop, lambda n: 0.0) + ["vdd vdd 0 {vdd}", "vone one 0 {vdd}"]
     # one set of clock buffers and one bias block for each pair of summers, about the load each carries in the lane
     for pair in range(0, len(cases), 2):
         for phase, node in (("CLK", "ck"), ("CLKB", "ckb"), ("CLKPRE", "ckp"), ("CLKPREB", "ckpb")):
@@ -75,11 +74,11 @@ def deck(setting, front_cm, cases, stop, reference=False):
 def run(setting, front_cm, reference=False):
     """Summer, DACs and both samplers a block, clocks through mt_clkbuf: gain, tap and margin weights, pedestals,
     common modes. The other path's samplers drive CPRE and C1 with return-to-zero data, as in the lane. The cases
-    run TAP_GROUP to a deck, the decks side by side. reference runs them one after another with PWL clocks and
-    the former options, for benches/lane_cost.py."""
+    run TAP_GROUP to a deck, the decks side by side. reference runs them one after another, as they ran before,
+    for benches/lane_cost.py."""
     groups = [TAP_CASES[group:group + TAP_GROUP] for group in range(0, len(TAP_CASES), TAP_GROUP)]
     if reference:
-        found = [tap_deck(setting, front_cm, f"taps_reference{k}", cases, True) for k, cases in enumerate(groups)]
+        found = [tap_deck(setting, front_cm, f"taps_reference{k}", cases) for k, cases in enumerate(groups)]
     else:
         with ThreadPoolExecutor(max_workers=len(groups)) as pool:
             found = list(pool.map(lambda k: tap_deck(setting, front_cm, f"taps{k}", groups[k]), range(len(groups))))
@@ -87,10 +86,12 @@ def run(setting, front_cm, reference=False):
     return analyse(values, found[0][1])
 
 
-def tap_deck(setting, front_cm, name, cases, reference=False):
-    """One deck's cases: their values, and the common modes of its first case."""
-    body, saves = deck(setting, front_cm, cases, STOP, reference)
-    table, _ = transient(setting, name, body, STOP, saved=[], extra_saves=saves, reference=reference,
+def tap_deck(setting, front_cm, name, cases):
+    """One deck's cases: their values, and the common modes of its first case. The decks keep PWL clocks and the
+    former options: with the lane's B-source clocks and trtol the gain read 0.9 % lower and the margin's weight
+    over the second half 3.7 % lower, for a tenth of the run's CPU."""
+    body, saves = deck(setting, front_cm, cases, STOP)
+    table, _ = transient(setting, name, body, STOP, saved=[], extra_saves=saves, reference=True,
                          title="tap weights, " + ", ".join(case[0] for case in cases))
     return case_values(table, setting.vdd, cases)
 
