@@ -165,7 +165,8 @@ def lane_deck(setting, launch, codes, sigma, count, name, start=0, run=0, refere
     body = (sources if reference else smooth(sources)) + fixture.board(setting.cell("mt_term"))
     body += fixture.supplies() + fixture.code_sources(codes)
     if integrators_only:
-        body = [f'.include "{pulses.lane_to_samplers(setting)}"'] + body + fixture.lane_instance(cell="mt_lane_samplers")
+        lane = pulses.lane_to_samplers(setting)
+        body = [f'.include "{lane}"'] + body + fixture.lane_instance(cell="mt_lane_samplers")
         table, cpu = transient(setting, name, body, stop, saved=pulses.SAVED, reference=reference)
     else:
         body += fixture.lane_instance()

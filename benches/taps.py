@@ -87,9 +87,10 @@ def run(setting, front_cm, reference=False):
 
 
 def tap_deck(setting, front_cm, name, cases):
-    """One deck's cases: their values, and the common modes of its first case. The decks keep PWL clocks and the
-    former options: with the lane's B-source clocks and trtol the gain read 0.9 % lower and the margin's weight
-    over the second half 3.7 % lower, for a tenth of the run's CPU."""
+    """One deck's cases: their values, and the common modes of its first case. The decks keep PWL clocks and
+    the former options: a tt run with the lane's B-source clocks and trtol read the gain 0.9 % and the margin's
+    weight over the second half 3.7 % below the design run's parameter file, and the four decks are about a
+    seventh of the block runs' CPU."""
     body, saves = deck(setting, front_cm, cases, STOP)
     table, _ = transient(setting, name, body, STOP, saved=[], extra_saves=saves, reference=True,
                          title="tap weights, " + ", ".join(case[0] for case in cases))

@@ -110,7 +110,15 @@ block runs shared between the model and lane benches, then nine lane transients 
 seconds a bit beside the other benches) and the three faults 16.5 minutes; it ended SIGNOFF OPEN with
 every failure on `signoff/pending` and every fault caught. (The CPU time that earlier lane runs
 printed counted every other deck finished beside them; each deck's own time is measured from commit
-583d053 on.)
+583d053 on.) Since then each of the `model` and `lane` benches runs its own block runs, and the
+lane's decks were cut in cost; `make cost` runs a deck beside its former form at tt. On one run of
+60 bits the lane deck took 0.68 of the former deck's CPU (0.60 of its Newton iterations, 0.52 of its
+time points), with the same decisions and the integrator's samples within 0.49 mV; the pulse run
+took 0.84 of the former CPU, its cursors within 0.39 mV. The `lane` bench at tt through `signoff sim`
+on a machine shared with other runs (2026-12-21, `build/lane_tt`) took 34 minutes, its block runs
+1372 CPU seconds (the pulse deck 523), the three lane runs 730 to 738 CPU seconds each (3.29 CPU
+seconds a bit) and the CPRE-off run, now at every corner, 559; it printed the tt figures of the
+table above again, the eyes and offsets within 0.3 mV, with the same codes. The sign-off run has not been timed since.
 
 ## Layout of the tree
 

@@ -72,6 +72,14 @@ Each failure met while building the lane, with its cause and fix.
   open with the phase before it; with that leading pulse two decks take 18 ns more than one, so the
   ten phases stay in one deck (cursors within 0.39 mV of the one-deck run) and only the offset's
   zeros and 1100 tail run beside it.
+- **The tap decks on the lane's B-source clocks moved the model's weights.** With B-source clocks and
+  trtol 14 in the four tap decks, one tt run read the integrator gain 0.9 % and the margin's weight
+  over the second half 3.7 % below the design run's parameter file, and the logic trained C1 to 9
+  instead of 4. The tap decks keep their PWL clocks and former options and only run side by side;
+  the next run read every weight within 0.0003 mV and trained the same codes. The offset's tail deck,
+  launched at 2 ns with its zeros read until 10 ns, read each path 1.3 mV off the one-deck run (the
+  paths' mean the same): its zeros are now read over the pulse deck's stretch and its 1100 falls
+  where the one-deck run's did, within 0.15 mV.
 
 ## Channel and model
 
