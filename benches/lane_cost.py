@@ -3,7 +3,8 @@ side by side at tt on the same bits, codes and seeds.
 
     python benches/lane_cost.py lane [--bits N]   one short lane run: CPU ratio, DOUT and early decisions, samples
     python benches/lane_cost.py pulses            the pulse run: CPU ratio, cursors, offsets, common mode
-    python benches/lane_cost.py taps              the tap runs: CPU ratio, gain, weights, pedestals
+    python benches/lane_cost.py taps              the tap runs, one after another against side by side (the same
+                                                  decks): CPU, gain, weights, pedestals
 
 A design aid, run outside the sign-off command (tt only); each form's CPU is its own decks' as spice_run measures it.
 """
@@ -148,7 +149,7 @@ def compare_taps(setting):
     before = dict(spice_run.spent)
     ref, found = both(lambda: taps.run(setting, front_cm, reference=True), lambda: taps.run(setting, front_cm))
     spent = {name: cpu for name, cpu in spice_run.spent.items() if name not in before}
-    print(f"tap runs at tt, inputs at {front_cm} V: reference decks one after another, new side by side")
+    print(f"tap runs at tt, inputs at {front_cm} V: the same decks, reference one after another, new side by side")
     show_costs(setting, [name for name in spent if "reference" in name], [name for name in spent if "reference" not in name])
     show("gain_diff_pct", (found["gain"] / ref["gain"] - 1) * 100)
     worst = max(abs(b - a) / abs(a) for tap in ref["weights"] for a, b in zip(ref["weights"][tap], found["weights"][tap])
