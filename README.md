@@ -114,7 +114,8 @@ printed counted every other deck finished beside them; each deck's own time is m
 lane's decks were cut in cost; `make cost` runs a deck beside its former form at tt. On one run of
 60 bits the lane deck took 0.68 of the former deck's CPU (0.60 of its Newton iterations, 0.52 of its
 time points), with the same decisions and the integrator's samples within 0.49 mV; the pulse run
-took 0.84 of the former CPU, its cursors within 0.39 mV. The `lane` bench at tt through `signoff sim`
+took 0.84 of the former CPU, its cursors within 0.39 mV (compared before its offset deck grew by
+4 ns and its pulse deck by 2.3 ns). The `lane` bench at tt through `signoff sim`
 on a machine shared with other runs (2026-12-21, `build/lane_tt`) took 34 minutes, its block runs
 1372 CPU seconds (the pulse deck 523), the three lane runs 730 to 738 CPU seconds each (3.29 CPU
 seconds a bit) and the CPRE-off run, now at every corner, 559; it printed the tt figures of the

@@ -45,7 +45,7 @@ wrote. Figures are given tt / ss / ff.
 | M4, common mode with the codes | benches `summer_levels` (codes 0) and `summer_droop` (full scale) | main 1.29 / 1.23 / 1.34 V at code 0 and 1.30 V at ff at full scale; early 248 / 251 / 239 mV below VDD at code 0 | blocks |
 | M5, training length and time-outs | stretch row `training_words`; logic's time-out cases | 11952 / 8112 / 12628 words; each time-out case passes with the best codes on the pins | lane, logic |
 | T5, block runs shared through a cache | each of the `model` and `lane` benches runs its own block runs (`benches/blocks.py`, one list); the cache and its test removed | the lane bench at tt wrote the design run's parameters again (cursors within 0.52 mV, offsets 0.15 mV, tap weights 0.0003 mV) and trained to the same codes (build/lane_tt): met | lane |
-| T6, the proof's cost | `make cost`: a deck beside its former form at tt; each deck's CPU printed by the benches | lane deck 0.68 of the former CPU on 60 bits, same decisions, samples within 0.49 mV; pulse run 0.84, cursors within 0.39 mV; lane at tt 3.29 CPU s a bit against 6.0 to 7.3 in the sign-off run of 3df7478 (both on a shared machine); the 2 s aimed at not reached; the clean-clone CI time not measured | lane, cost |
+| T6, the proof's cost | `make cost`: a deck beside its former form at tt; each deck's CPU printed by the benches | lane deck 0.68 of the former CPU on 60 bits, same decisions, samples within 0.49 mV; pulse run 0.84, cursors within 0.39 mV (before its decks grew by 4 and 2.3 ns); lane at tt 3.29 CPU s a bit against 6.0 to 7.3 in the sign-off run of 3df7478 (both on a shared machine); the 2 s aimed at not reached; the clean-clone CI time not measured | lane, cost |
 
 ## Crossed corners
 
