@@ -46,6 +46,10 @@ wrote. Figures are given tt / ss / ff.
 | M5, training length and time-outs | stretch row `training_words`; logic's time-out cases | 11952 / 8112 / 12628 words; each time-out case passes with the best codes on the pins | lane, logic |
 | T5, block runs shared through a cache | each of the `model` and `lane` benches runs its own block runs (`benches/blocks.py`, one list); the cache and its test removed | the lane bench at tt wrote the design run's parameters again (cursors within 0.52 mV, offsets 0.15 mV, tap weights 0.0003 mV) and trained to the same codes (build/lane_tt): met | lane |
 | T6, the proof's cost | `make cost`: a deck beside its former form at tt; each deck's CPU printed by the benches | lane deck 0.68 of the former CPU on 60 bits, same decisions, samples within 0.49 mV; pulse run 0.84, cursors within 0.39 mV (before its decks grew by 4 and 2.3 ns); lane at tt 3.29 CPU s a bit against 6.0 to 7.3 in the sign-off run of 3df7478 (both on a shared machine); the 2 s aimed at not reached; the clean-clone CI time not measured | lane, cost |
+| T7, routes to the samplers without wire load | wire estimates on INTP, INTN (5 fF a side) and DPRE, DPREB, D1, D1B (15 fF a side) in `mt_path`, kept when the summer is drawn, and on the main samplers' routes in the path deck; bench `path_timing` | path deck setup / hold windows and C3 margins met at tt, ss, ff (figures in the block table below); the lane not run on them | blocks |
+| T8, margin reach judged at ff only | rows `summer_margin_span` (ff, 330 mV), `summer_margin_span_tt` (300 mV), `summer_margin_span_ss` (260 mV) | 336 / 311 / 354 mV: met | blocks |
+| T9, margin DAC's output node floats at magnitude 0 | `summer_margin` prints the main instant's output in the window where the magnitude steps from 0 to +4, against +4 held (stretch row `summer_margin_step`) | -20.9 / -35.8 / +5.4 mV with IMG held at SCV; +107 mV at tt with IMG floating, -46.7 mV at tt with IMG steered to VDD (design runs `build/diag/st0_tt`, `st1_tt`, with 4 um margin switches) | blocks |
+| T11, margin DAC's curve bends at high codes | `summer_margin` prints the whole window at +-31 from its own slices, the weight per code at 4, 8, 16, 24 and 31 at both instants and each half's weight from +-16 and +-31; row `summer_margin_linearity` | worst 2.6 / 4.4 / 2.6 % against 5 %; the halves added give 319 / 260 / 362 mV against the whole window's 336 / 311 / 354 mV, so a model that superposes the halves takes the whole window 17 % low at ss | blocks |
 
 ## Crossed corners
 
