@@ -143,6 +143,25 @@ let reach_m = 0
 let raw_e = 0
 let raw_m = 0
 let index = 0
+let centre_e = 0
+let centre_m = 0
+let window = 0
+let guess = 0
+let phase = 0
+let trial = 0
+let slot = 0
+let side_e = 0
+let side_m = 0
+let up_e = 0
+let up_m = 0
+let own = 0
+let wrong = 0
+let taken = 0*vector(4)
+let at_e = 0*vector(4)
+let at_m = 0*vector(4)
+let other = 0*vector(4)
+let found_e = vector(5)
+let found_m = vector(5)
 
 * common-mode currents, corrected three times against the levels read at the instants
 alter vxe dc = 0
@@ -265,41 +284,167 @@ while job < 10
     end
     let step = step/2
   else
+    * Bisection of both samplers together from [-160, 160] mV to 0.2 mV. A trial whose two inputs both lie
+    * outside their samplers' windows is not run: each decision is taken as its window's side gives it. The
+    * last trial of each side, which the figure reads, is run at the end if it was taken so; if a decision
+    * then differs, the search starts again with every trial run. So the trials, readings and figures are
+    * those of the plain bisection, and a window only saves trials.
+    let centre_e = 0
+    let centre_m = 0
+    * windows in volts at the emulator's input: code 16 within the raw offsets' spread, the chosen code and
+    * the next within about a trim step of zero
+    let window = 0.039
+    if job = 6 or job = 7
+      let window = 0.0099
+    end
+    if job = 8 or job = 9
+      * from the trials at code 16 and at the chosen code and the next, a code's step
+      let centre_e = found_e[0] + (16 - trial_e)*(found_e[1] - found_e[2])
+      let centre_m = found_m[0] + (16 - trial_m)*(found_m[1] - found_m[2])
+      let window = 0.025
+    end
+    let guess = 1
+    let phase = 0
     let lowe = -0.16
     let highe = 0.16
     let lowm = -0.16
     let highm = 0.16
+    let taken[0] = 0
+    let taken[1] = 0
+    let taken[2] = 0
+    let taken[3] = 0
     * an unbracketed search keeps these, so its figure is large
     let de_low = -1
     let de_high = 1
     let dm_low = -1
     let dm_high = 1
-    while highe - lowe > 0.0002
-      let mide = (lowe + highe)/2
-      let midm = (lowm + highm)/2
-      alter vxe dc = zero_e + mide
-      alter vxm dc = zero_m + midm - zero_e - mide
-      tran 5p 2n
-      let dif = v(inp) - v(inn)
-      meas tran din_e find dif at=1.225n
-      meas tran din_m find dif at=1.475n
-      meas tran ep_v find v(ep) at=1.70n
-      meas tran en_v find v(en) at=1.70n
-      meas tran mp_v find v(mp) at=1.95n
-      meas tran mn_v find v(mn) at=1.95n
-      if ep_v > en_v
-        let highe = mide
-        let de_high = din_e
-      else
-        let lowe = mide
-        let de_low = din_e
+    while phase < 5
+      let trial = 0
+      if phase = 0
+        if highe - lowe > 0.0002
+          let mide = (lowe + highe)/2
+          let midm = (lowm + highm)/2
+          * 1 above the window, -1 below, 0 inside
+          let side_e = (mide ge (centre_e + window)) - (mide le (centre_e - window))
+          let side_m = (midm ge (centre_m + window)) - (midm le (centre_m - window))
+          if guess = 1 and side_e ne 0 and side_m ne 0
+            * taken[0..3]: high e, low e, high m, low m; each keeps the trial's two inputs and the other's side
+            if side_e > 0
+              let highe = mide
+              let taken[0] = 1
+              let at_e[0] = mide
+              let at_m[0] = midm
+              let other[0] = side_m
+            else
+              let lowe = mide
+              let taken[1] = 1
+              let at_e[1] = mide
+              let at_m[1] = midm
+              let other[1] = side_m
+            end
+            if side_m > 0
+              let highm = midm
+              let taken[2] = 1
+              let at_e[2] = mide
+              let at_m[2] = midm
+              let other[2] = side_e
+            else
+              let lowm = midm
+              let taken[3] = 1
+              let at_e[3] = mide
+              let at_m[3] = midm
+              let other[3] = side_e
+            end
+          else
+            let trial = 1
+          end
+        else
+          let phase = 1
+        end
       end
-      if mp_v > mn_v
-        let highm = midm
-        let dm_high = din_m
-      else
-        let lowm = midm
-        let dm_low = din_m
+      * phases 1 to 4 run the taken last trials, one a phase
+      while phase >= 1 and phase <= 4 and trial = 0
+        let slot = phase - 1
+        if taken[slot] = 1
+          let mide = at_e[slot]
+          let midm = at_m[slot]
+          let trial = 1
+        else
+          let phase = phase + 1
+        end
+      end
+      if trial = 1
+        alter vxe dc = zero_e + mide
+        alter vxm dc = zero_m + midm - zero_e - mide
+        tran 5p 2n
+        let dif = v(inp) - v(inn)
+        meas tran din_e find dif at=1.225n
+        meas tran din_m find dif at=1.475n
+        meas tran ep_v find v(ep) at=1.70n
+        meas tran en_v find v(en) at=1.70n
+        meas tran mp_v find v(mp) at=1.95n
+        meas tran mn_v find v(mn) at=1.95n
+        let up_e = 2*(ep_v gt en_v) - 1
+        let up_m = 2*(mp_v gt mn_v) - 1
+        if phase = 0
+          if up_e > 0
+            let highe = mide
+            let de_high = din_e
+            let taken[0] = 0
+          else
+            let lowe = mide
+            let de_low = din_e
+            let taken[1] = 0
+          end
+          if up_m > 0
+            let highm = midm
+            let dm_high = din_m
+            let taken[2] = 0
+          else
+            let lowm = midm
+            let dm_low = din_m
+            let taken[3] = 0
+          end
+        else
+          * the decisions the search took for this trial: its own side, and the other sampler's
+          let own = 1 - 2*((phase eq 2) or (phase eq 4))
+          if phase <= 2
+            let wrong = (up_e ne own) or (up_m ne other[slot])
+          else
+            let wrong = (up_m ne own) or (up_e ne other[slot])
+          end
+          if wrong = 1
+            let guess = 0
+            let phase = 0
+            let lowe = -0.16
+            let highe = 0.16
+            let lowm = -0.16
+            let highm = 0.16
+            let taken[0] = 0
+            let taken[1] = 0
+            let taken[2] = 0
+            let taken[3] = 0
+            let de_low = -1
+            let de_high = 1
+            let dm_low = -1
+            let dm_high = 1
+          else
+            if phase = 1
+              let de_high = din_e
+            end
+            if phase = 2
+              let de_low = din_e
+            end
+            if phase = 3
+              let dm_high = din_m
+            end
+            if phase = 4
+              let dm_low = din_m
+            end
+            let taken[slot] = 0
+            let phase = phase + 1
+          end
+        end
       end
     end
     let index = job
@@ -310,6 +455,8 @@ while job < 10
     let th_m[index] = 500*(dm_low + dm_high)
     let codes_e[index] = trial_e
     let codes_m[index] = trial_m
+    let found_e[index] = (lowe + highe)/2
+    let found_m[index] = (lowm + highm)/2
   end
   let job = job + 1
 end
