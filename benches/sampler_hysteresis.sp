@@ -131,6 +131,15 @@ let ke = 0
 let km = 0
 let te = 0
 let tm = 0
+* thresholds lie within a few mV of zero (a nominal sampler and the emulator's own offset); the window only
+* saves trials, the search checks it
+let window = 0.012
+let guess = 0
+let phase = 0
+let trial = 0
+let wrong = 0
+let taken_low = 0
+let taken_high = 0
 while point < 5
   let target = levels[point]
   * common-mode currents, corrected three times against the levels read at the instants
@@ -167,38 +176,113 @@ while point < 5
     while sgn < 2
       alter vprev dc = 0.15*(1 - 2*sgn)
       alter vxm dc = 0
+      * Bisection from [-200, 200] mV down to 0.2 mV. A trial outside [-window, window] is not run: it is
+      * taken to decide as that side of the window gives. The last trial of each side, which the figure reads,
+      * is run at the end if it was taken so; if it decides otherwise, the search starts again with every
+      * trial run. So the trials, readings and figure are those of the plain bisection.
+      let guess = 1
+      let phase = 0
       let low = -0.2
       let high = 0.2
+      let taken_low = 0
+      let taken_high = 0
       * an unbracketed search keeps these, so its figure is large
       let d_low = -1
       let d_high = 1
-      while high - low > 0.0002
-        let mid = (low + high)/2
-        alter vxe dc = mid
-        tran 5p 3n
-        let dif = v(inp) - v(inn)
-        let cmv = (v(inp) + v(inn))/2
-        meas tran din_e find dif at=2.225n
-        meas tran din_m find dif at=2.475n
-        meas tran cme find cmv at=2.225n
-        meas tran cmm find cmv at=2.475n
-        meas tran qe_v find v(ep) at=2.70n
-        meas tran qeb_v find v(en) at=2.70n
-        meas tran qm_v find v(mp) at=2.95n
-        meas tran qmb_v find v(mn) at=2.95n
-        if who = 0
-          let up = qe_v - qeb_v
-          let din = din_e
-        else
-          let up = qm_v - qmb_v
-          let din = din_m
+      while phase < 3
+        let trial = 0
+        if phase = 0
+          if high - low > 0.0002
+            let mid = (low + high)/2
+            let trial = 1
+            if guess = 1 and mid >= window
+              let high = mid
+              let taken_high = 1
+              let trial = 0
+            end
+            if guess = 1 and mid <= -window
+              let low = mid
+              let taken_low = 1
+              let trial = 0
+            end
+          else
+            let phase = 1
+          end
         end
-        if up > 0
-          let high = mid
-          let d_high = din
-        else
-          let low = mid
-          let d_low = din
+        if phase = 1
+          if taken_high = 1
+            let mid = high
+            let trial = 1
+          else
+            let phase = 2
+          end
+        end
+        if phase = 2
+          if taken_low = 1
+            let mid = low
+            let trial = 1
+          else
+            let phase = 3
+          end
+        end
+        if trial = 1
+          alter vxe dc = mid
+          tran 5p 3n
+          let dif = v(inp) - v(inn)
+          let cmv = (v(inp) + v(inn))/2
+          meas tran din_e find dif at=2.225n
+          meas tran din_m find dif at=2.475n
+          meas tran cme find cmv at=2.225n
+          meas tran cmm find cmv at=2.475n
+          meas tran qe_v find v(ep) at=2.70n
+          meas tran qeb_v find v(en) at=2.70n
+          meas tran qm_v find v(mp) at=2.95n
+          meas tran qmb_v find v(mn) at=2.95n
+          if who = 0
+            let up = qe_v - qeb_v
+            let din = din_e
+          else
+            let up = qm_v - qmb_v
+            let din = din_m
+          end
+          let wrong = 0
+          if phase = 0
+            if up > 0
+              let high = mid
+              let d_high = din
+              let taken_high = 0
+            else
+              let low = mid
+              let d_low = din
+              let taken_low = 0
+            end
+          end
+          if phase = 1
+            if up > 0
+              let d_high = din
+              let taken_high = 0
+            else
+              let wrong = 1
+            end
+          end
+          if phase = 2
+            if up > 0
+              let wrong = 1
+            else
+              let d_low = din
+              let taken_low = 0
+            end
+          end
+          if wrong = 1
+            let guess = 0
+            let phase = 0
+            let low = -0.2
+            let high = 0.2
+            let taken_low = 0
+            let taken_high = 0
+            let d_low = -1
+            let d_high = 1
+          end
         end
       end
       if who = 0
