@@ -22,6 +22,9 @@ whole-path offset with CAL on: front end, GCA with its inputs shorted, the even 
 * 2 mV with the solver's tolerance; with mismatch they see tens of mV, and two tt samples agree with a run at
 * reltol=1e-4 to 0.1 mV, so the default tolerance stands.
 
+* KLU: a third less CPU than the default solver on this deck of about 1100 devices, figures the same to 1 uV
+.options klu
+
 * the lane's reference codes (CTLE 7, GAIN 15); OFFSET runs again at the trained GAIN. This line wins over --at.
 .param ctle=7 gain=15
 
