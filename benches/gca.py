@@ -3,7 +3,8 @@
 The front end runs as in the lane: a static transmitter at +1 (then -1) from 50 ohm a side at 1.2 V common
 mode, segment A of the board ladder to the pad, mt_term and mt_ctle at drop 1, segment B on to drop 2 and its
 mt_term, and mt_gca driving both summers' inputs (60 fF and 20 fF of wire a side). For each GAIN code:
-  .op at +1 and at -1: the long-run level XP - XN and the GCA's large-signal gain,
+  DC at +1 and at -1: the long-run level XP - XN and the GCA's large-signal gain (the code swept, each code's
+  operating point starting from the last one's),
   .ac about the balanced point: the GCA's gain XP - XN over its input CTP - CTN, at 10 MHz (DC) and at 1 GHz.
 The level is placed at 100 mV by the code nearest to it; the codes on either side are the sequencer's spare.
 """
@@ -44,27 +45,29 @@ def deck(setting, ctle, small_signal=True):
              "rtxp txp_src txp 50", "rtxn txn_src txn 50"]
     lines += fixture.board()
     lines += [f"vctle{bit} ctle_{bit} 0 {{{'vdd' if ctle >> bit & 1 else 0}}}" for bit in range(3)]
-    lines += [f"vgain{bit} gain_{bit} 0 0" for bit in range(5)]
+    # the GAIN bits from one swept code, so that each code's operating point starts from the last one's
+    lines += ["vcode gaincode 0 0"]
+    lines += [f"bgain{bit} gain_{bit} 0 V={vdd}*(floor((v(gaincode)+0.5)/{2 ** bit})-2*floor((v(gaincode)+0.5)/{2 ** (bit + 1)}))"
+              for bit in range(5)]
     lines += ["xctle padp padn ctp ctn ctle_0 ctle_1 ctle_2 ib_ctle vdd 0 mt_ctle",
               "cwctp ctp 0 10f", "cwctn ctn 0 10f",
               "xgca ctp ctn xp xn gain_0 gain_1 gain_2 gain_3 gain_4 0 ib_gca vdd 0 mt_gca",
               f"csump xp 0 {SUMMERS}", f"csumn xn 0 {SUMMERS}", f"cwxp xp 0 {WIRE}", f"cwxn xn 0 {WIRE}"]
     control = [".control", "set num_threads=1"]
-    for code in CODES:
-        for bit in range(5):
-            control.append(f"alter vgain{bit} dc = {vdd if code >> bit & 1 else 0}")
-        control += [f"alter vtxp dc = {high}", f"alter vtxn dc = {low}", "op",
-                    "let level = v(xp) - v(xn)", "let input = v(ctp) - v(ctn)", "let cm = (v(xp) + v(xn))/2",
-                    f'echo "op {code} plus $&level $&input $&cm"',
-                    f"alter vtxp dc = {low}", f"alter vtxn dc = {high}", "op",
-                    "let level = v(xp) - v(xn)", "let input = v(ctp) - v(ctn)",
-                    f'echo "op {code} minus $&level $&input"']
-        if small_signal:
-            control += [f"alter vtxp dc = {fixture.TX_CM}", f"alter vtxn dc = {fixture.TX_CM}",
-                        "ac dec 1 10meg 1g",
-                        "let gain = mag((v(xp) - v(xn))/(v(ctp) - v(ctn)))",
-                        "meas ac gain_low find gain at=10meg", "meas ac gain_high find gain at=1g",
-                        f'echo "ac {code} $&gain_low $&gain_high"']
+    # every code at +1, then at -1: one DC sweep each, where a plain .op a code needs gmin stepping every time
+    for sign, p, n in (("plus", high, low), ("minus", low, high)):
+        control += [f"alter vtxp dc = {p}", f"alter vtxn dc = {n}", f"dc vcode {CODES[0]} {CODES[-1]} 1",
+                    "let levels = v(xp) - v(xn)", "let inputs = v(ctp) - v(ctn)", "let cms = (v(xp) + v(xn))/2",
+                    "let k = 0", f"while k < {len(CODES)}",
+                    "let level = levels[k]", "let input = inputs[k]", "let cm = cms[k]", f"let c = k + {CODES[0]}",
+                    f'echo "op $&c {sign} $&level $&input' + (' $&cm"' if sign == "plus" else '"'),
+                    "let k = k + 1", "end"]
+    for code in CODES if small_signal else ():
+        control += [f"alter vcode dc = {code}", f"alter vtxp dc = {fixture.TX_CM}", f"alter vtxn dc = {fixture.TX_CM}",
+                    "ac dec 1 10meg 1g",
+                    "let gain = mag((v(xp) - v(xn))/(v(ctp) - v(ctn)))",
+                    "meas ac gain_low find gain at=10meg", "meas ac gain_high find gain at=1g",
+                    f'echo "ac {code} $&gain_low $&gain_high"']
     control += [".endc", ".end"]
     return "\n".join(lines + control)
 
