@@ -8,6 +8,9 @@ magpie-tap path timing: hold flops, deserialisers' capture and C3's windows
 .include ../build/netlist/mt_clkdiv.spice
 .include ../build/netlist/mt_deser.spice
 
+* KLU: a fifth less CPU on this deck, figures the same to 0.01 ps
+.options klu
+
 Vdd vdd 0 {vdd}
 
 * four phases through 50 ohm, 50 ps edges, first CLK rise at 2 ns as in the lane
