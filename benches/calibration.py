@@ -201,7 +201,7 @@ def deck(setting, codes, vdd, lane_text, path_text):
     lines = [line.replace(" VDD", " vdd").replace(" VSS", " 0") if not line.startswith(("v", "r")) else line
              for line in lines]
     saves = " ".join(f"v({node})" for node in SAVED)
-    # KLU: a third less CPU than the default solver on a deck of this size, the same figures
+    # KLU: a fifth to a third less CPU than the default solver on this deck, the same ones fractions
     control = [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran 5p {stop:.4e} 0 10p", f"wrdata {data_name()} {saves}", ".endc", ".end"]
     return "\n".join(setting.head(f"magpie-tap calibration, one path, {TRIM} swept") + lines + [".save " + saves] +

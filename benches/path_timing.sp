@@ -8,7 +8,7 @@ magpie-tap path timing: hold flops, deserialisers' capture and C3's windows
 .include ../build/netlist/mt_clkdiv.spice
 .include ../build/netlist/mt_deser.spice
 
-* KLU: a fifth less CPU on this deck, figures the same to 0.01 ps
+* KLU: 7 to 19 % less CPU than the default solver on this deck, margins the same to 0.005 ps
 .options klu
 
 Vdd vdd 0 {vdd}
