@@ -123,7 +123,7 @@ printed counted every other deck finished beside them; each deck's own time is m
 | `tests/cases/` | inputs the project writes itself: fault patches, synthetic parameter sets, the corners' model parameters |
 | `model/` | the channel in scikit-rf, the SPICE ladder generator, and the DFE model |
 | `signoff/` | `rx.toml`, the locked `rx.limits.toml`, and `pending` |
-| `doc/` | the design review and its results, interfaces, registers, the swap table, failure notes, plots, and diffs of design attempts not taken (`doc/attempts`) |
+| `doc/` | the design review and its results, interfaces, registers, the swap table, failure notes, the block benches' cost, plots, and diffs of design attempts not taken (`doc/attempts`) |
 
 ## Architecture
 
