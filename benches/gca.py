@@ -54,7 +54,7 @@ def deck(setting, ctle, small_signal=True):
               "xgca ctp ctn xp xn gain_0 gain_1 gain_2 gain_3 gain_4 0 ib_gca vdd 0 mt_gca",
               f"csump xp 0 {SUMMERS}", f"csumn xn 0 {SUMMERS}", f"cwxp xp 0 {WIRE}", f"cwxn xn 0 {WIRE}"]
     control = [".control", "set num_threads=1"]
-    # every code at +1, then at -1: one DC sweep each, where a plain .op a code needs gmin stepping every time
+    # every code at +1, then at -1: one DC sweep each (a plain .op a code starts from nothing; at ff each needs gmin stepping)
     for sign, p, n in (("plus", high, low), ("minus", low, high)):
         control += [f"alter vtxp dc = {p}", f"alter vtxn dc = {n}", f"dc vcode {CODES[0]} {CODES[-1]} 1",
                     "let levels = v(xp) - v(xn)", "let inputs = v(ctp) - v(ctn)", "let cms = (v(xp) + v(xn))/2",
