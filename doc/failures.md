@@ -51,6 +51,15 @@ Each failure met while building the lane, with its cause and fix.
   nine lane transients) and timed out the calibration bench after its 20 minutes under the same load.
   The summer's bench is now two decks of six slices (summer_levels, summer_margin), and the
   calibration bench has 60 minutes.
+- **A coarser time step moved the sampler bench's figures.** A largest step of 10 or 20 ps in place
+  of 5 ps halved the bench's CPU and moved the main sampler's raw and trimmed offsets by 0.3 mV in
+  one sample (`tran 2p 6.25n 0 20p` moved the whole-path figure by 0.13 mV), beyond the bench's 0.2 mV
+  resolution. The step stays; the threshold searches skip the trials that a window decides instead,
+  with every figure unchanged.
+- **KLU doubled the StrongARM decks' CPU.** On the sampler deck (about 130 devices) ngspice's KLU
+  solver took 143 CPU s against 72 s for the default one, figures equal; on the GCA deck and
+  `tap_weights` it was also slower. It is used only where a pair of runs showed it faster
+  (`path_offset`, `calibration`, `path_timing`).
 
 ## Channel and model
 
