@@ -80,6 +80,15 @@ Each failure met while building the lane, with its cause and fix.
   launched at 2 ns with its zeros read until 10 ns, read each path 1.3 mV off the one-deck run (the
   paths' mean the same): its zeros are now read over the pulse deck's stretch and its 1100 falls
   where the one-deck run's did, within 0.15 mV.
+- **A coarser time step moved the sampler bench's figures.** A largest step of 10 or 20 ps in place
+  of 5 ps halved the bench's CPU and moved the main sampler's raw and trimmed offsets by 0.3 mV in
+  one sample (`tran 2p 6.25n 0 20p` moved the whole-path figure by 0.13 mV), beyond the bench's 0.2 mV
+  resolution. The step stays; the threshold searches skip the trials that a window decides instead,
+  with every figure unchanged.
+- **KLU doubled the StrongARM decks' CPU.** On the sampler deck (about 130 devices) ngspice's KLU
+  solver took 143 CPU s against 72 s for the default one, figures equal; on the GCA deck and
+  `tap_weights` it was also slower. It is used only where a pair of runs showed it faster
+  (`path_offset`, `calibration`, `path_timing`).
 
 ## Channel and model
 
