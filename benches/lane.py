@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -39,8 +38,10 @@ COMPARE_FROM = 20e-9
 MIN_BITS = 508
 SEEDS = {"jitter": 20261219, "noise": 7127}   # each run of the lane adds its index
 # ngspice decks of one bench at once, block runs and lane runs alike: each takes about 1 GB, and six such benches
-# share the sign-off run with the others
+# share the sign-off run with the others, so under the sign-off command the model and lane benches together run
+# at most DECK_POOL decks (a pool of lock files in the sign-off run's folder)
 DECKS_AT_ONCE = 3
+DECK_POOL = 10
 
 
 NOISE_STEP = 50e-12
@@ -299,7 +300,9 @@ def main():
     if (args.bits or args.reuse or args.params) and os.environ.get("SIGNOFF_HEADER"):
         sys.exit("lane.py: --bits, --reuse and --params are for design runs, never under the sign-off command")
     setting = Setting(args)
-    spice_run.slots = threading.BoundedSemaphore(DECKS_AT_ONCE)
+    pool = (spice_run.SlotPool(setting.folder.parents[1] / "deck_slots", DECK_POOL)
+            if os.environ.get("SIGNOFF_HEADER") else None)
+    spice_run.slots = spice_run.Slots(DECKS_AT_ONCE, pool)
     command = f"benches/lane.py {args.mode} at corner {setting.corner}"
     try:
         runs = blocks.measure_corner(setting)

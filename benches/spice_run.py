@@ -1,7 +1,10 @@
 """Running ngspice in batch mode and reading back what a deck wrote."""
 
 import contextlib
+import fcntl
 import os
+import threading
+import time
 import re
 import subprocess
 import sys
@@ -25,6 +28,65 @@ TIMED = ("import resource, subprocess, sys\n"
          "usage = resource.getrusage(resource.RUSAGE_CHILDREN)\n"
          "open(sys.argv[1], 'w').write(f'{usage.ru_utime + usage.ru_stime:.3f}\\n')\n"
          "sys.exit(done.returncode)\n")
+
+
+class SlotPool:
+    """At most count decks at once across every process that names the same folder: a deck holds one of
+    count lock files while it runs. The lane's decks take over 1 GB each, and the six model and lane benches
+    of a sign-off run start together beside the others, so their decks together would outgrow the memory."""
+
+    def __init__(self, folder, count, poll=0.5):
+        if count < 1:
+            raise ValueError("a slot pool needs at least one slot")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.count, self.poll = count, poll
+        self.held = threading.local()
+
+    def __enter__(self):
+        while True:
+            for slot in range(self.count):
+                handle = open(self.folder / f"slot{slot}.lock", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.held.handle = handle
+                return self
+            time.sleep(self.poll)
+
+    def __exit__(self, *exc):
+        handle, self.held.handle = self.held.handle, None
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+        return False
+
+
+class Slots:
+    """A bench's own bound on its decks at once, inside an optional pool shared with other benches."""
+
+    def __init__(self, own, pool=None):
+        self.own = threading.BoundedSemaphore(own)
+        self.pool = pool
+
+    def __enter__(self):
+        self.own.acquire()
+        if self.pool is not None:
+            try:
+                self.pool.__enter__()
+            except BaseException:
+                self.own.release()
+                raise
+        return self
+
+    def __exit__(self, *exc):
+        try:
+            if self.pool is not None:
+                self.pool.__exit__(*exc)
+        finally:
+            self.own.release()
+        return False
 
 
 # CPU seconds of each deck this process ran, by name
