@@ -429,3 +429,14 @@ Each failure met while building the lane, with its cause and fix.
   over eight seeds); after the first pass each edge is now searched from where the last pass found
   it when the margin is the same (up to 16926 words at tt, 16462 at ss, 15746 at ff over eight seeds
   each).
+
+## Faults
+
+- **The tap DAC's mirror fault moved no row of the model (review T4).** Its unit sinks at half
+  width take about 44 % off the LSBs of CPRE, C1 and the margin DAC; `summer_margin_span` caught
+  it, but with those LSBs at 0.56 times in each corner's parameter file the logic still trains the
+  word model to DONE, with 0.77 / 0.77 / 0.80 UI at tt / ss / ff: the searches take whatever weight
+  a tap or margin step has. Of the block figures tried, only an offset beyond an early sampler's
+  trim fails a model row. Fix: the fault is replaced by unequal load halves in the GCA, whose
+  offset of about 50 mV ends training in FAIL OFFSET_RANGE at tt and ss (Faults, a circuit fault
+  that a row of the model catches).
