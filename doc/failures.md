@@ -438,5 +438,5 @@ Each failure met while building the lane, with its cause and fix.
   word model to DONE, with 0.77 / 0.77 / 0.80 UI at tt / ss / ff: the searches take whatever weight
   a tap or margin step has. Of the block figures tried, only an offset beyond an early sampler's
   trim fails a model row. Fix: the fault is replaced by unequal load halves in the GCA, whose
-  offset of about 50 mV ends training in FAIL OFFSET_RANGE at tt and ss (Faults, a circuit fault
-  that a row of the model catches).
+  offset of about 50 mV ends training in FAIL OFFSET_RANGE at tt, ss and ff (Faults, a circuit
+  fault that a row of the model catches).

@@ -60,7 +60,7 @@ on a shared, loaded machine.
 | ss | unpatched | 2.8 / 1.4; 2.0 / 0.8 mV | DONE, 10430 words | 0.747 UI | 15.9 min |
 | ss | patched | 143.8 / 68.9; 142.5 / 70.6 mV | FAIL OFFSET_RANGE early E, 0 words | 0.737 UI | 17.3 min |
 | ff | unpatched | | | | |
-| ff | patched | | | | |
+| ff | patched | 248.4 / 120.4; 246.5 / 122.1 mV | FAIL OFFSET_RANGE early E, 0 words | 0.664 UI | 19.5 min |
 
 The row `training` fails at every corner run, and the bench runs to its end and prints every
 figure. Training stops in its first state, so the logic's part of each rerun takes seconds; the
