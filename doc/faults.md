@@ -34,12 +34,13 @@ in `tests/cases` was changed in one figure, the logic trained around it (`benche
 | each sampler's memory 3 mV | DONE, 0.82 UI | DONE, 0.73 UI | DONE, 0.80 UI |
 | CPRE, C1 and margin DAC LSBs x 0.56 (the mirror fault) | DONE, 0.77 UI | DONE, 0.77 UI | DONE, 0.80 UI |
 
-Loss of gain, of peaking, of DAC weight or a sampler's memory leaves training in DONE and the width
-at 0.56 UI or more, far from the row's 0.3 UI. What fails is an offset at the early instant beyond the
-early sampler's trim (66 to 71, 50 to 53 and 79 to 85 mV at tt, ss and ff, by the sign): OFFSET nulls it with the trim alone,
-and ends in FAIL OFFSET_RANGE. The offset must arise after CAL's short, as the model applies the
-pulse run's integrator offset in OFFSET too: an offset of the CTLE would be caught by the model but
-not by the lane, whose CAL hides it. The GCA's own offset is there in both modes.
+Loss of gain, of peaking, of DAC weight or a sampler's memory leaves training in DONE and the
+width at 0.56 UI or more, far from the row's 0.3 UI. What fails is an offset at the early instant
+beyond the early samplers' trim (66 to 71, 50 to 53 and 79 to 85 mV at tt, ss and ff, by the
+sign), which OFFSET nulls with the trim alone: it ends in FAIL OFFSET_RANGE. The offset must arise
+behind CAL's short, since the model applies the pulse run's integrator offset in OFFSET too: an
+offset of the CTLE, which CAL keeps from the samplers on the circuit, would fail the model's OFFSET
+and not the circuit's. The GCA's own offset is there in both modes.
 
 **The slip.** `mt_gca` draws its two load resistors as separate instances, one on each half,
 `R_load_n` on OUTN and `R_load_p` on OUTP, each 22 units of 13.2 kohm. A resize of the load made on
@@ -59,11 +60,13 @@ on a shared, loaded machine.
 | tt | patched | 192.7 / 93.6; 191.2 / 95.2 mV | FAIL OFFSET_RANGE early E, 0 words | 0.708 UI | 14.5 min |
 | ss | unpatched | 2.8 / 1.4; 2.0 / 0.8 mV | DONE, 10430 words | 0.747 UI | 15.9 min |
 | ss | patched | 143.8 / 68.9; 142.5 / 70.6 mV | FAIL OFFSET_RANGE early E, 0 words | 0.737 UI | 17.3 min |
-| ff | unpatched | | | | |
+| ff | unpatched | 1.1 / 0.9; 1.5 / 0.5 mV | DONE, 15804 words | 0.823 UI | 15.0 min |
 | ff | patched | 248.4 / 120.4; 246.5 / 122.1 mV | FAIL OFFSET_RANGE early E, 0 words | 0.664 UI | 19.5 min |
 
-The row `training` fails at every corner run, and the bench runs to its end and prints every
-figure. Training stops in its first state, so the logic's part of each rerun takes seconds; the
-block runs (the lane's pulse run, the front end's .ac, the samplers and the tap runs) are the
-bench's whole cost. The eye width stays above 0.3 UI because the model takes it at the codes that
-the failed training left, with the main trims and offset codes OFFSET had already set.
+The row `training` fails at every corner, and the bench runs to its end and prints every figure.
+Training stops in its first state: the logic's simulation took 0.63 s in each patched run against
+3.3 / 4.9 / 6.9 s unpatched (cocotb's results). The block runs (the lane's pulse run, the front
+end's .ac, the samplers, the tap runs: 19 to 27 CPU minutes a corner here) are the bench's whole
+cost, and the fault's rerun costs that three times. The eye width stays above 0.3 UI because the
+model takes it at the codes that the failed training left, with the main trims and offset codes
+that OFFSET had already set.
