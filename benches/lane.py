@@ -17,6 +17,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import fixture  # noqa: E402
 import frontend  # noqa: E402
+import large_signal  # noqa: E402
 import sampler_char  # noqa: E402
 import spice_run  # noqa: E402
 import train as training  # noqa: E402
@@ -665,7 +666,8 @@ def measure_corner(setting):
     front end's transfer at every code and the samplers; then the summer's gain and tap weights."""
     with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {"pulses": pool.submit(pulse_run, setting), "transfer": pool.submit(frontend.transfer, setting, (REFERENCE["CTLE"], REFERENCE["GAIN"])),
-                "samplers": pool.submit(sampler_char.characterise, setting)}
+                "samplers": pool.submit(sampler_char.characterise, setting),
+                "large": pool.submit(large_signal.measure, setting, REFERENCE)}
         runs = {name: job.result() for name, job in jobs.items()}
     runs["taps"] = tap_run(setting, runs["pulses"]["front_cm"])
     return runs
@@ -685,7 +687,7 @@ def model_parameters(setting, runs, command):
     pulses = runs["pulses"] | {"travel": TRAVEL, "best": best_launch(runs["pulses"])}
     params = lane_params.build(setting.corner, command, pulses, runs["taps"], runs["transfer"],
                                sampler_inputs(runs["samplers"]), REFERENCE, noise=NOISE_AT_INTEGRATOR,
-                               jitter=JITTER_RMS)
+                               jitter=JITTER_RMS, large=runs["large"])
     path = setting.folder / "lane_params.json"
     lane_params.write(path, params)
     return lane_params.read(path), path, pulses["best"]

@@ -127,7 +127,8 @@ def _isi(symbols, cursors, n_pre):
 
 
 def feedback(open_main, open_early, threshold_main, threshold_early, taps_main, taps_early,
-             hysteresis_main=(0.0, 0.0), hysteresis_early=(0.0, 0.0), hold_early=False, history=None):
+             hysteresis_main=(0.0, 0.0), hysteresis_early=(0.0, 0.0), hold_early=False, history=None,
+             response=None):
     """The DFE loop, bit by bit: integrator values at both instants and the four samplers' decisions.
 
     Bit n belongs to the even path when n is even. Decisions are symbols (+1 for a 1, -1 for a 0).
@@ -140,6 +141,8 @@ def feedback(open_main, open_early, threshold_main, threshold_early, taps_main, 
                                      own previous decision, which is that of bit n - 2
       hold_early                     SEL: the hold flops, and so C3, carry the early decisions
       history                        (main, early) decisions of bits -1, -2, -3
+      response                       (main, early): the summer's large-signal output as a function of the
+                                     linear value at each instant; none for a linear integrator
     The taps follow the samplers that drive them in the lane:
       CPRE <- early decision n - 1 (the other path's early StrongARM, with its own errors)
       C1   <- main decision n - 1 (the other path's main StrongARM)
@@ -161,10 +164,11 @@ def feedback(open_main, open_early, threshold_main, threshold_early, taps_main, 
     tm, te = np.asarray(threshold_main, dtype=float).tolist(), np.asarray(threshold_early, dtype=float).tolist()
     values_main, values_early = [0.0] * count, [0.0] * count
     decided_main, decided_early = [0.0] * count, [0.0] * count
+    shape_main, shape_early = response if response is not None else (_linear, _linear)
     for n in range(count):
         p = n & 1
-        vm = om[n] - pm * e1 - am * m1 - bm * m2 - cm_main * m3 - cm_early * e3
-        ve = oe[n] - pe * e1 - ae * m1 - be * m2 - ce_main * m3 - ce_early * e3
+        vm = shape_main(om[n] - pm * e1 - am * m1 - bm * m2 - cm_main * m3 - cm_early * e3)
+        ve = shape_early(oe[n] - pe * e1 - ae * m1 - be * m2 - ce_main * m3 - ce_early * e3)
         dm = 1.0 if vm > tm[n] + hm[p] * m2 else -1.0
         de = 1.0 if ve > te[n] + he[p] * e2 else -1.0
         values_main[n], values_early[n], decided_main[n], decided_early[n] = vm, ve, dm, de
@@ -172,6 +176,10 @@ def feedback(open_main, open_early, threshold_main, threshold_early, taps_main, 
         e3, e2, e1 = e2, e1, de
     return (np.array(values_main), np.array(values_early), np.array(decided_main), np.array(decided_early),
             ((m1, m2, m3), (e1, e2, e3)))
+
+
+def _linear(value):
+    return value
 
 
 def tap_vectors(weights, codes, pedestals=None):
@@ -229,13 +237,28 @@ def peak_distortion_eye(main, early, weights, codes, n_pre=1):
         raise ValueError("main and early must be alike and reach post-cursor 3")
 
     def eye(cursors, instant):
-        residual = cursors / 2
-        residual[n_pre + 1] -= codes["cpre"] * weights["cpre"][instant] + codes["c1"] * weights["c1"][instant]
-        residual[n_pre + 2] -= _sign(codes, "s2") * codes["c2"] * weights["c2"][instant]
-        residual[n_pre + 3] -= _sign(codes, "s3") * codes["c3"] * weights["c3"][instant]
+        residual = _residual(cursors, weights, codes, instant, n_pre)
         return float(residual[n_pre] - np.sum(np.abs(np.delete(residual, n_pre))))
 
     return eye(main, 0), eye(early, 1)
+
+
+def _residual(cursors, weights, codes, instant, n_pre):
+    """Half of each cursor less what the taps, driven right, take off it."""
+    residual = np.array(cursors, dtype=float) / 2
+    residual[n_pre + 1] -= codes["cpre"] * weights["cpre"][instant] + codes["c1"] * weights["c1"][instant]
+    residual[n_pre + 2] -= _sign(codes, "s2") * codes["c2"] * weights["c2"][instant]
+    residual[n_pre + 3] -= _sign(codes, "s3") * codes["c3"] * weights["c3"][instant]
+    return residual
+
+
+def peak_distortion_top(main, weights, codes, n_pre=1):
+    """The largest value at the main instant: half the cursor plus every residual half-cursor at its largest."""
+    main = np.asarray(main, dtype=float)
+    if main.size < n_pre + 4:
+        raise ValueError("main must reach post-cursor 3")
+    residual = _residual(main, weights, codes, 0, n_pre)
+    return float(residual[n_pre] + np.sum(np.abs(np.delete(residual, n_pre))))
 
 
 def eye_width(phases, heights, noise_rms=1.5e-3, jitter_rms=2e-12, q=7.034):

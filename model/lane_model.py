@@ -3,6 +3,7 @@
 Overrides, for test cases, are laid over the parameters key by key (see model.params for the keys),
 for example {"noise_mv": 0.0, "jitter_ps": 0.0, "samplers": {"early_o": {"hysteresis_mv": -3.0}}}.
 """
+import bisect
 import hashlib
 
 import numpy as np
@@ -39,6 +40,38 @@ def check_codes(codes):
     return full
 
 
+class SummerResponse:
+    """The summer's large-signal output as a function of the linear model's integrator value v at one instant:
+        v_int = y(v / g)
+    with y the output against a held input (odd, straight on past the table's last step) and g its slope at zero,
+    so that the linear model's small-signal calibration holds and large values follow the block run."""
+
+    def __init__(self, input_mv, output_mv):
+        held = np.asarray(input_mv, dtype=float) * 1e-3
+        output = np.asarray(output_mv, dtype=float) * 1e-3
+        self.gain = output[1] / held[1]
+        self.linear, self.output = (held * self.gain).tolist(), output.tolist()
+        self.slope_beyond = (output[-1] - output[-2]) / (self.linear[-1] - self.linear[-2])
+
+    def __call__(self, value):
+        size = abs(value)
+        if size >= self.linear[-1]:
+            shaped = self.output[-1] + (size - self.linear[-1]) * self.slope_beyond
+        else:
+            k = bisect.bisect_right(self.linear, size) - 1
+            x0, x1, y0, y1 = self.linear[k], self.linear[k + 1], self.output[k], self.output[k + 1]
+            shaped = y0 + (size - x0) * (y1 - y0) / (x1 - x0)
+        return shaped if value >= 0 else -shaped
+
+    def compression_db(self, value):
+        """The summer's output short of the linear value, dB."""
+        return float(20 * np.log10(abs(value) / abs(self(value)))) if value else 0.0
+
+
+def linear(value):
+    return value
+
+
 class LaneModel:
     """The lane at one corner; words() runs on from where the last call stopped."""
 
@@ -63,6 +96,16 @@ class LaneModel:
         self.weights = {tap: tuple(np.asarray(p["taps"][tap]["lsb_mv"]) * 1e-3) for tap in eye.TAPS}
         self.pedestals = {tap: tuple(np.asarray(p["taps"][tap]["pedestal_mv"]) * 1e-3) for tap in eye.TAPS}
         self.margin = {half: np.asarray(p["margin_lsb_mv"][half]) * 1e-3 for half in ("first_half", "second_half")}
+        large = p.get("large_signal")
+        if large:
+            summer, dac = large["summer"], large["margin_dac"]
+            self.summer = (SummerResponse(summer["input_mv"], summer["main_mv"]),
+                           SummerResponse(summer["input_mv"], summer["early_mv"]))
+            self.margin_codes = np.asarray(dac["codes"], dtype=float)
+            self.margin_curve = {half: np.array([dac[half]["main_mv"], dac[half]["early_mv"]]) * 1e-3
+                                 for half in ("first_half", "second_half")}
+        else:
+            self.summer, self.margin_curve = (linear, linear), None
         self.integrator_offset = np.array([p["integrator_offset_mv"]["even"], p["integrator_offset_mv"]["odd"]]) * 1e-3
         self.samplers = {name: {"offset": s["offset_mv"] * 1e-3, "hysteresis": s["hysteresis_mv"] * 1e-3,
                                 "noise": s["noise_mv"] * 1e-3, "trim": np.asarray(s["trim_shift_mv"]) * 1e-3}
@@ -109,31 +152,60 @@ class LaneModel:
         return tuple(self.cursors_at(table, at)[0] for table in tables)
 
     def worst_case(self, codes, phase=None):
-        """Peak-distortion margin of each sampler (V): the residual eye less the distance between the
-        integrator's level with no data (its offset and the margin-and-offset DAC) and the sampler's threshold,
-        less its memory. Taps are taken as driven right."""
+        """Peak-distortion margin of each sampler (V): the worst one and the worst zero at the integrator, each
+        through the summer's large-signal response S, against the sampler's threshold, less its memory:
+            margin = min(S(level + eye) - threshold, threshold - S(level - eye)) - |hysteresis|
+        with level the integrator's value with no data (its offset and the margin-and-offset DAC) and eye the
+        linear residual eye. Taps are taken as driven right."""
         codes = check_codes(codes)
-        taps = {"cpre": codes["PRE"], "c1": codes["C1"], "c2": codes["C2"], "c3": codes["C3"],
-                "s2": codes["S2"], "s3": codes["S3"]}
         main, early = self.cursors(codes, phase)
-        eyes = eye.peak_distortion_eye(main, early, self.weights, taps, n_pre=self.n_pre)
+        eyes = eye.peak_distortion_eye(main, early, self.weights, self.tap_codes(codes), n_pre=self.n_pre)
         dac = self.dac_levels(codes)
         margins = {}
         for name, sampler in self.samplers.items():
             path, instant = (0 if name.endswith("_e") else 1), (0 if name.startswith("main") else 1)
             level = self.integrator_offset[path, instant] + dac[path, instant]
             threshold = sampler["offset"] - sampler["trim"][codes[TRIMS[name]]]
-            margins[name] = eyes[instant] - abs(level - threshold) - abs(sampler["hysteresis"])
+            response = self.summer[instant]
+            margins[name] = min(response(level + eyes[instant]) - threshold,
+                                threshold - response(level - eyes[instant])) - abs(sampler["hysteresis"])
         margins["main"] = min(margins["main_e"], margins["main_o"])
         margins["early"] = min(margins["early_e"], margins["early_o"])
         return margins
 
+    def tap_codes(self, codes):
+        return {"cpre": codes["PRE"], "c1": codes["C1"], "c2": codes["C2"], "c3": codes["C3"],
+                "s2": codes["S2"], "s3": codes["S3"]}
+
+    def largest(self, codes, phase=None):
+        """The largest integrator value at the main instant (V, linear, before the summer's response): the peak-
+        distortion top of the residual pulse on the larger of the two paths' levels with no data."""
+        codes = check_codes(codes)
+        main, early = self.cursors(codes, phase)
+        top = eye.peak_distortion_top(main, self.weights, self.tap_codes(codes), n_pre=self.n_pre)
+        level = np.abs(self.integrator_offset[:, 0] + self.dac_levels(codes)[:, 0]).max()
+        return top + level
+
+    def compression_db(self, codes, phase=None):
+        """The summer's compression at the largest main value, dB (0 for a linear integrator)."""
+        value = self.largest(codes, phase)
+        return self.summer[0].compression_db(value) if self.summer[0] is not linear else 0.0
+
     def dac_levels(self, codes):
         """The margin-and-offset DAC's differential at each path (rows even, odd) and instant (columns main,
-        early), V: signed code times the LSB of each half that MW switches in (MW_0 the first, MW_1 the second)."""
+        early), V, summed over the halves that MW switches in (MW_0 the first, MW_1 the second): the block run's
+        curve interpolated at each signed code, or without one the code times each half's LSB."""
         halves = [half for bit, half in ((1, "first_half"), (2, "second_half")) if codes["MW"] & bit]
-        lsb = sum((self.margin[half] for half in halves), np.zeros(2))
-        return np.outer([codes["MGE"], codes["MGO"]], lsb)
+        signed = np.array([codes["MGE"], codes["MGO"]], dtype=float)
+        levels = np.zeros((2, 2))
+        for half in halves:
+            if self.margin_curve is None:
+                levels += np.outer(signed, self.margin[half])
+            else:
+                curve = self.margin_curve[half]
+                levels += np.array([[np.interp(code, self.margin_codes, curve[instant]) for instant in (0, 1)]
+                                    for code in signed])
+        return levels
 
     def eye_width(self, codes, q=7.034):
         """Peak-distortion eye width (s) at the main samplers, codes held, across the table's window starts:
@@ -268,7 +340,8 @@ class LaneModel:
             hysteresis_main, hysteresis_early = hysteresis_main[::-1], hysteresis_early[::-1]
         values_main, values_early, decided_main, decided_early, history = eye.feedback(
             open_main, open_early, threshold_main, threshold_early, taps_main, taps_early,
-            hysteresis_main, hysteresis_early, hold_early=bool(codes["SEL"]), history=history)
+            hysteresis_main, hysteresis_early, hold_early=bool(codes["SEL"]), history=history,
+            response=self.summer)
 
         return {"sent": (sequence[self.n_post:self.n_post + bits] > 0).astype(int),
                 "main": values_main, "early": values_early,

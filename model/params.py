@@ -15,6 +15,8 @@ SCHEMA = "magpie-tap lane parameters 1"
 SAMPLERS = ("main_e", "early_e", "main_o", "early_o")
 TAPS = eye.TAPS
 CTLE_CODES, GAIN_CODES, TRIM_CODES = 8, 32, 32
+MARGIN_TOP = 31
+OPTIONAL = ("large_signal",)
 
 # Keys, units and shapes (P window starts, K cursors from -pre_cursors on)
 #   schema, generated_by, corner, source               text
@@ -38,6 +40,12 @@ CTLE_CODES, GAIN_CODES, TRIM_CODES = 8, 32, 32
 #   samplers.{...}.trim_shift_mv[32]                   threshold lowered by this at each trim code (0 at 16)
 #   noise_mv                                           integrator rms noise at the main instant (assumed)
 #   jitter_ps                                          rms sampling jitter (assumed)
+#   large_signal (optional; a file without it has a linear integrator and a margin DAC of one slope a half)
+#     summer.input_mv[N]                               XP - XN held over the window, from 0 up
+#     summer.main_mv / .early_mv [N]                   INTP - INTN at each instant, odd in the input
+#     margin_dac.codes[M]                              signed margin codes read, from -31 to 31 with 0 among them
+#     margin_dac.first_half / .second_half             {main_mv, early_mv} [M]: the DAC's level at each code with
+#                                                      MW_0 / MW_1 high, against its level with MW 0
 
 
 def _shape(value, shape, name):
@@ -94,14 +102,62 @@ def validate(params):
     for name, top in (("CTLE", CTLE_CODES), ("GAIN", GAIN_CODES)):
         if not 0 <= int(params["reference_codes"][name]) < top:
             raise ValueError(f"lane parameters: reference code {name} out of range")
+    if "large_signal" in params:
+        validate_large_signal(params["large_signal"])
     return params
+
+
+def _rising(value, name, size=None, zero_at=None):
+    array = np.asarray(value, dtype=float)
+    if array.ndim != 1 or array.size < 3 or (size is not None and array.size != size):
+        raise ValueError(f"lane parameters: {name} must be a table of at least three values"
+                         + (f", {size} here" if size is not None else ""))
+    _shape(array, array.shape, name)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"lane parameters: {name} must rise at every step")
+    if zero_at is not None and array[zero_at] != 0:
+        raise ValueError(f"lane parameters: {name} must be 0 at its zero")
+    return array
+
+
+def validate_large_signal(large):
+    """The summer's held-input curve and the margin DAC's curve: each table present, finite and rising."""
+    for part, keys in (("summer", ("input_mv", "main_mv", "early_mv")), ("margin_dac", ("codes", "first_half",
+                                                                                           "second_half"))):
+        if part not in large:
+            raise ValueError(f"lane parameters: large_signal lacks {part}")
+        missing = [key for key in keys if key not in large[part]]
+        if missing:
+            raise ValueError(f"lane parameters: large_signal.{part} lacks {', '.join(missing)}")
+    summer = large["summer"]
+    levels = _rising(summer["input_mv"], "large_signal.summer.input_mv", zero_at=0)
+    for key in ("main_mv", "early_mv"):
+        _rising(summer[key], f"large_signal.summer.{key}", levels.size, zero_at=0)
+    dac = large["margin_dac"]
+    codes = _rising(dac["codes"], "large_signal.margin_dac.codes")
+    if codes[0] != -MARGIN_TOP or codes[-1] != MARGIN_TOP or 0 not in codes or np.any(codes != np.round(codes)):
+        raise ValueError(f"lane parameters: large_signal.margin_dac.codes must be integers from -{MARGIN_TOP} to "
+                         f"{MARGIN_TOP} with 0 among them")
+    zero = int(np.flatnonzero(codes == 0)[0])
+    for half in ("first_half", "second_half"):
+        for key in ("main_mv", "early_mv"):
+            if key not in dac[half]:
+                raise ValueError(f"lane parameters: large_signal.margin_dac.{half} lacks {key}")
+        # the second half acts after the early instant: what it leaves there is coupling, either sign
+        instants = ("main_mv", "early_mv") if half == "first_half" else ("main_mv",)
+        for key in instants:
+            _rising(dac[half][key], f"large_signal.margin_dac.{half}.{key}", codes.size, zero_at=zero)
+        _shape(dac[half]["early_mv"], codes.shape, f"large_signal.margin_dac.{half}.early_mv")
+    return large
 
 
 def merge(base, changes):
     """A copy of base with changes laid over it key by key; a key base lacks is refused."""
     merged = copy.deepcopy(base)
     for key, value in changes.items():
-        if key not in merged:
+        if key in OPTIONAL and key not in merged:
+            merged[key] = copy.deepcopy(value)
+        elif key not in merged:
             raise ValueError(f"lane parameters: no key {key!r} to replace")
         if isinstance(value, dict) and isinstance(merged[key], dict):
             merged[key] = merge(merged[key], value)
@@ -300,7 +356,7 @@ def fit_window(t, vx, launch, starts, main, early, ui, n_post, n_pre):
 
 
 def build(corner, generated_by, pulses, taps, transfer, samplers, reference_codes,
-          noise=1.5e-3, jitter=2e-12, ui=500e-12):
+          noise=1.5e-3, jitter=2e-12, ui=500e-12, large=None):
     """The parameter set of one corner from the lane bench's runs (SI units in, the schema's units out).
 
     pulses     the transistor pulse run at reference_codes: time, vx (XP - XN, V), launches, window_starts
@@ -314,6 +370,7 @@ def build(corner, generated_by, pulses, taps, transfer, samplers, reference_code
     samplers   per sampler name or per instant ("main", "early"): offset, hysteresis (the input needed beyond
                the offset to decide against the previous decision; positive for a sampler that leans
                towards repeating it), noise, trim_shift [32] (threshold lowered at each code, 0 at 16)
+    large      benches/large_signal.measure: summer {input, main, early}, margin {half: {codes, main, early}}
     """
     reference = (int(reference_codes["CTLE"]), int(reference_codes["GAIN"]))
     main0, early0 = pulses["cursors"][0]
@@ -395,7 +452,22 @@ def build(corner, generated_by, pulses, taps, transfer, samplers, reference_code
                 "table_rms_error_mv": float(np.sqrt(np.mean(grid_error ** 2))) * 1e3,
                 "table_worst_error_mv": float(np.max(np.abs(grid_error))) * 1e3},
     }
+    if large is not None:
+        params["large_signal"] = large_signal_table(large)
     return validate(params)
+
+
+def large_signal_table(large):
+    """The large-signal block runs (V) in the schema's units."""
+    mv = lambda values: list(np.asarray(values, dtype=float) * 1e3)
+    summer, margin = large["summer"], large["margin"]
+    codes = np.asarray(margin["first_half"]["codes"], dtype=int)
+    if not np.array_equal(codes, np.asarray(margin["second_half"]["codes"], dtype=int)):
+        raise ValueError("the margin DAC's halves were read at different codes")
+    return {"summer": {"input_mv": mv(summer["input"]), "main_mv": mv(summer["main"]), "early_mv": mv(summer["early"])},
+            "margin_dac": {"codes": [int(code) for code in codes],
+                           **{half: {"main_mv": mv(margin[half]["main"]), "early_mv": mv(margin[half]["early"])}
+                              for half in ("first_half", "second_half")}}}
 
 
 def main():
