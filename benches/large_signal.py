@@ -154,6 +154,19 @@ def front_common_mode(setting, reference):
     return float(found[-1]), cpu
 
 
+def gca_levels(setting, ctle):
+    """The GCA bench's deck at one CTLE code (design runs): per GAIN code the long-run level at XP - XN from the
+    static transmitter at +1 and -1 (.op) against what the GCA's small-signal gain at 10 MHz makes of the same
+    input, in dB."""
+    log, _ = spice_run.run(gca.deck(setting, ctle, small_signal=True), setting.folder, f"gca_levels_ctle{ctle}",
+                           reuse=getattr(setting, "reuse", False))
+    rows = gca.read(log, small_signal=True)
+    large = np.array([(rows[code]["level_plus"] - rows[code]["level_minus"]) / 2 for code in gca.CODES])
+    small = np.array([rows[code]["gain_dc"] * (rows[code]["input_plus"] - rows[code]["input_minus"]) / 2
+                      for code in gca.CODES])
+    return large, 20 * np.log10(large / small)
+
+
 def analyse(summer, dac):
     """The curves as lane_params.build takes them (V): summer {input, main, early}, odd about zero; margin
     {half: {codes, main, early}} at codes -31 .. 31 against the summer slices' level with no input and the DAC
@@ -210,10 +223,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", help="run folder (default build/large_signal/tt)")
     parser.add_argument("--reuse", action="store_true", help="take runs of identical decks from the folder")
+    parser.add_argument("--gca", type=int, metavar="CTLE", help="the GCA's long-run level at every GAIN code instead")
     args = parser.parse_args()
     args.corner, args.behavioural = "tt", None
     args.folder = args.folder or str(ROOT / "build" / "large_signal" / "tt")
     setting = lane.Setting(args)
+    if args.gca is not None:
+        large, compression = gca_levels(setting, args.gca)
+        worst = int(np.argmax(np.abs(compression)))
+        print(f"gca_level_mv_0 = {large[0] * 1e3:.4g}\ngca_level_mv_31 = {large[-1] * 1e3:.4g}")
+        print(f"gca_compression_db_worst = {compression[worst]:.4f}    (GAIN {worst}, large-signal over small-signal)")
+        return
     curves = measure(setting, lane.REFERENCE)
     plain = lambda value: value.tolist() if isinstance(value, np.ndarray) else (
         {key: plain(item) for key, item in value.items()} if isinstance(value, dict) else value)

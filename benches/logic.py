@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "logic" / "tb")]
 
 from logic_runs import SOURCES, build, run_closed_loop, run_tests  # noqa: E402
-from model.lane_model import load_params  # noqa: E402
+from model import eye  # noqa: E402
+from model.lane_model import LaneModel, load_params  # noqa: E402
 
 # The word model's parameters at each corner: the files that the lane bench wrote from its block runs
 # (tests/cases/lane_params_{tt,ss,ff}.json, copied from the design runs that doc/review.md names).
@@ -137,6 +138,7 @@ def closed_loop_runs():
                                           "data_offsets_mv": {"main_e": DATA_OFFSET_CLOSING_EYE_MV}}
     runs["tap_hold_cpre_off"] = {"params": tt, "seed": "logic-hold", "hold": HOLD_CPRE_OFF,
                                  "run_words": RUN_WORDS}
+    runs.update(gain_cases())
     for name, case in runs.items():
         case["name"] = name
     return runs
@@ -361,6 +363,127 @@ def check_cpre(results, **_):
     return wrong
 
 
+
+# ---------------------------------------------------------------------------------------------
+# GAIN against the summer's large-signal limit (review T2). Each corner's model carries the summer's and the
+# margin DAC's curves from the large-signal block runs at that corner (tests/cases/large_signal_*.json); the
+# trained main eye must reach EYE_SHARE of the model's best over the GAIN codes that keep the summer within
+# COMPRESSION_LIMIT_DB, at the trained CTLE, trims and offset codes, with the taps searched at every GAIN. The
+# first set takes the DAC at DAC_SCALE times today's curve, the size that lets the margin searches reach past the
+# larger eyes and the path's offset; the second takes today's DAC.
+
+LARGE_SIGNAL = {corner: f"tests/cases/large_signal_{corner}.json" for corner in CORNER_PARAMS}
+DAC_SCALE = 2.0
+EYE_SHARE = 0.9
+COMPRESSION_LIMIT_DB = 1.0
+GAIN_CASES = {f"t2_gain_{corner}{suffix}": (corner, scale) for corner in CORNER_PARAMS
+              for suffix, scale in (("", DAC_SCALE), ("_today_dac", 1.0))}
+
+
+def large_signal_overrides(corner, scale):
+    """The corner's large-signal curves, the margin DAC's levels times scale."""
+    curves = json.loads((ROOT / LARGE_SIGNAL[corner]).read_text())["large_signal"]
+    for half in ("first_half", "second_half"):
+        for instant in ("main_mv", "early_mv"):
+            curves["margin_dac"][half][instant] = [scale * value for value in curves["margin_dac"][half][instant]]
+    return {"large_signal": curves}
+
+
+def gain_cases():
+    return {name: {"name": name, "params": CORNER_PARAMS[corner], "seed": f"logic-t2-{corner}",
+                   "run_words": RUN_WORDS, "overrides": large_signal_overrides(corner, scale)}
+            for name, (corner, scale) in GAIN_CASES.items()}
+
+
+def model_codes(pins):
+    """The pins after training as the word model takes them: C2 and C3 as magnitude and sign."""
+    codes = {name: pins[name] for name in ("CTLE", "GAIN", "PRE", "C1", "TME", "TEE", "TMO", "TEO", "MGE", "MGO", "MW")}
+    for tap, sign in (("C2", "S2"), ("C3", "S3")):
+        codes[tap], codes[sign] = abs(pins[tap]), int(pins[tap] < 0)
+    return codes
+
+
+def with_tap(codes, tap, value):
+    if tap in ("C2", "C3"):
+        return {**codes, tap: abs(value), "S" + tap[1]: int(value < 0)}
+    return {**codes, tap: value}
+
+
+def searched_taps(lane, codes, rounds=4):
+    """Taps for the largest worst-case main eye at the codes' front end, trims and offset codes: from the
+    zero-forced codes, each tap in turn over its whole range until a round changes none. (codes, eye V)."""
+    main, early = lane.cursors(codes)
+    start = eye.zero_force(main, early, lane.weights, n_pre=lane.n_pre)
+    best = {**codes, "PRE": start["cpre"], "C1": start["c1"], "C2": start["c2"], "C3": start["c3"],
+            "S2": start["s2"], "S3": start["s3"]}
+    score = lane.worst_case(best)["main"]
+    for _ in range(rounds):
+        changed = False
+        for tap, values in (("PRE", range(64)), ("C1", range(64)), ("C2", range(-31, 32)), ("C3", range(-31, 32))):
+            for value in values:
+                trial = with_tap(best, tap, value)
+                margin = lane.worst_case(trial)["main"]
+                if margin > score + 1e-9:
+                    best, score, changed = trial, margin, True
+        if not changed:
+            break
+    return best, score
+
+
+def gain_scan(lane, codes):
+    """Per GAIN code at the codes' CTLE: (GAIN, searched main eye V, the summer's compression dB there)."""
+    rows = []
+    for gain in range(32):
+        taps, margin = searched_taps(lane, {**codes, "GAIN": gain})
+        rows.append((gain, margin, lane.compression_db(taps)))
+    return rows
+
+
+def best_inside(rows, limit_db=COMPRESSION_LIMIT_DB):
+    """The row of the largest eye among the GAIN codes within the compression limit; None if none is."""
+    inside = [row for row in rows if row[2] <= limit_db]
+    return max(inside, key=lambda row: row[1]) if inside else None
+
+
+def end_code_flag(rows, gain):
+    """A GAIN search's end code is flagged only while the model's eye still rises there."""
+    eyes = {row[0]: row[1] for row in rows}
+    if gain == 31 and eyes[31] > eyes[30]:
+        return "GAIN at its top code 31 with the model's eye still rising there"
+    if gain == 0 and eyes[0] < eyes[1]:
+        return "GAIN at code 0 with the model's eye rising above it"
+    return ""
+
+
+def check_gain(result, corner, scale, **_):
+    t = result["trainings"][0]
+    wrong = trained(t)
+    lane = LaneModel(load_params(ROOT / CORNER_PARAMS[corner]), overrides=large_signal_overrides(corner, scale))
+    codes = model_codes(t["pins"])
+    trained_eye = lane.worst_case(codes)["main"]
+    rows = gain_scan(lane, codes)
+    best = best_inside(rows)
+    if best is None:
+        return wrong + [f"no GAIN code keeps the summer within {COMPRESSION_LIMIT_DB} dB"]
+    if trained_eye < EYE_SHARE * best[1]:
+        wrong.append(f"main eye {trained_eye * 1e3:.1f} mV at GAIN {codes['GAIN']}, below {EYE_SHARE:.0%} of the model's "
+                     f"best {best[1] * 1e3:.1f} mV at GAIN {best[0]} ({best[2]:.2f} dB)")
+    result["gain_report"] = (f"{corner}, DAC x{scale:g}: CTLE {codes['CTLE']} GAIN {codes['GAIN']}, main eye "
+                             f"{trained_eye * 1e3:.1f} mV; model's best {best[1] * 1e3:.1f} mV at GAIN {best[0]}, "
+                             f"compression there {best[2]:.2f} dB, at GAIN 31 {rows[31][2]:.2f} dB"
+                             + "".join(f"; flag: {flag}" for flag in [end_code_flag(rows, codes["GAIN"])] if flag))
+    return wrong
+
+
+def gain_checks():
+    return {name: (name, check_gain, {"corner": corner, "scale": scale}) for name, (corner, scale) in GAIN_CASES.items()}
+
+
+def gain_report(results):
+    for name in GAIN_CASES:
+        if name in results and "gain_report" in results[name]:
+            print(f"gain {name}: {results[name]['gain_report']}")
+
 # ---------------------------------------------------------------------------------------------
 
 def reset_test():
@@ -439,6 +562,7 @@ def main():
     checks["s1_data_offset_beyond_reach"] = ("s1_data_offset_beyond_reach", check_data_offset_beyond_reach, {})
     checks["s1_data_offset_closing_eye"] = ("s1_data_offset_closing_eye", check_data_offset_beyond_reach, {})
     checks["tap_hold_cpre_off"] = ("tap_hold_cpre_off", check_tap_hold, {"reference": results.get("train_tt")})
+    checks.update(gain_checks())
     for name, (run, check, extra) in checks.items():
         if run not in results:
             outcomes[name] = (False, "its simulation did not finish")
@@ -467,6 +591,7 @@ def main():
               f"(tt run with CPRE searched: PRE {searched['pins']['PRE']}, C1 {searched['pins']['C1']}), "
               f"model's worst-case margin main {t['model_margins_mv']['main']:.1f} mV "
               f"early {t['model_margins_mv']['early']:.1f} mV")
+    gain_report(results)
     listed = [name for name in LISTED_MISSES if name in outcomes and not outcomes[name][0]]
     for name in LISTED_MISSES:
         if name in outcomes:

@@ -2,8 +2,10 @@
 """Training of the lane by the real logic (Icarus) closed around the word model, at one parameter file.
 
     python benches/train.py PARAMS [--seed NAME] [--folder DIR] [--hold TAP=CODE ...] [--png OUT.png]
+                            [--overrides FILE] [--dac-scale X]
 """
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -11,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "logic" / "tb")]
 
 from logic_runs import build, run_closed_loop  # noqa: E402
+from model.lane_model import LaneModel, load_params  # noqa: E402
 
 TAPS = ("PRE", "C1", "C2", "C3")
 TAP_RANGES = {"PRE": (0, 63), "C1": (0, 63), "C2": (-31, 31), "C3": (-31, 31)}
@@ -27,9 +30,9 @@ def lane_codes(pins):
     return codes
 
 
-def train(params_path, folder, seed, hold=None):
-    """Train at one parameter file. hold, such as {"PRE": 0}, presets those taps (C2, C3 signed) and holds
-    them through TAPS (the TAP_HOLD register). Returns done (bool), cause ("" or e.g. "TIMEOUT TAPS"), codes
+def train(params_path, folder, seed, hold=None, overrides=None):
+    """Train at one parameter file, with overrides (model.params keys) laid over it. hold, such as {"PRE": 0},
+    presets those taps (C2, C3 signed) and holds them through TAPS (the TAP_HOLD register). Returns done (bool), cause ("" or e.g. "TIMEOUT TAPS"), codes
     left on the lane's pins, training_words (8-bit words from the start of TAPS to DONE), trim_clipped (a bit
     a sampler: main E, main O, early E, early O) and trace (one entry a count window: word, state, codes,
     errors)."""
@@ -45,6 +48,8 @@ def train(params_path, folder, seed, hold=None):
     case = {"name": "train", "params": str(Path(params_path).resolve()), "seed": str(seed)}
     if hold:
         case["hold"] = hold
+    if overrides:
+        case["overrides"] = overrides
     finished, result = run_closed_loop(folder / "train", case)
     if not finished:
         raise RuntimeError(f"the closed loop did not finish: see {folder / 'train' / 'log.txt'}")
@@ -64,6 +69,17 @@ def train(params_path, folder, seed, hold=None):
             "training_words": training["training_words"], "trim_clipped": training["trim_clipped"],
             "trace": [{"word": entry["word"], "state": entry["state"], "codes": entry["codes"],
                        "errors": entry["errors"]} for entry in result["trace"]]}
+
+
+def scaled_dac(overrides, scale):
+    """The overrides with the margin DAC's large-signal curve times scale."""
+    curves = overrides.get("large_signal")
+    if curves is None:
+        raise ValueError("--dac-scale needs the large-signal curves among the overrides")
+    for half in ("first_half", "second_half"):
+        for instant in ("main_mv", "early_mv"):
+            curves["margin_dac"][half][instant] = [scale * value for value in curves["margin_dac"][half][instant]]
+    return overrides
 
 
 def plot(outcome, title, path):
@@ -109,7 +125,12 @@ def main():
     parser.add_argument("--hold", action="append", default=[], metavar="TAP=CODE",
                         help="preset a tap (PRE, C1, C2, C3) and hold it through training; repeatable")
     parser.add_argument("--png", help="draw the training trace here")
+    parser.add_argument("--overrides", help="JSON of parameter keys laid over the file, such as the large-signal curves")
+    parser.add_argument("--dac-scale", type=float, help="the margin DAC's curve times this (design runs)")
     args = parser.parse_args()
+    overrides = json.loads(Path(args.overrides).read_text()) if args.overrides else None
+    if args.dac_scale is not None:
+        overrides = scaled_dac(overrides or {}, args.dac_scale)
 
     hold = {}
     for item in args.hold:
@@ -117,8 +138,9 @@ def main():
         if not value.lstrip("-").isdigit():
             parser.error(f"--hold takes TAP=CODE, not {item}")
         hold[name.strip().upper()] = int(value)
-    outcome = train(args.params, args.folder, args.seed, hold=hold)
-    print(f"parameters: {args.params}")
+    outcome = train(args.params, args.folder, args.seed, hold=hold, overrides=overrides)
+    print(f"parameters: {args.params}" + (f", overrides {args.overrides}" if args.overrides else "")
+          + (f", margin DAC x{args.dac_scale:g}" if args.dac_scale is not None else ""))
     if hold:
         print("held: " + ", ".join(f"{name} {value}" for name, value in hold.items()))
     print(f"ended: {'DONE' if outcome['done'] else 'FAIL ' + outcome['cause']}")
@@ -126,6 +148,12 @@ def main():
     print(f"trims whose centre was refused (main E, main O, early E, early O): {outcome['trim_clipped']:04b}")
     print(f"trained = {int(outcome['done'])}")
     print(f"training_words = {outcome['training_words']}")
+    model = LaneModel(load_params(args.params), seed=args.seed, overrides=overrides)
+    margins = model.worst_case(outcome["codes"])
+    print(f"eye_height_mv = {margins['main'] * 1e3:.1f}    (model, peak distortion, trained codes)")
+    print(f"early_eye_mv = {margins['early'] * 1e3:.1f}")
+    print(f"eye_width_ui = {model.eye_width(outcome['codes']) / (model.ui):.3f}    (model, 1e-12 estimate)")
+    print(f"summer_compression_db = {model.compression_db(outcome['codes']):.2f}    (at the largest main value)")
     if args.png:
         name = Path(args.params).name
         held = "".join(f", {tap} held at {value}" for tap, value in hold.items())
