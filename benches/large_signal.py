@@ -64,15 +64,17 @@ def shared_lines(setting, count, stop):
     return lines
 
 
-def steps(values, windows):
-    """PWL points holding values[i] over windows FIRST_WINDOW + i windows .. + windows - 1, changed early in
-    the reset half, 150 ps after the main instant before each window's CK rise, so that the DAC's bias settles."""
-    times, levels = [0.0], [values[0]]
-    for index, value in enumerate(values[1:], 1):
-        change = (FIRST_WINDOW + index * windows - 0.35) * 1e-9
+def steps(values, windows, before=None):
+    """PWL points holding values[i] over windows FIRST_WINDOW + i windows .. + windows - 1, and before (values[0]
+    if none) until then; each change comes early in the reset half, 150 ps after the main instant before the
+    window's CK rise, so that the DAC's bias settles."""
+    levels = [values[0] if before is None else before] + list(values)
+    times, points = [0.0], [levels[0]]
+    for index in range(1, len(levels)):
+        change = (FIRST_WINDOW + (index - 1) * windows - 0.35) * 1e-9
         times += [change - 25e-12, change + 25e-12]
-        levels += [values[index - 1], value]
-    return times, levels
+        points += [levels[index - 1], levels[index]]
+    return times, points
 
 
 def read_windows(table, vdd, count, windows, nodes):
@@ -128,9 +130,13 @@ def dac_run(setting, front_cm):
     body = shared_lines(setting, len(cases), stop) + [f"vxcm xcm 0 {front_cm:.6f}"]
     for n, (half, sign) in enumerate(cases):
         words = [fixture.bus_word("MGE", sign * code) for code in DAC_CODES]
+        # the warm-up at the second code: a slice that starts at the code it reads first keeps some of its
+        # operating point's charge on the DAC's switched nodes
+        warm = fixture.bus_word("MGE", sign * DAC_CODES[1])
         bits = []
         for bit in range(6):
-            times, levels = steps([setting.vdd * (word >> bit & 1) for word in words], DAC_WINDOWS)
+            times, levels = steps([setting.vdd * (word >> bit & 1) for word in words], DAC_WINDOWS,
+                                  before=setting.vdd * (warm >> bit & 1))
             body.append(fixture.pwl(f"vmg{n}_{bit}", f"mg{n}_{bit}", "0", times, levels))
             bits.append(f"mg{n}_{bit}")
         body += slice_lines(setting, n, front_cm, "xcm", "xcm", bits, DAC_HALVES[half])
@@ -184,7 +190,8 @@ def analyse(summer, dac):
             down = dac[instant][rows[-1]] - zero[instant]
             levels[instant] = np.concatenate([down[::-1], [0.0], up])
         margin[half] = {"codes": np.concatenate([-np.array(DAC_CODES[::-1]), [0], DAC_CODES]), **levels}
-    return {"summer": {"input": summer["input"], "main": main, "early": early}, "margin": margin}
+    # at no input the two slices differ by the solver's rounding alone
+    return {"summer": {"input": summer["input"], "main": main - main[0], "early": early - early[0]}, "margin": margin}
 
 
 def measure(setting, reference):

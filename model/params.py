@@ -16,6 +16,10 @@ SAMPLERS = ("main_e", "early_e", "main_o", "early_o")
 TAPS = eye.TAPS
 CTLE_CODES, GAIN_CODES, TRIM_CODES = 8, 32, 32
 MARGIN_TOP = 31
+# The margin DAC's cells, and its switching into a half, carry pedestals of their own: at ff the first half's
+# code +1 stands 5.8 mV below its level with MW 0, and code -1 3.1 mV below code -2 (main instant), against
+# 297 mV from -31 to 31. A step may fall back by this share of the table's rise from end to end.
+MARGIN_STEP_BACK = 0.04
 OPTIONAL = ("large_signal",)
 
 # Keys, units and shapes (P window starts, K cursors from -pre_cursors on)
@@ -107,21 +111,25 @@ def validate(params):
     return params
 
 
-def _rising(value, name, size=None, zero_at=None):
+def _rising(value, name, size=None, zero_at=None, back=0.0):
+    """A table that rises at every step, or rises end to end and falls back at a step by less than back times
+    that rise."""
     array = np.asarray(value, dtype=float)
     if array.ndim != 1 or array.size < 3 or (size is not None and array.size != size):
         raise ValueError(f"lane parameters: {name} must be a table of at least three values"
                          + (f", {size} here" if size is not None else ""))
     _shape(array, array.shape, name)
-    if np.any(np.diff(array) <= 0):
-        raise ValueError(f"lane parameters: {name} must rise at every step")
+    if not array[-1] > array[0] or np.any(np.diff(array) <= -back * (array[-1] - array[0])):
+        raise ValueError(f"lane parameters: {name} must rise at every step"
+                         + (f" (or fall back by less than {back:.0%} of its whole rise)" if back else ""))
     if zero_at is not None and array[zero_at] != 0:
         raise ValueError(f"lane parameters: {name} must be 0 at its zero")
     return array
 
 
 def validate_large_signal(large):
-    """The summer's held-input curve and the margin DAC's curve: each table present, finite and rising."""
+    """The summer's held-input curve and the margin DAC's curve: each table present, finite and rising (the DAC's
+    within MARGIN_STEP_BACK)."""
     for part, keys in (("summer", ("input_mv", "main_mv", "early_mv")), ("margin_dac", ("codes", "first_half",
                                                                                            "second_half"))):
         if part not in large:
@@ -146,7 +154,8 @@ def validate_large_signal(large):
         # the second half acts after the early instant: what it leaves there is coupling, either sign
         instants = ("main_mv", "early_mv") if half == "first_half" else ("main_mv",)
         for key in instants:
-            _rising(dac[half][key], f"large_signal.margin_dac.{half}.{key}", codes.size, zero_at=zero)
+            _rising(dac[half][key], f"large_signal.margin_dac.{half}.{key}", codes.size, zero_at=zero,
+                    back=MARGIN_STEP_BACK)
         _shape(dac[half]["early_mv"], codes.shape, f"large_signal.margin_dac.{half}.early_mv")
     return large
 

@@ -85,3 +85,11 @@ def test_summary_finds_the_1_db_point_and_the_bench_s_reach():
     # +31 against -31 halved, halves added: the pedestal drops out
     assert figures["margin_reach_whole_mv"] == pytest.approx(3 * 93.0)
     assert figures["margin_reach_first_mv"] == pytest.approx(95.0)
+
+
+def test_steps_change_in_the_reset_half_before_each_window():
+    first = large_signal.FIRST_WINDOW
+    times, levels = large_signal.steps([1.0, 2.0, 3.0], 2, before=5.0)
+    changes = [(times[k] + times[k + 1]) / 2 for k in range(1, len(times) - 1, 2)]
+    assert changes == pytest.approx([(first - 0.35) * 1e-9, (first + 2 - 0.35) * 1e-9, (first + 4 - 0.35) * 1e-9])
+    assert levels[::2] == [5.0, 1.0, 2.0, 3.0]

@@ -137,8 +137,22 @@ def test_a_table_that_does_not_rise_is_refused(path, index):
     place = curves
     for key in path[:-1]:
         place = place[key]
-    place[path[-1]][index] = place[path[-1]][index - 1] - 1
+    place[path[-1]][index] = place[path[-1]][index - 1] - 10
     with pytest.raises(ValueError, match="rise"):
+        lane_params.validate(lane_params.merge(PARAMS, {"large_signal": curves}))
+
+
+def test_the_dac_may_fall_back_by_less_than_its_cells_pedestals():
+    curves = large_signal()
+    # 140 mV end to end: 5.6 mV back is allowed, 5.7 mV is not
+    curves["margin_dac"]["first_half"]["main_mv"][3] = -29.5
+    assert lane_params.validate(lane_params.merge(PARAMS, {"large_signal": curves}))
+    curves["margin_dac"]["first_half"]["main_mv"][3] = -29.7
+    with pytest.raises(ValueError, match="fall back by less than 4% of its whole rise"):
+        lane_params.validate(lane_params.merge(PARAMS, {"large_signal": curves}))
+    curves = large_signal()
+    curves["summer"]["main_mv"][2] = 199.0
+    with pytest.raises(ValueError, match="rise at every step"):
         lane_params.validate(lane_params.merge(PARAMS, {"large_signal": curves}))
 
 

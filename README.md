@@ -162,8 +162,15 @@ transfer at every CTLE and GAIN code comes from small-signal runs (`benches/fron
 StrongARM's offset, trim curve, noise and memory at the lane's common modes from
 `benches/sampler_char.py`; and the integrator gain, each tap's and the margin DAC's weight per LSB
 at both instants from block runs of summers, DACs and samplers, four to a deck, clocked through
-`mt_clkbuf` and with CPRE and C1 driven by real StrongARMs. These make the corner's parameter file
-(`lane_params.json`), which the word model (`model/lane_model.py`) reads.
+`mt_clkbuf` and with CPRE and C1 driven by real StrongARMs. Two large-signal runs of the same
+slices (`benches/large_signal.py`) add the summer's output against a held input from 0 to 300 mV
+and the margin DAC's level at codes 1, 2, 4, 8, 16 and 31 of each sign, each half, both instants.
+These make the corner's parameter file (`lane_params.json`), which the word model
+(`model/lane_model.py`) reads. The model passes every integrator value through the summer's curve
+(scaled so that small signals keep the linear calibration) and interpolates the DAC's curve at the
+code. The GCA is not carried per code: its long-run level at XP - XN stays within 0.14 dB of its
+small-signal gain at every GAIN code at tt, ss and ff (CTLE 4, levels up to 173 mV), where the
+summer reaches 1 dB at 126 to 183 mV held.
 
 The real logic, the sequencer `mt_seq` inside `mt_rx_logic`, then trains in Icarus around that
 model (`benches/train.py`): the model turns the codes on the logic's pins into the deserialised

@@ -99,10 +99,14 @@ instant's margin search from the middle of the margin range instead of the eye t
 | | 2 | HOLD_C2 | 1: C2 and S2 likewise |
 | | 3 | HOLD_C3 | 1: C3 and S3 likewise |
 
-The reset values of TARGETS were set on the word model's synthetic parameter set, where a margin
-step is 7 mV in each half of the window; `LEVEL_MARGIN` = 17 places the long run of ones near
-240 mV at the integrator, about 100 mV at the summer's input. Parts whose margin step differs
-scale `LEVEL_MARGIN` with it.
+`LEVEL_MARGIN` sets a level at the summer's input, because the margin DAC's step and the summer's
+gain follow the same bias: GAIN rises until the peaks of the long runs of ones (taps at zero) reach
+it. The reset value 17 is meant for the doubled margin DAC, where 17 steps stand at about 75 to
+82 mV at the summer's input at every corner (its block-run curve scaled by two). There the summer
+gives about 0.5 dB less than its small-signal gain, while it reaches 1 dB at 126 to 183 mV held
+(ff to ss), and on the present channel GAIN trains to 31 at tt, ss and ff. With today's DAC the
+same 17 steps stand near 44 mV, so GAIN trains low (8 at ss). A DAC with another step takes
+`LEVEL_MARGIN` as 80 mV over its whole-window step at the summer's input.
 
 ## Example
 
