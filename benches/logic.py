@@ -97,11 +97,6 @@ LISTED_MISSES = {
                   "run at the margin is 13 to 17 codes wide and each of its edges, found where a window's count "
                   "crosses the error threshold, wanders by 2 to 3 codes from count to count",
 }
-# review T2 on today's margin DAC: 17 whole-window steps stand near 44 mV at the summer's input, so GAIN stops
-# well below the codes whose eyes the summer allows; the doubled DAC's cases (t2_gain_*) hold the rule itself
-LISTED_MISSES.update({f"t2_gain_{corner}_today_dac": "today's margin DAC places GAIN's level near 44 mV at the "
-                      "summer's input (17 steps), about half the level the rule is set for; passes with the DAC "
-                      "doubled" for corner in ("tt", "ss", "ff")})
 
 # CPRE preset and held at 0 through training, as the transistor lane's CPRE-off eye takes it
 HOLD_CPRE_OFF = {"PRE": 0}
@@ -383,6 +378,12 @@ EYE_SHARE = 0.9
 COMPRESSION_LIMIT_DB = 1.0
 GAIN_CASES = {f"t2_gain_{corner}{suffix}": (corner, scale) for corner in CORNER_PARAMS
               for suffix, scale in (("", DAC_SCALE), ("_today_dac", 1.0))}
+
+# Today's margin DAC: 17 whole-window steps stand near 44 mV at the summer's input, so GAIN stops well below the
+# codes whose eyes the summer allows
+LISTED_MISSES.update({f"t2_gain_{corner}_today_dac": "today's margin DAC places GAIN's level near 44 mV at the "
+                      "summer's input (17 steps), about half the level the rule is set for; passes with the DAC "
+                      "doubled" for corner in CORNER_PARAMS})
 
 
 def large_signal_overrides(corner, scale):
