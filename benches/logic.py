@@ -379,9 +379,9 @@ COMPRESSION_LIMIT_DB = 1.0
 GAIN_CASES = {f"t2_gain_{corner}{suffix}": (corner, scale) for corner in CORNER_PARAMS
               for suffix, scale in (("", DAC_SCALE), ("_today_dac", 1.0))}
 
-# Today's margin DAC: 17 whole-window steps stand near 44 mV at the summer's input, so GAIN stops well below the
+# Today's margin DAC: 17 whole-window steps stand near 41 mV at the summer's input, so GAIN stops well below the
 # codes whose eyes the summer allows
-LISTED_MISSES.update({f"t2_gain_{corner}_today_dac": "today's margin DAC places GAIN's level near 44 mV at the "
+LISTED_MISSES.update({f"t2_gain_{corner}_today_dac": "today's margin DAC places GAIN's level near 41 mV at the "
                       "summer's input (17 steps), about half the level the rule is set for; passes with the DAC "
                       "doubled" for corner in CORNER_PARAMS})
 
