@@ -14,7 +14,7 @@ import fixture  # noqa: E402
 import gca  # noqa: E402
 import spice_run  # noqa: E402
 
-# Held XP - XN, both signs; past the summer's 1 dB point at every corner (about 700 mV out, 150 to 240 mV in)
+# Held XP - XN, both signs; past the summer's 1 dB point at every corner (126 to 183 mV in, ff to ss)
 SUMMER_LEVELS = (0.0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 LEVEL_WINDOWS = 1          # windows a level is held; the last one is read
 # Margin codes read, each sign; the model interpolates between them (within 3 mV of a run of every code at tt)
@@ -25,9 +25,10 @@ FIRST_WINDOW = 3           # CK's rise of the first window read, ns from the sta
 DRIVE_CM = 1.6             # CPRE and C1's driving StrongARMs, inputs held 50 mV apart as in the tap run
 
 
-def slice_lines(setting, n, front_cm, xp, xn, margin_bits, mw):
+def slice_lines(setting, n, xp, xn, margin_bits, mw):
     """One even path as the lane has it: summer, tap DACs at code 0 (data 0), margin DAC, both samplers as
-    its load, CPRE and C1 fed by StrongARMs. xp, xn are nodes or levels; margin_bits six nodes (sign bit 5)."""
+    its load, CPRE and C1 fed by StrongARMs. xp, xn are the summer's input nodes; margin_bits six nodes (sign
+    bit 5)."""
     pair = n - n % 2
     ck, ckb, ckp, ckpb = (f"{node}{pair}" for node in ("ck", "ckb", "ckp", "ckpb"))
     strongarm = setting.cell("mt_strongarm")
@@ -116,7 +117,7 @@ def summer_run(setting, front_cm):
         times, levels = steps([sign * level for level in SUMMER_LEVELS], LEVEL_WINDOWS)
         body += [fixture.pwl(f"vxp{n}", f"xp{n}", "0", times, front_cm + np.asarray(levels) / 2),
                  fixture.pwl(f"vxn{n}", f"xn{n}", "0", times, front_cm - np.asarray(levels) / 2)]
-        body += slice_lines(setting, n, front_cm, f"xp{n}", f"xn{n}", ["0"] * 6, 0)
+        body += slice_lines(setting, n, f"xp{n}", f"xn{n}", ["0"] * 6, 0)
     table, cpu = run_deck(setting, "summer_levels_held", "summer against a held input", body, count, stop)
     main, early = read_windows(table, setting.vdd, len(SUMMER_LEVELS), LEVEL_WINDOWS, range(count))
     return {"input": np.array(SUMMER_LEVELS), "main_plus": main[0], "main_minus": main[1],
@@ -124,14 +125,15 @@ def summer_run(setting, front_cm):
 
 
 def dac_run(setting, front_cm):
-    """Four slices, the margin code stepped 0, 1 .. 31 a window: each half (MW) at each sign, XP - XN held at 0."""
+    """Four slices, the margin code stepped through DAC_CODES a window: each half (MW) at each sign, XP - XN held
+    at 0."""
     cases = [(half, sign) for half in DAC_HALVES for sign in (1, -1)]
     stop = (FIRST_WINDOW + len(DAC_CODES) * DAC_WINDOWS + 0.75) * 1e-9
     body = shared_lines(setting, len(cases), stop) + [f"vxcm xcm 0 {front_cm:.6f}"]
     for n, (half, sign) in enumerate(cases):
         words = [fixture.bus_word("MGE", sign * code) for code in DAC_CODES]
-        # the warm-up at the second code: a slice that starts at the code it reads first keeps some of its
-        # operating point's charge on the DAC's switched nodes
+        # a warm-up at the second code, so that the first code read is stepped into as the others are (at ff
+        # it reads within 0.3 mV of a slice that starts at it)
         warm = fixture.bus_word("MGE", sign * DAC_CODES[1])
         bits = []
         for bit in range(6):
@@ -139,7 +141,7 @@ def dac_run(setting, front_cm):
                                   before=setting.vdd * (warm >> bit & 1))
             body.append(fixture.pwl(f"vmg{n}_{bit}", f"mg{n}_{bit}", "0", times, levels))
             bits.append(f"mg{n}_{bit}")
-        body += slice_lines(setting, n, front_cm, "xcm", "xcm", bits, DAC_HALVES[half])
+        body += slice_lines(setting, n, "xcm", "xcm", bits, DAC_HALVES[half])
     table, cpu = run_deck(setting, "margin_dac_codes", "margin DAC at every code", body, len(cases), stop)
     main, early = read_windows(table, setting.vdd, len(DAC_CODES), DAC_WINDOWS, range(len(cases)))
     return {"cases": cases, "main": main, "early": early, "cpu": cpu}

@@ -91,8 +91,8 @@ Each failure met while building the lane, with its cause and fix.
 - **The margin DAC's curve read one window a code was not monotonic at code 1.** Stepped 0, 1, 2
   and on, one window each (tt), code 1 gave 19.9 mV against code 2's 18.5 mV (first half, main
   instant). At magnitude 0 the DAC's output node floats (review T9), and the first window after
-  the code leaves 0 takes that node's charge. Each DAC slice now starts at code 1 and never
-  returns to 0, and the curve's zero is the summer slices' level with no input and the DAC
+  the code leaves 0 takes that node's charge. Each DAC slice now starts away from 0 and never
+  returns to it, and the curve's zero is the summer slices' level with no input and the DAC
   switched out (`MW` = 0), which is where the model's integrator offset stands.
 - **The first large-signal run cost 600 CPU seconds at tt.** It read all 32 codes of each half
   and sign, held each summer level for two windows and ran the GCA bench's deck at every GAIN
