@@ -461,6 +461,16 @@ def end_code_flag(rows, gain):
     return ""
 
 
+def ctle_end_flag(lane, codes):
+    """A CTLE search's end code (0 or 7) is flagged only while the model's eye, taps searched, still rises there."""
+    if codes["CTLE"] not in (0, 7):
+        return ""
+    inside = 1 if codes["CTLE"] == 0 else 6
+    if searched_taps(lane, codes)[1] > searched_taps(lane, {**codes, "CTLE": inside})[1]:
+        return f"CTLE at its end code {codes['CTLE']} with the model's eye still rising there"
+    return ""
+
+
 def check_gain(result, corner, scale, **_):
     t = result["trainings"][0]
     wrong = trained(t)
@@ -477,7 +487,8 @@ def check_gain(result, corner, scale, **_):
     result["gain_report"] = (f"{corner}, DAC x{scale:g}: CTLE {codes['CTLE']} GAIN {codes['GAIN']}, main eye "
                              f"{trained_eye * 1e3:.1f} mV; model's best {best[1] * 1e3:.1f} mV at GAIN {best[0]}, "
                              f"compression there {best[2]:.2f} dB, at GAIN 31 {rows[31][2]:.2f} dB"
-                             + "".join(f"; flag: {flag}" for flag in [end_code_flag(rows, codes["GAIN"])] if flag))
+                             + "".join(f"; flag: {flag}" for flag in (end_code_flag(rows, codes["GAIN"]),
+                                                                      ctle_end_flag(lane, codes)) if flag))
     return wrong
 
 

@@ -49,3 +49,15 @@ def test_model_codes_split_the_signed_taps():
     codes = logic.model_codes(pins)
     assert (codes["C2"], codes["S2"], codes["C3"], codes["S3"]) == (5, 1, 7, 0)
     assert codes["MGE"] == -2 and "CAL" not in codes
+
+
+@pytest.mark.parametrize("ctle", [0, 7])
+def test_ctle_end_code_is_flagged_only_while_the_eye_still_rises(ctle):
+    lane = LaneModel(PARAMS, overrides=quiet())
+    codes = {name: 0 for name in ("PRE", "C1", "C2", "C3", "S2", "S3", "MGE", "MGO", "MW")}
+    codes.update(CTLE=ctle, GAIN=18, TME=16, TEE=16, TMO=16, TEO=16)
+    end = logic.searched_taps(lane, codes)[1]
+    inside = logic.searched_taps(lane, {**codes, "CTLE": 1 if ctle == 0 else 6})[1]
+    flag = logic.ctle_end_flag(lane, codes)
+    assert (flag != "") == (end > inside)
+    assert logic.ctle_end_flag(lane, {**codes, "CTLE": 4}) == ""
