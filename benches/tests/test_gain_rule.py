@@ -2,6 +2,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -9,7 +10,7 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 
 import logic  # noqa: E402
 from model.lane_model import LaneModel  # noqa: E402
-from model.tests.test_lane_model import PARAMS, quiet  # noqa: E402
+from model.tests.test_lane_model import PARAMS, flat_cursors, quiet  # noqa: E402
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -51,13 +52,14 @@ def test_model_codes_split_the_signed_taps():
     assert codes["MGE"] == -2 and "CAL" not in codes
 
 
-@pytest.mark.parametrize("ctle", [0, 7])
-def test_ctle_end_code_is_flagged_only_while_the_eye_still_rises(ctle):
-    lane = LaneModel(PARAMS, overrides=quiet())
+@pytest.mark.parametrize("ctle, flagged", [(0, False), (7, True)])
+def test_ctle_end_code_is_flagged_only_while_the_eye_still_rises(ctle, flagged):
+    """Cursors that grow with the CTLE code: the eye still rises at 7 and falls towards 0."""
+    cursors = flat_cursors([2.0, 200.0, 40.0, 10.0, 5.0, 2.0], [1.0, 90.0, 30.0, 5.0, 2.0, 1.0])
+    growth = (1 + 0.05 * np.arange(8))[:, None, None, None]
+    cursors = {instant: (np.asarray(table) * growth).tolist() for instant, table in cursors.items()}
+    lane = LaneModel(PARAMS, overrides=quiet(cursors_mv=cursors))
     codes = {name: 0 for name in ("PRE", "C1", "C2", "C3", "S2", "S3", "MGE", "MGO", "MW")}
     codes.update(CTLE=ctle, GAIN=18, TME=16, TEE=16, TMO=16, TEO=16)
-    end = logic.searched_taps(lane, codes)[1]
-    inside = logic.searched_taps(lane, {**codes, "CTLE": 1 if ctle == 0 else 6})[1]
-    flag = logic.ctle_end_flag(lane, codes)
-    assert (flag != "") == (end > inside)
+    assert (logic.ctle_end_flag(lane, codes) != "") == flagged
     assert logic.ctle_end_flag(lane, {**codes, "CTLE": 4}) == ""
