@@ -181,7 +181,7 @@ class LaneModel:
         """The largest integrator value at the main instant (V, linear, before the summer's response): the peak-
         distortion top of the residual pulse on the larger of the two paths' levels with no data."""
         codes = check_codes(codes)
-        main, early = self.cursors(codes, phase)
+        main, _ = self.cursors(codes, phase)
         top = eye.peak_distortion_top(main, self.weights, self.tap_codes(codes), n_pre=self.n_pre)
         level = np.abs(self.integrator_offset[:, 0] + self.dac_levels(codes)[:, 0]).max()
         return top + level
