@@ -118,7 +118,7 @@ printed counted every other deck finished beside them; each deck's own time is m
 | `cells/` | the thirteen leaf cells as xschem schematics, each drawn as a circuit |
 | `behav/` | a behavioural view of each leaf (`<cell>_beh`), a design aid that sign-off never simulates |
 | `spice/` | `mt_path` (one half-rate path) and `mt_lane` (the receiver), hand-written SPICE |
-| `benches/` | ngspice decks, `lane.py` (the `model` and `lane` benches), `logic.py` and `train.py` (the logic's bench and training runs) |
+| `benches/` | ngspice decks, `lane.py` (the `model` and `lane` benches) with `large_signal.py` (their large-signal block runs), `logic.py` and `train.py` (the logic's bench and training runs), `plot_gain.py` (`doc/gain_scan.png`) |
 | `logic/` | the synthesisable SystemVerilog of the lane's logic (gearbox, PRBS7 generator and checker, registers, sequencer, top) and its cocotb harness |
 | `tests/cases/` | inputs the project writes itself: fault patches, synthetic parameter sets, the corners' model parameters |
 | `model/` | the channel in scikit-rf, the SPICE ladder generator, and the DFE model |
