@@ -108,6 +108,13 @@ Each failure met while building the lane, with its cause and fix.
   and GAIN 31 the taps land mid-range (CPRE 31, C1 31, C2 and C3 at 0). The linear model, 46 %
   stronger at code 31, hid it. Open: the second half needs about the eye plus three sigma of the
   path's offset, 280 / 243 / 306 mV at GAIN 31, or TAPS's main margin the whole window.
+- **At ss the model with the DAC's curve trains CTLE 2 and GAIN 8, and the lane gains nothing
+  there.** The lane bench at ss gave 0 errors in 536 bits and an integrator eye of 65.0 mV, as at
+  CTLE 4 and GAIN 0, while the model gives 73.6 mV on the same bits (13.3 % apart, 1.4 % at the
+  earlier codes). Not analysed yet. The model's tables away from the reference codes (CTLE 7,
+  GAIN 15) carry the transistor pulse through the front end's small-signal ratios, so a front end
+  that differs from them in large signal at CTLE 2 would read as this gap; a pulse run at the
+  trained codes would tell.
 
 ## Front end
 
