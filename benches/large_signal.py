@@ -14,7 +14,7 @@ import fixture  # noqa: E402
 import gca  # noqa: E402
 import spice_run  # noqa: E402
 
-# Held XP - XN, both signs; past the summer's 1 dB point at every corner (126 to 183 mV in, ff to ss)
+# Held XP - XN, both signs; past the summer's 1 dB point at every corner (124 to 183 mV in, ff to ss)
 SUMMER_LEVELS = (0.0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 LEVEL_WINDOWS = 1          # windows a level is held; the last one is read
 # Margin codes read, each sign; the model interpolates between them (within 3 mV of a run of every code at tt)

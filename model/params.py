@@ -17,7 +17,7 @@ TAPS = eye.TAPS
 CTLE_CODES, GAIN_CODES, TRIM_CODES = 8, 32, 32
 MARGIN_TOP = 31
 # The margin DAC's cells, and its switching into a half, carry pedestals of their own: at ff the first half's
-# code +1 stands 5.8 mV below its level with MW 0, and code -1 3.1 mV below code -2 (main instant), against
+# code +1 stands 4.7 mV below its level with MW 0, and code -1 2.4 mV below code -2 (main instant), against
 # 297 mV from -31 to 31. A step may fall back by this share of the table's rise from end to end.
 MARGIN_STEP_BACK = 0.04
 OPTIONAL = ("large_signal",)

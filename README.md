@@ -170,7 +170,7 @@ These make the corner's parameter file (`lane_params.json`), which the word mode
 (scaled so that small signals keep the linear calibration) and interpolates the DAC's curve at the
 code. The GCA is not carried per code: its long-run level at XP - XN stays within 0.14 dB of its
 small-signal gain at every GAIN code at tt, ss and ff (CTLE 4, levels up to 173 mV), where the
-summer reaches 1 dB at 126 to 183 mV held.
+summer reaches 1 dB at 124 to 183 mV held.
 
 The real logic, the sequencer `mt_seq` inside `mt_rx_logic`, then trains in Icarus around that
 model (`benches/train.py`): the model turns the codes on the logic's pins into the deserialised

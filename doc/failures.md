@@ -98,16 +98,17 @@ Each failure met while building the lane, with its cause and fix.
   and sign, held each summer level for two windows and ran the GCA bench's deck at every GAIN
   code (113 s). Six codes a sign (1, 2, 4, 8, 16, 31, within 3 mV of the every-code run where
   interpolated), one window a level, a front-end `.op` for the common mode, and the GCA argued
-  from a design run instead of carried per code brought it to 107 / 190 / 228 s at ss / tt / ff.
+  from a design run instead of carried per code brought it to 111 / 111 / 128 s at ss / tt / ff in
+  the model bench, run beside the transistor pulse run (690 to 750 s).
 - **With the margin DAC's measured curve, TAPS's main-eye margin runs into code 31.** TAPS measures
   the main eye with the margin over the second half alone (`MW` = 2), whose reach at the main
-  instant is 91 / 54 / 137 mV at tt / ss / ff, below the eyes it measures (115 / 74 / 145 mV
-  trained at GAIN 13 / 8 / 17). In every training on today's curves, and at tt and ss with the DAC
+  instant is 91 / 54 / 137 mV at tt / ss / ff, below the eyes it measures (113 / 75 / 148 mV
+  trained at GAIN 13 / 8 / 18). In every training on today's curves, and at tt and ss with the DAC
   doubled, the search reaches code 31, so the tap runs are bounded by the DAC's end and not by the
   eye; at ss with the DAC doubled
   and GAIN 31 the taps land mid-range (CPRE 31, C1 31, C2 and C3 at 0). The linear model, 46 %
   stronger at code 31, hid it. Open: the second half needs about the eye plus three sigma of the
-  path's offset, 280 / 243 / 306 mV at GAIN 31, or TAPS's main margin the whole window.
+  path's offset, 279 / 243 / 306 mV at GAIN 31, or TAPS's main margin the whole window.
 - **At ss the model with the DAC's curve trains CTLE 2 and GAIN 8, and the lane gains nothing
   there.** The lane bench at ss gave 0 errors in 536 bits and an integrator eye of 65.0 mV, as at
   CTLE 4 and GAIN 0, while the model gives 73.6 mV on the same bits (13.3 % apart, 1.4 % at the

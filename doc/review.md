@@ -44,9 +44,9 @@ wrote. Figures are given tt / ss / ff.
 | M3, CPRE near zero | logic case `m3_cpre_above_zero`; stretch row `cpre_gain` | CPRE trained to 16 / 6 / 22 in the lane runs (16 / 7 / 23 in the logic bench): met | logic |
 | M4, common mode with the codes | benches `summer_levels` (codes 0) and `summer_droop` (full scale) | main 1.29 / 1.23 / 1.34 V at code 0 and 1.30 V at ff at full scale; early 248 / 251 / 239 mV below VDD at code 0 | blocks |
 | M5, training length and time-outs | stretch row `training_words`; logic's time-out cases | 11952 / 8112 / 12628 words; each time-out case passes with the best codes on the pins | lane, logic |
-| T2, GAIN far below the summer's limit | model with the summer's held-input curve and the margin DAC's curve (`benches/large_signal.py`, in the model and lane benches); logic cases `t2_gain_{tt,ss,ff}` (DAC doubled) and `t2_gain_*_today_dac` (listed misses); `doc/gain_scan.png` | the summer stays within 0.29 dB at the model's largest main value up to GAIN 31 at every corner, so the best eye is at 31 (196.6 / 181.0 / 201.3 mV). With the DAC doubled, `LEVEL_MARGIN` 17 trains GAIN to 31 / 31 / 31, main eye 196.2 / 165.0 / 191.9 mV: met. With today's DAC GAIN trains to 13 / 8 / 17 (115.2 / 73.6 / 145.3 mV): listed misses | logic |
-| T11, the model's margin DAC stronger than the bench's | the DAC's curve at codes 1, 2, 4, 8, 16, 31 each sign, each half, both instants, interpolated by `dac_levels`; bench `summer_margin` | whole-window reach, +31 against -31 halved: model 207.7 / 146.5 / 286.9 mV, bench 215.2 / 153.1 / 296.7 mV (3.5 / 4.3 / 3.3 % apart): met | blocks |
-| T12, CPRE buys little eye | training around each corner's model with the large-signal curves, CPRE searched and held at 0 (C1 retrained), `benches/train.py --hold PRE=0` | DAC doubled, main eye on / off 189.7 / 194.6 mV at tt, 165.0 / 156.7 mV at ss, 194.3 / 200.8 mV at ff; eye width at 1e-12 0.805 / 0.812, 0.814 / 0.762, 0.831 / 0.817 UI. CPRE helps at ss only | logic |
+| T2, GAIN far below the summer's limit | model with the summer's held-input curve and the margin DAC's curve (`benches/large_signal.py`, in the model and lane benches); logic cases `t2_gain_{tt,ss,ff}` (DAC doubled) and `t2_gain_*_today_dac` (listed misses); `doc/gain_scan.png` | the summer stays within 0.29 dB at the model's largest main value up to GAIN 31 at every corner, so the best eye is at 31 (196.3 / 181.0 / 200.8 mV). With the DAC doubled, `LEVEL_MARGIN` 17 trains GAIN to 31 / 31 / 31, main eye 195.2 / 165.0 / 194.8 mV: met. With today's DAC GAIN trains to 13 / 8 / 18 (113.1 / 74.9 / 147.7 mV): listed misses. The ss lane at the codes trained on its model (CTLE 2, GAIN 8): 0 errors in 536 bits, eye 65.0 mV, model 73.6 mV | logic, lane at ss |
+| T11, the model's margin DAC stronger than the bench's | the DAC's curve at codes 1, 2, 4, 8, 16, 31 each sign, each half, both instants, interpolated by `dac_levels`; bench `summer_margin` | whole-window reach, +31 against -31 halved: model 208.0 / 146.5 / 288.0 mV, bench 215.2 / 153.1 / 296.7 mV (3.3 / 4.3 / 2.9 % apart): met | model, blocks |
+| T12, CPRE buys little eye | training around each corner's model with the large-signal curves, CPRE searched and held at 0 (C1 retrained), `benches/train.py --hold PRE=0` | DAC doubled, main eye on / off 194.6 / 194.2 mV at tt, 165.0 / 156.7 mV at ss, 186.9 / 199.2 mV at ff; eye width at 1e-12 0.812 / 0.815, 0.814 / 0.762, 0.834 / 0.814 UI. CPRE helps at ss only | logic |
 
 ## Crossed corners
 
