@@ -104,7 +104,7 @@ gain follow the same bias: GAIN rises until the peaks of the long runs of ones (
 it. The reset value 17 is meant for the doubled margin DAC, where 17 whole-window steps stand at
 about 82 mV at the summer's input at tt, ss and ff (the DAC's block-run curve scaled by two). The
 summer then gives 0.34 to 0.61 dB less than its small-signal gain there, and it reaches 1 dB at 124
-to 183 mV held (ff to ss). On the present channel GAIN trains to 31 at every corner. With today's
+to 183 mV held (ff to ss). On the present channel GAIN then trains to 31 at every corner. With today's
 DAC the same 17 steps stand near 41 mV, so GAIN trains low (8 at ss). A DAC with another step takes
 `LEVEL_MARGIN` as 82 mV over its whole-window step at the summer's input.
 
