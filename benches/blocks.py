@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import frontend
+import large_signal
 import pulses
 import sampler_char
 import taps
@@ -23,6 +24,7 @@ BLOCK_RUNS = [
     ("pulses", lambda setting, runs: pulses.run(setting)),
     ("transfer", lambda setting, runs: frontend.transfer(setting, (REFERENCE["CTLE"], REFERENCE["GAIN"]))),
     ("samplers", lambda setting, runs: sampler_char.characterise(setting)),
+    ("large", lambda setting, runs: large_signal.measure(setting, REFERENCE)),
     ("taps", lambda setting, runs: taps.run(setting, runs["pulse_tail"].result()["front_cm"])),
 ]
 
@@ -56,7 +58,7 @@ def model_parameters(setting, runs, command):
     measured = pulses.seen_at(runs["pulses"], best_launch(runs["pulses"])) | {"travel": TRAVEL}
     params = lane_params.build(setting.corner, command, measured, runs["taps"], runs["transfer"],
                                sampler_inputs(runs["samplers"]), REFERENCE, noise=NOISE_AT_INTEGRATOR,
-                               jitter=JITTER_RMS)
+                               jitter=JITTER_RMS, large=runs["large"])
     path = setting.folder / "lane_params.json"
     lane_params.write(path, params)
     return lane_params.read(path), path, measured

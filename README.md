@@ -141,7 +141,7 @@ table above again, the eyes and offsets within 0.3 mV, with the same codes. The 
 | `cells/` | the thirteen leaf cells as xschem schematics, each drawn as a circuit |
 | `behav/` | a behavioural view of each leaf (`<cell>_beh`), a design aid that sign-off never simulates |
 | `spice/` | `mt_path` (one half-rate path) and `mt_lane` (the receiver), hand-written SPICE |
-| `benches/` | ngspice decks; `lane.py` (the `model` and `lane` benches: the lane's decks, their analysis and the bench itself) with the block runs it calls, `blocks.py` (the list of a corner's block runs and the parameter file), `pulses.py`, `taps.py`, and `setting.py` and `probes.py` (the run setting, the lane's transient and its samples); `lane_cost.py` (the lane's decks against their former form); `logic.py` and `train.py` (the logic's bench and training runs) |
+| `benches/` | ngspice decks; `lane.py` (the `model` and `lane` benches: the lane's decks, their analysis and the bench itself) with the block runs it calls, `blocks.py` (the list of a corner's block runs and the parameter file), `pulses.py`, `taps.py`, and `setting.py` and `probes.py` (the run setting, the lane's transient and its samples); `lane_cost.py` (the lane's decks against their former form); `logic.py` and `train.py` (the logic's bench and training runs); `large_signal.py` (the large-signal block runs), `plot_gain.py` (`doc/gain_scan.png`) |
 | `logic/` | the synthesisable SystemVerilog of the lane's logic (gearbox, PRBS7 generator and checker, registers, sequencer, top) and its cocotb harness |
 | `tests/cases/` | inputs the project writes itself: fault patches, synthetic parameter sets, the corners' model parameters |
 | `model/` | the channel in scikit-rf, the SPICE ladder generator, and the DFE model |
@@ -190,8 +190,15 @@ at both instants from block runs of summers, DACs and samplers, four to a deck, 
 `mt_clkbuf` and with CPRE and C1 driven by real StrongARMs (`benches/taps.py`). The block runs are
 one list in `benches/blocks.py`; they start together, each waits only for what it reads (the tap
 runs for the front end's common mode from the offset deck), and a bench runs at most three ngspice
-decks at a time. These make the corner's parameter file (`lane_params.json`), which the word model
-(`model/lane_model.py`) reads.
+decks at a time. Two large-signal runs of the same
+slices (`benches/large_signal.py`) add the summer's output against a held input from 0 to 300 mV
+and the margin DAC's level at codes 1, 2, 4, 8, 16 and 31 of each sign, each half, both instants.
+These make the corner's parameter file (`lane_params.json`), which the word model
+(`model/lane_model.py`) reads. The model passes every integrator value through the summer's curve
+(scaled so that small signals keep the linear calibration) and interpolates the DAC's curve at the
+code. The GCA is not carried per code: its long-run level at XP - XN stays within 0.14 dB of its
+small-signal gain at every GAIN code at tt, ss and ff (CTLE 4, levels up to 173 mV), where the
+summer reaches 1 dB at 124 to 183 mV held.
 
 The real logic, the sequencer `mt_seq` inside `mt_rx_logic`, then trains in Icarus around that
 model (`benches/train.py`): the model turns the codes on the logic's pins into the deserialised

@@ -126,6 +126,34 @@ Each failure met while building the lane, with its cause and fix.
   cursor, because the summer compresses at that input. The model's tables at the reference codes
   are therefore the transistor cursors themselves; other codes add only the change that the
   front end's transfer makes to the fitted linear model.
+- **The margin DAC's curve read one window a code was not monotonic at code 1.** Stepped 0, 1, 2
+  and on, one window each (tt), code 1 gave 19.9 mV against code 2's 18.5 mV (first half, main
+  instant). At magnitude 0 the DAC's output node floats (review T9), and the first window after
+  the code leaves 0 takes that node's charge. Each DAC slice now starts away from 0 and never
+  returns to it, and the curve's zero is the summer slices' level with no input and the DAC
+  switched out (`MW` = 0), which is where the model's integrator offset stands.
+- **The first large-signal run cost 600 CPU seconds at tt.** It read all 32 codes of each half
+  and sign, held each summer level for two windows and ran the GCA bench's deck at every GAIN
+  code (113 s). Six codes a sign (1, 2, 4, 8, 16, 31, within 3 mV of the every-code run where
+  interpolated), one window a level, a front-end `.op` for the common mode, and the GCA argued
+  from a design run instead of carried per code brought it to 111 / 111 / 128 s at ss / tt / ff in
+  the model bench, run beside the transistor pulse run (690 to 750 s).
+- **With the margin DAC's measured curve, TAPS's main-eye margin runs into code 31.** TAPS measures
+  the main eye with the margin over the second half alone (`MW` = 2), whose reach at the main
+  instant is 91 / 54 / 137 mV at tt / ss / ff, below the eyes it measures (113 / 75 / 148 mV
+  trained at GAIN 13 / 8 / 18). In every training on today's curves, and at tt and ss with the DAC
+  doubled, the search reaches code 31, so the tap runs are bounded by the DAC's end and not by the
+  eye; at ss with the DAC doubled
+  and GAIN 31 the taps land mid-range (CPRE 31, C1 31, C2 and C3 at 0). The linear model, 46 %
+  stronger at code 31, hid it. Open: the second half needs about the eye plus three sigma of the
+  path's offset, 279 / 243 / 306 mV at GAIN 31, or TAPS's main margin the whole window.
+- **At ss the model with the DAC's curve trains CTLE 2 and GAIN 8, and the lane gains nothing
+  there.** The lane bench at ss gave 0 errors in 536 bits and an integrator eye of 65.0 mV, as at
+  CTLE 4 and GAIN 0, while the model gives 73.6 mV on the same bits (13.3 % apart, 1.4 % at the
+  earlier codes). Not analysed yet. The model's tables away from the reference codes (CTLE 7,
+  GAIN 15) carry the transistor pulse through the front end's small-signal ratios, so a front end
+  that differs from them in large signal at CTLE 2 would read as this gap; a pulse run at the
+  trained codes would tell.
 
 ## Front end
 

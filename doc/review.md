@@ -44,12 +44,15 @@ wrote. Figures are given tt / ss / ff.
 | M3, CPRE near zero | logic case `m3_cpre_above_zero`, which asks for CPRE above 0 at each corner whose model has its best CPRE above 0 (on the early eye, the other codes as trained; review T3); stretch row `cpre_gain` | logic bench: CPRE 15 / 0 / 22, the model's best 16 / 0 / 23: met. At ss the model's best CPRE is 0 and training now takes it (review T3). The lane runs trained 16 / 6 / 22 on the earlier sequencer | logic |
 | M4, common mode with the codes | benches `summer_levels` (codes 0) and `summer_droop` (full scale) | main 1.29 / 1.23 / 1.35 V at code 0 and 1.30 V at ff at full scale; early 246 / 249 / 237 mV below VDD at code 0 | blocks |
 | M5, training length and time-outs | stretch row `training_words`; logic's time-out cases | 11952 / 8112 / 12628 words; each time-out case passes with the best codes on the pins | lane, logic |
+| T2, GAIN far below the summer's limit | model with the summer's held-input curve and the margin DAC's curve (`benches/large_signal.py`, in the model and lane benches); logic cases `t2_gain_{tt,ss,ff}` (DAC doubled) and `t2_gain_*_today_dac` (listed misses); `doc/gain_scan.png` | the summer stays within 0.29 dB at the model's largest main value up to GAIN 31 at every corner, so the best eye is at 31 (196.3 / 181.0 / 200.8 mV). With the DAC doubled, `LEVEL_MARGIN` 17 trains GAIN to 31 / 31 / 31, main eye 195.2 / 165.0 / 194.8 mV: met. With today's DAC GAIN trains to 13 / 8 / 18 (113.1 / 74.9 / 147.7 mV): listed misses. The ss lane at the codes trained on its model (CTLE 2, GAIN 8): 0 errors in 536 bits, eye 65.0 mV, model 73.6 mV | logic, lane at ss |
 | T5, block runs shared through a cache | each of the `model` and `lane` benches runs its own block runs (`benches/blocks.py`, one list); the cache and its test removed | the lane bench at tt wrote the design run's parameters again (cursors within 0.52 mV, offsets 0.15 mV, tap weights 0.0003 mV) and trained to the same codes (build/lane_tt): met | lane |
 | T6, the proof's cost | `make cost`: a deck beside its former form at tt; each deck's CPU printed by the benches | lane deck 0.68 of the former CPU on 60 bits, same decisions, samples within 0.49 mV; pulse run 0.84, cursors within 0.39 mV (before its decks grew by 4 and 2.3 ns); lane at tt 3.29 CPU s a bit against 6.0 to 7.3 in the sign-off run of 3df7478 (both on a shared machine); the 2 s aimed at not reached; the clean-clone CI time not measured | lane, cost |
 | T7, routes to the samplers without wire load | wire estimates on INTP, INTN (5 fF a side) and DPRE, DPREB, D1, D1B (15 fF a side) in `mt_path`, kept when the summer is drawn, and on the main samplers' routes in the path deck; bench `path_timing` | path deck setup / hold windows and C3 margins met at tt, ss, ff (figures in the block table below); the lane not run on them | blocks |
 | T8, margin reach judged at ff only | rows `summer_margin_span` (ff, 330 mV), `summer_margin_span_tt` (300 mV), `summer_margin_span_ss` (260 mV) | 336 / 311 / 354 mV: met | blocks |
 | T9, margin DAC's output node floats at magnitude 0 | `summer_margin` prints the main instant's output in the window where the magnitude steps from 0 to +4, against +4 held (stretch row `summer_margin_step`) | -20.9 / -35.8 / +5.4 mV with IMG held at SCV; +107 mV at tt with IMG floating, -46.7 mV at tt with IMG steered to VDD (design runs `build/diag/st0_tt`, `st1_tt`, with 4 um margin switches) | blocks |
 | T11, margin DAC's curve bends at high codes | `summer_margin` prints the whole window at +-31 from its own slices, the weight per code at 4, 8, 16, 24 and 31 at both instants and each half's weight from +-16 and +-31; row `summer_margin_linearity` | worst 2.6 / 4.4 / 2.6 % against 5 %; the halves added give 319 / 260 / 362 mV against the whole window's 336 / 311 / 354 mV, so a model that superposes the halves takes the whole window 17 % low at ss | blocks |
+| T11, the model's margin DAC stronger than the bench's | the DAC's curve at codes 1, 2, 4, 8, 16, 31 each sign, each half, both instants, interpolated by `dac_levels`; bench `summer_margin` | whole-window reach, +31 against -31 halved: model 208.0 / 146.5 / 288.0 mV, bench 215.2 / 153.1 / 296.7 mV (3.3 / 4.3 / 2.9 % apart): met | model, blocks |
+| T12, CPRE buys little eye | training around each corner's model with the large-signal curves, CPRE searched and held at 0 (C1 retrained), `benches/train.py --hold PRE=0` | DAC doubled, main eye on / off 194.6 / 194.2 mV at tt, 165.0 / 156.7 mV at ss, 186.9 / 199.2 mV at ff; eye width at 1e-12 0.812 / 0.815, 0.814 / 0.762, 0.834 / 0.814 UI. CPRE helps at ss only | logic |
 
 ## Crossed corners
 
