@@ -152,7 +152,7 @@ def front_common_mode(setting, reference):
     GCA bench's deck loads it (.op): the summers' input common mode in the lane."""
     deck = gca.deck(setting, reference["CTLE"], small_signal=False).split("\n.control")[0].splitlines()
     control = [".control", "set num_threads=1", f"alter vtxp dc = {fixture.TX_CM}", f"alter vtxn dc = {fixture.TX_CM}"]
-    control += [f"alter vgain{bit} dc = {setting.vdd if reference['GAIN'] >> bit & 1 else 0}" for bit in range(5)]
+    control += [f"alter vcode dc = {reference['GAIN']}"]
     control += ["op", "let cm = (v(xp) + v(xn))/2", 'echo "front_cm $&cm"', ".endc", ".end"]
     log, cpu = spice_run.run("\n".join(deck + control), setting.folder, "front_cm",
                              reuse=getattr(setting, "reuse", False))
