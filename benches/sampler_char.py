@@ -4,9 +4,12 @@ characterise(setting, common_modes=None) runs one block deck at the setting's co
 and main StrongARMs, each with its SR latch and the lane's loads, on an integrator emulator (200 fF MIM
 and 50 fF of wiring a side, reset to VDD, driven by high-impedance current sinks, so kickback stays on
 it) at VDD - 0.25 V and 1.35 V unless given, then a .noise deck of the input pair for each instant.
-About four CPU minutes a corner. Every threshold is the integrator's differential at the sampler's clock
+About two CPU minutes a corner. Every threshold is the integrator's differential at the sampler's clock
 edge at which the decision turns, found by bisection, one sampler at a time; the decision before each
-test is a 1 taken at 150 mV (a 0 for the second hysteresis reading).
+test is a 1 taken at 150 mV (a 0 for the second hysteresis reading). A wide search does not run the
+trials that a window about the expected threshold decides, and a code between is searched on its
+bisection's grid from a guess of its threshold out of the codes before it: the trials whose readings the
+figures take are those of the plain bisection, in about 180 transients instead of 320.
 
 Returned, for "early" and "main" (sampler = dict below):
     common_mode_v       integrator common mode at the sampler's clock edge, V
@@ -23,7 +26,7 @@ Returned, for "early" and "main" (sampler = dict below):
     aperture_ps         integration time used for the noise, ps
     resolve_ps          {"10mv": ..., "5mv": ...}: clock 50 % to output 50 %, worst sign, after a
                         150 mV decision of the other sign, ps
-plus "corner", "vdd", "cpu_s" and "noise_method".
+plus "corner", "vdd", "cpu_s", "transients" (the block deck's) and "noise_method".
 
 A decision model that uses these: the sampler decides 1 when
     input > offset_mv + trim_shift_mv[code] - hysteresis_mv * previous,  previous = +1 or -1.
@@ -113,49 +116,136 @@ def _set_code(who, code, vdd):
     return [f"alter vt{who}{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(5)]
 
 
-def _trial(extra=()):
-    """One two-cycle run and the readings of the test cycle."""
-    return ["tran 10p 2n", "let dif = v(inp) - v(inn)", "let cmv = (v(inp) + v(inn))/2",
+def _trial(extra=(), who=None):
+    """One two-cycle run and the readings of the test cycle. A run for the early sampler alone stops just after
+    its reading at 1.70 ns; up to it the time steps are the full run's (the largest step is 10 ps in both)."""
+    if who == "e":
+        return ["tran 10p 1.71n", "let trials = trials + 1", "let dif = v(inp) - v(inn)",
+                "let cmv = (v(inp) + v(inn))/2", "meas tran din_e find dif at=1.225n",
+                "meas tran cme find cmv at=1.225n", "meas tran ep_v find v(ep) at=1.70n",
+                "meas tran en_v find v(en) at=1.70n", *extra]
+    return ["tran 10p 2n", "let trials = trials + 1", "let dif = v(inp) - v(inn)", "let cmv = (v(inp) + v(inn))/2",
             "meas tran din_e find dif at=1.225n", "meas tran din_m find dif at=1.475n",
             "meas tran cme find cmv at=1.225n", "meas tran cmm find cmv at=1.475n",
             "meas tran ep_v find v(ep) at=1.70n", "meas tran en_v find v(en) at=1.70n",
             "meas tran mp_v find v(mp) at=1.95n", "meas tran mn_v find v(mn) at=1.95n", *extra]
 
 
-def _search(who, tag, centre, half, steps, also=None):
-    """Bisection of one sampler's threshold on the emulator's first window, which both samplers see; prints
-    the measured input at the turn. The second window stays empty, so every search sees one input shape."""
-    up, down = ("ep_v", "en_v") if who == "e" else ("mp_v", "mn_v")
-    return [f"let low = {centre} - {half}", f"let high = {centre} + {half}", "let d_low = -1", "let d_high = 1",
-            "let step = 0", "alter vxm dc = 0", f"while step < {steps}",
-            "  let mid = (low + high)/2", "  alter vxe dc = mid",
-            *["  " + line for line in _trial()],
-            f"  if {up} > {down}", "    let high = mid", f"    let d_high = din_{who}", "  else",
-            "    let low = mid", f"    let d_low = din_{who}", "  end",
-            "  let step = step + 1", "end",
-            "let th = 500*(d_low + d_high)", "let x_th = (low + high)/2", f"let cm_v = cm{who}",
+def _decided(who):
+    return ("ep_v", "en_v") if who == "e" else ("mp_v", "mn_v")
+
+
+def _echo(who, tag, also):
+    return ["let th = 500*(d_low + d_high)", "let x_th = (low + high)/2",
             f'echo "CHAR {tag} {who} $&th $&x_th $&cm_v"'] + (
             [f'echo "CHAR {also} {who} $&th $&x_th $&cm_v"'] if also else [])
 
 
-def _both(code, vdd, tag, centre_e, centre_m, half, steps, wide=None, also=None):
+def _search(who, tag, centre, half, steps, also=None, window=None):
+    """Bisection of one sampler's threshold on the emulator's first window, which both samplers see; prints
+    the measured input at the turn. The second window stays empty, so every search sees one input shape.
+
+    window = (middle, half width) in volts at the emulator's input, where the threshold is expected: a trial
+    outside it is not run, its decision taken from its side. Each end of the final bracket so taken, which
+    the figure reads, is run at the end (the final step's last, whose common mode is read); if its decision
+    differs, the search starts again with every trial run. So the trials, readings and figures are those
+    of the plain bisection, and the window only saves trials."""
+    up, down = _decided(who)
+    start = [f"let low = {centre} - {half}", f"let high = {centre} + {half}", "let d_low = -1", "let d_high = 1",
+             "let step = 0", "let sl = 0", "let sh = 0"]
+    trial = ["alter vxe dc = mid", *_trial(who=who), f"let cm_v = cm{who}", f"if {up} > {down}",
+             "  let high = mid", f"  let d_high = din_{who}", "  let sh = 0", "  let fin = 1", "else",
+             "  let low = mid", f"  let d_low = din_{who}", "  let sl = 0", "  let fin = -1", "end"]
+    if window is None:
+        return (start + ["alter vxm dc = 0", f"while step < {steps}", "  let mid = (low + high)/2",
+                         *["  " + line for line in trial], "  let step = step + 1", "end"] + _echo(who, tag, also))
+    middle, width = window
+    lines = start + ["alter vxm dc = 0", "let guess = 1", f"let wlo = {middle} - {width}",
+                     f"let whi = {middle} + {width}", "let redo = 1", "while redo > 0", "  let redo = 0",
+                     f"  while step < {steps}", "    let mid = (low + high)/2",
+                     "    let out = guess*((mid gt whi) + (mid lt wlo))", "    if out > 0",
+                     "      if mid > whi", "        let high = mid", "        let sh = 1", "        let fin = 1",
+                     "      else", "        let low = mid", "        let sl = 1", "        let fin = -1", "      end",
+                     "    else", *["      " + line for line in trial], "    end", "    let step = step + 1", "  end"]
+    for end, mark, final in (("high", "sh", False), ("low", "sl", False), ("high", "sh", True), ("low", "sl", True)):
+        fin = ("fin > 0" if end == "high" else "fin < 0") if final else ("fin < 0" if end == "high" else "fin > 0")
+        agrees = f"{up} > {down}" if end == "high" else f"{up} <= {down}"
+        lines += [f"  if redo = 0 and {mark} > 0 and {fin}", f"    let mid = {end}", "    alter vxe dc = mid",
+                  *["    " + line for line in _trial(who=who)], f"    if {agrees}", f"      let d_{end} = din_{who}",
+                  f"      let {mark} = 0", *([f"      let cm_v = cm{who}"] if final else []), "    else",
+                  "      let guess = 0", "      let redo = 1", *["      " + line for line in start], "    end", "  end"]
+    return lines + ["end"] + _echo(who, tag, also)
+
+
+LINE_HALF = 0.004        # a code between 0, 16 and 31: a 4-step bisection over the line +- 4 mV
+LINE_STEPS = 4
+GRID = 2 ** (LINE_STEPS - 1) - 1            # its trials lie up to 7 grid steps either side of the line
+GRID_STEP = 2 * LINE_HALF / 2 ** LINE_STEPS     # 0.5 mV
+
+
+def _walk(who, tag, centre, guess):
+    """A code's threshold on the grid of the bisection over centre +- LINE_HALF: trials at centre + j GRID_STEP,
+    from the grid point nearest the guess towards the turn, until two neighbouring points decide apart.
+    Those two are the last low and last high trials the bisection runs, so the bracket, readings and figure
+    are the bisection's; a turn beyond the last grid point leaves the search unclosed, as there."""
+    up, down = _decided(who)
+    return [f"let centre = {centre}", f"let j = floor(({guess} - centre)/{GRID_STEP} + 0.5)",
+            f"if j > {GRID}", f"  let j = {GRID}", "end", f"if j < {-GRID}", f"  let j = {-GRID}", "end",
+            f"let lo_j = {-GRID - 1}", f"let hi_j = {GRID + 1}", "let d_low = -1", "let d_high = 1", "let go = 1",
+            "alter vxm dc = 0", "while go > 0", f"  let mid = centre + j*{GRID_STEP}", "  alter vxe dc = mid",
+            *["  " + line for line in _trial(who=who)], f"  let cm_v = cm{who}",
+            f"  if {up} > {down}", "    let hi_j = j", f"    let d_high = din_{who}", "    let j = j - 1", "  else",
+            "    let lo_j = j", f"    let d_low = din_{who}", "    let j = j + 1", "  end",
+            f"  let go = (hi_j - lo_j gt 1)*(j ge {-GRID})*(j le {GRID})", "end",
+            f"let low = centre + lo_j*{GRID_STEP}", f"let high = centre + hi_j*{GRID_STEP}"] + _echo(who, tag, None)
+
+
+def guess_terms(code):
+    """Codes whose thresholds give this code's guess: (previous, from, to), the guess being the previous
+    code's threshold plus the step from code `from` to code `to`, where the same lowest bit first turns on
+    (a binary trim: the same bits switch). Powers of two take the step from 0 to 1; code 1 has no such step
+    and takes the line through codes 0, 16 and 31 (None)."""
+    if not 0 < code < CODES - 1 or code == MIDDLE:
+        raise ValueError(f"code {code} is searched wide, not guessed")
+    low_bit = code & -code
+    if code == 1:
+        return None
+    if low_bit == code:
+        return code - 1, 0, 1
+    return code - 1, low_bit - 1, low_bit
+
+
+def _both(code, vdd, search_e, search_m):
     """The early sampler's search, then the main one's with the early sampler's code far from it, so the early
     decision is firm and quick and does not move the main sampler's input while it decides."""
     far = 0 if code >= MIDDLE else CODES - 1
-    lines = _set_code("e", code, vdd) + _set_code("m", code, vdd) + _search("e", tag, centre_e, half, steps, also)
-    if wide:
-        lines += ["if d_low = -1 or d_high = 1", *["  " + l for l in _search("e", tag, "zero", 0.16, wide)], "end"]
-    lines += [f"let xe{code} = x_th"] + _set_code("e", far, vdd) + _search("m", tag, centre_m, half, steps, also)
-    if wide:
-        lines += ["if d_low = -1 or d_high = 1", *["  " + l for l in _search("m", tag, "zero", 0.16, wide)], "end"]
-    return lines + [f"let xm{code} = x_th"]
+    return (_set_code("e", code, vdd) + _set_code("m", code, vdd) + search_e + [f"let xe{code} = x_th"] +
+            _set_code("e", far, vdd) + search_m + [f"let xm{code} = x_th"])
+
+
+# Windows (volts at the emulator's input, 1.6 to 1.8 times the sampler's input) where a wide search's threshold
+# is expected: nominal devices put code 16 within a millivolt of zero input, codes 0 and 31 lie about 16 codes
+# of 3 to 4 mV from it, and code 31 within a millivolt of the line from code 16 through code 0. A threshold
+# outside its window costs a search in full.
+WINDOW_16 = ("zero", 0.004)
+WINDOW_0 = ("(zero + 0.1)", 0.04)
+WINDOW_AFTER = 0.002
+
+
+def _guess(who, code):
+    terms = guess_terms(code)
+    if terms is None:
+        return f"(x{who}16 + {code - MIDDLE}*slope_{who})"
+    previous, start, end = terms
+    return f"(x{who}{previous} + x{who}{end} - x{who}{start})"
 
 
 def char_deck(setting, common_modes):
     vdd = setting.vdd
     cm_e, cm_m = common_modes["early"], common_modes["main"]
     names = ("low high d_low d_high step mid th x_th cm_v cme cmm pass current1 current2 zero slope_e slope_m "
-             "ke km set_e set_m target t_e t_m ta_e ta_m d_e d_m up_v down_v").split()
+             "ke km set_e set_m target t_e t_m ta_e ta_m d_e d_m up_v down_v trials sl sh fin guess wlo whi "
+             "redo out centre j lo_j hi_j go").split()
     names += [f"x{w}{code}" for w in "em" for code in range(CODES)]
     control = [".control", "set num_threads=1", f"let supply = {vdd}", f"let half = {vdd / 2}"]
     control += [f"let {name} = 0" for name in names]
@@ -171,19 +261,28 @@ def char_deck(setting, common_modes):
     control += ["let pass = 0", "while pass < 3", "  alter vxe dc = zero", "  alter vxm dc = 0",
                 *["  " + line for line in _trial()], "  let zero = zero - din_e*1.6", "  let pass = pass + 1", "end"]
     # Every code is searched after a 1 decided at 150 mV, so the curve holds no hysteresis: codes 16, 0 and 31
-    # wide, the rest about the line through them, wide again if outside it. Code 16 is also "after +1".
+    # wide, the rest on the grid of a 4-step bisection about the line through them, wide again if outside it.
+    # Code 16 is also "after +1".
     control += [f"alter vprior dc = {PREVIOUS_MV / 1000:g}"]
-    for code in (MIDDLE, 0, CODES - 1):
-        control += _both(code, vdd, f"code {code}", "zero", "zero", 0.16, 10 if code == MIDDLE else 9,
-                         also="after +1" if code == MIDDLE else None)
+    control += _both(MIDDLE, vdd, _search("e", f"code {MIDDLE}", "zero", 0.16, 10, "after +1", WINDOW_16),
+                     _search("m", f"code {MIDDLE}", "zero", 0.16, 10, "after +1", WINDOW_16))
+    control += _both(0, vdd, _search("e", "code 0", "zero", 0.16, 9, window=WINDOW_0),
+                     _search("m", "code 0", "zero", 0.16, 9, window=WINDOW_0))
+    last = CODES - 1
+    control += _both(last, vdd, *[_search(w, f"code {last}", "zero", 0.16, 9,
+                                          window=(f"(x{w}16 - {last - MIDDLE}*(x{w}0 - x{w}16)/{MIDDLE})", 0.004))
+                                  for w in "em"])
     control += ["let slope_e = (xe31 - xe0)/31", "let slope_m = (xm31 - xm0)/31"]
-    for code in range(CODES):
-        if code not in (MIDDLE, 0, CODES - 1):
-            control += _both(code, vdd, f"code {code}", f"(xe16 + {code - MIDDLE}*slope_e)",
-                             f"(xm16 + {code - MIDDLE}*slope_m)", 0.004, 4, wide=9)
+    for code in range(1, CODES - 1):
+        if code != MIDDLE:
+            control += _both(code, vdd, *[
+                _walk(w, f"code {code}", f"(x{w}16 + {code - MIDDLE}*slope_{w})", _guess(w, code)) +
+                ["if d_low = -1 or d_high = 1", *["  " + line for line in _search(w, f"code {code}", "zero", 0.16, 9)],
+                 "end"] for w in "em"])
     # hysteresis: the threshold after a 0, and the input the resets leave with no charge after each sign
     control += [f"alter vprior dc = {-PREVIOUS_MV / 1000:g}"]
-    control += _both(MIDDLE, vdd, "after -1", "xe16", "xm16", 0.01, 7)
+    control += _both(MIDDLE, vdd, *[_search(w, "after -1", f"x{w}16", 0.01, 7, window=(f"x{w}16", WINDOW_AFTER))
+                                    for w in "em"])
     for sign in (1, -1):
         control += [f"alter vprior dc = {sign * PREVIOUS_MV / 1000:g}"]
         control += _set_code("e", MIDDLE, vdd) + ["alter vxe dc = zero", "alter vxm dc = 0", *_trial(),
@@ -216,7 +315,7 @@ def char_deck(setting, common_modes):
                             f"let t_{who} = 1e12*t_{who}", f"let ta_{who} = 1e12*ta_{who}",
                             f"let d_{who} = 1000*din_{who}",
                             f'echo "CHAR resolve {who} {size} {sign:+d} $&t_{who} $&ta_{who} $&d_{who}"']
-    control += [".endc", ".end"]
+    control += ['echo "CHAR trials $&trials"', ".endc", ".end"]
     body = fixture(setting.cell("mt_strongarm"), setting.cell("mt_srlatch"))
     return "\n".join(setting.head("magpie-tap StrongARM characterisation") + [body] + control)
 
@@ -269,6 +368,10 @@ def parse_log(text):
                 th, _, cm = map(float, words[3:6])
                 found.setdefault(key, [None, None, None, None])
                 found[key][who], found[key][2 + who] = th, cm
+            elif words[0] == "trials":
+                if len(words) != 2 or "trials" in result:
+                    raise ValueError
+                result["trials"] = int(float(words[1]))
             elif words[0] == "left":
                 result["left"][int(words[1])] = tuple(map(float, words[2:4]))
             elif words[0] == "resolve":
@@ -292,6 +395,8 @@ def parse_log(text):
         raise ValueError(f"no threshold for codes {missing}")
     if set(result["after"]) != {1, -1} or set(result["left"]) != {1, -1}:
         raise ValueError("the hysteresis runs are incomplete")
+    if "trials" not in result:
+        raise ValueError("the deck printed no count of its transients")
     if len(result["resolve"]) != 8:
         raise ValueError(f"{len(result['resolve'])} resolve readings, 8 expected")
     for row in list(result["codes"].values()) + list(result["after"].values()):
@@ -340,7 +445,7 @@ def resolve_worst(rows, who, size):
 
 
 def assemble(parsed, densities, corner, vdd, cpu):
-    out = {"corner": corner, "vdd": vdd, "cpu_s": cpu, "noise_method": NOISE_METHOD}
+    out = {"corner": corner, "vdd": vdd, "cpu_s": cpu, "transients": parsed["trials"], "noise_method": NOISE_METHOD}
     for k, who in enumerate(INSTANCES):
         letter = who[0]
         th = [parsed["codes"][c][k] for c in range(CODES)]

@@ -32,6 +32,7 @@ def log_text(early, main, after=((1, -0.5, 0.3), (-1, 0.5, 0.9)), left=((1, 0.2,
                        for g in (1, -1)]
     for who, size, sign, t, ta, d in rows:
         lines.append(f"CHAR resolve {who} {size} {sign:+d} {t} {ta} {d}")
+    lines.append("CHAR trials 183")
     return "ngspice chatter\n" + "\n".join(lines) + "\nmore chatter\n"
 
 
@@ -62,7 +63,7 @@ def test_parse_and_assemble_known_answer():
     # 3 nV/sqrt(Hz) over an aperture of 30 ps
     assert out["early"]["noise_mv_rms"] == pytest.approx(1000 * 3e-9 * math.sqrt(1 / 60e-12))
     assert out["early"]["aperture_ps"] == pytest.approx(30.0)
-    assert out["cpu_s"] == 12.0 and out["corner"] == "tt"
+    assert out["cpu_s"] == 12.0 and out["corner"] == "tt" and out["transients"] == 183
 
 
 def test_a_repeated_search_replaces_the_first():
@@ -161,3 +162,90 @@ def test_pair_lines_reads_the_cell_and_rejects_a_netlist_without_it():
         sc.pair_lines(text.replace("XM2", "XM9"))
     with pytest.raises(ValueError):
         sc.pair_lines("* nothing here\n")
+
+
+def test_parse_needs_the_transient_count():
+    text = log_text(thresholds(0, 4), thresholds(0, 3))
+    with pytest.raises(ValueError):
+        sc.parse_log(text.replace("CHAR trials 183\n", ""))
+    with pytest.raises(ValueError):
+        sc.parse_log(text.replace("CHAR trials 183", "CHAR trials many"))
+    with pytest.raises(ValueError):
+        sc.parse_log(text + "CHAR trials 12\n")
+
+
+def test_guess_terms_follow_the_lowest_bit():
+    assert sc.guess_terms(3) == (2, 0, 1)
+    assert sc.guess_terms(12) == (11, 3, 4)
+    assert sc.guess_terms(24) == (23, 7, 8)
+    assert sc.guess_terms(17) == (16, 0, 1)
+    assert sc.guess_terms(8) == (7, 0, 1)
+    assert sc.guess_terms(1) is None
+    for code in (0, 16, 31, 32):
+        with pytest.raises(ValueError):
+            sc.guess_terms(code)
+    # every term is searched before the code that reads it
+    for code in range(1, 31):
+        if code != 16 and sc.guess_terms(code):
+            assert all(term < code for term in sc.guess_terms(code))
+
+
+# the searches' control code, run by ngspice on a stand-in decision: a sampler that decides 1 above `turn`
+# volts at the emulator's input, whose input reads (x - 0.2 mV)/1.6
+
+def stand_in(who, turn):
+    return ["let trials = trials + 1", f"let din_{who} = (mid - 0.0002)/1.6", f"let cm{who} = 1.5 + mid",
+            f"let {who}p_v = mid gt {turn}", f"let {who}n_v = mid le {turn}"]
+
+
+def run_searches(tmp_path, monkeypatch, who, turn, searches):
+    """Each search's CHAR line (threshold, x at the turn, common mode) and its transient count."""
+    monkeypatch.setattr(sc, "_trial", lambda extra=(), who=who: stand_in(who, turn))
+    names = "low high d_low d_high step mid th x_th cm_v sl sh fin guess wlo whi redo out centre j lo_j hi_j go"
+    lines = ["stand-in searches", "vxe xe 0 dc 0", "vxm xm 0 dc 0", "r1 xe 0 1k", "r2 xm 0 1k", ".control",
+             "let zero = 0.001", *[f"let {name} = 0" for name in names.split()], f"let cm{who} = 0", f"let din_{who} = 0"]
+    for k, search in enumerate(searches):
+        lines += ["let trials = 0", *search(k), f'echo "COUNT {k} $&trials"']
+    lines += ["op", ".endc", ".end"]          # batch mode wants one analysis
+    log, _ = sc.spice_run.run("\n".join(lines), tmp_path, "searches")
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["CHAR"]:
+            found[int(words[1])] = tuple(float(w) for w in words[3:6])
+        elif words[:1] == ["COUNT"]:
+            found[int(words[1])] = (*found[int(words[1])], int(float(words[2])))
+    return [found[k] for k in range(len(searches))]
+
+
+@pytest.mark.parametrize("turn", [0.0003, -0.0021, -0.0029, 0.0037, 0.0090, -0.0500])
+def test_window_saves_trials_and_keeps_the_bisection(tmp_path, monkeypatch, turn):
+    # a 10-step bisection over zero +- 160 mV, plain and with a window of +-4 mV about zero; at -2.9 mV the
+    # bracket end below is a trial outside the window, run at the end for its reading
+    plain, windowed = run_searches(tmp_path, monkeypatch, "e", turn, [
+        lambda k: sc._search("e", k, "zero", 0.16, 10),
+        lambda k: sc._search("e", k, "zero", 0.16, 10, window=("zero", 0.004))])
+    assert windowed[:3] == pytest.approx(plain[:3], abs=1e-12)
+    assert plain[3] == 10
+    # the turn at x: the bracket is a 0.3125 mV cell about it, read (x - 0.2 mV)/1.6 at each end
+    assert abs(plain[1] - turn) < 0.16e-3
+    assert plain[0] == pytest.approx((plain[1] - 0.0002) / 1.6 * 1000, rel=1e-5)      # echo keeps 6 digits
+    if abs(turn - 0.001) < 0.004:
+        assert windowed[3] <= 7
+    else:
+        assert windowed[3] > 10          # the window was wrong: the whole search again
+
+
+@pytest.mark.parametrize("turn", [0.0301, 0.0327, 0.0290, 0.0342, 0.0352, 0.0249, 0.0366, 0.0200])
+def test_walk_closes_on_the_four_step_bisections_bracket(tmp_path, monkeypatch, turn):
+    # a code's search about the line at 30 mV x: the 4-step bisection over +-4 mV and the walk from a guess
+    # at 30.4 mV; turns beyond 3.5 mV from the line leave both unclosed, at the same reading
+    plain, walked = run_searches(tmp_path, monkeypatch, "m", turn, [
+        lambda k: sc._search("m", k, "0.03", sc.LINE_HALF, sc.LINE_STEPS),
+        lambda k: sc._walk("m", k, "0.03", "0.0304")])
+    assert walked[:2] == pytest.approx(plain[:2], abs=1e-12)
+    assert plain[3] == 4
+    if abs(turn - 0.0304) < 0.0005:
+        assert walked[3] == 2
+    unclosed = abs(turn - 0.03) > 0.0035
+    assert (abs(plain[0] - 500 * (plain[1] - 0.0002) / 1.6 * 2) > 1) == unclosed
