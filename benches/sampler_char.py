@@ -117,18 +117,19 @@ def _set_code(who, code, vdd):
 
 
 def _trial(extra=(), who=None):
-    """One two-cycle run and the readings of the test cycle. A run for the early sampler alone stops just after
-    its reading at 1.70 ns; up to it the time steps are the full run's (the largest step is 10 ps in both)."""
-    if who == "e":
-        return ["tran 10p 1.71n", "let trials = trials + 1", "let dif = v(inp) - v(inn)",
-                "let cmv = (v(inp) + v(inn))/2", "meas tran din_e find dif at=1.225n",
-                "meas tran cme find cmv at=1.225n", "meas tran ep_v find v(ep) at=1.70n",
-                "meas tran en_v find v(en) at=1.70n", *extra]
-    return ["tran 10p 2n", "let trials = trials + 1", "let dif = v(inp) - v(inn)", "let cmv = (v(inp) + v(inn))/2",
-            "meas tran din_e find dif at=1.225n", "meas tran din_m find dif at=1.475n",
-            "meas tran cme find cmv at=1.225n", "meas tran cmm find cmv at=1.475n",
-            "meas tran ep_v find v(ep) at=1.70n", "meas tran en_v find v(en) at=1.70n",
-            "meas tran mp_v find v(mp) at=1.95n", "meas tran mn_v find v(mn) at=1.95n", *extra]
+    """One two-cycle run and the readings of the test cycle. A run that no decision of the main sampler is read
+    from (who "e") stops just after the early one's reading at 1.70 ns, a run for the main sampler (who "m")
+    just after its reading at 1.95 ns: up to there their time steps are the full run's, whose largest step
+    is 10 ps as theirs."""
+    stop = {"e": "1.71n", "m": "1.96n"}.get(who, "2n")
+    lines = [f"tran 10p {stop}", "let trials = trials + 1", "let dif = v(inp) - v(inn)",
+             "let cmv = (v(inp) + v(inn))/2",
+             "meas tran din_e find dif at=1.225n", "meas tran din_m find dif at=1.475n",
+             "meas tran cme find cmv at=1.225n", "meas tran cmm find cmv at=1.475n",
+             "meas tran ep_v find v(ep) at=1.70n", "meas tran en_v find v(en) at=1.70n"]
+    if who != "e":
+        lines += ["meas tran mp_v find v(mp) at=1.95n", "meas tran mn_v find v(mn) at=1.95n"]
+    return lines + list(extra)
 
 
 def _decided(who):
@@ -224,11 +225,14 @@ def _both(code, vdd, search_e, search_m):
 
 
 # Windows (volts at the emulator's input, 1.6 to 1.8 times the sampler's input) where a wide search's threshold
-# is expected: nominal devices put code 16 within a millivolt of zero input, codes 0 and 31 lie about 16 codes
-# of 3 to 4 mV from it, and code 31 within a millivolt of the line from code 16 through code 0. A threshold
-# outside its window costs a search in full.
-WINDOW_16 = ("zero", 0.004)
+# is expected: nominal devices put code 16 within a millivolt of zero input and the main sampler's within a
+# fraction of one of the early's; code 0 lies 16 codes of 3 to 4 mV above it, the main one at 0.84 to 0.91
+# of the early's distance at tt, ss and ff; code 31 within 0.1 mV of the line from code 16 through code 0;
+# after a 0 code 16 moves by 1 mV at most. A threshold outside its window costs a search in full.
+WINDOW_16 = 0.002
 WINDOW_0 = ("(zero + 0.1)", 0.04)
+WINDOW_0_MAIN = 0.008
+WINDOW_31 = 0.002
 WINDOW_AFTER = 0.002
 
 
@@ -253,24 +257,25 @@ def char_deck(setting, common_modes):
     control += [f"let current1 = {(vdd - cm_e) * 0.33e-12 / 200e-12:.6e}",
                 f"let current2 = {(cm_e - cm_m) * 0.33e-12 / 250e-12:.6e}",
                 "while pass < 3", "  alter vi1 dc = current1", "  alter vi2 dc = current2",
-                *["  " + line for line in _trial()],
+                *["  " + line for line in _trial(who="e")],
                 f"  let current1 = current1 + (cme - {cm_e})*0.33e-12/200e-12",
                 f"  let current2 = current2 + (cmm - {cm_m})*0.33e-12/250e-12 - (cme - {cm_e})*0.33e-12/250e-12",
                 "  let pass = pass + 1", "end", "alter vi1 dc = current1", "alter vi2 dc = current2"]
     # the first window's setting that gives zero input at the early instant
     control += ["let pass = 0", "while pass < 3", "  alter vxe dc = zero", "  alter vxm dc = 0",
-                *["  " + line for line in _trial()], "  let zero = zero - din_e*1.6", "  let pass = pass + 1", "end"]
+                *["  " + line for line in _trial(who="e")], "  let zero = zero - din_e*1.6", "  let pass = pass + 1",
+                "end"]
     # Every code is searched after a 1 decided at 150 mV, so the curve holds no hysteresis: codes 16, 0 and 31
     # wide, the rest on the grid of a 4-step bisection about the line through them, wide again if outside it.
     # Code 16 is also "after +1".
     control += [f"alter vprior dc = {PREVIOUS_MV / 1000:g}"]
-    control += _both(MIDDLE, vdd, _search("e", f"code {MIDDLE}", "zero", 0.16, 10, "after +1", WINDOW_16),
-                     _search("m", f"code {MIDDLE}", "zero", 0.16, 10, "after +1", WINDOW_16))
+    control += _both(MIDDLE, vdd, _search("e", f"code {MIDDLE}", "zero", 0.16, 10, "after +1", ("zero", WINDOW_16)),
+                     _search("m", f"code {MIDDLE}", "zero", 0.16, 10, "after +1", ("xe16", WINDOW_16)))
     control += _both(0, vdd, _search("e", "code 0", "zero", 0.16, 9, window=WINDOW_0),
-                     _search("m", "code 0", "zero", 0.16, 9, window=WINDOW_0))
+                     _search("m", "code 0", "zero", 0.16, 9, window=("(xm16 + 0.87*(xe0 - xe16))", WINDOW_0_MAIN)))
     last = CODES - 1
     control += _both(last, vdd, *[_search(w, f"code {last}", "zero", 0.16, 9,
-                                          window=(f"(x{w}16 - {last - MIDDLE}*(x{w}0 - x{w}16)/{MIDDLE})", 0.004))
+                                          window=(f"(x{w}16 - {last - MIDDLE}*(x{w}0 - x{w}16)/{MIDDLE})", WINDOW_31))
                                   for w in "em"])
     control += ["let slope_e = (xe31 - xe0)/31", "let slope_m = (xm31 - xm0)/31"]
     for code in range(1, CODES - 1):
@@ -285,9 +290,10 @@ def char_deck(setting, common_modes):
                                     for w in "em"])
     for sign in (1, -1):
         control += [f"alter vprior dc = {sign * PREVIOUS_MV / 1000:g}"]
-        control += _set_code("e", MIDDLE, vdd) + ["alter vxe dc = zero", "alter vxm dc = 0", *_trial(),
+        control += _set_code("e", MIDDLE, vdd) + ["alter vxe dc = zero", "alter vxm dc = 0", *_trial(who="e"),
                                                   "let ke = 1000*din_e"]
-        control += _set_code("e", 0, vdd) + [*_trial(), "let km = 1000*din_m", f'echo "CHAR left {sign:+d} $&ke $&km"']
+        control += _set_code("e", 0, vdd) + [*_trial(who="e"), "let km = 1000*din_m",
+                                             f'echo "CHAR left {sign:+d} $&ke $&km"']
     control += _set_code("e", MIDDLE, vdd)
     # resolve after a decision of the other sign; both samplers see the target, set by two corrections
     saves = ["let cde = (v(xsae.dp) + v(xsae.dn))/2", "let cdm = (v(xsam.dp) + v(xsam.dn))/2"]
