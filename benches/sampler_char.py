@@ -117,10 +117,10 @@ def _set_code(who, code, vdd):
 
 
 def _trial(extra=(), who=None):
-    """One two-cycle run and the readings of the test cycle. A run that no decision of the main sampler is read
-    from (who "e") stops just after the early one's reading at 1.70 ns, a run for the main sampler (who "m")
-    just after its reading at 1.95 ns: up to there their time steps are the full run's, whose largest step
-    is 10 ps as theirs."""
+    """One two-cycle run and the readings of the test cycle. A run from which no main decision is read (who
+    "e") stops just after the early reading at 1.70 ns, a run for the main sampler (who "m") just after its
+    reading at 1.95 ns: up to there their time points are those of the full 2 ns run, the largest step being
+    10 ps in each."""
     stop = {"e": "1.71n", "m": "1.96n"}.get(who, "2n")
     lines = [f"tran 10p {stop}", "let trials = trials + 1", "let dif = v(inp) - v(inn)",
              "let cmv = (v(inp) + v(inn))/2",
@@ -205,7 +205,7 @@ def guess_terms(code):
     """Codes whose thresholds give this code's guess: (previous, from, to), the guess being the previous
     code's threshold plus the step from code `from` to code `to`, where the same lowest bit first turns on
     (a binary trim: the same bits switch). Powers of two take the step from 0 to 1; code 1 has no such step
-    and takes the line through codes 0, 16 and 31 (None)."""
+    and takes the line of its grid (None)."""
     if not 0 < code < CODES - 1 or code == MIDDLE:
         raise ValueError(f"code {code} is searched wide, not guessed")
     low_bit = code & -code
