@@ -4,12 +4,12 @@ characterise(setting, common_modes=None) runs one block deck at the setting's co
 and main StrongARMs, each with its SR latch and the lane's loads, on an integrator emulator (200 fF MIM
 and 50 fF of wiring a side, reset to VDD, driven by high-impedance current sinks, so kickback stays on
 it) at VDD - 0.25 V and 1.35 V unless given, then a .noise deck of the input pair for each instant.
-About two CPU minutes a corner. Every threshold is the integrator's differential at the sampler's clock
+About 100 CPU seconds a corner. Every threshold is the integrator's differential at the sampler's clock
 edge at which the decision turns, found by bisection, one sampler at a time; the decision before each
 test is a 1 taken at 150 mV (a 0 for the second hysteresis reading). A wide search does not run the
 trials that a window about the expected threshold decides, and a code between is searched on its
 bisection's grid from a guess of its threshold out of the codes before it: the trials whose readings the
-figures take are those of the plain bisection, in about 180 transients instead of 320.
+figures take are those of the plain bisection, in 171 to 176 transients at tt, ss and ff instead of 320.
 
 Returned, for "early" and "main" (sampler = dict below):
     common_mode_v       integrator common mode at the sampler's clock edge, V
