@@ -67,6 +67,8 @@ CPU in seconds; "spec" is the sign-off run's spec part, "faults" the reruns its 
   sparse solver on decks of a few hundred devices or more. It is slower on the StrongARM decks (about
   130 devices: twice the CPU), on the GCA deck and on `tap_weights`, which keep the default.
 
+- **`sampler_char`** (the model and lane benches' StrongARM block run): window-decided trials skipped, codes between 0, 16 and 31 stepped along their bisection's grid from a guess, early-only runs stopped at 1.71 ns: 320 to 171-176 transients, 217 / 197 / 285 to 100 / 97 / 114 CPU s at tt / ss / ff run side by side on a loaded machine, every figure the same.
+
 Tried and not taken:
 - A larger largest time step on the sampler bench (`tran 5p 2n 0 10p` or `20p`) halved its CPU and
   moved the main sampler's raw offset by 0.3 mV and its trimmed offset by 0.3 mV in one sample, beyond
