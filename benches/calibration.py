@@ -6,7 +6,7 @@ buffers, the even mt_path, the divider and the even deserialiser are taken from 
 the path's ports follow the lane. The summer's inputs are joined and held at the GCA's output common mode
 through the GCA's output resistance, as CAL leaves them; the odd path's sampler and hold outputs, which
 feed this path's taps, are driven as return-to-zero and static levels through 1 kohm; every tap code is 0.
-One transient steps the trim code up once every two words and reads one word a code.
+One transient steps the trim code up once a word and reads that word.
 """
 
 import argparse
@@ -32,13 +32,16 @@ CODES = tuple(range(32))
 EVEN_OUTPUTS = ("dout_0", "dout_2", "dout_4", "dout_6")
 
 WORD = 4 * PERIOD
-START = 10e-9                 # first code applied; the divider leaves reset at 4.5 ns
-SPAN = 2 * WORD               # each code held for two words
-# A word read at a WCLK rise holds the early decisions of about 7.75 to 3.75 ns before it (hold flop, the
-# deserialiser's shift and output register), so the rise read for a code lies 7.5 to 11.5 ns after the code
-# changed: one rise, every bit of it taken at that code.
-READ_FROM = 7.5e-9
-READ_TO = SPAN + 3.5e-9
+SPAN = WORD                   # each code held for one word
+# The even early decisions of one word fall at the buffered CKPB rises 4j + 0.35 to 4j + 3.35 ns (ss; 0.32 at
+# ff). A code changes at 4j - 0.15 ns, in the integrator's reset half, 0.5 ns clear of the last decision of
+# one word and the first of the next; the divider leaves reset at 4.5 ns.
+START = 11.85e-9
+# The word holding them is read at the WCLK rise at 4j + 7.97 ns (ss; 7.80 at ff: hold flop, the
+# deserialiser's shift and output register), 8.1 ns after the code changed: the one rise 6.5 to 10.5 ns
+# after the change, every bit of it taken at that code.
+READ_FROM = 6.5e-9
+READ_TO = 10.5e-9
 CODE_EDGE = 50e-12
 
 # CAL: the GCA's output common mode, and its output resistance (two 580 ohm loads in parallel)
@@ -57,7 +60,8 @@ SAVED = ["wclk", "ckpb", "intpe", "intne", "xpe.qe", "hqe"] + list(EVEN_OUTPUTS)
 
 
 def stop_time(codes):
-    return START + len(codes) * SPAN + 2e-9
+    """The end of the last code's read window."""
+    return START + (len(codes) - 1) * SPAN + READ_TO
 
 
 def word_levels(table, vdd, after=START, before=None):

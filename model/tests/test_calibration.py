@@ -77,7 +77,7 @@ def test_monotonic_rejects_garbled_input(codes, fractions):
 # the path-level sweep: one word read a code
 
 from calibration import (CODES, SPAN, START, code_schedule, fractions_by_code, lane_lines,  # noqa: E402
-                         path_ports)
+                         path_ports, stop_time)
 
 
 def test_code_schedule_holds_each_code_over_its_span():
@@ -88,21 +88,46 @@ def test_code_schedule_holds_each_code_over_its_span():
         assert read == code
 
 
-def test_fractions_by_code_reads_only_the_settled_word():
-    codes = [0, 5, 16, 31]
-    rng = np.random.default_rng(3)
-    words = [list(rng.integers(0, 2, 4)) for _ in range(4 + 2 * len(codes) + 2)]
-    expected = [[0, 0, 0, 0], [0, 1, 0, 0], [1, 1, 0, 1], [1, 1, 1, 1]]
-    for k, word in enumerate(expected):
-        words[4 + 2 * k] = word        # WCLK rises at 2 + 4 m ns; code k's read falls at 18 + 8 k ns
-    table = word_table(words, period=4e-9, first_rise=2e-9)
-    assert fractions_by_code(table, VDD, codes) == pytest.approx([0.0, 0.25, 0.75, 1.0])
+def read_table(expected, before=5, after=2):
+    """WCLK rises at 2 + 4 m ns; code k changes at 11.85 + 4 k ns and its word is read at 22 + 4 k ns (m = 5 + k).
+    The words around each read are its complement, so a word read one early or late gives another fraction."""
+    words = [[1 - bit for bit in expected[0]]] * before
+    words += [list(word) for word in expected]
+    words += [[1 - bit for bit in expected[-1]]] * after
+    return word_table(words, period=4e-9, first_rise=2e-9)
+
+
+READ = [[0, 0, 0, 0], [0, 1, 0, 0], [1, 1, 0, 1], [1, 1, 1, 1]]
+
+
+def test_fractions_by_code_reads_the_word_of_each_code():
+    assert fractions_by_code(read_table(READ), VDD, [0, 5, 16, 31]) == pytest.approx([0.0, 0.25, 0.75, 1.0])
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_fractions_by_code_misses_a_word_one_early_or_late(shift):
+    # the same words a rise earlier or later are read as another code's
+    table = read_table(READ, before=5 + shift, after=2 - shift)
+    assert fractions_by_code(table, VDD, [0, 5, 16, 31]) != pytest.approx([0.0, 0.25, 0.75, 1.0])
 
 
 def test_fractions_by_code_fails_when_a_code_has_no_word():
-    table = word_table([[0, 0, 0, 0]] * 6, period=4e-9, first_rise=2e-9)
+    # the last code's rise at 34 ns is past the table's end
+    table = read_table(READ[:3], after=0)
     with pytest.raises(ValueError):
-        fractions_by_code(table, VDD, [0, 1, 2])
+        fractions_by_code(table, VDD, [0, 5, 16, 31])
+
+
+def test_fractions_by_code_fails_on_a_garbled_word():
+    table = read_table(READ)
+    at = (table["time"] > 29.5e-9) & (table["time"] < 30.5e-9)        # code 2's read at 30 ns
+    table["dout_2"] = np.where(at, VDD / 2, table["dout_2"])
+    with pytest.raises(ValueError):
+        fractions_by_code(table, VDD, [0, 5, 16, 31])
+
+
+def test_stop_time_covers_the_last_read_window():
+    assert stop_time(list(CODES)) == pytest.approx(START + 31 * SPAN + 10.5e-9)
 
 
 LANE = """* lane
