@@ -122,8 +122,11 @@ let table_vd[16] = 0.02
 let table_vd[17] = -0.02
 let main = vector(18)
 let early = vector(18)
-let k = 0
-while k < 18
+* columns 4, 8 and 12 have column 0's setting (every code 0, every data high, no input): taken from it below
+compose runs values 0 1 2 3 5 6 7 9 10 11 13 14 15 16 17
+let n = 0
+while n < 15
+  let k = runs[n]
   let value = table_cpre[k]
   alterparam cpre = $&value
   let value = table_dpre[k]
@@ -152,8 +155,14 @@ while k < 18
   meas tran at_early find dv at=te
   let main[k] = at_main
   let early[k] = at_early
-  let k = k + 1
+  let n = n + 1
 end
+let main[4] = main[0]
+let main[8] = main[0]
+let main[12] = main[0]
+let early[4] = early[0]
+let early[8] = early[0]
+let early[12] = early[0]
 
 * pedestal: code 0, data 1 less data 0; LSB: a data-1 tap's pull on INTP - INTN per code step
 let ped_pre_mv = 1e3*(main[0]-main[1])
