@@ -38,7 +38,7 @@ SPAN = WORD                   # each code held for one word
 # one word and the first of the next; the divider leaves reset at 4.5 ns.
 START = 11.85e-9
 # The word holding them is read at the WCLK rise at 4j + 7.97 ns (ss; 7.80 at ff: hold flop, the
-# deserialiser's shift and output register), 8.1 ns after the code changed: the one rise 6.5 to 10.5 ns
+# deserialiser's shift and output register), 7.9 to 8.1 ns after the code changed: the one rise 6.5 to 10.5 ns
 # after the change, every bit of it taken at that code.
 READ_FROM = 6.5e-9
 READ_TO = 10.5e-9

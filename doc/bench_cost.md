@@ -14,6 +14,10 @@ runs shared the machine at the same time (load 8 to 13 on 8 cores), which inflat
 makes two runs of one deck differ by up to about a fifth; each cut is therefore also given as a count
 (transients or operating points a run) or as a pair of runs made one after the other.
 
+The calibration, tap and summer cuts were measured later in the same way (run folders
+`build/cmp/old_BENCH_C` before the cut and `build/cmp/new_BENCH_C` after, one ngspice a run, two at a
+time), under a lighter and changing load (1 to 13 on 8 cores); see "Second measurement" below.
+
 `signoff sim --corner C` puts C in place of every row's corners, so the hysteresis bench ran twice a
 corner there (the corner, and the corner at -20 C); a run below is half of that. In the sign-off run a
 row with `samples` and no `corners` runs at tt alone, and a [[fault]] reruns its row at each of the
@@ -28,11 +32,11 @@ CPU in seconds; "spec" is the sign-off run's spec part, "faults" the reruns its 
 | `sampler` | 30 samples and 1 plain at tt, 1 at ss and ff | | 1944 (31 runs) / 62 / 66 | 2072 | 1684 / 53 / 59 | 1796 | windowed bisection |
 | `path_offset` | 30 samples at tt | | 910 (30 runs) | 910 | 812 | 812 | KLU |
 | `sampler_hysteresis` | tt, ss, ss at -20 C, ff | tt, ss, ff | 386 / 396 / 459 | 1637 | 297 / 288 / 278 | 1151 | windowed bisection |
-| `calibration` | ss, ff | | 684 / 809 | 1493 | 482 / 646 | 1128 | KLU |
+| `calibration` | ss, ff | | 684 / 809 | 1493 | 195 / 198 (2) | 393 | KLU; one word a code |
 | `gca` | tt, ss, ff | | 184 / 190 / 295 | 669 | 71 / 60 / 153 | 284 | one DC sweep a level |
-| `tap_weights` | tt, ss, ff | | 303 / 290 / 339 | 932 | | 932 | kept, see below |
-| `summer_levels` | tt, ss, ff | | 85 / 81 / 105 | 271 | | 271 | kept, see below |
-| `summer_margin` | tt, ss, ff | ff | 91 / 96 / 101 | 288 | | 288 | kept, see below |
+| `tap_weights` | tt, ss, ff | | 303 / 290 / 339 | 932 | 219 / 205 / 197 (2) | 620 | 15 transients instead of 18 |
+| `summer_levels` | tt, ss, ff | | 85 / 81 / 105 | 271 | 63 / 73 / 85 (2) | 222 | KLU |
+| `summer_margin` | tt, ss, ff | ff | 91 / 96 / 101 | 288 | 113 / 124 / 167 (2) | 404 | kept, see below |
 | `summer_droop` | ff | | 38 | 38 | | 38 | kept, see below |
 | `deser_timing` | tt, ss, ff | | 87 / 70 / 73 | 231 | | 231 | |
 | `path_timing` | tt, ss, ff | | 47 / 54 / 67 | 168 | 45 / 53 / 58 | 156 | KLU |
@@ -41,7 +45,12 @@ CPU in seconds; "spec" is the sign-off run's spec part, "faults" the reruns its 
 | `ctle` | ss | | 1.8 | 1.8 | | 1.8 | |
 | `clkbuf` | tt, ss, ff | | 2.3 / 2.4 / 2.5 | 7 | | 7 | |
 | `logic` | one, no corners | one | not measured | | | | |
-| all | | | | 8814; faults 1342 | | 7192; faults 964 | |
+| all | | | | 8814; faults 1342 | | 6212; faults 1030 | |
+
+(2) From the second measurement, whose load was lighter: there the same old decks took 207 / 200 / 206 s
+(`tap_weights`) and 66 / 72 / 85 s (`summer_levels`), and the calibration on KLU with two words a code
+405 / 465 s; compare within that measurement (below), not with the "before" column. `summer_margin` is
+unchanged; its present deck (three runs of six slices) costs more than the one first measured.
 
 ## The cuts
 
@@ -63,11 +72,31 @@ CPU in seconds; "spec" is the sign-off run's spec part, "faults" the reruns its 
   one DC sweep over the 32 codes at each transmitter level starts each code from the last one's
   solution: the CTLE 4 deck, operating points alone, took 15 CPU s instead of 78 at tt and 38
   instead of 122 at ff. The `.ac` runs stay one a code, each with its own operating point.
-- **KLU** (`path_offset`, `calibration`, `path_timing`): ngspice's KLU solver in place of its default
-  sparse solver on decks of a few hundred devices or more. It is slower on the StrongARM decks (about
-  130 devices: twice the CPU), on the GCA deck and on `tap_weights`, which keep the default.
+- **KLU** (`path_offset`, `calibration`, `path_timing`, `summer_levels`): ngspice's KLU solver in place
+  of its default sparse solver on decks of a few hundred devices or more. It is slower on the StrongARM
+  decks (about 130 devices: twice the CPU), on the GCA deck and on `tap_weights`, which keep the
+  default. On `summer_levels` the old and new tt decks run side by side took 83 and 59 CPU s; run one
+  after the other in the sign-off command at a lighter load, 66 and 63 s.
+- **Columns 4, 8 and 12 of `tap_weights` taken from column 0.** The four columns have one setting
+  (every code 0, every data high, no input); the deck now simulates 15 of its 18 columns and copies
+  column 0 into the other three. Every printed figure is the same to the last digit at tt, ss and ff.
+- **One word a calibration code** (`calibration`). The bench held each trim code for two words and
+  read the second. The even early decisions of one word are taken at the buffered CKPB rises 0.5 to
+  3.5 ns after 4j - 0.15 ns (ss; 0.46 to 3.46 ns at ff), and the word holding them is read at the WCLK
+  rise 8.12 ns after it (ss; 7.94 ns at ff). A code changed at 4j - 0.15 ns, in the integrator's reset
+  half, lies 0.5 ns after the last decision of one word and 0.5 ns before the first of the next, so
+  each code is now held for one word: codes from 11.85 ns every 4 ns, the word read at the WCLK rise
+  6.5 to 10.5 ns after the change, the run ending with the last code's read window (146.35 ns instead
+  of 268 ns). The 32 ones fractions are the same at ss and ff, 0 for codes 0 to 15 and 1 for 16 to 31;
+  a read one word early or late would put the first code of ones at 17 or 15. CPU 195 s instead of
+  405 at ss and 198 instead of 465 at ff (the bench's own ngspice CPU 192 and 196 s instead of 401
+  and 462).
 
 Tried and not taken:
+- KLU on `summer_margin`: side by side at tt 162 CPU s against 190, the figures the same at tt and ss
+  (within 3e-5 relative, or 0.3 uV), but at ff the magnitude-0 cases moved: `margin_step_error_mv`
+  5.439 to 5.952 mV, `margin_code4_mv` 10.965 to 10.880 mV, `margin_code4_early_mv` 5.672 to 5.538 mV,
+  `main_cm_margin_on_v` 1.19618 to 1.19596 V; and the ff run took 202 CPU s against 167.
 - A larger largest time step on the sampler bench (`tran 5p 2n 0 10p` or `20p`) halved its CPU and
   moved the main sampler's raw offset by 0.3 mV and its trimmed offset by 0.3 mV in one sample, beyond
   the bench's 0.2 mV resolution.
@@ -90,6 +119,9 @@ Every printed line of these benches was compared between the old and the new run
 | `calibration` ss, ff | `early_trim_monotonic`; ones fraction by code | 1; 0 for codes 0 to 15, 1 for 16 to 31 | the same; the integrator nodes within 0.2 uV over the whole run at ss |
 | `gca` tt, ss, ff | every row and printed figure | e.g. tt: level 98.6829 mV, linearity 0.0149723 dB, common mode 1.19699 V, 15 codes to spare | the same to the printed digits; at tt every code's level, input and gains within 1 uV (printed to six digits) |
 | `path_timing` tt, ss, ff | setup, hold and C3 margins | tt 258.647 / 190.8 / 101.925 / 106.957 ps | 258.649 / 190.8 / 101.93 / 106.957 ps; ss and ff the same to the printed digits |
+| `tap_weights` tt, ss, ff | all 15 printed figures | e.g. tt: CPRE pedestal 2.152026 mV, LSBs 1.123979 / 1.132094 / 1.219686 / 1.219686 mV, CPRE main over early 0.9708444, gain 3.88886 | the same to the last printed digit at each corner |
+| `summer_levels` tt, ss, ff | all 12 printed figures | e.g. tt: `int_offset_mv` 0.77323, headroom 3.187 mV, gain 3.561356, compression 0.6616912 dB; ff `int_offset_mv` 0.005032547 | tt 0.773231, 3.187, 3.561356, 0.661693; ff 0.005032634; every figure within 2e-5 relative (1.3e-6 absolute) |
+| `calibration` ss, ff | 32 ones fractions, monotonic, first code of ones | 0 for codes 0 to 15, 1 for 16 to 31; 1; 16 | the same |
 
 The hysteresis bench's fault (`strongarm_no_drain_equaliser`, its patch applied to a copy of the StrongARM's
 schematic, netlisted; run folder `build/exp/fault`) still fails its row on the new deck: 3.02 mV at ss against 2 mV, in 175 transients, every
@@ -97,38 +129,40 @@ threshold inside the window.
 
 ## Left as it was
 
-The summer and tap benches (`summer_levels`, `summer_margin`, `summer_droop`, `tap_weights`) belong to
-the circuit's owner and were measured, not changed. Two cuts keep their figures, measured on copies
-of their tt decks (run folders `build/exp/klu/*_tt` and `build/exp/tap`):
-- KLU on `summer_levels` and `summer_margin`: 85 to 51 s and 91 to 62 s at tt, every printed figure
-  the same to six digits (`int_offset_mv` 0.8660928 against 0.8660938 mV). Not on `tap_weights`
-  (330 s against 303 s).
-- `tap_weights` simulates columns 0, 4, 8 and 12 of its tables with one setting (every code 0, every
-  data high, no input). Columns 4, 8 and 12 taken from column 0 gave every figure the same in 15
-  transients instead of 18 (252 s against 303 s at tt).
-
-`deser_timing`, `sampler_resolve`, `rl`, `ctle` and `clkbuf` are small and kept as they were. The
+`summer_margin` keeps the default solver (KLU moved its ff figures, above) and `summer_droop` is
+unchanged. `deser_timing`, `sampler_resolve`, `rl`, `ctle` and `clkbuf` are small and kept as they were. The
 `logic` bench was not measured here: it runs three Icarus processes at once, more than the two cores
 these measurements used.
 
-## Proposed, not made: one word a calibration code
+## Second measurement
 
-The calibration bench holds each trim code for two words and reads the second. In its ss and ff runs
-the word read at the WCLK rise at 4j + 7.97 ns (ss; 4j + 7.80 ns at ff) holds the even early
-decisions taken at the buffered CKPB rises 4j + 0.35 to 4j + 3.35 ns (ss; 0.32 at ff). A code changed
-at 4j - 0.15 ns, in the integrator's reset half, lies 0.5 ns after the last decision of one word and
-0.5 ns before the first of the next, so one word a code suffices: codes from 11.85 ns every 4 ns, the
-word read at the WCLK rise 6.5 to 10.5 ns after the change, the run ending 5 ns after the last code
-(145 ns instead of 268 ns). On the ss run's netlists this gave the same 32 ones fractions in 278 CPU
-seconds instead of 480 (with KLU; run folder `build/exp/cal/ss`), and at ff in 258 instead of 646
-(`build/exp/cal/ff`). It is not made here: the model's tests of the calibration reading place the
-words read at 18 + 8k ns, the two-word schedule, and must follow it.
+The calibration, tap and summer cuts, each bench through `signoff sim signoff/rx.toml BENCH --corner C
+-j 1` before the cut and after it, timed by `/usr/bin/time` (user and system CPU). The side-by-side
+pairs ran the old and new tt decks of those runs at once in plain ngspice, one beside the other, so
+that both saw the same load.
+
+| bench | before (tt / ss / ff) | after (tt / ss / ff) | side by side at tt, before / after | count |
+|---|---|---|---|---|
+| `calibration` | - / 405 / 465 | - / 195 / 198 | | 146.35 ns simulated instead of 268 |
+| `tap_weights` | 207 / 200 / 206 | 219 / 205 / 197 | 312 / 259 | 15 transients instead of 18 |
+| `summer_levels` | 66 / 72 / 85 | 63 / 73 / 85 | 83 / 59 | |
+| `summer_margin`, KLU tried | 113 / 124 / 167 | 113 / 124 / 202 | 190 / 162 | not taken |
+
+The machine was shared throughout: its load went from 1 to 13 on 8 cores while these runs went, and
+the new runs met the heavier part of it. That moves a CPU figure by a third or more: the old
+`tap_weights` tt deck took 207 s alone at load 3 to 4, 312 s beside its new deck, and 303 s in the
+first measurement; the old two-word calibration at ss took 405 s here and 480 s in the first. Only
+the counts and the side-by-side pairs compare old and new deck under one load; a single run's CPU
+is good to about a third.
+
+`signoff sim --corner ss` runs `summer_margin`'s span row, an ff row of at least 330 mV, at ss as
+well, where it reads 311.09 mV; the command's exit status is then 1, before and after alike.
 
 ## Where the rest of the sign-off run's time is
 
 The block benches above come to about 147 CPU minutes in the spec part and 22 in the
-faults before the cuts, 120 and 16 after (148 in the spec part with the whole-path rows at ss and
-ff, below). The rest of the sign-off run's 632 CPU minutes
+faults before the cuts, 104 and 17 after (132 in the spec part with the whole-path rows at ss and
+ff, below), the last cuts taken from the second measurement. The rest of the sign-off run's 632 CPU minutes
 lies in the `model` and `lane` benches (their block runs at each corner, training and the lane
 transients), which this account does not measure, in the `logic` bench and in the faults' rebuilds.
 
