@@ -94,8 +94,8 @@ unchanged; its present deck (three runs of six slices) costs more than the one f
 
 Tried and not taken:
 - KLU on `summer_margin`: side by side at tt 162 CPU s against 190, the figures the same at tt and ss
-  (within 3e-5 relative, or 0.3 uV), but at ff the magnitude-0 cases moved: `margin_step_error_mv`
-  5.439 to 5.952 mV, `margin_code4_mv` 10.965 to 10.880 mV, `margin_code4_early_mv` 5.672 to 5.538 mV,
+  (within 13 nV, the linearities within 0.0002 %), but at ff the magnitude-0 cases moved:
+  `margin_step_error_mv` 5.439 to 5.952 mV, `margin_code4_mv` 10.965 to 10.880 mV, `margin_code4_early_mv` 5.672 to 5.538 mV,
   `main_cm_margin_on_v` 1.19618 to 1.19596 V; and the ff run took 202 CPU s against 167.
 - A larger largest time step on the sampler bench (`tran 5p 2n 0 10p` or `20p`) halved its CPU and
   moved the main sampler's raw offset by 0.3 mV and its trimmed offset by 0.3 mV in one sample, beyond
@@ -120,8 +120,8 @@ Every printed line of these benches was compared between the old and the new run
 | `gca` tt, ss, ff | every row and printed figure | e.g. tt: level 98.6829 mV, linearity 0.0149723 dB, common mode 1.19699 V, 15 codes to spare | the same to the printed digits; at tt every code's level, input and gains within 1 uV (printed to six digits) |
 | `path_timing` tt, ss, ff | setup, hold and C3 margins | tt 258.647 / 190.8 / 101.925 / 106.957 ps | 258.649 / 190.8 / 101.93 / 106.957 ps; ss and ff the same to the printed digits |
 | `tap_weights` tt, ss, ff | all 15 printed figures | e.g. tt: CPRE pedestal 2.152026 mV, LSBs 1.123979 / 1.132094 / 1.219686 / 1.219686 mV, CPRE main over early 0.9708444, gain 3.88886 | the same to the last printed digit at each corner |
-| `summer_levels` tt, ss, ff | all 12 printed figures | e.g. tt: `int_offset_mv` 0.77323, headroom 3.187 mV, gain 3.561356, compression 0.6616912 dB; ff `int_offset_mv` 0.005032547 | tt 0.773231, 3.187, 3.561356, 0.661693; ff 0.005032634; every figure within 2e-5 relative (1.3e-6 absolute) |
-| `calibration` ss, ff | 32 ones fractions, monotonic, first code of ones | 0 for codes 0 to 15, 1 for 16 to 31; 1; 16 | the same |
+| `summer_levels` tt, ss, ff | all 12 printed figures | e.g. tt: `int_offset_mv` 0.77323, headroom 3.187 mV, gain 3.561356, compression 0.6616912 dB; ff `int_offset_mv` 0.005032547 | tt 0.773231, 3.187, 3.561356, 0.661693; ff 0.005032634; every figure within 2e-5 relative (1.9e-6 absolute) |
+| `calibration` ss, ff, one word a code | 32 ones fractions, monotonic, first code of ones | 0 for codes 0 to 15, 1 for 16 to 31; 1; 16 | the same |
 
 The hysteresis bench's fault (`strongarm_no_drain_equaliser`, its patch applied to a copy of the StrongARM's
 schematic, netlisted; run folder `build/exp/fault`) still fails its row on the new deck: 3.02 mV at ss against 2 mV, in 175 transients, every

@@ -90,7 +90,7 @@ Each failure met while building the lane, with its cause and fix.
   `tap_weights` it was also slower. It is used only where a pair of runs showed it faster
   (`path_offset`, `calibration`, `path_timing`, `summer_levels`).
 - **KLU moved the margin bench's ff figures.** On `summer_margin` it saved 15 % CPU at tt with the
-  figures unchanged at tt and ss, but at ff the cases at magnitude 0 and the step moved:
+  figures within 13 nV at tt and ss, but at ff the cases at magnitude 0 and the step moved:
   `margin_step_error_mv` 5.439 to 5.952 mV and the curve's code-4 weight 10.965 to 10.880 mV a code
   (5.672 to 5.538 mV early). Cause: the two solvers' answers differ within the simulator's default
   tolerance (reltol 1e-3, about 1 mV on the integrator at 1.2 V), and these figures read a few tenths
