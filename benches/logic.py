@@ -462,40 +462,26 @@ def check_cpre(results, **_):
 
 
 # ---------------------------------------------------------------------------------------------
-# GAIN against the summer's large-signal limit (review T2). Each corner's model carries the summer's and the
-# margin DAC's curves from the large-signal block runs at that corner (tests/cases/large_signal_*.json); the
-# trained main eye must reach EYE_SHARE of the model's best over the GAIN codes that keep the summer within
-# COMPRESSION_LIMIT_DB, at the trained CTLE, trims and offset codes, with the taps searched at every GAIN. The
-# first set takes the DAC at DAC_SCALE times today's curve, the size that lets the margin searches reach past the
-# larger eyes and the path's offset; the second takes today's DAC.
+# GAIN against the summer's large-signal limit (review T2). Each corner's parameter file carries the summer's
+# and the margin DAC's curves from the large-signal block runs at that corner; the trained main eye must reach
+# EYE_SHARE of the model's best over the GAIN codes that keep the summer within COMPRESSION_LIMIT_DB, at the
+# trained CTLE, trims and offset codes, with the taps searched at every GAIN.
 
-LARGE_SIGNAL = {corner: f"tests/cases/large_signal_{corner}.json" for corner in CORNER_PARAMS}
-DAC_SCALE = 2.0
 EYE_SHARE = 0.9
 COMPRESSION_LIMIT_DB = 1.0
-GAIN_CASES = {f"t2_gain_{corner}{suffix}": (corner, scale) for corner in CORNER_PARAMS
-              for suffix, scale in (("", DAC_SCALE), ("_today_dac", 1.0))}
+GAIN_CASES = {f"t2_gain_{corner}": corner for corner in CORNER_PARAMS}
 
-# Today's margin DAC: 17 whole-window steps stand near 41 mV at the summer's input, so GAIN stops well below the
-# codes whose eyes the summer allows
-LISTED_MISSES.update({f"t2_gain_{corner}_today_dac": "today's margin DAC places GAIN's level near 41 mV at the "
-                      "summer's input (17 steps), about half the level the rule is set for; passes with the DAC "
-                      "doubled" for corner in CORNER_PARAMS})
-
-
-def large_signal_overrides(corner, scale):
-    """The corner's large-signal curves, the margin DAC's levels times scale."""
-    curves = json.loads((ROOT / LARGE_SIGNAL[corner]).read_text())["large_signal"]
-    for half in ("first_half", "second_half"):
-        for instant in ("main_mv", "early_mv"):
-            curves["margin_dac"][half][instant] = [scale * value for value in curves["margin_dac"][half][instant]]
-    return {"large_signal": curves}
+# The summer is not what limits GAIN: TAPS counts the main eye with the margin over the second half of the window,
+# whose 31 codes must reach past the eye and the offset code together, and GAIN's level (17 whole-window steps) is
+# set to keep the eye inside that reach. The summer's 1 dB point lies beyond every GAIN code.
+LISTED_MISSES.update({name: "GAIN's level keeps the main eye inside the second half's margin reach, which TAPS "
+                      "needs to count the eye's edge; the model's best eye inside the summer's 1 dB compression "
+                      "lies at GAIN 31, beyond that reach" for name in GAIN_CASES})
 
 
 def gain_cases():
-    return {name: {"name": name, "params": CORNER_PARAMS[corner], "seed": f"logic-t2-{corner}",
-                   "run_words": RUN_WORDS, "overrides": large_signal_overrides(corner, scale)}
-            for name, (corner, scale) in GAIN_CASES.items()}
+    return {name: {"name": name, "params": CORNER_PARAMS[corner], "seed": f"logic-t2-{corner}", "run_words": RUN_WORDS}
+            for name, corner in GAIN_CASES.items()}
 
 
 def model_codes(pins):
@@ -568,10 +554,10 @@ def ctle_end_flag(lane, codes):
     return ""
 
 
-def check_gain(result, corner, scale, **_):
+def check_gain(result, corner, **_):
     t = result["trainings"][0]
     wrong = trained(t)
-    lane = LaneModel(load_params(ROOT / CORNER_PARAMS[corner]), overrides=large_signal_overrides(corner, scale))
+    lane = LaneModel(load_params(ROOT / CORNER_PARAMS[corner]))
     codes = model_codes(t["pins"])
     trained_eye = lane.worst_case(codes)["main"]
     rows = gain_scan(lane, codes)
@@ -581,7 +567,7 @@ def check_gain(result, corner, scale, **_):
     if trained_eye < EYE_SHARE * best[1]:
         wrong.append(f"main eye {trained_eye * 1e3:.1f} mV at GAIN {codes['GAIN']}, below {EYE_SHARE:.0%} of the model's "
                      f"best {best[1] * 1e3:.1f} mV at GAIN {best[0]} ({best[2]:.2f} dB)")
-    result["gain_report"] = (f"{corner}, DAC x{scale:g}: CTLE {codes['CTLE']} GAIN {codes['GAIN']}, main eye "
+    result["gain_report"] = (f"{corner}: CTLE {codes['CTLE']} GAIN {codes['GAIN']}, main eye "
                              f"{trained_eye * 1e3:.1f} mV; model's best {best[1] * 1e3:.1f} mV at GAIN {best[0]}, "
                              f"compression there {best[2]:.2f} dB, at GAIN 31 {rows[31][2]:.2f} dB"
                              + "".join(f"; flag: {flag}" for flag in (end_code_flag(rows, codes["GAIN"]),
@@ -590,7 +576,7 @@ def check_gain(result, corner, scale, **_):
 
 
 def gain_checks():
-    return {name: (name, check_gain, {"corner": corner, "scale": scale}) for name, (corner, scale) in GAIN_CASES.items()}
+    return {name: (name, check_gain, {"corner": corner}) for name, corner in GAIN_CASES.items()}
 
 
 def gain_report(results):

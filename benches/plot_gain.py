@@ -29,7 +29,7 @@ def main():
     codes = dict.fromkeys(("PRE", "C1", "C2", "C3", "S2", "S3", "MGE", "MGO", "MW"), 0)
     codes.update(CTLE=args.ctle, TME=16, TEE=16, TMO=16, TEO=16)
     for corner, path in logic.CORNER_PARAMS.items():
-        lane = LaneModel(load_params(ROOT / path), overrides=logic.large_signal_overrides(corner, 1.0))
+        lane = LaneModel(load_params(ROOT / path))
         rows = logic.gain_scan(lane, codes)
         gains = [row[0] for row in rows]
         line, = eyes.plot(gains, [row[1] * 1e3 for row in rows], label=corner)
