@@ -34,7 +34,7 @@ RUN_WORDS = 4000          # words the trained lane runs on, counted by the check
 TIMEOUTS = {"OFFSET": 300, "CTLE_GAIN": 300, "OFFSET_GAIN": 300, "TAPS": 2500, "TRIM_CENTER": 700}
 
 # A path's offsets at the integrator at each corner, sigma at the main and the early instant (mV; bench
-# path_offset, 30 samples, design runs build/lead/d3/poff_{tt,ss,ff}, on the summer before its reset change
+# path_offset, 30 samples, design runs build/runs/d3/poff_{tt,ss,ff}, on the summer before its reset change
 # of 2026-12-21). Three sigma is added to the corner model's own offsets with opposite signs on the two
 # paths, so that both summers' offset codes are searched, one in each direction.
 PATH_OFFSET_SIGMA_MV = {"tt": (27.3, 14.1), "ss": (20.6, 10.7), "ff": (34.6, 18.1)}

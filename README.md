@@ -19,10 +19,10 @@ once the main decision has resolved, and C2 and C3 (with sign bits) follow the d
 ## Results
 
 The figures below come from design runs of 2026-12-21 on the circuits of this commit, each named:
-the `lane` bench through `signoff sim` at each corner (run folders `build/lead/g/lane_tt`,
+the `lane` bench through `signoff sim` at each corner (run folders `build/runs/g/lane_tt`,
 `lane_ss`, `lane_ff`; the bench also runs the model's block runs and the real logic around the
-model), the block benches through `signoff sim` (summer: `build/lead/g/sum_*`; samplers:
-`build/lead/f/smp_*`; whole-path mismatch: `build/lead/d3/poff_*`, on the summer before its reset
+model), the block benches through `signoff sim` (summer: `build/runs/g/sum_*`; samplers:
+`build/runs/f/smp_*`; whole-path mismatch: `build/runs/d3/poff_*`, on the summer before its reset
 change, about 3 % more gain), and `make logic`. The lane runs used the sequencer of commit 362da69;
 the sequencer has changed since (16-cycle count windows, tap runs at an end code, training's start
 codes: reviews T1 and T3), so the trained codes, training words and lane figures below are those of

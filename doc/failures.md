@@ -35,11 +35,11 @@ Each failure met while building the lane, with its cause and fix.
   cut's search window. The windows now start one line delay after each launch.
 - **The tap block run was killed for memory.** Sixteen summers with their DACs and 64 StrongARMs in
   one deck took over 6 GB in ngspice; three corners at once ran the machine out of memory and the
-  kernel killed two of them (ss and ff, run folders `build/lead/sim2_*`). The cases now run four to
+  kernel killed two of them (ss and ff, run folders `build/runs/sim2_*`). The cases now run four to
   a deck, one deck after another.
 - **A StrongARM block run inside the model bench never started to compute.** Under three parallel
   corner runs its ngspice process sat at no CPU time until the bench's own 20-minute wall-clock
-  limit ended it (runs `build/lead/lane_tt`, `sim_ss`, `sim_ff`); run on its own, the same deck ran
+  limit ended it (runs `build/runs/lane_tt`, `sim_ss`, `sim_ff`); run on its own, the same deck ran
   at once. The cause was not isolated. Every ngspice run now gets an empty standard input, and no
   single run has a wall-clock limit of its own: the sign-off command's time-out for the whole bench
   bounds it, since a loaded machine stretches any per-run limit.
@@ -236,13 +236,13 @@ Each failure met while building the lane, with its cause and fix.
   1.19 / 1.24 / 1.29 V (ss / tt / ff, lane bench), so the sampler benches' main common mode moved
   from 1.35 to 1.25 V with it, and the lane ran at every corner with 0 errors, integrator eye
   129.3 / 64.0 / 138.2 mV (tt / ss / ff, against 101.6 / 66.3 / 92.8 before) and model agreement
-  0.6 / 0.6 / 6.2 % (runs `build/lead/d3/lane_*`). Droop 655 mV at ff on the cell as taken
-  (`build/lead/d3/droop_ff`). Its diff against the earlier cell stays in `doc/attempts`.
+  0.6 / 0.6 / 6.2 % (runs `build/runs/d3/lane_*`). Droop 655 mV at ff on the cell as taken
+  (`build/runs/d3/droop_ff`). Its diff against the earlier cell stays in `doc/attempts`.
 - **A node rose above VDD just before each window (mended by the fourth attempt).** 10 to 40 ps before CKI rises, while
   the reset still holds the integrator: at tt the clock buffer's 66 mV overshoot on CKIB reaches
   RST through its transmission gate and the take-back capacitors; at ff CKI's rise couples through
   the CKI-gated switches while RSTB is half up. -0.14 / +7.7 / -5.3 mV of headroom (tt / ss / ff)
-  before the droop's third attempt, +3.6 / +8.8 / -2.1 mV with it (`build/lead/d3/sum_*`).
+  before the droop's third attempt, +3.6 / +8.8 / -2.1 mV with it (`build/runs/d3/sum_*`).
   Widening the RST gate's PMOS (100 and 160 um) and a 4 fF CKIB dummy, tried on private netlists
   (`build/sumC/mini*`), moved it either way and are not taken. Probed at a 1 ps step at ff
   (`build/hdr/probe`), the peak is +7.6 mV in two steps while the reset PMOS is fully on: CKIB's
@@ -260,7 +260,7 @@ Each failure met while building the lane, with its cause and fix.
   cell with the droop's common-mode source, which had already lifted the ff headroom to -2.05 mV:
   +3.4 / +8.9 / +0.6 mV, and the margin slices +6.8 / +14.7 / +2.1 mV, at no cost in current, the
   gain 3 % lower and the common mode 40 mV higher (`build/hdr4`; record and diff in
-  `doc/attempts`). Taken; the lane ran on it (`build/lead/g/lane_*`).
+  `doc/attempts`). Taken; the lane ran on it (`build/runs/g/lane_*`).
 - **CPRE's weight faded after its window (mended by the droop's third attempt).** Main over early
   was 0.84 / 0.81 / 0.80 (tt / ss / ff, bench tap_weights, runs `build/sumC/tw_*`), against 0.9 to 1.1. Cause (`build/drp/diag`, ss):
   with the common mode near 0.9 V at the main instant the complementary legs' split devices MSP and
@@ -270,8 +270,8 @@ Each failure met while building the lane, with its cause and fix.
   instant below its weight at the early one. The droop attempts above, which hold the common mode
   up, give 0.935 / 0.906 / 0.946, 0.936 / 0.907 / 0.945 and 0.958 / 0.956 / 0.945 (attempts 1 to
   3), within the row; the first two miss the rows named there. The third is in the cell: 0.958 /
-  0.956 / 0.945 (`build/lead/d3/sum_*`), and 0.964 at ss and -20 C, 0.961 at ff, 105 C and 1.71 V
-  (`build/lead/d3/x_*`).
+  0.956 / 0.945 (`build/runs/d3/sum_*`), and 0.964 at ss and -20 C, 0.961 at ff, 105 C and 1.71 V
+  (`build/runs/d3/x_*`).
 - **The summer's block benches ran on ideal clocks.** With ideal clock edges the integrator's common
   mode fell 200 to 250 mV lower than in the lane, and CPRE's main over early read about 0.5. The tap
   and droop benches now clock through mt_clkbuf with the lane's samplers as load and buffered data
@@ -289,7 +289,7 @@ Each failure met while building the lane, with its cause and fix.
   -21 mV. Fix: the offset is now each level at a pad mean of zero, found from two settled levels
   (the zeros before the first pulse and the 1100 tail's mean over whole periods) that follow the
   pads linearly. That gives 1.5 / 1.9 / 1.4 mV at tt / ss / ff (pulse run alone on the sign-off run's
-  netlists, `build/lead/agree/p_*`), close to the summer's own offset. The model had added the
+  netlists, `build/runs/agree/p_*`), close to the summer's own offset. The model had added the
   -24 mV, so the trims were trained against an offset that the lane does not have. The model's
   eye was then about 18 mV below the lane's for ones and above it for zeros at every corner.
 - **The lane's first compared bits carried the start's long run.** Each lane run held the
@@ -298,11 +298,11 @@ Each failure met while building the lane, with its cause and fix.
   eye of the sign-off run's first run at every corner (its bit 7; ff: 70.1 mV against 89 and 95 mV
   in the other two runs). The transmitter now sits at its midpoint, the pattern's mean, until the
   first bit. With both mends the model's eye agrees with the lane's to 4.0 / 4.0 / 19.6 % (tt / ss /
-  ff, lane bench, design runs `build/lead/m4_*`; 5.4 / 31.9 / 29.4 % in the sign-off run before), the
+  ff, lane bench, design runs `build/runs/m4_*`; 5.4 / 31.9 / 29.4 % in the sign-off run before), the
   lane's eye rising to 101.6 / 66.3 / 92.8 mV. This is the third recorded attempt on the agreement
   row (the first, with no sampler figures in the model, gave 42 % at ss; the second, with them,
   30 %). At ff what is left follows the bits two and three back and the tail beyond four: a fit of
-  the sign-off run's ff data (scripts and figures in `build/lead/agree`) of
+  the sign-off run's ff data (scripts and figures in `build/runs/agree`) of
   the lane's values on the bits sent leaves -6 and -7 mV on those two and +1 to +3 mV on each later
   one, where the tap run shows C2's weight smaller at the main instant than at the early one, the
   same leak as CPRE's.
@@ -469,8 +469,8 @@ Each failure met while building the lane, with its cause and fix.
   precharge PMOS M9 and M10 went from 0.84 to 1.1 um: the drains reach 1.41 V cold, the span at ss
   and -20 C is 39.2 mV (early) and 33.3 mV (main), monotonic over all 32 codes. Tried and not taken:
   a wider drain equaliser (6 um, span 14.5 / 8.1 mV) and a 1.5 um precharge (54 / 49 mV, coarser
-  than needed). Runs in a private copy at a 1.35 V sampler main common mode (its run folders not kept; the probes in `build/trimcold/probe`); the
-  sampler benches at the 1.25 V common mode ran again on the cell as taken (`build/lead/f/smp_*`).
+  than needed). Runs on a copy of the cell at a 1.35 V sampler main common mode (its run folders not kept; the probes in `build/trimcold/probe`); the
+  sampler benches at the 1.25 V common mode ran again on the cell as taken (`build/runs/f/smp_*`).
 
 ## Logic
 

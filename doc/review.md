@@ -6,11 +6,11 @@ second review, review of the first lane, review of the revised sequencer and bud
 come from the schematics with estimated wire loads, or from the model built on them.
 
 Runs, all of 2026-12-21 on the circuits of this commit unless named otherwise: "lane" is the
-`lane` bench through `signoff sim` at each corner (folders `build/lead/g/lane_{tt,ss,ff}`; it runs
+`lane` bench through `signoff sim` at each corner (folders `build/runs/g/lane_{tt,ss,ff}`; it runs
 the model's block runs, the logic around the model and the transistor lane); "blocks" are block
-benches through `signoff sim` (summer `build/lead/g/sum_*`; samplers `build/lead/f/smp_*`; whole
-path `build/lead/d3/poff_*`, on the summer before its reset change; front end and clocks
-`build/lead/x_*` of 2026-12-20); "logic" is `make logic` on the parameter files those lane runs
+benches through `signoff sim` (summer `build/runs/g/sum_*`; samplers `build/runs/f/smp_*`; whole
+path `build/runs/d3/poff_*`, on the summer before its reset change; front end and clocks
+`build/runs/x_*` of 2026-12-20); "logic" is `make logic` on the parameter files those lane runs
 wrote. Figures are given tt / ss / ff.
 
 | finding | test or run | result | run |
@@ -57,7 +57,7 @@ wrote. Figures are given tt / ss / ff.
 ## Crossed corners
 
 Each block's shortest bench ran once, outside CI, at ss and -20 C, at ff and 105 C with 1.71 V,
-and at tt with the passives high and low (runs `build/lead/x_*`, `build/sampA/*`, `build/sumC/x_*`).
+and at tt with the passives high and low (runs `build/runs/x_*`, `build/sampA/*`, `build/sumC/x_*`).
 
 | block | bench | ss, -20 C | ff, 105 C, 1.71 V | tt, passives high | tt, passives low |
 |---|---|---|---|---|---|
@@ -78,11 +78,11 @@ and at tt with the passives high and low (runs `build/lead/x_*`, `build/sampA/*`
 | summer | `summer_droop` (plan 500 mV) | 605 mV | 560 mV | 620 mV (before) | 632 mV (before) |
 | summer | `summer_margin`, reach over the whole window | 145 mV | 222 mV | 209 mV (before) | 231 mV (before) |
 
-Runs on the present cells: summer `build/lead/g/x_ss`, `x_ff` (2026-12-21); StrongARM
-`build/lead/f/smp_ss_m20`, `smp_ss` (2026-12-21). "Before" marks a run on an earlier cell: the
-summer with the common-mode source but before the reset change (`build/lead/d3/x_*`, `y_*`), the
+Runs on the present cells: summer `build/runs/g/x_ss`, `x_ff` (2026-12-21); StrongARM
+`build/runs/f/smp_ss_m20`, `smp_ss` (2026-12-21). "Before" marks a run on an earlier cell: the
+summer with the common-mode source but before the reset change (`build/runs/d3/x_*`, `y_*`), the
 StrongARM before its wider precharge (`build/sampA/*`). The front end, clocks and timing rows are
-the runs of 2026-12-20 (`build/lead/x_*`).
+the runs of 2026-12-20 (`build/runs/x_*`).
 
 What failed: the StrongARM's memory at ss and -20 C (mended; the case is the row
 `sampler_hysteresis_ss_cold`) and its trim span there (mended by a wider precharge of the pair

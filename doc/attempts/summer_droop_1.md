@@ -2,7 +2,7 @@
 
 Row: summer_droop (summer_droop.droop_mv at most 500 mV at ff). Before: 894 mV at ff.
 
-Change (cells/mt_summer.sch, private copy): MCMR, NMOS 4/0.5 x4 on the tail's bias NB, 50 uA into a
+Change (cells/mt_summer.sch, on a copy of the cell): MCMR, NMOS 4/0.5 x4 on the tail's bias NB, 50 uA into a
 PMOS diode MCMD 8/0.5; MCMP and MCMN, PMOS 8/0.5 x4 nf=2, about 200 uA into INTP and INTN each,
 always on. Why: the charge into each node over one window at ff, taps at full scale, is 135 fC from
 the pair, 17 / 16 / 8 / 8 fC from CPRE / C1 / C2 / C3 and 7.6 fC from the complementary legs on

@@ -2,7 +2,7 @@
 
 Row: summer_droop (summer_droop.droop_mv at most 500 mV at ff). Before: 894 mV at ff.
 
-Change (cells/mt_summer.sch, private copy): attempt 1's source (about 200 uA a side, always on) and
+Change (cells/mt_summer.sch, on a copy of the cell): attempt 1's source (about 200 uA a side, always on) and
 the input pair MXP/MXN widened from W 8 to W 10 (L 0.22, lvt, 525 uA tail) to win back the gain.
 
 Runs: benches summer_droop (ff), tap_weights, summer_levels and summer_margin (tt, ss, ff) through

@@ -2,7 +2,7 @@
 
 Row: summer_droop (summer_droop.droop_mv at most 500 mV at ff). Before: 894 mV at ff.
 
-Change (cells/mt_summer.sch, private copy; the diff is summer_droop_3.diff beside this record):
+Change (cells/mt_summer.sch, on a copy of the cell; the diff is summer_droop_3.diff beside this record):
 attempt 2's cell with a PMOS switch MCMS 16/0.15 nf=4 on CKIB between VDD and the sources of the
 mirror, so the source conducts only while CKI integrates; the source units widened to 16/0.5 nf=4
 (about 0.2 V saturation drop instead of 0.3 V).
@@ -29,5 +29,5 @@ wins it back breaks the compression at ff.
 
 Outcome: the droop is missed; every other summer row is met or better. Taken into the cell on
 2026-12-21 after the lane ran on it at tt, ss and ff (0 errors, integrator eye 129.3 / 64.0 /
-138.2 mV, runs build/lead/d3/lane_*) and the sampler benches' main common mode moved to 1.25 V
-(runs build/lead/f/smp_*, on the StrongARM with its wider precharge). The diff beside this record is against the cell before it was taken.
+138.2 mV, runs build/runs/d3/lane_*) and the sampler benches' main common mode moved to 1.25 V
+(runs build/runs/f/smp_*, on the StrongARM with its wider precharge). The diff beside this record is against the cell before it was taken.

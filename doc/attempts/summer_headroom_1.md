@@ -7,7 +7,7 @@ rises above VDD in two steps while the reset PMOS is fully on: CKIB's overshoot 
 above VDD through the RST gate's PMOS and the 33 fF take-back capacitors lift the node about 5 mV;
 at CKI's rise RSTB follows CKI's first 0.3 V through the RST gate's NMOS before RST falls.
 
-Change (cells/mt_summer.sch, private copy): the RSTB gate's NMOS MRTGN from 6 to 3 um, and a new
+Change (cells/mt_summer.sch, on a copy of the cell): the RSTB gate's NMOS MRTGN from 6 to 3 um, and a new
 4 um NMOS MRSL holding RSTB low until RST has fallen.
 
 Runs: bench summer_levels at ff and tt through `signoff sim`, 2026-12-20 (folders build/hdr/runs).

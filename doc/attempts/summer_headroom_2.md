@@ -2,7 +2,7 @@
 
 Row: summer_headroom (summer_levels.int_headroom_mv at least 0). Before: -5.26 / -0.002 mV (ff / tt).
 
-Change (cells/mt_summer.sch, private copy): attempt 1, and a 30 um PMOS MRCL from VDD to RST, gate
+Change (cells/mt_summer.sch, on a copy of the cell): attempt 1, and a 30 um PMOS MRCL from VDD to RST, gate
 RSTB, holding RST at VDD while RSTB is low, against CKIB's overshoot through the RST gate's PMOS.
 
 Runs: bench summer_levels at ff and tt, summer_droop at tt, through `signoff sim`, 2026-12-20

@@ -2,7 +2,7 @@
 
 Row: summer_headroom (summer_levels.int_headroom_mv at least 0). Before: -5.26 / -0.002 mV (ff / tt).
 
-Change (cells/mt_summer.sch, private copy): attempt 2 with the holder MRCL at 60 um.
+Change (cells/mt_summer.sch, on a copy of the cell): attempt 2 with the holder MRCL at 60 um.
 
 Runs: benches summer_levels (tt, ss, ff), summer_margin and summer_droop (ff, tt), and summer_levels
 at tt with the passives high and low, through `signoff sim`, 2026-12-20 (folders build/hdr/runs).

@@ -2,7 +2,7 @@
 
 Rows: summer_headroom (summer_levels.int_headroom_mv at least 0) and summer_margin_headroom
 (summer_margin.margin_int_headroom_mv at least 0). Before: -2.05 and -1.19 mV at ff, on the cell with
-the droop's third attempt (runs build/lead/d3/sum_ff).
+the droop's third attempt (runs build/runs/d3/sum_ff).
 
 Change (cells/mt_summer.sch): attempt 1's change on the present cell. The RSTB gate's NMOS MRTGN from
 6 to 3 um, so that RSTB does not follow CKI's first 0.3 V ahead of RST's fall; a new 4/0.15 um NMOS
@@ -11,7 +11,7 @@ go only after the take-back capacitors' edge. MRSL is off while RST is low and d
 current.
 
 Runs: benches summer_levels and summer_margin (tt, ss, ff), tap_weights (tt, ss, ff) and
-summer_droop (ff) through `signoff sim`, 2026-12-21 (private copy, folders build/hdr4/a4_*).
+summer_droop (ff) through `signoff sim`, 2026-12-21 (a copy of the cell, folders build/hdr4/a4_*).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -31,4 +31,4 @@ at every corner and its common mode sits 40 to 45 mV higher; the likely reason, 
 later release of the reset.
 
 Outcome: both headroom rows met at every corner; taken into the cell, and the lane ran on it at tt,
-ss and ff (runs build/lead/g/lane_*). The diff beside this record is against the cell before it.
+ss and ff (runs build/runs/g/lane_*). The diff beside this record is against the cell before it.
