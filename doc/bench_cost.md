@@ -164,14 +164,14 @@ well, where it reads 311.09 mV; the command's exit status is then 1, before and 
 
 The block benches above come to about 147 CPU minutes in the spec part and 22 in the
 faults before the cuts, 104 and 17 after (132 in the spec part with the whole-path rows at ss and
-ff, below), the last cuts taken from the second measurement. The rest of the sign-off run's 632 CPU minutes
+ff, below, which the sign-off run leaves out), the last cuts taken from the second measurement. The rest of the sign-off run's 632 CPU minutes
 lies in the `model` and `lane` benches (their block runs at each corner, training and the lane
 transients), which this account does not measure, in the `logic` bench and in the faults' rebuilds.
 
 ## Whole-path mismatch at ss and ff
 
-The rows `path_offset_sigma_main` and `path_offset_sigma_early` now run their 30 samples at ss and
-ff as well as tt. On the present summer, with KLU:
+The rows `path_offset_sigma_main` and `path_offset_sigma_early` were run with their 30 samples at ss
+and ff as well as tt. On the present summer, with KLU:
 
 | corner | sigma main / early | CPU, 30 samples | run folder |
 |---|---|---|---|
@@ -179,6 +179,6 @@ ff as well as tt. On the present summer, with KLU:
 | ss | 19.84 / 9.33 mV | 755 s | `build/cost/new_path_offset_ss` |
 | ff | 33.33 / 16.19 mV | 915 s | `build/cost/new_path_offset_ff` |
 
-The two corners add about 28 CPU minutes to the spec part, close to what the cuts above took out of
-it. Their samples are independent runs of about 30 s, so on 8 cores they add about 3.5 minutes of
-wall time and lengthen no single run.
+The two corners would add about 28 CPU minutes to the spec part, close to what the cuts above took
+out of it. The sign-off run keeps the rows at tt, for CI's time, and the two corners stand on the
+open list with these figures.
