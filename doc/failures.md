@@ -329,6 +329,34 @@ Each failure met while building the lane, with its cause and fix.
   +5.4 mV (tt / ss / ff, bench summer_margin, `margin_step_error_mv`) from the held code, at most
   3.5 LSBs of the whole window; with 4 um margin switches it was +0.3 mV at tt, so the wider
   switches (above) cost some of it.
+- **The margin DAC's second half started about 150 ps late (open).** Bench summer_margin gave the
+  second half 145 / 93 / 178 mV at code 31 at the main instant against the first half's 174 / 167 /
+  184 mV (tt / ss / ff). Cause, from node voltages at ss (code 31, second half only; runs
+  `build/diag/gates_ss.sp`, `nodes_ss.sp`): outside the window the DAC's output node on the active
+  side sits at 0.87 V, the dump switch's gate GV less its gate-source voltage (not near VDD), with
+  IMG at 0.76 V and the DAC's cascode source at 0.56 V. At mid-window CKQB rises in about 50 ps, but
+  the margin's window gate GI is CKQB passed by G1's transmission gate and then by the selector's,
+  and carries three 8 um switch gates and the three selector gates' diffusion: it reaches 0.85 V
+  75 ps after CKQB and 1.42 V 175 ps after. The window switch takes the current only once GI is a
+  threshold above the node (about 1.4 V), while GV has already fallen: for about 140 ps neither
+  switch conducts and the DAC discharges its own nodes (output node to 0.54 V, IMG to 0.53 V, the
+  cascode source to 0.47 V, out of saturation). The window switch then refills them from the
+  integrator as a follower, slowly (the nodes' capacitance over its gm), and at the main instant
+  they are still 90 to 140 mV low. The second half's output stays under 7 mV until 0.8 of the
+  window. The first half ends on the same kind of edge falling, which cuts the switch as soon as
+  GI drops a threshold below VDD, so the two halves' boundaries differ by the rising edge's slow
+  top. C1 shares G1: its complementary node falls from 0.52 to 0.43 V at the same time, and C1's
+  weight per LSB at the main instant is 0.88 of CPRE's at ss against 1.01 at tt (bench tap_weights,
+  margin off). CPRE's window opens on CKQ during the reset and closes on CKQ's fall, so it has no
+  dead time inside the integration. Tried on edited netlists at ss (`build/diag/A` to `G`; second
+  half at the main instant read from those decks, 89 mV on the present cell): the G1 and selector
+  pass gates two to four times wider, 113 to 124 mV; G1 from a static NOR of CKQ and CKIB and G1V
+  from a NAND, 68 mV (the NOR's PMOS stack drives GI's whole load through the selector); GI driven
+  directly by that NOR for the second half, 136 mV, with G1 itself then rising in 50 ps once GI's
+  load is off it. None reaches the 150 mV that 10 % of the first half needs, and none is in the
+  cell. What is left: a driver that brings GI above the node as early as the first half's gate
+  leaves it (a local gate on GI in place of two pass gates, with the selector ahead of it and GV
+  held high until GI is up), for C1's G1 as well.
 
 ## Clocks, deserialiser, bias
 
