@@ -243,7 +243,7 @@ Each failure met while building the lane, with its cause and fix.
   RST through its transmission gate and the take-back capacitors; at ff CKI's rise couples through
   the CKI-gated switches while RSTB is half up. -0.14 / +7.7 / -5.3 mV of headroom (tt / ss / ff)
   before the droop's third attempt, +3.6 / +8.8 / -2.1 mV with it (`build/runs/d3/sum_*`).
-  Widening the RST gate's PMOS (100 and 160 um) and a 4 fF CKIB dummy, tried on private netlists
+  Widening the RST gate's PMOS (100 and 160 um) and a 4 fF CKIB dummy, tried on edited netlists
   (`build/sumC/mini*`), moved it either way and are not taken. Probed at a 1 ps step at ff
   (`build/hdr/probe`), the peak is +7.6 mV in two steps while the reset PMOS is fully on: CKIB's
   overshoot lifts RST 52 mV above VDD through the RST gate's PMOS, and at CKI's rise RSTB follows
@@ -255,7 +255,7 @@ Each failure met while building the lane, with its cause and fix.
   fighting the RST gate at release), the early gain (1.64 against 1.95 at tt) and the reset
   residual (5.9 against 4.8 % at tt), and still misses at ff; none is taken. A 10 um holder alone,
   wider reset PMOS, an NMOS pulling RST down on CKI, RST from a local NOR and an NMOS-only RST gate
-  were tried on private netlists at ff and left the peak at 7 to 24 mV. The bench's 10 ps step
+  were tried on edited netlists at ff and left the peak at 7 to 24 mV. The bench's 10 ps step
   reads the peak about 2 mV low (+5.3 against +7.6 mV at 1 ps at ff). (4) Attempt 1's change on the
   cell with the droop's common-mode source, which had already lifted the ff headroom to -2.05 mV:
   +3.4 / +8.9 / +0.6 mV, and the margin slices +6.8 / +14.7 / +2.1 mV, at no cost in current, the
