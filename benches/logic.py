@@ -116,6 +116,15 @@ DATA_OFFSET_CLOSING_EYE_MV = 80.0
 # out; each also stands in signoff/pending. A listed case that passes is printed as such.
 LISTED_MISSES = {}
 
+# At ff the trained main samplers sit 12.4 and 11.4 mV from the integrator's level with no data, with the offset
+# codes read on the margin DAC's curve as the model applies them (the model's worst-case main margin 116.5 mV
+# against 123.2 mV with no path offset). Read on each half's LSB instead, as the check did before the parameter
+# files carried the curve, the ff case met 6 mV and the tt and ss cases missed it by 4 to 5 mV.
+LISTED_MISSES["r6_path_offset_integrator_ff"] = (
+    "the main samplers are left 11 to 12 mV from the level with no data at ff, with offset codes -10 and +11 over "
+    "the second half, where the margin DAC's curve gives 49 and 52 mV against 56 and 62 mV on its LSB; "
+    "not analysed further")
+
 # CPRE preset and held at 0 through training, as the transistor lane's CPRE-off eye takes it
 HOLD_CPRE_OFF = {"PRE": 0}
 
@@ -231,15 +240,15 @@ def trained(training, name="training"):
 def residual_mv(params, sampler, code, offset_mv, pins=None, integrator_mv=None):
     """Sampler threshold less the integrator's level with no data at its instant (mV): the integrator's offset
     (the model's, or integrator_mv as {"even": [main, early], "odd": [...]}) and, with the pins after training,
-    the summer's offset code over the halves that MW switches in; at a trim code, for a sampler whose own
-    offset is offset_mv."""
+    the summer's offset code over the halves that MW switches in, as the model applies it (the margin DAC's
+    curve from the file's large-signal runs, or each half's LSB without one); at a trim code, for a sampler
+    whose own offset is offset_mv."""
     path, instant = (0 if sampler.endswith("_e") else 1), (0 if sampler.startswith("main") else 1)
     offsets = integrator_mv or params["integrator_offset_mv"]
     integrator = offsets["even" if path == 0 else "odd"][instant]
     if pins:
-        lsb = sum(params["margin_lsb_mv"][half][instant]
-                  for bit, half in ((1, "first_half"), (2, "second_half")) if pins["MW"] & bit)
-        integrator += pins["MGE" if path == 0 else "MGO"] * lsb
+        codes = {"MW": pins["MW"], "MGE": pins["MGE"], "MGO": pins["MGO"]}
+        integrator += 1e3 * LaneModel(params).dac_levels(codes)[path, instant]
     return offset_mv - params["samplers"][sampler]["trim_shift_mv"][code] - integrator
 
 

@@ -75,3 +75,37 @@ def test_tap_end_check_takes_the_end_only_where_it_is_the_best():
     with pytest.raises(KeyError):
         logic.check_tap_end(trained_at({k: v for k, v in PINS.items() if k != "C1"}), params, "C1", "main",
                             inside, "inside")
+
+
+def _with_margin_curve(params, second_main):
+    """params with a large-signal table whose margin DAC's second half at the main instant is second_main at
+    the codes -31, -16, -8, 0, 8, 16, 31 (mV), the first half and the early instant on their LSB."""
+    codes = [-31, -16, -8, 0, 8, 16, 31]
+    first = params["margin_lsb_mv"]["first_half"]
+    second = params["margin_lsb_mv"]["second_half"]
+    params = dict(params)
+    params["large_signal"] = {
+        "summer": {"input_mv": [0.0, 100.0, 200.0], "main_mv": [0.0, 100.0, 200.0], "early_mv": [0.0, 100.0, 200.0]},
+        "margin_dac": {"codes": codes,
+                       "first_half": {"main_mv": [c * first[0] for c in codes], "early_mv": [c * first[1] for c in codes]},
+                       "second_half": {"main_mv": second_main, "early_mv": [c * second[1] for c in codes]}}}
+    return params
+
+
+def test_residual_reads_the_offset_code_on_the_dac_curve_when_the_file_has_one():
+    params = load_params(ROOT / SYNTHETIC)
+    pins = {**PINS, "MW": 2, "MGE": 12, "MGO": -4}
+    lsb = params["margin_lsb_mv"]["second_half"][0]
+    linear = logic.residual_mv(params, "main_e", 16, 0.0, pins)
+    # a curve bent below its LSB at 8 and 16: code 12 reads 30 + (70 - 30) / 2 = 50 mV, not 12 LSBs
+    bent = _with_margin_curve(params, [-140.0, -70.0, -30.0, 0.0, 30.0, 70.0, 140.0])
+    on_curve = logic.residual_mv(bent, "main_e", 16, 0.0, pins)
+    assert on_curve - linear == pytest.approx(12 * lsb - 50.0, abs=1e-6)
+    # the odd path at -4 reads half of -30 mV
+    odd_linear = logic.residual_mv(params, "main_o", 16, 0.0, pins)
+    odd_curve = logic.residual_mv(bent, "main_o", 16, 0.0, pins)
+    assert odd_curve - odd_linear == pytest.approx(-4 * lsb + 15.0, abs=1e-6)
+    # without MW's second half the code adds nothing, curve or not
+    first_only = {**pins, "MW": 0}
+    assert logic.residual_mv(bent, "main_e", 16, 0.0, first_only) == pytest.approx(
+        logic.residual_mv(params, "main_e", 16, 0.0, first_only))

@@ -335,7 +335,7 @@ Each failure met while building the lane, with its cause and fix.
   +5.4 mV (tt / ss / ff, bench summer_margin, `margin_step_error_mv`) from the held code, at most
   3.5 LSBs of the whole window; with 4 um margin switches it was +0.3 mV at tt, so the wider
   switches (above) cost some of it.
-- **The margin DAC's second half started about 150 ps late (open).** Bench summer_margin gave the
+- **The margin DAC's second half started about 150 ps late (repaired in part).** Bench summer_margin gave the
   second half 145 / 93 / 178 mV at code 31 at the main instant against the first half's 174 / 167 /
   184 mV (tt / ss / ff). Cause, from node voltages at ss (code 31, second half only; runs
   `build/diag/gates_ss.sp`, `nodes_ss.sp`): outside the window the DAC's output node on the active
@@ -359,10 +359,25 @@ Each failure met while building the lane, with its cause and fix.
   pass gates two to four times wider, 113 to 124 mV; G1 from a static NOR of CKQ and CKIB and G1V
   from a NAND, 68 mV (the NOR's PMOS stack drives GI's whole load through the selector); GI driven
   directly by that NOR for the second half, 136 mV, with G1 itself then rising in 50 ps once GI's
-  load is off it. None reaches the 150 mV that 10 % of the first half needs, and none is in the
-  cell. What is left: a driver that brings GI above the node as early as the first half's gate
-  leaves it (a local gate on GI in place of two pass gates, with the selector ahead of it and GV
-  held high until GI is up), for C1's G1 as well.
+  load is off it. None of those reached the 150 mV that 10 % of the first half needs.
+
+  Fix in the cell: for the second half alone (MW_1 only) GI is driven by its own tri-state NOR of
+  CKQ and CKIB (PMOS stack 48 um enable, 32 um CKIB, 32 um CKQ next to the output; 8 um pull-downs
+  over a 16 um enable foot), and G1's pass gate into the selector is gone, so G1 carries C1's
+  switches alone. Bench summer_margin (design runs `build/runs/margin_*`): second half at code 31, main instant, 163 / 126 / 183 mV against the first half's
+  175 / 171 / 184 mV (tt / ss / ff), 0.93 / 0.73 / 1.00 of it (0.83 / 0.56 / 0.97 before); linearity
+  row 1.3 / 3.4 / 1.5 %; the whole window's reach fell to 332 / 293 / 353 mV (336 / 311 / 354) as
+  the gate's drains load GI, each still inside its corner's row. C1's weight per LSB at ss is 0.92
+  of CPRE's (0.88 before; bench tap_weights). The droop rose by 5 to 7 mV (596 / 603 / 617 mV).
+  Two more variants were run at all three corners and are not in the cell: GV for the second half
+  taken as GI inverted by a tri-state inverter, so that the dump switch lets go only once the window
+  switch conducts, gave 97 / 56 / 135 mV (the two switches overlap and the dump switch, a follower
+  from VDD, takes the current while both conduct); GI from G1 through an inverter and a tri-state
+  inverter, with the same GV, gave 61 / 19 mV at tt / ss. The ss second half stays 27 % below the
+  first: the rising edge's slow top still leaves the DAC's nodes without a switch for part of the
+  first 100 ps. The word model with the second half at 0.73 of the first at ss trains GAIN 6 and a
+  103.5 mV eye (0 and 70.8 mV at the old curve), at 0.81 GAIN 10 and 112.9 mV (runs
+  `build/exp/f073`, `f081`, `benches/train.py --overrides` on the ss model run's parameter file).
 
 ## Clocks, deserialiser, bias
 
