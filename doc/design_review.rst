@@ -269,6 +269,9 @@ Review of the revised sequencer and budgets
 Review of the trained lane
 --------------------------
 
+Each case's test or run is below; what it printed, at tt, ss and ff, is in the rows T1 to T12 of
+the Design review results, and what stays open is on the open list.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 40 10 30 24
