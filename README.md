@@ -33,6 +33,14 @@ zero-forced. The binding rows that only the sign-off run judges (return loss, CT
 sampler's trimmed offset and raw sigma, `offset_beyond_trim`) are given below the table from the
 sign-off run that made them.
 
+The sign-off run of the clean clone of commit d057364 (2026-12-21, below) judged those rows: return
+loss 21.5 dB at its worst corner, ss (limit 12 dB); CTLE peaking 9.83 dB at ss (at least 6 dB); the
+sampler's offset after the 5-bit trim at most 2.04 mV in 30 fixed-seed samples at tt (limit 12 mV),
+its raw sigma 5.20 mV (early sampler 4.84 mV); `offset_beyond_trim` 1 and the logic bench 0 failing
+cases (met). The same run printed the lane and model figures of the table again, equal to the
+design runs, with the lane's CPU per bit at 3.94 / 3.59 / 5.30 s on a machine running every bench
+together.
+
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | training on the model ends in DONE | 1 | 1 | 1 | 1 | model + logic |
@@ -118,9 +126,15 @@ Tools: ngspice 45, xschem, Icarus Verilog, Python 3.11, GNU make, patch, and the
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the list of open items, `signoff/pending`, which `make test` prints.
 
-Time: CI's run of `.ci/run` on a clean clone of commit c7a475b (2026-12-21) took 4762 s, 79
-minutes on 8 cores, against the 60 minutes this lane aims at before the summer's extraction and
-the flow are added and the half hour the specification aims at (open item `ci_time`). Each of the
+Time: `.ci/run` on a clean clone of commit d057364 with `../shared` beside it and an empty HOME,
+on this machine's 8 cores from 17:03 (2026-12-21), ended with exit 0 after 104.6 minutes (625 CPU
+minutes), SIGNOFF OPEN: spec 43 of 50 items in 4308 s, the seven failing ones (six flow rows and
+`summer_droop`) on `signoff/pending`; faults 3 of 3 caught in 1824 s. That is against the 60 minutes
+this lane aims at before the summer's extraction and the flow are added, and the half hour the
+specification aims at (open item `ci_time`); CI's run of the landing before (commit c7a475b) took
+4762 s. The three lane benches ran 60 to 67 minutes each beside the other benches (3.59 to 5.30 CPU
+seconds a bit), and the GCA fault's three model benches 30 minutes, the ff one started after tt and
+ss had ended. Each of the
 `model` and `lane` benches runs its own block runs; the lane's decks were cut in cost, and
 `make cost` runs a deck beside its former form at tt: on one run of 60 bits the lane deck took 0.68
 of the former deck's CPU (0.60 of its Newton iterations, 0.52 of its time points), with the same
