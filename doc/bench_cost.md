@@ -182,3 +182,27 @@ and ff as well as tt. On the present summer, with KLU:
 The two corners would add about 28 CPU minutes to the spec part, close to what the cuts above took
 out of it. The sign-off run keeps the rows at tt, for CI's time, and the two corners stand on the
 open list with these figures.
+## The clean-clone sign-off run of d057364
+
+`.ci/run` on a clean clone of commit d057364 (2026-12-21, this machine's 8 cores, nothing else
+running) took 104.6 minutes and 625 CPU minutes: spec 4308 s, faults 1824 s. The ngspice CPU that
+the project's own commands record for each deck (the `.cpu` files of the run folders) and each
+bench's first and last file in `build/signoff/rx/spec`:
+
+| part | ngspice CPU (s) | wall, first to last file |
+|---|---|---|
+| `lane` at tt / ss / ff (each with its block runs) | 4958 / 4576 / 6662 | 17:05 to 18:17, the three corners side by side |
+| `model` at tt / ss / ff | 1688 / 1502 / 2260 | 17:05 to 17:41 |
+| `calibration` | 843 | 12 minutes |
+| `gca` | 269 | 3 minutes |
+| fault `gca_load_halves_unequal` (the model bench at three corners on the patched copy) | 5496 | 18:17 to 18:47, ff after tt and ss |
+
+The lane and model benches and the GCA fault's model reruns come to 27142 CPU s, 452 of the 625 CPU
+minutes (72 %). The plain decks that the sign-off command runs itself (`sampler` 52 minutes of
+wall time with its 30 mismatch samples, `tap_weights` 18, `sampler_hysteresis` 15, `deser_timing`
+9, `path_offset` 7, the StrongARM fault's reruns) record no CPU of their own here; they and the
+logic bench make up the rest, about 170 CPU minutes. The lane benches, 60 to 67 minutes each beside
+everything else, end the spec part; even packed perfectly, 625 CPU minutes need 78 minutes on 8
+cores, so the 60 minutes aimed at needs about a third less CPU, most of it from the lane's
+transients (3.6 to 5.3 CPU s a bit in this run) and the block runs that the model, the lane and the
+GCA fault each make at every corner (the pulse deck 570 to 820 CPU s, the front-end deck 240 to 690).
