@@ -201,7 +201,7 @@ The lane and model benches and the GCA fault's model reruns come to 27142 CPU s,
 minutes (72 %). The plain decks that the sign-off command runs itself (`sampler` 52 minutes of
 wall time with its 30 mismatch samples, `tap_weights` 18, `sampler_hysteresis` 15, `deser_timing`
 9, `path_offset` 7, the StrongARM fault's reruns) record no CPU of their own here; they and the
-logic bench make up the rest, about 170 CPU minutes. The lane benches, 60 to 67 minutes each beside
+logic bench make up the rest, about 155 CPU minutes with `calibration` and `gca` taken out. The lane benches, 60 to 67 minutes each beside
 everything else, end the spec part; even packed perfectly, 625 CPU minutes need 78 minutes on 8
 cores, so the 60 minutes aimed at needs about a third less CPU, most of it from the lane's
 transients (3.6 to 5.3 CPU s a bit in this run) and the block runs that the model, the lane and the
