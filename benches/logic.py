@@ -119,7 +119,8 @@ LISTED_MISSES = {}
 # At ff the trained main samplers sit 12.4 and 11.4 mV from the integrator's level with no data, with the offset
 # codes read on the margin DAC's curve as the model applies them (the model's worst-case main margin 116.5 mV
 # against 123.2 mV with no path offset). Read on each half's LSB instead, as the check did before the parameter
-# files carried the curve, the ff case met 6 mV and the tt and ss cases missed it by 4 to 5 mV.
+# files carried the curve, the ff case met 6 mV and r6_path_offset, the tt and the ss case missed it (9.9, 11.4
+# and 6.4 mV left).
 LISTED_MISSES["r6_path_offset_integrator_ff"] = (
     "the main samplers are left 11 to 12 mV from the level with no data at ff, with offset codes -10 and +11 over "
     "the second half, where the margin DAC's curve gives 49 and 52 mV against 56 and 62 mV on its LSB; "

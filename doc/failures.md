@@ -379,6 +379,13 @@ Each failure met while building the lane, with its cause and fix.
   103.5 mV eye (0 and 70.8 mV at the old curve), at 0.81 GAIN 10 and 112.9 mV (runs
   `build/exp/f073`, `f081`, `benches/train.py --overrides` on the ss model run's parameter file).
 
+- **The model's margin DAC reads 6 to 9 % weaker than its bench at tt and ss (open).** Review T11
+  asks for 5 %. The lane runs' large-signal curves give 311.2 / 265.4 / 341.9 mV at code 31 (halves
+  added, +31 against -31 halved) against summer_margin's whole window 331.9 / 292.9 / 353.3 mV; the
+  first half alone already differs (159.9 against 175.4 mV at tt). The earlier review results had
+  2.9 to 4.3 % from older runs. The decks differ in input common mode, in stepping the code every
+  window and in slices a run; which one moves it is not known.
+
 ## Clocks, deserialiser, bias
 
 - **Divider CK4 too late.** CK fall to CK4 was 416 ps at tt because of a reset NOR in the slave's
@@ -573,6 +580,14 @@ Each failure met while building the lane, with its cause and fix.
   over eight seeds); after the first pass each edge is now searched from where the last pass found
   it when the margin is the same (up to 16926 words at tt, 16462 at ss, 15746 at ff over eight seeds
   each).
+
+- **The logic bench's offset check read the offset code on the margin DAC's LSB while the model read
+  it on the DAC's curve.** Once the parameter files carried the large-signal curves, `make logic`
+  failed r6_path_offset, r6_path_offset_integrator_tt and _ss (main samplers 9.9, 11.4 and 6.4 mV
+  from the level with no data, limit 6 mV): the check multiplied the code by one LSB, while training
+  had nulled the offset on the curve, which at small codes lies below it. Fix: the residual takes the
+  code through the model's own `dac_levels`, with a test on a bent curve. Read that way the ff case
+  misses (12.4 and 11.4 mV, offset codes -10 and +11) and stays a listed miss, not analysed further.
 
 ## Faults
 
