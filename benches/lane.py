@@ -39,9 +39,15 @@ MIN_BITS = 508
 SEEDS = {"jitter": 20261219, "noise": 7127}   # each run of the lane adds its index
 # ngspice decks of one bench at once, block runs and lane runs alike: each takes about 1 GB, and six such benches
 # share the sign-off run with the others, so under the sign-off command the model and lane benches together run
-# at most DECK_POOL decks (a pool of lock files in the sign-off run's folder)
-DECKS_AT_ONCE = 3
+# at most DECK_POOL decks (a pool of lock files in the sign-off run's folder). A bench alone, as a fault's rerun
+# is, runs nearly all its block runs at once, and the lane's four runs go together.
+DECKS_AT_ONCE = 6
 DECK_POOL = 10
+# Waiting decks take free slots in this order, in the bench and in the pool. The pulse deck is the longest block
+# run and the lane's runs wait for it; the lane's runs are the longest decks of all; the small decks unblock
+# other block runs; the front-end deck is long at ff.
+DECK_RANKS = (("front_cm", 0), ("sampler_noise", 0), ("pulses", 0), ("noise", 0), ("lane", 0),
+              ("frontend", 1), ("pulse_tail", 1), ("sampler_char", 2))
 
 
 NOISE_STEP = 50e-12
@@ -302,7 +308,7 @@ def main():
     setting = Setting(args)
     pool = (spice_run.SlotPool(setting.folder.parents[1] / "deck_slots", DECK_POOL)
             if os.environ.get("SIGNOFF_HEADER") else None)
-    spice_run.slots = spice_run.Slots(DECKS_AT_ONCE, pool)
+    spice_run.slots = spice_run.Slots(DECKS_AT_ONCE, pool, DECK_RANKS)
     command = f"benches/lane.py {args.mode} at corner {setting.corner}"
     try:
         runs = blocks.measure_corner(setting)

@@ -12,7 +12,6 @@ A design aid, run outside the sign-off command (tt only); each form's CPU is its
 import argparse
 import json
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -166,7 +165,7 @@ def main():
     args = parser.parse_args()
     args.corner, args.behavioural = "tt", None
     setting = Setting(args)
-    spice_run.slots = threading.BoundedSemaphore(DECKS_AT_ONCE)
+    spice_run.slots = spice_run.Slots(DECKS_AT_ONCE)
     try:
         {"lane": lambda: compare_lane(setting, args.bits), "pulses": lambda: compare_pulses(setting),
          "taps": lambda: compare_taps(setting)}[args.what]()

@@ -2,6 +2,8 @@
 
 import contextlib
 import fcntl
+import heapq
+import itertools
 import os
 import threading
 import time
@@ -33,7 +35,11 @@ TIMED = ("import resource, subprocess, sys\n"
 class SlotPool:
     """At most count decks at once across every process that names the same folder: a deck holds one of
     count lock files while it runs. The lane's decks take over 1 GB each, and the six model and lane benches
-    of a sign-off run start together beside the others, so their decks together would outgrow the memory."""
+    of a sign-off run start together beside the others, so their decks together would outgrow the memory.
+
+    A deck that waits announces its rank (lower goes first) in a marker file that it holds locked, and no
+    deck takes a free slot while a waiter of a lower rank is alive. A marker whose lock can be taken
+    belongs to a process that has ended, and is removed."""
 
     def __init__(self, folder, count, poll=0.5):
         if count < 1:
@@ -42,57 +48,142 @@ class SlotPool:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.count, self.poll = count, poll
         self.held = threading.local()
+        self.tickets = itertools.count()
 
-    def __enter__(self):
-        while True:
-            for slot in range(self.count):
-                handle = open(self.folder / f"slot{slot}.lock", "w")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                self.held.handle = handle
-                return self
-            time.sleep(self.poll)
+    def _announce(self, rank):
+        partial = self.folder / f"rank{rank}-{os.getpid()}-{threading.get_ident()}-{next(self.tickets)}.part"
+        marker = open(partial, "w")
+        fcntl.flock(marker, fcntl.LOCK_EX)
+        # renamed only once locked, so that no other waiter takes it for an ended process's marker
+        visible = partial.with_suffix(".wait")
+        partial.replace(visible)
+        return marker, visible
 
-    def __exit__(self, *exc):
+    def _ahead(self, rank, own):
+        """Whether a live waiter of a lower rank than this one exists."""
+        for marker in self.folder.glob("rank*.wait"):
+            if marker == own:
+                continue
+            try:
+                other = int(marker.name[4:].split("-")[0])
+            except ValueError:
+                continue
+            if other >= rank:
+                continue
+            try:
+                handle = open(marker)
+            except FileNotFoundError:
+                continue
+            try:
+                fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            finally:
+                handle.close()
+            marker.unlink(missing_ok=True)
+        return False
+
+    def acquire(self, rank=0):
+        marker, visible = self._announce(rank)
+        try:
+            while True:
+                if not self._ahead(rank, visible):
+                    for slot in range(self.count):
+                        handle = open(self.folder / f"slot{slot}.lock", "w")
+                        try:
+                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        except BlockingIOError:
+                            handle.close()
+                            continue
+                        self.held.handle = handle
+                        return self
+                time.sleep(self.poll)
+        finally:
+            visible.unlink(missing_ok=True)
+            marker.close()
+
+    def release(self):
         handle, self.held.handle = self.held.handle, None
         fcntl.flock(handle, fcntl.LOCK_UN)
         handle.close()
+
+    def __enter__(self):
+        return self.acquire()
+
+    def __exit__(self, *exc):
+        self.release()
         return False
 
 
 class Slots:
-    """A bench's own bound on its decks at once, inside an optional pool shared with other benches."""
+    """A bench's own bound on its decks at once, inside an optional pool shared with other benches. Decks
+    waiting for a slot take it in the order of their rank (lower first, then in the order they asked): ranks
+    pairs a deck name's prefix with its rank, the first that matches; other decks rank after all of them."""
 
-    def __init__(self, own, pool=None):
-        self.own = threading.BoundedSemaphore(own)
+    def __init__(self, own, pool=None, ranks=()):
+        if own < 1:
+            raise ValueError("a bench needs at least one deck at once")
+        self.free = own
         self.pool = pool
+        self.ranks = tuple(ranks)
+        self.condition = threading.Condition()
+        self.queue = []
+        self.tickets = itertools.count()
 
-    def __enter__(self):
-        self.own.acquire()
+    def rank(self, name):
+        for prefix, rank in self.ranks:
+            if name.startswith(prefix):
+                return rank
+        return max((rank for _, rank in self.ranks), default=0) + 1
+
+    def acquire(self, rank=0):
+        ticket = (rank, next(self.tickets))
+        with self.condition:
+            heapq.heappush(self.queue, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.queue[0] == ticket)
+            heapq.heappop(self.queue)
+            self.free -= 1
+            self.condition.notify_all()
         if self.pool is not None:
             try:
-                self.pool.__enter__()
+                self.pool.acquire(rank)
             except BaseException:
-                self.own.release()
+                self._give_back()
                 raise
         return self
 
-    def __exit__(self, *exc):
+    def _give_back(self):
+        with self.condition:
+            self.free += 1
+            self.condition.notify_all()
+
+    def release(self):
         try:
             if self.pool is not None:
-                self.pool.__exit__(*exc)
+                self.pool.release()
         finally:
-            self.own.release()
+            self._give_back()
+
+    @contextlib.contextmanager
+    def hold(self, name):
+        self.acquire(self.rank(name))
+        try:
+            yield self
+        finally:
+            self.release()
+
+    def __enter__(self):
+        return self.acquire()
+
+    def __exit__(self, *exc):
+        self.release()
         return False
 
 
 # CPU seconds of each deck this process ran, by name
 spent = {}
-# ngspice runs of this process at once: None for no bound, or a semaphore set by a bench that runs decks from
-# several threads
+# ngspice runs of this process at once: None for no bound, or Slots set by a bench that runs decks from several
+# threads
 slots = None
 
 
@@ -113,7 +204,7 @@ def run(deck_text, folder, name, reuse=False):
         return log.read_text(), spent[name]
     deck.write_text(deck_text)
     cpu_file.unlink(missing_ok=True)
-    with slots or contextlib.nullcontext():
+    with slots.hold(name) if slots is not None else contextlib.nullcontext():
         done = subprocess.run([sys.executable, "-c", TIMED, cpu_file.name, "ngspice", "-b", deck.name], cwd=folder,
                               capture_output=True, text=True, stdin=subprocess.DEVNULL,
                               env=os.environ | {"OMP_NUM_THREADS": "1"})

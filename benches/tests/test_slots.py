@@ -68,3 +68,76 @@ def test_own_bound_and_pool_together(tmp_path):
 def test_a_pool_without_slots_is_refused(tmp_path):
     with pytest.raises(ValueError):
         spice_run.SlotPool(tmp_path, 0)
+
+
+def test_waiting_decks_take_slots_in_rank_order():
+    slots = spice_run.Slots(1, ranks=(("pulses", 0), ("lane", 0), ("frontend", 1)))
+    order, ready = [], threading.Event()
+    slots.acquire(0)
+
+    def deck(name):
+        with slots.hold(name):
+            order.append(name)
+
+    names = ["taps0", "frontend", "pulses0", "margin"]
+    threads = [threading.Thread(target=deck, args=(name,)) for name in names]
+    for thread in threads:
+        thread.start()
+        time.sleep(0.05)
+    slots.release()
+    for thread in threads:
+        thread.join()
+    # ranks first, then the order in which decks asked
+    assert order == ["pulses0", "frontend", "taps0", "margin"]
+    assert slots.rank("lane_cpre_off") == 0 and slots.rank("sampler_char") == 2
+
+
+WAITER = """
+import sys, time
+sys.path.insert(0, sys.argv[1])
+import spice_run
+pool = spice_run.SlotPool(sys.argv[2], 1, poll=0.01)
+pool.acquire(int(sys.argv[3]))
+print("took", flush=True)
+pool.release()
+"""
+
+
+def test_pool_lets_a_lower_rank_waiter_in_another_process_go_first(tmp_path):
+    bench = str(Path(spice_run.__file__).parent)
+    pool = spice_run.SlotPool(tmp_path, 1, poll=0.01)
+    pool.acquire(0)
+    first = subprocess.Popen([sys.executable, "-c", WAITER, bench, str(tmp_path), "0"], stdout=subprocess.PIPE, text=True)
+    while not list(tmp_path.glob("rank0-*.wait")):
+        time.sleep(0.01)
+    got, later = [], threading.Event()
+
+    def own():
+        spice_run.SlotPool(tmp_path, 1, poll=0.01).acquire(3)
+        got.append(time.monotonic())
+        later.set()
+
+    thread = threading.Thread(target=own)
+    thread.start()
+    time.sleep(0.2)
+    assert not got, "a rank-3 deck took the slot while it was held"
+    pool.release()
+    assert first.stdout.readline().strip() == "took"
+    first.wait()
+    assert later.wait(5)
+    thread.join()
+
+
+def test_pool_ignores_the_marker_of_an_ended_process(tmp_path):
+    (tmp_path / "rank0-1-1-0.wait").write_text("")
+    start = time.monotonic()
+    pool = spice_run.SlotPool(tmp_path, 1, poll=0.01)
+    pool.acquire(5)
+    pool.release()
+    assert time.monotonic() - start < 0.5
+    assert not list(tmp_path.glob("*.wait"))
+
+
+def test_a_bench_without_decks_is_refused():
+    with pytest.raises(ValueError):
+        spice_run.Slots(0)
