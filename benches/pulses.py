@@ -33,12 +33,15 @@ TRAVEL = ladder.LadderFit.of(CHANNEL.line).delay(CHANNEL.length_a)
 # baseline is taken, but that tail still moves the next pulse's cursors by about 2 mV: each pulse keeps the one
 # before it, and a deck that begins a later phase opens with the phase before it, read by no one. The
 # integrators' level over the zeros also creeps for some 20 ns after the operating point (a first pulse
-# arriving at 8.9 ns read 10 mV off), so no deck starts earlier than 6 ns. Split in two, with that leading
-# pulse, the ten phases would take 18 ns more than in one deck, so they run in one; the settled zeros and then
-# 1100 repeated, from which the integrator's offset in data mode is read (see analyse_tail), run in a second
-# deck beside it. (A run of ones 4 ns long, used before, had not settled: the channel's slow tail left it about
-# 13 % short of the zeros' level, which read as a -24 mV offset.)
-PULSE_STARTS = (6e-9,)    # each deck's first launch that is read; its pulse reaches the pads one segment A later
+# arriving at 8.9 ns read 10 mV off), so no deck starts earlier than 6 ns. The ten phases run in two decks
+# side by side, the second opening with that leading pulse at 6.2 ns: together they take 18 ns more than one deck,
+# but the longer is two thirds as long, and the bench's other block runs and the lane's runs wait for the pulse
+# run. A deck starts a whole number of clock periods from where its first phase stood in one deck, so each
+# pulse keeps its place in the clock period and its path. The settled zeros and then 1100 repeated, from which
+# the integrator's offset in data mode is read (see analyse_tail), run in a third deck beside them. (A run of ones
+# 4 ns long, used before, had not settled: the channel's slow tail left it about 13 % short of the zeros' level,
+# which read as a -24 mV offset.)
+PULSE_STARTS = (6e-9, 13.25e-9)    # each deck's first launch that is read; its pulse reaches the pads one segment A later
 PULSE_SPACING = 7e-9
 PHASE_STEP = 50e-12
 PHASES = int(round(UI / PHASE_STEP))
@@ -64,7 +67,7 @@ SAVED = [node for node in probes.SAVED if node not in ("xlane.hqe", "xlane.hqo",
 def launch_times():
     """Each phase's launch in its own deck: (deck, launch), the phase n x PHASE_STEP into the clock period."""
     per_deck = -(-PHASES // PULSE_DECKS)
-    return [(n // per_deck, PULSE_STARTS[n // per_deck] + (n % per_deck) * PULSE_SPACING + n * PHASE_STEP)
+    return [(n // per_deck, PULSE_STARTS[n // per_deck] + (n % per_deck) * (PULSE_SPACING + PHASE_STEP))
             for n in range(PHASES)]
 
 
