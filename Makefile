@@ -31,10 +31,15 @@ lane: venv netlist
 model-test: venv
 	$(PYTHON) -m pytest -q model/tests benches/tests
 
-test: venv netlist model-test
-	signoff run signoff/rx.toml
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+# The model's and benches' own tests run beside the sign-off run, and either failing fails the target
+test: venv netlist
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q model/tests benches/tests >build/model-test.log 2>&1 & tests=$$!; \
+	signoff run signoff/rx.toml; verdict=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "--- model and bench tests"; cat build/model-test.log; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	test $$verdict -eq 0 && test $$tested -eq 0
 
 # The logic: block tests, the reset test and the sequencer closed around the word model
 .PHONY: logic train
