@@ -48,6 +48,9 @@ DECK_POOL = 10
 # other block runs; the front-end deck is long at ff.
 DECK_RANKS = (("front_cm", 0), ("sampler_noise", 0), ("pulses", 0), ("noise", 0), ("lane", 0),
               ("frontend", 1), ("pulse_tail", 1), ("sampler_char", 2))
+# In the pool every deck of a lane bench goes before a model bench's: the lane bench's long runs wait for its
+# block runs, and nothing waits for the model bench's
+MODEL_RANKS = tuple((prefix, rank + max(rank for _, rank in DECK_RANKS) + 2) for prefix, rank in DECK_RANKS)
 
 
 NOISE_STEP = 50e-12
@@ -308,7 +311,7 @@ def main():
     setting = Setting(args)
     pool = (spice_run.SlotPool(setting.folder.parents[1] / "deck_slots", DECK_POOL)
             if os.environ.get("SIGNOFF_HEADER") else None)
-    spice_run.slots = spice_run.Slots(DECKS_AT_ONCE, pool, DECK_RANKS)
+    spice_run.slots = spice_run.Slots(DECKS_AT_ONCE, pool, DECK_RANKS if args.mode == "lane" else MODEL_RANKS)
     command = f"benches/lane.py {args.mode} at corner {setting.corner}"
     try:
         runs = blocks.measure_corner(setting)
