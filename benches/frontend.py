@@ -30,7 +30,13 @@ def deck(setting, pairs):
     through the (CTLE, GAIN) pairs given by altering the code pins' sources.
 
     H is a ratio to the pads' own voltage, so what drives the pads does not enter it: segment A is left out
-    and the pads take the transmitter's common mode through its 50 ohm a side. Drop 2 stays on the pads."""
+    and the pads take the transmitter's common mode through its 50 ohm a side. Drop 2 stays on the pads.
+
+    Each .ac solves the lane's operating point from nothing. With the clocks at DC the direct Newton solve
+    fails on many codes (20 of 39 at tt, all at ff) after its 100 iterations, and the gmin stepping that
+    follows starts again from zero; so every code goes straight to gmin stepping (noopiter), and KLU takes
+    about half the default solver's time an iteration on the lane. The samplers and latches, held near
+    balance by the DC clocks, settle the way rounding drops them; a mirror state moves H by up to 3e-5."""
     body = ["rtxp padp txcm 50", "rtxn padn txcm 50", f"vtxcm txcm 0 {fixture.TX_CM}",
             "xlbp padp drop2p mt_line_b", "xlbn padn drop2n mt_line_b",
             f"xdrop2 drop2p drop2n vcm2 vdd 0 {setting.cell('mt_term')}",
@@ -38,6 +44,7 @@ def deck(setting, pairs):
     body += fixture.clock_sources(3e-9, lambda n: 0.0) + fixture.supplies() + fixture.code_sources(quiet_codes())
     body += fixture.lane_instance()
     shunt = [".option rshunt=1e12"] if getattr(setting, "behavioural", None) else []
+    options = [".option klu noopiter"]
 
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "save " + " ".join(f"v({node})" for node in SAVED)]
@@ -55,7 +62,7 @@ def deck(setting, pairs):
                     "let hr = real(h)", "let hi = imag(h)",
                     f"wrdata fe_{ctle}_{gain}.dat hr hi", "destroy all"]
     control += [".endc", ".end"]
-    return "\n".join(setting.head("magpie-tap front-end transfer at every code") + body + shunt + control)
+    return "\n".join(setting.head("magpie-tap front-end transfer at every code") + body + shunt + options + control)
 
 
 def separable_pairs(reference):

@@ -44,6 +44,12 @@ def test_deck_steps_through_every_code_once(pairs):
     assert "iacp 0 padp dc 0 ac 1" in deck and "iacn 0 padn dc 0 ac 1 180" in deck
 
 
+def test_deck_goes_straight_to_gmin_stepping_on_klu():
+    lines = frontend.deck(Setting(Path(".")), [(0, 0), (7, 31)]).splitlines()
+    assert lines.count(".option klu noopiter") == 1
+    assert lines.index(".option klu noopiter") < lines.index(".control")
+
+
 def test_separable_pairs_are_one_row_and_one_column():
     pairs = frontend.separable_pairs((2, 30))
     assert len(pairs) == 8 + 32 - 1

@@ -94,6 +94,33 @@ unchanged; its present deck (three runs of six slices) costs more than the one f
 
 - **`sampler_char`** (the model and lane benches' StrongARM block run): window-decided trials skipped, codes between 0, 16 and 31 stepped along their bisection's grid from a guess, early-only runs stopped at 1.71 ns: 320 to 171-176 transients, 217 / 197 / 285 to 100 / 97 / 114 CPU s at tt / ss / ff run side by side on a loaded machine, every figure the same.
 
+- **`frontend`** (the model and lane benches' front-end block run: 39 `.ac` sweeps of the whole lane,
+  one for each CTLE and GAIN code of the reference row and column). Its time was in the 39 operating
+  points, each solved from nothing: at tt 110 of its 141 CPU s with the sweeps cut to one frequency,
+  8402 Newton iterations, of which each of 20 codes spent 100 on a direct solve that failed before
+  dynamic gmin stepping, which starts again from zero; the other codes converged directly in 60 to 97.
+  The old deck used gmin stepping on 20, 14 and 39 codes at tt, ss and ff. The deck now carries `.option
+  klu noopiter`: every code goes straight to gmin stepping, and KLU takes about half the default
+  solver's time a Newton iteration (matrix load, factor and solve: 4.5 against 2.4 ms at ff, 5.6 against
+  2.9 ms at ss, in runs side by side). Runs of `benches/frontend.py --corner C --folder build/fe/old_C
+  --reference 7,15` and `build/fe/new_C`, with the corner's header and start-up file as the sign-off
+  command writes them and the cells' netlists, took 141 / 80 / 202 CPU s at tt / ss / ff before and 39 /
+  56 / 144 after (each deck's `.cpu` file, the runs not side by side); side by side, the old and new
+  decks took 59 and 34 s at tt, 54 and 48 s at ss and 171 and 124 s at ff (run folders `build/fe/old2_C`
+  and `build/fe/new2_C`). The two tt runs of the old deck, half an hour apart, took 141 and 59 CPU s
+  with the same output. The iterations went from 8402 / 7900 / 32518 to 8116 / 12721 / 40263: the saving
+  is in the solver, and at ss the codes that used to converge directly now cost more. The figures are
+  not all within 1e-6 of |H|: the largest differences are 2.0e-5 at tt (`fe_7_6`, imaginary part at 6.44
+  GHz), 2.65e-5 at ss (`fe_7_29`, 11.0 GHz) and 2.53e-5 at ff (`fe_7_30`, 8.11 GHz). In each, the odd
+  path's sampler and SR latch settle differently in the two decks, at ss `fe_7_29` the hold flops too
+  (design failures, "The front-end deck's samplers and latches settle by rounding"); at tt the old
+  deck's own `fe_7_6` has them settled unlike its codes 0 to 6 at GAIN 15 and GAIN 0 to 5 at CTLE 7, and
+  the new deck's like those. Within 1e-6: at tt 38 codes (19 within 1.3e-9, and the 19 that the old deck
+  solved directly within 5.7e-7 to 6.8e-7, where the hold flops and an SR latch settle differently), at
+  ss none (every code 2.1e-5 to 2.65e-5), at ff 28 within 1.1e-9 and 11 at 2.3e-5 to 2.53e-5. The block
+  run's printed DC gains and 1 GHz peaking moved by at most 1.3e-4 dB. Nodesets and ngspice's spice3
+  gmin stepping were tried and not taken (design failures).
+
 Tried and not taken:
 - KLU on `summer_margin`: side by side at tt 162 CPU s against 190, the figures the same at tt and ss
   (within 13 nV, the linearities within 0.0002 %), but at ff the magnitude-0 cases moved:

@@ -95,6 +95,29 @@ Each failure met while building the lane, with its cause and fix.
   (5.672 to 5.538 mV early). Cause: the two solvers' answers differ within the simulator's default
   tolerance (reltol 1e-3, about 1 mV on the integrator at 1.2 V), and these figures read a few tenths
   of a millivolt on it. Fix: the deck keeps the default solver.
+- **Nodesets made the front-end deck slower and moved its figures.** Nodesets on every node of the
+  lane and board line (947), taken from a first operating point, let the direct Newton solve converge
+  in 9 iterations instead of 324, but the deck took 196 CPU s at tt against 141 (matrix load 173 s):
+  while nodesets hold, ngspice clears each such node's row by looking up every node of the circuit
+  (over 11000) at every iteration. On the lane's own nodes (663) one operating point took 4.2 s
+  against 3.7 s with gmin stepping; on the bistable nodes alone (232: samplers, SR latches, hold flops,
+  divider, deserialiser) the direct solve still failed and took 20 s. The figures moved by 0.23 % of
+  |H| at 2.6 GHz (code 0, GAIN 15): the CTLE's off boost switches, whose drains sit at exactly 0 V
+  after the long gmin stepping, were left at -2.4e-64 V after 9 iterations, which puts these BSIM4
+  devices in reverse mode; they were the only nodes to leave zero or change sign, and the CTLE's
+  output moved. Fix: none used; the deck goes straight to gmin stepping on KLU instead.
+- **ngspice's spice3 gmin stepping failed at ff on the front-end deck.** `gminsteps=10` took 191
+  iterations against 218 at tt, but at ff it failed and fell back to source stepping (987 iterations
+  against 751). The deck keeps ngspice's dynamic gmin stepping.
+- **The front-end deck's samplers and latches settle by rounding** (open). With the clocks held at DC
+  and no input, the odd path's samplers, the SR latches behind them and the hold flops have more than
+  one operating point, and the solver's rounding decides which one each code finds. A mirror state of
+  the odd path's sampler and SR latch moves H by 2 to 3e-5 of |H| at its largest, above 4 GHz; the
+  default solver with noopiter found states at ss that moved H by 2.1e-4 at DC. The default solver
+  itself drops them differently at GAIN 6 (CTLE 7) than at the neighbouring codes at tt, and KLU with
+  gmin stepping drops them differently from it at every ss code and at eleven ff codes. The block
+  run's DC gains and 1 GHz peaking move by at most 1.3e-4 dB; one printed peaking at ff (CTLE 5, GAIN
+  31, 7.91502 against 7.91498 dB) rounds to 7.92 on the default solver and to 7.91 on KLU.
 
 ## Channel and model
 
