@@ -78,6 +78,12 @@ def steps(values, windows, before=None):
     return times, points
 
 
+def deck_stop(count, windows):
+    """0.75 ns into the last window: past its early and main instants, 0.32 to 0.37 and 0.57 to 0.62 ns after its CK
+    rise (ff to ss), which is all that read_windows takes from it."""
+    return (FIRST_WINDOW + count * windows - 1 + 0.75) * 1e-9
+
+
 def read_windows(table, vdd, count, windows, nodes):
     """INTP - INTN at the main and the early instant of the last window of each step: arrays [count] a node."""
     main_times = spice_run.crossings(table["time"], table["ckb0"], vdd / 2, rising=True)
@@ -111,7 +117,7 @@ def run_deck(setting, name, title, body, count, stop):
 
 def summer_run(setting, front_cm):
     """Two slices, XP - XN stepped through SUMMER_LEVELS at +x and at -x about the lane's common mode."""
-    count, stop = 2, (FIRST_WINDOW + len(SUMMER_LEVELS) * LEVEL_WINDOWS + 0.75) * 1e-9
+    count, stop = 2, deck_stop(len(SUMMER_LEVELS), LEVEL_WINDOWS)
     body = shared_lines(setting, count, stop)
     for n, sign in enumerate((1, -1)):
         times, levels = steps([sign * level for level in SUMMER_LEVELS], LEVEL_WINDOWS)
@@ -128,7 +134,7 @@ def dac_run(setting, front_cm):
     """Four slices, the margin code stepped through DAC_CODES a window: each half (MW) at each sign, XP - XN held
     at 0."""
     cases = [(half, sign) for half in DAC_HALVES for sign in (1, -1)]
-    stop = (FIRST_WINDOW + len(DAC_CODES) * DAC_WINDOWS + 0.75) * 1e-9
+    stop = deck_stop(len(DAC_CODES), DAC_WINDOWS)
     body = shared_lines(setting, len(cases), stop) + [f"vxcm xcm 0 {front_cm:.6f}"]
     for n, (half, sign) in enumerate(cases):
         words = [fixture.bus_word("MGE", sign * code) for code in DAC_CODES]

@@ -6,7 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import fixture
+from fixture import UI
 from probes import instants, sample, transient
+from spice_run import SimulationFailed
 
 TAP_CODES = {"cpre": 32, "c1": 32, "c2": 16, "c3": 16}
 TAP_BITS = {"cpre": ("mt_tapdac6", 6), "c1": ("mt_tapdac6", 6), "c2": ("mt_tapdac5", 5), "c3": ("mt_tapdac5", 5)}
@@ -27,7 +29,9 @@ TAP_CASES += [(f"{half}_{sign}", {"mg": MARGIN_CODE * (1 if sign == "up" else -1
 
 # cases a deck: all sixteen in one deck took over 6 GB of memory in ngspice, so four run at a time
 TAP_GROUP = 4
-STOP = 7e-9
+# the last two windows are read: main instants after CLKB's pin rises at 5.5 and 6.5 ns, early ones after CLKPREB's at
+# 5.25 and 6.25 ns, each one clock buffer later (77 to 117 ps, ff to ss); the deck ends 0.25 ns after the last pin rise
+STOP = 6.75e-9
 
 
 def deck(setting, front_cm, cases, stop):
@@ -97,11 +101,14 @@ def tap_deck(setting, front_cm, name, cases):
     return case_values(table, setting.vdd, cases)
 
 
-def case_values(table, vdd, cases):
+def case_values(table, vdd, cases, stop=STOP):
     """INTP - INTN of each case at the main and the early instant, averaged over the last two windows, and the
     common mode of the deck's first case at both instants."""
     main_times = instants(table, "ckb0", vdd)[-2:]
     early_times = instants(table, "ckpb0", vdd)[-2:]
+    # each last instant follows a pin rise in the deck's last half period
+    if main_times.size < 2 or early_times.size < 2 or min(main_times[-1], early_times[-1]) < stop - UI:
+        raise SimulationFailed("the tap deck ends before its last main or early instant")
     value = {}
     for n, (name, *_rest) in enumerate(cases):
         value[name] = (sample(table, f"intp{n}", f"intn{n}", main_times).mean(),

@@ -93,3 +93,15 @@ def test_steps_change_in_the_reset_half_before_each_window():
     changes = [(times[k] + times[k + 1]) / 2 for k in range(1, len(times) - 1, 2)]
     assert changes == pytest.approx([(first - 0.35) * 1e-9, (first + 2 - 0.35) * 1e-9, (first + 4 - 0.35) * 1e-9])
     assert levels[::2] == [5.0, 1.0, 2.0, 3.0]
+
+
+def test_a_deck_ended_at_its_stop_reads_every_step_and_one_ended_earlier_fails():
+    first = large_signal.FIRST_WINDOW
+    main = np.arange(first + 3) * 10e-3
+    table = clocked_table(first + 3, main, np.zeros(first + 3))
+    ended = {name: column[table["time"] <= large_signal.deck_stop(3, 1)] for name, column in table.items()}
+    got_main, _ = large_signal.read_windows(ended, VDD, 3, 1, [0])
+    assert got_main[0] == pytest.approx(main[first:])
+    early = {name: column[table["time"] <= large_signal.deck_stop(3, 1) - 0.25e-9] for name, column in table.items()}
+    with pytest.raises(spice_run.SimulationFailed, match="no single main and early instant"):
+        large_signal.read_windows(early, VDD, 3, 1, [0])

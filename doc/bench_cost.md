@@ -93,8 +93,30 @@ unchanged; its present deck (three runs of six slices) costs more than the one f
   and 462).
 
 - **`sampler_char`** (the model and lane benches' StrongARM block run): window-decided trials skipped, codes between 0, 16 and 31 stepped along their bisection's grid from a guess, early-only runs stopped at 1.71 ns: 320 to 171-176 transients, 217 / 197 / 285 to 100 / 97 / 114 CPU s at tt / ss / ff run side by side on a loaded machine, every figure the same.
+- **The tap and large-signal block runs end after their last reading** (`taps0` to `taps3`,
+  `summer_levels_held`, `margin_dac_codes`, in the model and lane benches). The tap decks read their
+  last two windows, whose last main instant lies 77 to 117 ps (ff to ss) after CLKB's pin rise at
+  6.5 ns; they now end at 6.75 ns instead of 7 ns. The large-signal decks read one early and one main
+  instant in each step's last window, at most 0.62 ns after its CK rise; they now end 0.75 ns into
+  that window instead of 1.75 ns (10.75 and 8.75 ns instead of 11.75 and 9.75 ns). A deck that ends
+  before a reading fails. Time points a deck: 873 to 841 a tap deck at tt (872 to 841 at ss, 875-895 to
+  844-863 at ff), 1510 to 1386 and 1249 to 1125 for the summer and margin decks (ff 1521 to 1396 and
+  1250 to 1126). The six decks' ngspice CPU in the model bench, old and new run one after the
+  other on the shared machine (load 2 to 7 on 8 cores): tt 285 to 231 s, ss 185 to 161 s, ff 193 to
+  206 s; the fewer time points would take about 5 % off these decks' CPU, less than the load's
+  scatter between two runs. Every value of the model's parameter file
+  (31257 numbers) and every printed figure is the same to the last digit at tt, ss and ff, and the
+  trained codes are the same (largest difference 0).
 
 Tried and not taken:
+- trtol 14 alone in the tap decks, with their PWL clocks (`taps0` at tt): 872 time points against
+  873 and the same CPU, each reading within 0.13 uV. The 10 ps largest step and the clocks' breakpoints
+  set the step there, not the truncation error.
+- B-source clocks alone in the same deck (default trtol): 711 time points against 873 (29 s against
+  43 s elapsed), but the main readings moved by up to 0.36 mV and the gain by 0.9 % (see the failure
+  note on the tap decks and the B-source clocks).
+- The default solver in place of KLU, each pair run side by side at tt: `taps0` 60 CPU s against 43,
+  `summer_levels_held` 22.8 against 16.4 s (its readings within 0.25 nV).
 - KLU on `summer_margin`: side by side at tt 162 CPU s against 190, the figures the same at tt and ss
   (within 13 nV, the linearities within 0.0002 %), but at ff the magnitude-0 cases moved:
   `margin_step_error_mv` 5.439 to 5.952 mV, `margin_code4_mv` 10.965 to 10.880 mV, `margin_code4_early_mv` 5.672 to 5.538 mV,

@@ -79,7 +79,11 @@ Each failure met while building the lane, with its cause and fix.
   the next run read every weight within 0.0003 mV and trained the same codes. The offset's tail deck,
   launched at 2 ns with its zeros read until 10 ns, read each path 1.3 mV off the one-deck run (the
   paths' mean the same): its zeros are now read over the pulse deck's stretch and its 1100 falls
-  where the one-deck run's did, within 0.15 mV.
+  where the one-deck run's did, within 0.15 mV. Of the two changes it was the clocks: in one tap deck at tt,
+  trtol 14 alone with the PWL clocks moved every reading by at most 0.13 uV, and B-source clocks alone
+  with the default trtol moved the main readings by up to 0.36 mV and the gain by 0.9 %. The B sources
+  set no breakpoints at the corners of the 50 ps clock edges (711 time points instead of 873), so the
+  steps no longer land on them.
 - **A coarser time step moved the sampler bench's figures.** A largest step of 10 or 20 ps in place
   of 5 ps halved the bench's CPU and moved the main sampler's raw and trimmed offsets by 0.3 mV in
   one sample (`tran 2p 6.25n 0 20p` moved the whole-path figure by 0.13 mV), beyond the bench's 0.2 mV
