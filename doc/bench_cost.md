@@ -101,12 +101,14 @@ unchanged; its present deck (three runs of six slices) costs more than the one f
   that window instead of 1.75 ns (10.75 and 8.75 ns instead of 11.75 and 9.75 ns). A deck that ends
   before a reading fails. Time points a deck: 873 to 841 a tap deck at tt (872 to 841 at ss, 875-895 to
   844-863 at ff), 1510 to 1386 and 1249 to 1125 for the summer and margin decks (ff 1521 to 1396 and
-  1250 to 1126). The six decks' ngspice CPU in the model bench, old and new run one after the
-  other on the shared machine (load 2 to 7 on 8 cores): tt 285 to 231 s, ss 185 to 161 s, ff 193 to
-  206 s; the fewer time points would take about 5 % off these decks' CPU, less than the load's
-  scatter between two runs. Every value of the model's parameter file
-  (31257 numbers) and every printed figure is the same to the last digit at tt, ss and ff, and the
-  trained codes are the same (largest difference 0).
+  1250 to 1126). Newton iterations fall with them (`taps0` at tt 3318 to 3193,
+  `margin_dac_codes` 4829 to 4342). The CPU did not show the cut above the shared machine's scatter:
+  the six decks' ngspice CPU in the model bench, old and new run one after the other (load 2 to 7 on
+  8 cores), tt 285 to 231 s, ss 185 to 161 s, ff 193 to 206 s; old and new decks run side by side at
+  tt, `taps0` 37.8 and 37.2 s, `margin_dac_codes` 47.7 and 48.2 s, and again 42.1 and 46.8 s. The cut
+  is about 4 % of a tap deck's time points and 10 % of the summer and margin decks'. Every value of
+  the model's parameter file (31257 numbers) and every printed figure is the same to the last digit
+  at tt, ss and ff, and the trained codes are the same (largest difference 0).
 
 Tried and not taken:
 - trtol 14 alone in the tap decks, with their PWL clocks (`taps0` at tt): 872 time points against
