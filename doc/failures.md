@@ -63,6 +63,32 @@ Each failure met while building the lane, with its cause and fix.
 - **A longer maximum step, or device bypass, moved the integrator samples.** Against the PWL deck at
   10 ps: 25 ps 2.5 mV, 15 ps 1.9 mV, 12 ps 0.97 mV, bypass 3.7 mV; a tighter reltol (5e-4) at 25 ps
   kept 0.85 mV but took more iterations than it saved. The lane keeps 10 ps.
+- **Looser convergence tolerances left the lane's Newton iterations where they were.** On the 40-bit tt
+  lane deck (2151 time points, 9058 iterations, 4.2 a point), each option alone: abstol 1e-10 took 8984
+  iterations, vntol 1e-4 8878, reltol 2e-3 8965, 1 to 2 % fewer, the samples within 6 uV of the deck;
+  chgtol 1e-12 gave the same run to the last digit, since the 10 ps largest step sets every step and the
+  truncation test never does. Cause: the tolerances decide at most a point's last iteration; what sets
+  the rest of the count was not isolated. Not taken.
+- **Gear integration took more steps.** `method=gear` on the same deck: 2199 time points, 33 rejected,
+  9296 iterations, the samples 1.25 mV from the trapezoidal deck (1.11 mV from the reference deck).
+  Not taken.
+- **A step set by the truncation test moved the samples.** trtol 7 with a largest step of 15 or 20 ps:
+  1707 or 1733 time points (171 or 377 rejected), 7579 or 7906 iterations, the samples 1.66 or 3.00 mV
+  from the deck. Not taken.
+- **Device bypass moved the samples until reltol was 1.5e-4.** Bypass lets a device whose terminal
+  voltages moved by less than reltol x V + vntol since its last evaluation keep that evaluation. At the
+  default reltol it took the transient's device load time to 28 s (50 to 57 s in four runs without bypass
+  made just before it) at the same 2151 points and 9065 iterations, but moved the samples by 2.42 mV
+  (40 bits). reltol 2e-4 at trtol 14 tightened the truncation test too: 2868 points, 444 rejected,
+  1.11 mV. With trtol x reltol held: reltol 3e-4 (trtol 47) 0.84 mV on 40 bits; 2e-4 (trtol 70) 0.41 mV
+  on 40 bits and 0.45 mV on 100 bits, but 0.64 mV on 220 bits (one sample of 209 above 0.5 mV), at 0.91
+  of the CPU of the deck without bypass beside it; 1e-4 (trtol 140) 0.29 mV on 220 bits, but DOUT bit 2
+  of the first word, set at 5.9 ns during the start after reset, came out the other way. Cause: the
+  bypassed evaluations leave an error of a few tenths of a millivolt, spread like noise over the samples
+  (rms 0.21 mV at 2e-4), that a longer run samples further out. reltol 1.5e-4 with trtol 93 on the PRBS
+  decks held 0.39 mV on 40 bits and 0.49 mV on 220 bits, every decision the same, for 0.89 to 0.97 of the
+  transient's CPU in pairs run side by side at tt; not taken, since it leaves 0.01 mV of the 0.5 mV that
+  the lane's deck may move and was run at tt alone.
 - **The pulse run split into decks read its first pulses off.** Two causes. The integrators' level
   over the zeros creeps by some 25 mV in the first 10 ns after the operating point, so a deck whose
   first pulse arrived at 8.9 ns read it 10 mV off; no deck starts before 6 ns now, as the one-deck
@@ -70,8 +96,14 @@ Each failure met while building the lane, with its cause and fix.
   cursors by 2 to 3 mV: a second deck's first pulse, with no pulse before it, read 2.5 to 3.0 mV
   off the one-deck run whether it arrived at 16 or 29 ns. A deck that begins a later phase must
   open with the phase before it; with that leading pulse two decks take 18 ns more than one, so the
-  ten phases stay in one deck (cursors within 0.39 mV of the one-deck run) and only the offset's
-  zeros and 1100 tail run beside it.
+  ten phases first stayed in one deck (cursors within 0.39 mV of the one-deck run) and only the offset's
+  zeros and 1100 tail ran beside it. The one deck (84.3 ns) then set the length of every bench's block
+  runs, and of a fault's reruns of the model bench, so the phases now run in two decks of 49.1 and 56.3
+  ns, the second opening with the leading pulse at 6.2 ns. Model benches at tt, ss and ff on the two
+  decks (design runs build/p_tt, p_ss, p_ff against build/runs/model2_*) read the full-swing cursors
+  within 0.62 / 0.76 / 0.55 mV over every code (main instant; early 0.36 / 0.45 / 0.32 mV), the main
+  cursor at the reference codes within 0.03 mV, and trained the same codes in the same number of words,
+  with the model's eye within 0.08 mV and its width within 0.0004 UI.
 - **The tap decks on the lane's B-source clocks moved the model's weights.** With B-source clocks and
   trtol 14 in the four tap decks, one tt run read the integrator gain 0.9 % and the margin's weight
   over the second half 3.7 % below the design run's parameter file, and the logic trained C1 to 9
