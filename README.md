@@ -18,11 +18,13 @@ once the main decision has resolved, and C2 and C3 (with sign bits) follow the d
 
 ## Results
 
-The figures below come from design runs of 2026-12-21 on the circuits of this commit, each named
-by its run folder under `build/runs`: the `lane` bench through `signoff sim` at each corner
-(`lane_tt`, `lane_ss`, `lane_ff`; the bench runs its own block runs, the real logic around the model
-built on them, and the transistor lane at the codes that logic found), the `model` bench likewise
-(`model2_tt`, `model2_ss`, `model2_ff`: the same model figures), the summer's block benches
+The lane's and the model's figures below come from the sign-off run of the clean clone of commit
+46d1d88 (2026-12-21, under "Running it"), whose `lane` bench at each corner runs its own block runs,
+the real logic around the model built on them, and the transistor lane at the codes that logic found,
+and whose `model` bench does the same up to the model's figures. The rest come from design runs of
+2026-12-21 on the circuits of this commit, each named by its run folder under `build/runs`: the
+`lane` bench through `signoff sim` at each corner (`lane_tt`, `lane_ss`, `lane_ff`, which wrote the
+parameter files in `tests/cases`, on the bench before its pulse run was split in two decks), the summer's block benches
 (`summer_levels_*`, `summer_margin` as `margin_*`, `summer_droop_*`, `tap_weights_*`,
 `path_timing_*`, `path_offset_tt`), and `make logic` on the parameter files those lane runs wrote
 (`logic_final.out`). The samplers' rows are from the runs `build/runs/f/smp_*` on the same StrongARM.
@@ -33,13 +35,13 @@ zero-forced. The binding rows that only the sign-off run judges (return loss, CT
 sampler's trimmed offset and raw sigma, `offset_beyond_trim`) are given below the table from the
 sign-off run that made them.
 
-The sign-off run of the clean clone of commit d057364 (2026-12-21, below) judged those rows: return
-loss 21.5 dB at its worst corner, ss (limit 12 dB); CTLE peaking 9.83 dB at ss (at least 6 dB); the
-sampler's offset after the 5-bit trim at most 2.04 mV in 30 fixed-seed samples at tt (limit 12 mV),
-its raw sigma 5.20 mV (early sampler 4.84 mV); `offset_beyond_trim` 1 and the logic bench 0 failing
-cases (met). The same run printed the lane and model figures of the table again, equal to the
-design runs, with the lane's CPU per bit at 3.94 / 3.59 / 5.30 s on a machine running every bench
-together.
+The sign-off run of the clean clone of commit 46d1d88 judged those rows: return loss 21.5 dB at its
+worst corner, ss (limit 12 dB); CTLE peaking 9.83 dB at ss (at least 6 dB); the sampler's offset
+after the 5-bit trim at most 2.04 mV in 30 fixed-seed samples at tt (limit 12 mV), its raw sigma
+5.20 mV (early sampler 4.84 mV); `offset_beyond_trim` 1 and the logic bench 0 failing cases (met),
+each equal to the run of d057364 before it. Its lane figures equal the design runs' but for those
+that take the pulse run's cursors: the model's eyes (within 0.2 mV), its clock phase (within 0.2 ps),
+the agreement they give, and the CPRE-off training at ff.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -50,19 +52,19 @@ together.
 | PRBS7 bits compared | at least 508 | 528 | 544 | 528 | schematic |
 | early-sampler errors in the lane | 0 | 0 | 0 | 0 | schematic |
 | integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 115.1 mV | 115.9 mV | 108.8 mV | schematic |
-| model's eye height for the same bits | | 124.3 mV | 114.6 mV | 122.8 mV | model |
-| model against lane, integrator eye | at most 20 % | 8.0 % | 1.1 % | 12.8 % | both |
-| model's worst-case eye, main / early | | 127.4 / 59.0 mV | 116.5 / 55.9 mV | 123.7 / 53.7 mV | model |
+| model's eye height for the same bits | | 124.1 mV | 114.6 mV | 122.7 mV | model |
+| model against lane, integrator eye | at most 20 % | 7.8 % | 1.2 % | 12.7 % | both |
+| model's worst-case eye, main / early | | 127.4 / 58.9 mV | 116.4 / 55.9 mV | 123.7 / 53.7 mV | model |
 | integrator offset with no mismatch, lane's pulse run | | 2.1 mV | 2.5 mV | 1.3 mV | schematic |
 | peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.82 UI | 0.81 UI | 0.82 UI | model |
-| integrator eye with CPRE on over CPRE off, C1 retrained (stretch) | 1.2 | 1.03 | 1.03 | 0.96 | schematic |
+| integrator eye with CPRE on over CPRE off, C1 retrained (stretch) | 1.2 | 1.03 | 1.03 | 0.93 | schematic |
 | energy per bit, clock buffers and bias included | at most 30 pJ/bit at tt | 14.4 pJ/bit | 13.3 pJ/bit | 15.6 pJ/bit | schematic |
 | highest integrator node below VDD, lane | | 6.2 mV | 15.6 mV | 2.5 mV | schematic |
 | integrator common mode at the main instant, lane | | 1.29 V | 1.24 V | 1.35 V | schematic |
-| clock phase, model against lane | at most 25 ps apart | 1.4 ps | 2.1 ps | 3.8 ps | both |
+| clock phase, model against lane | at most 25 ps apart | 1.6 ps | 1.9 ps | 3.8 ps | both |
 | hold flops stable before / after the deserialisers' capture | 100 ps | 274 / 166 ps | 274 / 150 ps | 274 / 178 ps | schematic |
 | C3 latch's data margin in its window | at least 0 | 117 ps | 73 ps | 150 ps | schematic |
-| lane CPU per bit, each lane deck's own ngspice CPU over its bits | | 3.46 s | 3.33 s | 4.68 s | schematic |
+| lane CPU per bit, each lane deck's own ngspice CPU over its bits | | 1.83 s | 1.78 s | 2.46 s | schematic |
 | summer: early common mode below VDD / compression at 150 mV | 150 mV / 1 dB | 249 mV / 0.67 dB | 251 mV / 0.43 dB | 239 mV / 0.92 dB | schematic |
 | summer: offset with no mismatch, main instant | at most 5 mV | 0.44 mV | 0.73 mV | 0.12 mV | schematic |
 | summer: highest node below VDD (block bench), data / margin slices | at least 0 | 3.4 / 6.0 mV | 8.6 / 13.1 mV | 1.5 / 2.2 mV | schematic |
@@ -86,8 +88,8 @@ the same bits, against 65.0 mV at GAIN 0 before the second-half gate was redrawn
 sign-off run does; a run that short proves no low error rate. The model's figures assume 2 ps rms
 random jitter and 1.5 mV rms noise at the integrator; the lane adds the same jitter to its clock
 edges and pad noise sized by an .ac run to give 1.5 mV rms at the integrator. The model and the
-lane agree within 1.1 % at ss and 12.8 % at ff; at tt the model's eye is 8.0 %
-above the lane's (124.3 against 115.1 mV), a gap not analysed yet (0.2 % at the
+lane agree within 1.2 % at ss and 12.7 % at ff; at tt the model's eye is 7.8 %
+above the lane's (124.1 against 115.1 mV), a gap not analysed yet (0.2 % at the
 codes of the earlier runs). The early decisions agree bit for bit at every corner.
 
 GAIN now trains to 12 / 11 / 11: the margin DAC's second half, which TAPS uses to count the main
@@ -96,7 +98,8 @@ failure note on the second half's late start); the model at ss with the earlier 
 The model's best eye over all GAIN codes inside the summer's 1 dB compression lies at GAIN 31
 (190.6 / 174.8 / 195.5 mV against the trained 125.1 / 115.3 / 124.1 mV, `doc/gain_scan.png`), and
 the T2 cases stay listed misses with that cause. CPRE raises the transistor eye by 2.6 % at tt and
-2.9 % at ss and lowers it by 4.1 % at ff, against the 20 % stretch aim: with CPRE held at 0 the logic
+2.9 % at ss and lowers it by 6.7 % at ff (4.1 % in the design run, whose CPRE-off training at ff
+ended with C2 at 1 and C3 at 3 instead of 2 and 4), against the 20 % stretch aim: with CPRE held at 0 the logic
 trains C1 up and cancels most of the same post-cursor over the second half of the window (review
 T12 in the review results). The whole path's offset (3 sigma of 60 to 100 mV at the main sampler)
 lies beyond the sampler trim's reach; OFFSET gives what a main trim cannot reach to its summer's
@@ -113,7 +116,7 @@ summer's redesign.
     make lane CORNER=tt     # netlists, then the whole transistor lane through the channel at one corner
     make logic              # the logic's block tests, the reset test and the sequencer around the model
     make train CORNER=ss    # the sequencer trained on one corner's model, its trace drawn to doc/training_ss.png
-    make test               # netlists, the model's tests, signoff run signoff/rx.toml, then the open items
+    make test               # netlists, the model's tests beside signoff run signoff/rx.toml, then the open items
     make cost COST=lane     # the lane's decks against their former form at tt (lane, pulses or taps)
 
 `make lane` builds a Python environment inside the project (`.venv`, from `requirements.txt`:
@@ -126,24 +129,42 @@ Tools: ngspice 45, xschem, Icarus Verilog, Python 3.11, GNU make, patch, and the
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the list of open items, `signoff/pending`, which `make test` prints.
 
-Time: `.ci/run` on a clean clone of commit d057364 with `../shared` beside it and an empty HOME,
-on this machine's 8 cores from 17:03 (2026-12-21), ended with exit 0 after 104.6 minutes (625 CPU
-minutes), SIGNOFF OPEN: spec 43 of 50 items in 4308 s, the seven failing ones (six flow rows and
-`summer_droop`) on `signoff/pending`; faults 3 of 3 caught in 1824 s. That is against the 60 minutes
-this lane aims at before the summer's extraction and the flow are added, and the half hour the
-specification aims at (open item `ci_time`); CI's run of the landing before (commit c7a475b) took
-4762 s. The three lane benches ran 60 to 67 minutes each beside the other benches (3.59 to 5.30 CPU
-seconds a bit), and the GCA fault's three model benches 30 minutes, the ff one started after tt and
-ss had ended. Each of the
-`model` and `lane` benches runs its own block runs; the lane's decks were cut in cost, and
-`make cost` runs a deck beside its former form at tt: on one run of 60 bits the lane deck took 0.68
-of the former deck's CPU (0.60 of its Newton iterations, 0.52 of its time points), with the same
-decisions and the integrator's samples within 0.49 mV; the pulse run took 0.84 of the former CPU,
-its cursors within 0.39 mV. In the design runs above (the three corners' `lane` benches and the
-three `model` benches side by side on 8 cores, with the logic bench and block benches beside them for part of the time) the lane benches took 45, 46 and 57 minutes from 16:02 at tt, ss and ff, the model benches 19 to 23 minutes: block runs
-1539 / 1461 / 1968 CPU seconds, lane transients 2964 / 2790 / 4004 CPU seconds with the CPRE-off
-run, 3.46 / 3.33 / 4.68 CPU seconds a bit at tt / ss / ff (each lane deck's own ngspice CPU over
-its bits). CI_RUN_PLACEHOLDER
+Time: `.ci/run` on a clean clone of commit 46d1d88 with `../shared` beside it and an empty HOME,
+on this machine's 8 cores from 21:28 (2026-12-21), ended with exit 0 after 37.8 minutes: SIGNOFF
+OPEN, spec 43 of 50 items in 1753 s, the seven failing ones (six flow rows and `summer_droop`) on
+`signoff/pending`; faults 3 of 3 caught in 491 s; the model's and benches' 268 tests passed beside
+the sign-off run. That is inside the 60 minutes this lane aims at before the summer's extraction and
+the flow are added, and above the half hour that the specification aims at (open item `ci_time`).
+The lane benches ended 20 / 26 / 28 minutes into the spec part at tt / ss / ff, the model benches
+at 24, and the GCA fault's three model benches took 8 minutes. Their decks' own ngspice CPU: lane
+2318 / 2201 / 2947 s (block runs 736 / 709 / 895 s), model 718 / 691 / 909 s, the fault's model
+benches 802 / 830 / 818 s; the lane's CPU per bit 1.83 / 1.78 / 2.46 s.
+
+The run of d057364 before it took 104.6 minutes (spec 4308 s, faults 1824 s). Since then the pulse
+run has two decks side by side (the longer two thirds of the one deck), the front-end deck runs on KLU
+straight to gmin stepping, the tap and large-signal decks end after their last reading, a bench's
+decks take slots in rank order (the pulse decks and the lane's runs first, a lane bench's before a
+model bench's, six a bench), and the tests run beside the sign-off run. Decks that none of this
+touched also ran two to three times faster than in the run of d057364: the lane's PRBS decks at
+1.83 against 3.94 CPU s a bit at tt, the sampler's 30 mismatch samples in 11.5 against 21.7
+minutes, `tap_weights` in 3.6 to 4.3 against 10.7 to 13.7 minutes, and the former front-end deck
+took 183 CPU s at ff in a model bench on a quiet machine against 577 s in that run. Most of the drop is therefore the
+machine's state during the two runs, which they do not separate from the changes. The `model` bench
+at ff alone on the quiet machine, one run of each commit (`signoff sim signoff/rx.toml model
+--corner ff`, runs `build/o_ff` of 52677aa and `build/n_ff` of 46d1d88): 266 s before and 199 s after
+from its first file to its last, at 757 and 918 CPU s; the same codes and figures but for the pulse
+run's cursors.
+
+Each of the `model` and `lane` benches runs its own block runs; the lane's decks were cut in cost,
+and `make cost` runs a deck beside its former form at tt: on one run of 60 bits the lane deck took
+0.68 of the former deck's CPU (0.60 of its Newton iterations, 0.52 of its time points), with the
+same decisions and the integrator's samples within 0.49 mV; the pulse run took 0.84 of the former
+CPU, its cursors within 0.39 mV. In the design runs of the table (the three corners' `lane` benches
+and the three `model` benches side by side on 8 cores, with the logic bench and block benches beside
+them for part of the time) the lane benches took 45, 46 and 57 minutes from 16:02 at tt, ss and ff,
+the model benches 19 to 23 minutes: block runs 1539 / 1461 / 1968 CPU seconds, lane transients
+2964 / 2790 / 4004 CPU seconds with the CPRE-off run, 3.46 / 3.33 / 4.68 CPU seconds a bit at tt /
+ss / ff (each lane deck's own ngspice CPU over its bits).
 
 ## Layout of the tree
 

@@ -257,3 +257,31 @@ everything else, end the spec part; even packed perfectly, 625 CPU minutes need 
 cores, so the 60 minutes aimed at needs about a third less CPU, most of it from the lane's
 transients (3.6 to 5.3 CPU s a bit in this run) and the block runs that the model, the lane and the
 GCA fault each make at every corner (the pulse deck 570 to 820 CPU s, the front-end deck 240 to 690).
+
+## The clean-clone sign-off run of 46d1d88
+
+`.ci/run` on a clean clone of commit 46d1d88 (2026-12-21 from 21:28, this machine's 8 cores, nothing
+else of the project running) took 37.8 minutes: spec 1753 s, faults 491 s. Since d057364 the pulse
+run is two decks side by side, the front-end deck runs on KLU straight to gmin stepping, the tap and
+large-signal decks end after their last reading, and the model and lane benches take deck slots in
+rank order: in a bench the pulse decks, the lane's runs and the small decks that others wait on come
+first, every deck of a lane bench comes before a model bench's in the pool, and a bench runs up to six
+decks at once, so the lane's CPRE-off run no longer waits for one of its three PRBS runs to end.
+
+| part | ngspice CPU (s) | wall, from the run's start (minutes) |
+|---|---|---|
+| `lane` at tt / ss / ff | 2318 / 2201 / 2947 | ended at 19.8 / 25.5 / 27.5 |
+| `model` at tt / ss / ff | 718 / 691 / 909 | ended at 24.0 to 24.2 |
+| fault `gca_load_halves_unequal` at tt / ss / ff | 802 / 830 / 818 | 29.3 to 37.4, ff after tt and ss |
+
+Decks and benches that none of these changes touched ran two to three times faster than in the run of
+d057364: the lane's PRBS decks 1.83 / 1.78 / 2.46 CPU s a bit against 3.94 / 3.59 / 5.30, the sampler's
+30 samples in 11.5 minutes against 21.7 (two at a time in both runs), `tap_weights` 3.6 to 4.3 minutes
+a corner against 10.7 to 13.7, `sampler_hysteresis` 2.9 to 3.2 against 7.9 to 10.2, `calibration` 3.9
+to 4.2 against 10.6 to 12.0. The two runs therefore do not measure the changes; the machine ran the
+same decks slower during the run of d057364, for a reason these runs do not show. One pair on the quiet
+machine after this run, the `model` bench at ff alone through `signoff sim` (runs `build/o_ff` of
+52677aa and `build/n_ff` of 46d1d88, in checkouts of their own): 266 s before and 199 s after from
+its first file to its last, 757 and 918 CPU s, the pulse decks 240 s as one against 191 and 193 s as
+two, the front-end deck 183 against 153 s; the same trained codes, the eye width 0.8213 against 0.8217
+UI.

@@ -31,11 +31,11 @@ given tt / ss / ff.
 | S2, trim span against total offset | margin-and-offset DAC in each summer (row `summer_margin_span`); bench `path_offset`; the sequencer's OFFSET (logic cases of R6) | reach at code 31 over the whole window 332 / 293 / 353 mV against each corner's need of 300 / 260 / 330 mV (review T8). OFFSET sets a path's DAC over the second half of the window; its code and the main margin share the DAC's 31 codes (open item `offset_code_shares_margin`) | blocks, logic |
 | S3, words against the word clock | lane prints the words' stability around the WCLK rise | before 1938 / 1913 / 1949 ps, after 2032 / 2048 / 2027 ps | lane |
 | L1, early StrongARMs repeated their last decision | bench `sampler_hysteresis` (rows at tt, ss, ff and at ss -20 C); bench `summer_levels` (headroom, early common mode); lane's `early_errors`, `int_headroom_mv` | hysteresis 0.17 / 0.40 / 0.25 mV, 0.72 mV at ss -20 C; early common mode 249 / 251 / 239 mV below VDD; block headroom 3.4 / 8.6 / 1.5 mV (margin slices 6.0 / 13.1 / 2.2 mV) and lane headroom 6.2 / 15.6 / 2.5 mV; 0 early errors: met | blocks, lane |
-| L2, the model could make no early error | model with each sampler's offset, trim, noise and memory; one loop drives CPRE from early decisions | early decisions that differ between model and lane 0 / 0 / 0; main eye agreement 8.0 / 1.1 / 12.8 % against 20 %: met (the tt and ff gaps not analysed) | lane |
+| L2, the model could make no early error | model with each sampler's offset, trim, noise and memory; one loop drives CPRE from early decisions | early decisions that differ between model and lane 0 / 0 / 0; main eye agreement 7.8 / 1.2 / 12.7 % against 20 % (sign-off run of 46d1d88; 8.0 / 1.1 / 12.8 % in the design runs): met (the tt and ff gaps not analysed) | lane |
 | L3, summer compression | bench `summer_levels`, row `summer_compression`; bench `gca` | 0.67 / 0.43 / 0.92 dB at 150 mV: met | blocks |
 | L4, GCA pinned at code 0 | bench `gca` (rows `gca_level`, `gca_codes_to_spare`); trained GAIN | the GCA bench leaves 11 to 12 codes to spare at every corner; GAIN trains to 12 / 11 / 11 (0 at ss before the margin DAC's second half got its own window gate) | blocks, lane |
 | L5, sampler benches at the wrong common mode | benches `sampler`, `sampler_resolve`, `sampler_hysteresis` on an integrator emulator at the lane's common modes (main 1.25 V, the lane's 1.28 / 1.23 / 1.34 V; early VDD - 0.25 V, the lane's VDD less 248 / 251 / 239 mV; memory over 1.0 V to VDD - 0.1 V) | resolve 130 / 158 / 108 ps (10 mV) and 132 / 168 / 103 ps (early, 5 mV), 148 / 168 ps at ss -20 C: met | blocks |
-| L6, C1 never exercised; CPRE's charge late | bench `tap_weights` (row `cpre_main_over_early`); lane's CPRE-off run | CPRE main over early 0.970 / 0.970 / 0.963 against 0.9 to 1.1: met; C1 trained to 0 / 0 / 2 (the model's best C1 at those codes 0 / 0 / 2), 10 / 0 / 16 with CPRE held at 0; eye ratio CPRE on over off 1.03 / 1.03 / 0.96 (stretch row, 1.2 aimed at) | blocks, lane |
+| L6, C1 never exercised; CPRE's charge late | bench `tap_weights` (row `cpre_main_over_early`); lane's CPRE-off run | CPRE main over early 0.970 / 0.970 / 0.963 against 0.9 to 1.1: met; C1 trained to 0 / 0 / 2 (the model's best C1 at those codes 0 / 0 / 2), 10 / 0 / 16 with CPRE held at 0; eye ratio CPRE on over off 1.03 / 1.03 / 0.93 in the sign-off run of 46d1d88 (0.96 at ff in the design run; stretch row, 1.2 aimed at) | blocks, lane |
 | L7, clock phase on different pad features | one feature in both; row `clock_phase_gap` | 1.4 / 2.1 / 3.8 ps: met | lane |
 | L8, tests that could not fail | known answers in `model/tests`, `benches/tests` | 260 tests pass (pytest of `model/tests` and `benches/tests`, 2026-12-21) | make test |
 | L9, deserialisers too close to HOLD O | bench `path_timing`; lane's setup window | path deck setup window 258.7 / 256.5 / 261.7 ps; lane 274 / 274 / 274 ps: met | blocks, lane |
@@ -51,14 +51,14 @@ given tt / ss / ff.
 | T3, TAPS centred a run clipped at code 0 | a run that reaches an end code is bisected again at its far edge with no backoff; cases `t3_cpre_best_at_zero`, `t3_c1_best_inside_run_at_zero`, `m3_cpre_above_zero` | CPRE trained 0 where the model's best is 0; C1 trained 4 where the model's best is 4 inside a run reaching 0 (main eye 131.4 mV against 127.7 mV at 0); CPRE 12 / 7 / 13 against the model's best 12 / 8 / 14: all pass | logic |
 | T4, no circuit fault moved a row of the model | fault `gca_load_halves_unequal` (the GCA's OUTN load drawn with 20 units against 22 on OUTP), declared against `training` of the model bench; the StrongARM fault kept | the sign-off run of the clean clone of d057364: the patched copy's model bench ended in FAIL OFFSET_RANGE at the early even sampler at tt, ss and ff, `training` failed, the fault caught (faults 3 of 3 in 1824 s); unpatched, `training` 1 at every corner: met | CI |
 | T5, block runs shared through a cache | each of the `model` and `lane` benches runs its own block runs (`benches/blocks.py`, one list); the cache and its test removed | the model bench and the lane bench, run apart at each corner, printed the same model figures (eye width 0.819 / 0.808 / 0.821 UI, training words 10010 / 9290 / 10214) from their own block runs: met | model, lane |
-| T6, the proof's cost | `make cost`: a deck beside its former form at tt; each deck's CPU printed by the benches | lane deck 0.68 of the former CPU on 60 bits, same decisions, samples within 0.49 mV; pulse run 0.84, cursors within 0.39 mV; the lane's CPU per bit 3.46 / 3.33 / 4.68 s (each lane deck's own ngspice CPU over its bits, on a machine running the three corners and the model bench together) against 6.0 to 7.3 before (3.94 / 3.59 / 5.30 s in the sign-off run): the 2 s aimed at not reached. `.ci/run` on a clean clone of d057364 took 104.6 minutes (spec 4308 s, faults 1824 s, 625 CPU minutes) against the 60 aimed at: missed (open item `ci_time`) | lane, cost, CI |
+| T6, the proof's cost | `make cost`: a deck beside its former form at tt; each deck's CPU printed by the benches | lane deck 0.68 of the former CPU on 60 bits, same decisions, samples within 0.49 mV; pulse run 0.84, cursors within 0.39 mV; the lane's CPU per bit 1.83 / 1.78 / 2.46 s in the sign-off run of 46d1d88 (each lane deck's own ngspice CPU over its bits; the same decks took 3.94 / 3.59 / 5.30 s in the run of d057364, on a machine that ran unchanged decks two to three times slower) against 6.0 to 7.3 before the cut: the 2 s aimed at met at tt and ss, not at ff. The pulse run in two decks (cursors within 0.76 mV, the same trained codes at tt, ss and ff), the front-end deck on KLU (H within 2.65e-5), the tap and large-signal decks shortened (the same parameter files), deck slots in rank order. `.ci/run` on a clean clone of 46d1d88 took 37.8 minutes (spec 1753 s, faults 491 s) against the 60 aimed at: met; 104.6 minutes for d057364 on the slower machine; the specification's 30 minutes not met (open item `ci_time`) | lane, cost, CI |
 | T7, routes to the samplers without wire load | wire estimates on INTP, INTN (5 fF a side) and DPRE, DPREB, D1, D1B (15 fF a side) in `mt_path`, kept when the summer is drawn, and on the main samplers' routes in the path deck; bench `path_timing`; the lane | path deck setup / hold windows 258.7 / 190.8, 256.5 / 178.1, 261.7 / 200.3 ps and C3 margins 101.9 / 55.3 / 137.4 ps; the lane at every corner 0 errors, 0 early errors: met | blocks, lane |
 | T8, margin reach judged at ff only | rows `summer_margin_span` (ff, 330 mV), `summer_margin_span_tt` (300 mV), `summer_margin_span_ss` (260 mV) | 332 / 293 / 353 mV: met | blocks |
 | T9, margin DAC's output node floats at magnitude 0 | `summer_margin` prints the main instant's output in the window where the magnitude steps from 0 to +4, against +4 held (stretch row `summer_margin_step`) | -19.8 / -27.0 / +0.7 mV with IMG held at SCV; +107 mV at tt with IMG floating, -46.7 mV at tt with IMG steered to VDD (design runs `build/diag/st0_tt`, `st1_tt`, with 4 um margin switches) | blocks |
 | T10, documents named run folders and work history | run folders renamed; the open list holds `cpre_gain_below_stretch`, the CI aim, the listed misses and each finding left open; `.ci/run` names no machine path and stops plainly when `PDK_ROOT` is unset; generated files rewritten by their generators; `benches/lane.py` split into `setting.py`, `probes.py`, `pulses.py`, `taps.py`, `blocks.py` and `lane.py` | the committed files searched for those words (issue, session, helper, worktree, lead, private copy, lack of time) before this landing, the hits read: each is a technical use; `lane.py`, `frontend.py` and `sampler_char.py` each import alone, with no circle | reading |
 | T11, margin DAC's curve bends at high codes | `summer_margin` prints the whole window at +-31 from its own slices, the weight per code at 4, 8, 16, 24 and 31 at both instants and each half's weight from +-16 and +-31; row `summer_margin_linearity` | worst 1.3 / 3.4 / 1.5 % against 5 %: met; the halves added give 339 / 297 / 367 mV against the whole window's 332 / 293 / 353 mV | blocks |
 | T11, the model's margin DAC against the bench's | the DAC's curve at codes 1, 2, 4, 8, 16, 31 each sign, each half, both instants (`benches/large_signal.py`), interpolated by `dac_levels`; bench `summer_margin` | reach at code 31, +31 against -31 halved, the halves added: model 311.2 / 265.4 / 341.9 mV, bench's whole window 331.9 / 292.9 / 353.3 mV, 6.2 / 9.4 / 3.2 % apart: met at ff only, missed at tt and ss (open item `margin_curve_against_bench`) | lane, blocks |
-| T12, CPRE buys little eye | training around each corner's model, CPRE searched and held at 0 (C1 retrained), `benches/train.py` and `--hold PRE=0` (runs `t12_*`); the lane's CPRE-off run | model main eye on / off 125.1 / 125.3 mV at tt, 118.0 / 118.3 mV at ss, 123.8 / 127.2 mV at ff; eye width at 1e-12 0.825 / 0.813, 0.807 / 0.803, 0.831 / 0.825 UI; early eye 58.2 / 44.9, 55.9 / 49.4, 53.7 / 37.3 mV. Transistor eye ratio on over off 1.026 / 1.029 / 0.959 against the 1.2 stretch (open item `cpre_gain_below_stretch`). CPRE widens the eye a little and serves the early samplers; the main eye it leaves to C1 | train, lane |
+| T12, CPRE buys little eye | training around each corner's model, CPRE searched and held at 0 (C1 retrained), `benches/train.py` and `--hold PRE=0` (runs `t12_*`); the lane's CPRE-off run | model main eye on / off 125.1 / 125.3 mV at tt, 118.0 / 118.3 mV at ss, 123.8 / 127.2 mV at ff; eye width at 1e-12 0.825 / 0.813, 0.807 / 0.803, 0.831 / 0.825 UI; early eye 58.2 / 44.9, 55.9 / 49.4, 53.7 / 37.3 mV. Transistor eye ratio on over off 1.026 / 1.029 / 0.933 in the sign-off run of 46d1d88 (0.959 at ff in the design run, whose CPRE-off training ended with C2 and C3 one code lower) against the 1.2 stretch (open item `cpre_gain_below_stretch`). CPRE widens the eye a little and serves the early samplers; the main eye it leaves to C1 | train, lane |
 
 ## Crossed corners
 
