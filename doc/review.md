@@ -49,7 +49,7 @@ given tt / ss / ff.
 | T1, count windows of 15 cycles; an offset beyond the trim on one sign ended in DONE | every count window holds 16 cycles; row `offset_beyond_trim` is the least of four logic cases, main and early sampler, each sign, beyond the trim and the margin-and-offset DAC together | main odd at +-274.2 mV and early odd at +-90.6 mV (tt model) each end in FAIL OFFSET_RANGE at its sampler; `offset_beyond_trim_flagged` = 1: met | logic |
 | T2, GAIN far below the summer's limit | the model carries the summer's held-input curve and the margin DAC's curve from `benches/large_signal.py`, run inside the model and lane benches at each corner; logic cases `t2_gain_{tt,ss,ff}`; `doc/gain_scan.png`; lane at the trained codes | GAIN trains to 12 / 11 / 11 (13 / 0 / 17 before); the lane's ss integrator eye 115.9 mV on the schematic beside the model's 114.6 mV on the same bits (65.0 mV before), tt 115.1 mV, ff 108.8 mV. The t2 cases miss and are listed: the trained main eyes 125.1 / 115.3 / 124.1 mV against the model's best inside 1 dB compression, 190.6 / 174.8 / 195.5 mV at GAIN 31 (0.27 / 0.27 / 0.21 dB). What holds GAIN is the margin DAC's reach over the second half, with which TAPS counts the main eye's edge (149 / 112 / 170 mV at code 31 on the model's curve), not the summer (open item `gain_below_model_best`). At ss the second half had started late; its own window gate raised it from 0.56 to 0.73 of the first half (open item `margin_second_half_ss`) | lane, logic |
 | T3, TAPS centred a run clipped at code 0 | a run that reaches an end code is bisected again at its far edge with no backoff; cases `t3_cpre_best_at_zero`, `t3_c1_best_inside_run_at_zero`, `m3_cpre_above_zero` | CPRE trained 0 where the model's best is 0; C1 trained 4 where the model's best is 4 inside a run reaching 0 (main eye 131.4 mV against 127.7 mV at 0); CPRE 12 / 7 / 13 against the model's best 12 / 8 / 14: all pass | logic |
-| T4, no circuit fault moved a row of the model | fault `gca_load_halves_unequal` (the GCA's OUTN load drawn with 20 units against 22 on OUTP), declared against `training` of the model bench; the StrongARM fault kept | the sign-off run of the clean clone of d057364: the patched copy's model bench ended in FAIL OFFSET_RANGE at the early even sampler at tt, ss and ff, `training` failed, the fault caught (faults 3 of 3 in 1824 s); unpatched, `training` 1 at every corner: met | CI |
+| T4, no circuit fault moved a row of the model | fault `gca_load_halves_unequal` (the GCA's OUTN load drawn with 20 units against 22 on OUTP), declared against `training` of the model bench; the StrongARM fault kept | the sign-off run of the clean clone of 46d1d88: the patched copy's model bench ended in FAIL OFFSET_RANGE at the early even sampler at tt, ss and ff, `training` failed, the fault caught (faults 3 of 3 in 491 s, the three model benches in 8.1 minutes; 1824 s in the run of d057364); unpatched, `training` 1 at every corner: met | CI |
 | T5, block runs shared through a cache | each of the `model` and `lane` benches runs its own block runs (`benches/blocks.py`, one list); the cache and its test removed | the model bench and the lane bench, run apart at each corner, printed the same model figures (eye width 0.819 / 0.808 / 0.821 UI, training words 10010 / 9290 / 10214) from their own block runs: met | model, lane |
 | T6, the proof's cost | `make cost`: a deck beside its former form at tt; each deck's CPU printed by the benches | lane deck 0.68 of the former CPU on 60 bits, same decisions, samples within 0.49 mV; pulse run 0.84, cursors within 0.39 mV; the lane's CPU per bit 1.83 / 1.78 / 2.46 s in the sign-off run of 46d1d88 (each lane deck's own ngspice CPU over its bits; the same decks took 3.94 / 3.59 / 5.30 s in the run of d057364, on a machine that ran unchanged decks two to three times slower) against 6.0 to 7.3 before the cut: the 2 s aimed at met at tt and ss, not at ff. The pulse run in two decks (cursors within 0.76 mV, the same trained codes at tt, ss and ff), the front-end deck on KLU (H within 2.65e-5), the tap and large-signal decks shortened (the same parameter files), deck slots in rank order. `.ci/run` on a clean clone of 46d1d88 took 37.8 minutes (spec 1753 s, faults 491 s) against the 60 aimed at: met; 104.6 minutes for d057364 on the slower machine; the specification's 30 minutes not met (open item `ci_time`) | lane, cost, CI |
 | T7, routes to the samplers without wire load | wire estimates on INTP, INTN (5 fF a side) and DPRE, DPREB, D1, D1B (15 fF a side) in `mt_path`, kept when the summer is drawn, and on the main samplers' routes in the path deck; bench `path_timing`; the lane | path deck setup / hold windows 258.7 / 190.8, 256.5 / 178.1, 261.7 / 200.3 ps and C3 margins 101.9 / 55.3 / 137.4 ps; the lane at every corner 0 errors, 0 early errors: met | blocks, lane |
