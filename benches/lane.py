@@ -49,7 +49,8 @@ DECK_POOL = 10
 DECK_RANKS = (("front_cm", 0), ("sampler_noise", 0), ("pulses", 0), ("noise", 0), ("lane", 0),
               ("frontend", 1), ("pulse_tail", 1), ("sampler_char", 2))
 # In the pool every deck of a lane bench goes before a model bench's: the lane bench's long runs wait for its
-# block runs, and nothing waits for the model bench's
+# block runs, and nothing waits for the model bench's. The shift clears the rank that Slots gives a lane bench's
+# unlisted decks (one past its highest).
 MODEL_RANKS = tuple((prefix, rank + max(rank for _, rank in DECK_RANKS) + 2) for prefix, rank in DECK_RANKS)
 
 

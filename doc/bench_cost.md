@@ -281,7 +281,7 @@ a corner against 10.7 to 13.7, `sampler_hysteresis` 2.9 to 3.2 against 7.9 to 10
 to 4.2 against 10.6 to 12.0. The two runs therefore do not measure the changes; the machine ran the
 same decks slower during the run of d057364, for a reason these runs do not show. One pair on the quiet
 machine after this run, the `model` bench at ff alone through `signoff sim` (runs `build/o_ff` of
-52677aa and `build/n_ff` of 46d1d88, in checkouts of their own): 266 s before and 199 s after from
+52677aa and `build/n_ff` of 46d1d88, each run on its commit's tree): 266 s before and 199 s after from
 its first file to its last, 757 and 918 CPU s, the pulse decks 240 s as one against 191 and 193 s as
 two, the front-end deck 183 against 153 s; the same trained codes, the eye width 0.8213 against 0.8217
 UI.
