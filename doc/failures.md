@@ -445,6 +445,17 @@ Each failure met while building the lane, with its cause and fix.
   2.9 to 4.3 % from older runs. The decks differ in input common mode, in stepping the code every
   window and in slices a run; which one moves it is not known.
 
+- **Sharing one slice between the summer's decks moved summer_levels' figures.** The first shared
+  file (`benches/summer_slice.sp`) took summer_margin's slice, whose margin magnitude bits come from
+  PULSE sources for its step case. In summer_levels they held the same levels as before, but their
+  edges at 3.6 ns set time-step breakpoints, and at tt the offset moved from 0.444 to 0.464 mV and
+  the gain from 3.5667 to 3.5675 (`signoff sim signoff/rx.toml summer_levels --corner tt
+  --schematic`, runs `build/runs/before_levels_tt` and `after_levels_tt`). Fix: the shared path
+  takes the magnitude bits as ports, `slice` drives them from DC sources and `stepslice` from the
+  PULSE sources. Both decks then print every figure as before, to the last digit (runs
+  `after2_levels_tt`, `after2_margin_tt`). The 20 uV that the time grid alone moved is worth
+  keeping in mind when reading summer_offset.
+
 ## Clocks, deserialiser, bias
 
 - **Divider CK4 too late.** CK fall to CK4 was 416 ps at tt because of a reset NOR in the slave's
