@@ -58,3 +58,20 @@ train: venv
 COST ?= lane
 cost: venv netlist
 	$(PYTHON) benches/lane_cost.py $(COST)
+
+# The summer's layout: the script draws it with the kit's generators in Magic (build/layout/mt_summer.gds), then
+# the sign-off command extracts it (build/extracted/mt_summer.spice, capacitance only) and runs its DRC and LVS
+.PHONY: layout layout-plot
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/netlist/mt_summer.spice
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/mt_summer.tcl </dev/null >build/layout/magic.log 2>&1 || \
+		{ grep '^layout:' build/layout/magic.log || tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/mt_summer.gds || { echo "Magic wrote no GDS: see build/layout/magic.log"; exit 1; }
+	signoff extract signoff/summer.toml mt_summer
+	signoff run signoff/summer.toml --only drc,lvs
+
+# The layout drawn to doc/summer_layout.png from the GDS that make layout wrote (KLayout's Python module)
+layout-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/mt_summer.gds doc/summer_layout.png
