@@ -59,15 +59,19 @@ COST ?= lane
 cost: venv netlist
 	$(PYTHON) benches/lane_cost.py $(COST)
 
-# The summer's layout: the script draws it with the kit's generators in Magic (build/layout/mt_summer.gds), then
-# the sign-off command extracts it (build/extracted/mt_summer.spice, capacitance only) and runs its DRC and LVS
-.PHONY: layout layout-plot
+# The summer's layout: the script draws it with the kit's generators in Magic (build/layout/mt_summer.gds, layout-gds
+# alone), then the sign-off command extracts it (build/extracted/mt_summer.spice, capacitance only) and runs its DRC
+# and LVS
+.PHONY: layout layout-gds layout-plot
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/netlist/mt_summer.spice
+layout-gds:
 	@mkdir -p build/layout
+	@rm -f build/layout/mt_summer.gds
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/mt_summer.tcl </dev/null >build/layout/magic.log 2>&1 || \
 		{ grep '^layout:' build/layout/magic.log || tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/mt_summer.gds || { echo "Magic wrote no GDS: see build/layout/magic.log"; exit 1; }
+
+layout: layout-gds build/netlist/mt_summer.spice
 	signoff extract signoff/summer.toml mt_summer
 	signoff run signoff/summer.toml --only drc,lvs
 
