@@ -12,7 +12,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=520)
     parser.add_argument("--box", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"),
                         help="window in um (default: the whole cell)")
     args = parser.parse_args()

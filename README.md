@@ -118,6 +118,7 @@ summer's redesign.
     make train CORNER=ss    # the sequencer trained on one corner's model, its trace drawn to doc/training_ss.png
     make test               # netlists, the model's tests beside signoff run signoff/rx.toml, then the open items
     make cost COST=lane     # the lane's decks against their former form at tt (lane, pulses or taps)
+    make layout             # the summer drawn in Magic (Tcl), extracted, and through the sign-off DRC and LVS
 
 `make lane` builds a Python environment inside the project (`.venv`, from `requirements.txt`:
 numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) on first use and netlists every leaf cell with
@@ -177,7 +178,8 @@ ss / ff (each lane deck's own ngspice CPU over its bits).
 | `logic/` | the synthesisable SystemVerilog of the lane's logic (gearbox, PRBS7 generator and checker, registers, sequencer, top) and its cocotb harness |
 | `tests/cases/` | inputs the project writes itself: fault patches, synthetic parameter sets, the corners' model parameters |
 | `model/` | the channel in scikit-rf, the SPICE ladder generator, and the DFE model |
-| `signoff/` | `rx.toml`, the locked `rx.limits.toml`, and `pending` |
+| `layout/` | `mt_summer.tcl`, the summer's layout as a Magic script whose floorplan is data (device strips drawn by the kit's generators, the track of each net in each channel, the spines between channels), and `plot_layout.py` (`doc/summer_layout.png`, `make layout-plot`) |
+| `signoff/` | `rx.toml`, the locked `rx.limits.toml`, `summer.toml` (the drawn summer, kind analog, with the locked `summer.limits.toml`), and `pending` |
 | `doc/` | the design review and its results, interfaces, registers, the swap table, failure notes, the block benches' cost, plots, and diffs of design attempts not taken (`doc/attempts`) |
 
 ## Architecture

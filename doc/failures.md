@@ -658,3 +658,53 @@ Each failure met while building the lane, with its cause and fix.
   trim fails a model row. Fix: the fault is replaced by unequal load halves in the GCA, whose
   offset of about 50 mV ends training in FAIL OFFSET_RANGE at tt, ss and ff (Faults, a circuit
   fault that a row of the model catches).
+
+## Summer layout
+
+- **Wells closer than 1.27 um over the PMOS gate contacts.** The script drew each p strip's well over
+  its diffusion only; the kit's generator also draws a well around the gate contacts, and the wells of
+  neighbouring strips left gaps there (nwell.2a in both decks, hvi.5 in Magic's). The script's well
+  now covers the gate contacts too, and wells of two rows facing each other across a channel are
+  joined.
+- **Diffusion contact too close to an L = 0.3 um gate (licon.11).** Gate contacts on one side only
+  need a finger pitch that clears poly contact from poly contact, and the script set the
+  gate-to-contact distance from that pitch, which for L = 0.3 um came out below the generator's own
+  0.145 um. That distance is now never below 0.145 um.
+- **Metal3 too close to the MIM plates (capm.2b, capm.2b_a, capm.11).** The bottom plates of CKP and
+  CKN stood 1.0 um apart (1.2 um needed) and the spines' and drops' metal3 in the top channel came
+  within 1.34 um of the plates. The plates now stand 1.2 um apart and 1.4 um above the channel, the
+  stacked via2/via3 of each top-plate drop got a metal3 pad of 0.27 um² (m3.6), and the drops stand
+  1.4 um from the INTP and INTN spines (m2.2, m3.2).
+- **CINTP's top-plate drop missed its plate.** Moving the integration capacitors apart left the drop
+  at x = -7.9 um, off the plate's metal4: LVS found INTP without CINTP's top plate, and the drop
+  stood closer than 0.4 um to the plate's wide metal4 (m4.5ab). The drop now lands inside the plate.
+- **N-diffusion more than 15 um from a substrate tap (LU.2).** The 20 um tail strip had taps at its
+  ends only, and the C2/C3 data strips sat among PMOS with n-taps. The tail is drawn in two strips
+  (10 and 15 fingers) with a tap between them, and the C3 data strip has a tap beside it.
+- **VDD and VSS shorted through a tap's riser.** The substrate tap added beside the C3 data strip
+  dropped to channel 7's VSS track at the bottom and crossed the VDD risers of the row below. The
+  row above now has its own VSS track at the top of that channel (VSS^), joined to the VSS spine.
+- **Two vias of one net 0.38 um apart on one track.** The pair's TAIL riser and a TAIL riser of the
+  tail landed side by side; their metal1 pads left a 0.115 um gap (m1.2). The tail row now sits on
+  the axis with its middle tap under the pair, and the script refuses two vias on one track between
+  0.26 and 0.4 um apart.
+- **Opens where the generator drew part of a contact's metal1.** To cut the coupling between the long
+  source and drain strips of the tail, the splits and the CM source, the strips were drawn with 30 %
+  via coverage anchored at the channel's end; on the 6 um split fingers the generator put that
+  metal1 part-way along the strip, and the risers missed it (LVS: INTP, IIN and SC open). Those
+  strips are now drawn with no metal1 from the generator, and the script puts its own mcon and metal1
+  at the channel's end (and at the gate's end where a diffusion is tied to its gates). TAIL fell from
+  31.4 to 23.0 fF.
+- **INTP and INTN 8.5 % apart.** The first extraction gave 61.1 and 66.7 fF: the VSS and CMG spines
+  ran beside INTN's spine over the block's height and the SC spine beside INTP's. The spines now
+  stand symmetrically about the axis (VDD between INTP and INTN, SC and SCV 1.7 um outside them) and
+  VSS and CMG moved away: 54.7 and 54.3 fF (`make layout`, build/extracted/mt_summer.spice).
+- **Riser orders that no single track order satisfies.** Channel 7's sign-swap gates, n strips below
+  and p strips above with the same nets shifted by one contact, asked D2S < D2 < D2SB < D2B < D2S.
+  The n strips were moved by one contact pitch, so that each riser meets a riser of its own net.
+  Other conflicts (CKI over CKIB in channel 2, EA and EN over W0B and E0B in channel 7) were caught
+  by the script's own check before any DRC and resolved by reordering those channels' tracks.
+- **The first layout fault was refused by the script.** CKN's bottom plate dropped onto VSS instead
+  of RST makes the drop's metal3 touch a plate that the script knows as RST, so the script's own
+  check stopped the build and the fault run counted no catch. The fault is now a swap of the C1 data
+  pair's gates, which only LVS sees.

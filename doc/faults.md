@@ -9,9 +9,12 @@ row, met without it, fails at one corner or more. Each patch's first lines say w
 | `trim_center_clipped` | `mt_seq` | TRIM_CENTER centres a run clipped at an end code (review S1 undone) | `logic_bench` |
 | `strongarm_no_drain_equaliser` | `mt_strongarm` | the pair-drain equaliser left out | `sampler_hysteresis` |
 | `gca_load_halves_unequal` | `mt_gca` | the OUTN load drawn with 20 units, its mirror on OUTP with 22 | `training` (model bench) |
+| `summer_layout_c1_data_gates_swapped` | `layout/mt_summer.tcl` | the C1 data pair drawn with D1B on the INTP side's switch and D1 on the INTN side's | `lvs` (`signoff/summer.toml`) |
 
-The specification's fourth fault, in the summer's layout, waits for that layout (`fault_layout`
-in the open items).
+The layout fault is planted by `signoff run signoff/summer.toml`, which remakes the GDS with
+`make layout-gds` and reruns the drawn summer's LVS; the script's own checks pass on the swapped
+gates, since every net is still in one piece, and LVS finds C1BP and C1BN wired differently
+from the schematic.
 
 ## A circuit fault that a row of the model catches
 
