@@ -4,13 +4,27 @@
 #
 # Rows of device strips, bottom to top. A strip is one call of the kit's generator: kind (n = nfet_01v8,
 # nl = nfet_01v8_lvt, p = pfet_01v8), finger width, length and the nets along it, diffusion and gate
-# alternating, so that neighbouring schematic devices share their diffusion. Orientation u puts the
-# gate contacts on top and the diffusion contacts toward the channel below; d the other way round.
-# tap VSS (or VDD in a p row) is a substrate or well tap of the given width; gap adds space.
+# alternating, so that neighbouring schematic devices share their diffusion ({m1 30}: metal1 over the
+# channel's end of each contact only). Orientation u puts the gate contacts on top and the diffusion
+# contacts toward the channel below; d the other way round. tap VSS (VDD) is a substrate (well) tap of
+# the given width, gap adds space, and axis marks the block's centre line, about which INTP's devices
+# and INTN's are mirrored.
+#
+#   tail       the tail under the pair, with the bias diode and the CM source's sink, MVB and MCVB
+#   pair       the lvt pair, ABBA with a dummy at each end, between its steering switches and their dumps to VDD
+#   steer_pc   CPRE and C1: the steering pairs of both sides and the complementary leg, G1 and G1V gates
+#   data_pc    CPRE and C1 data pairs and zero switches, their NOR gates, the splits MSP, MSN, MSV
+#   steer_mg   margin DAC: steering pairs and complementary leg, the NMOS of the GI and GV gates
+#   data_mg    margin DAC data pair and zero switch, the PMOS of the GI and GV gates
+#   steer_c23  C2 and C3 steering and complementary legs, the NMOS of the MW and MG decoders and sign swaps
+#   data_c23   C2 and C3 data pairs, the PMOS of the decoders and sign swaps
+#   cm         the common-mode source (MCMP, MCMN, diode, switch)
+#   reset      the reset PMOS of both sides with the RST drivers on INTP's side and the RSTB drivers on INTN's
 #
 # Every net that a strip brings to a channel runs there on the m2 track given in that channel's table;
-# m1 risers drop straight from each contact to it. A spine is an m3 vertical at a given x that joins a
-# net's tracks in the channels listed, and may end on a capacitor plate.
+# m1 risers run straight from each contact to it. A spine is an m3 vertical at a given x that joins a
+# net's tracks in the channels listed. The capacitors stand above the top channel, and each plate drops
+# to its net's track there.
 
 set rows {
     tail d {
@@ -382,7 +396,8 @@ proc contact_end {net x y1 y2} {
     net_rect $net m1 [expr {$x - 0.115}] [expr {$y1 - 0.06}] [expr {$x + 0.115}] [expr {$y2 + 0.06}]
 }
 
-# terminals: net side x y, where side is the channel the contact faces and y its edge toward it
+# terminals: net, the channel the contact faces, the side it comes from (^ the row above, _ the row below),
+# x, the y where its riser starts, and its strip
 set ::terms {}
 proc term {net channel side x y {strip ""}} { lappend ::terms [list $net $channel $side $x $y $strip] }
 
