@@ -202,7 +202,7 @@ set channels {
     8 {MW_0 0 D2S 0 S3 0 MG_0 0 MZ 0 MW_1 1 D2SB 1 S3B 1 MG_1 1 MSB 1 W0B 2 E1 2 D3S 2 MG_2 2 MG_5 2
        W1B 3 EN 3 D3SB 3 MG_3 3 E0 4 S2 4 MG_4 4 EA 5 S2B 5 CKIB 6 CMG 6}
     9 {VDD_ 0 CMS 1 INTP 2 INTN 2 CKIB 3 CKI 3 RST 4 RSTB 4 VDD^ 5 VSS 6}
-    10 {RSTB 0 CKQ 1 CKQB 2 RST 3 INTP 4 INTN 4 VSS 5}
+    10 {VSS 0 CKQ 1 CKQB 2 RSTB 3 RST 4 INTP 5 INTN 5}
 }
 
 set spines {
@@ -262,23 +262,24 @@ set spines {
     {RST -4.22 {9 10}}
 }
 
-# Capacitors above the top channel, centre x and mirror (h puts the bottom plate's contact on the left);
+# Capacitors above the top channel, the integration pair side by side about the axis: centre x and mirror
+# (h puts the bottom plate's contact on the left);
 # each plate drops to its net's track in the top channel at the x given
 set caps {
-    {CINTP 6.5 6.5 -12.0 h}
-    {CKP 4.06 4.06 -3.56 h}
-    {CKN 4.06 4.06 3.56 0}
-    {CINTN 6.5 6.5 12.0 0}
+    {CKP 4.06 4.06 -13.2 h}
+    {CINTP 6.5 6.5 -4.78 h}
+    {CINTN 6.5 6.5 4.78 0}
+    {CKN 4.06 4.06 13.2 0}
 }
 set drops {
-    {INTP CINTP top -8.6}
-    {VSS CINTP bottom -15.0}
-    {INTP CKP top -3.0}
-    {RST CKP bottom -5.5}
-    {INTN CKN top 3.0}
-    {RST CKN bottom 5.5}
-    {INTN CINTN top 8.6}
-    {VSS CINTN bottom 15.0}
+    {INTP CKP top -12.5}
+    {RST CKP bottom -13.6}
+    {INTP CINTP top -3.0}
+    {VSS CINTP bottom -6.0}
+    {INTN CINTN top 3.0}
+    {VSS CINTN bottom 6.0}
+    {INTN CKN top 12.5}
+    {RST CKN bottom 13.6}
 }
 
 set ports {XP XN INTP INTN CKI CKIB CKQ CKQB DPRE DPREB D1 D1B D2 D2B D3 D3B S2 S3 MG_0 MG_1 MG_2 MG_3 MG_4 MG_5

@@ -698,7 +698,8 @@ Each failure met while building the lane, with its cause and fix.
 - **INTP and INTN 8.5 % apart.** The first extraction gave 61.1 and 66.7 fF: the VSS and CMG spines
   ran beside INTN's spine over the block's height and the SC spine beside INTP's. The spines now
   stand symmetrically about the axis (VDD between INTP and INTN, SC and SCV 1.7 um outside them) and
-  VSS and CMG moved away: 54.7 and 54.3 fF (`make layout`, build/extracted/mt_summer.spice).
+  VSS and CMG moved away: 55.1 and 54.6 fF (`make layout`, build/extracted/mt_summer.spice), with the
+  integration capacitors side by side about the axis and CKP and CKN outside them.
 - **Riser orders that no single track order satisfies.** Channel 7's sign-swap gates, n strips below
   and p strips above with the same nets shifted by one contact, asked D2S < D2 < D2SB < D2B < D2S.
   The n strips were moved by one contact pitch, so that each riser meets a riser of its own net.
