@@ -31,15 +31,19 @@ lane: venv netlist
 model-test: venv
 	$(PYTHON) -m pytest -q model/tests benches/tests
 
-# The model's and benches' own tests run beside the sign-off run, and either failing fails the target
-test: venv netlist
+# The model's and benches' own tests and the drawn summer's configuration run beside the lane's sign-off run, and any
+# of the three failing fails the target
+test: venv netlist layout-gds
 	@mkdir -p build
 	@$(PYTHON) -m pytest -q model/tests benches/tests >build/model-test.log 2>&1 & tests=$$!; \
+	signoff run signoff/summer.toml >build/summer-signoff.log 2>&1 & summer=$$!; \
 	signoff run signoff/rx.toml; verdict=$$?; \
+	wait $$summer; drawn=$$?; \
 	wait $$tests; tested=$$?; \
+	echo "--- signoff/summer.toml"; cat build/summer-signoff.log; \
 	echo "--- model and bench tests"; cat build/model-test.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	test $$verdict -eq 0 && test $$tested -eq 0
+	test $$verdict -eq 0 && test $$drawn -eq 0 && test $$tested -eq 0
 
 # The logic: block tests, the reset test and the sequencer closed around the word model
 .PHONY: logic train
