@@ -20,7 +20,7 @@ JITTER_RMS = 2e-12
 # (futures, each read with result()). All start together; a run waits only for what it reads, and ngspice runs
 # at most spice_run.slots decks at once.
 BLOCK_RUNS = [
-    ("pulse_tail", lambda setting, runs: pulses.tail_run(setting)),
+    ("pulse_tail", lambda setting, runs: pulses.balanced_run(setting)),
     ("pulses", lambda setting, runs: pulses.run(setting)),
     ("transfer", lambda setting, runs: frontend.transfer(setting, (REFERENCE["CTLE"], REFERENCE["GAIN"]))),
     ("samplers", lambda setting, runs: sampler_char.characterise(setting)),
@@ -31,7 +31,7 @@ BLOCK_RUNS = [
 
 def measure_corner(setting, block_runs=BLOCK_RUNS):
     """The block runs that the model's parameters come from: {name: result}. The pulse run's figures are its
-    decks' and its tail deck's together."""
+    decks' and its balanced deck's together."""
     runs = {}
     with ThreadPoolExecutor(max_workers=len(block_runs)) as pool:
         for name, call in block_runs:

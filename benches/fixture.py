@@ -88,18 +88,18 @@ def board(term="mt_term"):
             f"xdrop2 drop2p drop2n vcm2 vdd 0 {term}"]
 
 
-def tx_pulses(launches, tail_from, stop, edge=TX_EDGE):
-    """Zeros, with a one of 1 UI launched at each time given, then 1100 repeated from tail_from to stop. The
-    1100 tail has no content at DC, so the channel's slow tail (skin effect) does not bias its midpoint the way
-    it biases a run of ones that has not settled."""
-    times, values = [0.0], [-1.0]
+def tx_pulses(launches, tail_from, stop, edge=TX_EDGE, before=-1.0):
+    """Zeros (or the level before, 0 for the transmitter's midpoint), with a one of 1 UI launched at each time
+    given, then 1100 repeated from tail_from to stop. The 1100 tail has no content at DC, so the channel's slow
+    tail (skin effect) does not bias its midpoint the way it biases a run of ones that has not settled."""
+    times, values = [0.0], [before]
     for launch in launches:
         times += [launch - edge / 2, launch + edge / 2, launch + UI - edge / 2, launch + UI + edge / 2]
         values += [-1.0, 1.0, 1.0, -1.0]
     start = tail_from
     while start < stop:
         times += [start - edge / 2, start + edge / 2, start + 2 * UI - edge / 2, start + 2 * UI + edge / 2]
-        values += [-1.0, 1.0, 1.0, -1.0]
+        values += [values[-1] if start == tail_from else -1.0, 1.0, 1.0, -1.0]
         start += 4 * UI
     return _transmitter(times, values)
 

@@ -231,8 +231,8 @@ def analyse_lane(table, vdd, stop, params, codes, least=MIN_BITS):
     highest = max(table[node][(time > COMPARE_FROM) & (time < stop)].max()
                   for node in ("xlane.intpe", "xlane.intne", "xlane.intpo", "xlane.intno"))
 
-    # the model on the very bits the lane was sent
-    before, after = around(offset, sent.size, 8, 2)
+    # the model on the very bits the lane was sent, with enough bits before them for its tail and the split
+    before, after = around(offset, sent.size, 64, 2)
     model = lane_model.agreement(params, codes, sent, main, early_decisions, before, after,
                                  even_first=paths[0] == "e", seed="agreement")
 
@@ -255,7 +255,8 @@ def analyse_lane(table, vdd, stop, params, codes, least=MIN_BITS):
     douts = np.sort(np.concatenate([edges(table, f"dout_{n}", vdd) for n in range(8)]))
     word_setup, word_hold = gaps(douts, word_times)
 
-    return {"errors": errors, "bits": received.size, "early_errors": model["lane_early_errors"],
+    split = {name: value for name, value in model.items() if name.startswith("split_")}
+    return split | {"errors": errors, "bits": received.size, "early_errors": model["lane_early_errors"],
             "model_early_errors": model["model_early_errors"], "early_decisions_differ": model["early_decisions_differ"],
             "int_errors": int_errors, "int_eye_mv": int_eye * 1e3, "model_eye_mv": model["model_eye_mv"],
             "eye_agreement_pct": model["eye_agreement_pct"], "model_early_eye_mv": model["model_early_eye_mv"],
@@ -269,17 +270,28 @@ def analyse_lane(table, vdd, stop, params, codes, least=MIN_BITS):
 
 SUMMED = ("errors", "bits", "early_errors", "model_early_errors", "early_decisions_differ", "int_errors")
 AVERAGED = ("energy_pj_per_bit", "supply_mw", "lane_clock_phase_ps", "cpu_s_per_bit")
+SPLIT_NOTES = {"split_gain_mv": "model's eye less the lane's: main cursor (gain and compression)",
+               "split_h1_mv": "model's eye less the lane's: first post-cursor left by CPRE and C1",
+               "split_h2_mv": "model's eye less the lane's: second post-cursor left by C2",
+               "split_h3_mv": "model's eye less the lane's: third post-cursor left by C3",
+               "split_tail_mv": "model's eye less the lane's: pre-cursor and cursors past C3",
+               "split_offset_mv": "model's eye less the lane's: offset, the larger path's",
+               "split_rest_mv": "model's eye less the lane's: what the parts leave of the gap"}
+SPLIT = ("split_gain_mv", "split_h1_mv", "split_h2_mv", "split_h3_mv", "split_tail_mv", "split_offset_mv")
 
 
 def combine(runs):
-    """The figures of runs side by side as one run's: counts added, energies and phases averaged, every other
-    figure the worst (least) of the runs; the agreement is taken again between the least eyes."""
+    """The figures of runs side by side as one run's: counts added, energies, phases and the parts of the
+    model's eye gap averaged, every other figure the worst (least) of the runs; the agreement is taken again
+    between the least eyes, and what the parts leave of their gap is the split's rest."""
     combined = {}
     for name in runs[0]:
         values = [run[name] for run in runs]
-        combined[name] = sum(values) if name in SUMMED else float(np.mean(values)) if name in AVERAGED else min(values)
+        combined[name] = (sum(values) if name in SUMMED else float(np.mean(values)) if name in AVERAGED + SPLIT
+                          else min(values))
     lane_eye, model_eye = combined["int_eye_mv"], combined["model_eye_mv"]
     combined["eye_agreement_pct"] = abs(model_eye - lane_eye) / abs(lane_eye) * 100 if lane_eye != 0 else 1e3
+    combined["split_rest_mv"] = model_eye - lane_eye - sum(combined[name] for name in SPLIT)
     return combined
 
 
@@ -345,11 +357,13 @@ def main():
         show(f"lsb_{tap}_mv", main_weight * 1e3, "at the main instant")
         show(f"lsb_{tap}_early_mv", early_weight * 1e3, "at the early instant")
     show("main_cursor_mv", pulses["cursors"][best][0][blocks.PRE_CURSORS] * 1e3, "reference codes, transistor pulse run")
-    show("integrator_offset_mv", pulses["offset"][0] * 1e3, "at a pad mean of zero, from the zeros and the 1100 tail, both paths, main instant")
+    show("integrator_offset_mv", pulses["offset"][0] * 1e3, "1100 after the transmitter's midpoint, at a pad mean of zero, both paths, main instant")
     show("model_fit_rms_mv", params["fit"]["rms_error_mv"], "linear integrator against the transistor cursors")
     show("eye_height_mv", margins["main"] * 1e3, "model, peak distortion, trained codes, offsets and memory")
     show("early_eye_mv", margins["early"] * 1e3, "model, peak distortion, trained codes, offsets and memory")
     show("eye_width_ui", width / UI, "model, 1e-12 estimate, 2 ps rms jitter, 1.5 mV rms noise")
+    show("margin_reach_mv", model.margin_reach() * 1e3,
+         "model: margin DAC at +31 against -31, halved, both halves, main instant, as summer_margin's whole window")
     phase = model_clock_phase(pulses, best)
     show("clock_phase_ps", phase * 1e12, "model: CLK pin rise against the lone ones' rising edges at the drop-1 pad")
     show("clock_buffer_ps", pulses["clock_delay"] * 1e12, "CLK pin to buffered CK, lane load")
@@ -389,7 +403,7 @@ def main():
     figures["noise_pad_ua"] = sigma * 1e6
     figures["clock_phase_gap_ps"] = abs(figures["lane_clock_phase_ps"] - phase * 1e12)
     for name, value in figures.items():
-        show(name, value)
+        show(name, value, SPLIT_NOTES.get(name, ""))
     show("c1_trained", codes["C1"], "C1 as the logic trained it")
     show_cpu("lane_runs", {name: cpu for name, cpu in spice_run.spent.items() if name not in block_decks})
     if off is None:

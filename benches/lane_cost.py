@@ -120,7 +120,7 @@ def report_samples(pairs):
 
 def compare_pulses(setting):
     def new():
-        tail = pulses.tail_run(setting)
+        tail = pulses.balanced_run(setting)
         return pulses.run(setting) | {name: value for name, value in tail.items() if name != "cpu"} | {"cpu": tail["cpu"]}
 
     before = dict(spice_run.spent)
@@ -138,7 +138,6 @@ def compare_pulses(setting):
     for k, label in ((0, "main"), (1, "early")):
         show(f"offset_{label}_reference_mv", ref["offset"][k] * 1e3)
         show(f"offset_{label}_new_mv", found["offset"][k] * 1e3)
-    show("long_run_diff_mv", (found["long_run"] - ref["long_run"]) * 1e3)
     show("front_cm_diff_mv", (found["front_cm"] - ref["front_cm"]) * 1e3)
     show("clock_delay_diff_ps", (found["clock_delay"] - ref["clock_delay"]) * 1e12)
 

@@ -19,7 +19,10 @@ SUMMER_LEVELS = (0.0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 LEVEL_WINDOWS = 1          # windows a level is held; the last one is read
 # Margin codes read, each sign; the model interpolates between them (within 3 mV of a run of every code at tt)
 DAC_CODES = (1, 2, 4, 8, 16, 31)
-DAC_WINDOWS = 1
+# Each code is held two windows and the second is read: in the first window after a step the DAC's mirror gate
+# still recovers (at code 31 the main instant reads 4 mV low at tt, and settles within about 1 ns), where the
+# summer_margin bench holds every code from its start
+DAC_WINDOWS = 2
 DAC_HALVES = {"first_half": 1, "second_half": 2}   # MW
 FIRST_WINDOW = 3           # CK's rise of the first window read, ns from the start (bias and clocks settled)
 DRIVE_CM = 1.6             # CPRE and C1's driving StrongARMs, inputs held 50 mV apart as in the tap run

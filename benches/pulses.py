@@ -37,24 +37,26 @@ TRAVEL = ladder.LadderFit.of(CHANNEL.line).delay(CHANNEL.length_a)
 # side by side, the second opening with that leading pulse at 6.2 ns: together they take 18 ns more than one deck,
 # but the longer is two thirds as long, and the bench's other block runs and the lane's runs wait for the pulse
 # run. A deck starts a whole number of clock periods from where its first phase stood in one deck, so each
-# pulse keeps its place in the clock period and its path. The settled zeros and then 1100 repeated, from which
-# the integrator's offset in data mode is read (see analyse_tail), run in a third deck beside them. (A run of ones
-# 4 ns long, used before, had not settled: the channel's slow tail left it about 13 % short of the zeros' level,
-# which read as a -24 mV offset.)
+# pulse keeps its place in the clock period and its path. The integrator's offset in data mode is read in a
+# third deck beside them (see balanced_run).
 PULSE_STARTS = (6e-9, 13.25e-9)    # each deck's first launch that is read; its pulse reaches the pads one segment A later
 PULSE_SPACING = 7e-9
 PHASE_STEP = 50e-12
 PHASES = int(round(UI / PHASE_STEP))
 PULSE_DECKS = len(PULSE_STARTS)
 SETTLED_FROM = 4e-9       # zeros on the pads from here, as the offset's reading takes them
-# The tail deck: its zeros are read from SETTLED_FROM until the pulse deck's first pulse would arrive, over the
-# same stretch of the integrators' creep as that deck's, and its 1100 is launched after them, 0.35 ns into the
-# 2 ns period of 1100, as the tail after the ten pulses fell (74.35 ns). Each path's level depends on both: with
-# zeros to 10 ns and a tail from 2 ns each path read up to 1.3 mV off, the two paths' mean the same.
-ZEROS_UNTIL = PULSE_STARTS[0] + TRAVEL
+# The balanced deck: the transmitter at its midpoint, as the lane run starts, then 1100 from BALANCED_START. Its
+# mean over whole periods is the offset, but the start of the 1100 pattern leaves the pads' mean a little off
+# zero for a long while (0.9 mV 14 ns after the pattern reaches the pads at tt), so two windows of it give the
+# level at a pad mean of zero. A stretch of zeros before the pattern, as the deck had, left a pad mean of -26 mV,
+# and its extrapolation read the offset 2 mV above a PRBS7 run's.
+BALANCED_START = 2e-9
+BALANCED_SETTLE = 4e-9    # the pattern's settling after it reaches the pads
+BALANCED_WINDOW = 4e-9    # each window: two periods of 1100
+# The former tail deck (reference_run): zeros, then 1100 launched 0.35 ns into its period
 TAIL_START = 6.35e-9
-TAIL_SETTLE = 4e-9        # the 1100 tail's settling after it reaches the pads
-TAIL_MEASURED = 4e-9      # two periods of 1100 measured
+TAIL_SETTLE = 4e-9
+TAIL_MEASURED = 4e-9
 MAIN_CURSORS = 5          # h0 .. h4
 PRE_CURSORS = 1
 # the pulse decks are read at the integrators only: the lane without its deserialisers, which load only the hold
@@ -73,7 +75,7 @@ def launch_times():
 
 def run(setting):
     """Isolated ones on the transistor lane with taps off, read at the integrators: the cursors at each launch
-    phase, in PULSE_DECKS decks side by side. The tail deck (tail_run) gives the rest of the pulse run's
+    phase, in PULSE_DECKS decks side by side. The balanced deck (balanced_run) gives the rest of the pulse run's
     figures."""
     lane = lane_to_samplers(setting)
     launches = launch_times()
@@ -92,13 +94,13 @@ def run(setting):
     return merged
 
 
-def tail_run(setting):
-    """Settled zeros, then 1100 repeated, on the lane with taps off: the offset in data mode, a long run's step,
+def balanced_run(setting):
+    """The transmitter at its midpoint, then 1100 repeated, on the lane with taps off: the offset in data mode,
     the front end's common mode and the clock buffer's delay."""
-    stop = TAIL_START + TRAVEL + TAIL_SETTLE + TAIL_MEASURED + 0.5e-9
-    body = pulse_body(setting, lane_to_samplers(setting), [], TAIL_START, stop)
+    stop = BALANCED_START + TRAVEL + BALANCED_SETTLE + 2 * BALANCED_WINDOW + 0.5e-9
+    body = pulse_body(setting, lane_to_samplers(setting), [], BALANCED_START, stop, before=0.0)
     table, cpu = transient(setting, "pulse_tail", body, stop, saved=SAVED)
-    return analyse_tail(table, setting.vdd, TAIL_START, zeros_until=ZEROS_UNTIL) | {"cpu": {"pulse_tail": cpu}}
+    return analyse_balanced(table, setting.vdd, BALANCED_START) | {"cpu": {"pulse_tail": cpu}}
 
 
 def reference_run(setting):
@@ -138,8 +140,8 @@ def lane_to_samplers(setting):
     return path
 
 
-def pulse_body(setting, lane, launches, tail_from, stop):
-    body = fixture.tx_pulses(launches, tail_from, stop) + fixture.board(setting.cell("mt_term"))
+def pulse_body(setting, lane, launches, tail_from, stop, before=-1.0):
+    body = fixture.tx_pulses(launches, tail_from, stop, before=before) + fixture.board(setting.cell("mt_term"))
     body += smooth(fixture.clock_sources(stop, lambda n: 0.0))
     body += fixture.supplies() + fixture.code_sources(codes_with(REFERENCE, {}))
     return [f'.include "{lane}"'] + body + fixture.lane_instance(cell="mt_lane_samplers")
@@ -238,6 +240,45 @@ def analyse_tail(table, vdd, tail_start, zeros_until=None):
     front_cm = 0.5 * (table["xlane.xp"] + table["xlane.xn"])[time > SETTLED_FROM].mean()
     return {"offset": offset, "offsets": offsets, "long_run": long_run, "front_cm": front_cm,
             "clock_delay": buffer_delay(table, vdd)}
+
+
+def analyse_balanced(table, vdd, start):
+    """The integrator's offset in data mode on each path, the front end's common mode and the clock buffer's
+    delay, from 1100 launched at start after the transmitter's midpoint. Each path's level follows the pads'
+    mean linearly (offset + g x pad mean) while that mean is small, so two windows of whole periods give the
+    level at a pad mean of zero."""
+    times, main, early, paths = path_samples(table, vdd)
+    time = table["time"]
+    first = start + TRAVEL + BALANCED_SETTLE
+    windows = [(first + k * BALANCED_WINDOW, first + (k + 1) * BALANCED_WINDOW) for k in range(2)]
+    pad = table["padp"] - table["padn"]
+    pad_means = []
+    for low, high in windows:
+        whole = (time >= low) & (time < high)
+        if np.ptp(time[whole]) < BALANCED_WINDOW / 2:
+            raise spice_run.SimulationFailed("the balanced deck ends before its second window")
+        pad_means.append(np.trapezoid(pad[whole], time[whole]) / np.ptp(time[whole]))
+    if abs(pad_means[0] - pad_means[1]) < 1e-6:
+        raise spice_run.SimulationFailed("the balanced deck's pads hold one mean in both windows, so the level at "
+                                         "a pad mean of zero cannot be found")
+
+    def at_zero_pad(levels):
+        return (levels[1] * pad_means[0] - levels[0] * pad_means[1]) / (pad_means[0] - pad_means[1])
+
+    offsets = {}
+    for name, path in (("even", "e"), ("odd", "o")):
+        levels = []
+        for low, high in windows:
+            mine = np.flatnonzero((times > low) & (times < high) & (paths == path))
+            mine = mine[:mine.size - mine.size % 2]
+            if mine.size < 2:
+                raise spice_run.SimulationFailed("the balanced deck has no whole period of 1100 on a path")
+            levels.append((main[mine].mean(), early[mine].mean()))
+        offsets[name] = tuple(float(at_zero_pad([level[k] for level in levels])) for k in (0, 1))
+    offset = tuple((offsets["even"][k] + offsets["odd"][k]) / 2 for k in (0, 1))
+    front_cm = 0.5 * (table["xlane.xp"] + table["xlane.xn"])[time > SETTLED_FROM].mean()
+    return {"offset": offset, "offsets": offsets, "pad_means": tuple(float(x) for x in pad_means),
+            "front_cm": front_cm, "clock_delay": buffer_delay(table, vdd)}
 
 
 def buffer_delay(table, vdd):

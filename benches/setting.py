@@ -44,6 +44,9 @@ class Setting:
                 parts.append(path.read_text())
             parts += [(ROOT / "behav" / f"{cell}.spice").read_text() for cell in self.behavioural]
             self.netlist.write_text("\n".join(parts))
+            # ngspice as the sign-off command starts it, in its HSPICE-compatible mode: a tt design run without it
+            # put XP - XN 4 % above the sign-off run's on the same deck
+            (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
         for path in (self.header, self.netlist):
             if not path.exists():
                 sys.exit(f"lane.py: missing {path}")

@@ -1,6 +1,7 @@
 """The tap runs: summer, DACs and both samplers a block, clocked through mt_clkbuf, for the integrator gain, each
 tap's and the margin DAC's weight per LSB at both instants, the pedestals and the common modes."""
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -10,7 +11,10 @@ from fixture import UI
 from probes import instants, sample, transient
 from spice_run import SimulationFailed
 
-TAP_CODES = {"cpre": 32, "c1": 32, "c2": 16, "c3": 16}
+# Codes each tap is read at. A DAC's output is not its code times one weight: at tt CPRE gave 0.47 / 0.93 /
+# 1.10 mV a code at codes 4 / 11 / 32 (C1 0.63 mV at 10, C2 1.54 mV at 2 and 1.28 mV at 16), so the model
+# interpolates between these codes; the last is the one whose weight per code the bench prints.
+TAP_CODES = {"cpre": (4, 12, 32), "c1": (4, 12, 32), "c2": (2, 6, 16), "c3": (2, 6, 16)}
 TAP_BITS = {"cpre": ("mt_tapdac6", 6), "c1": ("mt_tapdac6", 6), "c2": ("mt_tapdac5", 5), "c3": ("mt_tapdac5", 5)}
 MARGIN_CODE = 16
 MARGIN_HALVES = {"margin_first": 1, "margin_second": 2}     # MW: bit 0 the first half, bit 1 the second
@@ -21,8 +25,8 @@ DRIVE_CM = 1.6
 # (name, tap codes with the margin code and MW, data level of every tap, XP - XN held)
 TAP_CASES = [("base", {}, 0, 0.0), ("pedestal", {}, 1, 0.0), ("gain_up", {}, 0, GAIN_STEP / 2),
              ("gain_down", {}, 0, -GAIN_STEP / 2)]
-TAP_CASES += [(f"{tap}_{data}", {tap: code}, level, 0.0) for tap, code in TAP_CODES.items()
-              for data, level in (("one", 1), ("zero", 0))]
+TAP_CASES += [(f"{tap}{code}_{data}", {tap: code}, level, 0.0) for tap, codes in TAP_CODES.items()
+              for code in codes for data, level in (("one", 1), ("zero", 0))]
 TAP_CASES += [(f"{half}_{sign}", {"mg": MARGIN_CODE * (1 if sign == "up" else -1), "mw": mw}, 0, 0.0)
               for half, mw in MARGIN_HALVES.items() for sign in ("up", "down")]
 
@@ -32,6 +36,19 @@ TAP_GROUP = 4
 # the last two windows are read: main instants after CLKB's pin rises at 5.5 and 6.5 ns, early ones after CLKPREB's at
 # 5.25 and 6.25 ns, each one clock buffer later (77 to 117 ps, ff to ss); the deck ends 0.25 ns after the last pin rise
 STOP = 6.75e-9
+
+
+def driver_loads(setting, n):
+    """What else the other path's samplers drive in the lane: mt_path's wire estimates on DPRE and D1 and each
+    sampler's SR latch. Without them CPRE's drivers rose faster than in the lane, and CPRE at code 11 read
+    10.2 mV where the lane's decks gave 7.8 (tt)."""
+    text = setting.levels["mt_path"].read_text()
+    wires = dict(re.findall(r"(?im)^cw(dpre|dpreb|d1|d1b)\s+\S+\s+\S+\s+(\S+)\s*$", text))
+    if set(wires) != {"dpre", "dpreb", "d1", "d1b"}:
+        raise ValueError("spice/mt_path.spice lacks the wire estimates on DPRE, DPREB, D1 and D1B")
+    latch = setting.cell("mt_srlatch")
+    return ([f"cw{node}{n} {node}{n} 0 {wires[node]}" for node in ("dpre", "dpreb", "d1", "d1b")]
+            + [f"xsre{n} dpre{n} dpreb{n} qe{n} qeb{n} vdd 0 {latch}", f"xsrm{n} d1{n} d1b{n} qm{n} qmb{n} vdd 0 {latch}"])
 
 
 def deck(setting, front_cm, cases, stop):
@@ -64,6 +81,7 @@ def deck(setting, front_cm, cases, stop):
                  f" ic3{n} ic3c{n} img{n} imgc{n} vdd 0 {setting.cell('mt_summer')}",
                  f"xsam{n} intp{n} intn{n} {ckb} mp{n} mn{n} 0 0 0 0 one vdd 0 {strongarm}",
                  f"xsae{n} intp{n} intn{n} {ckpb} ep{n} en{n} 0 0 0 0 one vdd 0 {strongarm}"]
+        body += driver_loads(setting, n)
         for tap, (cell, width) in TAP_BITS.items():
             code = codes.get(tap, 0)
             bits = " ".join("one" if code >> bit & 1 else "0" for bit in range(width))
@@ -119,22 +137,34 @@ def case_values(table, vdd, cases, stop=STOP):
 
 
 def analyse(value, common):
-    """Per-LSB weights (V at the main and the early instant), the integrator gain, pedestals and common modes,
-    from each case's INTP - INTN (value) and the base case's common modes."""
+    """Per-LSB weights at each tap's last code (V at the main and the early instant), each tap's curve over its
+    codes, the integrator gain, pedestals and common modes, from each case's INTP - INTN (value) and the base
+    case's common modes. A case's data drives all four taps, so a tap's curve is taken against the cases at code
+    0: at each code, what one decision symbol takes off (data 0 against 1, halved) and the offset that the tap
+    leaves whatever its data (their mean), each beyond the same at code 0."""
     missing = [case[0] for case in TAP_CASES if case[0] not in value]
     if missing:
         raise ValueError(f"the tap run lacks the cases {', '.join(missing)}")
-    weights = {tap: tuple((value[f"{tap}_zero"][k] - value[f"{tap}_one"][k]) / (2 * code) for k in (0, 1))
-               for tap, code in TAP_CODES.items()}
+    step = [(value["base"][k] - value["pedestal"][k]) / 2 for k in (0, 1)]
+    level = [(value["base"][k] + value["pedestal"][k]) / 2 for k in (0, 1)]
+    curves = {}
+    for tap, codes in TAP_CODES.items():
+        rows = [(value[f"{tap}{code}_zero"], value[f"{tap}{code}_one"]) for code in codes]
+        curves[tap] = {"codes": list(codes),
+                       "main": [(zero[0] - one[0]) / 2 - step[0] for zero, one in rows],
+                       "early": [(zero[1] - one[1]) / 2 - step[1] for zero, one in rows],
+                       "offset_main": [(zero[0] + one[0]) / 2 - level[0] for zero, one in rows],
+                       "offset_early": [(zero[1] + one[1]) / 2 - level[1] for zero, one in rows]}
+    weights = {tap: (curve["main"][-1] / curve["codes"][-1], curve["early"][-1] / curve["codes"][-1])
+               for tap, curve in curves.items()}
     # C1's window opens at the early instant, so what it shows there is coupling of a few tenths of a mV, either sign
     weights["c1"] = (weights["c1"][0], max(weights["c1"][1], 0.0))
+    curves["c1"]["early"] = [max(level, 0.0) for level in curves["c1"]["early"]]
     # the margin: a positive code raises INTP - INTN
     for half in MARGIN_HALVES:
         weights[half] = tuple((value[f"{half}_up"][k] - value[f"{half}_down"][k]) / (2 * MARGIN_CODE) for k in (0, 1))
     return {"gain": (value["gain_up"][0] - value["gain_down"][0]) / GAIN_STEP,
-            "weights": weights,
+            "weights": weights, "curves": curves,
             "margin": {"first_half": weights["margin_first"], "second_half": weights["margin_second"]},
             "pedestal": tuple(value["pedestal"][k] - value["base"][k] for k in (0, 1)),
             "common_mode": common["main"], "common_mode_early": common["early"]}
-
-

@@ -61,3 +61,37 @@ def cursor_tables(t, vx, launch, starts, gain, frequency, transfer, reference, u
         main[index], early[index] = weighting.cursors(frequency, transfer[index] / h_reference, launch, starts,
                                                       gain, ui, n_post, n_pre)
     return main, early
+
+
+def align(t_model, v_model, t, v, span=100e-12, step=0.5e-12):
+    """The delay and gain that lay (t_model, v_model) on the record (t, v) with the least rms error:
+    (delay, gain, rms error)."""
+    t, v = eye._series(t, v)
+    t_model, v_model = eye._series(t_model, v_model)
+    if not (t_model[0] - span <= t[0] and t[-1] <= t_model[-1] - span):
+        raise ValueError("the record must lie inside the model's pulse, with room for the delays searched")
+    best = None
+    for delay in np.arange(-span, span + step / 2, step):
+        model = np.interp(t, t_model + delay, v_model)
+        gain = float(model @ v / (model @ model))
+        rms = float(np.sqrt(np.mean((v - gain * model) ** 2)))
+        if best is None or rms < best[2]:
+            best = (float(delay), gain, rms)
+    return best
+
+
+class ChannelPulse:
+    """The channel model's lone pulse at the drop-1 pads, carried to XP - XN by the front end's transfer at a
+    code (pads to XP - XN), and moved and scaled to lie on the lone pulse measured at the reference codes.
+    Unlike a lone pulse of the pulse run, it holds the channel's slow tail (skin effect) for as long as asked."""
+
+    def __init__(self, channel, frequency, reference, t, vx, duration=24e-9, dt=1e-12):
+        pad_t, pad = channel.pulse_response(dt=dt, duration=duration)
+        self.frequency = np.asarray(frequency, dtype=float)
+        self.weighting = Reweighting(pad_t, pad, dt)
+        self.delay, self.gain, self.rms = align(*self.weighting.pulse(self.frequency, reference), t, vx)
+
+    def pulse(self, transfer):
+        """(t, vx) at the code whose transfer is given; t from the pulse's launch."""
+        t, vx = self.weighting.pulse(self.frequency, transfer)
+        return t + self.delay, self.gain * vx

@@ -95,6 +95,9 @@ class LaneModel:
         self.n_post = self.main.shape[3] - self.n_pre - 1
         self.weights = {tap: tuple(np.asarray(p["taps"][tap]["lsb_mv"]) * 1e-3) for tap in eye.TAPS}
         self.pedestals = {tap: tuple(np.asarray(p["taps"][tap]["pedestal_mv"]) * 1e-3) for tap in eye.TAPS}
+        self.curves = {tap: {key: np.concatenate([[0.0], np.asarray(value, dtype=float) * (1 if key == "codes" else 1e-3)])
+                             for key, value in p["taps"][tap]["curve"].items()}
+                       for tap in eye.TAPS if "curve" in p["taps"][tap]}
         self.margin = {half: np.asarray(p["margin_lsb_mv"][half]) * 1e-3 for half in ("first_half", "second_half")}
         large = p.get("large_signal")
         if large:
@@ -159,8 +162,8 @@ class LaneModel:
         linear residual eye. Taps are taken as driven right."""
         codes = check_codes(codes)
         main, early = self.cursors(codes, phase)
-        eyes = eye.peak_distortion_eye(main, early, self.weights, self.tap_codes(codes), n_pre=self.n_pre)
-        dac = self.dac_levels(codes)
+        eyes = eye.peak_distortion_eye(main, early, self.tap_weights(codes), self.tap_codes(codes), n_pre=self.n_pre)
+        dac = self.dac_levels(codes) + self.tap_offset(codes)
         margins = {}
         for name, sampler in self.samplers.items():
             path, instant = (0 if name.endswith("_e") else 1), (0 if name.startswith("main") else 1)
@@ -177,13 +180,40 @@ class LaneModel:
         return {"cpre": codes["PRE"], "c1": codes["C1"], "c2": codes["C2"], "c3": codes["C3"],
                 "s2": codes["S2"], "s3": codes["S3"]}
 
+    def along(self, tap, code, key):
+        """A tap's curve at a code (V): straight between the codes read and 0 at code 0, and on with the last
+        step's slope past the last code read."""
+        codes, values = self.curves[tap]["codes"], self.curves[tap][key]
+        if code <= codes[-1]:
+            return float(np.interp(code, codes, values))
+        return float(values[-1] + (code - codes[-1]) * (values[-1] - values[-2]) / (codes[-1] - codes[-2]))
+
+    def tap_weights(self, codes):
+        """Each tap's weight per code at its code (V, main and early instants): its curve there over the code,
+        or its one weight where it has no curve."""
+        weights = {}
+        for tap, code in self.tap_codes(codes).items():
+            if tap not in eye.TAPS:
+                continue
+            if tap in self.curves and code > 0:
+                weights[tap] = (self.along(tap, code, "main_mv") / code, self.along(tap, code, "early_mv") / code)
+            else:
+                weights[tap] = self.weights[tap]
+        return weights
+
+    def tap_offset(self, codes):
+        """The offset that the taps leave at their codes whatever their data (V, main and early instants)."""
+        taps = self.tap_codes(codes)
+        return np.array([sum(self.along(tap, taps[tap], key) for tap in self.curves)
+                         for key in ("offset_main_mv", "offset_early_mv")])
+
     def largest(self, codes, phase=None):
         """The largest integrator value at the main instant (V, linear, before the summer's response): the peak-
         distortion top of the residual pulse on the larger of the two paths' levels with no data."""
         codes = check_codes(codes)
         main, _ = self.cursors(codes, phase)
-        top = eye.peak_distortion_top(main, self.weights, self.tap_codes(codes), n_pre=self.n_pre)
-        level = np.abs(self.integrator_offset[:, 0] + self.dac_levels(codes)[:, 0]).max()
+        top = eye.peak_distortion_top(main, self.tap_weights(codes), self.tap_codes(codes), n_pre=self.n_pre)
+        level = np.abs(self.integrator_offset[:, 0] + self.dac_levels(codes)[:, 0] + self.tap_offset(codes)[0]).max()
         return top + level
 
     def compression_db(self, codes, phase=None):
@@ -206,6 +236,12 @@ class LaneModel:
                 levels += np.array([[np.interp(code, self.margin_codes, curve[instant]) for instant in (0, 1)]
                                     for code in signed])
         return levels
+
+    def margin_reach(self):
+        """The margin DAC's reach at code 31 over the whole window at the main instant (V): +31 against -31,
+        halved, both halves switched in (MW 3), on the even path."""
+        up, down = (self.dac_levels(check_codes({"MGE": code, "MW": 3}))[0, 0] for code in (31, -31))
+        return float(up - down) / 2
 
     def eye_width(self, codes, q=7.034):
         """Peak-distortion eye width (s) at the main samplers, codes held, across the table's window starts:
@@ -317,8 +353,8 @@ class LaneModel:
         first = self.rng.standard_normal(bits) * self.noise / np.sqrt(2)
         second = self.rng.standard_normal(bits) * self.noise / np.sqrt(2)
 
-        # margin-and-offset DAC, signed: MW_0 the first half (both instants), MW_1 the second
-        dac = self.dac_levels(codes)
+        # margin-and-offset DAC, signed: MW_0 the first half (both instants), MW_1 the second; the taps' offset
+        dac = self.dac_levels(codes) + self.tap_offset(codes)
 
         open_main = isi_main + self.integrator_offset[parity, 0] + dac[parity, 0] + first + second
         open_early = isi_early + self.integrator_offset[parity, 1] + dac[parity, 1] + first
@@ -333,7 +369,7 @@ class LaneModel:
 
         taps = {"cpre": codes["PRE"], "c1": codes["C1"], "c2": codes["C2"], "c3": codes["C3"],
                 "s2": codes["S2"], "s3": codes["S3"]}
-        taps_main, taps_early = eye.tap_vectors(self.weights, taps, self.pedestals)
+        taps_main, taps_early = eye.tap_vectors(self.tap_weights(codes), taps, self.pedestals)
         hysteresis_main = (self.samplers["main_e"]["hysteresis"], self.samplers["main_o"]["hysteresis"])
         hysteresis_early = (self.samplers["early_e"]["hysteresis"], self.samplers["early_o"]["hysteresis"])
         if first_parity:
@@ -348,11 +384,15 @@ class LaneModel:
                 "decided_main": (decided_main > 0).astype(int), "decided_early": (decided_early > 0).astype(int)}, history
 
 
+SPLIT_REACH = 24     # cursors past the main one that the split fits
+
+
 def agreement(params, codes, sent, lane_main, lane_early_decisions, before=None, after=None, even_first=True,
               seed="agreement"):
     """The model replayed on the bits sent to the transistor lane, against what the lane's integrators and
     early samplers did with them. Eye heights are the least, over the bits, of the value at the sampling
-    instant times the sign of the bit sent; the model's carry its assumed noise and jitter."""
+    instant times the sign of the bit sent; the model's carry its assumed noise and jitter. The gap between
+    the two eyes is split as in gap_split."""
     sent = np.asarray(sent, dtype=int)
     lane_main = np.asarray(lane_main, dtype=float)
     lane_early_decisions = np.asarray(lane_early_decisions, dtype=int)
@@ -361,10 +401,53 @@ def agreement(params, codes, sent, lane_main, lane_early_decisions, before=None,
     trace = LaneModel(params, seed=seed).replay(codes, sent, before, after, even_first)
     model_eye = eye.eye_height(trace["main"], sent)
     lane_eye = eye.eye_height(lane_main, sent)
-    return {"model_eye_mv": model_eye * 1e3, "lane_eye_mv": lane_eye * 1e3,
-            "eye_agreement_pct": abs(model_eye - lane_eye) / abs(lane_eye) * 100 if lane_eye != 0 else 1e3,
-            "model_early_eye_mv": eye.eye_height(trace["early"], sent) * 1e3,
-            "model_early_errors": int(np.sum(trace["decided_early"] != sent)),
-            "lane_early_errors": int(np.sum(lane_early_decisions != sent)),
-            "early_decisions_differ": int(np.sum(trace["decided_early"] != lane_early_decisions)),
-            "model_errors": int(np.sum(trace["decided_main"] != sent))}
+    result = {"model_eye_mv": model_eye * 1e3, "lane_eye_mv": lane_eye * 1e3,
+              "eye_agreement_pct": abs(model_eye - lane_eye) / abs(lane_eye) * 100 if lane_eye != 0 else 1e3,
+              "model_early_eye_mv": eye.eye_height(trace["early"], sent) * 1e3,
+              "model_early_errors": int(np.sum(trace["decided_early"] != sent)),
+              "lane_early_errors": int(np.sum(lane_early_decisions != sent)),
+              "early_decisions_differ": int(np.sum(trace["decided_early"] != lane_early_decisions)),
+              "model_errors": int(np.sum(trace["decided_main"] != sent))}
+    if before is None:
+        before = np.resize(sent[::-1], SPLIT_REACH)[::-1]
+    if after is None:
+        after = np.resize(sent, 1)
+    return result | gap_split(sent, lane_main, trace["main"], before, after, even_first)
+
+
+def gap_split(sent, lane_main, model_main, before, after, even_first=True, reach=SPLIT_REACH):
+    """The model's eye less the lane's, split by a least-squares fit of each one's values on the symbols sent
+    (one level a path, the pre-cursor, the main cursor and reach cursors after it):
+        v[n] = o[path of n] + sum over j of c[j] s[n - j]
+    Each part is what the model's fit adds to a worst-case eye (main cursor less every other cursor's size and
+    the larger path level's size) over the lane's, in mV: gain (the main cursor: front end, summer gain and
+    compression), h1 (the first post-cursor, where CPRE and C1 act), h2 (C2), h3 (C3), tail (the pre-cursor and
+    the cursors past C3) and offset. Noise, jitter, the summer's curve and the worst bits' own patterns are
+    left to the rest, which the caller takes as the eyes' gap less these parts."""
+    sent = np.asarray(sent, dtype=int)
+    before, after = np.asarray(before, dtype=int), np.asarray(after, dtype=int)
+    if before.size < reach or after.size < 1:
+        raise ValueError(f"the split needs {reach} bits before the first and one after the last")
+    if sent.size < 4 * (reach + 4):
+        raise ValueError(f"the split needs at least {4 * (reach + 4)} bits")
+    symbols = 2.0 * np.concatenate([before[before.size - reach:], sent, after[:1]]) - 1
+    lags = np.arange(-1, reach + 1)
+    columns = [symbols[reach - lag:reach - lag + sent.size] for lag in lags]
+    parity = (np.arange(sent.size) + (0 if even_first else 1)) & 1
+    design = np.column_stack([parity == 0, parity == 1] + columns).astype(float)
+    fits = {}
+    for name, values in (("lane", lane_main), ("model", model_main)):
+        values = np.asarray(values, dtype=float)
+        if values.shape != sent.shape or not np.all(np.isfinite(values)):
+            raise ValueError(f"the {name} values must be finite, one a bit")
+        fits[name] = np.linalg.lstsq(design, values, rcond=None)[0]
+    lane, model = fits["lane"], fits["model"]
+    cursor = lambda fit, lag: fit[2 + int(np.flatnonzero(lags == lag)[0])]
+    size = lambda fit, chosen: sum(abs(cursor(fit, lag)) for lag in chosen)
+    tail = [lag for lag in lags if lag < 0 or lag > 3]
+    return {"split_gain_mv": (cursor(model, 0) - cursor(lane, 0)) * 1e3,
+            "split_h1_mv": (size(lane, [1]) - size(model, [1])) * 1e3,
+            "split_h2_mv": (size(lane, [2]) - size(model, [2])) * 1e3,
+            "split_h3_mv": (size(lane, [3]) - size(model, [3])) * 1e3,
+            "split_tail_mv": (size(lane, tail) - size(model, tail)) * 1e3,
+            "split_offset_mv": (np.abs(lane[:2]).max() - np.abs(model[:2]).max()) * 1e3}

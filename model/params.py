@@ -21,6 +21,10 @@ MARGIN_TOP = 31
 # 297 mV from -31 to 31. A step may fall back by this share of the table's rise from end to end.
 MARGIN_STEP_BACK = 0.04
 OPTIONAL = ("large_signal",)
+# The tables' last post-cursor. The pulse run reads the cursors up to h4; the rest is the channel's slow tail
+# (skin effect), which its lone pulses, 7 ns apart, do not hold (build). Past h20 the tail adds under 2 mV in all
+# at tt at the trained codes.
+FAR_CURSORS = 20
 
 # Keys, units and shapes (P window starts, K cursors from -pre_cursors on)
 #   schema, generated_by, corner, source               text
@@ -34,7 +38,12 @@ OPTIONAL = ("large_signal",)
 #   long_run_mv[8][32]                                 XP - XN for a run of ones against the zeros' midpoint
 #   integrator_gain                                    V/V, XP - XN held over a window to INTP - INTN
 #   taps.{cpre,c1,c2,c3}.lsb_mv [main, early]          per LSB at the main and early instants
-#   taps.{...}.pedestal_mv [main, early]               at code 0, per decision symbol
+#   taps.{...}.pedestal_mv [main, early]               at code 0, per decision symbol (what a 1 takes off)
+#   taps.{...}.curve (optional; without it a tap is its code times lsb_mv)
+#     codes[C]                                         codes read, rising, above 0
+#     main_mv / early_mv [C]                           what a decision of 1 takes off at each code, beyond the
+#                                                      pedestal
+#     offset_main_mv / offset_early_mv [C]             the offset the tap leaves at each code, whatever its data
 #   margin_lsb_mv.first_half / .second_half [main, early]   margin DAC per LSB with MW_0 / MW_1 high
 #   integrator_offset_mv.even / .odd [main, early]     INTP - INTN of a nominal path with no input
 #   samplers.{main_e,...}.offset_mv                    static threshold at the integrator output, trims at 16
@@ -86,6 +95,8 @@ def validate(params):
     for tap in TAPS:
         _shape(params["taps"][tap]["lsb_mv"], (2,), f"taps.{tap}.lsb_mv")
         _shape(params["taps"][tap]["pedestal_mv"], (2,), f"taps.{tap}.pedestal_mv")
+        if "curve" in params["taps"][tap]:
+            validate_curve(params["taps"][tap]["curve"], tap)
     for half in ("first_half", "second_half"):
         _shape(params["margin_lsb_mv"][half], (2,), f"margin_lsb_mv.{half}")
     for path in ("even", "odd"):
@@ -109,6 +120,21 @@ def validate(params):
     if "large_signal" in params:
         validate_large_signal(params["large_signal"])
     return params
+
+
+def validate_curve(curve, tap):
+    """A tap's curve: codes rising inside the tap's range, and one finite value a code in every table."""
+    keys = ("codes", "main_mv", "early_mv", "offset_main_mv", "offset_early_mv")
+    missing = [key for key in keys if key not in curve]
+    if missing:
+        raise ValueError(f"lane parameters: taps.{tap}.curve lacks {', '.join(missing)}")
+    codes = np.asarray(curve["codes"], dtype=float)
+    if (codes.ndim != 1 or codes.size < 1 or np.any(codes != np.round(codes)) or codes[0] < 1
+            or codes[-1] > eye.RANGES[tap] or np.any(np.diff(codes) <= 0)):
+        raise ValueError(f"lane parameters: taps.{tap}.curve.codes must be rising integers in 1..{eye.RANGES[tap]}")
+    for key in keys[1:]:
+        _shape(curve[key], codes.shape, f"taps.{tap}.curve.{key}")
+    return curve
 
 
 def _rising(value, name, size=None, zero_at=None, back=0.0):
@@ -371,7 +397,8 @@ def build(corner, generated_by, pulses, taps, transfer, samplers, reference_code
     pulses     the transistor pulse run at reference_codes: time, vx (XP - XN, V), launches, window_starts
                (cursor 0's main window start after each launch, by the clock), cursors [(main, early)] per
                launch, offset (main, early) or offsets {"even": (main, early), "odd": ...}, best (launch
-               index of the lane's phase), long_run (V), travel (segment A's delay)
+               index of the lane's phase), travel (segment A's delay), long_run (V; without it, the channel
+               model's DC gain through the front end's transfer)
     taps       the tap run: gain, weights {tap: (main, early)}, margin {"first_half": (main, early),
                "second_half": (main, early)} per LSB, pedestals {tap: (main, early)} or pedestal (main,
                early) of all four taps together
@@ -405,7 +432,7 @@ def build(corner, generated_by, pulses, taps, transfer, samplers, reference_code
 
     # every code: the reference's transistor cursors plus what the front end changes
     frequency, h = np.asarray(transfer["frequency"]), np.asarray(transfer["h"])
-    from model.front_end import Reweighting
+    from model.front_end import ChannelPulse, Reweighting
     weighting = Reweighting(t, vx)
     at_reference = eye.cursor_table(*weighting.pulse(frequency, np.ones(frequency.size)), launch, grid + shift,
                                     scale, ui, n_post, n_pre)
@@ -417,7 +444,25 @@ def build(corner, generated_by, pulses, taps, transfer, samplers, reference_code
                                         ui, n_post, n_pre)
             main[ctle, gain] = table_main + at_code[0] - at_reference[0]
             early[ctle, gain] = table_early + at_code[1] - at_reference[1]
-    long_run = pulses["long_run"] * np.abs(h[:, :, 0] / h[reference][0])
+
+    # past the pulse run's last cursor: the channel model through the front end's transfer at each code and the
+    # fitted integrator. At the trained tt codes it gives h5 to h11 within 0.2 mV of a transistor PRBS7 run's fit,
+    # where the lone pulses, each on the decaying tail of the one before, read them 0.4 to 0.8 mV low (h5 to h20
+    # add 16 to 19 mV there).
+    channel_pulse = ChannelPulse(Channel(), frequency, h[reference], t - launch, vx)
+    far = slice(n_pre + n_post + 1, None)
+    far_main = np.zeros((CTLE_CODES, GAIN_CODES, grid.size, FAR_CURSORS - n_post))
+    far_early = np.zeros_like(far_main)
+    for ctle in range(CTLE_CODES):
+        for gain in range(GAIN_CODES):
+            whole = eye.cursor_table(*channel_pulse.pulse(h[ctle, gain]), 0.0, grid + shift, scale, ui,
+                                     FAR_CURSORS, n_pre)
+            far_main[ctle, gain], far_early[ctle, gain] = whole[0][:, far], whole[1][:, far]
+    main, early = np.concatenate([main, far_main], axis=3), np.concatenate([early, far_early], axis=3)
+    if "long_run" in pulses:
+        long_run = pulses["long_run"] * np.abs(h[:, :, 0] / h[reference][0])
+    else:
+        long_run = channel_pulse.gain * Channel().dc_gain() * Channel().swing / 2 * np.abs(h[:, :, 0])
 
     if "offsets" in pulses:
         offsets = {path: list(np.asarray(pulses["offsets"][path], dtype=float) * 1e3) for path in ("even", "odd")}
@@ -426,8 +471,9 @@ def build(corner, generated_by, pulses, taps, transfer, samplers, reference_code
     if "pedestals" in taps:
         pedestals = {tap: list(np.asarray(taps["pedestals"][tap], dtype=float) * 1e3) for tap in TAPS}
     else:
-        # data 1 against 0 on all four taps at once is twice the sum of their pedestals; shared equally
-        pedestals = {tap: list(np.asarray(taps["pedestal"], dtype=float) / 8 * 1e3) for tap in TAPS}
+        # data 1 against 0 on all four taps at once is twice the sum of what their pedestals take off a
+        # symbol, shared equally (a pedestal, like a weight, is what a decision of 1 takes off)
+        pedestals = {tap: list(-np.asarray(taps["pedestal"], dtype=float) / 8 * 1e3) for tap in TAPS}
 
     def sampler(name):
         source = samplers[name] if name in samplers else samplers[name.split("_")[0]]
@@ -449,7 +495,7 @@ def build(corner, generated_by, pulses, taps, transfer, samplers, reference_code
         "long_run_mv": long_run * 1e3,
         "integrator_gain": float(taps["gain"]),
         "taps": {tap: {"lsb_mv": list(np.asarray(taps["weights"][tap], dtype=float) * 1e3),
-                       "pedestal_mv": pedestals[tap]} for tap in TAPS},
+                       "pedestal_mv": pedestals[tap]} | tap_curve(taps, tap) for tap in TAPS},
         "margin_lsb_mv": {half: list(np.asarray(taps["margin"][half], dtype=float) * 1e3)
                           for half in ("first_half", "second_half")},
         "integrator_offset_mv": offsets,
@@ -459,11 +505,24 @@ def build(corner, generated_by, pulses, taps, transfer, samplers, reference_code
         "fit": {"window_shift_ps": shift * 1e12, "gain": scale, "rms_error_mv": rms * 1e3,
                 "worst_error_mv": worst * 1e3,
                 "table_rms_error_mv": float(np.sqrt(np.mean(grid_error ** 2))) * 1e3,
-                "table_worst_error_mv": float(np.max(np.abs(grid_error))) * 1e3},
+                "table_worst_error_mv": float(np.max(np.abs(grid_error))) * 1e3,
+                "channel_delay_ps": channel_pulse.delay * 1e12, "channel_gain": channel_pulse.gain,
+                "channel_rms_error_mv": channel_pulse.rms * 1e3},
     }
     if large is not None:
         params["large_signal"] = large_signal_table(large)
     return validate(params)
+
+
+def tap_curve(taps, tap):
+    """A tap's curve from the tap run (V) in the schema's units, or nothing where the run gave none."""
+    if "curves" not in taps:
+        return {}
+    curve = taps["curves"][tap]
+    mv = lambda values: list(np.asarray(values, dtype=float) * 1e3)
+    return {"curve": {"codes": [int(code) for code in curve["codes"]], "main_mv": mv(curve["main"]),
+                      "early_mv": mv(curve["early"]), "offset_main_mv": mv(curve["offset_main"]),
+                      "offset_early_mv": mv(curve["offset_early"])}}
 
 
 def large_signal_table(large):

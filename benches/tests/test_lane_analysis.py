@@ -324,7 +324,12 @@ def test_combine_adds_counts_and_keeps_the_worst(order):
              "energy_pj_per_bit": 10.0, "des_setup_margin_ps": 250.0}
     second = {"errors": 0, "bits": 256, "int_eye_mv": 100.0, "model_eye_mv": 70.0, "eye_agreement_pct": 30.0,
               "energy_pj_per_bit": 12.0, "des_setup_margin_ps": 240.0}
+    first |= {name: 1.0 * k for k, name in enumerate(lane.SPLIT)}
+    second |= {name: 3.0 * k for k, name in enumerate(lane.SPLIT)}
     combined = lane.combine([first, second][::order])
+    # the split's parts averaged (2, 4, 6, ... mV), and its rest what they leave of the least eyes' gap
+    assert [combined[name] for name in lane.SPLIT] == pytest.approx([2.0 * k for k in range(len(lane.SPLIT))])
+    assert combined["split_rest_mv"] == pytest.approx(70.0 - 80.0 - 2.0 * sum(range(len(lane.SPLIT))))
     assert combined["errors"] == 1 and combined["bits"] == 520
     assert combined["int_eye_mv"] == 80.0 and combined["model_eye_mv"] == 70.0
     # taken again between the least eyes, not the worse of the two runs' own

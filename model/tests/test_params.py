@@ -113,15 +113,22 @@ def test_build_carries_the_cursors_to_every_code(run):
     grid = np.asarray(params["window_starts_ps"]) * 1e-12
     assert params["clock_phase_ps"] * 1e-12 == pytest.approx(run["pulses"]["window_starts"][5])
     assert params["fit"]["window_shift_ps"] == pytest.approx(SHIFT * 1e12, abs=0.6)
-    # at the reference codes the transistor cursors themselves
-    assert main[5, 12, 5] == pytest.approx(run["pulses"]["cursors"][5][0], abs=1e-6)
-    # elsewhere, what the front end gives at that code
-    pad_t, pad = Channel().pulse_response(dt=1e-12, duration=16e-9)
-    for code in ((0, 0), (7, 31), (2, 20)):
+    # at the reference codes the transistor cursors themselves, to h4
+    assert main.shape[3] == lane_params.FAR_CURSORS + 2
+    assert main[5, 12, 5, :6] == pytest.approx(run["pulses"]["cursors"][5][0], abs=1e-6)
+    # elsewhere, what the front end gives at that code; past h4 the channel model's slow tail, which the
+    # synthetic pulse run holds too, laid on the measured pulse with no delay and unit gain (the measured one
+    # stands on the tails of the pulses before it, about 1 % of its peak)
+    assert params["fit"]["channel_delay_ps"] == pytest.approx(0.0, abs=0.6)
+    assert params["fit"]["channel_gain"] == pytest.approx(1.0, abs=1e-2)
+    pad_t, pad = Channel().pulse_response(dt=1e-12, duration=24e-9)
+    for code in ((0, 0), (7, 31), (2, 20), (5, 12)):
         vx = through(pad_t, pad, lambda f: front_end(*code, f))
-        direct_main, direct_early = eye.cursor_table(pad_t, vx, 0.0, grid + SHIFT, GAIN)
+        direct_main, direct_early = eye.cursor_table(pad_t, vx, 0.0, grid + SHIFT, GAIN, n_post=lane_params.FAR_CURSORS)
         assert main[code] == pytest.approx(direct_main, abs=1e-2 * direct_main.max())
         assert early[code] == pytest.approx(direct_early, abs=1e-2 * direct_main.max())
+        # the tail is there: h5 to h20 of a 14 dB channel add several per cent of the main cursor
+        assert np.abs(main[code][6:]).sum() > 0.02 * direct_main.max()
     long_run = np.asarray(params["long_run_mv"])
     assert long_run[5, 12] == pytest.approx(80.0, rel=1e-4)
     assert long_run[5, 14] / long_run[5, 12] == pytest.approx(10 ** (1 / 20), rel=1e-3)
@@ -130,7 +137,8 @@ def test_build_carries_the_cursors_to_every_code(run):
     assert params["samplers"]["early_e"]["noise_mv"] == pytest.approx(0.7)
     assert params["samplers"]["main_e"]["trim_shift_mv"][16] == 0.0
     assert params["samplers"]["main_e"]["trim_shift_mv"][17] == pytest.approx(4.0)
-    assert params["taps"]["c2"]["pedestal_mv"] == pytest.approx([0.1, 0.05])
+    # data 1 on all four taps raised the output by 0.8 mV: each tap's pedestal takes off -0.1 mV a symbol
+    assert params["taps"]["c2"]["pedestal_mv"] == pytest.approx([-0.1, -0.05])
     assert params["integrator_offset_mv"]["odd"] == pytest.approx([-2.0, -1.0])
     LaneModel(params).words({"CTLE": 5, "GAIN": 12}, 10)
 
