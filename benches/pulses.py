@@ -15,7 +15,7 @@ import fixture
 import probes
 import spice_run
 from fixture import UI
-from model import ladder
+from model import eye, ladder
 from model.channel import Channel
 from model.params import PULSE_AFTER
 from probes import instants, path_samples, smooth, transient
@@ -252,12 +252,10 @@ def analyse_balanced(table, vdd, start):
     first = start + TRAVEL + BALANCED_SETTLE
     windows = [(first + k * BALANCED_WINDOW, first + (k + 1) * BALANCED_WINDOW) for k in range(2)]
     pad = table["padp"] - table["padn"]
-    pad_means = []
-    for low, high in windows:
-        whole = (time >= low) & (time < high)
-        if np.ptp(time[whole]) < BALANCED_WINDOW / 2:
-            raise spice_run.SimulationFailed("the balanced deck ends before its second window")
-        pad_means.append(np.trapezoid(pad[whole], time[whole]) / np.ptp(time[whole]))
+    if time[-1] < windows[-1][1]:
+        raise spice_run.SimulationFailed("the balanced deck ends before its second window")
+    # each mean over exactly its window: a window short by half a time step moves it by some 0.3 mV
+    pad_means = [eye.window_average(time, pad, low, high - low) for low, high in windows]
     if abs(pad_means[0] - pad_means[1]) < 1e-6:
         raise spice_run.SimulationFailed("the balanced deck's pads hold one mean in both windows, so the level at "
                                          "a pad mean of zero cannot be found")

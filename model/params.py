@@ -20,7 +20,7 @@ MARGIN_TOP = 31
 # code +1 stands 4.7 mV below its level with MW 0, and code -1 2.4 mV below code -2 (main instant), against
 # 297 mV from -31 to 31. A step may fall back by this share of the table's rise from end to end.
 MARGIN_STEP_BACK = 0.04
-OPTIONAL = ("large_signal",)
+OPTIONAL = ("large_signal", "curve")
 # The tables' last post-cursor. The pulse run reads the cursors up to h4; the rest is the channel's slow tail
 # (skin effect), which its lone pulses, 7 ns apart, do not hold (build). Past h20 the tail adds under 2 mV in all
 # at tt at the trained codes.
