@@ -29,12 +29,12 @@ lane: venv netlist
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
 
 model-test: venv
-	$(PYTHON) -m pytest -q model/tests benches/tests
+	$(PYTHON) -m pytest -q model/tests benches/tests layout/tests
 
 # The model's and benches' own tests run beside the sign-off run, and either failing fails the target
 test: venv netlist
 	@mkdir -p build
-	@$(PYTHON) -m pytest -q model/tests benches/tests >build/model-test.log 2>&1 & tests=$$!; \
+	@$(PYTHON) -m pytest -q model/tests benches/tests layout/tests >build/model-test.log 2>&1 & tests=$$!; \
 	signoff run signoff/rx.toml; verdict=$$?; \
 	wait $$tests; tested=$$?; \
 	echo "--- model and bench tests"; cat build/model-test.log; \

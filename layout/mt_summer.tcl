@@ -8,23 +8,33 @@
 # channel's end of each contact only). Orientation u puts the gate contacts on top and the diffusion
 # contacts toward the channel below; d the other way round. tap VSS (VDD) is a substrate (well) tap of
 # the given width, gap adds space, and axis marks the block's centre line, about which INTP's devices
-# and INTN's are mirrored.
+# and INTN's are mirrored ({axis mid}: on the centre of the next strip).
 #
 #   tail       the tail under the pair, with the bias diode and the CM source's sink, MVB and MCVB
 #   pair       the lvt pair, ABBA with a dummy at each end, between its steering switches and their dumps to VDD
-#   steer_pc   CPRE and C1: the steering pairs of both sides and the complementary leg, G1 and G1V gates
-#   data_pc    CPRE and C1 data pairs and zero switches, their NOR gates, the splits MSP, MSN, MSV
+#   steer_pc   CPRE and C1: the steering pairs of both sides about the complementary leg, G1 and G1V gates
+#   data_pc    CPRE and C1 data switches of both sides, the splits MSP and MSN and MSV's two halves outside
+#              them, the zero switches and their NOR gates
 #   steer_mg   margin DAC: steering pairs and complementary leg, the NMOS of the GI and GV gates
 #   data_mg    margin DAC data pair and zero switch, the PMOS of the GI and GV gates
-#   steer_c23  C2 and C3 steering and complementary legs, the NMOS of the MW and MG decoders and sign swaps
-#   data_c23   C2 and C3 data pairs, the PMOS of the decoders and sign swaps
-#   cm         the common-mode source (MCMP, MCMN, diode, switch)
+#   steer_c23  C2 and C3 steering pairs about the complementary legs, the NMOS of the MW and MG decoders and
+#              sign swaps
+#   data_c23   C2 and C3 data switches of both sides, the PMOS of the decoders and sign swaps
+#   cm         the common-mode source (MCMP, MCMN, and the diode and the switch in halves outside them)
 #   reset      the reset PMOS of both sides with the RST drivers on INTP's side and the RSTB drivers on INTN's
 #
 # Every net that a strip brings to a channel runs there on the m2 track given in that channel's table;
 # m1 risers run straight from each contact to it. A spine is an m3 vertical at a given x that joins a
-# net's tracks in the channels listed. The capacitors stand above the top channel, and each plate drops
-# to its net's track there.
+# net's tracks in the channels listed; a reach draws a track wider than its terminals ask. The capacitors
+# stand above the top channel, and each plate drops to its net's track there.
+#
+# Both sides couple alike. Any net that moves while the summer integrates (clocks, window gates, RST,
+# RSTB, SC, SCV, the steering and data nodes) must see INTP as it sees INTN, or its edge leaves an offset
+# (1.7 V over 1 fF into about 275 fF is 6 mV). So the strips near the axis are mirror images, with
+# P and N nets exchanged; in each channel INTP and INTN share one track split at the axis, and each
+# track beside it is a mirrored pair of the same kind or one net reaching as far on both sides; SC runs
+# on the axis and SCV in twin spines; INTP's and INTN's spines run between VDD spines (VSS above the cm
+# row). layout/couplings.py prints the extracted couplings of the two sides side by side.
 
 set rows {
     tail d {
@@ -52,9 +62,9 @@ set rows {
         {n 2 0.15 {CKQB CKI G1 CKI CKQB CKI G1 CKIB VSS CKIB G1 CKIB VSS}}
         {p 4 0.15 {CKQB CKIB G1 CKIB CKQB CKIB G1}}
         {tap VDD 0.5}
-        {nl 2 0.3 {SCV CKQB IPREC CKQ SC G1 IC1C G1V SCV}}
         {nl 2 0.3 {VDD CKQB PREBP CKQ INTP G1 C1BP G1V VDD}}
-        {axis}
+        {axis mid}
+        {nl 2 0.3 {SCV CKQB IPREC CKQ SC G1 IC1C G1V SCV}}
         {nl 2 0.3 {VDD G1V C1BN G1 INTN CKQ PREBN CKQB VDD}}
         {tap VDD 0.5}
         {p 4 0.15 {VDD CKI G1V CKI VDD CKI G1V CKIB CKQ CKIB G1V CKIB CKQ}}
@@ -70,12 +80,15 @@ set rows {
         {tap VDD 0.5}
         {nl 2 0.15 {VDD ZPRE IPRE}}
         {nl 2 0.15 {VDD ZC1 IC1}}
+        {nl 6 0.5 {VDD IIN SCV IIN VDD IIN SCV IIN VDD} {m1 30}}
         {nl 6 0.5 {INTP IIN SC IIN INTP IIN SC IIN INTP} {m1 30}}
-        {nl 2 0.15 {PREBP DPRE IPRE DPREB PREBN}}
+        {nl 2 0.15 {C1BP D1 IC1}}
+        {nl 2 0.15 {IPRE DPRE PREBP}}
         {axis}
-        {nl 2 0.15 {C1BP D1 IC1 D1B C1BN}}
+        {nl 2 0.15 {PREBN DPREB IPRE}}
+        {nl 2 0.15 {IC1 D1B C1BN}}
         {nl 6 0.5 {INTN IIN SC IIN INTN IIN SC IIN INTN} {m1 30}}
-        {nl 6 0.5 {VDD IIN SCV IIN VDD IIN SCV IIN VDD IIN SCV IIN VDD IIN SCV IIN VDD} {m1 30}}
+        {nl 6 0.5 {VDD IIN SCV IIN VDD IIN SCV IIN VDD} {m1 30}}
         {tap VSS 0.5}
     }
     steer_mg d {
@@ -83,10 +96,10 @@ set rows {
         {n 8 0.15 {CKQ E0 GI EA CKI}}
         {n 8 0.15 {GI CKQ GNN E1 VSS E1 GNN CKIB GI}}
         {n 0.42 0.15 {GI EN VSS}}
-        {nl 8 0.15 {SCV GV IMGC GI SC}}
-        {nl 8 0.15 {INTP GI MGBP GV VDD}}
+        {nl 8 0.15 {SC GI IMGC GV SCV}}
+        {nl 8 0.15 {VDD GV MGBP GI INTP}}
         {axis}
-        {nl 8 0.15 {VDD GV MGBN GI INTN}}
+        {nl 8 0.15 {INTN GI MGBN GV VDD}}
         {n 8 0.15 {CKQB E0 GV E1 G1V}}
         {n 8 0.15 {GV EA CKIB}}
         {tap VSS 0.5}
@@ -116,11 +129,13 @@ set rows {
         {n 0.42 0.15 {W0B MW_0 VSS MW_1 W1B}}
         {n 0.42 0.15 {E0B E0 VSS E1 E1B}}
         {n 0.42 0.15 {EAB EA VSS EN ENB}}
-        {nl 1 0.3 {SCV CKIB IC2C CKI SC CKI IC3C CKIB SCV}}
+        {tap VSS 0.5}
+        {gap 1.15}
         {nl 1 0.3 {VDD CKIB C2BP CKI INTP CKI C3BP CKIB VDD}}
-        {axis}
+        {axis mid}
+        {nl 1 0.3 {SCV CKIB IC2C CKI SC CKI IC3C CKIB SCV}}
         {nl 1 0.3 {VDD CKIB C3BN CKI INTN CKI C2BN CKIB VDD}}
-        {gap 2.15}
+        {gap 1.36}
         {n 0.84 0.15 {D2 S2B D2S S2 D2B S2B D2SB S2 D2}}
         {n 0.84 0.15 {D3 S3B D3S S3 D3B S3B D3SB S3 D3}}
         {n 0.42 0.15 {S2B S2 VSS S3 S3B}}
@@ -138,11 +153,12 @@ set rows {
         {p 1 0.15 {W0B MW_0 VDD MW_1 W1B}}
         {p 1 0.15 {E0B E0 VDD E1 E1B}}
         {p 1 0.15 {EAB EA VDD EN ENB}}
-        {tap VDD 0.5}
-        {gap 1.44}
-        {nl 1 0.15 {C2BP D2S IC2 D2SB C2BN}}
+        {gap 1.67}
+        {nl 1 0.15 {IC3 D3S C3BP}}
+        {nl 1 0.15 {C2BP D2S IC2}}
         {axis}
-        {nl 1 0.15 {C3BP D3S IC3 D3SB C3BN}}
+        {nl 1 0.15 {IC2 D2SB C2BN}}
+        {nl 1 0.15 {C3BN D3SB IC3}}
         {tap VSS 0.5}
         {tap VDD 0.5}
         {p 1.68 0.15 {D2 S2 D2S S2B D2B S2 D2SB S2B D2}}
@@ -157,11 +173,13 @@ set rows {
     }
     cm d {
         {tap VDD 0.5}
-        {p 8 0.15 {VDD CKIB CMS CKIB VDD}}
+        {p 8 0.5 {VDD CMG CMG} {m1 30}}
+        {p 8 0.15 {CMS CKIB VDD}}
         {p 8 0.5 {INTP CMG CMS CMG INTP CMG CMS CMG INTP CMG CMS CMG INTP CMG CMS CMG INTP} {m1 30}}
         {axis}
         {p 8 0.5 {INTN CMG CMS CMG INTN CMG CMS CMG INTN CMG CMS CMG INTN CMG CMS CMG INTN} {m1 30}}
-        {p 8 0.5 {VDD CMG CMG CMG VDD} {m1 30}}
+        {p 8 0.15 {VDD CKIB CMS}}
+        {p 8 0.5 {CMG CMG VDD} {m1 30}}
         {tap VDD 0.5}
     }
     reset u {
@@ -170,9 +188,11 @@ set rows {
         {n 7.5 0.15 {CKIB CKQ RST CKQ CKIB CKQ RST CKQ CKIB}}
         {tap VDD 0.5}
         {p 7.5 0.15 {CKIB CKQB RST CKQB CKIB CKQB RST CKQB CKIB CKQB RST CKQB CKIB CKQB RST CKQB CKIB}}
-        {p 8 0.15 {INTP RSTB VDD RSTB INTP RSTB VDD RSTB INTP}}
+        {tap VDD 0.5}
+        {p 8 0.15 {VDD RSTB INTP RSTB VDD RSTB INTP RSTB VDD}}
         {axis}
-        {p 8 0.15 {INTN RSTB VDD RSTB INTN RSTB VDD RSTB INTN}}
+        {p 8 0.15 {VDD RSTB INTN RSTB VDD RSTB INTN RSTB VDD}}
+        {tap VDD 0.5}
         {p 3 0.15 {CKI CKQB RSTB CKQB CKI CKQB RSTB CKQB CKI}}
         {p 2 0.15 {RSTB CKQ VDD}}
         {tap VDD 0.5}
@@ -187,37 +207,43 @@ set rows {
 # of the row above whose contact stands over it, so the risers of the two never meet.
 set channels {
     0 {IIN 0 NB 1}
-    1 {VSS_ 0 TAIL 1 NB 2 CMG 3 XDP 4 XDN 5 INTP 6 INTN 6 VDD 7 VSS^ 8}
+    1 {VSS_ 0 TAIL 1 NB 2 CMG 3 VSS^ 3 VDD_ 4 XDP 5 XDN 6 VDD^ 7 INTP 8 INTN 8}
     2 {XP 0 XN 1 CKIB 2 CKI 3 CKQ 4 CKQB 5 G1 6 G1V 7}
-    3 {VSS_ 0 VDD_ 1 G1 2 G1V 2 CKQB 3 CKQ 3 SCV 4 ZC1 4 IPREC 5 IC1C 5 ZPRE 5 SC 6 INTP_ 7 INTN_ 7
-       PREBP 8 C1BN 8 C1BP 9 IPRE 10 PREBN 10 INTP^ 11 INTN^ 11 IC1 12 VDD^ 13 VSS^ 14}
+    3 {VSS_ 0 G1 1 G1V 1 CKQB 2 CKQ 2 VDD_ 3 IPREC 4 IC1C 4 ZPRE 4 SCV 5 ZC1 5 IPRE 6 IC1 7 C1BP 8 C1BN 8
+       PREBP 9 PREBN 9 INTP 10 INTN 10 SC 11 VDD^ 12 VSS^ 13}
     4 {DPRE 0 DPREB 1 D1 2 D1B 3 IIN 4 ZPRE 5 ZC1 6 CKQ 7 GV 7 CKIB 8 GI 8 E0 9 E1 10 EA 11 EN 12}
-    5 {VSS 0 VDD_ 1 GNN 2 CKIB 2 GI 3 GV 3 CKQ 4 G1V 4 CKI 5 CKQB 5 GNP2 6 SC 6 GNP1 7 SCV 7
-       IMGC 8 INTP 8 MGBP 8 MGBN 8 INTN 8 IMG 9 VDD^ 10}
+    5 {VSS 0 IMGC 1 GNN 2 CKIB 2 GI 3 GV 3 CKQ 4 G1V 4 CKI 5 CKQB 5 GNP2 7 SC 7 GNP1 8 SCV 8
+       MGBP 9 MGBN 9 INTP 10 INTN 10 VDD_ 11 IMG 12 VDD^ 13}
     6 {MZ 0 SGP 1 CKQ 1 SGN 2 E0B 3 MG_0 3 E1B 4 MG_1 4 EAB 5 W0B 5 MG_2 5 ENB 6 W1B 6 MG_3 6
        CKIB 7 S2B 7 MG_4 7 MW_0 8 E1 8 S2 8 MSB 8 MW_1 9 E0 9 S3B 9 MG_5 9 EA 10 S3 10 EN 11 CKI 12}
-    7 {VSS_ 0 VDD_ 1 IC2C 1 IC3C 1 EN 2 D2 2 MZ 2 EA 3 D2S 3 SGP 3 E0 4 D2B 4 SGN 4 E1 5 D2SB 5 MSB 5
-       W0B 6 D3 6 W1B 7 D3S 7 E0B 8 D3B 8 E1B 9 D3SB 9 EAB 10 S2B 10 ENB 11 S3B 11 SCV 12 SC 13
-       INTP 14 C3BP 14 INTN 14 C2BP 15 C3BN 15 C2BN 16 IC2 16 IC3 17 VDD^ 18 VSS^ 19}
+    7 {VSS_ 0 VDD_ 1 EN 2 D2 2 MZ 2 EA 3 D2S 3 SGP 3 E0 4 D2B 4 SGN 4 E1 5 D2SB 5 MSB 5
+       W0B 6 D3 6 W1B 7 D3S 7 E0B 8 D3B 8 E1B 9 D3SB 9 EAB 10 S2B 10 ENB 11 S3B 11 IC2C 12 IC3C 12 SCV 13 SC 14
+       C3BP 15 C3BN 15 INTP 16 INTN 16 C2BP 17 C2BN 17 IC2 17 IC3 18 VDD^ 19 VSS^ 20}
     8 {MW_0 0 D2S 0 S3 0 MG_0 0 MZ 0 MW_1 1 D2SB 1 S3B 1 MG_1 1 MSB 1 W0B 2 E1 2 D3S 2 MG_2 2 MG_5 2
-       W1B 3 EN 3 D3SB 3 MG_3 3 E0 4 S2 4 MG_4 4 EA 5 S2B 5 CKIB 6 CMG 6}
-    9 {VDD_ 0 CMS 1 INTP 2 INTN 2 CKIB 3 CKI 3 RST 4 RSTB 4 VDD^ 5 VSS 6}
+       W1B 3 EN 3 D3SB 3 MG_3 3 E0 4 S2 4 MG_4 4 EA 5 S2B 5 CKIB 6 CMG 7}
+    9 {VDD_ 0 CMS 1 INTP 2 INTN 2 VDD^ 3 CKIB 4 CKI 5 RST 6 RSTB 7 VSS 8}
     10 {VSS 0 CKQ 1 CKQB 2 RSTB 3 RST 4 INTP 5 INTN 5}
 }
 
 set spines {
-    {VDD 0.0 {1 3_ 3^ 5_ 5^ 7_ 7^ 9_ 9^}}
+    {VDD -2.3 {1_ 1^ 3_ 3^ 5_ 5^ 7_ 7^ 9_ 9^}}
+    {VDD 2.3 {1_ 1^ 3_ 3^ 5_ 5^ 7_ 7^ 9_ 9^}}
+    {VDD -0.9 {1^ 3_}}
+    {VDD 0.9 {1^ 3_}}
+    {VSS -2.3 {9 10}}
+    {VSS 2.3 {9 10}}
     {VSS -22.5 {1_ 1^ 3_ 3^ 5 7_ 7^ 9 10}}
-    {INTP -1.6 {1 3_ 3^ 5 7 9 10}}
-    {INTN 1.6 {1 3_ 3^ 5 7 9 10}}
-    {SC -3.3 {3 5 7}}
-    {SCV 3.3 {3 5 7}}
+    {INTP -1.6 {1 3 5 7 9 10}}
+    {INTN 1.6 {1 3 5 7 9 10}}
+    {SC 0.0 {3 5 7}}
+    {SCV -3.0 {3 5 7}}
+    {SCV 3.0 {3 5 7}}
     {IIN 9.82 {0 4}}
     {CMG 15.1 {1 8}}
     {G1 -8.55 {2 3}}
-    {G1V 5.93 {2 3 5}}
+    {G1V 8.1 {2 3 5}}
     {GI -5.14 {4 5}}
-    {GV 4.3 {4 5}}
+    {GV 5.14 {4 5}}
     {ZPRE -12.7 {3 4}}
     {ZC1 -12.0 {3 4}}
     {CKQ -15.0 {2 4 5 6 10}}
@@ -240,26 +266,44 @@ set spines {
     {W1B -11.4 {6 7 8}}
     {MW_0 -13.91 {6 8}}
     {MW_1 -13.2 {6 8}}
-    {S2 5.63 {6 8}}
-    {S3 8.82 {6 8}}
-    {S2B 11.13 {6 7 8}}
-    {S3B 12.25 {6 7 8}}
-    {D2S 4.7 {7 8}}
-    {D2SB 6.42 {7 8}}
-    {D3S 8.1 {7 8}}
-    {D3SB 10.4 {7 8}}
-    {MG_0 16.1 {6 8}}
-    {MG_1 16.8 {6 8}}
-    {MG_2 17.5 {6 8}}
-    {MG_3 18.2 {6 8}}
-    {MG_4 18.9 {6 8}}
-    {MZ 19.6 {6 7 8}}
-    {MSB 20.3 {6 7 8}}
-    {SGP 21.0 {6 7}}
-    {SGN 21.7 {6 7}}
-    {MG_5 22.4 {6 8}}
-    {RSTB 4.2 {9 10}}
-    {RST -4.22 {9 10}}
+    {S2 6.5 {6 8}}
+    {S3 9.69 {6 8}}
+    {S2B 12.0 {6 7 8}}
+    {S3B 12.95 {6 7 8}}
+    {D2S 5.57 {7 8}}
+    {D2SB 7.29 {7 8}}
+    {D3S 8.97 {7 8}}
+    {D3SB 11.27 {7 8}}
+    {MG_0 16.97 {6 8}}
+    {MG_1 17.67 {6 8}}
+    {MG_2 18.37 {6 8}}
+    {MG_3 19.07 {6 8}}
+    {MG_4 19.77 {6 8}}
+    {MZ 20.47 {6 7 8}}
+    {MSB 21.17 {6 7 8}}
+    {SGP 21.87 {6 7}}
+    {SGN 22.57 {6 7}}
+    {MG_5 23.27 {6 8}}
+    {RSTB 9.9 {9 10}}
+    {RST -9.9 {9 10}}
+}
+
+# Tracks drawn wider than their terminals and spines ask: channel, key, from x to x
+set reach {
+    {1 VDD_ -6.29 6.29}
+    {1 XDP -5.73 1.59}
+    {3 VDD_ -8.26 8.26}
+    {3 IPRE -13.11 13.11}
+    {3 IC1 -11.64 11.64}
+    {4 GI -5.14 1.9}
+    {5 SC -3.67 3.67}
+    {5 IMG -4.25 4.25}
+    {9 VDD^ -10.27 10.27}
+    {9 CKIB -16.4 13.7}
+    {9 CKI -16.4 13.7}
+    {9 RST -15.6 15.6}
+    {9 RSTB -15.6 15.6}
+    {10 RSTB -9.9 9.9}
 }
 
 # Capacitors above the top channel, the integration pair side by side about the axis: centre x and mirror
@@ -478,7 +522,7 @@ proc build_rows {} {
         foreach e $elements {
             switch [lindex $e 0] {
                 gap { lappend items [list gap [lindex $e 1]] }
-                axis { lappend items [list axis] }
+                axis { lappend items [list axis {*}[lrange $e 1 end]] }
                 tap { lappend items [list tap [lindex $e 1] [lindex $e 2]] }
                 default {
                     lassign $e kind w l nets options
@@ -492,17 +536,22 @@ proc build_rows {} {
         set tapheight [expr {min(1.0, $span - 0.4)}]
         set x 0.0
         set axis ""
+        set centre 0
         set previous ""
         set placed {}
         foreach it $items {
             switch [lindex $it 0] {
                 gap { set x [expr {$x + [lindex $it 1]}]; set previous ""; continue }
-                axis { set axis [expr {$x + 0.3}]; set x [expr {$x + 0.6}]; set previous ""; continue }
+                axis {
+                    if {[lindex $it 1] eq "mid"} { set centre 1; continue }
+                    set axis [expr {$x + 0.3}]; set x [expr {$x + 0.6}]; set previous ""; continue
+                }
                 tap { set wd [lindex $it 2] }
                 strip { set s [lindex $it 1]; set wd [expr {[dict get $s xhi] - [dict get $s xlo]}] }
             }
             set pol [item_polarity $it]
             set x [expr {$x + [item_space $previous $pol]}]
+            if {$centre} { set axis [expr {$x + 0.5 * $wd}]; set centre 0 }
             lappend placed [list $x $it]
             set x [expr {$x + $wd}]
             set previous $pol
@@ -516,6 +565,7 @@ proc build_rows {} {
         foreach pl $placed {
             lassign $pl x it
             set x [expr {$x + $shift}]
+            lappend ::placedlog [list $name $x $it]
             if {[lindex $it 0] eq "tap"} {
                 lassign $it - net wd
                 set cell [tap_cell [expr {$net eq "VDD" ? "p" : "n"}] $wd $tapheight]
@@ -673,6 +723,12 @@ proc extend {c k x} {
     } else { dict set ::extent $key [list $x $x] }
 }
 proc draw_tracks {} {
+    foreach r $::reach {
+        lassign $r c k x1 x2
+        if {![dict exists $::extent "$c $k"]} { error "reach of $k in channel $c: no such track drawn" }
+        extend $c $k $x1
+        extend $c $k $x2
+    }
     dict for {key span} $::extent {
         lassign $key c k
         lassign $span a b
@@ -860,6 +916,7 @@ proc main {} {
     file mkdir build/layout/mag
     cd build/layout/mag
     set ::tied {}
+    set ::placedlog {}
     drc off
     snap internal
     load $::top
@@ -871,6 +928,16 @@ proc main {} {
     set report [dict create]
     foreach t $::terms { lassign $t net c side x y; dict lappend report "$c $net$side" [format %.2f $x] }
     foreach k [lsort -dictionary [dict keys $report]] { puts $fd "$k : [lsort -real [dict get $report $k]]" }
+    close $fd
+    # every strip and tap by row with its extent in x, for checking the mirror about the axis
+    set fd [open $::root/build/layout/strips.txt w]
+    foreach p $::placedlog {
+        lassign $p row x it
+        if {[lindex $it 0] eq "tap"} { puts $fd "$row [format %.2f $x] tap [lrange $it 1 end]" } else {
+            set s [lindex $it 1]
+            puts $fd "$row [format %.2f $x] [format %.2f [expr {$x + [dict get $s xhi] - [dict get $s xlo]}]] [lindex $it 3] [lindex $it 2]"
+        }
+    }
     close $fd
 
     draw_channels
