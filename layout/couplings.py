@@ -25,7 +25,8 @@ NETLIST = "build/extracted/mt_summer.spice"
 
 # the two sides' named nets, INTP's side first
 TWINS = [("INTP", "INTN"), ("XDP", "XDN"), ("XP", "XN"), ("PREBP", "PREBN"), ("C1BP", "C1BN"),
-         ("DPRE", "DPREB"), ("D1", "D1B"), ("D2", "D2B"), ("D3", "D3B")]
+         ("C2BP", "C2BN"), ("C3BP", "C3BN"), ("MGBP", "MGBN"), ("DPRE", "DPREB"), ("D1", "D1B"), ("D2", "D2B"),
+         ("D3", "D3B")]
 PAIRS = [("INTP", "INTN"), ("XDP", "XDN"), ("PREBP", "PREBN"), ("C1BP", "C1BN")]
 UNNAMED = re.compile(r"net\d+|a_.*", re.IGNORECASE)
 

@@ -720,3 +720,16 @@ Each failure met while building the lane, with its cause and fix.
   of RST makes the drop's metal3 touch a plate that the script knows as RST, so the script's own
   check stopped the build and the fault run counted no catch. The fault is now a swap of the C1 data
   pair's gates, which only LVS sees.
+- **The first cut's extraction put 6.4 mV of offset into the summer (12.0 mV early).** Bench
+  summer_levels on the first cut's extraction gave 6.38 / 5.14 / 7.06 mV at the main instant and
+  11.96 / 10.22 / 13.20 mV early (tt / ss / ff), against the limit of 5 mV and 0.44 mV on the
+  schematic. Cause: nets that switch in each window coupled to INTP and INTN unequally, printed by
+  `layout/couplings.py` from the extraction: CKIB 1.27 against 0.18 fF, CKQB 0.19 against 1.13 fF, SC
+  5.29 against 2.04 fF, SCV 0.42 against 2.90 fF. Fix: the strips near the axis mirrored with P and N
+  exchanged (the complementary legs centred on the axis, the data switches split per side), INTP and
+  INTN on one split track per channel beside mirrored neighbours, SC on one spine on the axis and
+  SCV on twin spines, RST, RSTB, G1V and GV spines moved out. The same bench then gave 0.14 / 0.20 /
+  0.62 mV main and 0.08 / 0.34 / 0.28 mV early; after the VDD and SCV spines moved 0.3 um further
+  out and GI's channel-4 reach was dropped, 0.06 / 0.05 / 0.62 mV and 0.05 / 0.15 / 0.02 mV
+  (runs `build/runs/l2s3_levels_*`). The largest difference left between the two sides is 0.12 fF
+  (XDP against XDN) of 59.5 fF on each integrator node.
