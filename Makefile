@@ -29,13 +29,13 @@ lane: venv netlist
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
 
 model-test: venv
-	$(PYTHON) -m pytest -q model/tests benches/tests
+	$(PYTHON) -m pytest -q model/tests benches/tests layout/tests
 
 # The model's and benches' own tests and the drawn summer's configuration run beside the lane's sign-off run, and any
 # of the three failing fails the target
 test: venv netlist layout-gds
 	@mkdir -p build
-	@$(PYTHON) -m pytest -q model/tests benches/tests >build/model-test.log 2>&1 & tests=$$!; \
+	@$(PYTHON) -m pytest -q model/tests benches/tests layout/tests >build/model-test.log 2>&1 & tests=$$!; \
 	signoff run signoff/summer.toml >build/summer-signoff.log 2>&1 & summer=$$!; \
 	signoff run signoff/rx.toml; verdict=$$?; \
 	wait $$summer; drawn=$$?; \
