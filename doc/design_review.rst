@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design work, by reading only. The first built lane was then
 reviewed on its schematics and its sign-off run, the revised sequencer and budgets were reviewed
 once more by reading, and the trained lane was reviewed on its cells, model, logic, tests and
-documents read side by side, with short decks and the model at every GAIN code. Each row below is a
+documents read side by side, with short decks and the model at every GAIN code. The repaired lane was
+reviewed on its sign-off run, its waveforms and a first layout cut of the summer. Each row below is a
 case that held for the plan or the built lane, with its fix and the test or run that covers it. Results of those tests live in the results table of the
 project's review (Design review results).
 
@@ -352,3 +353,72 @@ the Design review results, and what stays open is on the open list.
      - Measured and stated; no circuit is weakened to favour CPRE.
      - The model's eye width at 1e-12 and main eye with CPRE trained and held at 0 at every corner;
        stretch row ``cpre_gain``.
+
+
+Review of the repaired lane
+---------------------------
+
+Read: the sign-off run of a clean clone of the repaired lane, its ss waveforms, the summer's
+netlist, the sequencer's changes, the faults, the open items and a first layout cut of the summer.
+Each case's test or run is below; what it printed is in the rows V1 to V7 of the Design review
+results, and what stays open is on the open list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The model's eye stood 7.8 / 12.7 % from the lane's at tt / ff, with no cause found.
+     - high
+     - The gap split at the compared bits into main cursor (gain and compression), first to third
+       post-cursors, the tail, the offset and the rest; the block runs mended where they differed
+       from the lane: the channel's slow tail past h4 through the front end's transfer, each tap's
+       curve read at three codes with its drivers loaded as in ``mt_path``, the offset from a
+       balanced deck at a pad mean of zero.
+     - Row ``model_agreement`` at every corner; the lane's ``split_*`` figures.
+   * - V2
+     - Routing every net by one pattern loaded the summer's local nets many times over their
+       estimates (the tail 94.7 fF, C1's second-half window gates 51 / 69 fF), slowing every
+       second-half window.
+     - high
+     - Local nets drawn locally, only nets that cross the block on tracks; the two sides mirrored
+       so that they couple alike.
+     - Bench ``summer_wires`` (each estimated net with its extracted load); bench
+       ``summer_margin``'s second half at ss on the extraction; bench ``summer_levels``' offset.
+   * - V3
+     - A layout script that routes by pattern from a net list is a router, and LVS then checks it
+       against itself.
+     - high
+     - The floorplan, each net's terminals and its route are data written in the script for this
+       block; nothing reads the schematic or the netlist, and nothing searches for a path.
+     - LVS of the layout against the xschem netlist (``signoff/summer.toml``); the layout fault
+       ``summer_layout_c1_data_gates_swapped``.
+   * - V4
+     - T11's repair (each margin code read in its second window) waited for lane runs at the codes
+       it trains.
+     - medium
+     - Taken; the lane run at the codes trained on it at every corner.
+     - The model's ``margin_reach_mv`` against bench ``summer_margin``; the lane at every corner.
+   * - V5
+     - CI's time had no room left for the summer's extraction and the flow.
+     - medium
+     - Each addition measured on a clean clone; the flow to run beside the lane benches on the
+       cores they leave.
+     - Row ``ci_time`` on the open list, from the clean-clone run.
+   * - V6
+     - CPRE lowers the main eye at ff, and C1 trains to 0 at tt and ss.
+     - medium
+     - Stated with its cause; the bathtub at 1e-12 with CPRE trained and held at 0 at every corner
+       to be carried in the budget. No circuit is weakened.
+     - ``make budget`` (not built yet, on the open list); stretch row ``cpre_gain``.
+   * - V7
+     - GAIN trains to 11 or 12 at every corner, below the model's best.
+     - medium
+     - The t2_gain logic cases run again on the extracted summer's parameters after V2's attempt,
+       listed with their cause while short.
+     - Logic cases ``t2_gain_tt``, ``_ss``, ``_ff``; open item ``gain_below_model_best``.
