@@ -37,12 +37,16 @@ LANE_LAUNCH = 1e-9
 COMPARE_FROM = 20e-9
 MIN_BITS = 508
 SEEDS = {"jitter": 20261219, "noise": 7127}   # each run of the lane adds its index
-# ngspice decks of one bench at once, block runs and lane runs alike: each takes about 1 GB, and six such benches
-# share the sign-off run with the others, so under the sign-off command the model and lane benches together run
-# at most DECK_POOL decks (a pool of lock files in the sign-off run's folder). A bench alone, as a fault's rerun
-# is, runs nearly all its block runs at once, and the lane's four runs go together.
-DECKS_AT_ONCE = 6
-DECK_POOL = 10
+# ngspice decks of one bench at once, block runs and lane runs alike. ngspice keeps about 0.8 MB for each
+# transistor of the kit (each instance gets its own model), and the extracted summer splits every finger into a
+# transistor of its own (283 against 174 in the schematic): a tap deck of four summers takes 2.0 GB, the lane's
+# decks 1.0 to 1.2 GB. Six model and lane benches share the sign-off run with the others, so under the sign-off
+# command they run at most DECK_POOL decks together (a pool of lock files in the sign-off run's folder), about
+# 10 GB of the 24 GB beside the other benches' decks (up to 2.9 GB each), the drawn summer's run and the tests;
+# with 10 decks, design runs of two lane benches at once outgrew the memory and ngspice was killed. A bench alone,
+# as a fault's rerun is, runs up to DECKS_AT_ONCE of its block runs at once, and the lane's four runs go together.
+DECKS_AT_ONCE = 4
+DECK_POOL = 5
 # Waiting decks take free slots in this order, in the bench and in the pool. The pulse deck is the longest block
 # run and the lane's runs wait for it; the lane's runs are the longest decks of all; the small decks unblock
 # other block runs; the front-end deck is long at ff.

@@ -4,6 +4,16 @@ Each failure met while building the lane, with its cause and fix.
 
 ## Lane and benches
 
+- **Lane benches on the extracted summer ran out of memory.** Three `lane` design runs started
+  together through `signoff sim` (runs `build/runs/x2_lane_*`, 2026-12-22), with two summer_levels
+  runs beside them, filled the machine's 24 GB, and the kernel killed ngspice decks: the ss run
+  failed on its first tap deck and a summer_margin run beside it died too. Cause: ngspice keeps about
+  0.8 MB for each of the kit's transistors (each instance gets its own model: 200 transistors of one
+  size took 175 MB against 21 MB for one), and the extraction splits every finger into a transistor of
+  its own, 283 against the schematic's 174, so a tap deck of four summers grew to 2.0 GB and
+  summer_levels to 2.9 GB. Fix: the model and lane benches run at most 5 decks together under the
+  sign-off command (10 before) and 4 of a bench's own (6 before); design runs of the lane go one or
+  two at a time.
 - **The transistor lane crawled (0.2 ns of simulated time in 100 s).** Two causes. The board
   line's lossless sections ran with ngspice's default breakpoint control, so every slope change
   set breakpoints down the whole line; REL=10 on each section fixed that. The ESD diodes used the
