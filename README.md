@@ -124,8 +124,8 @@ summer's redesign.
 numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) on first use and netlists every leaf cell with
 xschem. It then runs the `lane` bench through `signoff sim`, which supplies the corner's models.
 
-Tools: ngspice 45, xschem, Icarus Verilog, Python 3.11, GNU make, patch, and the SKY130 kit under
-`$PDK_ROOT`. The project needs the sign-off command `signoff`, which judges every row of
+Tools: ngspice 45, xschem, Magic, Netgen, KLayout (with the klayout module of `$PYTHON_EXE`), Icarus
+Verilog, Python 3.11, GNU make, patch, and the SKY130 kit under `$PDK_ROOT`. The project needs the sign-off command `signoff`, which judges every row of
 `signoff/rx.toml` at the tt, ss and ff corners, and plants the project's faults in copies of it.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the list of open items, `signoff/pending`, which `make test` prints.
@@ -178,7 +178,7 @@ ss / ff (each lane deck's own ngspice CPU over its bits).
 | `logic/` | the synthesisable SystemVerilog of the lane's logic (gearbox, PRBS7 generator and checker, registers, sequencer, top) and its cocotb harness |
 | `tests/cases/` | inputs the project writes itself: fault patches, synthetic parameter sets, the corners' model parameters |
 | `model/` | the channel in scikit-rf, the SPICE ladder generator, and the DFE model |
-| `layout/` | `mt_summer.tcl`, the summer's layout as a Magic script whose floorplan is data (device strips drawn by the kit's generators, the track of each net in each channel, the spines between channels), and `plot_layout.py` (`doc/summer_layout.png`, `make layout-plot`) |
+| `layout/` | `mt_summer.tcl`, the summer's layout as a Magic script whose floorplan is data (device strips drawn by the kit's generators, the track of each net in each channel, the spines between channels), `plot_layout.py` (`doc/summer_layout.png`, `make layout-plot`), and `couplings.py` (each net's extracted coupling to INTP and to INTN, side by side; its tests in `layout/tests`) |
 | `signoff/` | `rx.toml`, the locked `rx.limits.toml`, `summer.toml` (the drawn summer, kind analog, with the locked `summer.limits.toml`), and `pending` |
 | `doc/` | the design review and its results, interfaces, registers, the swap table, failure notes, the block benches' cost, plots, and diffs of design attempts not taken (`doc/attempts`) |
 
