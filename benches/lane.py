@@ -37,16 +37,18 @@ LANE_LAUNCH = 1e-9
 COMPARE_FROM = 20e-9
 MIN_BITS = 508
 SEEDS = {"jitter": 20261219, "noise": 7127}   # each run of the lane adds its index
-# ngspice decks of one bench at once, block runs and lane runs alike. ngspice keeps about 0.8 MB for each
-# transistor of the kit (each instance gets its own model), and the extracted summer splits every finger into a
-# transistor of its own (283 against 174 in the schematic): a tap deck of four summers takes 2.0 GB, the lane's
-# decks 1.0 to 1.2 GB. Six model and lane benches share the sign-off run with the others, so under the sign-off
-# command they run at most DECK_POOL decks together (a pool of lock files in the sign-off run's folder), about
-# 10 GB of the 24 GB beside the other benches' decks (up to 2.9 GB each), the drawn summer's run and the tests;
-# with 10 decks, design runs of two lane benches at once outgrew the memory and ngspice was killed. A bench alone,
-# as a fault's rerun is, runs up to DECKS_AT_ONCE of its block runs at once, and the lane's four runs go together.
-DECKS_AT_ONCE = 4
-DECK_POOL = 5
+# ngspice decks at once, block runs and lane runs alike, counted in slots of about 1 GB. ngspice keeps about
+# 0.8 MB for each of the kit's transistors (each instance gets its own model), and the extracted summer splits
+# every finger into a transistor of its own (283 against 174 in the schematic): a tap deck of four summers and
+# the margin DAC's deck take 1.9 to 2.0 GB and two slots, the lane's, pulse and front-end decks 1.0 to 1.2 GB and
+# one. Six model and lane benches share the sign-off run with the others, so under the sign-off command they take
+# at most DECK_POOL slots together (a pool of lock files in the sign-off run's folder), about 9 GB of the 24 GB
+# beside the other benches' decks (up to 2.9 GB each), the drawn summer's run and the tests; with ten decks of
+# any size, design runs of two lane benches at once outgrew the memory and ngspice was killed. A bench alone, as a
+# fault's rerun is, takes up to DECKS_AT_ONCE slots, and the lane's four runs go together.
+DECKS_AT_ONCE = 6
+DECK_POOL = 8
+DECK_WEIGHTS = (("taps", 2), ("margin_dac_codes", 2))
 # Waiting decks take free slots in this order, in the bench and in the pool. The pulse deck is the longest block
 # run and the lane's runs wait for it; the lane's runs are the longest decks of all; the small decks unblock
 # other block runs; the front-end deck is long at ff.
@@ -328,7 +330,8 @@ def main():
     setting = Setting(args)
     pool = (spice_run.SlotPool(setting.folder.parents[1] / "deck_slots", DECK_POOL)
             if os.environ.get("SIGNOFF_HEADER") else None)
-    spice_run.slots = spice_run.Slots(DECKS_AT_ONCE, pool, DECK_RANKS if args.mode == "lane" else MODEL_RANKS)
+    spice_run.slots = spice_run.Slots(DECKS_AT_ONCE, pool, DECK_RANKS if args.mode == "lane" else MODEL_RANKS,
+                                     DECK_WEIGHTS)
     command = f"benches/lane.py {args.mode} at corner {setting.corner}"
     try:
         runs = blocks.measure_corner(setting)

@@ -33,9 +33,10 @@ TIMED = ("import resource, subprocess, sys\n"
 
 
 class SlotPool:
-    """At most count decks at once across every process that names the same folder: a deck holds one of
-    count lock files while it runs. The lane's decks take over 1 GB each, and the six model and lane benches
-    of a sign-off run start together beside the others, so their decks together would outgrow the memory.
+    """At most count slots taken at once across every process that names the same folder: a deck holds as
+    many of count lock files as its weight while it runs. The lane's decks take over 1 GB each, and the six
+    model and lane benches of a sign-off run start together beside the others, so their decks together would
+    outgrow the memory.
 
     A deck that waits announces its rank (lower goes first) in a marker file that it holds locked, and no
     deck takes a free slot while a waiter of a lower rank is alive. A marker whose lock can be taken
@@ -83,11 +84,15 @@ class SlotPool:
             marker.unlink(missing_ok=True)
         return False
 
-    def acquire(self, rank=0):
+    def acquire(self, rank=0, weight=1):
+        """Take weight slots together (a deck's memory in the pool's units), or none."""
+        if not 1 <= weight <= self.count:
+            raise ValueError(f"a deck of {weight} slots cannot fit a pool of {self.count}")
         marker, visible = self._announce(rank)
         try:
             while True:
                 if not self._ahead(rank, visible):
+                    handles = []
                     for slot in range(self.count):
                         handle = open(self.folder / f"slot{slot}.lock", "w")
                         try:
@@ -95,17 +100,25 @@ class SlotPool:
                         except BlockingIOError:
                             handle.close()
                             continue
-                        self.held.handle = handle
-                        return self
+                        handles.append(handle)
+                        if len(handles) == weight:
+                            self.held.handles = handles
+                            return self
+                    self._unlock(handles)
                 time.sleep(self.poll)
         finally:
             visible.unlink(missing_ok=True)
             marker.close()
 
+    @staticmethod
+    def _unlock(handles):
+        for handle in handles:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            handle.close()
+
     def release(self):
-        handle, self.held.handle = self.held.handle, None
-        fcntl.flock(handle, fcntl.LOCK_UN)
-        handle.close()
+        handles, self.held.handles = self.held.handles, None
+        self._unlock(handles)
 
     def __enter__(self):
         return self.acquire()
@@ -116,19 +129,24 @@ class SlotPool:
 
 
 class Slots:
-    """A bench's own bound on its decks at once, inside an optional pool shared with other benches. Decks
-    waiting for a slot take it in the order of their rank (lower first, then in the order they asked): ranks
-    pairs a deck name's prefix with its rank, the first that matches; other decks rank after all of them."""
+    """A bench's own bound on its decks at once, inside an optional pool shared with other benches, both
+    counted in slots: a deck takes as many slots as weights gives the first prefix of its name that matches
+    (one slot if none does), so that a bound in slots is a bound on memory. Decks waiting for slots take them
+    in the order of their rank (lower first, then in the order they asked): ranks pairs a deck name's prefix
+    with its rank, the first that matches; other decks rank after all of them."""
 
-    def __init__(self, own, pool=None, ranks=()):
+    def __init__(self, own, pool=None, ranks=(), weights=()):
         if own < 1:
             raise ValueError("a bench needs at least one deck at once")
+        self.own = own
         self.free = own
         self.pool = pool
         self.ranks = tuple(ranks)
+        self.weights = tuple(weights)
         self.condition = threading.Condition()
         self.queue = []
         self.tickets = itertools.count()
+        self.taken = threading.local()
 
     def rank(self, name):
         for prefix, rank in self.ranks:
@@ -136,37 +154,47 @@ class Slots:
                 return rank
         return max((rank for _, rank in self.ranks), default=0) + 1
 
-    def acquire(self, rank=0):
+    def weight(self, name):
+        for prefix, weight in self.weights:
+            if name.startswith(prefix):
+                return weight
+        return 1
+
+    def acquire(self, rank=0, weight=1):
+        if not 1 <= weight <= self.own:
+            raise ValueError(f"a deck of {weight} slots cannot fit a bench bound of {self.own}")
         ticket = (rank, next(self.tickets))
         with self.condition:
             heapq.heappush(self.queue, ticket)
-            self.condition.wait_for(lambda: self.free > 0 and self.queue[0] == ticket)
+            self.condition.wait_for(lambda: self.free >= weight and self.queue[0] == ticket)
             heapq.heappop(self.queue)
-            self.free -= 1
+            self.free -= weight
             self.condition.notify_all()
+        self.taken.weight = weight
         if self.pool is not None:
             try:
-                self.pool.acquire(rank)
+                self.pool.acquire(rank, weight)
             except BaseException:
-                self._give_back()
+                self._give_back(weight)
                 raise
         return self
 
-    def _give_back(self):
+    def _give_back(self, weight):
         with self.condition:
-            self.free += 1
+            self.free += weight
             self.condition.notify_all()
 
     def release(self):
+        weight = self.taken.weight
         try:
             if self.pool is not None:
                 self.pool.release()
         finally:
-            self._give_back()
+            self._give_back(weight)
 
     @contextlib.contextmanager
     def hold(self, name):
-        self.acquire(self.rank(name))
+        self.acquire(self.rank(name), self.weight(name))
         try:
             yield self
         finally:

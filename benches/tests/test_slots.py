@@ -141,3 +141,29 @@ def test_pool_ignores_the_marker_of_an_ended_process(tmp_path):
 def test_a_bench_without_decks_is_refused():
     with pytest.raises(ValueError):
         spice_run.Slots(0)
+
+
+def test_a_heavy_deck_takes_its_weight_of_slots(tmp_path):
+    pool = spice_run.SlotPool(tmp_path, 3, poll=0.01)
+    slots = spice_run.Slots(3, pool, weights=(("taps", 2),))
+    assert slots.weight("taps4") == 2 and slots.weight("lane0") == 1
+    with slots.hold("taps0"):
+        # one slot is left in the pool: a light deck of another process gets it, a heavy one does not
+        start = time.monotonic()
+        with spice_run.SlotPool(tmp_path, 3, poll=0.01):
+            assert time.monotonic() - start < 0.5
+        got = []
+        other = spice_run.SlotPool(tmp_path, 3, poll=0.01)
+        thread = threading.Thread(target=lambda: (other.acquire(weight=2), got.append(1), other.release()))
+        thread.start()
+        time.sleep(0.3)
+        assert got == []
+    thread.join(timeout=5)
+    assert got == [1]
+
+
+def test_a_deck_heavier_than_the_bound_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        spice_run.Slots(1, weights=(("taps", 2),)).acquire(weight=2)
+    with pytest.raises(ValueError):
+        spice_run.SlotPool(tmp_path, 1).acquire(weight=2)

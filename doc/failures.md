@@ -11,9 +11,10 @@ Each failure met while building the lane, with its cause and fix.
   0.8 MB for each of the kit's transistors (each instance gets its own model: 200 transistors of one
   size took 175 MB against 21 MB for one), and the extraction splits every finger into a transistor of
   its own, 283 against the schematic's 174, so a tap deck of four summers grew to 2.0 GB and
-  summer_levels to 2.9 GB. Fix: the model and lane benches run at most 5 decks together under the
-  sign-off command (10 before) and 4 of a bench's own (6 before); design runs of the lane go one or
-  two at a time.
+  summer_levels to 2.9 GB. Fix: the decks of the model and lane benches are counted in slots of about
+  1 GB (a tap deck and the margin DAC's deck two, every other deck one), at most 8 slots together under
+  the sign-off command (10 decks of any size before) and 6 of a bench's own; design runs of the lane go
+  one or two at a time.
 - **The transistor lane crawled (0.2 ns of simulated time in 100 s).** Two causes. The board
   line's lossless sections ran with ngspice's default breakpoint control, so every slope change
   set breakpoints down the whole line; REL=10 on each section fixed that. The ESD diodes used the
