@@ -438,6 +438,18 @@ Each failure met while building the lane, with its cause and fix.
   103.5 mV eye (0 and 70.8 mV at the old curve), at 0.81 GAIN 10 and 112.9 mV (runs
   `build/exp/f073`, `f081`, `benches/train.py --overrides` on the ss model run's parameter file).
 
+  On the extracted summer (runs `build/runs/v2_base_*`) the second half gives 156.1 / 116.8 / 177.4 mV
+  against the first half's 155.6 / 151.7 / 163.8 mV (tt / ss / ff), 0.77 at ss. Waveforms at ss
+  (`build/v2/base_ss_q`): GV falls as fast as GI rises through the NOR's three PMOS in series, the two
+  cross at about 0.95 V 85 ps after CKQ, and GI is at 1.36 V only 130 ps after CKQ. Two recorded attempts on
+  edited copies of the extracted netlist (summer_margin deck at every corner, runs `build/v2/t1_*`, `t3_*`;
+  records and diffs in `doc/attempts`): (1) the NOR's enable and CKIB PMOS widened to 96 um each (CKQ's
+  device kept at 32 um): 0.96 at ss, but the whole window's linearity 5.28 % at ss against 5 % and its span
+  6 to 20 mV lower; (2) the same with a 2 um PMOS holding the stack's node at VDD while the whole window
+  is selected: 0.96 / 1.10 / 1.13 (ss / tt / ff), whole span 278.3 / 320.5 / 345.1 mV, linearity at most
+  4.96 % (ss), every summer_margin row where it was. The other summer benches and the lane have not run on
+  it; it is not in the cell.
+
 - **The model's margin DAC reads 6 to 9 % weaker than its bench at tt and ss (open).** Review T11
   asks for 5 %. The lane runs' large-signal curves give 311.2 / 265.4 / 341.9 mV at code 31 (halves
   added, +31 against -31 halved) against summer_margin's whole window 331.9 / 292.9 / 353.3 mV; the
