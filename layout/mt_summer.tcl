@@ -35,6 +35,11 @@
 # track beside it is a mirrored pair of the same kind or one net reaching as far on both sides; SC runs
 # on the axis and SCV in twin spines; INTP's and INTN's spines run between VDD spines (VSS above the cm
 # row). layout/couplings.py prints the extracted couplings of the two sides side by side.
+#
+# The integrator must not rise above VDD at the end of the reset, and every net that moves then (SC, CMS,
+# RST) lifts it through its coupling. So VDD spines run beside SC's spine over its whole length, a supply
+# track stands between INTP or INTN and SC in channel 3, CMS in channel 9 and RST in channel 10, and the
+# splits and the CM source carry metal1 only over the last 8 % of their contacts.
 
 set rows {
     tail d {
@@ -81,13 +86,13 @@ set rows {
         {nl 2 0.15 {VDD ZPRE IPRE}}
         {nl 2 0.15 {VDD ZC1 IC1}}
         {nl 6 0.5 {VDD IIN SCV IIN VDD IIN SCV IIN VDD} {m1 30}}
-        {nl 6 0.5 {INTP IIN SC IIN INTP IIN SC IIN INTP} {m1 30}}
+        {nl 6 0.5 {INTP IIN SC IIN INTP IIN SC IIN INTP} {m1 8}}
         {nl 2 0.15 {C1BP D1 IC1}}
         {nl 2 0.15 {IPRE DPRE PREBP}}
         {axis}
         {nl 2 0.15 {PREBN DPREB IPRE}}
         {nl 2 0.15 {IC1 D1B C1BN}}
-        {nl 6 0.5 {INTN IIN SC IIN INTN IIN SC IIN INTN} {m1 30}}
+        {nl 6 0.5 {INTN IIN SC IIN INTN IIN SC IIN INTN} {m1 8}}
         {nl 6 0.5 {VDD IIN SCV IIN VDD IIN SCV IIN VDD} {m1 30}}
         {tap VSS 0.5}
     }
@@ -175,9 +180,9 @@ set rows {
         {tap VDD 0.5}
         {p 8 0.5 {VDD CMG CMG} {m1 30}}
         {p 8 0.15 {CMS CKIB VDD}}
-        {p 8 0.5 {INTP CMG CMS CMG INTP CMG CMS CMG INTP CMG CMS CMG INTP CMG CMS CMG INTP} {m1 30}}
+        {p 8 0.5 {INTP CMG CMS CMG INTP CMG CMS CMG INTP CMG CMS CMG INTP CMG CMS CMG INTP} {m1 8}}
         {axis}
-        {p 8 0.5 {INTN CMG CMS CMG INTN CMG CMS CMG INTN CMG CMS CMG INTN CMG CMS CMG INTN} {m1 30}}
+        {p 8 0.5 {INTN CMG CMS CMG INTN CMG CMS CMG INTN CMG CMS CMG INTN CMG CMS CMG INTN} {m1 8}}
         {p 8 0.15 {VDD CKIB CMS}}
         {p 8 0.5 {CMG CMG VDD} {m1 30}}
         {tap VDD 0.5}
@@ -210,7 +215,7 @@ set channels {
     1 {VSS_ 0 TAIL 1 NB 2 CMG 3 VSS^ 3 VDD_ 4 XDP 5 XDN 6 VDD^ 7 INTP 8 INTN 8}
     2 {XP 0 XN 1 CKIB 2 CKI 3 CKQ 4 CKQB 5 G1 6 G1V 7}
     3 {VSS_ 0 G1 1 G1V 1 CKQB 2 CKQ 2 VDD_ 3 IPREC 4 IC1C 4 ZPRE 4 SCV 5 ZC1 5 IPRE 6 IC1 7 C1BP 8 C1BN 8
-       PREBP 9 PREBN 9 INTP 10 INTN 10 SC 11 VDD^ 12 VSS^ 13}
+       PREBP 9 PREBN 9 INTP 10 INTN 10 VDD^ 11 SC 12 VSS^ 13}
     4 {DPRE 0 DPREB 1 D1 2 D1B 3 IIN 4 ZPRE 5 ZC1 6 CKQ 7 GV 7 CKIB 8 GI 8 E0 9 E1 10 EA 11 EN 12}
     5 {VSS 0 IMGC 1 GNN 2 CKIB 2 GI 3 GV 3 CKQ 4 G1V 4 CKI 5 CKQB 5 GNP2 7 SC 7 GNP1 8 SCV 8
        MGBP 9 MGBN 9 INTP 10 INTN 10 VDD_ 11 IMG 12 VDD^ 13}
@@ -221,15 +226,15 @@ set channels {
        C3BP 15 C3BN 15 INTP 16 INTN 16 C2BP 17 C2BN 17 IC2 17 IC3 18 VDD^ 19 VSS^ 20}
     8 {MW_0 0 D2S 0 S3 0 MG_0 0 MZ 0 MW_1 1 D2SB 1 S3B 1 MG_1 1 MSB 1 W0B 2 E1 2 D3S 2 MG_2 2 MG_5 2
        W1B 3 EN 3 D3SB 3 MG_3 3 E0 4 S2 4 MG_4 4 EA 5 S2B 5 CKIB 6 CMG 7}
-    9 {VDD_ 0 CMS 1 INTP 2 INTN 2 VDD^ 3 CKIB 4 CKI 5 RST 6 RSTB 7 VSS 8}
-    10 {VSS 0 CKQ 1 CKQB 2 RSTB 3 RST 4 INTP 5 INTN 5}
+    9 {CMS 0 VDD_ 1 INTP 2 INTN 2 VDD^ 3 CKIB 4 CKI 5 RST 6 RSTB 7 VSS 8}
+    10 {CKQ 0 CKQB 1 RSTB 2 RST 3 VSS 4 INTP 5 INTN 5}
 }
 
 set spines {
     {VDD -2.6 {1_ 1^ 3_ 3^ 5_ 5^ 7_ 7^ 9_ 9^}}
     {VDD 2.6 {1_ 1^ 3_ 3^ 5_ 5^ 7_ 7^ 9_ 9^}}
-    {VDD -0.9 {1^ 3_}}
-    {VDD 0.9 {1^ 3_}}
+    {VDD -0.9 {1^ 3_ 3^ 5_ 5^ 7_ 7^}}
+    {VDD 0.9 {1^ 3_ 3^ 5_ 5^ 7_ 7^}}
     {VSS -2.3 {9 10}}
     {VSS 2.3 {9 10}}
     {VSS -22.5 {1_ 1^ 3_ 3^ 5 7_ 7^ 9 10}}
@@ -303,6 +308,7 @@ set reach {
     {9 RST -15.6 15.6}
     {9 RSTB -15.6 15.6}
     {10 RSTB -9.9 9.9}
+    {10 VSS -14.0 14.0}
 }
 
 # Capacitors above the top channel, the integration pair side by side about the axis: centre x and mirror

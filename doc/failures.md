@@ -733,3 +733,48 @@ Each failure met while building the lane, with its cause and fix.
   out and GI's channel-4 reach was dropped, 0.06 / 0.05 / 0.62 mV and 0.05 / 0.15 / 0.02 mV
   (runs `build/runs/l2s3_levels_*`). The largest difference left between the two sides is 0.12 fF
   (XDP against XDN) of 59.5 fF on each integrator node.
+- **The extraction lifted the integrator above VDD at ff (summer_headroom -1.51 mV; open).** Bench
+  summer_levels at ff gave +1.45 mV on the schematic and -1.51 mV on the extraction of the symmetric
+  cut (runs `build/runs/h0_sch_ff`, `build/runs/h0_ext_ff`); summer_margin gave -1.16 mV at ff on that
+  extraction (run `build/hdrp/m0_base`).
+  The peak comes at the end of each reset, just before CKI rises, on the +-150 mV slices: the nodes
+  are still settling towards VDD when CKIB's pre-shoot (+53 mV) reaches RST through its gate and
+  kicks them through CKP and CKN (probe `build/hdrp/p_base`). Runs of the same deck at ff on copies
+  of the extraction with couplings taken out (`build/hdrp/v_*`) put the loss on the integrator's own
+  couplings to nets that move at that time, not on any one net's wire load:
+
+  | taken out of the extraction | fF | headroom |
+  |---|---|---|
+  | nothing | | -1.51 mV |
+  | every coupling and wire capacitance | 923 | +0.73 mV |
+  | every coupling to INTP and INTN | 116 | +0.78 mV |
+  | INTP and INTN to VDD and VSS | 58 | -1.58 mV |
+  | INTP and INTN to every other net | 58 | +0.73 mV |
+  | INTP and INTN to CMS and CMG | 14.1 | -0.68 mV |
+  | INTP and INTN to SC and SCV | 11.3 | -0.62 mV |
+  | INTP and INTN to RST, RSTB, CKI and CKIB | 9.6 | -1.21 mV |
+  | INTP and INTN to RST | 6.5 | -1.27 mV |
+  | INTP and INTN to XDP, XDN and each other | 6.4 | -1.32 mV |
+  | RST's load but INTP and INTN | 31.7 | -1.58 mV |
+  | RSTB's load but INTP and INTN | 19.9 | -1.59 mV |
+  | CKIB to RST | 14.2 | -1.62 mV |
+  | the four clocks' loads | 211 | -1.31 mV |
+
+  The 0.7 mV between the schematic and the extraction with no coupling at all comes from the drawn
+  devices themselves (their fingers and junctions). Recorded attempts (bench summer_levels, and
+  summer_margin at ff):
+  (1) a supply track between INTP or INTN and SC in channel 3 (VDD), CMS in channel 9 (VDD) and
+  RST in channel 10 (VSS, reaching over RST's whole track), and the VDD spines beside SC's spine run
+  from channel 1 to channel 7: SC 4.90 to 1.89 fF, RST 3.26 to 2.17 fF, CMS 4.89 to 4.10 fF on each
+  node. Headroom -0.79 / +1.43 mV (ff / tt), margin -0.28 mV at ff, gain 4.20 / 3.29 (runs
+  `build/runs/a1_*`). (2) The first with metal1 over the last 8 % of the contacts of the CM source and
+  the splits instead of 30 %: CMS 3.30, CMG 1.96, SC 1.59 fF. Headroom -0.61 / +1.59 / +7.79 mV
+  (ff / tt / ss), margin -0.09 mV at ff, offset 0.25 / 0.05 / 0.03 mV main and 0.28 / 0.06 /
+  0.16 mV early, gain 4.23 / 3.31 / 2.35, compression 0.90 / 0.65 / 0.40 dB, early common mode
+  212 / 224 / 227 mV below VDD (runs `build/runs/a2_*`). Taken. The layout cannot close the rest:
+  on the first attempt's extraction, taking out every coupling of INTP and INTN but to the supplies
+  gives only +0.69 mV (`build/hdrp/a1_base_int_noisy`). Cell changes tried on copies of that
+  extraction at ff (`build/hdrp/a1_*`): CKP and CKN at 3.6 um square -0.41 mV (margin -0.22 mV, early
+  common mode 189 mV), at 3.2 um -0.51 mV (174 mV); the RST gate's PMOS at half width -0.98 mV and at
+  1.5 times -0.85 mV; the reset PMOS at 1.5 times -0.77 mV with the early common mode at 141 mV
+  (limit 150 mV) and the gain 10 % lower. None is taken.
