@@ -458,8 +458,47 @@ Each failure met while building the lane, with its cause and fix.
   device kept at 32 um): 0.96 at ss, but the whole window's linearity 5.28 % at ss against 5 % and its span
   6 to 20 mV lower; (2) the same with a 2 um PMOS holding the stack's node at VDD while the whole window
   is selected: 0.96 / 1.10 / 1.13 (ss / tt / ff), whole span 278.3 / 320.5 / 345.1 mV, linearity at most
-  4.96 % (ss), every summer_margin row where it was. The other summer benches and the lane have not run on
-  it; it is not in the cell.
+  4.96 % (ss), every summer_margin row where it was. The other summer benches and the lane did not run on
+  those copies.
+
+  Attempt 2 as drawn, in the cell and the layout: MGNPE and MGNPI at 96 um and MGNPH, a 2/0.15 um PMOS from
+  VDD to the stack's node (GNP1 in the layout) with its gate on EAB. In row data_mg the NOR's PMOS is one
+  strip of 28 fingers of 8 um (E1B twelve, CKIB twelve, CKQ four at its right end, next to GI's spine) with
+  MGNPH in a strip of its own beside it; GNP1's and EAB's tracks in channels 5 and 6 reach it, and no other
+  row, track or spine moved. The row is 9.3 um longer to the left and sets the block's left edge: the block
+  is 1.55 um wider (7493.4 against 7299.5 um2). It was not folded into two strips: two strips side by side
+  left of the axis are no shorter, and the row's free length, right of the axis, would take GNP1, GNP2 and
+  GI across the axis and the INTP and INTN spines. `make layout`: Magic and KLayout DRC no violation, LVS
+  175 devices and 39 ports match, the layout fault still caught (`signoff run signoff/summer.toml --only
+  drc,lvs,faults`); `layout/couplings.py` prints every net's coupling to INTP and INTN as before, to the
+  last digit.
+  Benches on that extraction (`signoff sim signoff/rx.toml`, runs `build/runs/v2b_*`), before them the
+  extraction without the change (runs `build/runs/v2_base_*`, `l2s3_levels_*`, `v2b_base_*`):
+
+  | figure | tt before / after | ss before / after | ff before / after |
+  |---|---|---|---|
+  | summer_margin: second over first half | 1.00 / 1.10 | 0.77 / 0.96 | 1.08 / 1.13 |
+  | second / first half, mV | 156.1 / 169.8, 155.6 / 154.2 | 116.8 / 144.7, 151.7 / 150.5 | 177.4 / 184.1, 163.8 / 162.9 |
+  | whole span, mV (rows 300 tt, 260 ss, 330 ff) | 322.8 / 319.7 | 283.9 / 277.3 | 347.1 / 344.7 |
+  | margin linearity, % (at most 5) | 1.16 / 2.67 | 2.43 / 4.94 | 1.19 / 1.68 |
+  | margin deck's headroom, mV (at least 0) | 4.01 / 4.09 | 12.16 / 12.24 | -1.16 / -1.18 |
+  | margin step error, mV | -33.0 / -28.5 | -32.7 / -28.5 | -13.0 / -13.0 |
+  | summer_levels: offset main / early, mV (at most 5) | 0.06 / 0.06, 0.05 / 0.05 | -0.05 / -0.20, 0.15 / 0.15 | 0.62 / -0.06, -0.02 / -0.02 |
+  | compression, dB (at most 1) | 0.64 / 0.65 | 0.39 / 0.40 | 0.90 / 0.90 |
+  | headroom, mV (at least 0) | 0.66 / 0.75 | 6.85 / 6.92 | -1.51 / -1.44 |
+  | early common mode below VDD, mV (at least 150) | 229.5 / 234.9 | 232.2 / 237.3 | 217.4 / 222.4 |
+  | gain main / early | 3.33 / 3.33, 1.63 / 1.64 | 2.36 / 2.36, 1.13 / 1.15 | 4.26 / 4.27, 2.06 / 2.07 |
+  | tap_weights: CPRE main over early (0.9 to 1.1); CPRE / C1 per LSB, mV | | 0.966 / 0.966; 0.923 / 0.924, 0.879 / 0.886 | |
+  | summer_droop, taps at full scale, mV (at most 500) | | | 562.0 / 568.0 |
+
+  Every row that held before holds. The linearity at ss is 4.94 % against 5 %, 0.06 % inside (4.96 % in the
+  recorded attempt), the second half's weight per code at 31 being the worst case; the whole span at ss is
+  6.6 mV lower, 17.3 mV above its row. The ff headroom rows (margin deck and summer_levels) and summer_droop
+  were missed before the change too: the droop at ff is 6.0 mV worse (562.0 to 568.0 mV), the headroom
+  0.07 mV better. The offset at ff moved from 0.62 to -0.06 mV and at ss from -0.05 to -0.20 mV, with the
+  couplings unchanged; the cause was not looked into. The reference runs `build/runs/v2b_base_*` (tap_weights
+  at ss, summer_droop at ff) were made from a copy of the commit before the change, drawn and netlisted
+  apart. Not run on the drawn change: the lane, the model's block runs and the schematic's benches.
 
 - **The model's margin DAC reads 6 to 9 % weaker than its bench at tt and ss (open).** Review T11
   asks for 5 %. The lane runs' large-signal curves give 311.2 / 265.4 / 341.9 mV at code 31 (halves

@@ -42,3 +42,7 @@ before): the second half's weight per code at 31 is 4.96 % below its weight from
 DAC's nodes still sag at mid-window at the full code. Not run on this change: summer_levels, tap_weights,
 summer_droop and the lane, which the extra CKIB load and GI's faster edge could move, and the schematic.
 Candidate for the cell and the layout, after those benches.
+
+Taken: drawn into the cell (MGNPE and MGNPI at 96 um, the new PMOS as MGNPH) and the layout, and run on
+that extraction through summer_margin and summer_levels at every corner, tap_weights at ss and summer_droop
+at ff (runs build/runs/v2b_*; Design failures, "Summer and DACs", the second half's late start).
