@@ -116,15 +116,14 @@ DATA_OFFSET_CLOSING_EYE_MV = 80.0
 # out; each also stands in signoff/pending. A listed case that passes is printed as such.
 LISTED_MISSES = {}
 
-# At ff the trained main samplers sit 12.4 and 11.4 mV from the integrator's level with no data, with the offset
-# codes read on the margin DAC's curve as the model applies them (the model's worst-case main margin 116.5 mV
-# against 123.2 mV with no path offset). Read on each half's LSB instead, as the check did before the parameter
-# files carried the curve, the ff case met 6 mV and r6_path_offset, the tt and the ss case missed it (9.9, 11.4
-# and 6.4 mV left).
-LISTED_MISSES["r6_path_offset_integrator_ff"] = (
-    "the main samplers are left 11 to 12 mV from the level with no data at ff, with offset codes -10 and +11 over "
-    "the second half, where the margin DAC's curve gives 49 and 52 mV against 56 and 62 mV on its LSB; "
-    "not analysed further")
+# Review T3's C1 case on the drawn summer's parameter files: C1's curve, read at codes 4, 12 and 32, gives
+# 2.4 mV a code at code 4 at tt (1.15 mV a code as one weight before), so the case's first post-cursor of 1.6
+# margin steps puts the model's best C1 two codes up with an eye 3.3 mV (0.6 of the 5.5 mV step) above code 0's,
+# less than the one step in which TAPS counts the eye.
+LISTED_MISSES["t3_c1_best_inside_run_at_zero"] = (
+    "C1 trains to 0 where the model's best is 2, whose main eye is 3.3 mV above code 0's at tt, 0.6 of the second "
+    "half's margin step in which TAPS counts the eye; C1's curve on the drawn summer (2.4 mV a code at code 4) "
+    "puts the best inside less than one step; not analysed further")
 
 # CPRE preset and held at 0 through training, as the transistor lane's CPRE-off eye takes it
 HOLD_CPRE_OFF = {"PRE": 0}
