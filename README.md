@@ -18,61 +18,71 @@ once the main decision has resolved, and C2 and C3 (with sign bits) follow the d
 
 ## Results
 
-The lane's and the model's figures below come from the sign-off run of the clean clone of commit
-46d1d88 (2026-12-21, under "Running it"), whose `lane` bench at each corner runs its own block runs,
-the real logic around the model built on them, and the transistor lane at the codes that logic found,
-and whose `model` bench does the same up to the model's figures. The rest come from design runs of
-2026-12-21 on the circuits of this commit, each named by its run folder under `build/runs`: the
-`lane` bench through `signoff sim` at each corner (`lane_tt`, `lane_ss`, `lane_ff`, which wrote the
-parameter files in `tests/cases`, on the bench before its pulse run was split in two decks), the summer's block benches
-(`summer_levels_*`, `summer_margin` as `margin_*`, `summer_droop_*`, `tap_weights_*`,
-`path_timing_*`, `path_offset_tt`), and `make logic` on the parameter files those lane runs wrote
-(`logic_final.out`). The samplers' rows are from the runs `build/runs/f/smp_*` on the same StrongARM.
-Corners: tt (1.80 V, 27 C), ss (1.71 V, 105 C, slow passives), ff (1.89 V, -20 C, fast passives).
-Every figure is from the schematics with estimated wire loads ("schematic") or from the model built
-on those schematics' block runs ("model"); nothing is from an extracted layout. Nothing is
-zero-forced. The binding rows that only the sign-off run judges (return loss, CTLE peaking, the
-sampler's trimmed offset and raw sigma, `offset_beyond_trim`) are given below the table from the
-sign-off run that made them.
+The summer is drawn (`layout/mt_summer.tcl`, `make layout`), and every bench that carries it simulates
+its extraction. The lane's and the model's figures below come from design runs of 2026-12-22 on the
+circuits of this commit, each named by its run folder under `build/runs`: the `lane` bench through
+`signoff sim` at each corner (`x3_lane_tt`, `x3_lane_ss`, `x3_lane_ff`, which wrote the parameter files
+in `tests/cases`; each runs its own block runs, the real logic around the model built on them, and the
+transistor lane at the codes that logic found), the summer's block benches on the extraction
+(`x3_levels_*`, `x3_margin_*`, `x3_tapw_*`, `x3_droop_ff`), and `make logic` on the parameter files
+those lane runs wrote. Rows marked "schematic" are from the earlier design runs of 2026-12-21 on the
+schematics with estimated wire loads (the samplers' `build/runs/f/smp_*`, `path_timing_*`,
+`path_offset_tt`), on cells that the drawing of the summer did not change. Corners: tt (1.80 V, 27 C),
+ss (1.71 V, 105 C, slow passives), ff (1.89 V, -20 C, fast passives). "Extracted" figures simulate the
+summer's Magic extraction (capacitance only) with the other cells as schematics; "model" figures come
+from the model built on those block runs. Nothing is zero-forced. The binding rows that only the
+sign-off run judges (return loss, CTLE peaking, the sampler's trimmed offset and raw sigma,
+`offset_beyond_trim`) are given below the table from the sign-off run that made them.
+
+The lane's integrator eye before and after the summer was drawn:
+
+| corner | schematic with wire estimates (sign-off run of 46d1d88) | extracted summer (design runs `x3_lane_*`) |
+|---|---|---|
+| tt | 115.1 mV | 123.0 mV |
+| ss | 115.9 mV | 118.8 mV |
+| ff | 108.8 mV | 118.3 mV |
+
+The eye rose with the extraction although the summer's gain fell (3.31 / 2.35 / 4.24 V/V in bench
+`summer_levels` against 3.56 / 2.67 / 4.54 on the schematic), because the logic trains on the
+extracted summer's own block runs and set GAIN higher (17 / 15 / 17 against 12 / 11 / 11) and the
+model's block runs changed with review V1; the two columns are not one change.
 
 The sign-off run of the clean clone of commit 46d1d88 judged those rows: return loss 21.5 dB at its
 worst corner, ss (limit 12 dB); CTLE peaking 9.83 dB at ss (at least 6 dB); the sampler's offset
 after the 5-bit trim at most 2.04 mV in 30 fixed-seed samples at tt (limit 12 mV), its raw sigma
-5.20 mV (early sampler 4.84 mV); `offset_beyond_trim` 1 and the logic bench 0 failing cases (met),
-each equal to the run of d057364 before it. Its lane figures equal the design runs' but for those
-that take the pulse run's cursors: the model's eyes (within 0.2 mV), its clock phase (within 0.2 ps),
-the agreement they give, and the CPRE-off training at ff.
+5.20 mV (early sampler 4.84 mV); `offset_beyond_trim` 1 and the logic bench 0 failing cases (met).
+None of those cells carries the summer.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | training on the model ends in DONE | 1 | 1 | 1 | 1 | model + logic |
-| words from TAPS to DONE (stretch) | 20000 | 10010 | 9290 | 10214 | model + logic |
-| trained codes CTLE / GAIN / CPRE / C1 / C2 / C3 | | 4 / 12 / 11 / 0 / 2 / 2 | 4 / 11 / 8 / 0 / 4 / 0 | 4 / 11 / 13 / 2 / 1 / 4 | model + logic |
-| PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | 0 | schematic |
-| PRBS7 bits compared | at least 508 | 528 | 544 | 528 | schematic |
-| early-sampler errors in the lane | 0 | 0 | 0 | 0 | schematic |
-| integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 115.1 mV | 115.9 mV | 108.8 mV | schematic |
-| model's eye height for the same bits | | 124.1 mV | 114.6 mV | 122.7 mV | model |
-| model against lane, integrator eye | at most 20 % | 7.8 % | 1.2 % | 12.7 % | both |
-| model's worst-case eye, main / early | | 127.4 / 58.9 mV | 116.4 / 55.9 mV | 123.7 / 53.7 mV | model |
-| integrator offset with no mismatch, lane's pulse run | | 2.1 mV | 2.5 mV | 1.3 mV | schematic |
-| peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.82 UI | 0.81 UI | 0.82 UI | model |
-| integrator eye with CPRE on over CPRE off, C1 retrained (stretch) | 1.2 | 1.03 | 1.03 | 0.93 | schematic |
-| energy per bit, clock buffers and bias included | at most 30 pJ/bit at tt | 14.4 pJ/bit | 13.3 pJ/bit | 15.6 pJ/bit | schematic |
-| highest integrator node below VDD, lane | | 6.2 mV | 15.6 mV | 2.5 mV | schematic |
-| integrator common mode at the main instant, lane | | 1.29 V | 1.24 V | 1.35 V | schematic |
-| clock phase, model against lane | at most 25 ps apart | 1.6 ps | 1.9 ps | 3.8 ps | both |
-| hold flops stable before / after the deserialisers' capture | 100 ps | 274 / 166 ps | 274 / 150 ps | 274 / 178 ps | schematic |
-| C3 latch's data margin in its window | at least 0 | 117 ps | 73 ps | 150 ps | schematic |
-| lane CPU per bit, each lane deck's own ngspice CPU over its bits | | 1.83 s | 1.78 s | 2.46 s | schematic |
-| summer: early common mode below VDD / compression at 150 mV | 150 mV / 1 dB | 249 mV / 0.67 dB | 251 mV / 0.43 dB | 239 mV / 0.92 dB | schematic |
-| summer: offset with no mismatch, main instant | at most 5 mV | 0.44 mV | 0.73 mV | 0.12 mV | schematic |
-| summer: highest node below VDD (block bench), data / margin slices | at least 0 | 3.4 / 6.0 mV | 8.6 / 13.1 mV | 1.5 / 2.2 mV | schematic |
-| summer: common-mode droop, taps at full scale | at most 500 mV at ff | 596 mV | 603 mV | 617 mV (open) | schematic |
-| summer: margin DAC's reach at code 31, whole window | at least 300 / 260 / 330 mV | 332 mV | 293 mV | 353 mV | schematic |
-| summer: margin DAC at code 31, first / second half, main instant | | 175 / 163 mV | 171 / 126 mV | 184 / 183 mV | schematic |
-| summer: margin DAC's weight per code at 31 against +-16, worst of both instants and halves | at most 5 % | 1.3 % | 3.4 % | 1.5 % | schematic |
-| summer: margin step from 0 to +4 as a window opens, against +4 held (stretch) | | -19.8 mV | -27.0 mV | +0.7 mV | schematic |
+| words from TAPS to DONE (stretch) | 20000 | 10618 | 10926 | 10638 | model + logic |
+| trained codes CTLE / GAIN / CPRE / C1 / C2 / C3 | | 4 / 17 / 20 / 0 / 2 / 2 | 4 / 15 / 16 / 0 / 4 / 2 | 4 / 17 / 26 / 0 / 4 / 2 | model + logic |
+| PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | 0 | extracted |
+| PRBS7 bits compared | at least 508 | 528 | 552 | 528 | extracted |
+| early-sampler errors in the lane | 0 | 0 | 0 | 0 | extracted |
+| integrator eye height (least over the compared bits) | at least 50 mV at ss, extracted summer | 123.0 mV | 118.8 mV | 118.3 mV | extracted |
+| model's eye height for the same bits | | 121.4 mV | 112.1 mV | 111.9 mV | model |
+| model against lane, integrator eye | at most 20 % | 1.3 % | 5.6 % | 5.4 % | both |
+| model's worst-case eye, main / early | | 106.2 / 44.7 mV | 97.5 / 33.3 mV | 100.4 / 39.1 mV | model |
+| integrator offset with no mismatch, lane's balanced deck | | 0.23 mV | 0.39 mV | 0.13 mV | extracted |
+| peak-distortion eye width, 1e-12 estimate | at least 0.3 UI | 0.68 UI | 0.67 UI | 0.66 UI | model |
+| integrator eye with CPRE on over CPRE off, C1 retrained (stretch) | 1.2 | 0.97 | 0.98 | 0.94 | extracted |
+| energy per bit, clock buffers and bias included | at most 30 pJ/bit at tt | 15.9 pJ/bit | 14.7 pJ/bit | 17.3 pJ/bit | extracted |
+| highest integrator node below VDD, lane | | 3.5 mV | 14.4 mV | -0.24 mV | extracted |
+| integrator common mode at the main instant, lane | | 1.35 V | 1.30 V | 1.42 V | extracted |
+| clock phase, model against lane | at most 25 ps apart | 1.6 ps | 5.8 ps | 3.7 ps | both |
+| hold flops stable before / after the deserialisers' capture | 100 ps | 260 / 171 ps | 255 / 157 ps | 262 / 184 ps | extracted |
+| C3 latch's data margin in its window | at least 0 | 100 ps | 49 ps | 135 ps | extracted |
+| lane CPU per bit, each lane deck's own ngspice CPU over its bits | | 2.84 s | 2.71 s | 3.01 s | extracted |
+| summer: early common mode below VDD / compression at 150 mV | 150 mV / 1 dB | 229 mV / 0.65 dB | 232 mV / 0.41 dB | 217 mV / 0.90 dB | extracted |
+| summer: offset with no mismatch, main / early instant | at most 5 mV | 0.06 / 0.06 mV | 0.16 / 0.16 mV | 0.36 / 0.00 mV | extracted |
+| summer: highest node below VDD (block bench), data / margin slices | at least 0 | 1.7 / 5.1 mV | 7.9 / 13.1 mV | -0.54 / -0.25 mV (open) | extracted |
+| summer: common-mode droop, taps at full scale | at most 500 mV at ff | | | 561 mV (open) | extracted |
+| summer: margin DAC's reach at code 31, whole window | at least 300 / 260 / 330 mV | 319 mV | 277 mV | 345 mV | extracted |
+| summer: margin DAC at code 31, first / second half, main instant | | 154 / 169 mV | 150 / 144 mV | 162 / 184 mV | extracted |
+| summer: margin DAC's weight per code at 31 against +-16, worst of both instants and halves | at most 5 % | 2.9 % | 4.8 % | 1.7 % | extracted |
+| summer: margin step from 0 to +4 as a window opens, against +4 held (stretch) | | -28.2 mV | -28.2 mV | -13.7 mV | extracted |
 | CPRE main over early per LSB | 0.9 to 1.1 | 0.970 | 0.970 | 0.963 | schematic |
 | CPRE / C1 weight per LSB at the main instant | | 1.13 / 1.15 mV | 0.96 / 0.89 mV | 1.24 / 1.31 mV | schematic |
 | whole path: setup / hold window, C3 margin (path deck) | 100 ps / 100 ps / 0 | 258.7 / 190.8 / 101.9 ps | 256.5 / 178.1 / 55.3 ps | 261.7 / 200.3 / 137.4 ps | schematic |
@@ -82,34 +92,34 @@ the agreement they give, and the CPRE-off training at ff.
 | whole-path offset sigma at the main / early instant, 30 samples | reported | 25.7 / 12.5 mV | 19.8 / 9.3 mV (earlier gate) | 33.3 / 16.2 mV (earlier gate) | schematic |
 | logic bench: failing cases, listed misses | 0 failing | 0 failing of 35, 4 listed misses (`make logic`) | | | logic + model |
 
-The ss integrator eye on the schematic is 115.9 mV beside the model's 114.6 mV on
-the same bits, against 65.0 mV at GAIN 0 before the second-half gate was redrawn (run
-`build/runs/g/lane_ss`). Each lane run carries three runs of 220 bits after a 20 ns warm-up, as the
-sign-off run does; a run that short proves no low error rate. The model's figures assume 2 ps rms
-random jitter and 1.5 mV rms noise at the integrator; the lane adds the same jitter to its clock
-edges and pad noise sized by an .ac run to give 1.5 mV rms at the integrator. The model and the
-lane agree within 1.2 % at ss and 12.7 % at ff; at tt the model's eye is 7.8 %
-above the lane's (124.1 against 115.1 mV), a gap not analysed yet (0.2 % at the
-codes of the earlier runs). The early decisions agree bit for bit at every corner.
+The drawn summer gives an ss integrator eye of 118.8 mV beside the model's 112.1 mV on the same
+bits. Each lane run carries three runs of 220 bits after a 20 ns warm-up, as the sign-off run does; a
+run that short proves no low error rate. The model's figures assume 2 ps rms random jitter and
+1.5 mV rms noise at the integrator; the lane adds the same jitter to its clock edges and pad noise
+sized by an .ac run to give 1.5 mV rms at the integrator. The model and the lane agree within 1.3 /
+5.6 / 5.4 % (tt / ss / ff; 7.8 / 1.2 / 12.7 % in the review's run on the schematic). The lane bench
+splits the model's eye less the lane's over the compared bits (review V1): the largest parts are the
+cursors past C3 and the pre-cursor, where the model's eye is 6.6 / 7.5 / 9.3 mV below the lane's, and
+the main cursor, 1.7 to 4.0 mV below; the first post-cursor left by CPRE and C1 adds 2.4 and 3.7 mV
+at tt and ff (Design review results, V1). The early decisions agree bit for bit at every corner.
 
-GAIN now trains to 12 / 11 / 11: the margin DAC's second half, which TAPS uses to count the main
-eye's edge, starts with the first half's reach at tt and ff and 0.73 of it at ss (review T2, and the
-failure note on the second half's late start); the model at ss with the earlier gate trained GAIN 0.
-The model's best eye over all GAIN codes inside the summer's 1 dB compression lies at GAIN 31
-(190.6 / 174.8 / 195.5 mV against the trained 125.1 / 115.3 / 124.1 mV, `doc/gain_scan.png`), and
-the T2 cases stay listed misses with that cause. CPRE raises the transistor eye by 2.6 % at tt and
-2.9 % at ss and lowers it by 6.7 % at ff (4.1 % in the design run, whose CPRE-off training at ff
-ended with C2 at 1 and C3 at 3 instead of 2 and 4), against the 20 % stretch aim: with CPRE held at 0 the logic
-trains C1 up and cancels most of the same post-cursor over the second half of the window (review
-T12 in the review results). The whole path's offset (3 sigma of 60 to 100 mV at the main sampler)
-lies beyond the sampler trim's reach; OFFSET gives what a main trim cannot reach to its summer's
-margin-and-offset DAC over the second half of the window, and the logic bench trains every
-corner's model to DONE with 3 sigma of that offset on both paths, at ff with the main samplers 11
-to 12 mV from the level with no data (a listed miss). The open items, each with its reason and
+GAIN now trains to 17 / 15 / 17 in the lane runs (16 at ff in the logic bench's own training, with
+its own seed): the margin DAC's second half, which TAPS uses to count the main eye's edge, reaches
+1.10 / 0.96 / 1.13 of the first half at code 31 on the drawn summer, after the second-half NOR's
+stack was widened (0.77 at ss before; review V2). The model's best eye over all GAIN codes inside
+the summer's 1 dB compression still lies at GAIN 31 (138.6 / 123.8 / 138.9 mV against the trained
+102.6 / 98.3 / 101.5 mV in the logic bench, `doc/gain_scan.png`), and the T2 cases stay listed
+misses with that cause. With CPRE held at 0 and C1 retrained the transistor eye is 2.8 / 1.6 / 6.3 %
+higher than with CPRE trained (tt / ss / ff), against the 20 % gain the stretch row aims at: the
+logic then trains C1 to 7 / 7 / 14 and C1 cancels the same post-cursor over the second half of the
+window (review T12). The whole path's offset (3 sigma of 60 to 100 mV at the main sampler) lies
+beyond the sampler trim's reach; OFFSET gives what a main trim cannot reach to its summer's
+margin-and-offset DAC over the second half of the window, and the logic bench trains every corner's
+model to DONE with 3 sigma of that offset on both paths. The open items, each with its reason and
 best figure, are in `signoff/pending`, which `make test` prints. The training trace at ss is
-`doc/training_ss.png`; the channel's loss is `doc/channel_loss.png`; `doc/lane_eye_tt.png` is the
-sampled eye of an earlier tt run, drawn by `benches/plot_lane.py` from that run's data, before the
-summer's redesign.
+`doc/training_ss.png`; the channel's loss is `doc/channel_loss.png`; the summer's layout is
+`doc/summer_layout.png`; `doc/lane_eye_tt.png` is the sampled eye of an earlier tt run, drawn by
+`benches/plot_lane.py` from that run's data, before the summer's redesign.
 
 ## Running it
 

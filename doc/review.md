@@ -2,8 +2,10 @@
 
 Each finding of the reviews, with the test or run that covers it and what that run printed. The
 findings themselves and their fixes are in the design review table (Design review: first review,
-second review, review of the first lane, review of the revised sequencer and budgets). Figures
-come from the schematics with estimated wire loads, or from the model built on them.
+second review, review of the first lane, review of the revised sequencer and budgets, review of the
+trained lane, review of the repaired lane). Figures up to T12 come from the schematics with estimated
+wire loads, or from the model built on them; the V rows come from the drawn summer's extraction (design
+runs `x3_*` of 2026-12-22 on the summer as drawn now, unless named otherwise).
 
 Runs, all of 2026-12-21 on the circuits of this commit unless named otherwise, in folders under
 `build/runs`: "lane" is the `lane` bench through `signoff sim` at each corner (`lane_tt`, `lane_ss`,
@@ -59,6 +61,13 @@ given tt / ss / ff.
 | T11, margin DAC's curve bends at high codes | `summer_margin` prints the whole window at +-31 from its own slices, the weight per code at 4, 8, 16, 24 and 31 at both instants and each half's weight from +-16 and +-31; row `summer_margin_linearity` | worst 1.3 / 3.4 / 1.5 % against 5 %: met; the halves added give 339 / 297 / 367 mV against the whole window's 332 / 293 / 353 mV | blocks |
 | T11, the model's margin DAC against the bench's | the DAC's curve at codes 1, 2, 4, 8, 16, 31 each sign, each half, both instants (`benches/large_signal.py`), interpolated by `dac_levels`; bench `summer_margin` | reach at code 31, +31 against -31 halved, the halves added: model 311.2 / 265.4 / 341.9 mV, bench's whole window 331.9 / 292.9 / 353.3 mV, 6.2 / 9.4 / 3.2 % apart: met at ff only, missed at tt and ss (open item `margin_curve_against_bench`) | lane, blocks |
 | T12, CPRE buys little eye | training around each corner's model, CPRE searched and held at 0 (C1 retrained), `benches/train.py` and `--hold PRE=0` (runs `t12_*`); the lane's CPRE-off run | model main eye on / off 125.1 / 125.3 mV at tt, 118.0 / 118.3 mV at ss, 123.8 / 127.2 mV at ff; eye width at 1e-12 0.825 / 0.813, 0.807 / 0.803, 0.831 / 0.825 UI; early eye 58.2 / 44.9, 55.9 / 49.4, 53.7 / 37.3 mV. Transistor eye ratio on over off 1.026 / 1.029 / 0.933 in the sign-off run of 46d1d88 (0.959 at ff in the design run, whose CPRE-off training ended with C2 and C3 one code lower) against the 1.2 stretch (open item `cpre_gain_below_stretch`). CPRE widens the eye a little and serves the early samplers; the main eye it leaves to C1 | train, lane |
+| V1, model away from the lane at tt and ff | the lane bench replays the model on the bits it sent and splits the model's eye less the lane's by a least-squares fit of each one's values on the symbols (`split_gain_mv`, `split_h1_mv` to `split_h3_mv`, `split_tail_mv`, `split_offset_mv`, `split_rest_mv`); the block runs mended (the channel's slow tail past h4 through the front end's transfer, each tap's curve at codes 4, 12 and 32 with its drivers loaded as in `mt_path`, the offset from a balanced deck); row `model_agreement` | on the drawn summer (design runs `x3_lane_*` of 2026-12-22): lane eye 123.0 / 118.8 / 118.3 mV, model 121.4 / 112.1 / 111.9 mV, 1.3 / 5.6 / 5.4 % apart (7.8 / 1.2 / 12.7 % in the review's run); split, model less lane, main cursor -4.0 / -1.7 / -3.3 mV, h1 +2.4 / -0.1 / +3.7 mV, h2 +0.3 / +1.1 / -1.2 mV, h3 +2.3 / +0.1 / +2.2 mV, tail -6.6 / -7.5 / -9.3 mV, offset -0.3 / -1.4 / -0.4 mV, rest +4.2 / +2.9 / +1.9 mV: met against 20 %, the 5 % aim met at tt only | lane |
+| V2, local nets loaded by pattern routing | bench `summer_wires` (each estimated net with its extracted load; stretch rows of `signoff/summer.toml`); bench `summer_margin` on the extraction; `layout/couplings.py` | tail 23.3 fF (94.7 in the first cut, estimate 3), G1 / G1V 12.3 / 22.6 fF (51 / 69), INTP / INTN 59.46 / 59.45 fF, 0.016 % apart (sign-off run of `signoff/summer.toml`, 2026-12-22, before the NOR was widened); the second half's reach at code 31 over the first half's 0.77 at ss on the extraction, 0.96 / 1.10 / 1.13 (ss / tt / ff) with the second-half NOR's stack widened and held in whole-window mode (runs `x3_margin_*`; attempts in `doc/attempts`), linearity 2.9 / 4.8 / 1.7 % (tt / ss / ff): met | blocks |
+| V3, a layout script that routes from a net list | `layout/mt_summer.tcl` holds its rows, channel tracks and spines as data; LVS in `signoff/summer.toml`; fault `summer_layout_c1_data_gates_swapped` | LVS match, DRC 0 in Magic and KLayout; the fault caught by LVS (`signoff run signoff/summer.toml`): met | layout |
+| V4, T11's repair waited for lane runs | the margin DAC's block run holds each code two windows and reads the second; the lane at the codes trained on it | the model's reach 321.2 / 290.9 / 345.9 mV against the bench's whole window 318.9 / 276.6 / 344.6 mV, 0.7 / 5.2 / 0.4 % apart: missed at ss (open item `margin_curve_against_bench`); the lane at GAIN 17 / 15 / 17, 0 errors at every corner | lane, blocks |
+| V5, CI's time | the clean-clone run with both configurations whole; row `ci_time` on the open list | in the README (Running it) and in `ci_time` | CI |
+| V6, CPRE lowers the main eye at ff | the lane's CPRE-off run (stretch row `cpre_gain`); the bathtub with CPRE held at 0 waits for `make budget` | on / off 0.973 / 0.984 / 0.940 on the drawn summer (runs `x3_lane_*`), C1 trains to 0 with CPRE on and to 7 / 7 / 14 with it held at 0; the bathtub not built (open item `make_budget`) | lane |
+| V7, GAIN below the model's best | logic cases `t2_gain_tt`, `_ss`, `_ff` on the drawn summer's parameter files | GAIN 17 / 15 / 16, main eyes 102.6 / 98.3 / 101.5 mV against 138.6 / 123.8 / 138.9 mV at GAIN 31: still listed misses (open item `gain_below_model_best`) | logic |
 
 ## Crossed corners
 
