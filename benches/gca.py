@@ -67,7 +67,9 @@ def deck(setting, ctle, small_signal=True):
                     "ac dec 1 10meg 1g",
                     "let gain = mag((v(xp) - v(xn))/(v(ctp) - v(ctn)))",
                     "meas ac gain_low find gain at=10meg", "meas ac gain_high find gain at=1g",
-                    f'echo "ac {code} $&gain_low $&gain_high"']
+                    f'echo "ac {code} $&gain_low $&gain_high"',
+                    # each .ac keeps about 150 MB in ngspice until its plot goes (5.1 GB for the 32 codes at once)
+                    "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control)
 

@@ -42,12 +42,13 @@ SEEDS = {"jitter": 20261219, "noise": 7127}   # each run of the lane adds its in
 # every finger into a transistor of its own (283 against 174 in the schematic): a tap deck of four summers and
 # the margin DAC's deck take 1.9 to 2.0 GB and two slots, the lane's, pulse and front-end decks 1.0 to 1.2 GB and
 # one. Six model and lane benches share the sign-off run with the others, so under the sign-off command they take
-# at most DECK_POOL slots together (a pool of lock files in the sign-off run's folder), about 9 GB of the 24 GB
-# beside the other benches' decks (up to 2.9 GB each), the drawn summer's run and the tests; with ten decks of
+# at most DECK_POOL slots together (a pool of lock files in the sign-off run's folder), about 8 GB of the 24 GB
+# beside the other benches' decks (up to 2.9 GB each; 23.7 GB in all at the peak of a clean-clone run with 8
+# slots and the GCA deck at 5 GB), the drawn summer's run and the tests; with ten decks of
 # any size, design runs of two lane benches at once outgrew the memory and ngspice was killed. A bench alone, as a
 # fault's rerun is, takes up to DECKS_AT_ONCE slots, and the lane's four runs go together.
 DECKS_AT_ONCE = 6
-DECK_POOL = 8
+DECK_POOL = 7
 DECK_WEIGHTS = (("taps", 2), ("margin_dac_codes", 2))
 # Waiting decks take free slots in this order, in the bench and in the pool. The pulse deck is the longest block
 # run and the lane's runs wait for it; the lane's runs are the longest decks of all; the small decks unblock

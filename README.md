@@ -83,8 +83,8 @@ None of those cells carries the summer.
 | summer: margin DAC at code 31, first / second half, main instant | | 154 / 169 mV | 150 / 144 mV | 162 / 184 mV | extracted |
 | summer: margin DAC's weight per code at 31 against +-16, worst of both instants and halves | at most 5 % | 2.9 % | 4.8 % | 1.7 % | extracted |
 | summer: margin step from 0 to +4 as a window opens, against +4 held (stretch) | | -28.2 mV | -28.2 mV | -13.7 mV | extracted |
-| CPRE main over early per LSB | 0.9 to 1.1 | 0.970 | 0.970 | 0.963 | schematic |
-| CPRE / C1 weight per LSB at the main instant | | 1.13 / 1.15 mV | 0.96 / 0.89 mV | 1.24 / 1.31 mV | schematic |
+| CPRE main over early per LSB | 0.9 to 1.1 | 0.968 | 0.968 | 0.965 | extracted |
+| CPRE / C1 weight per LSB at the main instant (bench `tap_weights`) | | 1.04 / 1.12 mV | 0.92 / 0.88 mV | 1.15 / 1.37 mV | extracted |
 | whole path: setup / hold window, C3 margin (path deck) | 100 ps / 100 ps / 0 | 258.7 / 190.8 / 101.9 ps | 256.5 / 178.1 / 55.3 ps | 261.7 / 200.3 / 137.4 ps | schematic |
 | StrongARM memory (hysteresis), 1.0 V to VDD - 0.1 V | at most 2 mV | 0.17 mV | 0.40 mV (0.72 mV at -20 C) | 0.25 mV | schematic |
 | StrongARM resolve, 10 mV / early 5 mV | at most 200 ps | 130 / 132 ps | 158 / 168 ps | 108 / 103 ps | schematic |
@@ -155,7 +155,9 @@ The run of d057364 before it took 104.6 minutes (spec 4308 s, faults 1824 s). Si
 run has two decks side by side (the longer two thirds of the one deck), the front-end deck runs on KLU
 straight to gmin stepping, the tap and large-signal decks end after their last reading, a bench's
 decks take slots in rank order (the pulse decks and the lane's runs first, a lane bench's before a
-model bench's, six a bench), and the tests run beside the sign-off run. Decks that none of this
+model bench's; now counted in slots of about 1 GB, a tap deck and the margin DAC's deck two, seven
+under the sign-off command and six a bench, since the extracted summer doubled a tap deck's memory),
+and the tests run beside the sign-off run. Decks that none of this
 touched also ran two to three times faster than in the run of d057364: the lane's PRBS decks at
 1.83 against 3.94 CPU s a bit at tt, the sampler's 30 mismatch samples in 11.5 against 21.7
 minutes, `tap_weights` in 3.6 to 4.3 against 10.7 to 13.7 minutes, and the former front-end deck
@@ -170,12 +172,11 @@ Each of the `model` and `lane` benches runs its own block runs; the lane's decks
 and `make cost` runs a deck beside its former form at tt: on one run of 60 bits the lane deck took
 0.68 of the former deck's CPU (0.60 of its Newton iterations, 0.52 of its time points), with the
 same decisions and the integrator's samples within 0.49 mV; the pulse run took 0.84 of the former
-CPU, its cursors within 0.39 mV. In the design runs of the table (the three corners' `lane` benches
-and the three `model` benches side by side on 8 cores, with the logic bench and block benches beside
-them for part of the time) the lane benches took 45, 46 and 57 minutes from 16:02 at tt, ss and ff,
-the model benches 19 to 23 minutes: block runs 1539 / 1461 / 1968 CPU seconds, lane transients
-2964 / 2790 / 4004 CPU seconds with the CPRE-off run, 3.46 / 3.33 / 4.68 CPU seconds a bit at tt /
-ss / ff (each lane deck's own ngspice CPU over its bits).
+CPU, its cursors within 0.39 mV. In the design runs of the table on the drawn summer (the three
+corners' `lane` benches side by side on 8 cores from 04:59, 2026-12-22, each with its own pool of six
+slots) the lane benches took 24, 24 and 26 minutes at tt, ss and ff: block runs 1345 / 1353 / 1539
+CPU seconds, lane transients 2391 / 2278 / 2581 CPU seconds with the CPRE-off run, 2.84 / 2.71 /
+3.01 CPU seconds a bit (each lane deck's own ngspice CPU over its bits).
 
 ## Layout of the tree
 

@@ -12,9 +12,15 @@ Each failure met while building the lane, with its cause and fix.
   size took 175 MB against 21 MB for one), and the extraction splits every finger into a transistor of
   its own, 283 against the schematic's 174, so a tap deck of four summers grew to 2.0 GB and
   summer_levels to 2.9 GB. Fix: the decks of the model and lane benches are counted in slots of about
-  1 GB (a tap deck and the margin DAC's deck two, every other deck one), at most 8 slots together under
+  1 GB (a tap deck and the margin DAC's deck two, every other deck one), at most 7 slots together under
   the sign-off command (10 decks of any size before) and 6 of a bench's own; design runs of the lane go
   one or two at a time.
+- **The clean-clone run ran out of memory in the GCA bench.** With 8 slots for the model and lane benches,
+  the sign-off run of a clean clone (2026-12-22, 05:38) reached 23.7 GB at 44 minutes, and the kernel
+  killed the GCA bench's deck at ss: that deck alone held 4.9 GB. Cause: ngspice keeps each analysis's
+  plot, and the deck's 32 .ac runs (one a GAIN code) kept about 150 MB each. Fix: `destroy all` after each
+  code's .ac line is read; the same deck at tt then peaks at 381 MB against 5.06 GB, its printed lines
+  unchanged (design runs in /tmp/gcam), and the pool went from 8 to 7 slots.
 - **The transistor lane crawled (0.2 ns of simulated time in 100 s).** Two causes. The board
   line's lossless sections ran with ngspice's default breakpoint control, so every slope change
   set breakpoints down the whole line; REL=10 on each section fixed that. The ESD diodes used the
