@@ -140,18 +140,18 @@ Verilog, Python 3.11, GNU make, patch, and the SKY130 kit under `$PDK_ROOT`. The
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the list of open items, `signoff/pending`, which `make test` prints.
 
-Time: `.ci/run` on a clean clone of commit 46d1d88 with `../shared` beside it and an empty HOME,
-on this machine's 8 cores from 21:28 (2026-12-21), ended with exit 0 after 37.8 minutes: SIGNOFF
-OPEN, spec 43 of 50 items in 1753 s, the seven failing ones (six flow rows and `summer_droop`) on
-`signoff/pending`; faults 3 of 3 caught in 491 s; the model's and benches' 268 tests passed beside
-the sign-off run. That is inside the 60 minutes this lane aims at before the summer's extraction and
-the flow are added, and above the half hour that the specification aims at (open item `ci_time`).
-The lane benches ended 20 / 26 / 28 minutes into the spec part at tt / ss / ff, the model benches
-at 24, and the GCA fault's three model benches took 8 minutes. Their decks' own ngspice CPU: lane
-2318 / 2201 / 2947 s (block runs 736 / 709 / 895 s), model 718 / 691 / 909 s, the fault's model
-benches 802 / 830 / 818 s; the lane's CPU per bit 1.83 / 1.78 / 2.46 s.
+Time: `.ci/run` on a clean clone of commit 27eeae1 with `../shared` beside it and an empty HOME, on
+this machine's 8 cores from 06:25 (2026-12-22), ended with exit 0 after 70.4 minutes: `signoff run
+signoff/rx.toml` SIGNOFF OPEN, spec 41 of 50 items in 3210 s, the nine failing ones (six flow rows,
+`summer_droop`, `summer_headroom` and `summer_margin_headroom` at ff) on `signoff/pending`; faults 3 of 3
+caught in 955 s; `signoff run signoff/summer.toml` beside it SIGNOFF PASS (DRC, LVS, pex, the layout
+fault, `integrator_gain` 3.33 / 2.45 / 4.26 V/V at tt / ss / ff on the extraction); the model's,
+benches' and layout's 323 tests passed. Memory peaked at 18.4 GB of 24. Its lane figures equal the
+design runs' of the table. The run of 46d1d88 on the schematic took 37.8 minutes (spec 1753 s, faults
+491 s); the extracted summer's decks and the memory bound on them make up the difference, above the
+half hour that the specification aims at and inside CI's 120 minutes (open item `ci_time`).
 
-The run of d057364 before it took 104.6 minutes (spec 4308 s, faults 1824 s). Since then the pulse
+The run of d057364 before 46d1d88 took 104.6 minutes (spec 4308 s, faults 1824 s). Since then the pulse
 run has two decks side by side (the longer two thirds of the one deck), the front-end deck runs on KLU
 straight to gmin stepping, the tap and large-signal decks end after their last reading, a bench's
 decks take slots in rank order (the pulse decks and the lane's runs first, a lane bench's before a
