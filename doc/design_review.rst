@@ -422,3 +422,22 @@ results, and what stays open is on the open list.
      - The t2_gain logic cases run again on the extracted summer's parameters after V2's attempt,
        listed with their cause while short.
      - Logic cases ``t2_gain_tt``, ``_ss``, ``_ff``; open item ``gain_below_model_best``.
+
+Review of the clocks' placement
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - No document placed the clocks against the data; 250 ps later at tt, training ends in DONE
+       with its main eye closed (-18.4 mV, run ``c25_phase``).
+     - medium
+     - Interfaces and levels (Clocks) gives phase, eye width.
+     - Bench ``model``: ``clock_phase_ps``, ``eye_width_ui``.

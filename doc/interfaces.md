@@ -10,6 +10,16 @@ The bench drives four 1 GHz clocks, each as a 0-to-VDD square wave through 50 oh
 edges and 2 ps rms seeded jitter, into one `mt_clkbuf` each. Times below are at the buffer
 outputs, modulo 1 ns (UI = 500 ps).
 
+The clocks' phase against the data is set outside the lane, and nothing in the lane or the logic
+trains it. The lane runs of the results put each CLK and CLKB rise at the pins 148.9 / 204.9 /
+149.0 ps (tt / ss / ff) before the 50 % point of a lone one's rising edge at the drop-1 pad, the
+best of ten phases on the model (`clock_phase_ps`, from the `model` bench's design runs
+`c25_model_tt`, `c25_model_ss`, `c25_model_ff` of 2026-12-22, which run the lane bench's block runs
+and wrote parameter files equal in every value to those of the results' runs `x3_lane_*`). At the
+trained codes the model's main eye stays open over 0.68 / 0.67 / 0.66 UI of that phase (the
+peak-distortion eye width at a 1e-12 estimate, runs `x3_lane_*`), and outside it the main eye
+closes.
+
 | clock | high over | role |
 |---|---|---|
 | CLK | [0, 500) | even path integrates; odd main samplers fire on its rise |

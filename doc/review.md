@@ -22,7 +22,7 @@ given tt / ss / ff.
 | R1, C3 latch transparent in its window | lane prints `d3_margin_ps`; path deck rows `path_c3_data_margin` | lane 117 / 73 / 150 ps; path deck 101.9 / 55.3 / 137.4 ps; met | lane, blocks |
 | R2, early samplers in no budget | model prints `early_eye_mv` with CPRE driven by the early decisions, errors included; lane prints `early_errors` | model 59.0 / 55.9 / 53.7 mV; lane 0 / 0 / 0 early errors: met | lane |
 | R3, deserialisers capture while the odd path changes | lane's `des_setup_margin_ps`, `des_hold_margin_ps`; path deck | before the capture 274 / 274 / 274 ps, after 166 / 150 / 178 ps; met | lane |
-| R4, model without a clock path | model's cursors from the whole lane, clocks through `mt_clkbuf`; row `clock_phase_gap` | model -148.7 / -146.8 / -149.0 ps, gap 1.4 / 2.1 / 3.8 ps: met | lane |
+| R4, model without a clock path | model's cursors from the whole lane, clocks through `mt_clkbuf`; row `clock_phase_gap` | model and lane 1.4 / 2.1 / 3.8 ps apart: met (where the clocks sit against the data: Interfaces and levels, Clocks) | lane |
 | R5, early samplers unreadable in calibration | bench `calibration`, row `early_trim_monotonic` at ss and ff | judged in the sign-off run (not rerun in these design runs) | CI |
 | R6, front-end offsets outside the trim | bench `path_offset` (30 samples); logic cases `r6_path_offset`, `r6_path_offset_integrator_{tt,ss,ff}` | sigma 25.7 mV at the main instant and 12.5 mV early at tt (`path_offset_tt`), 19.8 / 33.3 mV and 9.3 / 16.2 mV at ss / ff on the summer before the second half's window gate (design runs; the sign-off run holds these rows at tt); with the sampler's 4.9 mV, 3 sigma is 79 / 61 / 101 mV, beyond the main trim's reach (about +-41 mV at ss). With the summers' offset codes set in OFFSET (S2) every case trains to DONE with 0 errors; at 3 sigma on both paths and instants the tt and ss cases leave each sampler within 6 mV of its integrator's level, the offset codes read on the margin DAC's curve as the model applies them; at ff the main samplers are left 12.4 and 11.4 mV off (offset codes -10 / +11): a listed miss (`path_offset_integrator_ff` on the open list) | blocks, logic |
 | R7, OFFSET with trained taps | logic cases `r7_retrain`, `r7_preset_then_train` | both pass, and `r7_retrain` counts in the bench's failures again: every training now starts GAIN and CTLE from their reset codes, so a retraining repeats the first training's search, and over eight seeds of the case no tap moved by more than one code (tt model). Before, the retraining began GAIN from the first training's code and ended at CTLE 5, GAIN 12 against 4, 13 in ten seeds of ten, which moves the model's best C2 by 4 codes (Design failures, Logic) | logic |
