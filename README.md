@@ -145,10 +145,10 @@ this machine's 8 cores from 16:26 (2026-12-22), ended with exit 0 after 74.4 min
 signoff/rx.toml` SIGNOFF OPEN, spec 41 of 50 items in 3336 s, the nine failing ones (six flow rows,
 `summer_droop`, `summer_headroom` and `summer_margin_headroom` at ff) on `signoff/pending`; faults 3 of 3
 caught in 1096 s; `signoff run signoff/summer.toml` beside it SIGNOFF PASS (DRC, LVS, pex, the layout
-fault, `integrator_gain` on the extraction); the model's,
+fault, `integrator_gain` 3.33 / 2.45 / 4.26 V/V at tt / ss / ff on the extraction); the model's,
 benches' and layout's 323 tests passed. Memory peaked at 20.9 GB of 24 (70.4 minutes and 18.4 GB in
-the run of 27eeae1, on the same circuits and benches). Its lane figures equal the
-design runs' of the table. The run of 46d1d88 on the schematic took 37.8 minutes (spec 1753 s, faults
+the run of 27eeae1, on the same circuits and benches). Its lane figures equal the design runs' of the
+table but for the CPU per bit, a time measure (2.88 / 2.67 / 3.07 s). The run of 46d1d88 on the schematic took 37.8 minutes (spec 1753 s, faults
 491 s); the extracted summer's decks and the memory bound on them make up the difference, above the
 half hour that the specification aims at and inside CI's 120 minutes (open item `ci_time`).
 
